@@ -1,0 +1,76 @@
+equaliser frequency response through pads and termination
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+xbias iref vbn vcm vdd 0 bias
+
+* SOURCE
+* 1 V differential EMF behind 50 ohm a side and the board's 100 nF coupling
+vsource_p source_p 0 dc 0 ac 0.5
+vsource_n source_n 0 dc 0 ac -0.5
+rsource_p source_p board_p 50
+rsource_n source_n board_n 50
+ccouple_p board_p padp 100n
+ccouple_n board_n padn 100n
+
+* FRONT END
+xpad_p padp corep vdd 0 pad_esd
+xpad_n padn coren vdd 0 pad_esd
+xtermination corep coren vcm 0 termination
+
+* CODES
+.param code=0 calibrate=0
+vcode0 code0 0 {vdd * (code - 2 * floor(code / 2))}
+vcode1 code1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vcode2 code2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vcode3 code3 0 {vdd * floor(code / 8)}
+vcal cal 0 {vdd * calibrate}
+xequaliser corep coren outp outn code0 code1 code2 code3 cal vbn vdd 0 equaliser
+
+* SUMMER STAND-IN
+* Main input pairs of the even and odd summers, kit devices biased from vbn
+xsummer_even_p vdd outp even_tail 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsummer_even_n vdd outn even_tail 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsummer_even_tail even_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 mult=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsummer_odd_p vdd outp odd_tail 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsummer_odd_n vdd outn odd_tail 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsummer_odd_tail odd_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 mult=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwire_outp outp 0 20f
+cwire_outn outn 0 20f
+
+* RESPONSE AT EVERY CODE
+* Gain is taken from the equaliser inputs to its outputs. The low-frequency gain is read at
+* 1 MHz, well above the coupling corner and far below the bandpass corner.
+.control
+let peak = vector(16)
+let low = vector(16)
+let index = 0
+while index < 16
+  alterparam code = $&index
+  reset
+  ac dec 20 1e6 1e9
+  let gain_db = db((v(outp) - v(outn)) / (v(corep) - v(coren)))
+  meas ac gain_low find gain_db at=1e6
+  meas ac gain_800 find gain_db at=8e8
+  let low[index] = gain_low
+  let peak[index] = gain_800 - gain_low
+  let peak_code = gain_800 - gain_low
+  echo "peak_db_code$&index = $&peak_code"
+  let index = index + 1
+end
+
+let peak_zero_db = peak[0]
+let peak_top_db = peak[15]
+let dc_gain_zero_db = low[0]
+let dc_gain_top_db = low[15]
+print peak_zero_db peak_top_db dc_gain_zero_db dc_gain_top_db
+
+* CAL ASSERTED AT THE TOP CODE
+alterparam calibrate = 1
+reset
+ac dec 20 1e6 1e9
+let leak_db = db((v(outp) - v(outn)) / (v(corep) - v(coren)))
+meas ac cal_leak_db max leak_db from=1e6 to=8e8
+.endc
+.end

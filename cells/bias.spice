@@ -1,0 +1,17 @@
+.subckt bias iref vbn vcm vdd vss
+
+* TAIL REFERENCE
+* The unit gate is fed through 3.6 kohm, which with the decoupling cap filters what the tails
+* of every block kick back onto vbn.
+xunit iref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of every tail, 50 uA
+xfilter iref vbn vss sky130_fd_pr__res_high_po w=1 l=10
+xdecouple_vbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
+cwire_vbn vbn vss 20f $ 300 um of met2 to the far blocks
+
+* INPUT COMMON MODE
+* 2/3 of vdd from three equal 2.4 kohm units, 250 uA
+xupper vdd vcm vss sky130_fd_pr__res_high_po w=2 l=13.5
+xlower_a vcm mid vss sky130_fd_pr__res_high_po w=2 l=13.5
+xlower_b mid vss vss sky130_fd_pr__res_high_po w=2 l=13.5
+cwire_vcm vcm vss 10f $ 80 um of met2 to the termination
+.ends bias

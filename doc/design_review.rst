@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification, its locked limits and the plan. They worked concrete cases by
+hand and reported only faults that they could show. A second reading of the
+plan against the specification added S1 to S4. Every finding below changed the
+plan, and each names the test or run that covers it, or the later part that
+will bring that test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Tap 2 taken from an edge flop: at the slow corners the kit's flop needs
+       0.45 to 0.6 ns from clock to output, so the tap is only 50 to 70%
+       settled at the sample and the eye loses 15 to 40 mV.
+     - Blocks the eye and PRBS rows at slow corners.
+     - Tap 2 comes from the summer's own half's SR latch. Tap 3 comes from the
+       other half's SR latch through a level latch that is open while the
+       summer's own clock is high. No edge flop is in a tap path.
+     - ``tap1_loop`` prints the settling of taps 2 and 3 at the even sampling
+       instant and their earliest change after it, as project rows.
+   * - R2
+     - The clock path through ``clock_buffer`` (0.35 to 0.6 ns) was in no model
+       parameter, so the transistors would sample 0.2 to 0.9 UI away from the
+       model's instant.
+     - Blocks the model and AMI rows.
+     - The model's pulse is taken at the summer output, and the bench clock
+       delay is the model's instant less the clock path plus the summer delay.
+     - Later part (model): a project row on the offset between the model's
+       instant and the centre of the transistor eye, at most 0.1 UI.
+   * - R3
+     - A 6-bit threshold DAC (±252 mV) could not hold level plus trim at the
+       top codes, and shrinks 17% at ``ff_cold``.
+     - Blocks training at ``ff_cold``.
+     - 7-bit magnitude, ±508 mV in 4 mV steps. A code whose level or tap is at
+       full scale is not eligible.
+     - ``threshold_dac`` has 7 bits; ``threshold_dac_step`` prints its step
+       and full scale. The logic bench case comes with the logic.
+   * - R4
+     - The sweep ended holding the last code's taps, so a kept code below the
+       top ran with taps 16 to 23 mV off.
+     - Blocks the eye and PRBS rows when the bound on tap 1 bites.
+     - The logic sets the kept code and adapts again before it tracks.
+     - Later part (logic): bench cases with a low bound and with bound zero.
+   * - R5
+     - A transmission gate across the summer inputs during calibration leaked
+       29% of live data, and the trim stopped on data.
+     - Degrades margin unseen by any row.
+     - ``cal`` turns both equaliser tails off. The summers stay biased with
+       their inputs at the load level.
+     - ``cal_leak`` prints the differential at the summer input with PRBS
+       applied and ``cal`` asserted, as a project row of at most 1 mV.
+   * - R6
+     - The bandpass pair's offset reached the equaliser output at its full
+       gain, 11 to 35 mV σ, outside calibration and changing with the code.
+     - Degrades margin unseen by any row.
+     - A MIM capacitor in series with the triode array between the split
+       tails, so the bandpass pair has no gain at DC.
+     - The capacitor is in ``equaliser``. The 30-sample offset run of
+       equaliser and summer at codes 0 and 15 is a later make target.
+   * - R7
+     - ``clk100`` lags ``clk200`` by a divider delay that the flow's SDC did
+       not see, so the 8:16 register could mix bytes.
+     - Degrades margin unseen by any row.
+     - The deserialiser launches on the falling edge of ``clk200``. The 8:16
+       stage loads midway between ``clk100`` edges.
+     - ``deserialiser_order`` checks the word order on transistors. The Icarus
+       skew case comes with the logic.
+   * - R8
+     - The model bench had no row that a circuit slip could move, so the
+       circuit fault would have landed on the slow lane bench.
+     - Degrades CI time.
+     - The model bench prints its own eye at every corner.
+     - Later part (model). CI prints the wall time of each part.
+   * - R9
+     - The 100 nF coupling has a 10 µs time constant, so a transmitter that
+       starts on its first bit shifts the pad by about 190 mV for the whole
+       run. 160 bits left no room for the pipeline.
+     - Blocks the PRBS rows.
+     - The transmitter holds zero differential until the first preamble bit,
+       and the lane runs at least 180 bits.
+     - ``lane`` prints the pad differential before the preamble as a project
+       row, and runs 192 bits.
+   * - R10
+     - The first budget used a zero-phase dielectric term, so its precursor
+       was too large and its tail too small.
+     - Cosmetic.
+     - Cursors recomputed minimum-phase, linear range ±350 mV.
+     - The model's measured pulses replace the budget (later part).
+   * - S1
+     - In a time-domain AMI flow, ``AMI_GetWave`` receives the unequalised
+       waveform, so an equaliser that exists only in ``AMI_Init`` is never
+       applied. The board tool would show the pad eye through the DFE, and
+       the code sweep would change nothing.
+     - Blocks the AMI rows for any user of GetWave.
+     - The equaliser, switched by the logic's code, runs inside
+       ``AMI_GetWave``. The AMI comparison feeds GetWave the unequalised pad
+       waveform.
+     - Later part (AMI library). Listed in the pending list.
+   * - S2
+     - IBIS clamp curves are DC sweeps of one pad. With the termination's
+       centre tap held only by a weak bias source, the swept pad drags the
+       centre tap, so the curve shows no 50 Ω and a board tool sees a nearly
+       open receiver.
+     - Blocks board use of the IBIS file.
+     - The termination is described between the two pins, with its corner
+       values, and kept out of the clamp curves. The IBIS file's differential
+       impedance is checked against ``return_loss``.
+     - Later part (IBIS file). Listed in the pending list.
+   * - S3
+     - Training with an idle host transmitter: no sample has a data bit of 1,
+       so LMS never updates, every code records its starting level, and an
+       arbitrary code is kept with no flag.
+     - Blocks the eye and PRBS rows after a start with no signal.
+     - A code becomes eligible only after a minimum count of data-1 samples
+       and above a minimum level. With no eligible code a flag is set and the
+       sweep repeats.
+     - Later part (logic bench case with no input). Listed in the pending
+       list.
+   * - S4
+     - ``tap1_loop`` measured only the settling to the other summer, so a
+       result of 610 ps would pass although the next slicer's aperture and the
+       clock skew push the loop past one UI.
+     - Blocks correct sign-off of the tap-one loop.
+     - ``close_ps`` is the measured settling plus the next slicer's aperture
+       and the clk0 to clk180 skew, held to the unchanged 625 ps.
+     - ``tap1_loop`` prints the sum and its three parts.
