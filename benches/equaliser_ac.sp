@@ -28,14 +28,9 @@ vcode3 code3 0 {vdd * floor(code / 8)}
 vcal cal 0 {vdd * calibrate}
 xequaliser corep coren outp outn code0 code1 code2 code3 cal vbn vdd 0 equaliser
 
-* SUMMER STAND-IN
-* Main input pairs of the even and odd summers, kit devices biased from vbn
-xsummer_even_p vdd outp even_tail 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsummer_even_n vdd outn even_tail 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsummer_even_tail even_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 mult=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsummer_odd_p vdd outp odd_tail 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsummer_odd_n vdd outn odd_tail 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsummer_odd_tail odd_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 mult=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* SUMMERS
+.include summer_load.inc
+xsummers outp outn vbn vdd 0 summer_load
 cwire_outp outp 0 20f
 cwire_outn outn 0 20f
 

@@ -131,5 +131,9 @@ will bring that test.
        clock skew push the loop past one UI.
      - Blocks correct sign-off of the tap-one loop.
      - ``close_ps`` is the measured settling plus the next slicer's aperture
-       and the clk0 to clk180 skew, held to the unchanged 625 ps.
-     - ``tap1_loop`` prints the sum and its three parts.
+       and the clk0 to clk180 skew, all measured at the corner and held to the
+       unchanged 625 ps.
+     - ``tap1_loop`` prints the sum and its three parts. The aperture is the
+       latest arrival before the clock crossing that the next slicer still
+       resolves, found with sixteen copies of it. The skew is that of the
+       bench's clock drivers; ``clock_duty`` measures the clock buffer's own.

@@ -112,3 +112,17 @@ Lane bench
 - ngspice writes a breakpoint twice in ``wrdata`` output, so the first reader
   refused the lane's waveform for a time that did not increase. Equal times now
   keep the later row, and a time that goes back is still refused.
+- The first transistor lane run took over 25 minutes of CPU and was stopped by
+  its time-out. Every timepoint needed about 8 Newton iterations of 2,100
+  devices, with ``reltol=1e-4`` and a 2 ps ceiling on the step. KLU, the
+  default ``reltol``, a 20 ps ceiling and ``trtol=15`` bring a 180-bit run to
+  about 21 minutes at tt. A ladder of 4 sections instead of 8, with 0.21 dB of
+  fit error, saved a further quarter of the transient time.
+- The clock source first started at its low level, so the clock buffer's
+  coupling capacitors charged for tens of nanoseconds and moved the duty cycle
+  through the first bits. The clock now starts at its mean.
+- At ss_cold the lane makes 15 errors. The clock delay was chosen at tt, and the
+  clock buffer is about 240 ps slower at ss_cold, so the slicers sample late:
+  the fitted precursor is 103 mV against 7 mV at tt. The correction of the bench
+  delay by the clock path at each corner (finding R2) comes with the model.
+

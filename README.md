@@ -18,30 +18,24 @@ Tap 1 of each summer is the other half's slicer latch, tap 2 its own half's, and
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the transistor schematic, with junction areas and estimated wire loads. Nothing is extracted yet and no model exists yet. "Full run" is `make signoff` (`signoff run signoff/lane.toml`, every corner, one thread a run), whose lane runs send 180 bits: 16 preamble bits, 127 compared bits and 37 for the pipeline. A short run proves no low error rate, and ngspice's devices are silent in transient.
 
-## Sign-off
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| PRBS7 errors at tt | 0 | 0 in 127 compared bits | full run |
+| PRBS7 errors, every corner | 0 | 0 at tt, ss_hot and ff_cold; 15 at ss_cold (pending) | full run |
+| Summer eye even / odd at the sampling instant | at least 50 mV at ss_hot and ss_cold | 348 / 360 mV at ss_hot; -16 / -1 mV at ss_cold (pending); 321 / 323 mV at tt | full run |
+| Peaking at 800 MHz, code 15 | at least 7 dB | 10.2 dB at tt | `signoff sim signoff/lane.toml equaliser_ac --corner tt` |
+| Peaking at 800 MHz, code 0 | at most 1 dB | -0.4 dB at tt | same |
+| Slicer offset after trim, 30 samples | at most 12 mV | 10.6 mV worst (ff_cold), 0.1 mV best | full run |
+| Tap-one loop, settling plus aperture plus skew | at most 625 ps | 323 ps at ss_hot, 344 ps at ss_cold | full run |
+| SDD11, 10 to 800 MHz | at most -12 dB | -22.8 dB at tt, -17.6 dB at ss_hot (worst) | `signoff sim signoff/lane.toml return_loss --corner C` |
+| Energy | at most 30 pJ/bit | 7.7 pJ/bit at tt | full run |
+| Pad differential before the preamble (R9) | at most 2 mV | 0.003 mV worst | full run |
+| Summer input with `cal` and PRBS (R5) | at most 1 mV | 0.04 to 0.23 mV; 1.09 mV at ss_hot (pending) | full run |
+| Taps 2 and 3 settled at the sample (R1) | at least 90% | 98.8% or more at ss_hot and ss_cold | full run |
+| Taps 2 and 3 held after the sample (R1) | at least 50 ps | 108 and 102 ps at ff_cold | full run |
+| Deserialiser word order | 0 wrong bits | 0 at tt | full run |
+| Latency, model and AMI agreement, logic, flow | | not built yet (pending) | |
 
-The project needs the `signoff` command, which judges every row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
-
-## Use
-
-Two commands set up a fresh machine and run:
-
-| Command | What it does |
-|---|---|
-| `make lane` | installs what the benches need, then runs the whole transistor lane at typical through `signoff sim` and prints its figures |
-| `make test` | installs what the tests need, then runs the tests of the channel, the PRBS generator and the lane's measurement code |
-
-`make signoff` runs `signoff run signoff/lane.toml` at every corner, as CI does. `make sweep` runs the lane at typical over equaliser codes and clock delays, and `make behavioural` runs the lane script on the behavioural stand-ins in `benches/behavioural/`. `make channel` and `make figures` regenerate the channel netlist and its plot.
-
-## Files
-
-| Folder | Contents |
-|---|---|
-| `cells/` | one subcircuit a block, and `lane.spice` |
-| `channel/` | the RLGC ladder with its fit script, and the bench transmitter |
-| `benches/` | ngspice decks, the lane script and its measurement code |
-| `signoff/` | `lane.toml`, the copied limits and `pending` |
-| `doc/` | design review, design notes and figures |
-| `tests/` | tests of the measurement code, with their cases |
+The lane costs 7.0 CPU seconds a bit at tt and up to 9.2 at the other corners in the full run, against a target of 1, so that target is not met. In 20 ns trial runs at tt the deserialiser's standard cells took about a third of the CPU time (162 s without them against 257 s), and in 10 ns runs the channel ladder raised the Newton iterations per step from about 5 to 8. The codes and the clock delay come from the sweep in the note *Lane codes and clock delay at typical*, and the eyes of its run b are plotted in `doc/figures/lane_eye_tt.png`. The channel's loss against its formula is in `doc/figures/channel_loss.png`.
