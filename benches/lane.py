@@ -18,7 +18,6 @@ FAILED = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\)
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI = 625e-12
 BIT_RATE = 1 / UI
-CLOCK_PERIOD = 2 * UI
 
 # Bench timing. Data starts once bias, clocks and the deserialiser's reset have settled.
 FIRST_BIT = 4e-9
@@ -71,7 +70,7 @@ def lane_pins():
     return header.replace("\n+", " ").split()[2:]
 
 
-def deck(settings, header, netlist, corner, vdd, folder, channel):
+def deck(settings, header, netlist, corner, vdd, folder):
     bits = prbs.lane_bits(PREAMBLE, COMPARED, PIPELINE)
     stop = FIRST_BIT + len(bits) * UI + 2e-9
     pins, codes = code_sources(settings, vdd)
@@ -81,7 +80,7 @@ def deck(settings, header, netlist, corner, vdd, folder, channel):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/cells/lane.spice",
-        f".include {channel}",
+        f".include {ROOT}/channel/channel.spice",
         "",
         "* SUPPLY, REFERENCE AND RESET",
         f"vsupply vdd 0 {vdd}",
@@ -199,7 +198,6 @@ def main():
     parser.add_argument("--settings", default=str(ROOT / "benches/lane_settings.toml"))
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="override one entry of the settings file")
-    parser.add_argument("--channel", default=str(ROOT / "channel/channel.spice"))
     args = parser.parse_args()
 
     header = os.environ.get("SIGNOFF_HEADER")
@@ -217,7 +215,7 @@ def main():
             raise SystemExit(f"--set {entry}: not NAME=VALUE with a NAME of {args.settings}")
         settings[name] = float(value)
 
-    bits, stop = deck(settings, header, netlist, corner, vdd, folder, args.channel)
+    bits, stop = deck(settings, header, netlist, corner, vdd, folder)
     seconds = simulate(folder)
     figures = analyse(folder, bits, vdd, stop)
     figures["cpu_seconds_per_bit"] = seconds / len(bits)
