@@ -41,3 +41,6 @@ figures: setup
 
 clean:
 	rm -rf build
+
+# Targets of the logic, the model and the design runs live beside this file.
+include $(wildcard mk/*.mk)

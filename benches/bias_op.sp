@@ -26,29 +26,82 @@ xequaliser corep coren outp outn code code code code cal vbn vdd_equaliser 0 equ
 .include summer_load.inc
 xsummers outp outn vbn vdd 0 summer_load
 
-* OPERATING POINT
 .control
-op
-let vbn_v = v(vbn)
-let vcm_v = v(vcm)
-let bias_ma = i(vmeter_bias) * 1e3
-let equaliser_ma = i(vmeter_equaliser) * 1e3
-let eq_cm_v = (v(outp) + v(outn)) / 2
-let pad_cm_v = (v(padp) + v(padn)) / 2
-let eq_offset_zero_mv = (v(outp) - v(outn)) * 1e3
-print vbn_v vcm_v bias_ma equaliser_ma eq_cm_v pad_cm_v eq_offset_zero_mv
+* HEADROOM
+* Vds less Vdsat of every tail and mirror, in mV, at code 0, at the top code and with cal
+* asserted. The bleed sources are left out while cal is asserted, because the cascodes are
+* off and the bleeds then carry no current.
+let headroom = vector(3)
+let point = 0
+while point < 3
+  if point = 1
+    alterparam code = 1
+    reset
+  end
+  if point = 2
+    alterparam calibrate = 1
+    reset
+  end
+  op
+  if point = 0
+    let vbn_v = v(vbn)
+    let vcm_v = v(vcm)
+    let bias_ma = i(vmeter_bias) * 1e3
+    let equaliser_ma = i(vmeter_equaliser) * 1e3
+    let eq_cm_v = (v(outp) + v(outn)) / 2
+    let pad_cm_v = (v(padp) + v(padn)) / 2
+    let summer_cm_v = (v(xsummers.even_p) + v(xsummers.even_n)) / 2
+    let eq_offset_zero_mv = (v(outp) - v(outn)) * 1e3
+    print vbn_v vcm_v bias_ma equaliser_ma eq_cm_v pad_cm_v summer_cm_v eq_offset_zero_mv
+  end
+  let forward_tail = @m.xequaliser.xforward_tail.msky130_fd_pr__nfet_01v8[vds] - @m.xequaliser.xforward_tail.msky130_fd_pr__nfet_01v8[vdsat]
+  let band_tail_p = @m.xequaliser.xband_tail_p.msky130_fd_pr__nfet_01v8[vds] - @m.xequaliser.xband_tail_p.msky130_fd_pr__nfet_01v8[vdsat]
+  let band_tail_n = @m.xequaliser.xband_tail_n.msky130_fd_pr__nfet_01v8[vds] - @m.xequaliser.xband_tail_n.msky130_fd_pr__nfet_01v8[vdsat]
+  let string_tail = @m.xequaliser.xstring_tail.msky130_fd_pr__nfet_01v8[vds] - @m.xequaliser.xstring_tail.msky130_fd_pr__nfet_01v8[vdsat]
+  let bleed_reference = @m.xequaliser.xbleed_reference.msky130_fd_pr__nfet_01v8[vds] - @m.xequaliser.xbleed_reference.msky130_fd_pr__nfet_01v8[vdsat]
+  let bleed_diode = abs(@m.xequaliser.xbleed_diode.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xequaliser.xbleed_diode.msky130_fd_pr__pfet_01v8[vdsat])
+  let bleed_p = abs(@m.xequaliser.xbleed_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xequaliser.xbleed_p.msky130_fd_pr__pfet_01v8[vdsat])
+  let bleed_n = abs(@m.xequaliser.xbleed_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xequaliser.xbleed_n.msky130_fd_pr__pfet_01v8[vdsat])
+  let summer_even_p = @m.xsummers.xsum_even.xtailp.msky130_fd_pr__nfet_01v8[vds] - @m.xsummers.xsum_even.xtailp.msky130_fd_pr__nfet_01v8[vdsat]
+  let summer_even_n = @m.xsummers.xsum_even.xtailn.msky130_fd_pr__nfet_01v8[vds] - @m.xsummers.xsum_even.xtailn.msky130_fd_pr__nfet_01v8[vdsat]
+  let summer_odd_p = @m.xsummers.xsum_odd.xtailp.msky130_fd_pr__nfet_01v8[vds] - @m.xsummers.xsum_odd.xtailp.msky130_fd_pr__nfet_01v8[vdsat]
+  let summer_odd_n = @m.xsummers.xsum_odd.xtailn.msky130_fd_pr__nfet_01v8[vds] - @m.xsummers.xsum_odd.xtailn.msky130_fd_pr__nfet_01v8[vdsat]
+  let unit = @m.xbias.xunit.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xunit.msky130_fd_pr__nfet_01v8[vdsat]
+  if point = 2
+    let bleed_p = 1
+    let bleed_n = 1
+  end
+  let margins = vector(13)
+  let margins[0] = forward_tail
+  let margins[1] = band_tail_p
+  let margins[2] = band_tail_n
+  let margins[3] = string_tail
+  let margins[4] = bleed_reference
+  let margins[5] = bleed_diode
+  let margins[6] = bleed_p
+  let margins[7] = bleed_n
+  let margins[8] = summer_even_p
+  let margins[9] = summer_even_n
+  let margins[10] = summer_odd_p
+  let margins[11] = summer_odd_n
+  let margins[12] = unit
+  let headroom[point] = 1000 * vecmin(margins)
+  let point_mv = headroom[point]
+  echo "headroom_point$&point = $&point_mv"
+  let forward_tail_mv = 1000 * forward_tail
+  let band_tail_mv = 1000 * band_tail_p
+  let bleed_reference_mv = 1000 * bleed_reference
+  let summer_tail_mv = 1000 * summer_even_p
+  echo "forward_tail_point$&point = $&forward_tail_mv"
+  echo "band_tail_point$&point = $&band_tail_mv"
+  echo "bleed_reference_point$&point = $&bleed_reference_mv"
+  echo "summer_tail_point$&point = $&summer_tail_mv"
+  let point = point + 1
+end
 
-alterparam code = 1
-reset
-op
-let eq_offset_top_mv = (v(outp) - v(outn)) * 1e3
-print eq_offset_top_mv
-
-alterparam calibrate = 1
-reset
-op
 let cal_equaliser_ma = i(vmeter_equaliser) * 1e3
 let cal_cm_v = (v(outp) + v(outn)) / 2
-print cal_equaliser_ma cal_cm_v
+let headroom_mv = vecmin(headroom)
+print cal_equaliser_ma cal_cm_v headroom_mv
 .endc
 .end

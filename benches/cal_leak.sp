@@ -5,11 +5,12 @@ iref vdd iref 50u
 xbias iref vbn vcm vdd 0 bias
 
 * DATA
-* 32 bits of PRBS7 at 1.6 Gb/s from 1 ns, +-200 mV per side behind 50 ohm
-* into the termination, so +-100 mV per side at the equaliser input.
+* 32 bits of PRBS7 at 1.6 Gb/s from 1 ns, +-200 mV behind 50 ohm into the p side only,
+* so +-100 mV at that equaliser input. With one side driven, the feedthrough of each half
+* does not cancel against the other, as it would between matched halves.
 vcommon common 0 1.2
 vdatap sourcep common pwl(0p -0.2 1000p -0.2 1075p 0.2 2875p 0.2 2950p -0.2 3500p -0.2 3575p 0.2 4750p 0.2 4825p -0.2 6625p -0.2 6700p 0.2 7875p 0.2 7950p -0.2 8500p -0.2 8575p 0.2 9125p 0.2 9200p -0.2 10375p -0.2 10450p 0.2 11000p 0.2 11075p -0.2 11625p -0.2 11700p 0.2 13500p 0.2 13575p -0.2 14125p -0.2 14200p 0.2 16000p 0.2 16075p -0.2 17250p -0.2 17325p 0.2 18500p 0.2 18575p -0.2 19750p -0.2 19825p 0.2 20375p 0.2 20450p -0.2)
-vdatan common sourcen pwl(0p -0.2 1000p -0.2 1075p 0.2 2875p 0.2 2950p -0.2 3500p -0.2 3575p 0.2 4750p 0.2 4825p -0.2 6625p -0.2 6700p 0.2 7875p 0.2 7950p -0.2 8500p -0.2 8575p 0.2 9125p 0.2 9200p -0.2 10375p -0.2 10450p 0.2 11000p 0.2 11075p -0.2 11625p -0.2 11700p 0.2 13500p 0.2 13575p -0.2 14125p -0.2 14200p 0.2 16000p 0.2 16075p -0.2 17250p -0.2 17325p 0.2 18500p 0.2 18575p -0.2 19750p -0.2 19825p 0.2 20375p 0.2 20450p -0.2)
+vdatan sourcen common 0
 rsourcep sourcep padp 50
 rsourcen sourcen padn 50
 xtermination padp padn vcm 0 termination

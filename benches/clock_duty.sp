@@ -15,24 +15,28 @@ rclkn sourcen clkn 50
 xbuffer clkp clkn clk0 clk180 vddclock 0 clock_buffer
 
 * LOADS
-* The tail and reset devices of a StrongARM stand in for each slicer clock input.
+* The lane's loads on each clock: two slicers, a tap latch, the deserialiser
+* and 26 fF of wire between the cells. The clock devices of a StrongARM stand
+* in for each slicer.
 .subckt slicer_clock_load clk vdd vss
-xtail vss clk vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ about 30 fF with the reset devices
-xresetp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xresetn vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xtail vss clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ the slicer's tail, drain at ground for its full gate capacitance
+xresetl vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the slicer's four reset devices
+xresetr vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xresetdp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xresetdn vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends slicer_clock_load
 
 xslicer_data_even clk0 vdd 0 slicer_clock_load
 xslicer_error_even clk0 vdd 0 slicer_clock_load
 xslicer_data_odd clk180 vdd 0 slicer_clock_load
 xslicer_error_odd clk180 vdd 0 slicer_clock_load
-xtap_latch_even 0 clk0 0 0 vdd vdd tap_even sky130_fd_sc_hd__dlxtp_1
-xtap_latch_odd 0 clk180 0 0 vdd vdd tap_odd sky130_fd_sc_hd__dlxtp_1
+xtap_latch_even 0 clk0 hold_even hold_even_b vdd 0 tap_latch
+xtap_latch_odd 0 clk180 hold_odd hold_odd_b vdd 0 tap_latch
 xdeserialiser 0 0 0 0 clk0 clk180 vdd
 + data0 data1 data2 data3 data4 data5 data6 data7
 + error0 error1 error2 error3 error4 error5 error6 error7 clk200 clk100 vdd 0 deserialiser
-cwire0 clk0 0 50f
-cwire180 clk180 0 50f
+cwire_clk0 clk0 0 26f $ 220 um of met3, as in the lane
+cwire_clk180 clk180 0 26f $ 220 um of met3, as in the lane
 
 .tran 5p 25n
 

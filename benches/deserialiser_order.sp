@@ -122,7 +122,8 @@ compose error_odd_bits values 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 
 *   from   even n-4 odd n-4 even n-3 odd n-3 even n-2 odd n-2 even n-1 odd n-1
 * The same order holds for error0..error7. Each word is sampled 2.5 ns after its
 * launching edge, where the logic samples it on clk200 rising. A data word and an
-* error word are compared on every edge.
+* error word are compared on every edge. The word outputs are dynamic while clk200
+* is high, so the data levels just before the next launch are printed as well.
 let period = 1.25n
 let last = 39
 let word_errors = 0
@@ -130,6 +131,8 @@ let words_compared = 0
 let failures = 0
 let latency = -1
 let stop = 50n
+let high_lowest = 10
+let low_highest = -10
 
 let reference = -1
 let after = 10n
@@ -148,6 +151,7 @@ while search < stop - 2.5n
     break
   end
   let sample = launch + 2.5n
+  let late = launch + 4.9n
   let n = floor((launch - period / 2 - edge0) / period)
   if sample < stop & n - 4 >= 1 & n - 1 <= last
     let k = 0
@@ -169,6 +173,16 @@ while search < stop - 2.5n
       end
       if abs(level_data - 1.8 * expected_data) > 0.45
         let word_errors = word_errors + 1
+      end
+      let level_late = level_data
+      if late < stop
+        meas tran level_late find v(data$&k) at=$&late
+      end
+      if expected_data > 0.5 & level_late < high_lowest
+        let high_lowest = level_late
+      end
+      if expected_data < 0.5 & level_late > low_highest
+        let low_highest = level_late
       end
       if abs(level_error - 1.8 * expected_error) > 0.45
         let word_errors = word_errors + 1
@@ -204,6 +218,8 @@ else
   echo "words_compared = $&words_compared"
   echo "latency_ps = $&latency_ps"
   echo "deser_ma = $&deser_ma"
+  echo "word_high_lowest_v = $&high_lowest"
+  echo "word_low_highest_v = $&low_highest"
 end
 .endc
 

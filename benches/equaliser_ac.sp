@@ -19,6 +19,12 @@ xpad_p padp corep vdd 0 pad_esd
 xpad_n padn coren vdd 0 pad_esd
 xtermination corep coren vcm 0 termination
 
+* WIRES BETWEEN CELLS
+* As in the lane's top level: the ESD strap to the termination and vbn across the front end
+cwire_corep corep 0 4f
+cwire_coren coren 0 4f
+cwire_vbn vbn 0 40f
+
 * CODES
 .param code=0 calibrate=0
 vcode0 code0 0 {vdd * (code - 2 * floor(code / 2))}

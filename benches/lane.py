@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""PRBS7 through the channel into the whole transistor lane, at one corner."""
-
 import argparse
 import os
 import pathlib
@@ -11,70 +9,61 @@ import sys
 import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import lanemeasure as measure  # noqa: E402
 import prbs  # noqa: E402
 
 FAILED = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix")
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-UI = 625e-12
+MODEL = ROOT / "build/model/paceq_model"
+UI = blocks.UI_PS * 1e-12
 BIT_RATE = 1 / UI
 
 # Bench timing. Data starts once bias, clocks and the deserialiser's reset have settled.
 FIRST_BIT = 4e-9
 RESET_RELEASE = 2e-9
+CLOCK_EARLIEST = 0.2e-9
 PREAMBLE = 16
 COMPARED = 127
 PIPELINE = 37
 
+# SIMULATOR OPTIONS
+# KLU is worth about 1.25 times on the lane. trtol stays at its default, since 15 saved 3% and moved
+# eye samples by up to 1.4 mV. The step ceiling follows the .tran step and saves no time; accuracy at
+# the sampling instants comes from the time points forced there instead.
+LANE_OPTIONS = ".option klu"
+LANE_STEP = "20p"
+
 PROBES = ["clk0", "clk180", "sum_even_p", "sum_even_n", "sum_odd_p", "sum_odd_n"]
 OUTPUTS = [f"data{n}" for n in range(8)] + ["clk200"]
-
-
-def code_sources(settings, vdd):
-    """Static CMOS levels for the codes, as the logic would hold them."""
-
-    def bits(prefix, value, width):
-        if value != int(value):
-            raise SystemExit(f"{prefix}: {value} is not a whole code")
-        magnitude = abs(int(value))
-        if magnitude >= 1 << width:
-            raise SystemExit(f"{prefix}: {value} does not fit {width} bits")
-        pins = {f"{prefix}_sign": int(value < 0)}
-        pins |= {f"{prefix}_b{n}": (magnitude >> n) & 1 for n in range(width)}
-        return pins
-
-    pins = {f"eq_code{n}": (int(settings["eq_code"]) >> n) & 1 for n in range(4)}
-    for tap in ("tap1", "tap2", "tap3"):
-        pins |= bits(tap, settings[tap], 5)
-    for name, key in (("thde", "threshold_data_even"), ("thdo", "threshold_data_odd"),
-                      ("thee", "threshold_error_even"), ("theo", "threshold_error_odd")):
-        pins |= bits(name, settings[key], 7)
-    pins["cal"] = 0
-    lines = [f"vcode_{pin} {pin} 0 {vdd if level else 0}" for pin, level in pins.items()]
-    return pins, lines
-
-
-def clock_wave(middle, swing, delay, stop):
-    """Square wave of +-swing about middle with 75 ps ramps, leaving middle upwards at delay."""
-    points = [(0.0, middle), (delay, middle)]
-    edge, level = delay, swing
-    while edge < stop:
-        points += [(edge + 75e-12, middle + level), (edge + UI, middle + level)]
-        edge, level = edge + UI, -level
-    return " ".join(f"{time:.6g} {volts:.4g}" for time, volts in points)
+CODE_KEYS = ["eq_code", "tap1", "tap2", "tap3", "threshold_data_even", "threshold_data_odd",
+             "threshold_error_even", "threshold_error_odd"]
 
 
 def lane_pins():
-    text = (ROOT / "cells/lane.spice").read_text()
-    header = text[text.index(".subckt lane"):text.index("\n*", text.index(".subckt lane"))]
-    return header.replace("\n+", " ").split()[2:]
+    ports, _ = blocks.lane_body()
+    return ports
 
 
-def deck(settings, header, netlist, corner, vdd, folder):
+def clock_first(delay):
+    """First rising clkp crossing of the bench clock, a whole number of periods before FIRST_BIT + delay."""
+    period = 2 * UI
+    return CLOCK_EARLIEST + (FIRST_BIT + delay - CLOCK_EARLIEST) % period
+
+
+def sampling_instants(instant, count):
+    """Instant of bit k on the summer outputs: its start at the EMF plus the model's instant."""
+    return [FIRST_BIT + k * UI + instant for k in range(count)]
+
+
+def deck(settings, header, netlist, corner, vdd, folder, marks, step=LANE_STEP):
     bits = prbs.lane_bits(PREAMBLE, COMPARED, PIPELINE)
     stop = FIRST_BIT + len(bits) * UI + 2e-9
-    pins, codes = code_sources(settings, vdd)
-    delay = float(settings["clock_delay_ps"]) * 1e-12
+    pins = blocks.code_pins(settings)
+    first = clock_first(settings["clock_delay"])
+    clock_p = blocks.clock_points(first, stop, vdd / 2, 0.15)
+    clock_n = blocks.clock_points(first, stop, vdd / 2, -0.15)
+    marker = [(0.0, 0.0)] + [(time, 0.0) for time in marks if 0 < time < stop] + [(stop, 0.0)]
     lines = [
         f"* paceq lane, PRBS7 at {corner}",
         f".include {header}",
@@ -89,14 +78,20 @@ def deck(settings, header, netlist, corner, vdd, folder):
         "rreset reset_source rstn 1k",
         "",
         "* CODES",
-        *codes,
+        *[f"vcode_{pin} {pin} 0 {vdd if level else 0}" for pin, level in pins.items()],
         "",
         "* CLOCK, 600 mVppd from 50 ohm per side",
         "* It starts at its mean, so the clock buffer's coupling starts charged.",
-        f"vclock_p clock_source_p 0 pwl({clock_wave(vdd / 2, 0.15, delay, stop)})",
-        f"vclock_n clock_source_n 0 pwl({clock_wave(vdd / 2, -0.15, delay, stop)})",
+        f"vclock_p clock_source_p 0 pwl({blocks.pwl_vector(clock_p)})",
+        f"vclock_n clock_source_n 0 pwl({blocks.pwl_vector(clock_n)})",
         "rclock_p clock_source_p clkp 50",
         "rclock_n clock_source_n clkn 50",
+        "",
+        "* TIME POINTS AT THE SAMPLING INSTANTS",
+        "* The corners of this idle source are breakpoints, so the summer outputs are solved exactly",
+        "* at the instants where the eye is read instead of being interpolated through the kickback.",
+        f"vmark mark 0 pwl({blocks.pwl_vector(marker)})",
+        "rmark mark 0 1k",
         "",
         "* TRANSMITTER AND CHANNEL",
         *prbs.transmitter_lines(bits, FIRST_BIT, UI, "padp", "padn"),
@@ -105,11 +100,10 @@ def deck(settings, header, netlist, corner, vdd, folder):
         "xlane " + " ".join("0" if pin == "vss" else pin for pin in lane_pins()) + " lane",
         *[f"cload_{name} {name} 0 5f" for name in (*OUTPUTS, *[f"error{n}" for n in range(8)], "clk100")],
         "",
-        "* KLU, a 20 ps ceiling on the step and a looser truncation estimate halve the run",
-        "* time against the defaults. The error control still refines every edge.",
-        ".option klu trtol=15",
-        f".tran 20p {stop:.5g}",
+        LANE_OPTIONS,
+        f".tran {step} {stop:.5g}",
         ".control",
+        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
@@ -122,11 +116,6 @@ def deck(settings, header, netlist, corner, vdd, folder):
         ".endc",
         ".end",
     ]
-    missing = [pin for pin in lane_pins() if pin not in pins and pin not in
-               ("padp", "padn", "clkp", "clkn", "iref", "rstn", "vdd", "vss", *OUTPUTS, "clk100")
-               and not pin.startswith("error")]
-    if missing:
-        raise SystemExit(f"no source for lane pins {' '.join(missing)}")
     (folder / "lane.sp").write_text("\n".join(lines) + "\n")
     return bits, stop
 
@@ -142,7 +131,17 @@ def simulate(folder):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def analyse(folder, bits, vdd, stop):
+def switching_levels(parameters, settings):
+    """Data slicer switching level of each summer at the trained threshold codes."""
+    levels = {}
+    for half in ("even", "odd"):
+        slicer = f"data_{half}"
+        code = int(settings[f"threshold_{slicer}"])
+        levels[half] = parameters["threshold"][slicer][code + blocks.THRESHOLD_RANGE] - parameters["offset"][slicer]
+    return levels
+
+
+def analyse(folder, bits, vdd, settings, parameters):
     names = ["supply_current", "pad_diff", *[f"v(xlane.{name})" for name in PROBES], *[f"v({name})" for name in OUTPUTS]]
     wave = measure.read_wrdata(folder / "lane.dat", names)
     time = wave["time"]
@@ -161,27 +160,40 @@ def analyse(folder, bits, vdd, stop):
     figures["preamble_bits"] = PREAMBLE
     figures["bits_simulated"] = len(bits)
 
-    # Summer eyes at each slicer's clock edge, against the bits sent.
-    instants = []
-    for half, clock in (("even", "clk0"), ("odd", "clk180")):
-        for edge in measure.crossings(time, wave[f"v(xlane.{clock})"], vdd / 2, rising=True):
-            if FIRST_BIT < edge < stop - 1e-9:
-                instants.append((edge, half))
-    instants.sort()
-    levels = []
-    for edge, half in instants:
-        p = measure.sample(time, wave[f"v(xlane.sum_{half}_p)"], [edge])[0]
-        n = measure.sample(time, wave[f"v(xlane.sum_{half}_n)"], [edge])[0]
-        levels.append(p - n)
-    signs = [int(level > 0) for level in levels]
-    first, _ = measure.align(bits, signs, PREAMBLE, COMPARED)
-    for half in ("even", "odd"):
-        chosen = [(levels[first + i], bits[PREAMBLE + i]) for i in range(COMPARED) if instants[first + i][1] == half]
-        figures[f"eye_{half}_mv"] = 1e3 * measure.eye_height([c[0] for c in chosen], [c[1] for c in chosen])
+    # Summer eyes at each slicer's own sampling instant, even bits on the even summer. The even
+    # slicer samples at the model's instant by construction, the odd one later by the difference
+    # of the two clock paths.
+    instant = settings["instant_ps"] * 1e-12
+    skew = (parameters["clock_path_odd_ps"] - parameters["clock_path_even_ps"]) * 1e-12
+    summers = {half: [p - n for p, n in zip(wave[f"v(xlane.sum_{half}_p)"], wave[f"v(xlane.sum_{half}_n)"])]
+               for half in ("even", "odd")}
+    window = range(PREAMBLE, PREAMBLE + COMPARED)
+    instants = sampling_instants(instant, len(bits))
+    own = [instants[k] + (skew if k % 2 else 0.0) for k in range(len(bits))]
+    switching = switching_levels(parameters, settings)
+    samples = {}
+    for name, times in (("own", own), ("model", instants)):
+        samples[name] = [measure.sample(time, summers["even" if k % 2 == 0 else "odd"], [times[k]])[0] for k in window]
+    for half, parity in (("even", 0), ("odd", 1)):
+        for name, prefix in (("own", "eye"), ("model", "eye_at_model_instant")):
+            chosen = [(samples[name][i], bits[k]) for i, k in enumerate(window) if k % 2 == parity]
+            figures[f"{prefix}_{half}_mv"] = 1e3 * measure.eye_height([c[0] for c in chosen], [c[1] for c in chosen])
 
-    # Residual cursors at the slicer inputs, both halves together
-    window = range(first, first + COMPARED)
-    residual = measure.cursors([levels[i] for i in window], [bits[PREAMBLE + i - first] for i in window])
+    # Eye centre of each summer, as the model finds its own
+    offsets = []
+    for half, parity in (("even", 0), ("odd", 1)):
+        chosen = [k for k in window if k % 2 == parity]
+        shifts = [step * 5e-12 for step in range(-125, 126)]
+        openings = []
+        for shift in shifts:
+            values = measure.sample(time, summers[half], [instants[k] + shift for k in chosen])
+            openings.append(measure.eye_opening(values, [bits[k] for k in chosen], switching[half]))
+        centre = measure.eye_centre(shifts, openings)
+        offsets.append(abs(centre) / UI)
+    figures["sampling_offset_ui"] = max(offsets)
+
+    # Residual cursors at the summer outputs, both halves together
+    residual = measure.cursors(samples["own"], [bits[k] for k in window])
     for k in (-1, 0, 1, 2, 3):
         figures[f"cursor_{'pre' if k < 0 else k}_mv"] = 1e3 * residual[k]
 
@@ -190,35 +202,91 @@ def analyse(folder, bits, vdd, stop):
     before = [abs(value) for t, value in zip(time, wave["pad_diff"]) if 1e-9 < t < FIRST_BIT - 50e-12]
     figures["pad_diff_before_mv"] = 1e3 * max(before)
     figures["latency_bits"] = offset
-    return figures
+    return figures, samples["model"]
+
+
+def run_model(folder):
+    if not MODEL.exists():
+        raise SystemExit(f"{MODEL} is not built (make model)")
+    done = subprocess.run([str(MODEL), "--params", "params.txt", "--settings-out", "trained.toml"], cwd=folder,
+                          capture_output=True, text=True)
+    (folder / "model.log").write_text(done.stdout)
+    (folder / "model.err").write_text(done.stderr)
+    if done.returncode != 0:
+        raise SystemExit(f"the link model failed in {folder}: {done.stderr.strip()[-400:]}")
+    return model_results(folder)
+
+
+def model_results(folder):
+    """The model's figures from model.log and its settings from trained.toml."""
+    figures = {}
+    for line in (folder / "model.log").read_text().splitlines():
+        name, _, value = line.partition("=")
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            continue
+    settings = tomllib.loads((folder / "trained.toml").read_text())
+    missing = [key for key in (*CODE_KEYS, "instant_ps") if key not in settings]
+    if missing:
+        raise SystemExit(f"the model's settings hold no {', '.join(missing)}")
+    return figures, settings
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--settings", default=str(ROOT / "benches/lane_settings.toml"))
-    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
-                        help="override one entry of the settings file")
+    parser.add_argument("--model", action="store_true", help="block runs and the link model only")
+    parser.add_argument("--step", default=LANE_STEP, help="ceiling on the lane's time step, as a .tran step")
+    parser.add_argument("--samples-out", help="write the summer samples at the instants to this file")
+    parser.add_argument("--from-run", help="take params.txt and the model's results from this earlier run folder")
     args = parser.parse_args()
 
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     if not header or not netlist:
         raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and the cells")
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
-    settings = tomllib.loads(pathlib.Path(args.settings).read_text())
-    for entry in args.set:
-        name, _, value = entry.partition("=")
-        if name not in settings or not value:
-            raise SystemExit(f"--set {entry}: not NAME=VALUE with a NAME of {args.settings}")
-        settings[name] = float(value)
+    # BLOCK RUNS AND MODEL
+    if args.from_run:
+        earlier = pathlib.Path(args.from_run).resolve()
+        parameters = measure.read_parameters(earlier / "params.txt")
+        model, settings = model_results(earlier)
+    else:
+        try:
+            text = blocks.characterise(header, netlist, corner, vdd, folder)
+        except (blocks.BlockError, measure.MeasureError) as error:
+            raise SystemExit(f"block runs at {corner}: {error}")
+        (folder / "params.txt").write_text(text)
+        parameters = measure.read_parameters(folder / "params.txt")
+        model, settings = run_model(folder)
+    for name in ("clock_path_even_ps", "clock_path_odd_ps", "aperture_ps", "pad_delay_ps", "deserialiser_ps"):
+        print(f"{name} = {parameters[name]:.6g}")
+    # The lane prints its own eyes under the same names, so there the model's carry a prefix.
+    prefix = "" if args.model else "model_"
+    for name, value in model.items():
+        print(f"{prefix}{name} = {value:.6g}")
+    if args.model:
+        return
 
-    bits, stop = deck(settings, header, netlist, corner, vdd, folder)
+    # TRANSISTOR LANE
+    delay = measure.bench_clock_delay_ps(settings["instant_ps"], parameters["clock_path_even_ps"], blocks.UI_PS)
+    settings["clock_delay"] = delay * 1e-12
+    skew = (parameters["clock_path_odd_ps"] - parameters["clock_path_even_ps"]) * 1e-12
+    marks = sampling_instants(settings["instant_ps"] * 1e-12, PREAMBLE + COMPARED + PIPELINE)
+    marks = sorted(marks + [time + skew for k, time in enumerate(marks) if k % 2])
+    bits, _ = deck(settings, header, netlist, corner, vdd, folder, marks, args.step)
     seconds = simulate(folder)
-    figures = analyse(folder, bits, vdd, stop)
+    figures, samples = analyse(folder, bits, vdd, settings, parameters)
+    figures["clock_delay_ps"] = delay
     figures["cpu_seconds_per_bit"] = seconds / len(bits)
+    errors = [abs(model[f"eye_{half}_mv"] - figures[f"eye_at_model_instant_{half}_mv"]) /
+              max(abs(figures[f"eye_at_model_instant_{half}_mv"]), 1.0) for half in ("even", "odd")]
+    figures["model_eye_error_pct"] = 100 * max(errors)
+    if args.samples_out:
+        pathlib.Path(args.samples_out).write_text("".join(f"{value:.9g}\n" for value in samples))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,6 +1,7 @@
 """Measurements on the lane's transient: bit alignment, eye at the sampling instant, energy."""
 
 import math
+import pathlib
 
 
 class MeasureError(ValueError):
@@ -8,16 +9,19 @@ class MeasureError(ValueError):
 
 
 # WAVEFORM FILES
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, names, scale="time"):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    The scale column (time, or v-sweep for a DC sweep) is returned as "time"."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"no waveform file {path}: {error}") from None
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: no header line starting with time")
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: no header line starting with {scale}")
+    header[0] = "time"
     lowered = [column.lower() for column in header]
     missing = [name for name in names if name.lower() not in lowered]
     if missing:
@@ -35,6 +39,8 @@ def read_wrdata(path, names):
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number") from None
     times = columns["time"]
+    if scale != "time":
+        return columns
     if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise MeasureError(f"{path}: time goes back")
     # ngspice writes a breakpoint twice; the later row holds.
@@ -166,3 +172,272 @@ def cursors(samples, bits, before=1, after=3):
     found = {k: float(solution[1 + k + before]) for k in range(-before, after + 1)}
     found["offset"] = float(solution[0])
     return found
+
+
+# BLOCK RUNS
+def code_table(codes, values, span):
+    """Values ordered by code from -span to +span, each code exactly once."""
+    if len(codes) != len(values):
+        raise MeasureError("code_table needs one value for each code")
+    table = {}
+    for code, value in zip(codes, values):
+        whole = round(code)
+        if abs(code - whole) > 1e-6 or not -span <= whole <= span:
+            raise MeasureError(f"code {code} is not a whole code within +-{span}")
+        if whole in table:
+            raise MeasureError(f"code {whole} appears twice")
+        table[whole] = value
+    missing = [code for code in range(-span, span + 1) if code not in table]
+    if missing:
+        raise MeasureError(f"no value for codes {missing[:5]}")
+    return [table[code] for code in range(-span, span + 1)]
+
+
+def tap_steps(sweep, span):
+    """Summer output change against code 0 for each tap and summer, from a nested sweep of code and tap.
+
+    sweep holds the columns even, odd, v(tap_which) and v(tap_value)."""
+    steps = {"even": {}, "odd": {}}
+    which = [round(value) for value in sweep["v(tap_which)"]]
+    for tap in (1, 2, 3):
+        rows = [index for index, chosen in enumerate(which) if chosen == tap]
+        codes = [sweep["v(tap_value)"][index] for index in rows]
+        for summer in steps:
+            table = code_table(codes, [sweep[summer][index] for index in rows], span)
+            steps[summer][tap] = [value - table[span] for value in table]
+    return steps
+
+
+def pulse_record(times, values, bit_start, start, step, count):
+    """(response - response at rest) / 2, from bit_start + start every step, count samples.
+
+    The response at bit_start, before the pulse has reached the output, is the rest level."""
+    if count <= 0 or step <= 0:
+        raise MeasureError("a pulse record needs a positive step and count")
+    rest = sample(times, values, [bit_start])[0]
+    instants = [bit_start + start + n * step for n in range(count)]
+    return [(value - rest) / 2 for value in sample(times, values, instants)]
+
+
+def half_step_time(times, values):
+    """First time a step passes halfway from its first to its last value."""
+    first, last = values[0], values[-1]
+    if abs(last - first) < 1e-9:
+        raise MeasureError("the waveform holds no step")
+    found = crossings(times, values, 0.5 * (first + last), rising=last > first)
+    if not found:
+        raise MeasureError("the step never passes halfway")
+    return found[0]
+
+
+def rise_delay_ps(pulse, step_ps):
+    """Time of the first crossing of half the pulse peak, from the record's start."""
+    peak = max(pulse)
+    if peak <= 0:
+        raise MeasureError("the pulse has no positive peak")
+    found = crossings([n * step_ps for n in range(len(pulse))], pulse, peak / 2, rising=True)
+    if not found:
+        raise MeasureError("the pulse never reaches half its peak")
+    return found[0]
+
+
+def frontend_gain(pulse, step_ps, unit_interval_ps, emf_step):
+    """Low-frequency gain from EMF differential to summer, from the pulse of an EMF bit of emf_step.
+
+    A step is the sum of pulses every UI, each twice the record, so its settled value is twice the
+    pulse's area over one UI."""
+    gain = 2 * sum(pulse) * step_ps / unit_interval_ps / emf_step
+    if not gain > 0:
+        raise MeasureError(f"the frontend gain {gain:g} is not positive")
+    return gain
+
+
+def switching_level(samples, decisions):
+    """Input level at which a slicer turns from 0 to 1, from samples and their decisions.
+
+    The level is the one that the fewest samples contradict, the middle of the widest such gap
+    between neighbouring samples, so a sample or two disturbed by kickback does not move it far."""
+    if len(samples) != len(decisions) or not samples:
+        raise MeasureError("switching_level needs one decision for each sample")
+    if all(decisions) or not any(decisions):
+        raise MeasureError("the slicer never changed its decision over the levels tried")
+    ordered = sorted(zip(samples, decisions))
+    best = None
+    for index in range(1, len(ordered)):
+        low, high = ordered[index - 1][0], ordered[index][0]
+        wrong = sum(1 for _, decided in ordered[:index] if decided) + sum(1 for _, decided in ordered[index:] if not decided)
+        if best is None or (wrong, low - high) < best[:2]:
+            best = (wrong, low - high, 0.5 * (low + high))
+    if best[0] > len(samples) // 4:
+        raise MeasureError(f"{best[0]} of {len(samples)} decisions disagree with any one switching level")
+    return best[2]
+
+
+def aperture_ps(balanced_ps, unbalanced_ps, ratio, earlier, resolution_ps):
+    """Width of a boxcar sampling window from the times at which the decision flips.
+
+    The unbalanced step starts ratio times further from the switching level than it ends, so it must
+    arrive (1/2 - 1/(ratio + 1)) of the window earlier than the balanced one. earlier is False when
+    the step ends far from the switching level instead, and so flips later. A shift on the wrong
+    side within the searches' resolution reads as no aperture; beyond it, the measurement fails."""
+    shift = balanced_ps - unbalanced_ps if earlier else unbalanced_ps - balanced_ps
+    if shift < -resolution_ps:
+        raise MeasureError(f"the unbalanced step flipped {abs(shift):.1f} ps on the wrong side of the balanced one")
+    return max(shift, 0.0) / (0.5 - 1 / (ratio + 1))
+
+
+def instants(first, period, stop):
+    """first + n period for every n that lands inside 0..stop."""
+    if period <= 0:
+        raise MeasureError("the period must be positive")
+    start = first - math.floor(first / period) * period
+    count = int((stop - start) / period) + 1
+    return [start + n * period for n in range(count) if start + n * period <= stop]
+
+
+def settled_fraction(before, at, after):
+    """Share of a step from before to after that is reached at the instant."""
+    if abs(after - before) < 1e-6:
+        raise MeasureError("the tap made no step to measure")
+    return (at - before) / (after - before)
+
+
+def deserialiser_delay(bits, words, edges, sampled):
+    """Mean time from the sampling instant of each word's data0 bit to the edge that holds the word.
+
+    bits[k] was sampled at sampled[k]; words[w], with bit 0 first, is held at edges[w]. The word
+    boundary is the one shift of the received stream that matches the bits sent, which must put
+    data0 on an even bit."""
+    if len(words) != len(edges) or len(bits) != len(sampled):
+        raise MeasureError("deserialiser_delay needs one edge a word and one instant a bit")
+    received = words_to_bits(words)
+    _check_bits(bits, "sent bits")
+    matches = []
+    for shift in range(-len(bits), len(received)):
+        pairs = [(received[j], bits[j - shift]) for j in range(len(received)) if 0 <= j - shift < len(bits)]
+        if len(pairs) >= 16 and all(a == b for a, b in pairs):
+            matches.append(shift)
+    if len(matches) != 1:
+        raise MeasureError(f"{len(matches)} word alignments match the bits sent, one expected")
+    shift = matches[0]
+    if shift % 2:
+        raise MeasureError("data0 holds a bit of the odd slicer")
+    delays = [edges[w] - sampled[8 * w - shift] for w in range(len(words)) if 0 <= 8 * w - shift < len(bits)]
+    if max(delays) - min(delays) > 50e-12:
+        raise MeasureError("the words are not held at one delay after their bits")
+    return sum(delays) / len(delays)
+
+
+# STEP CHECK
+def read_samples(path):
+    """One number a line."""
+    try:
+        lines = [line for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
+        values = [float(line) for line in lines]
+    except OSError as error:
+        raise MeasureError(f"no sample file {path}: {error}") from None
+    except ValueError:
+        raise MeasureError(f"{path}: not one number a line") from None
+    if not values:
+        raise MeasureError(f"{path}: no samples")
+    return values
+
+
+def largest_difference(first, second):
+    """Largest magnitude of the difference between two runs' samples of the same bits."""
+    if len(first) != len(second) or not first:
+        raise MeasureError(f"{len(first)} and {len(second)} samples cannot be compared")
+    return max(abs(a - b) for a, b in zip(first, second))
+
+
+# BENCH CLOCK
+def bench_clock_delay_ps(instant_ps, clock_path_ps, unit_interval_ps):
+    """Time of a clkp rising crossing after the start of bit 0 at the EMF, within 0..2 UI.
+
+    The even slicer then samples even bits at their start plus the instant; nothing else is added."""
+    period = 2 * unit_interval_ps
+    return (instant_ps - clock_path_ps) % period
+
+
+# EYE CENTRE
+def eye_opening(samples, bits, switching):
+    """Least distance of the samples from the switching level, on the side of their bits."""
+    if len(samples) != len(bits) or not samples:
+        raise MeasureError("eye_opening needs one bit for each sample")
+    _check_bits(bits, "eye bits")
+    ones = [value for value, bit in zip(samples, bits) if bit]
+    zeros = [value for value, bit in zip(samples, bits) if not bit]
+    if not ones or not zeros:
+        raise MeasureError("eye_opening needs both ones and zeros")
+    return min(min(ones) - switching, switching - max(zeros))
+
+
+def eye_centre(shifts, openings):
+    """Midpoint between the two edges where the opening falls to zero on either side of its largest value.
+
+    The edges are interpolated between the shifts tried; an eye open at either end of them fails."""
+    if len(shifts) != len(openings) or len(shifts) < 3:
+        raise MeasureError("eye_centre needs one opening for each of three or more shifts")
+    if any(later <= earlier for earlier, later in zip(shifts, shifts[1:])):
+        raise MeasureError("the shifts must rise")
+    best = max(range(len(openings)), key=lambda index: openings[index])
+    if openings[best] <= 0:
+        raise MeasureError("the eye is shut at every shift")
+
+    def edge(direction):
+        index = best
+        while 0 <= index + direction < len(openings) and openings[index + direction] > 0:
+            index += direction
+        outside = index + direction
+        if not 0 <= outside < len(openings):
+            raise MeasureError("the eye is still open at the end of the shifts tried")
+        share = openings[index] / (openings[index] - openings[outside])
+        return shifts[index] + share * (shifts[outside] - shifts[index])
+
+    return 0.5 * (edge(-1) + edge(+1))
+
+
+# PARAMETER FILE
+def read_parameters(path):
+    """Scalars, tables and settling fractions of a model parameter file."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"no parameter file {path}: {error}") from None
+    found = {"threshold": {}, "offset": {}, "tap_settle": {}}
+    for number, line in enumerate(lines, 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        try:
+            if words[0] in ("threshold", "offset") and len(words) >= 3:
+                values = [float(word) for word in words[2:]]
+                found[words[0]][words[1]] = values if words[0] == "threshold" else values[0]
+            elif words[0] == "tap_settle" and len(words) == 3:
+                found["tap_settle"][int(words[1])] = float(words[2])
+            elif words[0] in ("pulse", "frontend", "tap"):
+                continue
+            elif len(words) == 2 and words[0] != "corner":
+                found[words[0]] = float(words[1])
+            elif words[0] == "corner" and len(words) == 2:
+                found["corner"] = words[1]
+            else:
+                raise ValueError
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a parameter record") from None
+    needed = ["clock_path_even_ps", "clock_path_odd_ps", "aperture_ps", "pad_delay_ps", "deserialiser_ps"]
+    missing = [name for name in needed if name not in found]
+    missing += [f"threshold {name}" for name in ("data_even", "data_odd") if len(found["threshold"].get(name, [])) != 255]
+    missing += [f"offset {name}" for name in ("data_even", "data_odd") if name not in found["offset"]]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) != 4 or sys.argv[1] != "compare":
+        raise SystemExit("usage: lanemeasure.py compare SAMPLES SAMPLES")
+    difference = largest_difference(read_samples(sys.argv[2]), read_samples(sys.argv[3]))
+    print(f"largest_difference_mv = {1e3 * difference:.4g}")

@@ -21,6 +21,12 @@ vcode code 0 {vdd}
 vcal cal 0 0
 xequaliser corep coren outp outn code code code code cal vbn vdd 0 equaliser
 
+* WIRES BETWEEN CELLS
+* As in the lane's top level: the ESD strap to the termination and vbn across the front end
+cwire_corep corep 0 4f
+cwire_coren coren 0 4f
+cwire_vbn vbn 0 40f
+
 * SUMMERS
 .include summer_load.inc
 xsummers outp outn vbn vdd 0 summer_load

@@ -1,27 +1,53 @@
-slicer offset after the trim search
+slicer offset after the trim search, driven through the equaliser and the even summer
 
 vdd vdd 0 {vdd}
 
 * BIAS
-* Kit-device copy of the bias cell's unit, fed from the 50 uA reference
-iref vdd vbn 50u
-xbiasunit vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+iref vdd iref 50u
+xbias iref vbn vcm vdd 0 bias
+cwire_vbn vbn 0 40f
+
+* INPUT
+* The test differential is an EMF about the termination's own centre tap,
+* 50 ohm per side, as the board's coupling capacitors leave it. The pads are
+* left out because their diodes' internal series resistance multiplies the
+* Newton iterations by ten, and they carry no current here.
+vinp sourcep vcm 0
+vinn vcm sourcen 0
+rinp sourcep corep 50
+rinn sourcen coren 50
+cwire_corep corep 0 4f
+cwire_coren coren 0 4f
+xtermination corep coren vcm 0 termination
+
+* EQUALISER AT CODE 0
+xequaliser corep coren equalp equaln 0 0 0 0 0 vbn vdd 0 equaliser
+cwire_equalp equalp 0 20f
+cwire_equaln equaln 0 20f
+
+* EVEN SUMMER
+* Tap DACs at code 0 as during calibration. Tap 2 is the slicer's own decision,
+* tap 1 and tap 3 are held.
+xsummer equalp equaln sump sumn vdd 0 q qb vdd 0 t1pos t1neg t2pos t2neg t3pos t3neg vbn vdd 0 summer
+xtap1 0 0 0 0 0 0 t1pos t1neg vbn vdd 0 tap_dac
+xtap2 0 0 0 0 0 0 t2pos t2neg vbn vdd 0 tap_dac
+xtap3 0 0 0 0 0 0 t3pos t3neg vbn vdd 0 tap_dac
+
+* ODD SUMMER
+* Loads the equaliser and takes the decision as its tap 1. Its tap pairs have
+* their sources at vdd, so they stay off without tap DACs.
+xsummerodd equalp equaln oddp oddn q qb 0 0 0 0 vdd vdd vdd vdd vdd vdd vbn vdd 0 summer
 
 * CLOCK
 vclock clocksource 0 pulse(0 {vdd} 0.2n 60p 60p 565p 1.25n)
 rclock clocksource clockin 50
 xclockdriver1 clockin 0 0 vdd vdd clockb sky130_fd_sc_hd__clkinv_2
 xclockdriver2 clockb 0 0 vdd vdd clk sky130_fd_sc_hd__clkinv_4
-
-* INPUT
-* The summer output is stood in for by a source behind its 500 ohm load.
-vinp sourcep 0 1.4
-vinn sourcen 0 1.4
-rinp sourcep inp 500
-rinn sourcen inn 500
+cwire_clk clk 0 26f
+xholdeven 0 clk holdq holdqb vdd 0 tap_latch
 
 * SLICER AND TRIM
-xslicer inp inn thp thn clk q qb vdd 0 slicer
+xslicer sump sumn thp thn clk q qb vdd 0 slicer
 xtrim sign b0 b1 b2 b3 b4 b5 b6 thp thn vbn vdd 0 threshold_dac
 vsign sign 0 0
 vb0 b0 0 0
@@ -32,20 +58,22 @@ vb4 b4 0 0
 vb5 b5 0 0
 vb6 b6 0 0
 
-* LOADS
-* Tap pairs of both summers, the tap latch and the deserialiser input
-xtap1p tapdrain1 q taptail1 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtap1n tapdrain1 qb taptail1 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtap2p tapdrain2 q taptail2 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtap2n tapdrain2 qb taptail2 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vtapdrain1 tapdrain1 0 1.4
-vtapdrain2 tapdrain2 0 1.4
-xtapsource1 taptail1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtapsource2 taptail2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtaplatch q clk 0 0 vdd vdd taplatchq sky130_fd_sc_hd__dlxtp_1
-xdeserialiser clk q 0 0 vdd vdd deserialiserq sky130_fd_sc_hd__dfxtp_1
-cwireq q 0 10f
-cwireqb qb 0 10f
+* ERROR SLICER
+xerror sump sumn therrp therrn clk errorq errorqb vdd 0 slicer
+xerrortrim 0 0 0 0 0 0 0 0 therrp therrn vbn vdd 0 threshold_dac
+
+* DECISION LOADS
+* The odd half's tap latch is held closed. Kit-device copies of the
+* deserialiser's input and clock inverters.
+xholdodd q 0 oddholdq oddholdqb vdd 0 tap_latch
+xdeserialisern deserialiserq q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdeserialiserp deserialiserq q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdeserialisererrorn deserialisererrorq errorq 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdeserialisererrorp deserialisererrorq errorq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdeserialiserclockn deserialiserclock clk 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdeserialiserclockp deserialiserclock clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwire_q q 0 14f $ 12 fF of lane wire and 2 fF inside the deserialiser
+cwire_errorq errorq 0 14f $ 12 fF of lane wire and 2 fF inside the deserialiser
 
 .control
 set num_threads=1
@@ -55,6 +83,40 @@ op
 let supplyvector = v(vdd)
 set supply = "$&supplyvector"
 
+* GAIN TO THE SLICER INPUT
+* Every voltage of the search is an EMF at the pads, and is scaled by this
+* gain so that the windows and figures stay at the slicer input.
+alter vinp dc = 0.01
+alter vinn dc = 0.01
+op
+let plusvector = v(sump) - v(sumn)
+set plus = "$&plusvector"
+let commonvector = (v(sump) + v(sumn))/2
+set common = "$&commonvector"
+alter vinp dc = -0.01
+alter vinn dc = -0.01
+op
+let gainvector = ($plus - v(sump) + v(sumn))/0.04
+set gain = "$&gainvector"
+
+* THRESHOLD STEP
+* The step at the DAC output, from its difference at codes 0 and 16
+alter vsign dc = 0
+foreach k 0 1 2 3 5 6
+  alter vb$k dc = 0
+end
+alter vb4 dc = 0
+alter vinp dc = 0
+alter vinn dc = 0
+op
+let zerovector = v(thp) - v(thn)
+set thresholdzero = "$&zerovector"
+alter vb4 dc = $supply
+op
+let stepvector = (v(thp) - v(thn) - $thresholdzero)/16
+set trimstep = "$&stepvector"
+alter vb4 dc = 0
+
 * STATE
 * Phase 1 finds the raw offset by bisection at code 0. Phase 2 steps the trim
 * one code at a time from 0 until the decision flips, and phase 3 finds the
@@ -62,8 +124,10 @@ set supply = "$&supplyvector"
 * bound the run time, since the bench has no noise.
 set phase = 1
 set code = 0
-set low = -0.128
-set high = 0.128
+let lowvector = -0.128/$gain
+let highvector = 0.128/$gain
+set low = "$&lowvector"
+set high = "$&highvector"
 set step = 0
 set first = -1
 set vin = 0
@@ -76,8 +140,8 @@ while $phase < 4
     set vin = "$&middle"
   end
   let halfin = $vin/2
-  alter vinp dc = 1.4 + $&halfin
-  alter vinn dc = 1.4 - $&halfin
+  alter vinp dc = $&halfin
+  alter vinn dc = $&halfin
   let magnitude = abs($code)
   if $code < 0
     alter vsign dc = $supply
@@ -105,18 +169,19 @@ while $phase < 4
     let nextstep = $step + 1
     set step = "$&nextstep"
     if $phase = 1
-      if $step = 8
-        let rawmv = 1000*($low + $high)/2
+      if $step = 6
+        let rawvector = $gain*($low + $high)/2
+        let rawmv = 1000*rawvector
         set raw = "$&rawmv"
         set rawinrange = 1
-        if abs(rawmv) gt 126
+        if abs(rawmv) gt 120
           set rawinrange = 0
         end
         set phase = 2
         set vin = 0
       end
     else
-      if $step = 7
+      if $step = 6
         set phase = 4
       end
     end
@@ -128,8 +193,10 @@ while $phase < 4
     end
     if $first <> $&one
       set phase = 3
-      set low = -0.016
-      set high = 0.016
+      let lowvector = -0.016/$gain
+      let highvector = 0.016/$gain
+      set low = "$&lowvector"
+      set high = "$&highvector"
       set step = 0
     else
       let nextcode = $code + 2*one - 1
@@ -144,9 +211,9 @@ end
 
 * FIGURES
 if $phase = 4
-  let residual = ($low + $high)/2
+  let residual = $gain*($low + $high)/2
   let offsetmv = abs(1000*residual)
-  if abs(residual) gt 0.0158
+  if abs(residual) gt 0.0157
     echo "residual offset is beyond the bisection range"
     set phase = 5
   end
@@ -159,6 +226,14 @@ if $phase = 4
   end
   echo "trim_code = $code"
   echo "offset_mv = $&offsetmv"
+  let thresholdstepmv = 1000*abs($trimstep)
+  echo "threshold_step_mv = $&thresholdstepmv"
+  if $code <> 0
+    let trimstepmv = abs($raw - 1000*residual)/abs($code)
+    echo "trim_step_mv = $&trimstepmv"
+  end
+  echo "input_gain = $gain"
+  echo "input_common_mode_v = $common"
 end
 .endc
 .end

@@ -4,8 +4,14 @@ vdd vdd 0 {vdd}
 iref vdd iref 50u
 xbias iref vbn vcm vdd 0 bias
 
+* FRONT END
+* The equaliser at the lane's code 8 sets the summer input common mode at this corner.
+xtermination corep coren vcm 0 termination
+xequaliser corep coren equal_p equal_n 0 0 0 high 0 vbn vdd 0 equaliser
+
 * INPUTS
-* Equaliser output level through its load resistance.
+* Equaliser output level through its load resistance. Every level below is moved to
+* the equaliser's own common mode before any figure is taken.
 vcommon common 0 1.45
 vplus plus 0 dc 1.47 ac 0.5
 vminus minus 0 dc 1.43 ac 0.5 180
@@ -44,8 +50,28 @@ xgainplus inplus inminus outp4 outn4 0 0 0 0 0 0 vbn vdd vdd 0 copy
 xgainminus inminus inplus outp5 outn5 0 0 0 0 0 0 vbn vdd vdd 0 copy
 xlargeplus inlarge insmall outp6 outn6 0 0 0 0 0 0 vbn vdd vdd 0 copy
 xlargeminus insmall inlarge outp7 outn7 0 0 0 0 0 0 vbn vdd vdd 0 copy
+xsweep inzp inzn outp8 outn8 0 sweep0 sweep1 sweep2 sweep3 sweep4 vbn vdd vdd 0 copy
+vsweep0 sweep0 0 0
+vsweep1 sweep1 0 0
+vsweep2 sweep2 0 0
+vsweep3 sweep3 0 0
+vsweep4 sweep4 0 0
 
 .control
+set num_threads=1
+
+* EQUALISER COMMON MODE
+op
+let supplyvector = v(vdd)
+set supply = "$&supplyvector"
+let equalisercm = (v(equal_p) + v(equal_n))/2
+set common = "$&equalisercm"
+alter vcommon dc = $common
+alter vplus dc = $common + 0.02
+alter vminus dc = $common - 0.02
+alter vlarge dc = $common + 0.145
+alter vsmall dc = $common - 0.145
+
 op
 let zero = v(outp0) - v(outn0)
 let tap_lsb_mv = 1000 * (zero - (v(outp1) - v(outn1)))
@@ -58,6 +84,44 @@ let summer_compression_db = 20 * log10(large_gain / summer_gain)
 let summer_cm_v = (v(outp0) + v(outn0)) / 2
 let summer_ma = 1000 * i(vsense)
 print tap_lsb_mv tap_full_mv tap_full_pos_mv tap_full_neg_mv summer_gain summer_compression_db summer_cm_v summer_ma
+echo "equaliser_cm_v = $common"
+
+* STEP ERROR
+* Every positive code in turn on one more copy. The worst step is compared with the
+* mean step of the full range, in steps.
+let nominal = tap_full_pos_mv/31000
+set nominaltext = "$&nominal"
+set zerotext = "$&zero"
+set previous = 0
+set largest = 0
+set smallest = 1
+let code = 1
+while code < 32
+  foreach k 0 1 2 3 4
+    let bit = floor(code/2^$k) - 2*floor(code/2^($k + 1))
+    let level = $supply*bit
+    alter vsweep$k dc = $&level
+  end
+  set codetext = "$&code"
+  op
+  let level = $zerotext - (v(outp8) - v(outn8))
+  let stepsize = (level - $previous)/$nominaltext
+  set previous = "$&level"
+  if stepsize > $largest
+    set largest = "$&stepsize"
+  end
+  if stepsize < $smallest
+    set smallest = "$&stepsize"
+  end
+  let code = $codetext + 1
+end
+let worst = $largest - 1
+if 1 - $smallest > worst
+  let worst = 1 - $smallest
+end
+echo "tap_largest_step_lsb = $largest"
+echo "tap_smallest_step_lsb = $smallest"
+echo "tap_worst_step_error_lsb = $&worst"
 
 * BANDWIDTH
 ac dec 50 10meg 20g

@@ -3,29 +3,34 @@
 * CAL CONTROL
 xinvert_p enable cal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvert_n enable cal vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* While cal is high the tail gates and the bandpass gate bias are grounded and the cascode
-* gates (on enable) are low, so input data cannot reach the outputs through gate overlap.
-xpass vbn enable tailgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xground tailgate cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdecouple_tailgate tailgate vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xdecouple_enable enable vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
+* TAIL BIAS
+* The tails sit on vbn in both cal states, because recharging a switched tail gate on release
+* would pull vbn down for every block sharing it.
+xdecouple_vbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF against the tail drains' kick at cal release
+
+* PAIR CUT-OFF
+* While cal is asserted these lift the common-source nodes well above the input common mode
+* less a threshold, so both pairs are off and the tails keep their current. The cascodes (on
+* enable) are off too, so the outputs rest at vdd with no data on them.
+xlift_forward forward_tail enable vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.75 mA with about 0.35 V drop at ss_cold
+xlift_band_p bandsource_p enable vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 mA with about 0.35 V drop at ss_cold
+xlift_band_n bandsource_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 mA with about 0.35 V drop at ss_cold
+
 * BANDPASS GATE BIAS
-xstring_switch stringtop cal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstring stringtop bandgate vss sky130_fd_pr__res_high_po w=1 l=22 $ 7.5 kohm, bandgate near 1.29 V
-xstring_tail bandgate tailgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
-xbandgate_off bandgate cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstring vdd bandgate vss sky130_fd_pr__res_high_po w=1 l=22 $ 7.5 kohm, bandgate near 1.4 V at tt
+xstring_tail bandgate vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
 xdecouple_bandgate bandgate vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * FEEDFORWARD PAIR
 * Every multiplied device also sets mult, because the kit's mismatch model divides by mult and
 * ignores m.
-xforward_p sumn inp forward_p vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=48 mult=48 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 60 um2 for 1 mV sigma, short for headroom
-xforward_n sump inn forward_n vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=48 mult=48 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 60 um2 for 1 mV sigma, short for headroom
-xdegenerate_p forward_p forward_tail vss sky130_fd_pr__res_high_po w=8 l=11 $ 500 ohm, unity gain into 710 ohm
-xdegenerate_n forward_n forward_tail vss sky130_fd_pr__res_high_po w=8 l=11 $ 500 ohm, unity gain into 710 ohm
-xforward_tail forward_tail tailgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=16 mult=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 units, 0.75 mA
+xforward_p sumn inp forward_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=48 mult=48 nf=1 ad=1.45 as=2.9 pd=10.58 ps=20.58 $ 240 um2 for matching, two fingers round one drain to halve the sum-node junction
+xforward_n sump inn forward_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=48 mult=48 nf=1 ad=1.45 as=2.9 pd=10.58 ps=20.58 $ 240 um2 for matching, two fingers round one drain to halve the sum-node junction
+xdegenerate_p forward_p forward_tail vss sky130_fd_pr__res_high_po w=16 l=22 $ 500 ohm, unity gain into 710 ohm, 350 um2 for matching
+xdegenerate_n forward_n forward_tail vss sky130_fd_pr__res_high_po w=16 l=22 $ 500 ohm, unity gain into 710 ohm, 350 um2 for matching
+xforward_tail forward_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=16 mult=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 units, 0.75 mA
 
 * BANDPASS INPUT NETWORK
 xhighpass_cp inp highpass_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
@@ -39,8 +44,8 @@ xlowpass_c band_p band_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF beside the ga
 * BANDPASS PAIR
 xband_p sumn band_p bandsource_p vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=12 mult=12 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 8 mS for the top code
 xband_n sump band_n bandsource_n vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=12 mult=12 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 8 mS for the top code
-xband_tail_p bandsource_p tailgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 mult=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 units, 0.49 mA
-xband_tail_n bandsource_n tailgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 mult=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 units, 0.49 mA
+xband_tail_p bandsource_p vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=12 mult=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 0.5 mA, long for matching
+xband_tail_n bandsource_n vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=12 mult=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 0.5 mA, long for matching
 
 * GAIN ARRAY
 * Two mirrored branches, each a binary triode array in series with a MIM cap, so both tail
@@ -59,16 +64,16 @@ xblock_b array_b bandsource_p sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF
 * BLEED
 * The PMOS bleed carries most of the pair current around the load. The bandpass pair then runs
 * at 0.49 mA a side with the output common mode still near 1.45 V.
-xbleed_reference bleedgate tailgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 units
-xbleed_diode bleedgate bleedgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 m=2 mult=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ long and strongly on for matching
-xbleed_p sump bleedgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 m=8 mult=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.36 mA
-xbleed_n sumn bleedgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 m=8 mult=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.36 mA
+xbleed_reference bleedgate vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit, so the diode runs at half density
+xbleed_diode bleedgate bleedgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 m=2 mult=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ long for matching, half density keeps the reference out of triode at ss_cold
+xbleed_p sump bleedgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 m=16 mult=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.4 mA
+xbleed_n sumn bleedgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 m=16 mult=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.4 mA
 
 * CASCODE AND LOAD
 xcascode_p outp enable sump vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 mult=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gate at vdd, sum node near 0.97 V
 xcascode_n outn enable sumn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 mult=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gate at vdd, sum node near 0.97 V
-xload_p vdd outp vss sky130_fd_pr__res_high_po w=8 l=16.2 $ 710 ohm, 150 um2 for 1 mV sigma
-xload_n vdd outn vss sky130_fd_pr__res_high_po w=8 l=16.2 $ 710 ohm, 150 um2 for 1 mV sigma
+xload_p vdd outp vss sky130_fd_pr__res_high_po w=16 l=32.4 $ 710 ohm, 520 um2 for matching
+xload_n vdd outn vss sky130_fd_pr__res_high_po w=16 l=32.4 $ 710 ohm, 520 um2 for matching
 
 * WIRES
 cwire_outp outp vss 6f $ 50 um of met2

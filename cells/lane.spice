@@ -1,4 +1,3 @@
-* Receive lane top level. Instantiates the leaf cells; benches include it.
 .subckt lane padp padn clkp clkn iref rstn cal
 + eq_code0 eq_code1 eq_code2 eq_code3
 + tap1_sign tap1_b0 tap1_b1 tap1_b2 tap1_b3 tap1_b4
@@ -51,4 +50,99 @@ xth_error_odd theo_sign theo_b0 theo_b1 theo_b2 theo_b3 theo_b4 theo_b5 theo_b6 
 xdeserialiser data_even data_odd error_even error_odd clk0 clk180 rstn
 + data0 data1 data2 data3 data4 data5 data6 data7
 + error0 error1 error2 error3 error4 error5 error6 error7 clk200 clk100 vdd vss deserialiser
+
+* WIRES BETWEEN CELLS
+* Routes already inside a cell are not repeated here, to avoid counting them
+* twice: vcm, the summer outputs, the complementary decisions, and the outputs
+* of the tap latches, tap DACs and threshold DACs.
+cwire_core_p core_p vss 4f $ 30 um of met3 from the ESD strap to the termination
+cwire_core_n core_n vss 4f $ 30 um of met3 from the ESD strap to the termination
+cwire_equal_p equal_p vss 20f $ 160 um of met2 to both summers
+cwire_equal_n equal_n vss 20f $ 160 um of met2 to both summers
+cwire_vbn vbn vss 40f $ 350 um of met2 along both halves to the tap and threshold DACs
+cwire_clk0 clk0 vss 26f $ 220 um of met3 to two slicers, the tap latch and the deserialiser
+cwire_clk180 clk180 vss 26f $ 220 um of met3 to two slicers, the tap latch and the deserialiser
+cwire_data_even data_even vss 12f $ 100 um of met2 to the deserialiser
+cwire_data_odd data_odd vss 12f $ 100 um of met2 to the deserialiser
+cwire_error_even error_even vss 12f $ 100 um of met2 to the deserialiser
+cwire_error_odd error_odd vss 12f $ 100 um of met2 to the deserialiser
+
+* WIRES TO THE CHIP
+cwire_clkp clkp vss 10f $ 80 um of met3 from the clock pad
+cwire_clkn clkn vss 10f $ 80 um of met3 from the clock pad
+cwire_iref iref vss 30f $ 250 um of met2 from the bias generator
+cwire_cal cal vss 10f $ 80 um of met2 from the register edge
+cwire_rstn rstn vss 10f $ 80 um of met2 from the register edge
+cwire_eq_code0 eq_code0 vss 10f $ 80 um of met2 from the register edge
+cwire_eq_code1 eq_code1 vss 10f $ 80 um of met2 from the register edge
+cwire_eq_code2 eq_code2 vss 10f $ 80 um of met2 from the register edge
+cwire_eq_code3 eq_code3 vss 10f $ 80 um of met2 from the register edge
+cwire_tap1_sign tap1_sign vss 10f $ 80 um of met2 from the register edge
+cwire_tap1_b0 tap1_b0 vss 10f $ 80 um of met2 from the register edge
+cwire_tap1_b1 tap1_b1 vss 10f $ 80 um of met2 from the register edge
+cwire_tap1_b2 tap1_b2 vss 10f $ 80 um of met2 from the register edge
+cwire_tap1_b3 tap1_b3 vss 10f $ 80 um of met2 from the register edge
+cwire_tap1_b4 tap1_b4 vss 10f $ 80 um of met2 from the register edge
+cwire_tap2_sign tap2_sign vss 10f $ 80 um of met2 from the register edge
+cwire_tap2_b0 tap2_b0 vss 10f $ 80 um of met2 from the register edge
+cwire_tap2_b1 tap2_b1 vss 10f $ 80 um of met2 from the register edge
+cwire_tap2_b2 tap2_b2 vss 10f $ 80 um of met2 from the register edge
+cwire_tap2_b3 tap2_b3 vss 10f $ 80 um of met2 from the register edge
+cwire_tap2_b4 tap2_b4 vss 10f $ 80 um of met2 from the register edge
+cwire_tap3_sign tap3_sign vss 10f $ 80 um of met2 from the register edge
+cwire_tap3_b0 tap3_b0 vss 10f $ 80 um of met2 from the register edge
+cwire_tap3_b1 tap3_b1 vss 10f $ 80 um of met2 from the register edge
+cwire_tap3_b2 tap3_b2 vss 10f $ 80 um of met2 from the register edge
+cwire_tap3_b3 tap3_b3 vss 10f $ 80 um of met2 from the register edge
+cwire_tap3_b4 tap3_b4 vss 10f $ 80 um of met2 from the register edge
+cwire_thde_sign thde_sign vss 10f $ 80 um of met2 from the register edge
+cwire_thde_b0 thde_b0 vss 10f $ 80 um of met2 from the register edge
+cwire_thde_b1 thde_b1 vss 10f $ 80 um of met2 from the register edge
+cwire_thde_b2 thde_b2 vss 10f $ 80 um of met2 from the register edge
+cwire_thde_b3 thde_b3 vss 10f $ 80 um of met2 from the register edge
+cwire_thde_b4 thde_b4 vss 10f $ 80 um of met2 from the register edge
+cwire_thde_b5 thde_b5 vss 10f $ 80 um of met2 from the register edge
+cwire_thde_b6 thde_b6 vss 10f $ 80 um of met2 from the register edge
+cwire_thdo_sign thdo_sign vss 10f $ 80 um of met2 from the register edge
+cwire_thdo_b0 thdo_b0 vss 10f $ 80 um of met2 from the register edge
+cwire_thdo_b1 thdo_b1 vss 10f $ 80 um of met2 from the register edge
+cwire_thdo_b2 thdo_b2 vss 10f $ 80 um of met2 from the register edge
+cwire_thdo_b3 thdo_b3 vss 10f $ 80 um of met2 from the register edge
+cwire_thdo_b4 thdo_b4 vss 10f $ 80 um of met2 from the register edge
+cwire_thdo_b5 thdo_b5 vss 10f $ 80 um of met2 from the register edge
+cwire_thdo_b6 thdo_b6 vss 10f $ 80 um of met2 from the register edge
+cwire_thee_sign thee_sign vss 10f $ 80 um of met2 from the register edge
+cwire_thee_b0 thee_b0 vss 10f $ 80 um of met2 from the register edge
+cwire_thee_b1 thee_b1 vss 10f $ 80 um of met2 from the register edge
+cwire_thee_b2 thee_b2 vss 10f $ 80 um of met2 from the register edge
+cwire_thee_b3 thee_b3 vss 10f $ 80 um of met2 from the register edge
+cwire_thee_b4 thee_b4 vss 10f $ 80 um of met2 from the register edge
+cwire_thee_b5 thee_b5 vss 10f $ 80 um of met2 from the register edge
+cwire_thee_b6 thee_b6 vss 10f $ 80 um of met2 from the register edge
+cwire_theo_sign theo_sign vss 10f $ 80 um of met2 from the register edge
+cwire_theo_b0 theo_b0 vss 10f $ 80 um of met2 from the register edge
+cwire_theo_b1 theo_b1 vss 10f $ 80 um of met2 from the register edge
+cwire_theo_b2 theo_b2 vss 10f $ 80 um of met2 from the register edge
+cwire_theo_b3 theo_b3 vss 10f $ 80 um of met2 from the register edge
+cwire_theo_b4 theo_b4 vss 10f $ 80 um of met2 from the register edge
+cwire_theo_b5 theo_b5 vss 10f $ 80 um of met2 from the register edge
+cwire_theo_b6 theo_b6 vss 10f $ 80 um of met2 from the register edge
+cwire_data0 data0 vss 10f $ 80 um of met2 to the logic's input flops
+cwire_data1 data1 vss 10f $ 80 um of met2 to the logic's input flops
+cwire_data2 data2 vss 10f $ 80 um of met2 to the logic's input flops
+cwire_data3 data3 vss 10f $ 80 um of met2 to the logic's input flops
+cwire_data4 data4 vss 10f $ 80 um of met2 to the logic's input flops
+cwire_data5 data5 vss 10f $ 80 um of met2 to the logic's input flops
+cwire_data6 data6 vss 10f $ 80 um of met2 to the logic's input flops
+cwire_data7 data7 vss 10f $ 80 um of met2 to the logic's input flops
+cwire_error0 error0 vss 10f $ 80 um of met2 to the logic's input flops
+cwire_error1 error1 vss 10f $ 80 um of met2 to the logic's input flops
+cwire_error2 error2 vss 10f $ 80 um of met2 to the logic's input flops
+cwire_error3 error3 vss 10f $ 80 um of met2 to the logic's input flops
+cwire_error4 error4 vss 10f $ 80 um of met2 to the logic's input flops
+cwire_error5 error5 vss 10f $ 80 um of met2 to the logic's input flops
+cwire_error6 error6 vss 10f $ 80 um of met2 to the logic's input flops
+cwire_error7 error7 vss 10f $ 80 um of met2 to the logic's input flops
+cwire_clk200 clk200 vss 20f $ 160 um of met2 to the logic's clock tree
+cwire_clk100 clk100 vss 20f $ 160 um of met2 to the logic's clock tree
 .ends lane

@@ -5,11 +5,14 @@ xloadp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=1.35 $ 590 ohm with heads
 xloadn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=1.35
 
 * MAIN PAIR
-xmainp outn inp sourcep vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 24 um for about 4 mS at 0.45 mA
-xmainn outp inn sourcen vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xdegen sourcep sourcen vss sky130_fd_pr__res_high_po w=1.41 l=0.6 $ 416 ohm, gain 1.2 and linear to 350 mV out
-xtailp sourcep vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 9 units, 0.45 mA
-xtailn sourcen vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmainp outn inp sourcep vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 m=2 mult=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 24 um, 1/gm about half the degeneration
+xmainn outp inn sourcen vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 m=2 mult=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdegen sourcep sourcen vss sky130_fd_pr__res_high_po w=1.41 l=0.95 $ 500 ohm, gain 1.2 and within 1 dB at 480 mV out
+xtailp sourcep vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 14 units, 0.7 mA, so the pair steers 60% at 480 mV out
+xtailn sourcen vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* TAIL BIAS
+xdecouple_vbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against the tail drains' kick
 
 * TAP PAIRS
 * Positive wiring steers the tKpos current into outp while dKp is high,

@@ -1,155 +1,90 @@
 .subckt threshold_dac sign b0 b1 b2 b3 b4 b5 b6 thp thn vbn vdd vss
 
 * LOAD
-xrcommon vdd top vss sky130_fd_pr__res_high_po w=1 l=2.81 $ drops the common mode to about 1.4 V with no extra current
-xrloadp top thp vss sky130_fd_pr__res_high_po w=1 l=10.04 $ calibrated for 4.0 mV a code at the slicer input
-xrloadn top thn vss sky130_fd_pr__res_high_po w=1 l=10.04
+xrcommon vdd top vss sky130_fd_pr__res_high_po w=1.41 l=2.9 $ drops the common mode to the summer output at tt
+xrloadp top thp vss sky130_fd_pr__res_high_po w=1 l=5.85 $ full scale above 508 mV at the slicer input at every corner
+xrloadn top thn vss sky130_fd_pr__res_high_po w=1 l=5.85
 xdecouplep thp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ holds the slicer kickback
 xdecouplen thn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
+* UNIT BIAS
+* One summer tail unit sets the unit current through a pfet mirror, so the DAC current
+* follows the reference as the summer tails do. The full scale then moves with
+* res_high_po like the summer swing, and the common mode follows the summer output.
+* Long units mirrored straight from vbn drew 17% less at ss_hot and 23% more at
+* ff_cold, and the range fell to 407 mV at ss with low resistors.
+xreference mirror vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a summer tail unit, 50 uA
+xmirrorin mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt leaves the reference 0.8 V at ss_cold
+xmirrorout unit mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit unitdrain unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 m=27 mult=27 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 27 units
+xunitcascode unit middle unitdrain vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=1 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ holds their drains where a clear bit's sit
+
 * SIGN
-xsigninv sign vss vss vdd vdd signb sky130_fd_sc_hd__inv_1
+* Set bits pull on thn for a positive code and on thp for a negative one.
+xsigninvn signb sign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsigninvp signb sign vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpullpos thn signb pull vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ up to 0.25 mA, wide so that pull moves little with the code
+xpullneg thp sign pull vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrestpos thp signb rest vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrestneg thn sign rest vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* STEERING REFERENCE
+* A clear bit's current goes to rest through a device whose gate sits at 0.65 vdd.
+* A set bit's pull device, gated at vdd, takes all of it, and no inverter is needed.
+xrmiddleup vdd middle vss sky130_fd_pr__res_xhigh_po w=0.35 l=30 $ about 220 kohm, 3 uA
+xrmiddledown middle vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=56
+
+* SOURCES
+* Each bit has two equal halves. One always pulls and the other is steered, to pull
+* when the bit is set and to rest when it is clear, so the load current and the
+* common mode do not change with the code. Bits 1 to 6 are copies of one unit, so
+* their ratios hold at every corner and their fixed halves are one device. Bit 0 is
+* half a unit by length, 4% off at most at the corners, 0.04 of a step. The fixed halves
+* pass a device gated like a clear bit, so their drains sit where a clear bit's do.
+* Without it they sat 0.3 V higher and drew 7% more, a 19 mV offset at code 0.
+xfixed0 fixed unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half a unit
+xfixed fixed unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 m=63 mult=63 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 63 units for bits 1 to 6
+xfixedcascode pull middle fixed vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 nf=1 ad=7.7952 as=7.7952 pd=54.34 ps=54.34 $ the current density of a clear bit
 
 * BIT 0
-* Each bit has two half sources. A half moves to the other side when the bit is
-* set, so the load current and the common mode do not change with the code.
-* Every source is a series stack of l=0.5 devices, so the small currents get
-* enough gate area to match. The m copies carry mult as well, which the kit's
-* mismatch model needs to average them.
-xnandn0 b0 signb vss vss vdd vdd steern0b sky130_fd_sc_hd__nand2_1
-xinvn0 steern0b vss vss vdd vdd steern0 sky130_fd_sc_hd__inv_1
-xnandp0 b0 sign vss vss vdd vdd steerp0b sky130_fd_sc_hd__nand2_1
-xinvp0 steerp0b vss vss vdd vdd steerp0 sky130_fd_sc_hd__inv_1
-xswitchan0 thn steern0 sinka0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size, it only steers
-xswitchap0 thp steern0b sinka0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourcea0_0 sinka0 vbn stacka0_1 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.5 nf=1 ad=0.126 as=0.126 pd=1.45 ps=1.45 $ eight in series, about 0.5 uA
-xsourcea0_1 stacka0_1 vbn stacka0_2 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.5 nf=1 ad=0.126 as=0.126 pd=1.45 ps=1.45
-xsourcea0_2 stacka0_2 vbn stacka0_3 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.5 nf=1 ad=0.126 as=0.126 pd=1.45 ps=1.45
-xsourcea0_3 stacka0_3 vbn stacka0_4 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.5 nf=1 ad=0.126 as=0.126 pd=1.45 ps=1.45
-xsourcea0_4 stacka0_4 vbn stacka0_5 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.5 nf=1 ad=0.126 as=0.126 pd=1.45 ps=1.45
-xsourcea0_5 stacka0_5 vbn stacka0_6 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.5 nf=1 ad=0.126 as=0.126 pd=1.45 ps=1.45
-xsourcea0_6 stacka0_6 vbn stacka0_7 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.5 nf=1 ad=0.126 as=0.126 pd=1.45 ps=1.45
-xsourcea0_7 stacka0_7 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.5 nf=1 ad=0.126 as=0.126 pd=1.45 ps=1.45
-xswitchbp0 thp steerp0 sinkb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourceb0_0 sinkb0 vbn stackb0_1 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.5 nf=1 ad=0.126 as=0.126 pd=1.45 ps=1.45
-xsourceb0_1 stackb0_1 vbn stackb0_2 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.5 nf=1 ad=0.126 as=0.126 pd=1.45 ps=1.45
-xsourceb0_2 stackb0_2 vbn stackb0_3 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.5 nf=1 ad=0.126 as=0.126 pd=1.45 ps=1.45
-xsourceb0_3 stackb0_3 vbn stackb0_4 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.5 nf=1 ad=0.126 as=0.126 pd=1.45 ps=1.45
-xsourceb0_4 stackb0_4 vbn stackb0_5 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.5 nf=1 ad=0.126 as=0.126 pd=1.45 ps=1.45
-xsourceb0_5 stackb0_5 vbn stackb0_6 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.5 nf=1 ad=0.126 as=0.126 pd=1.45 ps=1.45
-xsourceb0_6 stackb0_6 vbn stackb0_7 vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.5 nf=1 ad=0.126 as=0.126 pd=1.45 ps=1.45
-xsourceb0_7 stackb0_7 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.5 nf=1 ad=0.126 as=0.126 pd=1.45 ps=1.45
-xswitchbn0 thn steerp0b sinkb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsteer0 steer0 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half a unit, long for gate area
+xset0 pull b0 steer0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, it only steers
+xclear0 rest middle steer0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BIT 1
-xnandn1 b1 signb vss vss vdd vdd steern1b sky130_fd_sc_hd__nand2_1
-xinvn1 steern1b vss vss vdd vdd steern1 sky130_fd_sc_hd__inv_1
-xnandp1 b1 sign vss vss vdd vdd steerp1b sky130_fd_sc_hd__nand2_1
-xinvp1 steerp1b vss vss vdd vdd steerp1 sky130_fd_sc_hd__inv_1
-xswitchan1 thn steern1 sinka1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswitchap1 thp steern1b sinka1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourcea1_0 sinka1 vbn stacka1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ four in series, about 1 uA
-xsourcea1_1 stacka1_1 vbn stacka1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourcea1_2 stacka1_2 vbn stacka1_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourcea1_3 stacka1_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswitchbp1 thp steerp1 sinkb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourceb1_0 sinkb1 vbn stackb1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourceb1_1 stackb1_1 vbn stackb1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourceb1_2 stackb1_2 vbn stackb1_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourceb1_3 stackb1_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswitchbn1 thn steerp1b sinkb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsteer1 steer1 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the unit
+xset1 pull b1 steer1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear1 rest middle steer1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BIT 2
-xnandn2 b2 signb vss vss vdd vdd steern2b sky130_fd_sc_hd__nand2_1
-xinvn2 steern2b vss vss vdd vdd steern2 sky130_fd_sc_hd__inv_1
-xnandp2 b2 sign vss vss vdd vdd steerp2b sky130_fd_sc_hd__nand2_1
-xinvp2 steerp2b vss vss vdd vdd steerp2 sky130_fd_sc_hd__inv_1
-xswitchan2 thn steern2 sinka2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswitchap2 thp steern2b sinka2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourcea2_0 sinka2 vbn stacka2_1 vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.5 nf=1 ad=0.258 as=0.258 pd=2.36 ps=2.36 $ four in series, about 2 uA
-xsourcea2_1 stacka2_1 vbn stacka2_2 vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.5 nf=1 ad=0.258 as=0.258 pd=2.36 ps=2.36
-xsourcea2_2 stacka2_2 vbn stacka2_3 vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.5 nf=1 ad=0.258 as=0.258 pd=2.36 ps=2.36
-xsourcea2_3 stacka2_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.5 nf=1 ad=0.258 as=0.258 pd=2.36 ps=2.36
-xswitchbp2 thp steerp2 sinkb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourceb2_0 sinkb2 vbn stackb2_1 vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.5 nf=1 ad=0.258 as=0.258 pd=2.36 ps=2.36
-xsourceb2_1 stackb2_1 vbn stackb2_2 vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.5 nf=1 ad=0.258 as=0.258 pd=2.36 ps=2.36
-xsourceb2_2 stackb2_2 vbn stackb2_3 vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.5 nf=1 ad=0.258 as=0.258 pd=2.36 ps=2.36
-xsourceb2_3 stackb2_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.5 nf=1 ad=0.258 as=0.258 pd=2.36 ps=2.36
-xswitchbn2 thn steerp2b sinkb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsteer2 steer2 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xset2 pull b2 steer2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear2 rest middle steer2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * BIT 3
-xnandn3 b3 signb vss vss vdd vdd steern3b sky130_fd_sc_hd__nand2_1
-xinvn3 steern3b vss vss vdd vdd steern3 sky130_fd_sc_hd__inv_1
-xnandp3 b3 sign vss vss vdd vdd steerp3b sky130_fd_sc_hd__nand2_1
-xinvp3 steerp3b vss vss vdd vdd steerp3 sky130_fd_sc_hd__inv_1
-xswitchan3 thn steern3 sinka3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswitchap3 thp steern3b sinka3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourcea3_0 sinka3 vbn stacka3_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ four in series for 3.4 um2 of gate, about 4 uA
-xsourcea3_1 stacka3_1 vbn stacka3_2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourcea3_2 stacka3_2 vbn stacka3_3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourcea3_3 stacka3_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xswitchbp3 thp steerp3 sinkb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourceb3_0 sinkb3 vbn stackb3_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourceb3_1 stackb3_1 vbn stackb3_2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourceb3_2 stackb3_2 vbn stackb3_3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourceb3_3 stackb3_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xswitchbn3 thn steerp3b sinkb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsteer3 steer3 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xset3 pull b3 steer3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear3 rest middle steer3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * BIT 4
-xnandn4 b4 signb vss vss vdd vdd steern4b sky130_fd_sc_hd__nand2_1
-xinvn4 steern4b vss vss vdd vdd steern4 sky130_fd_sc_hd__inv_1
-xnandp4 b4 sign vss vss vdd vdd steerp4b sky130_fd_sc_hd__nand2_1
-xinvp4 steerp4b vss vss vdd vdd steerp4 sky130_fd_sc_hd__inv_1
-xswitchan4 thn steern4 sinka4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswitchap4 thp steern4b sinka4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourcea4_0 sinka4 vbn stacka4_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=2 mult=2 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourcea4_1 stacka4_1 vbn stacka4_2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=2 mult=2 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourcea4_2 stacka4_2 vbn stacka4_3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=2 mult=2 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourcea4_3 stacka4_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=2 mult=2 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xswitchbp4 thp steerp4 sinkb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourceb4_0 sinkb4 vbn stackb4_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=2 mult=2 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourceb4_1 stackb4_1 vbn stackb4_2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=2 mult=2 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourceb4_2 stackb4_2 vbn stackb4_3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=2 mult=2 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourceb4_3 stackb4_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=2 mult=2 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xswitchbn4 thn steerp4b sinkb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsteer4 steer4 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xset4 pull b4 steer4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclear4 rest middle steer4 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * BIT 5
-xnandn5 b5 signb vss vss vdd vdd steern5b sky130_fd_sc_hd__nand2_1
-xinvn5 steern5b vss vss vdd vdd steern5 sky130_fd_sc_hd__inv_1
-xnandp5 b5 sign vss vss vdd vdd steerp5b sky130_fd_sc_hd__nand2_1
-xinvp5 steerp5b vss vss vdd vdd steerp5 sky130_fd_sc_hd__inv_1
-xswitchan5 thn steern5 sinka5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswitchap5 thp steern5b sinka5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourcea5_0 sinka5 vbn stacka5_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=4 mult=4 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourcea5_1 stacka5_1 vbn stacka5_2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=4 mult=4 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourcea5_2 stacka5_2 vbn stacka5_3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=4 mult=4 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourcea5_3 stacka5_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=4 mult=4 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xswitchbp5 thp steerp5 sinkb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourceb5_0 sinkb5 vbn stackb5_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=4 mult=4 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourceb5_1 stackb5_1 vbn stackb5_2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=4 mult=4 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourceb5_2 stackb5_2 vbn stackb5_3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=4 mult=4 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourceb5_3 stackb5_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=4 mult=4 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xswitchbn5 thn steerp5b sinkb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsteer5 steer5 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xset5 pull b5 steer5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xclear5 rest middle steer5 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 
 * BIT 6
-xnandn6 b6 signb vss vss vdd vdd steern6b sky130_fd_sc_hd__nand2_1
-xinvn6 steern6b vss vss vdd vdd steern6 sky130_fd_sc_hd__inv_1
-xnandp6 b6 sign vss vss vdd vdd steerp6b sky130_fd_sc_hd__nand2_1
-xinvp6 steerp6b vss vss vdd vdd steerp6 sky130_fd_sc_hd__inv_1
-xswitchan6 thn steern6 sinka6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswitchap6 thp steern6b sinka6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourcea6_0 sinka6 vbn stacka6_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=8 mult=8 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ eight stacks in parallel, about 32 uA
-xsourcea6_1 stacka6_1 vbn stacka6_2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=8 mult=8 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourcea6_2 stacka6_2 vbn stacka6_3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=8 mult=8 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourcea6_3 stacka6_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=8 mult=8 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xswitchbp6 thp steerp6 sinkb6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsourceb6_0 sinkb6 vbn stackb6_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=8 mult=8 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourceb6_1 stackb6_1 vbn stackb6_2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=8 mult=8 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourceb6_2 stackb6_2 vbn stackb6_3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=8 mult=8 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsourceb6_3 stackb6_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 m=8 mult=8 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xswitchbn6 thn steerp6b sinkb6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsteer6 steer6 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units, about 55 uA
+xset6 pull b6 steer6 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xclear6 rest middle steer6 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=1 ad=3.8976 as=3.8976 pd=27.46 ps=27.46 $ clear devices run at one current density, 2.4 units a um
 
 * WIRES
+cwire_pull pull vss 4f $ 30 um of met1 over the sources
+cwire_fixed fixed vss 2f $ 15 um of met1
+cwire_rest rest vss 4f $ 30 um of met1 over the sources
 cwire_thp thp vss 4f $ 30 um of met2 to the slicer
 cwire_thn thn vss 4f $ 30 um of met2 to the slicer
 

@@ -137,3 +137,112 @@ will bring that test.
        latest arrival before the clock crossing that the next slicer still
        resolves, found with sixteen copies of it. The skew is that of the
        bench's clock drivers; ``clock_duty`` measures the clock buffer's own.
+
+Review of the first lane
+------------------------
+
+The first lane was read as a designer would read it at a review: every cell,
+the lane deck and the block decks, and the waveforms of a 180-bit run at tt.
+Short decks were run at the four corners and at ff with 1.71 V and 105 °C,
+and 20 ns cuts of the lane deck were run with one change each to find where
+the CPU goes. A later reading of the changed plan added A1 to A5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The slicer benches held the slicer input at a fixed 1.40 V, but the
+       summer output sits between 1.29 V (ss_hot) and 1.53 V (ff_cold), so
+       the trim search and the threshold DAC step were judged at an operating
+       point the lane never has.
+     - Blocks the slicer offset row at the corners.
+     - Every slicer bench is driven from a summer instance with its tap DACs,
+       fed by the equaliser at that corner.
+     - ``slicer_offset`` (30 samples) and ``threshold_dac_step`` at every
+       corner with the summer as the driver.
+   * - L2
+     - ``cal`` grounded the equaliser's tail gates. On release they
+       recharged from ``vbn``, which fell from 0.880 to 0.804 V at ss_cold
+       and took about 10 word clocks to recover, so LMS would adapt on a
+       collapsed summer.
+     - Blocks training at the slow corners.
+     - The tail gates stay on ``vbn``, each block decouples ``vbn`` locally,
+       and the sequencer waits ``cal_settle`` word clocks after ``cal``.
+     - ``cal_release`` prints the settling of ``vbn`` and the summer current
+       as a project row at every corner. A logic bench case checks the wait.
+   * - L3
+     - With an EMF of 1.6 Vppd at code 0 the summer output was 0.9 to 1.2 dB
+       compressed, and the lane was only run at 800 mVppd.
+     - Degrades margin unseen by any row.
+     - The summer runs 1.4 mA with 500 Ω of degeneration.
+     - ``compression`` prints the compression at every corner as a project
+       row of at most 1 dB.
+   * - L4
+     - The equaliser's feedforward tail had 37 mV above saturation at
+       ss_hot and its bleed reference 14 mV at ss_cold.
+     - Degrades margin at the slow corners.
+     - At least 50 mV above saturation on every tail and mirror.
+     - ``bias_op`` prints the least margin in both ``cal`` states as a
+       project row at every corner.
+   * - L5
+     - ``tap3_hold`` measured the kickback balance of the reference summer,
+       not tap 3.
+     - A row that can pass or fail for the wrong reason.
+     - Tap 3 is measured at the tap latch output with the clock loads of
+       the lane.
+     - ``tap1_loop``'s ``tap3_hold``.
+   * - L6
+     - The lane had 3 fF on each clock and 6 fF on the equaliser outputs, so
+       the clock path would be measured on the wrong load.
+     - Degrades the model's clock-path figure.
+     - Estimated wire loads on every net between cells in the lane deck,
+       and the same loads in the block benches.
+     - The model's clock-path block run uses the lane's loads.
+   * - L7
+     - The lane cost 6.8 CPU s a bit, most of it in the deserialiser's kit
+       cells and the DAC sources, so CI could not hold the model bench and
+       the faults within 30 minutes.
+     - Degrades CI time.
+     - A hand-written deserialiser and DACs with fewer devices, and the
+       default ``trtol``.
+     - The lane prints ``cpu_seconds_per_bit`` at every corner. CI prints
+       the wall time of each part.
+   * - L8
+     - Eye samples interpolated between time points 20 ps apart during the
+       slicer kickback were up to 11 mV off a 5 ps reference.
+     - The model eye row would compare against a figure with its own error.
+     - Bound the interpolation error, forcing time points at the sampling
+       instants if needed.
+     - One recorded comparison against a 5 ps, default-``trtol`` run, in the
+       design notes.
+   * - A1
+     - The model's pulse ends at the summer output, so adding the summer
+       delay to the bench clock delay would sample 0.07 to 0.10 UI late at
+       the slow corners.
+     - Blocks the instant, model eye and AMI rows.
+     - The bench clock delay is the model's instant less the clock path,
+       with nothing added.
+     - ``sampling_offset`` at every corner, and a known-answer test of the
+       delay arithmetic.
+   * - A2
+     - A cal steering pair in series with each equaliser tail would drop 28
+       to 45 mV where the feedforward tail has 37 mV to spare.
+     - Blocks the headroom row and degrades peaking at ss_hot.
+     - Nothing in series with a tail. A cal-gated device from ``vdd`` lifts
+       each pair's source node so both pairs cut off while the tails run.
+     - ``bias_op`` in both ``cal`` states, and ``cal_release``.
+   * - A5
+     - With the transmitter idle, sign-sign LMS grows the taps on noise
+       until the DFE feeds itself, so every code looks alike and one is kept
+       on noise.
+     - Blocks the eye rows after a start without signal.
+     - A code is eligible only after a minimum count of data-1 samples and
+       a level reached with the taps held at zero. With none eligible the
+       logic flags it, holds code 0 with zero taps and sweeps again.
+     - The logic bench case with no signal at start, then signal.

@@ -157,3 +157,197 @@ def test_cursors_known_answer():
 def test_cursors_refuse_a_constant_pattern():
     with pytest.raises(measure.MeasureError):
         measure.cursors([0.1] * 60, [1] * 60)
+
+
+# BLOCK RUNS
+def test_code_table_orders_codes_and_refuses_gaps_and_repeats():
+    assert measure.code_table([1, -1, 0], [0.3, 0.1, 0.2], 1) == [0.1, 0.2, 0.3]
+    with pytest.raises(measure.MeasureError):
+        measure.code_table([1, 0], [0.3, 0.2], 1)
+    with pytest.raises(measure.MeasureError):
+        measure.code_table([1, 0, 0, -1], [0.3, 0.2, 0.2, 0.1], 1)
+    with pytest.raises(measure.MeasureError):
+        measure.code_table([1, 0.5, -1], [0.3, 0.2, 0.1], 1)
+
+
+def test_tap_steps_are_taken_against_code_zero_of_their_own_tap():
+    sweep = {"even": [], "odd": [], "v(tap_which)": [], "v(tap_value)": []}
+    for tap in (1, 2, 3):
+        for code in (-1, 0, 1):
+            sweep["v(tap_which)"].append(float(tap))
+            sweep["v(tap_value)"].append(float(code))
+            sweep["even"].append(0.010 * tap - 0.0025 * tap * code)
+            sweep["odd"].append(-0.020 - 0.0030 * code)
+    steps = measure.tap_steps(sweep, 1)
+    assert steps["even"][2] == pytest.approx([0.005, 0.0, -0.005])
+    assert steps["odd"][3] == pytest.approx([0.003, 0.0, -0.003])
+
+
+def test_pulse_record_halves_the_response_above_rest():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.5, 0.5, 0.9, 0.7, 0.5]
+    assert measure.pulse_record(times, values, 1.0, 0.0, 1.0, 4) == pytest.approx([0.0, 0.2, 0.1, 0.0])
+    assert measure.pulse_record(times, values, 1.0, 1.0, 0.5, 2) == pytest.approx([0.2, 0.15])
+
+
+def test_half_step_time_in_both_directions():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert measure.half_step_time(times, [0.0, 0.0, 0.4, 0.4]) == pytest.approx(1.5)
+    assert measure.half_step_time(times, [0.4, 0.4, 0.0, 0.0]) == pytest.approx(1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.half_step_time(times, [0.2, 0.2, 0.2, 0.2])
+
+
+def test_rise_delay_of_a_pulse():
+    pulse = [0.0, 0.0, 0.05, 0.1, 0.05, 0.0]
+    assert measure.rise_delay_ps(pulse, 5.0) == pytest.approx(10.0)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_delay_ps([0.0, -0.1, 0.0], 5.0)
+
+
+def test_frontend_gain_of_a_rectangular_pulse():
+    # A one-UI rectangle of 0.24 V from an EMF bit of 0.8 V is a step of 0.48 V, a gain of 0.6.
+    pulse = [0.24] * 125 + [0.0] * 50
+    assert measure.frontend_gain(pulse, 5.0, 625.0, 0.8) == pytest.approx(0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.frontend_gain([-x for x in pulse], 5.0, 625.0, 0.8)
+
+
+def test_switching_level_between_the_last_zero_and_the_first_one():
+    levels = [-0.003, -0.002, -0.001, 0.0, 0.001, 0.002]
+    assert measure.switching_level(levels, [0, 0, 0, 1, 1, 1]) == pytest.approx(-0.0005)
+    assert measure.switching_level(levels[::-1], [1, 1, 1, 0, 0, 0]) == pytest.approx(-0.0005)
+    with pytest.raises(measure.MeasureError):
+        measure.switching_level(levels, [1, 1, 1, 0, 0, 0])
+    with pytest.raises(measure.MeasureError):
+        measure.switching_level(levels, [1] * 6)
+
+
+def test_switching_level_outvotes_one_disturbed_decision():
+    levels = [0.001 * k for k in range(-8, 9)]
+    decisions = [int(level > 0.0025) for level in levels]
+    decisions[3] = 1
+    assert measure.switching_level(levels, decisions) == pytest.approx(0.0025)
+    assert measure.switching_level(levels[::-1], decisions[::-1]) == pytest.approx(0.0025)
+
+
+def test_aperture_of_a_boxcar_window():
+    # A 40 ps window: the 7:1 step must come 15 ps earlier, or later when it ends far away.
+    assert measure.aperture_ps(100.0, 85.0, 7, earlier=True, resolution_ps=2.0) == pytest.approx(40.0)
+    assert measure.aperture_ps(100.0, 115.0, 7, earlier=False, resolution_ps=2.0) == pytest.approx(40.0)
+    assert measure.aperture_ps(100.0, 101.0, 7, earlier=True, resolution_ps=2.0) == pytest.approx(0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.aperture_ps(100.0, 115.0, 7, earlier=True, resolution_ps=2.0)
+
+
+def test_instants_cover_the_run_from_any_reference():
+    assert measure.instants(2.6, 1.0, 3.0) == pytest.approx([0.6, 1.6, 2.6])
+    assert measure.instants(-0.4, 1.0, 2.0) == pytest.approx([0.6, 1.6])
+
+
+def test_settled_fraction_with_either_sign_of_step():
+    assert measure.settled_fraction(0.0, 0.09, 0.1) == pytest.approx(0.9)
+    assert measure.settled_fraction(0.1, 0.01, 0.0) == pytest.approx(0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_fraction(0.1, 0.1, 0.1)
+
+
+def _words(stream, shift, count):
+    received = [0] * shift + stream
+    return [received[8 * w:8 * w + 8] for w in range(count)]
+
+
+def test_deserialiser_delay_known_answer():
+    bits = _prbs(60)[20:44]
+    sampled = [1e-9 + k * 625e-12 for k in range(len(bits))]
+    words = _words(bits, 6, 3)
+    edges = [1e-9 + (8 * w - 6) * 625e-12 + 3.1e-9 for w in range(3)]
+    assert measure.deserialiser_delay(bits, words, edges, sampled) == pytest.approx(3.1e-9)
+
+
+def test_deserialiser_delay_refuses_an_odd_bit_in_data0_and_no_match():
+    bits = _prbs(60)[20:44]
+    sampled = [k * 625e-12 for k in range(len(bits))]
+    edges = [w * 5e-9 for w in range(3)]
+    with pytest.raises(measure.MeasureError):
+        measure.deserialiser_delay(bits, _words(bits, 5, 3), edges, sampled)
+    with pytest.raises(measure.MeasureError):
+        measure.deserialiser_delay(bits, _words([1 - b for b in bits], 6, 3), edges, sampled)
+
+
+# BENCH CLOCK AND EYE CENTRE
+def test_bench_clock_delay_is_the_instant_less_the_path():
+    assert measure.bench_clock_delay_ps(900.0, 450.0, 625.0) == pytest.approx(450.0)
+    assert measure.bench_clock_delay_ps(300.0, 450.0, 625.0) == pytest.approx(1100.0)
+    assert measure.bench_clock_delay_ps(450.0, 300.0, 625.0) == pytest.approx(150.0)
+
+
+def test_eye_opening_from_either_side_of_the_switching_level():
+    assert measure.eye_opening([0.10, -0.05], [1, 0], 0.02) == pytest.approx(0.07)
+    assert measure.eye_opening([0.10, -0.09], [1, 0], 0.02) == pytest.approx(0.08)
+    assert measure.eye_opening([-0.10, 0.05], [1, 0], 0.0) < 0
+
+
+def test_eye_centre_of_an_unequal_triangle():
+    shifts = [float(s) for s in range(-10, 11)]
+    openings = [min(s + 6.0, 3.0 - 0.5 * s) for s in shifts]  # edges at -6 and +6
+    assert measure.eye_centre(shifts, openings) == pytest.approx(0.0)
+    mirrored = [min(-s + 6.0, 3.0 + 0.5 * s) for s in shifts]
+    assert measure.eye_centre(shifts, mirrored) == pytest.approx(0.0)
+    shifted = [min(s + 2.0, 8.0 - s) for s in shifts]  # edges at -2 and +8
+    assert measure.eye_centre(shifts, shifted) == pytest.approx(3.0)
+
+
+def test_eye_centre_fails_when_shut_or_open_to_the_end():
+    shifts = [0.0, 1.0, 2.0]
+    with pytest.raises(measure.MeasureError):
+        measure.eye_centre(shifts, [-1.0, -0.5, -1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.eye_centre(shifts, [1.0, 2.0, -1.0])
+
+
+# PARAMETER FILE
+def test_parameter_file_reads_scalars_and_tables(tmp_path):
+    lines = ["# generated", "corner tt", "clock_path_even_ps 410.5", "clock_path_odd_ps 415", "aperture_ps 30",
+             "pad_delay_ps 1200", "deserialiser_ps 5000", "tap_settle 1 0.95", "pulse even 0 0.1 0.2",
+             "offset data_even 0.001", "offset data_odd -0.002",
+             "threshold data_even " + " ".join(str(0.004 * c) for c in range(-127, 128)),
+             "threshold data_odd " + " ".join(str(0.004 * c) for c in range(-127, 128))]
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    found = measure.read_parameters(path)
+    assert found["clock_path_even_ps"] == pytest.approx(410.5)
+    assert found["threshold"]["data_odd"][127 + 10] == pytest.approx(0.04)
+    assert found["offset"]["data_odd"] == pytest.approx(-0.002)
+    assert found["tap_settle"][1] == pytest.approx(0.95)
+
+
+def test_parameter_file_refuses_missing_and_garbled_records(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("corner tt\nclock_path_even_ps 410\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_parameters(path)
+    path.write_text("corner tt\nclock_path_even_ps four\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_parameters(path)
+    with pytest.raises(measure.MeasureError):
+        measure.read_parameters(tmp_path / "missing.txt")
+
+
+# STEP CHECK
+def test_largest_difference_either_order_and_sign():
+    assert measure.largest_difference([0.1, 0.2, -0.3], [0.1, 0.25, -0.29]) == pytest.approx(0.05)
+    assert measure.largest_difference([0.1, 0.25, -0.29], [0.1, 0.2, -0.3]) == pytest.approx(0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_difference([0.1], [0.1, 0.2])
+
+
+def test_sample_files_refuse_text_and_absence(tmp_path):
+    path = tmp_path / "samples.txt"
+    path.write_text("0.1\n-0.2\n")
+    assert measure.read_samples(path) == [0.1, -0.2]
+    path.write_text("0.1\nmany\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_samples(path)
+    with pytest.raises(measure.MeasureError):
+        measure.read_samples(tmp_path / "missing.txt")

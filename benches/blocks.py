@@ -1,0 +1,786 @@
+import pathlib
+import re
+import subprocess
+
+import lanemeasure as measure
+import prbs
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+UI_PS = 625.0
+STEP_PS = 5.0
+CODES = 16
+TAP_RANGE = 31
+THRESHOLD_RANGE = 127
+FAILED = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|"
+                    r"no such vector|unknown command|cannot open")
+
+# bypass=1 sent the operating point of the runs without clocks to a state with vbn near ground
+# (237 mA from the supply), so it stays off here.
+BLOCK_OPTIONS = ".option klu"
+
+# Pulse records, in ps from the start of the pulse bit at the EMF
+PULSE_LENGTH_PS = 9000.0
+FRONTEND_LENGTH_PS = 3000.0
+SLOT_SETTLE_PS = 1000.0
+# Against a 10 ps ceiling, a 50 ps ceiling moved the pulse at code 0 by 0.47 mV at most and ran 4 times faster.
+PULSE_CEILING = "50p"
+PAD_STEP_PS = 6000.0
+
+# Clocked runs: the first clkp rising crossing, then the crossing that the searches use
+CLOCK_FIRST_PS = 200.0
+SEARCH_EDGE_PS = CLOCK_FIRST_PS + 2 * UI_PS
+STEP_LEVEL = 0.035  # EMF differential, about 20 mV at the summer at code 0
+UNBALANCED = 7.0
+SEARCH_ROUNDS = 7
+SEARCH_WINDOW_PS = 300.0
+SETTLE_CODE = 31
+DESERIALISER_BITS = 24
+
+SLICER_SIDES = {"data_even": ("slice_data_even", "thde"), "data_odd": ("slice_data_odd", "thdo"),
+                "error_even": ("slice_error_even", "thee"), "error_odd": ("slice_error_odd", "theo")}
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# LANE NETLIST
+def subckt_ports(path):
+    """Port lists of every subcircuit in a netlist file."""
+    ports = {}
+    for statement in statements(pathlib.Path(path).read_text()):
+        words = statement.split()
+        if words[0].lower() == ".subckt":
+            ports[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
+    return ports
+
+
+def statements(text):
+    """Netlist statements with continuation lines joined and comments removed."""
+    out = []
+    for line in text.splitlines():
+        line = line.split(" $ ")[0].split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not out:
+                raise BlockError("a netlist starts with a continuation line")
+            out[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            out.append(line.strip())
+    return out
+
+
+def lane_body(path=ROOT / "cells/lane.spice"):
+    """Ports and body statements of the lane subcircuit."""
+    body, ports, inside = [], None, False
+    for statement in statements(pathlib.Path(path).read_text()):
+        words = statement.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == "lane":
+            ports, inside = [word.lower() for word in words[2:]], True
+        elif inside and words[0].lower() == ".ends":
+            return ports, body
+        elif inside:
+            body.append(statement.lower())
+    raise BlockError(f"{path}: no complete subcircuit lane")
+
+
+def instances(body, cell):
+    """Instance statements of one subcircuit in the body, as word lists."""
+    return [statement.split() for statement in body if statement[0] == "x" and statement.split()[-1] == cell]
+
+
+def cut_lane(body, cell_ports, drop=(), rename=()):
+    """Body at the top level with the given cells dropped and the given cell outputs renamed.
+
+    rename holds (cell, port) pairs; each such output is given a spare net named after its instance,
+    and the old net is returned so that the bench can drive it. vss becomes ground. Capacitors left
+    on a net that nothing else touches are dropped too."""
+    kept, driven = [], []
+    for statement in body:
+        words = statement.split()
+        cell = words[-1] if words[0][0] == "x" else None
+        if cell in drop:
+            continue
+        if cell is not None:
+            ports = cell_ports.get(cell)
+            if ports is None:
+                raise BlockError(f"no subcircuit {cell} in the netlist")
+            for renamed_cell, port in rename:
+                if renamed_cell == cell:
+                    index = 1 + ports.index(port)
+                    driven.append(words[index])
+                    words[index] = f"spare_{words[0]}_{port}"
+        kept.append(["0" if word == "vss" else word for word in words])
+
+    while True:
+        touched = {}
+        for words in kept:
+            for node in words[1:3] if words[0][0] == "c" else words[1:-1]:
+                touched[node] = touched.get(node, 0) + 1
+        lonely = [words for words in kept if words[0][0] == "c" and
+                  any(node != "0" and touched[node] == 1 for node in words[1:3])]
+        if not lonely:
+            break
+        kept = [words for words in kept if words not in lonely]
+    return [" ".join(words) for words in kept], driven
+
+
+def cell_output_nets(body, cell, cell_ports, port):
+    return [words[1 + cell_ports[cell].index(port)] for words in instances(body, cell)]
+
+
+# CODES AND SOURCES
+def code_pins(settings):
+    """Static pin levels (0 or 1) of the lane's codes for a settings mapping."""
+
+    def signed(prefix, value, width):
+        if value != int(value):
+            raise BlockError(f"{prefix}: {value} is not a whole code")
+        magnitude = abs(int(value))
+        if magnitude >= 1 << width:
+            raise BlockError(f"{prefix}: {value} does not fit {width} bits")
+        pins = {f"{prefix}_sign": int(value < 0)}
+        pins |= {f"{prefix}_b{n}": (magnitude >> n) & 1 for n in range(width)}
+        return pins
+
+    code = int(settings.get("eq_code", 0))
+    if not 0 <= code < CODES:
+        raise BlockError(f"eq_code {code} is outside 0..{CODES - 1}")
+    pins = {f"eq_code{n}": (code >> n) & 1 for n in range(4)}
+    for tap in ("tap1", "tap2", "tap3"):
+        pins |= signed(tap, settings.get(tap, 0), 5)
+    for prefix, key in (("thde", "threshold_data_even"), ("thdo", "threshold_data_odd"),
+                        ("thee", "threshold_error_even"), ("theo", "threshold_error_odd")):
+        pins |= signed(prefix, settings.get(key, 0), 7)
+    pins["cal"] = int(settings.get("cal", 0))
+    return pins
+
+
+def bit_expression(value, n):
+    magnitude = f"(abs(v({value})) + 0.5)"
+    return f"floor({magnitude} / {2 ** n}) - 2 * floor({magnitude} / {2 ** (n + 1)})"
+
+
+def swept_code_lines(vdd):
+    """Code pins made from four control sources, so that a DC sweep steps the DACs."""
+    lines = ["vset_eq eq_value 0 0", "vset_tap tap_value 0 0", "vset_which tap_which 0 0",
+             "vset_threshold threshold_value 0 0", "vset_cal cal 0 0"]
+    for n in range(4):
+        lines.append(f"beq_code{n} eq_code{n} 0 v = {vdd} * ({bit_expression('eq_value', n)})")
+    for tap in (1, 2, 3):
+        chosen = f"u(v(tap_which) - {tap - 0.5}) * u({tap + 0.5} - v(tap_which))"
+        lines.append(f"btap{tap}_sign tap{tap}_sign 0 v = {vdd} * {chosen} * u(-v(tap_value) - 0.5)")
+        for n in range(5):
+            lines.append(f"btap{tap}_b{n} tap{tap}_b{n} 0 v = {vdd} * {chosen} * ({bit_expression('tap_value', n)})")
+    for prefix in ("thde", "thdo", "thee", "theo"):
+        lines.append(f"b{prefix}_sign {prefix}_sign 0 v = {vdd} * u(-v(threshold_value) - 0.5)")
+        for n in range(7):
+            lines.append(f"b{prefix}_b{n} {prefix}_b{n} 0 v = {vdd} * ({bit_expression('threshold_value', n)})")
+    return lines
+
+
+def pwl_vector(points):
+    return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+
+
+def level_points(changes, vdd, ramp=100e-12):
+    """PWL corners of a CMOS level that starts at changes[0][1] and takes each later (time, level)."""
+    points = [(0.0, vdd * changes[0][1])]
+    for time, level in changes[1:]:
+        points += [(time, points[-1][1]), (time + ramp, vdd * level)]
+    return points
+
+
+def clock_points(first, stop, middle, swing, ui=UI_PS * 1e-12, ramp=75e-12):
+    """One leg of the bench clock: it leaves middle at first, then crosses middle every UI."""
+    points = [(0.0, middle), (first, middle), (first + ramp / 2, middle + swing)]
+    edge, level = first + ui, swing
+    while edge < stop:
+        points += [(edge - ramp / 2, middle + level), (edge + ramp / 2, middle - level)]
+        edge, level = edge + ui, -level
+    return points
+
+
+def emf_points(changes, ramp=75e-12):
+    """Differential EMF levels, each (time of the ramp centre, level), first one from t = 0."""
+    points = [(0.0, changes[0][1])]
+    for time, level in changes[1:]:
+        points += [(time - ramp / 2, points[-1][1]), (time + ramp / 2, level)]
+    return points
+
+
+def leg(points, sign):
+    return [(time, sign * level / 2) for time, level in points]
+
+
+# NGSPICE SESSION
+class Session:
+    """One ngspice process in pipe mode: the kit is set up once and every run reuses it."""
+
+    def __init__(self, deck, folder):
+        self.folder = pathlib.Path(folder)
+        self.log = open(self.folder / f"{pathlib.Path(deck).stem}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7")
+
+    def command(self, text):
+        self.process.stdin.write(text + "\necho @@done\n")
+        self.process.stdin.flush()
+        out = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            self.log.flush()
+            if line.strip() == "@@done":
+                break
+            out.append(line)
+        else:
+            raise BlockError(f"ngspice stopped in {self.folder}; see its log")
+        failed = [line.strip() for line in out if FAILED.search(line.split("->")[-1])]
+        if failed:
+            raise BlockError(f"ngspice failed in {self.folder}: {failed[:3]}")
+        return out
+
+    def values(self, text):
+        """Numbers printed as "name = value" by the commands."""
+        found = {}
+        for line in self.command(text):
+            match = re.match(r"^\s*([\w.()#]+)\s*=\s*(\S+)\s*$", line.split("->")[-1])
+            if match:
+                try:
+                    found[match.group(1).lower()] = float(match.group(2))
+                except ValueError:
+                    pass
+        return found
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self.log.close()
+
+
+def read(folder, name, columns, scale="time"):
+    return measure.read_wrdata(pathlib.Path(folder) / name, columns, scale)
+
+
+# RUNS WITHOUT CLOCKS
+def static_deck(header, netlist, corner, vdd, folder, swept):
+    """Lane without clock buffer, tap latches and deserialiser, slicer clocks low, every decision at 1.
+
+    swept makes the code pins from control sources for DC sweeps; otherwise each pin has its own
+    source. Both the channel and an EMF behind 50 ohm reach the pads, each through a resistor that
+    the runs alter to connect one path at a time. The open path is 1 Mohm, since 1 Gohm behind the
+    channel's line stopped the runs at the pad diodes with timestep too small."""
+    cell_ports = subckt_ports(netlist)
+    _, body = lane_body()
+    lines, decisions = cut_lane(body, cell_ports, drop=("clock_buffer", "deserialiser", "tap_latch"),
+                                rename=(("slicer", "q"), ("slicer", "qb")))
+    decisions += cell_output_nets(body, "tap_latch", cell_ports, "q")
+    decisions += cell_output_nets(body, "tap_latch", cell_ports, "qb")
+    clocks = cell_output_nets(body, "clock_buffer", cell_ports, "clk0")
+    clocks += cell_output_nets(body, "clock_buffer", cell_ports, "clk180")
+    complements = set(cell_output_nets(body, "slicer", cell_ports, "qb") +
+                      cell_output_nets(body, "tap_latch", cell_ports, "qb"))
+    if swept:
+        codes = swept_code_lines(vdd)
+    else:
+        codes = [f"vcode_{pin} {pin} 0 pwl(0 0 1 0)" for pin in code_pins({})]
+
+    deck = [
+        f"* paceq block runs without clocks at {corner}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/channel/channel.spice",
+        f".include {ROOT}/channel/transmitter.spice",
+        "",
+        "* LANE WITHOUT CLOCK BUFFER, TAP LATCHES AND DESERIALISER",
+        *lines,
+        "",
+        "* SUPPLY AND REFERENCE",
+        f"vsupply vdd 0 {vdd}",
+        "iref vdd iref 50u",
+        "",
+        "* SLICER CLOCKS HELD LOW",
+        *[f"vclock_{net} {net} 0 0" for net in sorted(set(clocks))],
+        "",
+        "* DECISIONS HELD AT ONE",
+        *[f"vdecision_{net} {net} 0 {0 if net in complements else vdd}" for net in sorted(set(decisions))],
+        "",
+        "* CODES",
+        *codes,
+        "",
+        "* TRANSMITTER AND CHANNEL",
+        "vemfp emfp 0 pwl(0 0 1 0)",
+        "vemfn emfn 0 pwl(0 0 1 0)",
+        "xtransmitter emfp emfn linep linen transmitter",
+        "xchannel linep linen far_p far_n channel",
+        "rchannel_p far_p padp 1m",
+        "rchannel_n far_n padn 1m",
+        "",
+        "* EMF BEHIND 50 OHM AT THE PADS",
+        "* 10 nF couples it, where 100 nF stopped the transient at the pad diodes with timestep too",
+        "* small. The pulse at code 0 moved by 1.8 mV of its 374 mV peak.",
+        "vdirectp directp 0 pwl(0 0 1 0)",
+        "vdirectn directn 0 pwl(0 0 1 0)",
+        "rdirect_p directp direct_rp 1e6",
+        "rdirect_n directn direct_rn 1e6",
+        "cdirect_p direct_rp padp 10n",
+        "cdirect_n direct_rn padn 10n",
+        "",
+        BLOCK_OPTIONS,
+        ".end",
+    ]
+    path = pathlib.Path(folder) / ("dc.sp" if swept else "pulse.sp")
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+DIFFERENTIAL = "let even = v(sum_even_p) - v(sum_even_n)\nlet odd = v(sum_odd_p) - v(sum_odd_n)"
+
+
+def dc_runs(session, folder):
+    figures = {}
+
+    # OPERATING POINT
+    point = session.values("op\nprint all")
+    if "sum_even_p" not in point or "sum_odd_n" not in point:
+        raise BlockError("no summer outputs in the operating point")
+    figures["summer_common_mode"] = (point["sum_even_p"] + point["sum_even_n"] + point["sum_odd_p"] + point["sum_odd_n"]) / 4
+    figures["operating_point"] = {node: value for node, value in point.items() if "#" not in node and "(" not in node}
+    point["even"] = point["sum_even_p"] - point["sum_even_n"]
+
+    # TAP AND THRESHOLD DACS
+    # bypass=1 saves three quarters of each sweep. It misled the operating point, so the sweeps start
+    # from the one above and are checked against it at code 0.
+    session.command(f"option bypass=1\ndc vset_tap -{TAP_RANGE} {TAP_RANGE} 1 vset_which 1 3 1\n{DIFFERENTIAL}\n"
+                    "wrdata taps.dat even odd v(tap_which) v(tap_value)")
+    taps = read(folder, "taps.dat", ["even", "odd", "v(tap_which)", "v(tap_value)"], scale="v-sweep")
+    at_zero = [even for even, code in zip(taps["even"], taps["v(tap_value)"]) if abs(code) < 0.5]
+    if any(abs(value - point["even"]) > 0.5e-3 for value in at_zero):
+        raise BlockError("the tap sweep at code 0 left the operating point")
+    figures["taps"] = measure.tap_steps(taps, TAP_RANGE)
+    columns = [f"v({prefix}_{side})" for prefix in ("thde", "thdo", "thee", "theo") for side in ("p", "n")]
+    session.command(f"dc vset_threshold -{THRESHOLD_RANGE} {THRESHOLD_RANGE} 1\n"
+                    "wrdata thresholds.dat v(threshold_value) " + " ".join(columns))
+    levels = read(folder, "thresholds.dat", ["v(threshold_value)", *columns], scale="v-sweep")
+    figures["thresholds"] = {}
+    for slicer, (_, prefix) in SLICER_SIDES.items():
+        figures["thresholds"][slicer] = measure.code_table(
+            levels["v(threshold_value)"], [p - n for p, n in zip(levels[f"v({prefix}_p)"], levels[f"v({prefix}_n)"])],
+            THRESHOLD_RANGE)
+    return figures
+
+
+def pulse_runs(session, folder, vdd):
+    """One transient a path, the codes in slots: code c is set at the start of slot c and its pulse bit
+    follows after settling. The record's rest level is the output at the start of the bit."""
+    figures = {}
+    ui = UI_PS * 1e-12
+    swing = 2 * prbs.SWING
+    for path, length in (("channel", PULSE_LENGTH_PS), ("frontend", FRONTEND_LENGTH_PS)):
+        slot = (SLOT_SETTLE_PS + length) * 1e-12
+        bits = [c * slot + SLOT_SETTLE_PS * 1e-12 for c in range(CODES)]
+        emf = [(0.0, -swing)]
+        for start in bits:
+            emf += [(start, swing), (start + ui, -swing)]
+        stop = CODES * slot
+        if path == "channel":
+            emf.append((stop, swing))
+            stop += PAD_STEP_PS * 1e-12
+        points = emf_points(emf)
+        source = "vemf" if path == "channel" else "vdirect"
+        connected = "1m" if path == "channel" else "1e6"
+        direct = "1e6" if path == "channel" else "50"
+        commands = [f"alter rchannel_p = {connected}", f"alter rchannel_n = {connected}",
+                    f"alter rdirect_p = {direct}", f"alter rdirect_n = {direct}",
+                    f"alter @{source}p[pwl] = [ {pwl_vector(leg(points, 1))} ]",
+                    f"alter @{source}n[pwl] = [ {pwl_vector(leg(points, -1))} ]"]
+        for n in range(4):
+            changes = [(0.0, 0)] + [(c * slot, (c >> n) & 1) for c in range(1, CODES)]
+            commands.append(f"alter @vcode_eq_code{n}[pwl] = [ {pwl_vector(level_points(changes, vdd))} ]")
+        session.command("\n".join(commands))
+        session.command(f"tran 20p {stop:.6g} 0 {PULSE_CEILING}\n{DIFFERENTIAL}\nlet pad = v(padp) - v(padn)\n"
+                        f"wrdata {path}.dat even odd pad")
+        wave = read(folder, f"{path}.dat", ["even", "odd", "pad"])
+        count = int(length / STEP_PS)
+        figures[path] = {summer: [measure.pulse_record(wave["time"], wave[summer], start, 0.0, STEP_PS * 1e-12, count)
+                                  for start in bits] for summer in ("even", "odd")}
+        if path == "channel":
+            step_start = CODES * slot
+            after = [index for index, time in enumerate(wave["time"]) if time >= step_start]
+            figures["pad_delay_ps"] = 1e12 * (measure.half_step_time([wave["time"][i] for i in after],
+                                                                      [wave["pad"][i] for i in after]) - step_start)
+    return figures
+
+
+# RUNS WITH CLOCKS
+def clocked_deck(header, netlist, corner, vdd, folder, extra_clock_delay_ps=0.0, nodeset=None):
+    cell_ports = subckt_ports(netlist)
+    ports, body = lane_body()
+    lines, _ = cut_lane(body, cell_ports)
+    stop = 1e-6
+    clock_p = clock_points(CLOCK_FIRST_PS * 1e-12, stop, vdd / 2, 0.15)
+    clock_n = clock_points(CLOCK_FIRST_PS * 1e-12, stop, vdd / 2, -0.15)
+    pins = code_pins({})
+    deck = [
+        f"* paceq block runs with clocks at {corner}",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* LANE",
+        *lines,
+        "",
+        "* SUPPLY, REFERENCE AND RESET",
+        f"vsupply vdd 0 {vdd}",
+        "iref vdd iref 50u",
+        "vreset reset_source 0 pwl(0 0 1 0)",
+        "rreset reset_source rstn 1k",
+        "",
+        "* CODES",
+        *[f"vcode_{pin} {pin} 0 pwl(0 {vdd * level} 1 {vdd * level})" for pin, level in pins.items()],
+        "",
+        "* CLOCK, 600 mVppd from 50 ohm per side",
+        f"vclock_p clock_source_p 0 pwl({pwl_vector(clock_p)})",
+        f"vclock_n clock_source_n 0 pwl({pwl_vector(clock_n)})",
+    ]
+    if extra_clock_delay_ps:
+        # A matched line between the source resistor and the clock buffer, for the known-answer test
+        deck += ["rclock_p clock_source_p clock_line_p 50", "rclock_n clock_source_n clock_line_n 50",
+                 f"tclock_p clock_line_p 0 clkp 0 z0=50 td={extra_clock_delay_ps}p",
+                 f"tclock_n clock_line_n 0 clkn 0 z0=50 td={extra_clock_delay_ps}p"]
+    else:
+        deck += ["rclock_p clock_source_p clkp 50", "rclock_n clock_source_n clkn 50"]
+    deck += [
+        "",
+        "* EMF BEHIND 50 OHM AT THE PADS",
+        "* 10 nF couples it, where 100 nF stopped the transient at the pad diodes with timestep too",
+        "* small.",
+        "vdirectp directp 0 pwl(0 0 1 0)",
+        "vdirectn directn 0 pwl(0 0 1 0)",
+        "rdirect_p directp direct_rp 50",
+        "rdirect_n directn direct_rn 50",
+        "cdirect_p direct_rp padp 10n",
+        "cdirect_n direct_rn padn 10n",
+        "",
+        "* OUTPUT LOADS",
+        *[f"cload_{pin} {pin} 0 5f" for pin in ports if re.fullmatch(r"(data|error)\d|clk200|clk100", pin)],
+        "",
+        *nodeset_lines(shared_nodes(nodeset or {}, deck)),
+        BLOCK_OPTIONS,
+        ".end",
+    ]
+    path = pathlib.Path(folder) / "clocked.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path, pins
+
+
+def shared_nodes(voltages, lines):
+    """The voltages of nodes that the deck's lines also hold, at the top level or inside an instance."""
+    nodes, instances = set(), set()
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        if words[0][0] == "x":
+            instances.add(words[0])
+            nodes.update(words[1:-1])
+        else:
+            nodes.update(words[1:3])
+    return {node: value for node, value in voltages.items()
+            if node in nodes or node.split(".")[0] in instances and "." in node}
+
+
+def nodeset_lines(voltages):
+    """Starting guesses for the operating point from another run of the same cells.
+
+    With bypass=1 the lane's operating point once settled with vbn near ground. Guesses from the
+    runs without clocks, which share every node of the bias, equaliser, summers and DACs, keep it
+    from that state."""
+    if not voltages:
+        return []
+    pairs = [f"v({node})={value:.6g}" for node, value in sorted(voltages.items())]
+    return ["* STARTING GUESSES"] + [".nodeset " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)] + [""]
+
+
+class Clocked:
+    """Runs on the whole lane with the bench clock, from one session.
+
+    Every transient must start from the vbn of an operating point solved on its own. bypass=1 once
+    sent the transient's operating point to vbn near ground, so it stays off. A step ceiling of
+    10 ps stopped the lane at the pad diodes with timestep too small, and 20 ps runs."""
+
+    PROBES = ("vbn", "clk0", "clk180", "sum_even_p", "sum_even_n", "sum_odd_p", "sum_odd_n", "data_even", "data_odd",
+              "error_even", "error_odd")
+
+    def __init__(self, session, folder, vdd, pins, step_ceiling="20p"):
+        self.session, self.folder, self.vdd, self.pins = session, pathlib.Path(folder), vdd, pins
+        self.step_ceiling = step_ceiling
+        self.count = 0
+        point = session.values("op\nprint v(vbn)")
+        if "v(vbn)" not in point:
+            raise BlockError("no operating point of the lane")
+        self.vbn = point["v(vbn)"]
+
+    def emf(self, changes):
+        points = emf_points(changes)
+        self.session.command(f"alter @vdirectp[pwl] = [ {pwl_vector(leg(points, 1))} ]\n"
+                             f"alter @vdirectn[pwl] = [ {pwl_vector(leg(points, -1))} ]")
+
+    def codes(self, changes):
+        """changes: pin -> list of (time, level); pins not named go back to their static level."""
+        text = []
+        for pin, level in self.pins.items():
+            points = level_points(changes.get(pin, [(0.0, level)]), self.vdd)
+            if len(points) == 1:
+                points.append((1.0, points[0][1]))
+            text.append(f"alter @vcode_{pin}[pwl] = [ {pwl_vector(points)} ]")
+        self.session.command("\n".join(text))
+
+    def run(self, stop, extra=()):
+        self.count += 1
+        name = f"clocked_{self.count}.dat"
+        vectors = [f"v({net})" for net in (*self.PROBES, *extra)]
+        self.session.command(f"tran {self.step_ceiling} {stop:.6g} 0 {self.step_ceiling}\nwrdata {name} " +
+                             " ".join(vectors))
+        wave = read(self.folder, name, vectors)
+        wave = {key if key == "time" else key[2:-1]: value for key, value in wave.items()}
+        if abs(wave["vbn"][0] - self.vbn) > 5e-3:
+            raise BlockError(f"run {self.count} started from vbn {wave['vbn'][0]:.3f} V, not {self.vbn:.3f} V")
+        return wave
+
+
+def search_instants(clocked, vdd, frontend_delay_ps, series=("balanced", "unbalanced")):
+    """EMF step times at which the data decisions of both halves flip, for a balanced and an unbalanced step.
+
+    Each round runs both halves at once: the even half sees the rising step, the odd half the falling
+    one a UI later, and each step time moves by bisection on its own half's decision."""
+    edge_even = SEARCH_EDGE_PS * 1e-12
+    edge_odd = edge_even + UI_PS * 1e-12
+    stop = edge_odd + 1.6e-9
+    read_after = 1.1e-9
+
+    clocked.emf([(0.0, 0.0)])
+    first = clocked.run(stop)
+    guess = {}
+    for half, clock, edge in (("even", "clk0", edge_even), ("odd", "clk180", edge_odd)):
+        later = [t for t in measure.crossings(first["time"], first[clock], vdd / 2) if t > edge]
+        if not later:
+            raise BlockError(f"the clock buffer gave no {clock} edge after the search edge")
+        guess[half] = later[0]
+    stop = guess["odd"] + read_after + 0.1e-9
+
+    a = STEP_LEVEL
+    results = {}
+    # The unbalanced steps start far from the switching level and end near it, so the even
+    # decision flips early and the odd one late by three eighths of the aperture.
+    steps = {"balanced": (-a, a, -a), "unbalanced": (-UNBALANCED * a, a, -UNBALANCED * a)}
+    for name in series:
+        levels = steps[name]
+        windows = {half: [guess[half] - (frontend_delay_ps + SEARCH_WINDOW_PS / 2) * 1e-12,
+                          guess[half] - (frontend_delay_ps - SEARCH_WINDOW_PS / 2) * 1e-12] for half in guess}
+        kept = {}
+        for _ in range(SEARCH_ROUNDS):
+            middle = {half: sum(window) / 2 for half, window in windows.items()}
+            # The pads are AC-coupled, so the first level is reached by a change of its own.
+            clocked.emf([(0.0, 0.0), (middle["even"] - 0.5e-9, levels[0]), (middle["even"], levels[1]),
+                         (middle["odd"], levels[2])])
+            wave = clocked.run(stop)
+            for half in ("even", "odd"):
+                decided = measure.sample(wave["time"], wave[f"data_{half}"], [guess[half] + read_after])[0] > vdd / 2
+                new = decided if half == "even" else not decided
+                early, late = windows[half]
+                windows[half] = [middle[half], late] if new else [early, middle[half]]
+                kept[(half, "early" if new else "late")] = wave
+        for half in ("even", "odd"):
+            results[(name, half)] = (sum(windows[half]) / 2, kept.get((half, "early")), kept.get((half, "late")))
+    clocked.emf([(0.0, 0.0)])
+    return results
+
+
+def crossing_after(times, values, level, after, rising):
+    found = [t for t in measure.crossings(times, values, level, rising) if t > after]
+    if not found:
+        raise BlockError("the summer output never crossed the slicer's switching level")
+    return found[0]
+
+
+def differential(wave, half):
+    return [p - n for p, n in zip(wave[f"sum_{half}_p"], wave[f"sum_{half}_n"])]
+
+
+def clocked_runs(session, folder, vdd, pins, static):
+    clocked = Clocked(session, folder, vdd, pins)
+    figures = {}
+    frontend_delay = measure.rise_delay_ps(static["frontend"]["even"][0], STEP_PS)
+    gain = measure.frontend_gain(static["frontend"]["even"][0], STEP_PS, UI_PS, 4 * prbs.SWING)
+    edge_even = SEARCH_EDGE_PS * 1e-12
+    period = 2 * UI_PS * 1e-12
+
+    # STEP SEARCHES
+    flips = search_instants(clocked, vdd, frontend_delay)
+    rough_path = flips[("balanced", "even")][0] + frontend_delay * 1e-12 - edge_even
+
+    # OFFSETS
+    # The pads are AC-coupled, so the staircase is made of changes: from rest to -8 mV at the summer,
+    # then 1 mV more each clock period, each change midway between an odd sample and the next even one.
+    # Each slicer's decision is read against the summer at its own sampling instant.
+    steps = [level * 1e-3 for level in range(-8, 9)]
+    start = edge_even + rough_path + 1.5 * UI_PS * 1e-12 - frontend_delay * 1e-12
+    clocked.emf([(0.0, 0.0)] + [(start + i * period, level / gain) for i, level in enumerate(steps)])
+    stop = start + (len(steps) + 1) * period
+    wave = clocked.run(stop)
+    clocked.emf([(0.0, 0.0)])
+    offsets = {}
+    for slicer in SLICER_SIDES:
+        half = slicer.split("_")[1]
+        first = edge_even + rough_path + (UI_PS * 1e-12 if half == "odd" else 0.0)
+        sampled = [t for t in measure.instants(first, period, stop - 0.5e-9) if t > start]
+        samples = measure.sample(wave["time"], differential(wave, half), sampled)
+        decisions = [value > vdd / 2 for value in measure.sample(wave["time"], wave[slicer], [t + 0.5e-9 for t in sampled])]
+        threshold = static["thresholds"][slicer][THRESHOLD_RANGE]
+        offsets[slicer] = threshold - measure.switching_level(samples, decisions)
+    figures["offsets"] = offsets
+
+    # SAMPLING INSTANTS AND APERTURE ON THE SUMMER OUTPUTS
+    # Each search ends with a step just early enough and one just too late; the summer crosses the
+    # slicer's switching level at the mean of their two crossings. The balanced steps cross there at
+    # the sampling instant, the unbalanced ones three eighths of the aperture earlier (even half) or
+    # later (odd half), since they must outweigh their own start.
+    crossings = {}
+    for (series, half), (_, early, late) in flips.items():
+        if early is None or late is None:
+            raise BlockError(f"the {series} {half} search never bracketed the decision")
+        level = static["thresholds"][f"data_{half}"][THRESHOLD_RANGE] - offsets[f"data_{half}"]
+        edge = edge_even + (UI_PS * 1e-12 if half == "odd" else 0.0)
+        times = [crossing_after(wave["time"], differential(wave, half), level, edge - 0.3e-9, half == "even")
+                 for wave in (early, late)]
+        crossings[(series, half)] = sum(times) / 2
+    instants = {}
+    for half, edge in (("even", edge_even), ("odd", edge_even + UI_PS * 1e-12)):
+        instants[half] = crossings[("balanced", half)]
+        figures[f"clock_path_{half}_ps"] = 1e12 * (instants[half] - edge)
+    resolution = 2 * SEARCH_WINDOW_PS / 2 ** SEARCH_ROUNDS
+    apertures = [measure.aperture_ps(1e12 * crossings[("balanced", half)], 1e12 * crossings[("unbalanced", half)],
+                                     UNBALANCED, half == "even", resolution) for half in ("even", "odd")]
+    figures["aperture_ps"] = sum(apertures) / 2
+    (pathlib.Path(folder) / "searches.txt").write_text("".join(
+        f"{series} {half} step {1e12 * flips[(series, half)][0]:.2f} ps, summer {1e12 * crossings[(series, half)]:.2f} ps\n"
+        for series, half in flips))
+
+    figures["tap_settle"] = tap_settling(clocked, vdd, instants)
+    figures["deserialiser_ps"] = deserialiser_delay(clocked, vdd, instants, gain, frontend_delay)
+    return figures
+
+
+def tap_settling(clocked, vdd, instants):
+    """Each tap at full scale in turn, its decision flipped by the threshold code of its slicer with the
+    input at rest. The even summer is read at the even instant that first uses the new decision, and
+    at even instants before and after it, so that the kickback, alike at each instant, drops out."""
+    period = 2 * UI_PS * 1e-12
+    change = SEARCH_EDGE_PS * 1e-12
+    fractions = {}
+    # Taps 1 and 3 follow the odd data slicer, tap 2 the even one. Tap 3 passes the latch at the
+    # even edge after the odd decision and is used one period later.
+    for tap, prefix, half in ((1, "thdo", "odd"), (2, "thde", "even"), (3, "thdo", "odd")):
+        changes = {f"{prefix}_b{n}": [(0.0, 1)] for n in range(7)}
+        changes[f"{prefix}_sign"] = [(0.0, 0), (change, 1)]
+        changes |= {f"tap{tap}_b{n}": [(0.0, 1)] for n in range(5)}
+        clocked.codes(changes)
+        wave = clocked.run(change + 6 * period)
+        rises = [t for t in measure.crossings(wave["time"], wave[f"data_{half}"], vdd / 2) if t > change]
+        if not rises:
+            raise BlockError(f"the {half} data slicer never turned to 1 for tap {tap}")
+        deciding = [t for t in measure.instants(instants[half], period, rises[0]) if t < rises[0]][-1]
+        following = [t for t in measure.instants(instants["even"], period, wave["time"][-1]) if t > deciding]
+        if tap == 1:
+            before, used = following[0] - period, following[0]
+        elif tap == 2:
+            before, used = deciding, deciding + period
+        else:
+            before, used = following[0], following[0] + period
+        after = used + 2 * period
+        if after > wave["time"][-1]:
+            raise BlockError(f"tap {tap}: the decision changed too late to read the settled tap")
+        values = measure.sample(wave["time"], differential(wave, "even"), [before, used, after])
+        fractions[tap] = measure.settled_fraction(*values)
+    clocked.codes({})
+    return fractions
+
+
+def deserialiser_delay(clocked, vdd, instants, gain, frontend_delay_ps):
+    """PRBS bits at the pads, each centred on its sampling instant. The clk200 rising edge at which a word
+    is held, less the even sampling instant of its data0 bit."""
+    ui = UI_PS * 1e-12
+    bits = prbs.prbs7(DESERIALISER_BITS + 24)[24:]
+    release = 0.8e-9
+    first = instants["even"] + 2 * 2 * ui
+    level = 0.1 / gain
+    edge = lambda k: first + k * ui - ui / 2 - frontend_delay_ps * 1e-12
+    clocked.emf([(0.0, 0.0), (max(edge(0) - 1e-9, 0.3e-9), -level)] +
+                [(edge(k), level if bit else -level) for k, bit in enumerate(bits)])
+    clocked.session.command(f"alter @vreset[pwl] = [ 0 0 {release:.6g} 0 {release + 60e-12:.6g} {vdd} ]")
+    extra = [f"data{n}" for n in range(8)] + ["clk200"]
+    wave = clocked.run(first + (DESERIALISER_BITS + 16) * ui, extra)
+    clocked.session.command("alter @vreset[pwl] = [ 0 0 1 0 ]")
+    clocked.emf([(0.0, 0.0)])
+
+    edges = [t for t in measure.crossings(wave["time"], wave["clk200"], vdd / 2) if t > release + 1e-9]
+    words = [[int(measure.sample(wave["time"], wave[f"data{n}"], [edge])[0] > vdd / 2) for n in range(8)]
+             for edge in edges]
+    sampled = [first + k * ui for k in range(len(bits))]
+    return 1e12 * measure.deserialiser_delay(bits, words, edges, sampled)
+
+
+# PARAMETER FILE
+def parameter_text(corner, static, clocked):
+    lines = [f"# generated by benches/lane.py at corner {corner}; do not edit", f"corner {corner}",
+             f"unit_interval_ps {UI_PS:g}", f"step_ps {STEP_PS:g}",
+             f"pulse_start_ps {0.0:g}"]
+    for summer in ("even", "odd"):
+        for code in range(CODES):
+            lines.append(f"pulse {summer} {code} " + " ".join(f"{v:.6g}" for v in static["channel"][summer][code]))
+    lines.append(f"frontend_start_ps {0.0:g}")
+    for summer in ("even", "odd"):
+        for code in range(CODES):
+            lines.append(f"frontend {summer} {code} " + " ".join(f"{v:.6g}" for v in static["frontend"][summer][code]))
+    for summer in ("even", "odd"):
+        for tap in (1, 2, 3):
+            lines.append(f"tap {summer} {tap} " + " ".join(f"{v:.6g}" for v in static["taps"][summer][tap]))
+    for slicer in SLICER_SIDES:
+        lines.append(f"threshold {slicer} " + " ".join(f"{v:.6g}" for v in static["thresholds"][slicer]))
+    for slicer in SLICER_SIDES:
+        lines.append(f"offset {slicer} {clocked['offsets'][slicer]:.6g}")
+    lines.append(f"aperture_ps {clocked['aperture_ps']:.4g}")
+    for tap in (1, 2, 3):
+        lines.append(f"tap_settle {tap} {clocked['tap_settle'][tap]:.4f}")
+    lines.append(f"clock_path_even_ps {clocked['clock_path_even_ps']:.2f}")
+    lines.append(f"clock_path_odd_ps {clocked['clock_path_odd_ps']:.2f}")
+    lines.append(f"pad_delay_ps {static['pad_delay_ps']:.2f}")
+    lines.append(f"deserialiser_ps {clocked['deserialiser_ps']:.2f}")
+    lines.append(f"summer_common_mode {static['summer_common_mode']:.4f}")
+    return "\n".join(lines) + "\n"
+
+
+def characterise(header, netlist, corner, vdd, folder):
+    """Block runs at one corner; returns the parameter file's text."""
+    folder = pathlib.Path(folder)
+    static = {}
+    for swept, runs in ((True, lambda session: dc_runs(session, folder)),
+                        (False, lambda session: pulse_runs(session, folder, vdd))):
+        session = Session(static_deck(header, netlist, corner, vdd, folder, swept), folder)
+        try:
+            static |= runs(session)
+        finally:
+            session.close()
+    deck, pins = clocked_deck(header, netlist, corner, vdd, folder, nodeset=static["operating_point"])
+    session = Session(deck, folder)
+    try:
+        clocked = clocked_runs(session, folder, vdd, pins, static)
+    finally:
+        session.close()
+    return parameter_text(corner, static, clocked)

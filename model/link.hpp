@@ -1,0 +1,80 @@
+#pragma once
+
+#include <array>
+#include <cstdint>
+#include <random>
+#include <vector>
+
+#include "parameters.hpp"
+
+namespace paceq {
+
+struct Settings {
+    int eq_code = 0;
+    std::array<int, tap_count> taps{};
+    std::array<int, 4> thresholds{};  // indexed by Slicer
+    bool cal = false;
+};
+
+struct Sample {
+    long bit_index;
+    int summer;
+    bool sent;     // transmitted bit
+    double volts;  // summer differential at the instant
+    bool data;
+    bool error;
+};
+
+class Prbs7 {
+public:
+    explicit Prbs7(unsigned seed = 0x7f) : state_(seed & 0x7f ? seed & 0x7f : 0x7f) {}
+    bool next()
+    {
+        bool bit = ((state_ >> 5) ^ (state_ >> 6)) & 1;  // b[n-6] ^ b[n-7]
+        state_ = ((state_ << 1) | bit) & 0x7f;
+        return bit;
+    }
+
+private:
+    unsigned state_;
+};
+
+class Link {
+public:
+    Link(const Parameters& parameters, double instant_ps, std::uint64_t seed = 1);
+
+    void set_instant(double instant_ps);
+    double instant_ps() const { return instant_ps_; }
+
+    Sample next(const Settings& settings);
+
+    double cursor(int summer, int code, int index) const;  // v(instant + index UI), aperture averaged
+
+    // SOURCE AND IMPAIRMENTS
+    double amplitude = 1;    // transmitter scale, 0 holds the line idle
+    double noise_volts = 0;  // rms at the summer output
+    double jitter_ps = 0;    // rms on the sampling instant
+    double cal_leak = 0;     // fraction of the symbol that reaches the summer while cal is asserted
+    std::array<double, 4> offset;
+    std::array<std::array<std::vector<double>, tap_count>, 2> tap_table;
+
+private:
+    const Parameters& parameters_;
+    double instant_ps_ = 0;
+    int first_index_ = 0;  // most negative cursor index (precursors)
+    std::array<std::array<std::vector<double>, code_count>, 2> cursors_;
+    std::array<std::array<std::vector<double>, code_count>, 2> slopes_;
+
+    static constexpr int history = 512;
+    Prbs7 transmitter_;
+    std::array<double, history> symbols_{};
+    std::array<bool, history> sent_{};
+    std::array<int, 8> decisions_{};
+    long next_bit_ = 0;
+    long generated_ = 0;
+
+    std::mt19937_64 random_;
+    std::normal_distribution<double> gauss_{0.0, 1.0};
+};
+
+}  // namespace paceq

@@ -1,0 +1,177 @@
+// Sign-sign LMS of the three DFE taps and the error-slicer level.
+module lms #(
+  parameter logic [6:0]  LEVEL_START  = 7'd32,
+  parameter int unsigned SETTLE_WORDS = 5
+) (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              load,            // take the values below and clear the votes
+  input  logic [6:0]        load_level,
+  input  logic signed [5:0] load_tap1,
+  input  logic signed [5:0] load_tap2,
+  input  logic signed [5:0] load_tap3,
+  input  logic              start,           // clear the votes and the sample count
+  input  logic              run,
+  input  logic              level_only,      // taps held, only the level adapts
+  input  logic [7:0]        majority_words,
+  input  logic [15:0]       word_data,
+  input  logic [15:0]       word_error,
+  input  logic              word_valid,
+  output logic [6:0]        level,
+  output logic signed [5:0] tap1,
+  output logic signed [5:0] tap2,
+  output logic signed [5:0] tap3,
+  output logic [15:0]       ones_count       // data-1 samples used, saturating
+);
+
+  localparam logic signed [5:0] TAP_TOP = 6'sd31;
+  localparam logic [2:0]        SETTLE  = 3'(SETTLE_WORDS);
+
+  function automatic logic [4:0] count_ones(input logic [15:0] bits);
+    logic [4:0] total;
+    total = '0;
+    for (int i = 0; i < 16; i++) total = total + {4'd0, bits[i]};
+    return total;
+  endfunction
+
+  // Votes of one word: +1 for each agreeing pair, -1 for each other, on data-1 bits only.
+  function automatic logic signed [6:0] word_vote(input logic [15:0] data, input logic [15:0] agree);
+    logic [5:0] agreeing;
+    logic [5:0] ones;
+    agreeing = {count_ones(data & agree), 1'b0};
+    ones     = {1'b0, count_ones(data)};
+    return $signed({1'b0, agreeing}) - $signed({1'b0, ones});
+  endfunction
+
+  function automatic logic signed [5:0] tap_step(input logic signed [5:0] tap, input logic signed [12:0] vote);
+    if (vote > 0 && tap < TAP_TOP) return tap + 6'sd1;
+    if (vote < 0 && tap > -TAP_TOP) return tap - 6'sd1;
+    return tap;
+  endfunction
+
+  // BIT HISTORY
+  logic [2:0] previous;  // bits 13 to 15 of the previous word
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) previous <= '0;
+    else if (word_valid) previous <= word_data[15:13];
+  end
+
+  logic [15:0] late1;
+  logic [15:0] late2;
+  logic [15:0] late3;
+
+  assign late1 = {word_data[14:0], previous[2]};
+  assign late2 = {word_data[13:0], previous[2:1]};
+  assign late3 = {word_data[12:0], previous};
+
+  // VOTES OF THIS WORD
+  logic signed [6:0] level_word;
+  logic signed [6:0] tap1_word;
+  logic signed [6:0] tap2_word;
+  logic signed [6:0] tap3_word;
+
+  assign level_word = word_vote(word_data, word_error);
+  assign tap1_word  = word_vote(word_data, ~(word_error ^ late1));
+  assign tap2_word  = word_vote(word_data, ~(word_error ^ late2));
+  assign tap3_word  = word_vote(word_data, ~(word_error ^ late3));
+
+  // VOTE WINDOW
+  logic signed [12:0] level_vote;
+  logic signed [12:0] tap1_vote;
+  logic signed [12:0] tap2_vote;
+  logic signed [12:0] tap3_vote;
+  logic [7:0]         window;
+  logic [2:0]         settle;
+
+  logic signed [12:0] level_sum;
+  logic signed [12:0] tap1_sum;
+  logic signed [12:0] tap2_sum;
+  logic signed [12:0] tap3_sum;
+  logic [6:0]         level_next;
+  logic signed [5:0]  tap1_next;
+  logic signed [5:0]  tap2_next;
+  logic signed [5:0]  tap3_next;
+  logic               window_end;
+  logic               moved;
+  logic [16:0]        ones_sum;
+
+  assign level_sum  = level_vote + 13'(level_word);
+  assign tap1_sum   = tap1_vote + 13'(tap1_word);
+  assign tap2_sum   = tap2_vote + 13'(tap2_word);
+  assign tap3_sum   = tap3_vote + 13'(tap3_word);
+  assign window_end = ({1'b0, window} + 9'd1) >= {1'b0, majority_words};
+  assign ones_sum   = {1'b0, ones_count} + {12'd0, count_ones(word_data)};
+
+  always_comb begin
+    level_next = level;
+    if (level_sum > 0 && level != 7'd127) level_next = level + 7'd1;
+    if (level_sum < 0 && level != 7'd0) level_next = level - 7'd1;
+  end
+
+  assign tap1_next = tap_step(tap1, tap1_sum);
+  assign tap2_next = tap_step(tap2, tap2_sum);
+  assign tap3_next = tap_step(tap3, tap3_sum);
+  assign moved     = level_next != level
+                  || (!level_only && (tap1_next != tap1 || tap2_next != tap2 || tap3_next != tap3));
+
+  // After a move, a load or a start the next SETTLE_WORDS words are skipped,
+  // because new taps reach the word register only after the slicer,
+  // deserialiser and 8:16 pipeline, and a vote on stale words overshoots.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      level      <= LEVEL_START;
+      tap1       <= '0;
+      tap2       <= '0;
+      tap3       <= '0;
+      level_vote <= '0;
+      tap1_vote  <= '0;
+      tap2_vote  <= '0;
+      tap3_vote  <= '0;
+      window     <= '0;
+      settle     <= '0;
+      ones_count <= '0;
+    end else if (load || start) begin
+      if (load) begin
+        level <= load_level;
+        tap1  <= load_tap1;
+        tap2  <= load_tap2;
+        tap3  <= load_tap3;
+      end
+      level_vote <= '0;
+      tap1_vote  <= '0;
+      tap2_vote  <= '0;
+      tap3_vote  <= '0;
+      window     <= '0;
+      settle     <= SETTLE;
+      ones_count <= '0;
+    end else if (run && word_valid) begin
+      if (settle != 3'd0) begin
+        settle <= settle - 3'd1;
+      end else begin
+        ones_count <= ones_sum[16] ? 16'hffff : ones_sum[15:0];
+        if (window_end) begin
+          level      <= level_next;
+          if (!level_only) begin
+            tap1 <= tap1_next;
+            tap2 <= tap2_next;
+            tap3 <= tap3_next;
+          end
+          level_vote <= '0;
+          tap1_vote  <= '0;
+          tap2_vote  <= '0;
+          tap3_vote  <= '0;
+          window     <= '0;
+          settle     <= moved ? SETTLE : 3'd0;
+        end else begin
+          level_vote <= level_sum;
+          tap1_vote  <= tap1_sum;
+          tap2_vote  <= tap2_sum;
+          tap3_vote  <= tap3_sum;
+          window     <= window + 8'd1;
+        end
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,342 @@
+// Training sequencer with the equaliser code sweep and the choice of code.
+module sequencer #(
+  parameter logic [6:0] LEVEL_START = 7'd32
+) (
+  input  logic                    clk,
+  input  logic                    rst_n,
+
+  // CONTROL REGISTERS
+  input  logic                    enable,
+  input  logic                    restart,
+  input  logic                    freeze,
+  input  logic [15:0]             cal_settle,
+  input  logic [15:0]             code_settle,
+  input  logic [15:0]             adapt_words,
+  input  logic [15:0]             min_ones,
+  input  logic [6:0]              min_level,
+  input  logic [4:0]              tap1_bound,
+  input  logic [15:0]             retry_wait,
+  input  logic [15:0]             lock_timeout,
+
+  // CALIBRATION
+  output logic                    cal_start,
+  output logic                    cal_run,
+  input  logic                    cal_done,
+  input  logic                    cal_trim_end,
+  input  logic                    cal_timed_out,
+
+  // LMS
+  output logic                    lms_load,
+  output logic [6:0]              lms_load_level,
+  output logic signed [5:0]       lms_load_tap1,
+  output logic signed [5:0]       lms_load_tap2,
+  output logic signed [5:0]       lms_load_tap3,
+  output logic                    lms_start,
+  output logic                    lms_run,
+  output logic                    lms_level_only,
+  input  logic [6:0]              level,
+  input  logic signed [5:0]       tap1,
+  input  logic signed [5:0]       tap2,
+  input  logic signed [5:0]       tap3,
+  input  logic [15:0]             ones_count,
+
+  // PRBS CHECKER
+  output logic                    prbs_enable,
+  output logic                    prbs_clear,
+  input  logic                    prbs_lock,
+
+  // OUTPUT CONTROL
+  output logic [3:0]              eq_code,
+  output logic                    cal,
+  output logic                    taps_on,
+  output logic                    trims_on,
+  output logic                    level_on,
+
+  // STATUS AND RECORDS
+  output logic [3:0]              state,
+  output logic                    cal_fail,
+  output logic                    no_code,
+  output logic                    none_eligible,
+  output logic                    timeout,
+  output logic                    trim_end,
+  output logic [3:0]              kept_code,
+  output logic [15:0]             eligible,
+  output logic [15:0]             full_scale,
+  output logic [15:0][6:0]        record_level,
+  output logic [15:0][5:0]        record_tap1,
+  output logic [15:0][5:0]        record_tap2,
+  output logic [15:0][5:0]        record_tap3
+);
+
+  localparam logic [3:0] RESET        = 4'd0;
+  localparam logic [3:0] CALIBRATE    = 4'd1;
+  localparam logic [3:0] CAL_SETTLE   = 4'd2;
+  localparam logic [3:0] SWEEP_SETTLE = 4'd3;
+  localparam logic [3:0] SWEEP_ADAPT  = 4'd4;
+  localparam logic [3:0] CHOOSE       = 4'd5;
+  localparam logic [3:0] READAPT      = 4'd6;
+  localparam logic [3:0] TRACK        = 4'd7;
+  localparam logic [3:0] RETRY_WAIT   = 4'd8;
+  localparam logic [3:0] FAIL         = 4'd9;
+  localparam logic [3:0] IDLE         = 4'd10;
+
+  localparam logic signed [5:0] TAP_TOP = 6'sd31;
+
+  function automatic logic [4:0] magnitude(input logic signed [5:0] value);
+    return value[5] ? -value[4:0] : value[4:0];
+  endfunction
+
+  // WORD CLOCK COUNT
+  logic [15:0] count;
+  logic [15:0] limit;
+  logic        wait_over;
+  logic        adapting;   // second phase of READAPT
+  logic        checking;   // second phase of SWEEP_SETTLE
+
+  always_comb begin
+    case (state)
+      CAL_SETTLE:   limit = cal_settle;
+      SWEEP_SETTLE: limit = checking ? adapt_words : code_settle;
+      SWEEP_ADAPT:  limit = adapt_words;
+      READAPT:      limit = adapting ? adapt_words : code_settle;
+      RETRY_WAIT:   limit = retry_wait;
+      default:      limit = lock_timeout;
+    endcase
+  end
+
+  assign wait_over = ({1'b0, count} + 17'd1) >= {1'b0, limit};
+
+  // CODE SWEEP
+  logic [3:0]        code;
+  logic              code_full_scale;
+  logic              code_eligible;
+  logic              signal_found;   // the level check of this code passed
+  logic [6:0]        carry_level;    // values the next adaptation starts from
+  logic signed [5:0] carry_tap1;
+  logic signed [5:0] carry_tap2;
+  logic signed [5:0] carry_tap3;
+
+  assign code_full_scale = level == 7'd127
+                        || tap1 == TAP_TOP || tap1 == -TAP_TOP
+                        || tap2 == TAP_TOP || tap2 == -TAP_TOP
+                        || tap3 == TAP_TOP || tap3 == -TAP_TOP;
+  assign code_eligible   = signal_found && !code_full_scale && ones_count >= min_ones
+                        && level >= min_level;
+
+  // CHOICE
+  logic [4:0] scan;            // code under scan, 16 when the scan is over
+  logic       bound_found;
+  logic [3:0] bound_code;
+  logic [6:0] bound_level;
+  logic       any_found;
+  logic [3:0] any_code;
+  logic [4:0] any_magnitude;
+  logic [3:0] scan_code;
+  logic [4:0] scan_magnitude;
+  logic [3:0] pick;
+
+  // The end of the scan points at the kept code, so one mux serves both.
+  assign scan_code      = scan[4] ? pick : scan[3:0];
+  assign scan_magnitude = magnitude(record_tap1[scan_code]);
+  assign pick           = bound_found ? bound_code : any_code;
+
+  // NEXT STATE
+  logic [3:0] next_state;
+
+  always_comb begin
+    next_state = state;
+    case (state)
+      RESET:        next_state = CALIBRATE;
+      CALIBRATE:    if (cal_trim_end || cal_timed_out) next_state = FAIL;
+                    else if (cal_done) next_state = CAL_SETTLE;
+      CAL_SETTLE:   if (wait_over) next_state = SWEEP_SETTLE;
+      SWEEP_SETTLE: if (checking && (level >= min_level || wait_over)) next_state = SWEEP_ADAPT;
+      SWEEP_ADAPT:  if (wait_over) next_state = code == 4'd15 ? CHOOSE : SWEEP_SETTLE;
+      CHOOSE:       if (scan[4]) next_state = any_found ? READAPT : RETRY_WAIT;
+      READAPT:      if (adapting && wait_over) next_state = TRACK;
+      RETRY_WAIT:   if (wait_over) next_state = SWEEP_SETTLE;
+      IDLE:         next_state = RESET;
+      default:      next_state = state;
+    endcase
+    if (restart) next_state = RESET;
+    if (!enable) next_state = IDLE;
+  end
+
+  logic entering;
+  logic readapt_turn;   // READAPT moves from settling to adapting
+  logic check_turn;     // SWEEP_SETTLE moves from settling to the level check
+
+  assign entering     = next_state != state;
+  assign readapt_turn = state == READAPT && next_state == READAPT && !adapting && wait_over;
+  assign check_turn   = state == SWEEP_SETTLE && next_state == SWEEP_SETTLE && !checking && wait_over;
+
+  // BLOCK CONTROL
+  logic safe;
+
+  assign safe       = state == RESET || state == FAIL || state == IDLE;
+  assign cal        = state == CALIBRATE;
+  assign cal_start  = state == RESET;
+  assign cal_run    = state == CALIBRATE;
+  assign taps_on    = state == SWEEP_SETTLE || state == SWEEP_ADAPT || state == CHOOSE
+                   || state == READAPT || state == TRACK;
+  assign trims_on   = !safe;
+  assign level_on   = !safe && state != CALIBRATE;
+  assign eq_code    = (state == READAPT || state == TRACK) ? kept_code
+                    : (state == SWEEP_SETTLE || state == SWEEP_ADAPT || state == CHOOSE) ? code
+                    : 4'd0;
+
+  // Each code first looks for a signal by adapting the level alone from zero
+  // with the taps held at zero. On an idle line the full LMS grows taps from
+  // noise until the DFE feeds itself, and its level then shows a false signal.
+  logic load_check;
+  logic load_carry;
+  logic load_record;
+
+  assign load_check  = entering && next_state == SWEEP_SETTLE;
+  assign load_carry  = entering && next_state == SWEEP_ADAPT;
+  assign load_record = entering && next_state == READAPT;
+
+  assign lms_load       = safe || state == CALIBRATE || state == CAL_SETTLE || state == RETRY_WAIT
+                       || load_check || load_carry || load_record;
+  assign lms_load_level = load_record ? record_level[scan_code]
+                        : load_carry ? carry_level
+                        : load_check ? 7'd0
+                        : LEVEL_START;
+  assign lms_load_tap1  = load_record ? record_tap1[scan_code] : load_carry ? carry_tap1 : 6'sd0;
+  assign lms_load_tap2  = load_record ? record_tap2[scan_code] : load_carry ? carry_tap2 : 6'sd0;
+  assign lms_load_tap3  = load_record ? record_tap3[scan_code] : load_carry ? carry_tap3 : 6'sd0;
+  assign lms_start      = (entering && next_state == TRACK) || readapt_turn || check_turn;
+
+  // The last word clock of each phase takes no vote, so a record holds the
+  // values the next code starts from.
+  assign lms_run = (state == SWEEP_SETTLE && checking && !entering)
+                || (state == SWEEP_ADAPT && !entering)
+                || (state == READAPT && adapting && !entering)
+                || (state == TRACK && !entering && !freeze);
+  assign lms_level_only = state == SWEEP_SETTLE;
+
+  assign prbs_enable = state == TRACK;
+  assign prbs_clear  = entering && next_state == TRACK;
+
+  // STATE REGISTERS
+  logic locked_once;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state         <= RESET;
+      count         <= '0;
+      adapting      <= 1'b0;
+      checking      <= 1'b0;
+      code          <= '0;
+      signal_found  <= 1'b0;
+      carry_level   <= LEVEL_START;
+      carry_tap1    <= '0;
+      carry_tap2    <= '0;
+      carry_tap3    <= '0;
+      scan          <= '0;
+      bound_found   <= 1'b0;
+      bound_code    <= '0;
+      bound_level   <= '0;
+      any_found     <= 1'b0;
+      any_code      <= '0;
+      any_magnitude <= '0;
+      kept_code     <= '0;
+      cal_fail      <= 1'b0;
+      no_code       <= 1'b0;
+      none_eligible <= 1'b0;
+      timeout       <= 1'b0;
+      trim_end      <= 1'b0;
+      locked_once   <= 1'b0;
+      eligible      <= '0;
+      full_scale    <= '0;
+      record_level  <= '0;
+      record_tap1   <= '0;
+      record_tap2   <= '0;
+      record_tap3   <= '0;
+    end else begin
+      state <= next_state;
+
+      if (entering || readapt_turn || check_turn) count <= '0;
+      else if (count != 16'hffff) count <= count + 16'd1;
+
+      // Flags
+      if (state == RESET) begin
+        cal_fail      <= 1'b0;
+        no_code       <= 1'b0;
+        none_eligible <= 1'b0;
+        timeout       <= 1'b0;
+        trim_end      <= 1'b0;
+        kept_code     <= '0;
+      end
+      if (state == CALIBRATE && next_state == FAIL) begin
+        cal_fail <= 1'b1;
+        trim_end <= cal_trim_end;
+        timeout  <= cal_timed_out;
+      end
+
+      // Sweep
+      if (entering && next_state == SWEEP_SETTLE) begin
+        code <= state == SWEEP_ADAPT ? code + 4'd1 : 4'd0;
+        if (state == SWEEP_ADAPT) begin
+          carry_level <= level;
+          carry_tap1  <= tap1;
+          carry_tap2  <= tap2;
+          carry_tap3  <= tap3;
+        end else begin
+          carry_level <= LEVEL_START;
+          carry_tap1  <= '0;
+          carry_tap2  <= '0;
+          carry_tap3  <= '0;
+        end
+      end
+      if (state == SWEEP_SETTLE && entering) signal_found <= level >= min_level;
+      if (state == SWEEP_ADAPT && entering && next_state != IDLE && next_state != RESET) begin
+        record_level[code] <= level;
+        record_tap1[code]  <= tap1;
+        record_tap2[code]  <= tap2;
+        record_tap3[code]  <= tap3;
+        eligible[code]     <= code_eligible;
+        full_scale[code]   <= code_full_scale;
+      end
+
+      // Choice
+      if (entering && next_state == CHOOSE) begin
+        scan        <= '0;
+        bound_found <= 1'b0;
+        any_found   <= 1'b0;
+      end else if (state == CHOOSE && !scan[4]) begin
+        scan <= scan + 5'd1;
+        if (eligible[scan_code]) begin
+          if (scan_magnitude <= tap1_bound
+              && (!bound_found || record_level[scan_code] > bound_level)) begin
+            bound_found <= 1'b1;
+            bound_code  <= scan_code;
+            bound_level <= record_level[scan_code];
+          end
+          if (!any_found || scan_magnitude < any_magnitude) begin
+            any_found     <= 1'b1;
+            any_code      <= scan_code;
+            any_magnitude <= scan_magnitude;
+          end
+        end
+      end
+      if (state == CHOOSE && entering && next_state != IDLE && next_state != RESET) begin
+        kept_code     <= any_found ? pick : 4'd0;
+        no_code       <= any_found && !bound_found;
+        none_eligible <= !any_found;
+      end
+
+      // Phases
+      if (entering) adapting <= 1'b0;
+      else if (readapt_turn) adapting <= 1'b1;
+      if (entering) checking <= 1'b0;
+      else if (check_turn) checking <= 1'b1;
+
+      // Track
+      if (entering && next_state == TRACK) locked_once <= 1'b0;
+      else if (state == TRACK && prbs_lock) locked_once <= 1'b1;
+      if (state == TRACK && wait_over && !locked_once && !prbs_lock) timeout <= 1'b1;
+    end
+  end
+
+endmodule

@@ -1,0 +1,101 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import blocks  # noqa: E402
+import lanemeasure as measure  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
+
+
+# NETLIST
+def test_statements_join_continuations_and_drop_comments():
+    text = "* title\nxa a b\n+ c cell $ a comment\n\n* note\nr1 a 0 1k ; tail\n"
+    assert blocks.statements(text) == ["xa a b c cell", "r1 a 0 1k"]
+    with pytest.raises(blocks.BlockError):
+        blocks.statements("+ a b\n")
+
+
+def test_cut_lane_drops_cells_renames_outputs_and_lonely_wires():
+    body = ["xslice in clk q qb vss slicer", "xclock clkp clk vss clock", "xload q vss load",
+            "cwire_clk clk vss 5f", "cwire_clkp clkp vss 5f", "cwire_q q vss 2f"]
+    ports = {"slicer": ["in", "clk", "q", "qb", "vss"], "clock": ["a", "y", "vss"], "load": ["in", "vss"]}
+    lines, driven = blocks.cut_lane(body, ports, drop=("clock",), rename=(("slicer", "q"),))
+    assert driven == ["q"]
+    assert lines == ["xslice in clk spare_xslice_q qb 0 slicer", "xload q 0 load", "cwire_clk clk 0 5f",
+                     "cwire_q q 0 2f"]
+    with pytest.raises(blocks.BlockError):
+        blocks.cut_lane(["xa a b nosuchcell"], ports)
+
+
+def test_lane_body_has_the_lane_ports_in_order():
+    ports, body = blocks.lane_body()
+    assert ports[:4] == ["padp", "padn", "clkp", "clkn"]
+    assert ports[-2:] == ["vdd", "vss"]
+    assert blocks.instances(body, "summer")
+
+
+# CODES AND SOURCES
+def test_code_pins_are_sign_and_magnitude():
+    pins = blocks.code_pins({"eq_code": 9, "tap1": -5, "threshold_error_odd": 100})
+    assert [pins[f"eq_code{n}"] for n in range(4)] == [1, 0, 0, 1]
+    assert pins["tap1_sign"] == 1 and [pins[f"tap1_b{n}"] for n in range(5)] == [1, 0, 1, 0, 0]
+    assert pins["theo_sign"] == 0 and [pins[f"theo_b{n}"] for n in range(7)] == [0, 0, 1, 0, 0, 1, 1]
+    assert pins["tap2_sign"] == 0 and pins["cal"] == 0
+
+
+@pytest.mark.parametrize("settings", [{"tap1": 32}, {"threshold_data_even": -128}, {"eq_code": 16}, {"tap2": 1.5}])
+def test_code_pins_refuse_codes_out_of_range(settings):
+    with pytest.raises(blocks.BlockError):
+        blocks.code_pins(settings)
+
+
+def test_clock_leg_crosses_its_middle_every_unit_interval():
+    points = blocks.clock_points(200e-12, 3e-9, 0.9, 0.15)
+    times = [t for t, _ in points]
+    values = [v for _, v in points]
+    rising = measure.crossings(times, values, 0.9 + 1e-9, rising=True)
+    falling = measure.crossings(times, values, 0.9, rising=False)
+    assert rising[:2] == pytest.approx([200e-12, 1450e-12], abs=0.1e-12)
+    assert falling[:2] == pytest.approx([825e-12, 2075e-12], abs=0.1e-12)
+    assert max(values) == pytest.approx(1.05) and min(values) == pytest.approx(0.75)
+
+
+def test_emf_ramps_are_centred_on_their_times():
+    points = blocks.emf_points([(0.0, -0.4), (1e-9, 0.4)])
+    flat = [value for point in points for value in point]
+    assert flat == pytest.approx([0.0, -0.4, 1e-9 - 37.5e-12, -0.4, 1e-9 + 37.5e-12, 0.4])
+    legs = blocks.leg(points, -1)
+    assert legs[-1][1] == pytest.approx(-0.2)
+
+
+# CLOCK PATH
+def _flips(folder, delay_ps):
+    folder.mkdir()
+    header, netlist = BEHAVIOURAL / "header.spice", BEHAVIOURAL / "cells.spice"
+    deck, pins = blocks.clocked_deck(header, netlist, "behavioural", 1.8, folder, extra_clock_delay_ps=delay_ps)
+    session = blocks.Session(deck, folder)
+    try:
+        clocked = blocks.Clocked(session, folder, 1.8, pins, step_ceiling="1p")
+        return blocks.search_instants(clocked, 1.8, frontend_delay_ps=100.0, series=("balanced",))
+    finally:
+        session.close()
+
+
+def test_an_added_clock_delay_moves_the_sampling_instants_by_that_much(tmp_path):
+    plain = _flips(tmp_path / "plain", 0.0)
+    delayed = _flips(tmp_path / "delayed", 40.0)
+    for half in ("even", "odd"):
+        moved = 1e12 * (delayed[("balanced", half)][0] - plain[("balanced", half)][0])
+        assert moved == pytest.approx(40.0, abs=2.0)
+
+
+def test_starting_guesses_only_for_nodes_of_the_deck():
+    voltages = {"vbn": 0.84, "xsum.tail": 0.3, "xgone.tail": 0.2, "spare_q": 1.8}
+    lines = ["* LANE", "xsum a vbn summer", "vsupply vdd 0 1.8", ".end"]
+    assert blocks.shared_nodes(voltages, lines) == {"vbn": 0.84, "xsum.tail": 0.3}
+    assert blocks.nodeset_lines({"vbn": 0.84}) == ["* STARTING GUESSES", ".nodeset v(vbn)=0.84", ""]
+    assert blocks.nodeset_lines({}) == []

@@ -1,0 +1,120 @@
+import pathlib
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "model"
+MODEL = BUILD / "paceq_model"
+PARAMETERS = ROOT / "model" / "params" / "tt.txt"
+UNIT_INTERVAL = 625.0
+PAD_DELAY = 1000.0
+DESERIALISER = 6250.0
+
+
+@pytest.fixture(scope="module")
+def built():
+    subprocess.run(["make", "-s", "model", "model-test"], cwd=ROOT, check=True, capture_output=True)
+    return MODEL
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            values[name] = value
+    return values
+
+
+# SYNTHETIC PARAMETER FILE
+def triangle(peak, peak_ps, rise_ps, fall_ps):
+    def value(time):
+        if time <= peak_ps - rise_ps or time >= peak_ps + fall_ps:
+            return 0.0
+        if time < peak_ps:
+            return peak * (time - peak_ps + rise_ps) / rise_ps
+        return peak * (peak_ps + fall_ps - time) / fall_ps
+    return value
+
+
+def parameter_file(path, even_pulse, odd_pulse):
+    samples = 240
+    lines = ["corner tt", f"unit_interval_ps {UNIT_INTERVAL:g}", "step_ps 5", "pulse_start_ps 0", "frontend_start_ps 0"]
+    for kind in ("pulse", "frontend"):
+        for summer, pulse in (("even", even_pulse), ("odd", odd_pulse)):
+            values = " ".join(f"{pulse(5.0 * n):.6g}" for n in range(samples))
+            lines += [f"{kind} {summer} {code} {values}" for code in range(16)]
+    for summer in ("even", "odd"):
+        for tap in (1, 2, 3):
+            lines.append(f"tap {summer} {tap} " + " ".join(f"{-0.0025 * code:.6g}" for code in range(-31, 32)))
+    for slicer in ("data_even", "data_odd", "error_even", "error_odd"):
+        lines.append(f"threshold {slicer} " + " ".join(f"{0.004 * code:.6g}" for code in range(-127, 128)))
+        lines.append(f"offset {slicer} 0.002")
+    lines += ["aperture_ps 0", "tap_settle 1 1", "tap_settle 2 1", "tap_settle 3 1",
+              "clock_path_even_ps 450", "clock_path_odd_ps 450", f"pad_delay_ps {PAD_DELAY:g}",
+              f"deserialiser_ps {DESERIALISER:g}", "summer_common_mode 1.4"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def train(built, path, *extra):
+    result = subprocess.run([str(built), "--params", str(path), *extra], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return figures(result.stdout)
+
+
+# TESTS
+def test_measurement_code(built):
+    result = subprocess.run([str(BUILD / "model_test")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout
+    assert "failures = 0" in result.stdout
+
+
+def test_project_channel_reproduces_main_cursor(built):
+    assert PARAMETERS.exists(), f"{PARAMETERS} is missing, so the channel comparison cannot run"
+    result = subprocess.run([str(BUILD / "model_test"), str(PARAMETERS)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout
+
+
+@pytest.mark.parametrize("even_mv,odd_mv", [(150.0, 130.0), (130.0, 150.0)])
+def test_single_cursor_training(built, tmp_path, even_mv, odd_mv):
+    # The pulses lie within one UI and are open from 300 to 900 ps, so the centre is near 600 ps,
+    # not at the 500 ps peak. With no ISI each eye is twice the pulse at the instant, less
+    # twice the taps' own steps of 2.5 mV, since PRBS7 holds every pattern of three bits.
+    pulses = {"even": triangle(even_mv / 1e3, 500, 200, 400), "odd": triangle(odd_mv / 1e3, 500, 200, 400)}
+    path = parameter_file(tmp_path / "single.txt", pulses["even"], pulses["odd"])
+    values = train(built, path, "--settings-out", str(tmp_path / "settings.toml"))
+    assert int(values["state"]) == 7
+    instant = float(values["instant_ps"])
+    assert instant == pytest.approx(600, abs=15)
+    tap_sum = sum(abs(int(values[f"tap{j}"])) for j in (1, 2, 3))
+    for summer in ("even", "odd"):
+        expected = 2e3 * pulses[summer](instant) - 2 * 2.5 * tap_sum
+        assert float(values[f"eye_{summer}_mv"]) == pytest.approx(expected, abs=0.5)
+    assert int(values["prbs_errors"]) == 0 and int(values["prbs_lock"]) == 1
+
+    # The RTL adds whole clk200 cycles of 8 UI to the analog path.
+    latency_ps = float(values["latency_word_clocks"]) * 16 * UNIT_INTERVAL
+    analog_ps = float(values["instant_ps"]) - PAD_DELAY + DESERIALISER
+    cycles = (latency_ps - analog_ps) / (8 * UNIT_INTERVAL)
+    assert cycles == pytest.approx(round(cycles), abs=1e-3) and round(cycles) >= 1
+
+    settings = figures((tmp_path / "settings.toml").read_text())
+    assert set(settings) == {"eq_code", "tap1", "tap2", "tap3", "threshold_data_even", "threshold_data_odd",
+                             "threshold_error_even", "threshold_error_odd", "instant_ps"}
+    assert int(settings["eq_code"]) == int(values["eq_code"])
+
+
+def test_garbled_parameters_fail(built):
+    result = subprocess.run([str(built), "--params", str(ROOT / "tests" / "cases" / "model_garbled_params.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "parameter file" in result.stderr
+
+
+def test_missing_parameters_fail(built, tmp_path):
+    result = subprocess.run([str(built), "--params", str(tmp_path / "none.txt")], capture_output=True, text=True)
+    assert result.returncode != 0
+    result = subprocess.run([str(built)], capture_output=True, text=True)
+    assert result.returncode != 0
