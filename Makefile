@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lane.toml
 CORNER ?= tt
 
-.PHONY: setup test lane signoff behavioural sweep channel figures clean
+.PHONY: setup test model-bench lane signoff channel figures clean
 
 # SET-UP
 build/setup.stamp: requirements.txt .ci/install
@@ -15,29 +15,23 @@ setup: build/setup.stamp
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-lane: setup
+lane: setup model
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+model-bench: setup model
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 signoff: setup
 	signoff run $(CONFIG)
 
 # DESIGN RUNS
-behavioural: setup
-	mkdir -p build/behavioural
-	cd build/behavioural && SIGNOFF_HEADER=$(CURDIR)/benches/behavioural/header.spice \
-	  SIGNOFF_NETLIST=$(CURDIR)/benches/behavioural/cells.spice SIGNOFF_DIR=. \
-	  $(PYTHON) $(CURDIR)/benches/lane.py --settings $(CURDIR)/benches/behavioural/settings.toml
-
-sweep: setup
-	$(PYTHON) benches/lane_sweep.py --corner $(CORNER)
-
 channel: setup
 	$(PYTHON) channel/fit.py
 
-# The eye plot reads run b of a finished sweep at tt.
+# The eye plot reads the lane run that `make lane` leaves at tt.
 figures: setup
 	$(PYTHON) channel/plot.py
-	$(PYTHON) benches/eye_plot.py build/sweep/tt/b --out doc/figures/lane_eye_tt.png
+	$(PYTHON) benches/eye_plot.py build/signoff/lane.sim.lane/spec/lane/tt --out doc/figures/lane_eye_tt.png
 
 clean:
 	rm -rf build

@@ -11,6 +11,11 @@ STEP_PS = 5.0
 CODES = 16
 TAP_RANGE = 31
 THRESHOLD_RANGE = 127
+# DC sweep codes, each with its negative. Every code is measured near zero, and the carries of the
+# binary DACs on both sides; the rest is interpolated. Against the full sweep at tt the interpolated
+# codes were at most 0.03 LSB off for the taps and 0.03 LSB for the thresholds.
+TAP_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 23, 24, 31)
+THRESHOLD_CODES = (*range(17), 31, 32, 63, 64, 95, 96, 127)
 FAILED = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|"
                     r"no such vector|unknown command|cannot open")
 
@@ -31,7 +36,7 @@ CLOCK_FIRST_PS = 200.0
 SEARCH_EDGE_PS = CLOCK_FIRST_PS + 2 * UI_PS
 STEP_LEVEL = 0.035  # EMF differential, about 20 mV at the summer at code 0
 UNBALANCED = 7.0
-SEARCH_ROUNDS = 7
+SEARCH_ROUNDS = 6
 SEARCH_WINDOW_PS = 300.0
 SETTLE_CODE = 31
 DESERIALISER_BITS = 24
@@ -157,26 +162,42 @@ def code_pins(settings):
     return pins
 
 
-def bit_expression(value, n):
-    magnitude = f"(abs(v({value})) + 0.5)"
+def bit_expression(level, n):
+    magnitude = f"(abs({level}) + 0.5)"
     return f"floor({magnitude} / {2 ** n}) - 2 * floor({magnitude} / {2 ** (n + 1)})"
+
+
+def symmetric(codes):
+    return sorted({sign * code for code in codes for sign in (1, -1)})
+
+
+def code_lookup(source, codes):
+    """Code as an expression of the index source v(source), which a DC sweep steps by 1 through codes.
+
+    Index 0 is code 0 in the middle of codes. The expression goes into every pin's own source, since
+    a node of its own for the code, or code 0 at a nonzero index, stopped the operating point at a
+    singular matrix inside a slicer."""
+    pairs = ", ".join(f"{index - len(codes) // 2}, {code}" for index, code in enumerate(codes))
+    return f"pwl(v({source}), {pairs})"
 
 
 def swept_code_lines(vdd):
     """Code pins made from four control sources, so that a DC sweep steps the DACs."""
-    lines = ["vset_eq eq_value 0 0", "vset_tap tap_value 0 0", "vset_which tap_which 0 0",
-             "vset_threshold threshold_value 0 0", "vset_cal cal 0 0"]
+    lines = ["vset_eq eq_value 0 0", "vset_tap tap_index 0 0", "vset_which tap_which 0 0",
+             "vset_threshold threshold_index 0 0", "vset_cal cal 0 0"]
+    tap = code_lookup("tap_index", symmetric(TAP_CODES))
+    threshold = code_lookup("threshold_index", symmetric(THRESHOLD_CODES))
     for n in range(4):
-        lines.append(f"beq_code{n} eq_code{n} 0 v = {vdd} * ({bit_expression('eq_value', n)})")
-    for tap in (1, 2, 3):
-        chosen = f"u(v(tap_which) - {tap - 0.5}) * u({tap + 0.5} - v(tap_which))"
-        lines.append(f"btap{tap}_sign tap{tap}_sign 0 v = {vdd} * {chosen} * u(-v(tap_value) - 0.5)")
+        lines.append(f"beq_code{n} eq_code{n} 0 v = {vdd} * ({bit_expression('v(eq_value)', n)})")
+    for which in (1, 2, 3):
+        chosen = f"u(v(tap_which) - {which - 0.5}) * u({which + 0.5} - v(tap_which))"
+        lines.append(f"btap{which}_sign tap{which}_sign 0 v = {vdd} * {chosen} * u(-{tap} - 0.5)")
         for n in range(5):
-            lines.append(f"btap{tap}_b{n} tap{tap}_b{n} 0 v = {vdd} * {chosen} * ({bit_expression('tap_value', n)})")
+            lines.append(f"btap{which}_b{n} tap{which}_b{n} 0 v = {vdd} * {chosen} * ({bit_expression(tap, n)})")
     for prefix in ("thde", "thdo", "thee", "theo"):
-        lines.append(f"b{prefix}_sign {prefix}_sign 0 v = {vdd} * u(-v(threshold_value) - 0.5)")
+        lines.append(f"b{prefix}_sign {prefix}_sign 0 v = {vdd} * u(-{threshold} - 0.5)")
         for n in range(7):
-            lines.append(f"b{prefix}_b{n} {prefix}_b{n} 0 v = {vdd} * ({bit_expression('threshold_value', n)})")
+            lines.append(f"b{prefix}_b{n} {prefix}_b{n} 0 v = {vdd} * ({bit_expression(threshold, n)})")
     return lines
 
 
@@ -225,7 +246,7 @@ class Session:
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.command("set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7")
 
-    def command(self, text):
+    def command(self, text, tolerated=None):
         self.process.stdin.write(text + "\necho @@done\n")
         self.process.stdin.flush()
         out = []
@@ -237,7 +258,8 @@ class Session:
             out.append(line)
         else:
             raise BlockError(f"ngspice stopped in {self.folder}; see its log")
-        failed = [line.strip() for line in out if FAILED.search(line.split("->")[-1])]
+        failed = [line.strip() for line in out if FAILED.search(line.split("->")[-1]) and
+                  not (tolerated and tolerated.search(line))]
         if failed:
             raise BlockError(f"ngspice failed in {self.folder}: {failed[:3]}")
         return out
@@ -340,6 +362,19 @@ def static_deck(header, netlist, corner, vdd, folder, swept):
     return path
 
 
+def swept_codes(indices, codes):
+    """Codes at the index source's values in a sweep made with code_lookup."""
+    middle = len(codes) // 2
+    out = []
+    for index in indices:
+        whole = round(index)
+        if abs(index - whole) > 1e-6 or not 0 <= whole + middle < len(codes):
+            raise BlockError(f"index {index} is not one of the {len(codes)} swept codes")
+        out.append(codes[whole + middle])
+    return out
+
+
+SWEEP_NOTE = re.compile(r"^Warning: singular matrix:")
 DIFFERENTIAL = "let even = v(sum_even_p) - v(sum_even_n)\nlet odd = v(sum_odd_p) - v(sum_odd_n)"
 
 
@@ -355,22 +390,32 @@ def dc_runs(session, folder):
     point["even"] = point["sum_even_p"] - point["sum_even_n"]
 
     # TAP AND THRESHOLD DACS
-    # bypass=1 saves three quarters of each sweep. It misled the operating point, so the sweeps start
-    # from the one above and are checked against it at code 0.
-    session.command(f"option bypass=1\ndc vset_tap -{TAP_RANGE} {TAP_RANGE} 1 vset_which 1 3 1\n{DIFFERENTIAL}\n"
-                    "wrdata taps.dat even odd v(tap_which) v(tap_value)")
-    taps = read(folder, "taps.dat", ["even", "odd", "v(tap_which)", "v(tap_value)"], scale="v-sweep")
+    # bypass stays off. With bypass=1 single points of the full sweeps settled at the code 0 output
+    # (tap code -24 at ss_cold, threshold code 19 at tt). A singular matrix at a sweep point is
+    # passed to gmin stepping by ngspice and tolerated here, since every table must be monotonic
+    # and agree with the operating point at code 0.
+    tap_codes, threshold_codes = symmetric(TAP_CODES), symmetric(THRESHOLD_CODES)
+    session.command(f"dc vset_tap -{len(TAP_CODES) - 1} {len(TAP_CODES) - 1} 1 vset_which 1 3 1\n"
+                    f"{DIFFERENTIAL}\nwrdata taps.dat even odd v(tap_which) v(tap_index)", tolerated=SWEEP_NOTE)
+    taps = read(folder, "taps.dat", ["even", "odd", "v(tap_which)", "v(tap_index)"], scale="v-sweep")
+    taps["v(tap_value)"] = swept_codes(taps["v(tap_index)"], tap_codes)
     at_zero = [even for even, code in zip(taps["even"], taps["v(tap_value)"]) if abs(code) < 0.5]
     if any(abs(value - point["even"]) > 0.5e-3 for value in at_zero):
         raise BlockError("the tap sweep at code 0 left the operating point")
     figures["taps"] = measure.tap_steps(taps, TAP_RANGE)
     columns = [f"v({prefix}_{side})" for prefix in ("thde", "thdo", "thee", "theo") for side in ("p", "n")]
-    session.command(f"dc vset_threshold -{THRESHOLD_RANGE} {THRESHOLD_RANGE} 1\n"
-                    "wrdata thresholds.dat v(threshold_value) " + " ".join(columns))
-    levels = read(folder, "thresholds.dat", ["v(threshold_value)", *columns], scale="v-sweep")
+    session.command(f"dc vset_threshold -{len(THRESHOLD_CODES) - 1} {len(THRESHOLD_CODES) - 1} 1\n"
+                    "wrdata thresholds.dat v(threshold_index) " + " ".join(columns), tolerated=SWEEP_NOTE)
+    levels = read(folder, "thresholds.dat", ["v(threshold_index)", *columns], scale="v-sweep")
+    levels["v(threshold_value)"] = swept_codes(levels["v(threshold_index)"], threshold_codes)
+    for prefix in ("thde", "thdo", "thee", "theo"):
+        at_zero = [high - low for high, low, code in zip(levels[f"v({prefix}_p)"], levels[f"v({prefix}_n)"],
+                                                           levels["v(threshold_value)"]) if code == 0]
+        if len(at_zero) != 1 or abs(at_zero[0] - (point[f"{prefix}_p"] - point[f"{prefix}_n"])) > 0.5e-3:
+            raise BlockError("the threshold sweep at code 0 left the operating point")
     figures["thresholds"] = {}
     for slicer, (_, prefix) in SLICER_SIDES.items():
-        figures["thresholds"][slicer] = measure.code_table(
+        figures["thresholds"][slicer] = measure.interpolated_table(
             levels["v(threshold_value)"], [p - n for p, n in zip(levels[f"v({prefix}_p)"], levels[f"v({prefix}_n)"])],
             THRESHOLD_RANGE)
     return figures
@@ -562,7 +607,7 @@ def search_instants(clocked, vdd, frontend_delay_ps, series=("balanced", "unbala
     edge_even = SEARCH_EDGE_PS * 1e-12
     edge_odd = edge_even + UI_PS * 1e-12
     stop = edge_odd + 1.6e-9
-    read_after = 1.1e-9
+    read_after = 0.8e-9
 
     clocked.emf([(0.0, 0.0)])
     first = clocked.run(stop)
@@ -581,10 +626,16 @@ def search_instants(clocked, vdd, frontend_delay_ps, series=("balanced", "unbala
     steps = {"balanced": (-a, a, -a), "unbalanced": (-UNBALANCED * a, a, -UNBALANCED * a)}
     for name in series:
         levels = steps[name]
-        windows = {half: [guess[half] - (frontend_delay_ps + SEARCH_WINDOW_PS / 2) * 1e-12,
-                          guess[half] - (frontend_delay_ps - SEARCH_WINDOW_PS / 2) * 1e-12] for half in guess}
+        if name == "balanced":
+            centres, width, rounds = {half: guess[half] - frontend_delay_ps * 1e-12 for half in guess}, 1, SEARCH_ROUNDS
+        else:
+            # The unbalanced steps cross the switching level later in their edge, so they flip up to
+            # a few hundred ps from the balanced ones at the slow corners; twice the window, one round more.
+            centres, width, rounds = {half: results[("balanced", half)][0] for half in guess}, 2, SEARCH_ROUNDS + 1
+        windows = {half: [centre - width * SEARCH_WINDOW_PS / 2 * 1e-12, centre + width * SEARCH_WINDOW_PS / 2 * 1e-12]
+                   for half, centre in centres.items()}
         kept = {}
-        for _ in range(SEARCH_ROUNDS):
+        for _ in range(rounds):
             middle = {half: sum(window) / 2 for half, window in windows.items()}
             # The pads are AC-coupled, so the first level is reached by a change of its own.
             clocked.emf([(0.0, 0.0), (middle["even"] - 0.5e-9, levels[0]), (middle["even"], levels[1]),
@@ -656,21 +707,23 @@ def clocked_runs(session, folder, vdd, pins, static):
         if early is None or late is None:
             raise BlockError(f"the {series} {half} search never bracketed the decision")
         level = static["thresholds"][f"data_{half}"][THRESHOLD_RANGE] - offsets[f"data_{half}"]
-        edge = edge_even + (UI_PS * 1e-12 if half == "odd" else 0.0)
-        times = [crossing_after(wave["time"], differential(wave, half), level, edge - 0.3e-9, half == "even")
+        # Kickback and the first level's own change also cross the switching level, so the crossing
+        # is taken after half the frontend delay from the final step time.
+        after = flips[(series, half)][0] + 0.5 * frontend_delay * 1e-12
+        times = [crossing_after(wave["time"], differential(wave, half), level, after, half == "even")
                  for wave in (early, late)]
         crossings[(series, half)] = sum(times) / 2
     instants = {}
     for half, edge in (("even", edge_even), ("odd", edge_even + UI_PS * 1e-12)):
         instants[half] = crossings[("balanced", half)]
         figures[f"clock_path_{half}_ps"] = 1e12 * (instants[half] - edge)
+    (pathlib.Path(folder) / "searches.txt").write_text("".join(
+        f"{series} {half} step {1e12 * flips[(series, half)][0]:.2f} ps, summer {1e12 * crossings[(series, half)]:.2f} ps\n"
+        for series, half in flips))
     resolution = 2 * SEARCH_WINDOW_PS / 2 ** SEARCH_ROUNDS
     apertures = [measure.aperture_ps(1e12 * crossings[("balanced", half)], 1e12 * crossings[("unbalanced", half)],
                                      UNBALANCED, half == "even", resolution) for half in ("even", "odd")]
     figures["aperture_ps"] = sum(apertures) / 2
-    (pathlib.Path(folder) / "searches.txt").write_text("".join(
-        f"{series} {half} step {1e12 * flips[(series, half)][0]:.2f} ps, summer {1e12 * crossings[(series, half)]:.2f} ps\n"
-        for series, half in flips))
 
     figures["tap_settle"] = tap_settling(clocked, vdd, instants)
     figures["deserialiser_ps"] = deserialiser_delay(clocked, vdd, instants, gain, frontend_delay)

@@ -16,6 +16,8 @@ import prbs  # noqa: E402
 FAILED = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix")
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build/model/paceq_model"
+MODEL_OPTIONS = ["--noise-mv", "1", "--jitter-ps", "2"]
+STRETCH_LENGTH = 18.0 / 14.0
 UI = blocks.UI_PS * 1e-12
 BIT_RATE = 1 / UI
 
@@ -208,13 +210,35 @@ def analyse(folder, bits, vdd, settings, parameters):
 def run_model(folder):
     if not MODEL.exists():
         raise SystemExit(f"{MODEL} is not built (make model)")
-    done = subprocess.run([str(MODEL), "--params", "params.txt", "--settings-out", "trained.toml"], cwd=folder,
-                          capture_output=True, text=True)
+    done = subprocess.run([str(MODEL), "--params", "params.txt", "--settings-out", "trained.toml", *MODEL_OPTIONS],
+                          cwd=folder, capture_output=True, text=True)
     (folder / "model.log").write_text(done.stdout)
     (folder / "model.err").write_text(done.stderr)
     if done.returncode != 0:
         raise SystemExit(f"the link model failed in {folder}: {done.stderr.strip()[-400:]}")
     return model_results(folder)
+
+
+def loss_coefficients(text):
+    """a and b of the channel formula, from the header of the fitted channel."""
+    match = re.search(r"a = (\S+) Np/sqrt\(Hz\), b = (\S+) Np/Hz", text)
+    try:
+        return float(match.group(1)), float(match.group(2))
+    except (AttributeError, ValueError):
+        raise SystemExit("the channel file names no loss coefficients a and b") from None
+
+
+def stretch_channel(folder):
+    """log10 of the model's bit error rate over the loss formula scaled to 18 dB at 800 MHz.
+
+    A training that fails there reads as a rate of 1."""
+    a, b = loss_coefficients((ROOT / "channel/channel.spice").read_text())
+    channel = f"loss:{a:.7g},{b:.7g},{STRETCH_LENGTH:.7f}"
+    done = subprocess.run([str(MODEL), "--params", "params.txt", "--channel", channel, *MODEL_OPTIONS], cwd=folder,
+                          capture_output=True, text=True)
+    (folder / "model_18db.log").write_text(done.stdout + done.stderr)
+    found = re.search(r"^ber_log10 = (\S+)$", done.stdout, re.M)
+    return float(found.group(1)) if done.returncode == 0 and found else 0.0
 
 
 def model_results(folder):
@@ -262,6 +286,7 @@ def main():
         (folder / "params.txt").write_text(text)
         parameters = measure.read_parameters(folder / "params.txt")
         model, settings = run_model(folder)
+        model["ber_18db_log10"] = stretch_channel(folder)
     for name in ("clock_path_even_ps", "clock_path_odd_ps", "aperture_ps", "pad_delay_ps", "deserialiser_ps"):
         print(f"{name} = {parameters[name]:.6g}")
     # The lane prints its own eyes under the same names, so there the model's carry a prefix.

@@ -193,17 +193,46 @@ def code_table(codes, values, span):
     return [table[code] for code in range(-span, span + 1)]
 
 
+def interpolated_table(codes, values, span):
+    """Values ordered by code from -span to +span, linear between the measured codes.
+
+    Both ends and code 0 must be measured. A table that is not monotonic fails, since a DAC sweep
+    point that converged to a wrong state reads as a step back."""
+    table = {}
+    for code, value in zip(codes, values, strict=True):
+        whole = round(code)
+        if abs(code - whole) > 1e-6 or not -span <= whole <= span:
+            raise MeasureError(f"code {code} is not a whole code within +-{span}")
+        if whole in table:
+            raise MeasureError(f"code {whole} appears twice")
+        table[whole] = value
+    if any(code not in table for code in (-span, 0, span)):
+        raise MeasureError(f"codes -{span}, 0 and {span} must be measured")
+    measured = sorted(table)
+    steps = [table[high] - table[low] for low, high in zip(measured, measured[1:])]
+    if not (all(step > 0 for step in steps) or all(step < 0 for step in steps)):
+        raise MeasureError("the code table is not monotonic")
+    out = []
+    for code in range(-span, span + 1):
+        high = next(known for known in measured if known >= code)
+        low = measured[measured.index(high) - 1] if high != code else high
+        fraction = 0.0 if high == low else (code - low) / (high - low)
+        out.append(table[low] + fraction * (table[high] - table[low]))
+    return out
+
+
 def tap_steps(sweep, span):
     """Summer output change against code 0 for each tap and summer, from a nested sweep of code and tap.
 
-    sweep holds the columns even, odd, v(tap_which) and v(tap_value)."""
+    sweep holds the columns even, odd, v(tap_which) and v(tap_value). Codes between the measured
+    ones are interpolated."""
     steps = {"even": {}, "odd": {}}
     which = [round(value) for value in sweep["v(tap_which)"]]
     for tap in (1, 2, 3):
         rows = [index for index, chosen in enumerate(which) if chosen == tap]
         codes = [sweep["v(tap_value)"][index] for index in rows]
         for summer in steps:
-            table = code_table(codes, [sweep[summer][index] for index in rows], span)
+            table = interpolated_table(codes, [sweep[summer][index] for index in rows], span)
             steps[summer][tap] = [value - table[span] for value in table]
     return steps
 

@@ -32,10 +32,13 @@ will bring that test.
        parameter, so the transistors would sample 0.2 to 0.9 UI away from the
        model's instant.
      - Blocks the model and AMI rows.
-     - The model's pulse is taken at the summer output, and the bench clock
-       delay is the model's instant less the clock path plus the summer delay.
-     - Later part (model): a project row on the offset between the model's
-       instant and the centre of the transistor eye, at most 0.1 UI.
+     - The model's pulse is taken at the summer output, the clock path is
+       measured at each corner on the lane's loads, and the bench clock delay
+       is the model's instant less the clock path (A1).
+     - ``sampling_offset``, the model's instant against the centre of the
+       transistor eye, as a project row of at most 0.1 UI at every corner.
+       The clock-path search has a known-answer test (an added delay moves
+       it by that amount).
    * - R3
      - A 6-bit threshold DAC (±252 mV) could not hold level plus trim at the
        top codes, and shrinks 17% at ``ff_cold``.
@@ -49,7 +52,8 @@ will bring that test.
        top ran with taps 16 to 23 mV off.
      - Blocks the eye and PRBS rows when the bound on tap 1 bites.
      - The logic sets the kept code and adapts again before it tracks.
-     - Later part (logic): bench cases with a low bound and with bound zero.
+     - Logic bench cases with a bound below the top codes' tap one and with
+       bound zero.
    * - R5
      - A transmission gate across the summer inputs during calibration leaked
        29% of live data, and the trim stopped on data.
@@ -64,8 +68,9 @@ will bring that test.
      - Degrades margin unseen by any row.
      - A MIM capacitor in series with the triode array between the split
        tails, so the bandpass pair has no gain at DC.
-     - The capacitor is in ``equaliser``. The 30-sample offset run of
-       equaliser and summer at codes 0 and 15 is a later make target.
+     - The capacitor is in ``equaliser``. ``make offset-mismatch`` runs
+       equaliser and summer over 30 samples at codes 0 and 15: 1.29 mV σ at
+       the equaliser output at tt.
    * - R7
      - ``clk100`` lags ``clk200`` by a divider delay that the flow's SDC did
        not see, so the 8:16 register could mix bytes.
@@ -73,13 +78,16 @@ will bring that test.
      - The deserialiser launches on the falling edge of ``clk200``. The 8:16
        stage loads midway between ``clk100`` edges.
      - ``deserialiser_order`` checks the word order on transistors. The Icarus
-       skew case comes with the logic.
+       skew test (``logic_skew``) gives the same words with ``clk100`` 0.2 to
+       0.8 ns late and ``rx_data`` changing 0.2 to 0.7 ns after ``clk200``.
    * - R8
      - The model bench had no row that a circuit slip could move, so the
        circuit fault would have landed on the slow lane bench.
      - Degrades CI time.
      - The model bench prints its own eye at every corner.
-     - Later part (model). CI prints the wall time of each part.
+     - ``model_eye_even`` and ``model_eye_odd`` on the model bench at every
+       corner, moved by the planted tap DAC fault. CI prints the wall time of
+       each part.
    * - R9
      - The 100 nF coupling has a 10 µs time constant, so a transmitter that
        starts on its first bit shifts the pad by about 190 mV for the whole
@@ -94,7 +102,7 @@ will bring that test.
        was too large and its tail too small.
      - Cosmetic.
      - Cursors recomputed minimum-phase, linear range ±350 mV.
-     - The model's measured pulses replace the budget (later part).
+     - The model's measured pulses replace the budget.
    * - S1
      - In a time-domain AMI flow, ``AMI_GetWave`` receives the unequalised
        waveform, so an equaliser that exists only in ``AMI_Init`` is never
@@ -123,8 +131,7 @@ will bring that test.
      - A code becomes eligible only after a minimum count of data-1 samples
        and above a minimum level. With no eligible code a flag is set and the
        sweep repeats.
-     - Later part (logic bench case with no input). Listed in the pending
-       list.
+     - The logic bench case with no signal at start, then signal (A5).
    * - S4
      - ``tap1_loop`` measured only the settling to the other summer, so a
        result of 610 ps would pass although the next slicer's aperture and the

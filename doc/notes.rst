@@ -47,6 +47,39 @@ Front end
   the bandpass output through a capacitor removed that part but loaded the sum
   node and cost 1 dB at code 0, so it was taken out again. The offset stays
   open, on the pending list.
+- Releasing ``cal`` recharged the equaliser's grounded tail gates (0.45 pF
+  and 39 tail units) from ``vbn``, which fell by 9% at ss_cold and took about
+  105 ns to recover. The tails now stay on ``vbn`` in both states. While
+  ``cal`` is asserted, PMOS devices from the supply lift each pair's source
+  node to about 0.35 V below ``vdd`` and the cascodes turn off, so the pairs
+  are cut off and the tails keep their current. The equaliser and each summer
+  decouple ``vbn`` locally. ``vbn`` now dips 1.2% and settles within 1% in 6
+  to 9 ns.
+- The feedforward tail had 27 mV above saturation at ss_hot. Raising ``vcm``
+  to 0.69 of the supply gave 68 mV but pushed the pair towards triode at the
+  large swing. A pair of the same W/L at l=0.5 needs less gate-source voltage
+  and leaves 105 mV with ``vcm`` at 2/3 of the supply.
+- The bleed reference had 14 mV at ss_cold, with the PMOS diode at 100 µA.
+  One reference unit into the same diode, with the bleeds at m=16, leaves
+  122 mV.
+- At 480 mV out the summer's main pair steered 90% of its 0.9 mA tail, which
+  compressed by 1.0 to 1.4 dB at an EMF of 1.6 Vppd. Fourteen units a side
+  (1.4 mA) with 500 Ω of degeneration leave 0.55 to 0.66 dB, and the output
+  common mode falls by 0.13 V. A 48 µm pair also worked but cost 1.3 dB of
+  top-code peaking.
+- The feedforward pair at four times the area cost 0.66 dB of peaking through
+  its drain junctions. Two fingers round one shared drain bring that back to
+  about 0.4 dB.
+- The equaliser's offset of 4.3 mV σ came mostly from the split bandpass
+  tails. Tails of four times the area gave 2.9 mV, larger feedforward, load
+  and degeneration devices 2.2 mV, and bandpass tails of about ten times the
+  area (w=8 l=2 m=12) 1.29 mV σ at the equaliser output over 30 samples at tt.
+  The top-code peaking at tt fell from 10.2 to 9.1 dB on the way.
+- A 155 ns compression run took 7.5 minutes. A 19 ns run with an 83 MHz
+  square wave agrees within 0.01 dB in 14 s.
+- In an ngspice control block, ``state`` cannot name a vector (it is a
+  command), and vectors made after an analysis vanish at the next ``op``, so
+  they are made before the first analysis.
 
 Summer and taps
 ---------------
@@ -66,6 +99,21 @@ Summer and taps
 - The tap 2 and tap 3 hold times first read 6 to 8 ps, because the reference
   summer's load slicers decided the other way and their kickback did not
   cancel. The reference summer now holds the same tap-1 state.
+- ``tap3_hold`` read the kickback balance of the load slicers, not tap 3. It
+  is now read at the tap-pair gates, as the first of q or qb to leave its rail
+  by 10% of the supply after the sampling edge.
+- One threshold DAC for the 28 slicers of ``tap1_loop`` was pumped down by
+  110 mV by their kickback. Each slicer group now has its own DAC.
+- The input step of ``tap1_loop`` had reached only 7 to 9 mV 150 ps before
+  the edge, because the chain is not settled 350 ps after the step. A first
+  run up to the edge now scales it to 10 mV at the slicer.
+- A hand-written latch pair of 16 MOS replaces the inverter and two kit
+  latches (38 MOS) of ``tap_latch``. Its two-inverter clock delay keeps
+  ``tap3_hold`` at 110 ps at ff_cold.
+- A tap DAC gated from a 0.7·vdd reference failed. The tap node sits at 0.57
+  to 0.81 V, because the tap pair is in triode at the summer's 1.28 V output,
+  so cleared devices conducted while their bit was set. It is back to inverter
+  gating, with hand-written inverters.
 - The tap 3 hold read 31 ps while the tap latch shared a clock driver with a
   load slicer, whose kickback moved its edge. The latch has its own driver in
   the bench.
@@ -95,6 +143,34 @@ Slicers
   7.875 mV as if it were a result. The window is ±16 mV now, and a result at the
   edge prints nothing, so the run fails.
 - In ngspice's ``let``, ``>`` redirects output to a file. ``gt`` is needed.
+- The slicer benches held their input at a fixed 1.40 V while the summer
+  output sits at 1.11 to 1.45 V over the corners. They now drive the slicers
+  from the equaliser and a summer with its tap DACs. The decision at 10 mV
+  went from 191 to 225 ps at tt and is 299 to 313 ps at the slow corners.
+- The kit diodes of ``pad_esd`` carry an internal series resistance of about
+  1 nΩ, an extra node behind a near-zero resistor. A 0.95 ns run of
+  equaliser, summer and slicers with the pads took 2526 Newton iterations
+  against 234 without. ``rs_int=0`` on both diodes, as the kit's own ESD
+  variants have it, removes the node.
+- Reading trim decisions at 0.7 ns caught high outputs at only 1.25 V at
+  ss_hot, so the reads are back at 0.9 ns.
+- The first rebuilt threshold DAC left 39 mV at code 0 at ss_hot. The sign
+  change swaps its fixed and steered halves, so the step from 0 to -1 was
+  twice the imbalance plus a step, up to 28 mV at the slicer, and 1 to 3 of
+  30 trims missed the offset row. A cascode on the fixed halves and a local
+  mirror from one summer tail unit mend it.
+- Stacks of eight l=0.5 devices per threshold DAC source cost 712 MOS in the
+  lane. One long device per bit gave ratios 5 to 13% off at ss_cold, because
+  width and length effects differ by geometry. Bits 1 to 6 are now copies of
+  one w=0.42 l=2 unit and bit 0 half a unit by length (35 MOS a DAC).
+- Cleared devices at unequal current densities left the threshold DAC's step
+  error at 0.41 LSB at ss_cold. One density for every cleared device and an
+  8 µm sign crossbar bring it to 0.3 LSB.
+- Units mirrored straight from ``vbn`` drew 17% less than the tail units at
+  ss_hot and 23% more at ff_cold, and the threshold range fell to ±407 mV at
+  ss_hot with low resistors. The unit current now comes from one summer tail
+  unit through a local mirror, so the full scale follows res_high_po alone
+  and the common mode follows the summer within 19 mV at every corner.
 
 Clock and deserialiser
 ----------------------
@@ -105,6 +181,35 @@ Clock and deserialiser
   period later, in the middle of its valid window.
 - The stand-in decisions of ``deserialiser_order`` came 60 to 110 ps sooner
   than a slicer's. A buffer after the stand-in flop restores the delay.
+- The deserialiser's 45 kit cells held 989 of the lane's 2224 MOS and took
+  about half its CPU. It is now hand-written C2MOS (323 MOS) with the same
+  sampling, word order and launch edge. Its word outputs are dynamic while
+  ``clk200`` is high and hold 1.75 V at worst before the next launch. Its
+  reset is synchronous now, so reset needs the clocks running.
+
+Training logic and model
+------------------------
+
+- With the transmitter idle, sign-sign LMS grew the taps on noise until the
+  DFE fed itself (taps 10, -10, 10 and level 22 on the model, 11, -11, 11
+  and level 20 in Icarus). The level passed its minimum at every code, so
+  every code was eligible. Each code now first runs a level-only check with
+  the taps held at zero, which must reach ``min_level``.
+- The 8:16 stage first sampled ``clk100`` on the rising edge of ``clk200``,
+  with only the divider delay as hold margin, and at zero skew its phase
+  depended on event order. It now samples on the falling edge, with at least
+  1.7 ns either way.
+- The skew test first released reset between the ``clk100`` edges of
+  different cases, so one case started a word early with a byte left from
+  reset. Reset now comes at least 1 ns from every edge, and ``word_valid``
+  waits for a received byte.
+- Register writes right after reset were lost in the reset synchroniser. The
+  model runs four word clocks after release before it writes.
+- The skin-effect impulse of the loss formula falls as t^-1.5 and held 4.7%
+  of its DC gain beyond 20 ns, so the model keeps 80 ns of it.
+- The full-scale case first scaled whole pulses, which drove tap 2 to full
+  scale too and hid the planted fault. It now lifts only the main cursor of
+  the top four codes.
 
 Lane bench
 ----------
@@ -121,8 +226,131 @@ Lane bench
 - The clock source first started at its low level, so the clock buffer's
   coupling capacitors charged for tens of nanoseconds and moved the duty cycle
   through the first bits. The clock now starts at its mean.
-- At ss_cold the lane makes 15 errors. The clock delay was chosen at tt, and the
-  clock buffer is about 240 ps slower at ss_cold, so the slicers sample late:
-  the fitted precursor is 103 mV against 7 mV at tt. The correction of the bench
-  delay by the clock path at each corner (finding R2) comes with the model.
+- At ss_cold the lane made 15 errors. The clock delay had been chosen at tt,
+  and the clock buffer is about 240 ps slower at ss_cold, so the slicers
+  sampled late. The bench clock delay is now the model's instant less the
+  clock path measured at each corner on the lane's loads, and ss_cold runs
+  error-free.
+- ngspice's setup grows faster than the device count (one threshold DAC
+  1.5 s, four 9.5 s, the old whole lane 137 s). Each block-run deck is set up
+  once in a pipe-mode ngspice process and changed with ``alter``.
+- ``bypass=1`` sent the operating point of the decks without clocks to
+  ``vbn`` of 0.05 V with 237 mA from the supply, and it moved the lane's
+  summer samples by 41 to 64 mV. It is used only in the DC sweeps, after an
+  operating point without it, and checked against that point at code 0.
+- Code pins driven by B sources stopped the transients at the first time
+  point, so the DC sweeps have their own deck with B sources.
+- A 1 GΩ open path behind the channel's T line, and 100 nF of coupling on
+  the front-end EMF, stopped transients at the pad diode. They are 1 MΩ and
+  10 nF, which moves the tt pulse at code 0 by 1.8 mV of 374 mV.
+- A 10 ps step ceiling stopped the clocked lane deck with a time step too
+  small at the pad diode. The lane runs with a 20 ps ceiling and forces time
+  points at every sampling instant. Against a tt run with a 5 ps ceiling and
+  the default truncation tolerance, the 127 eye samples moved by at most
+  3.33 mV (``make lane-step-check``).
+- Because the pads are AC-coupled, a level held from the start reaches the
+  summer as zero, and the first offset searches ran into the end of their
+  window. Steps and staircases are now built as changes.
+- An aperture from the EMF step times came out at 300 ps, from the finite
+  summer edge. The summer's crossing times are compared instead, taken after
+  the kickback of the slicers.
 
+
+Crossed corners
+---------------
+
+Each block's shortest bench ran once at four crossed corners of
+``benches/crossed.toml``, outside CI: ss_cold_hv (ss, -40 °C, 1.89 V, high
+res and cap), ff_hot_lv (ff, 105 °C, 1.71 V, low res and cap), ss_hot_lowrc
+(ss, 105 °C, 1.71 V, low res and cap) and ff_cold_highrc (ff, -40 °C,
+1.89 V, high res and cap). No block stopped working and no row was missed.
+The whole lane was not run at these corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_hv
+     - ff_hot_lv
+     - ss_hot_lowrc
+     - ff_cold_highrc
+   * - Peaking, code 15 / code 0 (dB)
+     - 11.05 / -0.08
+     - 7.02 / -0.53
+     - 7.22 / -0.47
+     - 10.63 / -0.46
+   * - SDD11 (dB)
+     - -17.1
+     - -20.0
+     - -19.9
+     - -17.2
+   * - Least margin above saturation (mV)
+     - 234
+     - 204
+     - 154
+     - 282
+   * - Summer input with cal (mV)
+     - 0.0012
+     - 0.0015
+     - 0.0008
+     - 0.0022
+   * - Settling after cal (ns)
+     - 32.5
+     - 31.5
+     - 30.3
+     - 33.2
+   * - Compression at 1.6 Vppd (dB)
+     - 0.52
+     - 0.59
+     - 0.67
+     - 0.49
+   * - Slicer decision at 10 mV (ps)
+     - 241
+     - 214
+     - 305
+     - 175
+   * - Tap-one loop (ps)
+     - 289
+     - 248
+     - 339
+     - 215
+   * - Taps 2 / 3 settled (%)
+     - 98.8 / 99.8
+     - 98.3 / 99.0
+     - 99.6 / 99.8
+     - 97.0 / 97.6
+   * - Taps 2 / 3 held (ps)
+     - 153 / 168
+     - 135 / 134
+     - 191 / 212
+     - 105 / 110
+   * - Clock duty clk0 / clk180 (%), skew (ps)
+     - 50.43 / 51.11, 9.6
+     - 49.74 / 50.12, 0.9
+     - 49.50 / 50.14, 2.3
+     - 50.16 / 50.50, 4.1
+   * - Deserialiser wrong bits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Tap DAC step / full scale (mV)
+     - 2.31 / 70.3
+     - 2.64 / 79.4
+     - 1.88 / 56.5
+     - 3.42 / 103.9
+   * - Threshold DAC full scale / first step at the slicer (mV)
+     - 744 / 5.73
+     - 656 / 5.45
+     - 552 / 4.41
+     - 865 / 7.46
+
+- At the low-RC corners the bandpass centre moves up, so the peaking at
+  800 MHz falls to about 7 dB and the summer gain to 1.05 to 1.12.
+- The tap DAC spans ±56.5 mV at ss_hot_lowrc against ±64 mV planned at
+  ff_cold. Its units are those of the first design.
+- The threshold DAC's first step reaches 7.5 mV at the slicer at
+  ff_cold_highrc, which leaves about 4.5 mV of the 12 mV offset row for the
+  rest of the trim residual.
+- The crossed slicer_decision and tap1_loop runs used the threshold DAC from
+  before its last change (the local mirror from a summer tail unit).

@@ -19,7 +19,7 @@ model-test: $(MODEL_BUILD)/model_test
 	$(MODEL_BUILD)/model_test
 
 # VERILATED LOGIC
-# Verilator builds its own runtime here with the same flags, never with -march=native.
+# Verilator builds its own runtime here with the same portable flags as the model.
 $(VERILATED_DIR)/Vpaceq_logic__ALL.a: $(RTL_SOURCES)
 	rm -rf $(VERILATED_DIR)
 	mkdir -p $(MODEL_BUILD)

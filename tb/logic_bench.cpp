@@ -35,7 +35,7 @@ void finish(const Case& result)
     ++total_cases;
 }
 
-// HELPERS
+// COMMON STEPS
 constexpr long training_limit = 120000;  // word clocks
 
 struct Bench {

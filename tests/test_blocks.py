@@ -1,4 +1,6 @@
 import pathlib
+import re
+import subprocess
 import sys
 
 import pytest
@@ -8,7 +10,7 @@ import blocks  # noqa: E402
 import lanemeasure as measure  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BEHAVIOURAL = ROOT / "benches" / "behavioural"
+BEHAVIOURAL = ROOT / "tests" / "cases" / "behavioural"
 
 
 # NETLIST
@@ -51,6 +53,25 @@ def test_code_pins_are_sign_and_magnitude():
 def test_code_pins_refuse_codes_out_of_range(settings):
     with pytest.raises(blocks.BlockError):
         blocks.code_pins(settings)
+
+
+def test_swept_codes_step_the_pins_through_the_listed_codes(tmp_path):
+    deck = ["* swept codes", *blocks.swept_code_lines(1.8), ".control", "set wr_singlescale", "set wr_vecnames",
+            "alter vset_which dc = 1", "op", "print v(tap1_b0) v(thde_b0)",
+            f"dc vset_threshold -{len(blocks.THRESHOLD_CODES) - 1} {len(blocks.THRESHOLD_CODES) - 1} 1",
+            "wrdata codes.dat v(thde_sign) " + " ".join(f"v(thde_b{n})" for n in range(7)), ".endc", ".end"]
+    (tmp_path / "codes.sp").write_text("\n".join(deck) + "\n")
+    run = subprocess.run(["ngspice", "-b", "codes.sp"], cwd=tmp_path, capture_output=True, text=True, check=True)
+    assert re.search(r"v\(tap1_b0\) = 0\.0", run.stdout) and re.search(r"v\(thde_b0\) = 0\.0", run.stdout)
+    names = ["v(thde_sign)"] + [f"v(thde_b{n})" for n in range(7)]
+    pins = measure.read_wrdata(tmp_path / "codes.dat", names, scale="v-sweep")
+    codes = []
+    for row in range(len(pins["time"])):
+        magnitude = sum(round(pins[f"v(thde_b{n})"][row] / 1.8) << n for n in range(7))
+        codes.append(-magnitude if pins["v(thde_sign)"][row] > 0.9 else magnitude)
+    assert codes == blocks.symmetric(blocks.THRESHOLD_CODES)
+    assert blocks.swept_codes(pins["time"], blocks.symmetric(blocks.THRESHOLD_CODES)) == codes
+    assert codes[0] == -127 and codes[-1] == 127 and codes.count(0) == 1
 
 
 def test_clock_leg_crosses_its_middle_every_unit_interval():

@@ -40,3 +40,17 @@ def test_switching_level_takes_the_trained_code_and_the_offset_of_each_half():
     levels = lane.switching_levels(parameters, settings)
     assert levels["even"] == pytest.approx(0.012 - 0.001)
     assert levels["odd"] == pytest.approx(-0.010 + 0.002)
+
+
+# STRETCH CHANNEL
+def test_loss_coefficients_come_from_the_channel_file():
+    a, b = lane.loss_coefficients((lane.ROOT / "channel/channel.spice").read_text())
+    assert a == pytest.approx(2.44226e-05, rel=1e-5)
+    assert b == pytest.approx(1.151293e-09, rel=1e-5)
+    assert lane.STRETCH_LENGTH == pytest.approx(18 / 14)
+
+
+@pytest.mark.parametrize("text", ["* no coefficients here", "* a = many Np/sqrt(Hz), b = 1e-9 Np/Hz"])
+def test_loss_coefficients_refuse_a_garbled_header(text):
+    with pytest.raises(SystemExit):
+        lane.loss_coefficients(text)

@@ -170,6 +170,21 @@ def test_code_table_orders_codes_and_refuses_gaps_and_repeats():
         measure.code_table([1, 0.5, -1], [0.3, 0.2, 0.1], 1)
 
 
+def test_interpolated_table_is_linear_between_measured_codes():
+    assert measure.interpolated_table([-4, 0, 4, 1], [-0.8, 0.0, 1.2, 0.1], 4) == pytest.approx(
+        [-0.8, -0.6, -0.4, -0.2, 0.0, 0.1, 0.466667, 0.833333, 1.2], abs=1e-6)
+    assert measure.interpolated_table([4, 1, 0, -4], [-1.2, -0.1, 0.0, 0.8], 4) == pytest.approx(
+        [0.8, 0.6, 0.4, 0.2, 0.0, -0.1, -0.466667, -0.833333, -1.2], abs=1e-6)
+
+
+@pytest.mark.parametrize("codes, values", [([-1, 1], [0.0, 0.2]), ([-1, 0, 1, 0], [0.0, 0.1, 0.2, 0.1]),
+                                           ([-1, 0.5, 1], [0.0, 0.1, 0.2]), ([-1, 0, 1], [0.0, 0.3, 0.2]),
+                                           ([-1, 0, 1], [0.0, 0.1])])
+def test_interpolated_table_refuses_gaps_repeats_and_steps_back(codes, values):
+    with pytest.raises((measure.MeasureError, ValueError)):
+        measure.interpolated_table(codes, values, 1)
+
+
 def test_tap_steps_are_taken_against_code_zero_of_their_own_tap():
     sweep = {"even": [], "odd": [], "v(tap_which)": [], "v(tap_value)": []}
     for tap in (1, 2, 3):
