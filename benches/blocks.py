@@ -36,7 +36,7 @@ CLOCK_FIRST_PS = 200.0
 SEARCH_EDGE_PS = CLOCK_FIRST_PS + 2 * UI_PS
 STEP_LEVEL = 0.035  # EMF differential, about 20 mV at the summer at code 0
 UNBALANCED = 7.0
-SEARCH_ROUNDS = 6
+SEARCH_ROUNDS = 7
 SEARCH_WINDOW_PS = 300.0
 SETTLE_CODE = 31
 DESERIALISER_BITS = 24
@@ -607,7 +607,7 @@ def search_instants(clocked, vdd, frontend_delay_ps, series=("balanced", "unbala
     edge_even = SEARCH_EDGE_PS * 1e-12
     edge_odd = edge_even + UI_PS * 1e-12
     stop = edge_odd + 1.6e-9
-    read_after = 0.8e-9
+    read_after = 1.1e-9
 
     clocked.emf([(0.0, 0.0)])
     first = clocked.run(stop)

@@ -143,6 +143,13 @@ Slicers
   7.875 mV as if it were a result. The window is ±16 mV now, and a result at the
   edge prints nothing, so the run fails.
 - In ngspice's ``let``, ``>`` redirects output to a file. ``gt`` is needed.
+- Each decision of ``slicer_offset`` is a transient from a fresh operating
+  point, where the slicer's held output ``q`` has no drive and settles at
+  either rail or near 0.8 V. Through the summer's tap-2 pair that moves the
+  slicer input by about 3.6 mV (tt, sample 1), so ``option noopiter`` moved
+  one ss_hot sample by two trim codes. The bench is unchanged and this stays
+  open on the pending list: every decision must start from a defined previous
+  decision, as the trim walk does in the logic.
 - The slicer benches held their input at a fixed 1.40 V while the summer
   output sits at 1.11 to 1.45 V over the corners. They now drive the slicers
   from the equaliser and a summer with its tap DACs. The decision at 10 mV
