@@ -830,7 +830,16 @@ def characterise(header, netlist, corner, vdd, folder):
             static |= runs(session)
         finally:
             session.close()
+    # Every transient solves its own operating point. Guesses for every node, from one operating
+    # point of the clocked deck itself, let it converge without gmin stepping each time.
     deck, pins = clocked_deck(header, netlist, corner, vdd, folder, nodeset=static["operating_point"])
+    session = Session(deck, folder)
+    try:
+        point = session.values("op\nprint all")
+    finally:
+        session.close()
+    guesses = static["operating_point"] | {node: value for node, value in point.items() if "#" not in node and "(" not in node}
+    deck, pins = clocked_deck(header, netlist, corner, vdd, folder, nodeset=guesses)
     session = Session(deck, folder)
     try:
         clocked = clocked_runs(session, folder, vdd, pins, static)

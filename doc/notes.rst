@@ -261,6 +261,17 @@ Lane bench
 - An aperture from the EMF step times came out at 300 ps, from the finite
   summer edge. The summer's crossing times are compared instead, taken after
   the kickback of the slicers.
+- With ``bypass=1`` single points of the full DAC sweeps settled at the
+  code-0 output (threshold code 19 at tt, tap code -24 at ss_cold, dozens at
+  ff_cold), and nothing caught them. The sweeps now run without ``bypass`` on
+  a grid of codes (every code near zero, the binary carries and full scale),
+  interpolated within 0.08 LSB of a full sweep, and a table must be monotonic
+  and agree with the operating point at code 0.
+- Each of the 21 clocked block runs spent two thirds of its time finding its
+  operating point by gmin stepping. Guesses for every node, from one
+  operating point of the same deck, let each run solve its own in a few
+  iterations. The model bench fell from about 10 to 5 CPU minutes at tt, and
+  the clocked figures moved by under 0.3 ps.
 
 
 Crossed corners
