@@ -421,45 +421,56 @@ def dc_runs(session, folder):
     return figures
 
 
-def pulse_runs(session, folder, vdd):
+def pulse_runs(open_session, folder, vdd):
     """One transient a path, the codes in slots: code c is set at the start of slot c and its pulse bit
     follows after settling. The record's rest level is the output at the start of the bit."""
     figures = {}
     ui = UI_PS * 1e-12
     swing = 2 * prbs.SWING
     for path, length in (("channel", PULSE_LENGTH_PS), ("frontend", FRONTEND_LENGTH_PS)):
-        slot = (SLOT_SETTLE_PS + length) * 1e-12
-        bits = [c * slot + SLOT_SETTLE_PS * 1e-12 for c in range(CODES)]
-        emf = [(0.0, -swing)]
-        for start in bits:
-            emf += [(start, swing), (start + ui, -swing)]
-        stop = CODES * slot
-        if path == "channel":
-            emf.append((stop, swing))
-            stop += PAD_STEP_PS * 1e-12
-        points = emf_points(emf)
-        source = "vemf" if path == "channel" else "vdirect"
-        connected = "1m" if path == "channel" else "1e6"
-        direct = "1e6" if path == "channel" else "50"
-        commands = [f"alter rchannel_p = {connected}", f"alter rchannel_n = {connected}",
-                    f"alter rdirect_p = {direct}", f"alter rdirect_n = {direct}",
-                    f"alter @{source}p[pwl] = [ {pwl_vector(leg(points, 1))} ]",
-                    f"alter @{source}n[pwl] = [ {pwl_vector(leg(points, -1))} ]"]
-        for n in range(4):
-            changes = [(0.0, 0)] + [(c * slot, (c >> n) & 1) for c in range(1, CODES)]
-            commands.append(f"alter @vcode_eq_code{n}[pwl] = [ {pwl_vector(level_points(changes, vdd))} ]")
-        session.command("\n".join(commands))
-        session.command(f"tran 20p {stop:.6g} 0 {PULSE_CEILING}\n{DIFFERENTIAL}\nlet pad = v(padp) - v(padn)\n"
-                        f"wrdata {path}.dat even odd pad")
-        wave = read(folder, f"{path}.dat", ["even", "odd", "pad"])
-        count = int(length / STEP_PS)
-        figures[path] = {summer: [measure.pulse_record(wave["time"], wave[summer], start, 0.0, STEP_PS * 1e-12, count)
-                                  for start in bits] for summer in ("even", "odd")}
-        if path == "channel":
-            step_start = CODES * slot
-            after = [index for index, time in enumerate(wave["time"]) if time >= step_start]
-            figures["pad_delay_ps"] = 1e12 * (measure.half_step_time([wave["time"][i] for i in after],
-                                                                      [wave["pad"][i] for i in after]) - step_start)
+        session = open_session(path)
+        try:
+            figures |= one_pulse_path(session, folder, vdd, path, length, ui, swing)
+        finally:
+            session.close()
+    return figures
+
+
+def one_pulse_path(session, folder, vdd, path, length, ui, swing):
+    """A path's transient in its own process, which is set up from the static deck."""
+    figures = {}
+    slot = (SLOT_SETTLE_PS + length) * 1e-12
+    bits = [c * slot + SLOT_SETTLE_PS * 1e-12 for c in range(CODES)]
+    emf = [(0.0, -swing)]
+    for start in bits:
+        emf += [(start, swing), (start + ui, -swing)]
+    stop = CODES * slot
+    if path == "channel":
+        emf.append((stop, swing))
+        stop += PAD_STEP_PS * 1e-12
+    points = emf_points(emf)
+    source = "vemf" if path == "channel" else "vdirect"
+    connected = "1m" if path == "channel" else "1e6"
+    direct = "1e6" if path == "channel" else "50"
+    commands = [f"alter rchannel_p = {connected}", f"alter rchannel_n = {connected}",
+                f"alter rdirect_p = {direct}", f"alter rdirect_n = {direct}",
+                f"alter @{source}p[pwl] = [ {pwl_vector(leg(points, 1))} ]",
+                f"alter @{source}n[pwl] = [ {pwl_vector(leg(points, -1))} ]"]
+    for n in range(4):
+        changes = [(0.0, 0)] + [(c * slot, (c >> n) & 1) for c in range(1, CODES)]
+        commands.append(f"alter @vcode_eq_code{n}[pwl] = [ {pwl_vector(level_points(changes, vdd))} ]")
+    session.command("\n".join(commands))
+    session.command(f"tran 20p {stop:.6g} 0 {PULSE_CEILING}\n{DIFFERENTIAL}\nlet pad = v(padp) - v(padn)\n"
+                    f"wrdata {path}.dat even odd pad")
+    wave = read(folder, f"{path}.dat", ["even", "odd", "pad"])
+    count = int(length / STEP_PS)
+    figures[path] = {summer: [measure.pulse_record(wave["time"], wave[summer], start, 0.0, STEP_PS * 1e-12, count)
+                              for start in bits] for summer in ("even", "odd")}
+    if path == "channel":
+        step_start = CODES * slot
+        after = [index for index, time in enumerate(wave["time"]) if time >= step_start]
+        figures["pad_delay_ps"] = 1e12 * (measure.half_step_time([wave["time"][i] for i in after],
+                                                                  [wave["pad"][i] for i in after]) - step_start)
     return figures
 
 
@@ -823,13 +834,22 @@ def characterise(header, netlist, corner, vdd, folder):
     """Block runs at one corner; returns the parameter file's text."""
     folder = pathlib.Path(folder)
     static = {}
-    for swept, runs in ((True, lambda session: dc_runs(session, folder)),
-                        (False, lambda session: pulse_runs(session, folder, vdd))):
-        session = Session(static_deck(header, netlist, corner, vdd, folder, swept), folder)
-        try:
-            static |= runs(session)
-        finally:
-            session.close()
+    session = Session(static_deck(header, netlist, corner, vdd, folder, True), folder)
+    try:
+        static |= dc_runs(session, folder)
+    finally:
+        session.close()
+
+    # One ngspice process a pulse path. ngspice 45 once crashed (segfault) in the second path's
+    # transient after the sources had been altered for the first.
+    deck = static_deck(header, netlist, corner, vdd, folder, False)
+
+    def open_session(path):
+        copy = folder / f"pulse_{path}.sp"
+        copy.write_text(deck.read_text())
+        return Session(copy, folder)
+
+    static |= pulse_runs(open_session, folder, vdd)
     # Every transient solves its own operating point. Guesses for every node, from one operating
     # point of the clocked deck itself, let it converge without gmin stepping each time.
     deck, pins = clocked_deck(header, netlist, corner, vdd, folder, nodeset=static["operating_point"])

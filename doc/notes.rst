@@ -272,6 +272,11 @@ Lane bench
   operating point of the same deck, let each run solve its own in a few
   iterations. The model bench fell from about 10 to 5 CPU minutes at tt, and
   the clocked figures moved by under 0.3 ps.
+- ngspice 45 crashed (segfault) once in the model bench at ss_hot, in the
+  front-end pulse transient that followed the channel pulse transient in the
+  same process, after its sources had been altered; the same runs of the lane
+  bench passed, and a rerun passed. Each pulse path now runs in a process of
+  its own.
 
 
 Crossed corners
