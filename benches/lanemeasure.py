@@ -118,14 +118,20 @@ def words_to_bits(words):
 # EYE AT THE SAMPLING INSTANT
 def eye_height(samples, bits):
     """Vertical opening: the lowest sample of a 1 less the highest sample of a 0."""
+    ones, zeros = _split_eye(samples, bits, "eye_height")
+    return min(ones) - max(zeros)
+
+
+def _split_eye(samples, bits, name):
+    """Samples of ones and of zeros, after checking that both are there."""
     if len(samples) != len(bits) or not samples:
-        raise MeasureError("eye_height needs one bit for each sample")
+        raise MeasureError(f"{name} needs one bit for each sample")
     _check_bits(bits, "eye bits")
     ones = [value for value, bit in zip(samples, bits) if bit]
     zeros = [value for value, bit in zip(samples, bits) if not bit]
     if not ones or not zeros:
-        raise MeasureError("eye_height needs both ones and zeros")
-    return min(ones) - max(zeros)
+        raise MeasureError(f"{name} needs both ones and zeros")
+    return ones, zeros
 
 
 # ENERGY
@@ -391,13 +397,7 @@ def bench_clock_delay_ps(instant_ps, clock_path_ps, unit_interval_ps):
 # EYE CENTRE
 def eye_opening(samples, bits, switching):
     """Least distance of the samples from the switching level, on the side of their bits."""
-    if len(samples) != len(bits) or not samples:
-        raise MeasureError("eye_opening needs one bit for each sample")
-    _check_bits(bits, "eye bits")
-    ones = [value for value, bit in zip(samples, bits) if bit]
-    zeros = [value for value, bit in zip(samples, bits) if not bit]
-    if not ones or not zeros:
-        raise MeasureError("eye_opening needs both ones and zeros")
+    ones, zeros = _split_eye(samples, bits, "eye_opening")
     return min(min(ones) - switching, switching - max(zeros))
 
 
