@@ -86,8 +86,12 @@ will bring that test.
      - Degrades CI time.
      - The model bench prints its own eye at every corner.
      - ``model_eye_even`` and ``model_eye_odd`` on the model bench at every
-       corner, moved by the planted tap DAC fault. CI prints the wall time of
-       each part.
+       corner, moved by the planted tap DAC fault. The eye is taken with the
+       sent bits fed to the taps, so a DFE that feeds itself reads shut: under
+       the fault it is -346, -354, -382 and -153 mV at tt, ss_hot, ss_cold and
+       ff_cold (``signoff sim`` of bench ``model`` on a patched copy). A
+       failed training prints its figures, and ``model_trained`` holds the
+       training itself at every corner. CI prints the wall time of each part.
    * - R9
      - The 100 nF coupling has a 10 µs time constant, so a transmitter that
        starts on its first bit shifts the pad by about 190 mV for the whole

@@ -217,6 +217,22 @@ Training logic and model
 - The full-scale case first scaled whole pulses, which drove tap 2 to full
   scale too and hid the planted fault. It now lifts only the main cursor of
   the top four codes.
+- Under the planted tap DAC sign fault at ff_cold, training reached its
+  tracking state with all three taps at +29. The DFE fed itself, the slicers
+  stuck at one rail and half the model's decisions were wrong, yet its eye
+  read 172 mV, because the eye was taken on the model's own decisions and
+  a stuck slicer still separates ones from zeros. The model then stopped,
+  since no received word could be placed for the latency. The eye is now
+  taken with the sent bits fed to the taps, as in an error-free DFE. Where
+  every decision is right this is the same figure; under the fault it reads
+  -153 mV. A training that fails or a word stream that cannot be placed is
+  now a result: the model prints its figures with ``trained`` and leaves out
+  the latency it could not measure.
+- At an instant before the start of the pulse record the link generated
+  bits only up to the last one that reached the instant, so the sample's own
+  bit was read before it was sent and every sample counted as a zero. The
+  centre search then found an eye open for more than one UI. Bits are now
+  generated up to the sampled one at least.
 
 Lane bench
 ----------

@@ -1,5 +1,6 @@
 #include "link.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -63,7 +64,9 @@ Sample Link::next(const Settings& settings)
     const int summer = k & 1;
     const int code = settings.eq_code;
 
-    while (generated_ <= k - first_index_) {
+    // Bits up to the latest one that reaches the instant, and never fewer than bit k itself (an
+    // instant before the pulse record starts has no precursor, so first_index_ > 0).
+    while (generated_ <= k - std::min(first_index_, 0)) {
         bool bit = transmitter_.next();
         symbols_[generated_ % history] = amplitude * (bit ? 1.0 : -1.0);
         sent_[generated_ % history] = bit;
@@ -101,7 +104,7 @@ Sample Link::next(const Settings& settings)
     sample.volts = volts;
     sample.data = volts + offset[data_slicer] > parameters_.threshold(data_slicer, settings.thresholds[data_slicer]);
     sample.error = volts + offset[error_slicer] > parameters_.threshold(error_slicer, settings.thresholds[error_slicer]);
-    decisions_[k & 7] = sample.data ? 1 : -1;
+    decisions_[k & 7] = (feedback_sent ? sample.sent : sample.data) ? 1 : -1;
     return sample;
 }
 

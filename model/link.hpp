@@ -55,6 +55,7 @@ public:
     double noise_volts = 0;  // rms at the summer output
     double jitter_ps = 0;    // rms on the sampling instant
     double cal_leak = 0;     // fraction of the symbol that reaches the summer while cal is asserted
+    bool feedback_sent = false;  // taps fed by the sent bits (an error-free DFE), for the eye; else by the decisions
     std::array<double, 4> offset;
     std::array<std::array<std::vector<double>, tap_count>, 2> tap_table;
 

@@ -115,13 +115,13 @@ int main(int argc, char** argv)
 
         // FIRST TRAINING AT THE PULSE PEAK
         double peak_ps = pulse_peak_ps(parameters.pulse[even][0]);
+        // A training that fails is a result, not an error: the figures are printed at the
+        // settings that the logic holds, with trained = 0.
         Receiver first(parameters, peak_ps, options.seed);
         configure(first, options);
-        if (train(first) < 0) {
+        if (train(first) < 0)
             std::fprintf(stderr, "paceq_model: training at the pulse peak ended in state %s (status 0x%x)\n",
                          state_name(first.state()), first.status());
-            return 1;
-        }
         first.run(256);
         Centre centre = find_centre(parameters, first.settings(), peak_ps);
 
@@ -130,11 +130,9 @@ int main(int argc, char** argv)
         configure(receiver, options);
         receiver.tracing = !options.trace_out.empty();
         long training_word_clocks = train(receiver);
-        if (training_word_clocks < 0) {
+        if (training_word_clocks < 0)
             std::fprintf(stderr, "paceq_model: training at the eye centre ended in state %s (status 0x%x)\n",
                          state_name(receiver.state()), receiver.status());
-            return 1;
-        }
         receiver.run(64);
         receiver.clear_errors();
         receiver.run((options.bits + 15) / 16);
@@ -150,9 +148,13 @@ int main(int argc, char** argv)
             records[code] = receiver.read(reg::code_record + code);
             record_taps[code] = receiver.read(reg::code_taps + code);
         }
-        if (!receiver.latency.worst_cycles())
-            throw std::runtime_error("no received word in TRACK could be placed against the bytes fed to the logic");
-        double latency = latency_word_clocks(*receiver.latency.worst_cycles(), parameters, centre.instant_ps);
+        bool trained = training_word_clocks >= 0 && !(status_word & status::cal_fail);
+        // Latency is measured by placing received words against the bytes fed; with no word
+        // placed it has no figure, and the latency row finds none.
+        auto latency_cycles = receiver.latency.worst_cycles();
+        if (!latency_cycles)
+            std::fprintf(stderr, "paceq_model: no received word in TRACK could be placed against the bytes fed to "
+                                 "the logic, so the latency is not printed\n");
 
         Eye eye = measure_eye(parameters, settings, centre.instant_ps);
         Centre recheck = find_centre(parameters, settings, centre.instant_ps);
@@ -177,8 +179,10 @@ int main(int argc, char** argv)
         print("eye_odd_mv", 1e3 * eye.height[odd]);
         print("hmargin_ui", margin.horizontal_ui);
         print("ber_log10", margin.log10_rate);
-        print("latency_word_clocks", latency);
-        print("training_word_clocks", training_word_clocks);
+        if (latency_cycles)
+            print("latency_word_clocks", latency_word_clocks(*latency_cycles, parameters, centre.instant_ps));
+        print("trained", trained);
+        if (trained) print("training_word_clocks", training_word_clocks);
         print("bits_per_cpu_second", (first.bits() + receiver.bits()) / cpu_seconds);
         print("state", receiver.state());
         print("cal_fail", (status_word & status::cal_fail) != 0);
@@ -229,8 +233,7 @@ int main(int argc, char** argv)
             if (!file) throw std::runtime_error("cannot write " + options.samples_out);
         }
 
-        bool trained = receiver.state() == track && !(status_word & status::cal_fail);
-        return trained ? 0 : 1;
+        return 0;
     } catch (const ParameterError& error) {
         std::fprintf(stderr, "paceq_model: parameter file: %s\n", error.what());
         return 1;

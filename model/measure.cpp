@@ -17,7 +17,11 @@ std::vector<Sample> prbs_samples(const Parameters& parameters, const Settings& s
 {
     constexpr int warm_up = 64;
     constexpr int period = 127;
+    // The taps are fed the sent bits, as in an error-free DFE. Where every decision is right this is
+    // the lane's own summer; where the decisions go wrong (a tap that outweighs the cursor holds
+    // the slicer at one rail), the eye reads shut instead of measuring a stuck link.
     Link link(parameters, instant_ps);
+    link.feedback_sent = true;
     std::vector<Sample> samples;
     for (int k = 0; k < warm_up + 2 * period; ++k) {
         Sample sample = link.next(settings);

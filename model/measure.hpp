@@ -19,7 +19,8 @@ struct Eye {
 
 Eye measure_eye(const Parameters& parameters, const Settings& settings, double instant_ps);
 
-// Noise-free samples of two PRBS7 periods after a warm-up, one period at each summer
+// Noise-free samples of two PRBS7 periods after a warm-up, one period at each summer, with the
+// taps fed the sent bits
 std::vector<Sample> prbs_samples(const Parameters& parameters, const Settings& settings, double instant_ps);
 
 struct Centre {

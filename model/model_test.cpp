@@ -272,6 +272,33 @@ void test_eye()
     Settings wrong_sign;
     wrong_sign.taps = {-12, 0, 0};
     near(measure_eye(with_post, wrong_sign, 1000).height[even], 0.08, 1e-9, "eye: tap 1 of the wrong sign doubles the ISI");
+
+    // Tap 1 of the wrong sign at full scale (77.5 mV) outweighs a 50 mV cursor. Fed its own
+    // decisions the slicer sticks at one rail and the samples sit 100 mV apart; with the sent bits
+    // fed back the eye is 2 x (50 - 77.5) mV, shut.
+    Synthetic small;
+    small.even_pulse = triangle(0.05, 1000, 300, 300);
+    small.odd_pulse = small.even_pulse;
+    Parameters small_cursor = parse_parameters(small.text());
+    Settings outweighing;
+    outweighing.taps = {-31, 0, 0};
+    near(measure_eye(small_cursor, outweighing, 1000).height[even], -0.055, 1e-9,
+         "eye: a tap that outweighs the cursor shuts the eye");
+    Link stuck(small_cursor, 1000);
+    double lowest_one = 1, highest_zero = -1;
+    for (int k = 0; k < 400; ++k) {
+        Sample sample = stuck.next(outweighing);
+        if (k < 64 || sample.summer != even) continue;
+        (sample.sent ? lowest_one : highest_zero) =
+            sample.sent ? std::min(lowest_one, sample.volts) : std::max(highest_zero, sample.volts);
+    }
+    near(lowest_one - highest_zero, 0.1, 1e-9, "eye: the same tap fed its own decisions sticks at a rail");
+
+    // An instant before the pulse record starts sees no cursor, yet every bit is still labelled:
+    // one PRBS7 period at each summer holds 64 ones.
+    int ones = 0;
+    for (const Sample& sample : prbs_samples(small_cursor, Settings(), -5)) ones += sample.sent;
+    near(ones, 128, 0, "eye: bits labelled at an instant before the pulse record");
 }
 
 void test_centre()

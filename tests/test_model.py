@@ -38,7 +38,7 @@ def triangle(peak, peak_ps, rise_ps, fall_ps):
     return value
 
 
-def parameter_file(path, even_pulse, odd_pulse):
+def parameter_file(path, even_pulse, odd_pulse, tap_sign=1):
     samples = 240
     lines = ["corner tt", f"unit_interval_ps {UNIT_INTERVAL:g}", "step_ps 5", "pulse_start_ps 0", "frontend_start_ps 0"]
     for kind in ("pulse", "frontend"):
@@ -47,7 +47,7 @@ def parameter_file(path, even_pulse, odd_pulse):
             lines += [f"{kind} {summer} {code} {values}" for code in range(16)]
     for summer in ("even", "odd"):
         for tap in (1, 2, 3):
-            lines.append(f"tap {summer} {tap} " + " ".join(f"{-0.0025 * code:.6g}" for code in range(-31, 32)))
+            lines.append(f"tap {summer} {tap} " + " ".join(f"{-0.0025 * tap_sign * code:.6g}" for code in range(-31, 32)))
     for slicer in ("data_even", "data_odd", "error_even", "error_odd"):
         lines.append(f"threshold {slicer} " + " ".join(f"{0.004 * code:.6g}" for code in range(-127, 128)))
         lines.append(f"offset {slicer} 0.002")
@@ -107,6 +107,23 @@ def test_single_cursor_training(built, tmp_path, even_mv, odd_mv):
     assert set(settings) == {"eq_code", "tap1", "tap2", "tap3", "threshold_data_even", "threshold_data_odd",
                              "threshold_error_even", "threshold_error_odd", "instant_ps"}
     assert int(settings["eq_code"]) == int(values["eq_code"])
+
+
+@pytest.mark.parametrize("even_mv,odd_mv", [(60.0, 50.0), (50.0, 60.0)])
+def test_reversed_tap_dac_prints_a_shut_eye(built, tmp_path, even_mv, odd_mv):
+    # Tap DACs that steer the wrong way (a positive code adds to the postcursor) make the DFE
+    # positive feedback. The model must still print its figures and exit 0, and its eye, taken
+    # with the sent bits fed back, must read shut: with taps of up to 77.5 mV against cursors of
+    # 50 and 60 mV no code can open it.
+    pulses = {"even": triangle(even_mv / 1e3, 500, 200, 400), "odd": triangle(odd_mv / 1e3, 500, 200, 400)}
+    path = parameter_file(tmp_path / "reversed.txt", pulses["even"], pulses["odd"], tap_sign=-1)
+    result = subprocess.run([str(built), "--params", str(path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert int(values["trained"]) in (0, 1)
+    taps = [int(values[f"tap{j}"]) for j in (1, 2, 3)]
+    worst = min(even_mv, odd_mv) - 2.5 * sum(abs(tap) for tap in taps)
+    assert float(values["eye_even_mv"]) < 50 and float(values["eye_odd_mv"]) < 50, (taps, worst)
 
 
 def test_garbled_parameters_fail(built):
