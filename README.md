@@ -26,7 +26,8 @@ Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a
 |---|---|---|---|---|---|---|
 | PRBS7 errors in 127 compared bits | 0 | 0 | 0 | 0 | 0 | schematic, CI |
 | Summer eye even / odd at the sampling instant (mV) | at least 50 at ss_hot and ss_cold | 296 / 308 | 350 / 349 | 427 / 482 | 239 / 251 | schematic, CI (lane bench) |
-| Model eye, both summers (mV) | at least 50 (project) | 335 | 348 | 459 | 269 | model, CI |
+| Training reaches tracking in the model | yes (project) | yes | yes | yes | yes | model with the RTL, CI |
+| Model eye, both summers, taps fed the sent bits (mV) | at least 50 (project) | 335 | 348 | 459 | 269 | model, CI |
 | Model eye against the transistor eye (%) | at most 20 | 12.9 | 7.0 | 7.4 | 12.5 | model and schematic, CI |
 | Model instant from the transistor eye centre (UI) | at most 0.1 (project) | 0.026 | 0.048 | 0.043 | 0.034 | model and schematic, CI |
 | Latency, pad to 16-bit word (word clocks) | at most 5 | 1.87 | 1.88 | 1.88 | 1.86 | model with the RTL, CI |
@@ -50,6 +51,7 @@ Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a
 | AMI eye height and width | within 20% | | | | | not built (pending) |
 
 - The equaliser's offset is 1.29 mV σ at its output and 1.57 mV σ at the slicer input over 30 fixed-seed samples at tt (`make offset-mismatch`), outside calibration.
+- CI plants three faults in copies of the project, and each is caught: a bandpass highpass corner set too wide (peaking at code 15 falls to 3.7 dB), the level's full-scale flag left out of the logic (the logic bench fails 2 cases), and the tap DAC's sign steering wired to the opposite gates (the model eye reads -382 to -153 mV at the four corners).
 - The lane costs 1.05 to 1.20 CPU s a bit at the four corners in CI, against a target of 3. The hand-written deserialiser (323 MOS, 989 before) and the smaller DACs took the lane from 2224 to 973 devices.
 - A 5 ps step ceiling with the default truncation tolerance moves the 127 eye samples at tt by at most 3.33 mV against the lane's own run, which already forces time points at every sampling instant (`make lane-step-check`).
 
