@@ -15,13 +15,14 @@ setup: build/setup.stamp
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-lane: setup model
+lane: setup model extracted
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-model-bench: setup model
+model-bench: setup model extracted
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-signoff: setup
+signoff: setup model extracted
+	signoff run signoff/equaliser.toml
 	signoff run $(CONFIG)
 
 # DESIGN RUNS

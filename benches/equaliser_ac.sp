@@ -1,5 +1,14 @@
 equaliser frequency response through pads and termination
 
+* CELLS AROUND THE EQUALISER
+* The equaliser's own configuration supplies only the equaliser, so the deck brings the cells
+* around it. The lane's configuration drops these and supplies its own.
+.include ../cells/pad_esd.spice
+.include ../cells/termination.spice
+.include ../cells/bias.spice
+.include ../cells/summer.spice
+.include ../cells/tap_dac.spice
+
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 iref vdd iref 50u

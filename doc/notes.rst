@@ -295,6 +295,48 @@ Lane bench
   its own.
 
 
+Equaliser layout
+----------------
+
+- Every port came out shorted to every other and to the substrate. The li
+  that ties each end dummy to the guard ring ran to the far ring side, across
+  the whole row. It now runs to the near side.
+- LVS refused the schematic while it still held the estimated wire loads,
+  which are ideal capacitors. They are gone, since the extraction brings the
+  real ones.
+- The end dummies carried mcons with no met1 over them (1274 markers of
+  m1.4). Dummies now stop at li, which ties them to the ring.
+- The via2 arrays across the 2 µm supply trunks overhung the ends of buses
+  that stopped 0.3 µm past the trunk's centre line, and later the trunk ends
+  overhung the widened straps (via2.4a, met2.2, met3.4). Buses now run 0.3 µm
+  past the trunk's edges and trunks past the widest bus.
+- Magic's latch-up rules (LU.2, LU.3) flagged the middle of every 56 µm row,
+  more than 15 µm from the ring. A tap strip now crosses the ring between
+  every two rows. The strip above the last row of a region stood too close
+  to the ring's implant (nsdm.1, psdm.1) and doubled its licon grid
+  (licon.2), so the ring serves the last row.
+- Six gate contacts were open for want of npc, which sat at the height of
+  the widest device in the row. Each unit has npc over its own gate contact,
+  now one strip along each run of units of equal width, because two facing
+  single-finger units left 0.19 µm between their pads (npc.2).
+- The first extraction peaked 1.10 dB at code 0 and 7.99 dB at code 15,
+  against -0.10 and 9.14 dB on the schematic. With ABAB interdigitation the
+  source strips of the two sides stood 0.3 µm apart in every gap, putting
+  72 fF across the degeneration and 13.5 fF across the bandpass tails, which
+  gave the bandpass pair gain at code 0. The pairs are ABBA common-centroid
+  now, and the two sides' buses are kept apart by vss lines (9.9 and 4.9 fF,
+  0.39 dB at code 0).
+- Code 15 then peaked only 7.70 dB, because the bandpass gates (43 fF each)
+  and the outputs (40 fF each) ran on 110 µm trunks from resistors placed
+  above the PMOS. The input resistors now sit between the bandpass and
+  feedforward pairs and the loads directly above the cascodes (21 and 29 fF,
+  8.6 dB at code 15).
+- The cal_leak row read 0.70 mV at ss_hot on the extracted equaliser, against
+  0.002 mV on the schematic, through about 5 fF from each sum node to its
+  output. The output trunks now run beside static ones (bandgate, cal), which
+  gives 0.46 to 0.56 mV at the four corners (`signoff sim` of bench cal_leak).
+
+
 Crossed corners
 ---------------
 

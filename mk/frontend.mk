@@ -5,7 +5,7 @@ FRONTEND_BUILD := build/frontend
 
 # Offset of equaliser and summer at the slicer input, 30 fixed-seed mismatch samples at tt,
 # codes 0 and 15. signoff prints the spread and sigma of each figure.
-offset-mismatch: setup
+offset-mismatch: setup extracted
 	signoff sim $(CONFIG) offset_mismatch --corner tt --samples 30 -j 2 --out $(FRONTEND_BUILD)/offset_mismatch
 
 # The front-end benches once at each crossed corner

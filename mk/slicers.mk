@@ -4,7 +4,7 @@ CROSSED_CORNERS := ss_cold_hv ff_hot_lv ss_hot_lowrc ff_cold_highrc
 .PHONY: slicer-offset slicers-crossed
 
 # Every corner's 30 samples of the trim search
-slicer-offset: setup
+slicer-offset: setup extracted
 	for corner in $(SLICER_CORNERS); do \
 	  signoff sim $(CONFIG) slicer_offset --corner $$corner --samples 30 -j 2 \
 	    --out build/slicers/offset_$$corner || exit 1; \
