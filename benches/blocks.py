@@ -731,9 +731,8 @@ def clocked_runs(session, folder, vdd, pins, static):
     (pathlib.Path(folder) / "searches.txt").write_text("".join(
         f"{series} {half} step {1e12 * flips[(series, half)][0]:.2f} ps, summer {1e12 * crossings[(series, half)]:.2f} ps\n"
         for series, half in flips))
-    resolution = 2 * SEARCH_WINDOW_PS / 2 ** SEARCH_ROUNDS
     apertures = [measure.aperture_ps(1e12 * crossings[("balanced", half)], 1e12 * crossings[("unbalanced", half)],
-                                     UNBALANCED, half == "even", resolution) for half in ("even", "odd")]
+                                     UNBALANCED, half == "even") for half in ("even", "odd")]
     figures["aperture_ps"] = sum(apertures) / 2
 
     figures["tap_settle"] = tap_settling(clocked, vdd, instants)

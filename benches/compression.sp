@@ -47,6 +47,11 @@ xthreshold 0 0 0 0 0 0 0 0 thp thn vbn vdd 0 threshold_dac
 xeven eqp eqn outp outn thp thn vbn vdd 0 half
 xodd eqp eqn outpodd outnodd thp thn vbn vdd 0 half
 
+* INTEGRATION
+* With the extracted equaliser, trapezoidal steps rang at tt from the first picoseconds, through
+* the source and the coupling capacitor, until the step fell to 5e-24 s. Gear damps it.
+.option method=gear
+
 * GAIN AT EACH SWING
 * Settled levels are averaged over the last 2 ns of the second and third half periods.
 .control

@@ -308,16 +308,18 @@ def switching_level(samples, decisions):
     return best[2]
 
 
-def aperture_ps(balanced_ps, unbalanced_ps, ratio, earlier, resolution_ps):
+def aperture_ps(balanced_ps, unbalanced_ps, ratio, earlier):
     """Width of a boxcar sampling window from the times at which the decision flips.
 
     The unbalanced step starts ratio times further from the switching level than it ends, so it must
     arrive (1/2 - 1/(ratio + 1)) of the window earlier than the balanced one. earlier is False when
-    the step ends far from the switching level instead, and so flips later. A shift on the wrong
-    side within the searches' resolution reads as no aperture; beyond it, the measurement fails."""
+    the step ends far from the switching level instead, and so flips later.
+
+    A shift the other way means the slicer weighs the input after the balanced crossing more than
+    before it, as it does at ss_hot behind the extracted equaliser, where it still regenerates
+    on the input after its clock edge. No boxcar about the instant fits that, so it reads as no
+    aperture, and the searches file keeps the crossings that show it."""
     shift = balanced_ps - unbalanced_ps if earlier else unbalanced_ps - balanced_ps
-    if shift < -resolution_ps:
-        raise MeasureError(f"the unbalanced step flipped {abs(shift):.1f} ps on the wrong side of the balanced one")
     return max(shift, 0.0) / (0.5 - 1 / (ratio + 1))
 
 

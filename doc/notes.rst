@@ -335,6 +335,28 @@ Equaliser layout
   0.002 mV on the schematic, through about 5 fF from each sum node to its
   output. The output trunks now run beside static ones (bandgate, cal), which
   gives 0.46 to 0.56 mV at the four corners (`signoff sim` of bench cal_leak).
+- Magic writes one instance a finger, so the extracted equaliser had 256
+  MOS instances against 30 in the schematic, and a ``slicer_offset`` sample
+  took 27 s against 10 s. ``layout/merge_parallel.py`` merges the parallel
+  fingers into multiplied devices (and drops the dummies, whose terminals
+  are one net). The peaking at tt is the same to eight digits, and a sample
+  takes 17 s.
+- ``bias_op`` probes the tails by their schematic names, which Magic's
+  extraction renumbers, so the headroom row found no device. The merged
+  devices now take the names of their schematic instances.
+- ``compression`` at tt never finished under signoff (30 minutes against
+  about 20 s elsewhere). With the extracted equaliser's capacitance the
+  trapezoidal steps rang from the first picoseconds, through the source and
+  the coupling capacitor, until the step fell to 5e-24 s. It happened only
+  with signoff's ``ngbehavior=hsa``. The deck now integrates by gear, and
+  the row holds at 0.55 to 0.66 dB at the four corners.
+- At ss_hot the unbalanced step flipped the even slicer with the summer
+  crossing 47 ps after the balanced one, not before it as a boxcar aperture
+  requires, and the block runs stopped. Behind the extracted equaliser the
+  summer edge is slower, and the slicer at ss_hot still regenerates on the
+  input after its clock edge, so it weighs the input after the crossing.
+  No boxcar about the instant fits that, so the aperture reads zero there,
+  and the searches file keeps the crossings.
 
 
 Crossed corners

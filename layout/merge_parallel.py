@@ -4,7 +4,9 @@ Magic writes one instance a finger, so the equaliser's 48 feedforward fingers a 
 device evaluations in every simulation. Fingers of one model and size on the same nets are one
 device with m = mult = N and the mean junction areas of its fingers; the kit's mismatch model
 takes mult as the finger count. Dummies, whose terminals are all one net, carry nothing and are
-dropped. Capacitors and everything else pass through unchanged.
+dropped. Capacitors and everything else pass through unchanged. Given the schematic, each device
+takes the name of the schematic instance with its model, nets and size, so that a bench probes
+it by the same path on either netlist.
 """
 import argparse
 import re
@@ -99,6 +101,44 @@ def merge(lines):
     return output
 
 
+def schematic_names(lines):
+    """Instance name of each device of the schematic, by model, canonical nets and size."""
+    names = {}
+    for line in lines:
+        text = line.split("$")[0].strip()
+        if not text or text[0] not in "Xx":
+            continue
+        name, nets, model, parameters = parse_instance(text)
+        names[device_key(model, nets, parameters, text)] = name
+    return names
+
+
+def device_key(model, nets, parameters, line):
+    if MOS.match(model) and len(nets) == 4:
+        drain, gate, source, body = nets
+        nets = [min(drain, source), gate, max(drain, source), body]
+    elif RESISTOR.match(model) and len(nets) == 3:
+        nets = [*sorted(nets[:2]), nets[2]]
+    try:
+        size = tuple(number(parameters[key], line) for key in ("w", "l"))
+    except KeyError:
+        raise NetlistError(f"no w and l in: {line}") from None
+    return (model, *nets, size)
+
+
+def rename(lines, names):
+    """Lines whose instances match a schematic device carry its name."""
+    renamed = []
+    for line in lines:
+        if line[:1] in "Xx":
+            name, nets, model, parameters = parse_instance(line)
+            key = device_key(model, nets, parameters, line)
+            if key in names:
+                line = names[key] + line[len(name):]
+        renamed.append(line)
+    return renamed
+
+
 def instance(name, nets, model, sizes, sums, count):
     fields = [name, *nets, model]
     fields += [f"{key}={value}" for key, value in sizes]
@@ -112,11 +152,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist")
     parser.add_argument("merged")
+    parser.add_argument("--schematic", help="name each device after its instance here")
     args = parser.parse_args()
     try:
         with open(args.netlist) as file:
             lines = file.readlines()
         merged = merge(lines)
+        if args.schematic:
+            with open(args.schematic) as file:
+                merged = rename(merged, schematic_names(file.readlines()))
     except (OSError, NetlistError) as error:
         sys.exit(f"merge_parallel: {error}")
     if not any(line.lower().startswith(".ends") for line in merged):

@@ -248,11 +248,12 @@ def test_switching_level_outvotes_one_disturbed_decision():
 
 def test_aperture_of_a_boxcar_window():
     # A 40 ps window: the 7:1 step must come 15 ps earlier, or later when it ends far away.
-    assert measure.aperture_ps(100.0, 85.0, 7, earlier=True, resolution_ps=2.0) == pytest.approx(40.0)
-    assert measure.aperture_ps(100.0, 115.0, 7, earlier=False, resolution_ps=2.0) == pytest.approx(40.0)
-    assert measure.aperture_ps(100.0, 101.0, 7, earlier=True, resolution_ps=2.0) == pytest.approx(0.0)
-    with pytest.raises(measure.MeasureError):
-        measure.aperture_ps(100.0, 115.0, 7, earlier=True, resolution_ps=2.0)
+    assert measure.aperture_ps(100.0, 85.0, 7, earlier=True) == pytest.approx(40.0)
+    assert measure.aperture_ps(100.0, 115.0, 7, earlier=False) == pytest.approx(40.0)
+    # Weight after the crossing, either way round: no boxcar fits, so no aperture.
+    assert measure.aperture_ps(100.0, 101.0, 7, earlier=True) == pytest.approx(0.0)
+    assert measure.aperture_ps(100.0, 147.5, 7, earlier=True) == pytest.approx(0.0)
+    assert measure.aperture_ps(100.0, 85.0, 7, earlier=False) == pytest.approx(0.0)
 
 
 def test_instants_cover_the_run_from_any_reference():

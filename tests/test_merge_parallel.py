@@ -98,3 +98,25 @@ def test_command_line(tmp_path):
     source.write_text("* nothing here\n")
     empty = subprocess.run([sys.executable, script, str(source), str(merged)], capture_output=True, text=True)
     assert empty.returncode != 0
+
+
+def test_devices_take_their_schematic_names():
+    schematic = """.subckt pair inp outp vdd vss
+xinput tail inp outp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=2 mult=2 $ turned round on purpose
+xsmall outp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+xload outp vdd vss sky130_fd_pr__res_high_po w=4 l=32.4 m=2 mult=2
+xcap inp tail sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+.ends pair
+"""
+    names = merge_parallel.schematic_names(schematic.splitlines(True))
+    merged = merge_parallel.rename(merge_parallel.merge(NETLIST.splitlines(True)), names)
+    found = instances(merged)
+    assert set(found) == {"xinput", "xsmall", "xload", "xcap"}
+    assert found["xinput"].split()[1:4] == ["outp", "inp", "tail"]
+    assert parameters(found["xsmall"])["w"] == "5"
+    assert "C0 outp vss 1.5e-15" in merged
+
+
+def test_schematic_without_sizes_fails():
+    with pytest.raises(merge_parallel.NetlistError):
+        merge_parallel.schematic_names(["xinput tail inp outp vss sky130_fd_pr__nfet_01v8_lvt m=2\n"])
