@@ -15,13 +15,13 @@ setup: build/setup.stamp
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-lane: setup model extracted
+lane: setup model extracted ami
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 model-bench: setup model extracted
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-signoff: setup model extracted
+signoff: setup model extracted ami
 	signoff run signoff/equaliser.toml
 	signoff run $(CONFIG)
 

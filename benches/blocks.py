@@ -25,11 +25,26 @@ BLOCK_OPTIONS = ".option klu"
 
 # Pulse records, in ps from the start of the pulse bit at the EMF
 PULSE_LENGTH_PS = 9000.0
-FRONTEND_LENGTH_PS = 3000.0
 SLOT_SETTLE_PS = 1000.0
+EMF_REST_PS = 50.0  # before the ramp's centre, outside its 75 ps
 # Against a 10 ps ceiling, a 50 ps ceiling moved the pulse at code 0 by 0.47 mV at most and ran 4 times faster.
 PULSE_CEILING = "50p"
-PAD_STEP_PS = 6000.0
+# The pad step ends the channel run. Its first 6 ns give the pad delay; the lane takes the channel's
+# impulse at the pads from all of it, since at 6 ns the step is still 10% below its value at 30 ns.
+PAD_STEP_PS = 30000.0
+PAD_DELAY_WINDOW_PS = 6000.0
+
+# Front-end steps straight at the pads. At codes above 0 the bandpass path's undershoot recovers
+# with a time constant near 3.6 ns (tt) and is 45 mV/V short of its end at 9 ns, so the records run
+# to 20 ns. A 20 ps ceiling kept the records within 0.5% of a 10 ps one; 50 ps was 2% off.
+FRONTEND_LENGTH_PS = 20000.0
+FRONTEND_LEAD_PS = 100.0
+FRONTEND_STEP = 0.1
+FRONTEND_CEILING = "20p"
+PADFRONT_GUARD_GHZ = (6.0, 10.0)
+# The runs with the EMF at rest hold only the code changes, which are slow after their first
+# nanosecond. A 200 ps ceiling moved the records by 0.1% of their peak against 20 ps.
+REST_CEILING = "200p"
 
 # Clocked runs: the first clkp rising crossing, then the crossing that the searches use
 CLOCK_FIRST_PS = 200.0
@@ -422,56 +437,103 @@ def dc_runs(session, folder):
 
 
 def pulse_runs(open_session, folder, vdd):
-    """One transient a path, the codes in slots: code c is set at the start of slot c and its pulse bit
-    follows after settling. The record's rest level is the output at the start of the bit."""
+    """Pulses through the channel and small steps straight at the pads, the codes in slots: code c is
+    set at the start of slot c and its bit or step follows after settling. Each path runs once more
+    with the EMF held at rest, and that run is subtracted, so the records hold neither the code
+    changes nor the rest level."""
     figures = {}
     ui = UI_PS * 1e-12
     swing = 2 * prbs.SWING
-    for path, length in (("channel", PULSE_LENGTH_PS), ("frontend", FRONTEND_LENGTH_PS)):
-        session = open_session(path)
-        try:
-            figures |= one_pulse_path(session, folder, vdd, path, length, ui, swing)
-        finally:
-            session.close()
-    return figures
 
-
-def one_pulse_path(session, folder, vdd, path, length, ui, swing):
-    """A path's transient in its own process, which is set up from the static deck."""
-    figures = {}
-    slot = (SLOT_SETTLE_PS + length) * 1e-12
+    # CHANNEL
+    slot = (SLOT_SETTLE_PS + PULSE_LENGTH_PS) * 1e-12
     bits = [c * slot + SLOT_SETTLE_PS * 1e-12 for c in range(CODES)]
     emf = [(0.0, -swing)]
     for start in bits:
         emf += [(start, swing), (start + ui, -swing)]
+    step_start = pad_step_start_ps() * 1e-12
+    emf.append((step_start, swing))
+    stop = step_start + PAD_STEP_PS * 1e-12
+    run = path_transient(open_session, folder, vdd, "channel", emf, slot, stop, PULSE_CEILING)
+    quiet = path_transient(open_session, folder, vdd, "channel_rest", [emf[0], (stop, -swing)], slot, stop,
+                           REST_CEILING)
+    count = int(PULSE_LENGTH_PS / STEP_PS)
+    records = {}
+    for summer in ("even", "odd"):
+        records[summer] = []
+        for start in bits:
+            instants = [start + n * STEP_PS * 1e-12 for n in range(count)]
+            values = measure.quiet_record((run["time"], run[summer]), (quiet["time"], quiet[summer]),
+                                          start - EMF_REST_PS * 1e-12, instants)
+            records[summer].append([value / 2 for value in values])
+    figures["channel"] = records
+    after = [index for index, time in enumerate(run["time"])
+             if step_start <= time <= step_start + PAD_DELAY_WINDOW_PS * 1e-12]
+    figures["pad_delay_ps"] = 1e12 * (measure.half_step_time([run["time"][i] for i in after],
+                                                              [run["pad"][i] for i in after]) - step_start)
+
+    # FRONT END
+    # Steps of alternating sign, each FRONTEND_STEP of EMF. A pulse of the full swing straight at
+    # the pads drove the summers to 0.54 V (code 0) and 0.75 V (code 15), beyond their linear range,
+    # and its peaks came out 8% and 27% below the small-signal ones at tt. The small step keeps every
+    # code linear. The pad is recorded in the same run, so the pad-referred front end is the summer's
+    # step response divided by the pad's.
+    slot = (SLOT_SETTLE_PS + FRONTEND_LENGTH_PS) * 1e-12
+    steps = [c * slot + SLOT_SETTLE_PS * 1e-12 for c in range(CODES)]
+    level = FRONTEND_STEP / 2
+    emf = [(0.0, -level)] + [(start, level if c % 2 == 0 else -level) for c, start in enumerate(steps)]
     stop = CODES * slot
-    if path == "channel":
-        emf.append((stop, swing))
-        stop += PAD_STEP_PS * 1e-12
-    points = emf_points(emf)
-    source = "vemf" if path == "channel" else "vdirect"
-    connected = "1m" if path == "channel" else "1e6"
-    direct = "1e6" if path == "channel" else "50"
-    commands = [f"alter rchannel_p = {connected}", f"alter rchannel_n = {connected}",
-                f"alter rdirect_p = {direct}", f"alter rdirect_n = {direct}",
-                f"alter @{source}p[pwl] = [ {pwl_vector(leg(points, 1))} ]",
-                f"alter @{source}n[pwl] = [ {pwl_vector(leg(points, -1))} ]"]
-    for n in range(4):
-        changes = [(0.0, 0)] + [(c * slot, (c >> n) & 1) for c in range(1, CODES)]
-        commands.append(f"alter @vcode_eq_code{n}[pwl] = [ {pwl_vector(level_points(changes, vdd))} ]")
-    session.command("\n".join(commands))
-    session.command(f"tran 20p {stop:.6g} 0 {PULSE_CEILING}\n{DIFFERENTIAL}\nlet pad = v(padp) - v(padn)\n"
-                    f"wrdata {path}.dat even odd pad")
-    wave = read(folder, f"{path}.dat", ["even", "odd", "pad"])
-    count = int(length / STEP_PS)
-    figures[path] = {summer: [measure.pulse_record(wave["time"], wave[summer], start, 0.0, STEP_PS * 1e-12, count)
-                              for start in bits] for summer in ("even", "odd")}
-    if path == "channel":
-        step_start = CODES * slot
-        after = [index for index, time in enumerate(wave["time"]) if time >= step_start]
-        figures["pad_delay_ps"] = 1e12 * (measure.half_step_time([wave["time"][i] for i in after],
-                                                                  [wave["pad"][i] for i in after]) - step_start)
+    run = path_transient(open_session, folder, vdd, "frontend", emf, slot, stop, FRONTEND_CEILING)
+    quiet = path_transient(open_session, folder, vdd, "frontend_rest", [emf[0], (stop, -level)], slot, stop,
+                           REST_CEILING)
+    lead = int(FRONTEND_LEAD_PS / STEP_PS)
+    count = lead + int(FRONTEND_LENGTH_PS / STEP_PS)
+    unit_samples = int(round(UI_PS / STEP_PS))
+    figures["frontend"] = {summer: [] for summer in ("even", "odd")}
+    figures["padfront"] = {summer: [] for summer in ("even", "odd")}
+    for c, start in enumerate(steps):
+        sign = 1 if c % 2 == 0 else -1
+        instants = [start + (n - lead) * STEP_PS * 1e-12 for n in range(count)]
+        rest = start - FRONTEND_LEAD_PS * 1e-12
+
+        def unit_step(name):
+            values = measure.quiet_record((run["time"], run[name]), (quiet["time"], quiet[name]), rest, instants)
+            return [sign * value / FRONTEND_STEP for value in values]
+
+        pad = unit_step("pad")
+        for summer in ("even", "odd"):
+            summer_step = unit_step(summer)
+            figures["frontend"][summer].append(measure.step_to_pulse(summer_step, lead, unit_samples, swing))
+            figures["padfront"][summer].append(measure.pad_referred_pulse(summer_step, pad, STEP_PS, UI_PS,
+                                                                          PADFRONT_GUARD_GHZ, lead))
     return figures
+
+
+def pad_step_start_ps():
+    """Centre of the EMF's ramp of the pad step that ends the channel run."""
+    return CODES * (SLOT_SETTLE_PS + PULSE_LENGTH_PS)
+
+
+def path_transient(open_session, folder, vdd, name, emf, slot, stop, ceiling):
+    """One transient in its own process: the EMF through the channel (name starting channel) or
+    behind 50 ohm at the pads, the equaliser code stepping at the start of every slot."""
+    session = open_session(name)
+    try:
+        points = emf_points(emf)
+        source, connected, direct = ("vemf", "1m", "1e6") if name.startswith("channel") else ("vdirect", "1e6", "50")
+        commands = [f"alter rchannel_p = {connected}", f"alter rchannel_n = {connected}",
+                    f"alter rdirect_p = {direct}", f"alter rdirect_n = {direct}",
+                    f"alter @{source}p[pwl] = [ {pwl_vector(leg(points, 1))} ]",
+                    f"alter @{source}n[pwl] = [ {pwl_vector(leg(points, -1))} ]"]
+        for n in range(4):
+            changes = [(0.0, 0)] + [(c * slot, (c >> n) & 1) for c in range(1, CODES)]
+            commands.append(f"alter @vcode_eq_code{n}[pwl] = [ {pwl_vector(level_points(changes, vdd))} ]")
+        session.command("\n".join(commands))
+        session.command(f"tran 20p {stop:.6g} 0 {ceiling}\n{DIFFERENTIAL}\nlet pad = v(padp) - v(padn)\n"
+                        f"wrdata {name}.dat even odd pad")
+    finally:
+        session.close()
+    return read(folder, f"{name}.dat", ["even", "odd", "pad"])
 
 
 # RUNS WITH CLOCKS
@@ -811,6 +873,12 @@ def parameter_text(corner, static, clocked):
     for summer in ("even", "odd"):
         for code in range(CODES):
             lines.append(f"frontend {summer} {code} " + " ".join(f"{v:.6g}" for v in static["frontend"][summer][code]))
+    # Pad-referred: the summer's response to a rectangular pulse of one UI and 1 V differential at the
+    # pads, from the front-end steps divided by the pad's own step in the same run
+    lines.append(f"padfront_start_ps {-FRONTEND_LEAD_PS:g}")
+    for summer in ("even", "odd"):
+        for code in range(CODES):
+            lines.append(f"padfront {summer} {code} " + " ".join(f"{v:.6g}" for v in static["padfront"][summer][code]))
     for summer in ("even", "odd"):
         for tap in (1, 2, 3):
             lines.append(f"tap {summer} {tap} " + " ".join(f"{v:.6g}" for v in static["taps"][summer][tap]))

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -35,6 +36,11 @@ PIPELINE = 37
 # the sampling instants comes from the time points forced there instead.
 LANE_OPTIONS = ".option klu"
 LANE_STEP = "20p"
+
+# AMI COMPARISON
+AMI_FOLDER = ROOT / "build/ami"
+AMI_LIBRARY = AMI_FOLDER / "libpaceq_rx.so"
+AMI_SAMPLE = 5e-12
 
 PROBES = ["clk0", "clk180", "sum_even_p", "sum_even_n", "sum_odd_p", "sum_odd_n"]
 OUTPUTS = [f"data{n}" for n in range(8)] + ["clk200"]
@@ -257,13 +263,211 @@ def model_results(folder):
     return figures, settings
 
 
+# AMI COMPARISON
+def pad_impulse(folder):
+    """Impulse at the pads from the step at the end of the block runs' channel run, in samples of
+    AMI_SAMPLE per second, for a unit step of one whole symbol (the EMF from -2 SWING to +2 SWING),
+    as the AMI library trains with symbols of +-0.5."""
+    wave = measure.read_wrdata(folder / "channel.dat", ["pad"])
+    start = blocks.pad_step_start_ps() * 1e-12
+    end = wave["time"][-1]
+    if not start < end - 1e-9:
+        raise measure.MeasureError(f"{folder / 'channel.dat'}: the run stops before its pad step")
+    count = int((end - start) / AMI_SAMPLE + 1e-6)
+    step = measure.sample(wave["time"], wave["pad"], [min(start + n * AMI_SAMPLE, end) for n in range(count + 1)])
+    return [(later - earlier) / AMI_SAMPLE for earlier, later in zip(step, step[1:])]
+
+
+def resampled(wave, name, start, interval):
+    times = wave["time"]
+    count = int((times[-1] - start) / interval + 1e-6) + 1
+    return measure.sample(times, wave[name], [min(start + n * interval, times[-1]) for n in range(count)])
+
+
+def ami_instants(clock_times, count, instant, first_bit, ui):
+    """Sampling instant of each of bits 0..count-1 from the AMI's clock times (instant less half a UI,
+    ended by -1). Each is placed on the bit whose instant by the model lies within half a UI of it."""
+    times = []
+    for value in clock_times:
+        if value < 0:
+            break
+        times.append(value + ui / 2)
+    else:
+        raise measure.MeasureError("the AMI's clock times have no -1 at their end")
+    placed = {}
+    for time in times:
+        bit = round((time - first_bit - instant) / ui)
+        if 0 <= bit < count:
+            if bit in placed:
+                raise measure.MeasureError(f"two AMI clock times fall on bit {bit}")
+            placed[bit] = time
+    return placed
+
+
+def ami_figures(folder, params_folder, corner):
+    """AMI library at the corner against the transistor lane in folder, as (name, value) pairs.
+
+    AMI_Init gets the channel's own pad impulse, and one GetWave call the lane run's pad waveform."""
+    for needed in (AMI_LIBRARY, AMI_FOLDER / "paceq_rx.ami", AMI_FOLDER / f"paceq_rx_{corner}.params"):
+        if not needed.exists():
+            raise measure.MeasureError(f"{needed} is missing (make ami, make ami-params)")
+    from pyibisami.ami.model import AMIModel, AMIModelInitializer
+    from pyibisami.ami.parser import parse_ami_file_contents
+
+    errors, _, root, _, _, specific = parse_ami_file_contents((AMI_FOLDER / "paceq_rx.ami").read_text())
+    if errors or "corner" not in specific:
+        raise measure.MeasureError(f"paceq_rx.ami does not parse or has no corner: {errors}")
+    parameters = measure.read_parameters(params_folder / "params.txt")
+    _, settings = model_results(params_folder)
+    names = ["pad_diff", *[f"v(xlane.{name})" for name in PROBES]]
+    wave = measure.read_wrdata(folder / "lane.dat", names)
+
+    impulse = pad_impulse(params_folder)
+    initializer = AMIModelInitializer({"root_name": root, "corner": corner})
+    initializer.sample_interval = AMI_SAMPLE
+    initializer.bit_time = UI
+    initializer.num_aggressors = 0
+    initializer.channel_response = impulse
+    model = AMIModel(str(AMI_LIBRARY))
+    model.initialize(initializer)
+    trained = dict(re.findall(r"\((eq_code|dfe_tap[123]|trained) (-?\d+)\)", model.ami_params_out))
+    if "eq_code" not in trained:
+        raise measure.MeasureError(f"AMI_Init trained nothing: {model.msg!r} {model.ami_params_out!r}")
+    # The AMI counts its bits from the start of the wave, so the wave starts on a bit boundary
+    start = FIRST_BIT - math.floor(FIRST_BIT / UI + 1e-9) * UI
+    pad = resampled(wave, "pad_diff", start, AMI_SAMPLE)
+    bits_per_call = -(-len(pad) // round(UI / AMI_SAMPLE))
+    output, clock_times, _ = model.getWave(pad, bits_per_call)
+    if len(output) != len(pad) or not all(abs(value) < 10 for value in output):
+        raise measure.MeasureError("AMI_GetWave returned no summer waveform")
+    times = [start + n * AMI_SAMPLE for n in range(len(output))]
+
+    bits = prbs.lane_bits(PREAMBLE, COMPARED, PIPELINE)
+    window = range(PREAMBLE, PREAMBLE + COMPARED)
+    instant = settings["instant_ps"] * 1e-12
+    placed = ami_instants([time + start if time >= 0 else time for time in clock_times], len(bits), instant,
+                          FIRST_BIT, UI)
+    missing = [k for k in window if k not in placed]
+    if missing:
+        raise measure.MeasureError(f"the AMI sampled none of bits {missing[:5]}")
+    skew = (parameters["clock_path_odd_ps"] - parameters["clock_path_even_ps"]) * 1e-12
+    own = sampling_instants(instant, len(bits))
+    own = [own[k] + (skew if k % 2 else 0.0) for k in range(len(bits))]
+    switching = switching_levels(parameters, settings)
+
+    # The AMI writes in each UI the summer of the bit sampled in it, so the transistor summers are
+    # joined the same way around their own instants, on the same grid, before either eye is read.
+    grid = [min(time, wave["time"][-1]) for time in times]
+    summers = [measure.sample(wave["time"], [p - n for p, n in zip(wave[f"v(xlane.sum_{half}_p)"],
+                                                                   wave[f"v(xlane.sum_{half}_n)"])], grid)
+               for half in ("even", "odd")]
+    joined = measure.interleaved(grid, *summers, own)
+    runs = {"ami": (times, output, placed), "lane": (grid, joined, dict(enumerate(own)))}
+    heights, widths = {"ami": {}, "lane": {}}, {"ami": {}, "lane": {}}
+    for half, parity in (("even", 0), ("odd", 1)):
+        chosen = [k for k in window if k % 2 == parity]
+        for name, (run_times, values, at) in runs.items():
+            instants = [at[k] for k in chosen]
+            samples = measure.sample(run_times, values, instants)
+            heights[name][half] = measure.eye_height(samples, [bits[k] for k in chosen])
+            widths[name][half] = measure.eye_width(run_times, values, instants, switching[half], UI)
+    figures = [(f"ami_{name}", float(value)) for name, value in trained.items()]
+    figures += [(f"ami_eye_{half}_mv", 1e3 * heights["ami"][half]) for half in ("even", "odd")]
+    figures += [(f"ami_eye_width_{half}_ps", 1e12 * widths["ami"][half]) for half in ("even", "odd")]
+    figures += [(f"eye_width_{half}_ps", 1e12 * widths["lane"][half]) for half in ("even", "odd")]
+    figures.append(("ami_eye_height_error_pct", measure.worst_error_pct(heights["ami"], heights["lane"])))
+    figures.append(("ami_eye_width_error_pct", measure.worst_error_pct(widths["ami"], widths["lane"])))
+    return figures
+
+
+def compare_ami(folder, params_folder, corner):
+    """The AMI comparison in a process of its own, so that a library that fails or crashes costs
+    only the AMI figures. Its reason goes to stderr."""
+    done = subprocess.run([sys.executable, __file__, "--ami", str(folder), str(params_folder), corner],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        reason = (done.stderr.strip().splitlines() or [f"exit status {done.returncode}"])[-1]
+        print(f"AMI comparison at {corner} not made: {reason}", file=sys.stderr)
+        return
+    print(done.stdout, end="")
+
+
+# SHIPPED PARAMETER FILES
+SHIPPED_STEP_PS = 20.0
+SHIPPED_RESOLUTION = 1e-4
+SHIPPED_TAIL = 5e-4
+
+
+def shipped_parameters(text, first_line):
+    """A block run's parameter file cut down for the AMI library, which takes its front end from the
+    padfront records alone.
+
+    Every record is taken every SHIPPED_STEP_PS, which holds the padfront records without loss since
+    their guard ends at 10 GHz. The pulse and frontend records keep two samples, which the parameter
+    reader needs. Padfront values are rounded to 0.1 mV and end at their last sample of 0.5 mV or more."""
+    lines = [first_line, "# pulse and frontend records are cut to two samples; the front end is padfront"]
+    step = [line.split() for line in text.splitlines() if line.split()[:1] == ["step_ps"]]
+    try:
+        factor = SHIPPED_STEP_PS / float(step[0][1])
+    except (IndexError, ValueError):
+        raise measure.MeasureError("no step_ps record") from None
+    if abs(factor - round(factor)) > 1e-9 or factor < 1:
+        raise measure.MeasureError(f"step_ps {step[0][1]} does not divide {SHIPPED_STEP_PS:g} ps")
+    factor = round(factor)
+    padfront = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if words[0] == "step_ps":
+            lines.append(f"step_ps {SHIPPED_STEP_PS:g}")
+        elif words[0] in ("pulse", "frontend"):
+            lines.append(" ".join(words[:3] + words[3::factor][:2]))
+        elif words[0] == "padfront":
+            try:
+                values = [float(word) for word in words[3::factor]]
+            except ValueError:
+                raise measure.MeasureError(f"line {number}: not a padfront record") from None
+            if len(values) < 2 or not all(abs(value) < 1e3 for value in values):
+                raise measure.MeasureError(f"line {number}: not a padfront record")
+            kept = max([n for n, value in enumerate(values) if abs(value) >= SHIPPED_TAIL] + [1]) + 1
+            rounded = [f"{round(value / SHIPPED_RESOLUTION) * SHIPPED_RESOLUTION:.4f}".rstrip("0").rstrip(".")
+                       for value in values[:kept]]
+            lines.append(" ".join(words[:3] + ["0" if value == "-0" else value for value in rounded]))
+            padfront += 1
+        else:
+            lines.append(" ".join(words))
+    if padfront != 2 * blocks.CODES:
+        raise measure.MeasureError(f"{padfront} padfront records, {2 * blocks.CODES} expected")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--model", action="store_true", help="block runs and the link model only")
     parser.add_argument("--step", default=LANE_STEP, help="ceiling on the lane's time step, as a .tran step")
     parser.add_argument("--samples-out", help="write the summer samples at the instants to this file")
     parser.add_argument("--from-run", help="take params.txt and the model's results from this earlier run folder")
+    parser.add_argument("--ami", nargs=3, metavar=("LANE_RUN", "BLOCK_RUN", "CORNER"),
+                        help="only the AMI comparison on the lane.dat of LANE_RUN and the block runs of BLOCK_RUN")
+    parser.add_argument("--ship", nargs=3, metavar=("PARAMS", "OUT", "NOTE"),
+                        help="write the AMI's cut-down parameter file OUT from PARAMS, NOTE on its first line")
     args = parser.parse_args()
+    if args.ship:
+        try:
+            text = shipped_parameters(pathlib.Path(args.ship[0]).read_text(), f"# {args.ship[2]}")
+            pathlib.Path(args.ship[1]).write_text(text)
+        except (measure.MeasureError, OSError) as error:
+            raise SystemExit(f"{args.ship[0]}: {error}")
+        return
+    if args.ami:
+        try:
+            figures = ami_figures(pathlib.Path(args.ami[0]), pathlib.Path(args.ami[1]), args.ami[2])
+        except (measure.MeasureError, ImportError, OSError) as error:
+            raise SystemExit(str(error))
+        for name, value in figures:
+            print(f"{name} = {value:.6g}")
+        return
 
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -314,6 +518,10 @@ def main():
         pathlib.Path(args.samples_out).write_text("".join(f"{value:.9g}\n" for value in samples))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+    # AMI LIBRARY AGAINST THE TRANSISTORS
+    compare_ami(folder, pathlib.Path(args.from_run).resolve() if args.from_run else folder, corner)
 
 
 if __name__ == "__main__":

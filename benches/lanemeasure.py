@@ -1,5 +1,6 @@
 """Measurements on the lane's transient: bit alignment, eye at the sampling instant, energy."""
 
+import bisect
 import math
 import pathlib
 
@@ -134,6 +135,54 @@ def _split_eye(samples, bits, name):
     return ones, zeros
 
 
+def eye_width(times, values, instants, threshold, unit_interval):
+    """Horizontal opening at threshold: the earliest crossing after each instant less the latest
+    crossing before it, each within one UI of its instant, taken over all the instants.
+
+    Crossings in either direction count. An instant inside a run of equal bits has none within a UI
+    and bounds nothing, but both sides must be bounded by some instant."""
+    if not instants or unit_interval <= 0:
+        raise MeasureError("eye_width needs instants and a positive unit interval")
+    found = sorted(crossings(times, values, threshold, True) + crossings(times, values, threshold, False))
+    left, right = [], []
+    for instant in instants:
+        if not (times[0] <= instant - unit_interval and instant + unit_interval <= times[-1]):
+            raise MeasureError(f"instant {instant:g} s is not a UI inside the run")
+        before = [time for time in found if instant - unit_interval < time <= instant]
+        after = [time for time in found if instant <= time < instant + unit_interval]
+        if before:
+            left.append(before[-1] - instant)
+        if after:
+            right.append(after[0] - instant)
+    if not left or not right:
+        raise MeasureError("the eye is not bounded on both sides")
+    return min(right) - max(left)
+
+
+# AMI COMPARISON
+def interleaved(times, even, odd, instants):
+    """One waveform from the two summers: at each time the summer of the bit whose instant is
+    nearest, even for bit 0. The changes lie midway between neighbouring instants."""
+    if not len(times) == len(even) == len(odd) or len(times) < 2:
+        raise MeasureError("interleaved needs two summers sampled at the same times")
+    if not instants or any(later <= earlier for earlier, later in zip(instants, instants[1:])):
+        raise MeasureError("the instants must rise")
+    middles = [(earlier + later) / 2 for earlier, later in zip(instants, instants[1:])]
+    return [(odd if bisect.bisect_right(middles, time) % 2 else even)[index] for index, time in enumerate(times)]
+
+
+def worst_error_pct(measured, reference):
+    """Largest magnitude of measured against reference over the keys of reference, in percent of it."""
+    if not reference or set(measured) != set(reference):
+        raise MeasureError("the two sets of figures do not name the same summers")
+    errors = []
+    for key, value in reference.items():
+        if not value > 0 or not math.isfinite(measured[key]):
+            raise MeasureError(f"{key}: no open reference figure to compare with")
+        errors.append(100 * abs(measured[key] - value) / value)
+    return max(errors)
+
+
 # ENERGY
 def energy_per_bit(times, current, volts, start, stop, bit_rate):
     """Average supply power over start..stop divided by the bit rate, in joules.
@@ -243,15 +292,69 @@ def tap_steps(sweep, span):
     return steps
 
 
-def pulse_record(times, values, bit_start, start, step, count):
-    """(response - response at rest) / 2, from bit_start + start every step, count samples.
+def quiet_record(run, quiet, rest, instants):
+    """run less quiet at each instant, less that difference at rest.
 
-    The response at bit_start, before the pulse has reached the output, is the rest level."""
-    if count <= 0 or step <= 0:
-        raise MeasureError("a pulse record needs a positive step and count")
-    rest = sample(times, values, [bit_start])[0]
-    instants = [bit_start + start + n * step for n in range(count)]
-    return [(value - rest) / 2 for value in sample(times, values, instants)]
+    run and quiet are (times, values) of two transients that differ only in the EMF, the second held
+    at rest, so code changes and the rest level drop out."""
+    if not instants:
+        raise MeasureError("a record needs one or more instants")
+    times = [rest, *instants]
+    moved = [a - b for a, b in zip(sample(*run, times), sample(*quiet, times))]
+    return [value - moved[0] for value in moved[1:]]
+
+
+def step_to_pulse(step, lead, unit_samples, swing):
+    """Response to a pulse of one UI and height swing, from the response to a unit step.
+
+    The step record starts lead samples before the step and is zero there. Sample n of the pulse
+    is n samples after the start of the pulse."""
+    if not 0 <= lead < len(step) or unit_samples <= 0:
+        raise MeasureError("a step record must hold its lead and one sample after it")
+    before = lambda index: step[index] if index >= 0 else 0.0
+    return [swing * (step[index] - before(index - unit_samples)) for index in range(lead, len(step))]
+
+
+def pad_referred_pulse(summer_step, pad_step, step_ps, unit_interval_ps, guard_ghz, lead):
+    """Summer response to a rectangular pulse of one UI and 1 V at the pads, from the responses of
+    summer and pad to one step of the source in the same run.
+
+    Both records start together at rest before the step, at zero, and must have settled by their
+    end. The summer's derivative is divided by the pad's in the frequency domain. Above guard_ghz[0]
+    the quotient is rolled off with a raised cosine to zero at guard_ghz[1], since there the pad's
+    spectrum falls towards the nulls of its edge and the quotient holds only the runs' error. The
+    roll-off has no phase, so it spreads the pulse's edges to both sides: sample n of the pulse is
+    n - lead samples after the pulse reaches the pads, and the record has the length of the inputs."""
+    import numpy
+
+    summer, pad = numpy.asarray(summer_step, float), numpy.asarray(pad_step, float)
+    if summer.shape != pad.shape or summer.size < 4 or not numpy.all(numpy.isfinite(summer + pad)):
+        raise MeasureError("summer and pad step records need the same length of numbers")
+    low, high = guard_ghz
+    if not 0 < low < high or step_ps <= 0:
+        raise MeasureError("the guard needs 0 < start < stop and a positive step")
+    unit_samples = unit_interval_ps / step_ps
+    if abs(unit_samples - round(unit_samples)) > 1e-9:
+        raise MeasureError("the unit interval must be a whole number of steps")
+    if abs(pad[-1]) < 1e-6 or abs(pad[-1] - pad[0]) < 0.5 * numpy.max(numpy.abs(pad - pad[0])):
+        raise MeasureError("the pad record holds no settled step")
+    if not 0 <= lead < summer.size:
+        raise MeasureError("the lead must lie inside the record")
+
+    size = 1 << int(numpy.ceil(numpy.log2(2 * summer.size)))
+    frequencies = numpy.fft.rfftfreq(size, step_ps * 1e-12)
+    summer_spectrum = numpy.fft.rfft(numpy.diff(summer, prepend=0.0), size)
+    pad_spectrum = numpy.fft.rfft(numpy.diff(pad, prepend=0.0), size)
+    passed = frequencies < high * 1e9
+    if numpy.any(numpy.abs(pad_spectrum[passed]) < 1e-3 * abs(pad_spectrum[0])):
+        raise MeasureError("the pad's spectrum falls below the guard's floor inside the band")
+    taper = numpy.clip((frequencies - low * 1e9) / ((high - low) * 1e9), 0.0, 1.0)
+    window = numpy.where(passed, 0.5 * (1 + numpy.cos(numpy.pi * taper)), 0.0)
+    quotient = numpy.zeros_like(summer_spectrum)
+    quotient[passed] = summer_spectrum[passed] / pad_spectrum[passed] * window[passed]
+    impulse = numpy.roll(numpy.fft.irfft(quotient, size), lead)[:summer.size]
+    unit_step = numpy.cumsum(impulse)
+    return [float(value) for value in step_to_pulse(list(unit_step), 0, round(unit_samples), 1.0)]
 
 
 def half_step_time(times, values):
@@ -446,7 +549,7 @@ def read_parameters(path):
                 found[words[0]][words[1]] = values if words[0] == "threshold" else values[0]
             elif words[0] == "tap_settle" and len(words) == 3:
                 found["tap_settle"][int(words[1])] = float(words[2])
-            elif words[0] in ("pulse", "frontend", "tap"):
+            elif words[0] in ("pulse", "frontend", "padfront", "tap"):
                 continue
             elif len(words) == 2 and words[0] != "corner":
                 found[words[0]] = float(words[1])

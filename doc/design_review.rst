@@ -116,17 +116,21 @@ will bring that test.
      - The equaliser, switched by the logic's code, runs inside
        ``AMI_GetWave``. The AMI comparison feeds GetWave the unequalised pad
        waveform.
-     - Later part (AMI library). Listed in the pending list.
+     - ``ami_eye_height`` and ``ami_eye_width`` on the lane bench, which
+       feeds GetWave the lane's own pad waveform, and the GetWave tests of
+       the library (one call over a whole wave, clock times read back).
    * - S2
      - IBIS clamp curves are DC sweeps of one pad. With the termination's
        centre tap held only by a weak bias source, the swept pad drags the
        centre tap, so the curve shows no 50 Ω and a board tool sees a nearly
        open receiver.
      - Blocks board use of the IBIS file.
-     - The termination is described between the two pins, with its corner
-       values, and kept out of the clamp curves. The IBIS file's differential
-       impedance is checked against ``return_loss``.
-     - Later part (IBIS file). Listed in the pending list.
+     - The clamp sweeps drive both pins in antiphase about the common mode,
+       so the centre tap stays put and each pin shows its 50 Ω leg to the
+       common mode as straight clamp lines beside its ESD diodes. The file's
+       impedance is checked against the ``return_loss`` circuit.
+     - ``ibis_impedance`` (bench ``ibis_check`` at tt, ss_hot and ff_cold),
+       and a test that the file parses in pyibis-ami's IBIS parser.
    * - S3
      - Training with an idle host transmitter: no sample has a data bit of 1,
        so LMS never updates, every code records its starting level, and an
@@ -248,6 +252,26 @@ the CPU goes. A later reading of the changed plan added A1 to A5.
      - Nothing in series with a tail. A cal-gated device from ``vdd`` lifts
        each pair's source node so both pairs cut off while the tails run.
      - ``bias_op`` in both ``cal`` states, and ``cal_release``.
+   * - A3
+     - Every model parameter is referred to the transmitter EMF, but an AMI
+       receiver's input is the pad voltage, so reusing the EMF front end
+       would halve the AMI eye through a second divider.
+     - Blocks both AMI rows.
+     - The AMI front end is the response from the pad voltage to each
+       summer output at every code, from a block run that drives the pad
+       through 50 Ω with no channel.
+     - ``test_init_reproduces_model_pulse``: AMI_Init on the pad impulse of
+       the project's channel gives the model's summer pulse within 10% at
+       its peak (5.1% at tt).
+   * - A4
+     - The AMI rows include ss_cold, which no IBIS typ, min or max column
+       carries.
+     - Blocks the AMI rows at ss_cold.
+     - A model-specific parameter ``corner`` selects tt, ss_hot, ss_cold or
+       ff_cold, from parameter files shipped beside the library.
+     - The lane bench loads the shipped library with its own corner for the
+       AMI rows at tt, ss_hot and ss_cold, and a library test checks that
+       each corner reads its own file.
    * - A5
      - With the transmitter idle, sign-sign LMS grows the taps on noise
        until the DFE feeds itself, so every code looks alike and one is kept

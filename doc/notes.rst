@@ -359,6 +359,65 @@ Equaliser layout
   and the searches file keeps the crossings.
 
 
+Front-end records, IBIS and AMI
+-------------------------------
+
+- The front-end block run drove a full-swing pulse (0.8 V EMF) straight at
+  the pads, which took the summers to 0.54 V at code 0 and 0.75 V at code
+  15, beyond their linear range. The records came out 8 to 27% low, and the
+  loss formula through them missed the channel run's main cursor by 19% at
+  code 15. The run now uses 0.1 V steps of alternating sign (4.5% at tt).
+- A code change 1 ns before each bit left a slow transient in the pulse
+  records, and the rest level was read at the middle of the ramp, so the
+  record areas moved from 0.155 to 0.206 between codes. A second run with
+  the EMF at rest is now subtracted, and the rest is read 50 ps before the
+  ramp. The bandpass undershoot recovers with a time constant of about
+  3.6 ns, so the records run for 20 ns.
+- A run at a 10 ps ceiling with the EMF at rest stopped with "timestep too
+  small" at a code change. The 20 ps and 200 ps ceilings run cleanly.
+- The pad-referred front end is the summer's step response divided by the
+  pad's, in the frequency domain, with a raised-cosine guard from 6 to
+  10 GHz. The guard has no phase, so the records start 100 ps early.
+- The library counts bits from the start of the wave it is given, and the
+  first comparison read an 83% height error until the pad wave started on a
+  bit boundary.
+- pyibis-ami's ``AMIModelInitializer`` fails when the sample interval or the
+  bit time are given to its constructor as plain floats; they are set
+  through its properties. Its ``initialize`` drops AMI_Init's return value,
+  so the tests call AMI_Init through ctypes to see a failure.
+- The IBIS generator first negated the current of the probe between drive
+  and pin, which put twice the diode current into the GND clamp. ngspice's
+  i(v) already flows into the pin.
+- Building the GND clamp as the pin current less a conducting diode (2e7 A
+  at 10 digits) lost the 20 mA of the leg. Each pad now has its own supply
+  and ground sources, and each table is built from its own currents.
+- Five significant digits in the clamp tables moved the impedance that a
+  reader sees by 0.1%. They have seven.
+- With the platform ``Linux_gcc_x86_64`` pyibis-ami warned and dropped the
+  AMI model from the IBIS model. The format allows only 32 or 64 after the
+  compiler, so the file names ``Linux_gcc_64``.
+- The pads, ESD and termination alone have 204 fF, a fifth of the input's
+  957 fF with the equaliser and summers behind it. C_comp is taken from the
+  whole input, as the return_loss bench sees it.
+
+Logic flow
+----------
+
+- OpenSTA read ``set_clock_latency -min/-max`` on clk100 as early and late,
+  which skewed clk100 against itself by 0.34 ns and broke hold at the reset
+  synchroniser. One latency at the middle of the range (0.43 ns) with
+  0.17 ns of uncertainty between the two clocks covers 0.26 to 0.6 ns.
+- The platform's full-adder map made slow ripple chains of the vote counts
+  (-10.6 ns before placement). The flow leaves ``ADDER_MAP_FILE`` empty.
+- The hold check of the 8:16 crossing used a clk200 edge at which the
+  holding register never loads. A hold multicycle from clk200 to clk100
+  moves it to the right edge.
+- The stock reports give the worst slack over both corners only, so the
+  final report step writes each corner's slack as well.
+- Setup misses by 2.37 ns at the slow corner, from logic depth in the
+  word-clock loops (LMS, slicer calibration, sequencer). Not fixed.
+
+
 Crossed corners
 ---------------
 

@@ -11,7 +11,7 @@ MODEL_CORE := parameters channel link measure
 MODEL_CORE_OBJECTS := $(MODEL_CORE:%=$(MODEL_BUILD)/%.o)
 RTL_SOURCES := $(wildcard rtl/*.sv)
 
-.PHONY: model model-test trace
+.PHONY: model model-test trace bathtub
 
 model: $(MODEL_BUILD)/paceq_model $(MODEL_BUILD)/logic_bench
 
@@ -54,3 +54,10 @@ $(MODEL_BUILD)/model_test: $(MODEL_BUILD)/model_test.o $(MODEL_CORE_OBJECTS)
 trace: $(MODEL_BUILD)/paceq_model
 	$(MODEL_BUILD)/paceq_model --params model/params/tt.txt --trace-out $(MODEL_BUILD)/trace_tt.csv
 	$(PYTHON) model/plot_trace.py $(MODEL_BUILD)/trace_tt.csv doc/figures/training_trace.png
+
+# BATHTUB
+# Model estimate at tt on the committed parameter file, with the noise and jitter of the stretch rows
+bathtub: $(MODEL_BUILD)/paceq_model
+	$(MODEL_BUILD)/paceq_model --params model/params/tt.txt --noise-mv 1 --jitter-ps 2 --bathtub-out $(MODEL_BUILD)/bathtub_tt.csv
+	$(PYTHON) model/plot_bathtub.py $(MODEL_BUILD)/bathtub_tt.csv doc/figures/bathtub_tt.png \
+	  "Bathtub at tt, link model on the extracted equaliser's block runs"

@@ -21,13 +21,14 @@ struct Options {
     std::string settings_out;
     std::string trace_out;
     std::string samples_out;
+    std::string bathtub_out;
     long bits = 20000;
 };
 
 const char* usage =
     "usage: paceq_model --params FILE [--channel default | --channel loss:A,B,L | --channel pulse:FILE]\n"
     "                   [--seed N] [--noise-mv X] [--jitter-ps X] [--settings-out FILE] [--trace-out FILE]\n"
-    "                   [--samples-out FILE] [--bits N]\n";
+    "                   [--samples-out FILE] [--bathtub-out FILE] [--bits N]\n";
 
 Options parse(int argc, char** argv)
 {
@@ -44,6 +45,7 @@ Options parse(int argc, char** argv)
         else if (flag == "--settings-out") options.settings_out = value;
         else if (flag == "--trace-out") options.trace_out = value;
         else if (flag == "--samples-out") options.samples_out = value;
+        else if (flag == "--bathtub-out") options.bathtub_out = value;
         else if (flag == "--bits") options.bits = std::stol(value);
         else throw std::invalid_argument("unknown option " + flag);
     }
@@ -223,6 +225,15 @@ int main(int argc, char** argv)
                 file << point.word_clock << "," << point.state << "," << point.eq_code << "," << point.level << ","
                      << point.taps[0] << "," << point.taps[1] << "," << point.taps[2] << "\n";
             if (!file) throw std::runtime_error("cannot write " + options.trace_out);
+        }
+        if (!options.bathtub_out.empty()) {
+            std::ofstream file(options.bathtub_out);
+            file << "# " << options.noise_mv << " mV rms noise, " << options.jitter_ps << " ps rms jitter\n";
+            file << "offset_ui,log10_rate\n";
+            for (const BathtubPoint& point :
+                 bathtub(parameters, settings, centre.instant_ps, options.noise_mv * 1e-3, options.jitter_ps))
+                file << point.offset_ui << "," << point.log10_rate << "\n";
+            if (!file) throw std::runtime_error("cannot write " + options.bathtub_out);
         }
         if (!options.samples_out.empty()) {
             std::ofstream file(options.samples_out);

@@ -112,8 +112,8 @@ double log10_error_rate(double margin_volts, double sigma_volts)
     return (-0.5 * x * x) / std::log(10.0) - std::log10(x * std::sqrt(2 * M_PI));
 }
 
-Margin estimate_margin(const Parameters& parameters, const Settings& settings, double instant_ps, double noise_volts,
-                       double jitter_ps, double target_log10)
+std::vector<BathtubPoint> bathtub(const Parameters& parameters, const Settings& settings, double instant_ps,
+                                  double noise_volts, double jitter_ps)
 {
     const double step = 2;
     const double ui = parameters.unit_interval_ps;
@@ -122,23 +122,31 @@ Margin estimate_margin(const Parameters& parameters, const Settings& settings, d
     std::vector<double> opening(2 * reach + 1);
     for (int n = -reach; n <= reach; ++n) opening[n + reach] = measure_eye(parameters, settings, instant_ps + n * step).opening();
 
-    auto rate = [&](int n) {
-        int i = n + reach;
+    // The opening's slope turns the jitter into volts at each instant.
+    std::vector<BathtubPoint> curve(opening.size());
+    for (int i = 0; i <= 2 * reach; ++i) {
         int low = std::max(i - 1, 0), high = std::min(i + 1, 2 * reach);
         double slope = (opening[high] - opening[low]) / ((high - low) * step);
         double sigma = std::hypot(noise_volts, jitter_ps * slope);
-        return log10_error_rate(opening[i], sigma);
-    };
+        curve[i] = {(i - reach) * step / ui, log10_error_rate(opening[i], sigma)};
+    }
+    return curve;
+}
+
+Margin estimate_margin(const Parameters& parameters, const Settings& settings, double instant_ps, double noise_volts,
+                       double jitter_ps, double target_log10)
+{
+    std::vector<BathtubPoint> curve = bathtub(parameters, settings, instant_ps, noise_volts, jitter_ps);
+    const int centre = static_cast<int>(curve.size() / 2);
 
     Margin margin;
-    margin.log10_rate = rate(0);
-    int left = 0, right = 0;
+    margin.log10_rate = curve[centre].log10_rate;
+    margin.horizontal_ui = 0;
     if (margin.log10_rate <= target_log10) {
-        while (left > -reach && rate(left - 1) <= target_log10) --left;
-        while (right < reach && rate(right + 1) <= target_log10) ++right;
-        margin.horizontal_ui = (right - left) * step / ui;
-    } else {
-        margin.horizontal_ui = 0;
+        int left = centre, right = centre;
+        while (left > 0 && curve[left - 1].log10_rate <= target_log10) --left;
+        while (right + 1 < static_cast<int>(curve.size()) && curve[right + 1].log10_rate <= target_log10) ++right;
+        margin.horizontal_ui = curve[right].offset_ui - curve[left].offset_ui;
     }
     return margin;
 }

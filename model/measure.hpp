@@ -46,6 +46,16 @@ struct Margin {
     double log10_rate;     // estimated rate at the instant
 };
 
+struct BathtubPoint {
+    double offset_ui;    // instant from the sampling instant
+    double log10_rate;   // estimated rate there
+};
+
+// Estimated rate at instants one UI either side of the sampling instant, 2 ps apart, from the
+// worst-pattern opening with Gaussian noise and jitter
+std::vector<BathtubPoint> bathtub(const Parameters& parameters, const Settings& settings, double instant_ps,
+                                  double noise_volts, double jitter_ps);
+
 Margin estimate_margin(const Parameters& parameters, const Settings& settings, double instant_ps, double noise_volts,
                        double jitter_ps, double target_log10 = -12);
 

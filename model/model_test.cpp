@@ -357,6 +357,16 @@ void test_error_rate()
     near(noisy.log10_rate, log10_error_rate(0.1, 0.01), 1e-9, "rate: estimate at the peak");
 
     // Jitter of 10 ps on a slope of 1/3 mV/ps is 3.33 mV, so 23.4 mV is needed, within 230 ps of the peak.
+    // The bathtub is the same estimate at each instant: its centre is the estimate at the peak, and
+    // on a symmetric pulse an instant 89 ps early and one 89 ps late read alike.
+    std::vector<BathtubPoint> curve = bathtub(parameters, Settings(), 600, 0.01, 0);
+    size_t centre = curve.size() / 2;
+    near(curve[centre].offset_ui, 0, 1e-12, "bathtub: centred on the instant");
+    near(curve[centre].log10_rate, noisy.log10_rate, 1e-12, "bathtub: centre is the estimate at the instant");
+    near(curve[centre - 45].log10_rate, curve[centre + 45].log10_rate, 1e-9, "bathtub: symmetric pulse, symmetric tub");
+    near(curve[centre + 45].offset_ui, 90.0 / 625, 1e-12, "bathtub: 2 ps a point");
+    check(curve[centre + 45].log10_rate > curve[centre].log10_rate, "bathtub: rate rises away from the centre");
+
     Margin jittery = estimate_margin(parameters, Settings(), 600, 0, 10);
     near(jittery.horizontal_ui, 2 * 300 * (1 - 0.70345 / 3) / 625, 0.007, "rate: horizontal margin with jitter alone");
 }

@@ -135,12 +135,18 @@ Parameters parse_parameters(const std::string& text)
             scalar(start);
             for (auto& summer : parameters.frontend)
                 for (auto& waveform : summer) waveform.start_ps = start;
-        } else if (key == "pulse" || key == "frontend") {
+        } else if (key == "padfront_start_ps") {
+            double start;
+            scalar(start);
+            for (auto& summer : parameters.padfront)
+                for (auto& waveform : summer) waveform.start_ps = start;
+        } else if (key == "pulse" || key == "frontend" || key == "padfront") {
             if (words.size() < 5) throw ParameterError("line " + std::to_string(line) + ": short " + key);
             int summer = summer_index(words[1], line);
             int code = integer_in(words[2], 0, code_count - 1, line);
             once(key + " " + words[1] + " " + std::to_string(code));
-            auto& waveform = (key == "pulse" ? parameters.pulse : parameters.frontend)[summer][code];
+            auto& records = key == "pulse" ? parameters.pulse : key == "frontend" ? parameters.frontend : parameters.padfront;
+            auto& waveform = records[summer][code];
             waveform.volts = values_from(words, 3);
         } else if (key == "tap") {
             if (words.size() != 3 + 2 * tap_full_scale + 1)
@@ -204,10 +210,21 @@ Parameters parse_parameters(const std::string& text)
     for (const auto& key : required)
         if (!seen.count(key)) throw ParameterError("missing record: " + key);
 
+    // The pad front end is optional, but a partial set is an error.
+    std::vector<std::string> padfront_keys{"padfront_start_ps"};
+    for (const char* summer : {"even", "odd"})
+        for (int code = 0; code < code_count; ++code)
+            padfront_keys.push_back(std::string("padfront ") + summer + " " + std::to_string(code));
+    bool any_padfront = false;
+    for (const auto& key : padfront_keys) any_padfront = any_padfront || seen.count(key);
+    if (any_padfront)
+        for (const auto& key : padfront_keys)
+            if (!seen.count(key)) throw ParameterError("missing record: " + key);
+
     if (parameters.unit_interval_ps <= 0 || parameters.step_ps <= 0)
         throw ParameterError("unit interval and step must be positive");
     if (parameters.aperture_ps < 0) throw ParameterError("aperture must not be negative");
-    for (auto* set : {&parameters.pulse, &parameters.frontend})
+    for (auto* set : {&parameters.pulse, &parameters.frontend, &parameters.padfront})
         for (auto& summer : *set)
             for (auto& waveform : summer) waveform.step_ps = parameters.step_ps;
     return parameters;

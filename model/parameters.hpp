@@ -36,6 +36,7 @@ struct Parameters {
     double step_ps = 0;
     std::array<std::array<Waveform, code_count>, 2> pulse;
     std::array<std::array<Waveform, code_count>, 2> frontend;
+    std::array<std::array<Waveform, code_count>, 2> padfront;  // pad to summer, optional, for the AMI library
     std::array<std::array<std::vector<double>, tap_count>, 2> tap_table;  // codes -31..31
     std::array<std::vector<double>, 4> threshold_table;                   // codes -127..127
     std::array<double, 4> offset{};
@@ -47,6 +48,7 @@ struct Parameters {
     double deserialiser_ps = 0;
     double summer_common_mode = 0;
 
+    bool has_padfront() const { return !padfront[even][0].volts.empty(); }
     double tap_step(int summer, int tap, int code) const;  // tap 1..3
     double threshold(int slicer, int code) const;
 };

@@ -86,6 +86,81 @@ def test_eye_height_needs_both_levels():
         measure.eye_height([0.1], [1, 0])
 
 
+def _bit_wave(bits, shifts, ramp=0.2):
+    """NRZ of +-1 V with one UI of 1 s, each boundary k moved by shifts[k] and ramped over ramp."""
+    times, values = [0.0], [2.0 * bits[0] - 1]
+    for k in range(1, len(bits)):
+        level = 2.0 * bits[k] - 1
+        edge = k + shifts[k]
+        times += [edge - ramp / 2, edge + ramp / 2]
+        values += [values[-1], level]
+    times.append(float(len(bits)))
+    values.append(values[-1])
+    return times, values
+
+
+def test_eye_width_known_answer():
+    # Boundaries 0.1 late and 0.05 early at worst, so the opening is 1 - 0.1 - 0.05 UI wide
+    bits = [0, 1, 0, 0, 1, 1, 0, 1, 0, 0]
+    shifts = [0.0, 0.1, -0.05, 0.0, 0.02, 0.0, -0.03, 0.0, 0.06, 0.0]
+    times, values = _bit_wave(bits, shifts)
+    instants = [k + 0.5 for k in range(1, len(bits) - 1)]
+    assert measure.eye_width(times, values, instants, 0.0, 1.0) == pytest.approx(0.85)
+    # At 0.5 V the 0.2 UI ramps over 2 V cross 0.05 UI later on rises and earlier on falls
+    assert measure.eye_width(times, values, instants, 0.5, 1.0) == pytest.approx(0.75)
+
+
+def test_eye_width_in_either_order_of_the_worst_edges():
+    bits = [0, 1, 0, 1, 0, 1, 0, 1]
+    # The late boundary bounds the left side and the early one the right, in either order
+    first = _bit_wave(bits, [0.0, 0.0, 0.1, 0.0, 0.0, -0.05, 0.0, 0.0])
+    second = _bit_wave(bits, [0.0, 0.0, -0.05, 0.0, 0.0, 0.1, 0.0, 0.0])
+    instants = [k + 0.5 for k in range(1, len(bits) - 1)]
+    assert measure.eye_width(*first, instants, 0.0, 1.0) == pytest.approx(0.85)
+    assert measure.eye_width(*second, instants, 0.0, 1.0) == pytest.approx(0.85)
+
+
+def test_eye_width_refuses_a_missing_or_unbounded_eye():
+    times, values = _bit_wave([0, 1, 0, 1], [0.0] * 4)
+    with pytest.raises(measure.MeasureError):
+        measure.eye_width(times, values, [], 0.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.eye_width(times, values, [3.5], 0.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.eye_width(times, [1.0] * len(times), [1.5, 2.5], 0.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.eye_width(times, values[:-1], [1.5, 2.5], 0.0, 1.0)
+
+
+def test_interleaved_takes_each_bits_summer_around_its_instant():
+    times = [0.5, 1.4, 1.6, 2.4, 2.6, 3.6, 4.6]
+    even, odd = [1.0] * 7, [-1.0] * 7
+    instants = [1.0, 2.0, 3.0, 4.0]
+    assert measure.interleaved(times, even, odd, instants) == [1, 1, -1, -1, 1, -1, -1]
+    assert measure.interleaved(times, odd, even, instants) == [-1, -1, 1, 1, -1, 1, 1]
+    # An odd instant 0.2 early moves both of its changes 0.1 earlier
+    assert measure.interleaved(times, even, odd, [1.0, 1.8, 3.0, 4.0]) == [1, -1, -1, 1, 1, -1, -1]
+    with pytest.raises(measure.MeasureError):
+        measure.interleaved(times, even, odd[:-1], instants)
+    with pytest.raises(measure.MeasureError):
+        measure.interleaved(times, even, odd, [1.0, 3.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.interleaved(times, even, odd, [])
+
+
+def test_worst_error_of_two_summers_in_either_order():
+    reference = {"even": 0.300, "odd": 0.200}
+    assert measure.worst_error_pct({"even": 0.270, "odd": 0.230}, reference) == pytest.approx(15.0)
+    assert measure.worst_error_pct({"even": 0.230, "odd": 0.270}, {"even": 0.200, "odd": 0.300}) == pytest.approx(15.0)
+    assert measure.worst_error_pct({"even": 0.600, "odd": 0.200}, reference) == pytest.approx(100.0)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_error_pct({"even": 0.3}, reference)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_error_pct({"even": 0.3, "odd": 0.2}, {"even": 0.3, "odd": -0.1})
+    with pytest.raises(measure.MeasureError):
+        measure.worst_error_pct({"even": math.nan, "odd": 0.2}, reference)
+
+
 # ENERGY
 def test_energy_of_a_constant_current():
     times = [0.0, 1e-9, 2e-9]
@@ -198,11 +273,81 @@ def test_tap_steps_are_taken_against_code_zero_of_their_own_tap():
     assert steps["odd"][3] == pytest.approx([0.003, 0.0, -0.003])
 
 
-def test_pulse_record_halves_the_response_above_rest():
+def test_quiet_record_removes_the_rest_run_and_the_level_at_rest():
+    # The rest run carries a code change (a ramp from 0.5 to 0.7 V); the pulse run has it too.
     times = [0.0, 1.0, 2.0, 3.0, 4.0]
-    values = [0.5, 0.5, 0.9, 0.7, 0.5]
-    assert measure.pulse_record(times, values, 1.0, 0.0, 1.0, 4) == pytest.approx([0.0, 0.2, 0.1, 0.0])
-    assert measure.pulse_record(times, values, 1.0, 1.0, 0.5, 2) == pytest.approx([0.2, 0.15])
+    quiet = [0.5, 0.6, 0.7, 0.7, 0.7]
+    run = [0.5, 0.6, 1.1, 0.9, 0.7]
+    assert measure.quiet_record((times, run), (times, quiet), 1.0, [1.0, 2.0, 3.0, 3.5]) == \
+        pytest.approx([0.0, 0.4, 0.2, 0.1])
+    # On its own time points the rest run is interpolated
+    shifted = ([0.0, 0.5, 4.0], [0.5, 0.55, 0.9])
+    assert measure.quiet_record((times, run), shifted, 0.0, [2.0]) == pytest.approx([1.1 - 0.7 - 0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.quiet_record((times, run), (times, quiet), 0.0, [5.0])
+    with pytest.raises(measure.MeasureError):
+        measure.quiet_record((times, run), (times, quiet), 0.0, [])
+
+
+def test_step_to_pulse_takes_the_step_less_itself_one_ui_later():
+    # A step that rises over two samples to 1, two samples of lead, a UI of three samples
+    step = [0.0, 0.0, 0.5, 1.0, 1.0, 1.0, 1.0, 1.0]
+    assert measure.step_to_pulse(step, 2, 3, 0.4) == pytest.approx([0.2, 0.4, 0.4, 0.2, 0.0, 0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.step_to_pulse(step, 8, 3, 0.4)
+    with pytest.raises(measure.MeasureError):
+        measure.step_to_pulse(step, 2, 0, 0.4)
+
+
+def _pole_step(count, tau_samples, delay_samples=0, gain=1.0):
+    return [0.0 if n < delay_samples else gain * (1 - math.exp(-(n - delay_samples) / tau_samples)) for n in range(count)]
+
+
+@pytest.mark.parametrize("gain", [1.8, 0.6])
+def test_pad_referred_pulse_of_a_known_gain_and_delay(gain):
+    # The pad is a 20 ps pole behind the source; the summer is the pad times gain, 100 ps later.
+    # The 1 V rectangle at the pads must come out as gain for one UI after 100 ps. A guard well
+    # above the pole keeps the roll-off's ripple within the tolerance.
+    count = 1200
+    pad = _pole_step(count, 4, delay_samples=20)
+    summer = _pole_step(count, 4, delay_samples=40, gain=gain)
+    pulse = measure.pad_referred_pulse(summer, pad, 5.0, 625.0, (20.0, 40.0), 20)
+    assert len(pulse) == count
+    assert pulse[20 + 20 + 62] == pytest.approx(gain, rel=0.01)
+    assert pulse[20 + 20 + 125 + 62] == pytest.approx(0.0, abs=0.01 * gain)
+    assert max(abs(value) for value in pulse[:30]) < 0.01 * gain
+    assert (pulse[39] + pulse[40]) / 2 == pytest.approx(gain / 2, rel=0.02)
+    assert sum(pulse) * 5.0 / 625.0 == pytest.approx(gain, rel=0.01)
+
+
+def test_pad_referred_pulse_undoes_the_pad_pole():
+    # Summer and pad share a slow 300 ps pole of the source, so the pad-referred pulse is a clean
+    # rectangle of gain 1.2 with no trace of that pole a UI on.
+    count = 1600
+    pad = _pole_step(count, 60)
+    summer = [1.2 * value for value in pad]
+    pulse = measure.pad_referred_pulse(summer, pad, 5.0, 625.0, (6.0, 10.0), 20)
+    assert pulse[20 + 62] == pytest.approx(1.2, rel=0.01)
+    assert abs(pulse[20 + 125 + 60]) < 0.012
+
+
+def test_pad_referred_pulse_refuses_garbled_records():
+    pad = _pole_step(400, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.pad_referred_pulse(pad[:-1], pad, 5.0, 625.0, (6.0, 10.0), 20)
+    with pytest.raises(measure.MeasureError):
+        measure.pad_referred_pulse(pad[:-1] + [math.nan], pad, 5.0, 625.0, (6.0, 10.0), 20)
+    with pytest.raises(measure.MeasureError):
+        measure.pad_referred_pulse(pad, [0.0] * 400, 5.0, 625.0, (6.0, 10.0), 20)
+    with pytest.raises(measure.MeasureError):
+        measure.pad_referred_pulse(pad, pad, 5.0, 625.0, (10.0, 6.0), 20)
+    with pytest.raises(measure.MeasureError):
+        measure.pad_referred_pulse(pad, pad, 5.0, 626.0, (6.0, 10.0), 20)
+    with pytest.raises(measure.MeasureError):
+        measure.pad_referred_pulse(pad, pad, 5.0, 625.0, (6.0, 10.0), 400)
+    # A pad that returns to zero holds no step to divide by
+    with pytest.raises(measure.MeasureError):
+        measure.pad_referred_pulse(pad, [value * (n < 100) for n, value in enumerate(pad)], 5.0, 625.0, (6.0, 10.0), 20)
 
 
 def test_half_step_time_in_both_directions():

@@ -71,9 +71,7 @@ def test_measurement_code(built):
     assert "failures = 0" in result.stdout
 
 
-# Listed miss (model_channel_formula in signoff/pending): the front-end records of the block runs
-# disagree with the channel run from code to code, so this comparison fails above code 0.
-@pytest.mark.xfail(reason="front-end records disagree with the channel run above code 0 (model_channel_formula)", strict=False)
+# The loss formula through the front-end records against the channel run's own pulse
 def test_project_channel_reproduces_main_cursor(built):
     assert PARAMETERS.exists(), f"{PARAMETERS} is missing, so the channel comparison cannot run"
     result = subprocess.run([str(BUILD / "model_test"), str(PARAMETERS)], capture_output=True, text=True)

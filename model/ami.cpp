@@ -1,0 +1,506 @@
+#include <dlfcn.h>
+
+#include <algorithm>
+#include <cmath>
+#include <functional>
+#include <memory>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "Vpaceq_logic.h"
+#include "link.hpp"
+#include "measure.hpp"
+#include "parameters.hpp"
+#include "receiver.hpp"
+#include "verilated.h"
+
+#define AMI_EXPORT extern "C" __attribute__((visibility("default")))
+
+AMI_EXPORT long AMI_Init(double* impulse_matrix, long row_size, long aggressors, double sample_interval,
+                         double bit_time, char* AMI_parameters_in, char** AMI_parameters_out,
+                         void** AMI_memory_handle, char** msg);
+AMI_EXPORT long AMI_GetWave(double* wave, long wave_size, double* clock_times, char** AMI_parameters_out,
+                            void* AMI_memory);
+AMI_EXPORT long AMI_Close(void* AMI_memory);
+
+namespace paceq {
+namespace {
+
+// The reference flow drives the channel with symbols of +-0.5 V.
+constexpr double symbol_volts = 0.5;
+// Training adds the model's own default noise, which keeps sign-sign LMS from resting on ties.
+constexpr double training_noise_volts = 1e-3;
+constexpr long training_limit = 400000;  // word clocks
+constexpr int longest_pulse_ui = 200;    // within the link's symbol history
+const char* const corners[] = {"tt", "ss_hot", "ss_cold", "ff_cold"};
+
+struct Decision {
+    bool data;
+    bool error;
+};
+
+// LOGIC
+// The Verilated logic clocked as in Receiver, but fed either from a Link (training) or one
+// decision at a time from the waveform (GetWave).
+class Logic {
+public:
+    Logic() : context_(new VerilatedContext), logic_(new Vpaceq_logic(context_.get()))
+    {
+        logic_->clk200 = 0;
+        logic_->clk100 = 0;
+        logic_->rst_n = 0;
+        logic_->rx_data = 0;
+        logic_->rx_error = 0;
+        logic_->reg_addr = reg::status;
+        logic_->reg_wdata = 0;
+        logic_->reg_write = 0;
+        logic_->eval();
+    }
+    ~Logic() { logic_->final(); }
+
+    std::function<Decision()> source;  // next bit at the present settings, for run()
+
+    Settings settings() const { return settings_; }
+    int state() const { return status_ & 0xf; }
+    unsigned status() const { return status_; }
+    int level() const { return level_; }
+
+    void push(Decision decision)
+    {
+        data_ |= unsigned(decision.data) << bits_;
+        error_ |= unsigned(decision.error) << bits_;
+        if (++bits_ == 8) {
+            clock(data_, error_);
+            data_ = error_ = 0;
+            bits_ = 0;
+        }
+    }
+
+    void run(long word_clocks)
+    {
+        for (long i = 0; i < 16 * word_clocks; ++i) push(source());
+    }
+
+    void reset()
+    {
+        logic_->rst_n = 0;
+        logic_->eval();
+        run(4);
+        logic_->rst_n = 1;
+        logic_->eval();
+        run(4);
+    }
+
+    unsigned read(int address)
+    {
+        monitoring_ = false;
+        logic_->reg_addr = address;
+        logic_->eval();
+        run(1);
+        unsigned value = logic_->reg_rdata;
+        logic_->reg_addr = monitor_address_;
+        monitoring_ = true;
+        run(2);
+        return value;
+    }
+
+private:
+    void clock(unsigned data, unsigned error)
+    {
+        logic_->rx_data = data;
+        logic_->rx_error = error;
+        logic_->clk200 = 1;
+        logic_->eval();
+        logic_->clk100 = !logic_->clk100;
+        logic_->eval();
+        bool word_edge = logic_->clk100;
+        logic_->clk200 = 0;
+        logic_->eval();
+        if (word_edge) sample_outputs();
+    }
+
+    void sample_outputs()
+    {
+        settings_.eq_code = logic_->eq_code & 0xf;
+        settings_.taps = {decode_sign_magnitude(logic_->tap1, 5), decode_sign_magnitude(logic_->tap2, 5),
+                          decode_sign_magnitude(logic_->tap3, 5)};
+        settings_.thresholds = {decode_sign_magnitude(logic_->threshold_data_even, 7),
+                                decode_sign_magnitude(logic_->threshold_data_odd, 7),
+                                decode_sign_magnitude(logic_->threshold_error_even, 7),
+                                decode_sign_magnitude(logic_->threshold_error_odd, 7)};
+        settings_.cal = logic_->cal;
+        if (monitoring_) {
+            if (monitor_address_ == reg::status)
+                status_ = logic_->reg_rdata;
+            else
+                level_ = logic_->reg_rdata & 0x7f;
+            monitor_address_ = monitor_address_ == reg::status ? reg::level : reg::status;
+            logic_->reg_addr = monitor_address_;
+        }
+    }
+
+    std::unique_ptr<VerilatedContext> context_;
+    std::unique_ptr<Vpaceq_logic> logic_;
+    Settings settings_;
+    unsigned status_ = 0;
+    int level_ = 0;
+    unsigned data_ = 0, error_ = 0;
+    int bits_ = 0;
+    bool monitoring_ = true;
+    int monitor_address_ = reg::status;
+};
+
+// Word clocks from reset to TRACK, or -1 when the sequencer stops elsewhere
+long train(Logic& logic)
+{
+    logic.reset();
+    for (long taken = 0; taken <= training_limit; ++taken) {
+        if (logic.state() == track) return taken;
+        if (logic.state() == fail || (logic.status() & status::cal_fail)) return -1;
+        logic.run(1);
+    }
+    return -1;
+}
+
+// FRONT END ON THE SAMPLE GRID
+// The step response from the pad is the sum of the one-UI pulse repeated every UI. Its
+// differences on the tool's grid are the weights of a filter whose step response matches it
+// at every sample, so Init and GetWave apply the same response. A record that starts before
+// the pad's edge is kept whole by delaying the filter by lead samples.
+std::vector<double> pad_weights(const Waveform& pulse, double unit_interval_ps, double sample_ps, long lead)
+{
+    auto step = [&](double time_ps) {
+        double sum = 0;
+        for (double shifted = time_ps; shifted >= pulse.start_ps; shifted -= unit_interval_ps) sum += pulse.at(shifted);
+        return sum;
+    };
+    size_t count = static_cast<size_t>(std::ceil((pulse.end_ps() + unit_interval_ps) / sample_ps)) + lead + 1;
+    std::vector<double> weights(count);
+    double previous = 0;
+    for (size_t n = 0; n < count; ++n) {
+        double value = step((static_cast<long>(n) - lead) * sample_ps);
+        weights[n] = value - previous;
+        previous = value;
+    }
+    return weights;
+}
+
+// Summer pulse for one UI of the given channel impulse (1/s samples), on the pulse's own step
+Waveform channel_pulse(const std::vector<double>& impulse, double sample_ps, const Waveform& pulse, double scale)
+{
+    Waveform result;
+    result.step_ps = pulse.step_ps;
+    result.start_ps = pulse.start_ps;
+    const double length_ps = pulse.end_ps() - pulse.start_ps;
+    size_t count = static_cast<size_t>((impulse.size() * sample_ps + length_ps) / pulse.step_ps) + 1;
+    result.volts.assign(count, 0.0);
+    for (size_t m = 0; m < impulse.size(); ++m) {
+        double weight = scale * impulse[m] * sample_ps * 1e-12;
+        if (weight == 0) continue;
+        double delay = m * sample_ps;
+        size_t first = static_cast<size_t>(std::max(0.0, std::floor(delay / pulse.step_ps)));
+        size_t last = std::min(count - 1, static_cast<size_t>(std::ceil((delay + length_ps) / pulse.step_ps)));
+        for (size_t n = first; n <= last; ++n)
+            result.volts[n] += weight * pulse.at(result.start_ps + n * pulse.step_ps - delay);
+    }
+
+    // Trailing samples below a millionth of the peak carry nothing the logic can see.
+    double peak = 0;
+    for (double v : result.volts) peak = std::max(peak, std::abs(v));
+    size_t keep = result.volts.size();
+    while (keep > 2 && std::abs(result.volts[keep - 1]) <= 1e-6 * peak) --keep;
+    result.volts.resize(keep);
+    return result;
+}
+
+// Value of (corner NAME) in the input parameters, tt when absent
+std::string corner_from(const char* text)
+{
+    const std::string parameters = text ? text : "";
+    auto blank = [&](size_t at) { return std::isspace(static_cast<unsigned char>(parameters[at])) != 0; };
+    for (size_t found = parameters.find("(corner"); found != std::string::npos;
+         found = parameters.find("(corner", found + 1)) {
+        size_t position = found + 7;
+        if (position >= parameters.size() || !blank(position)) continue;
+        while (position < parameters.size() && (blank(position) || parameters[position] == '"')) ++position;
+        size_t end = position;
+        while (end < parameters.size() && parameters[end] != ')' && parameters[end] != '"' && !blank(end)) ++end;
+        return parameters.substr(position, end - position);
+    }
+    return "tt";
+}
+
+std::string library_folder()
+{
+    Dl_info info;
+    if (!dladdr(reinterpret_cast<void*>(&AMI_Init), &info) || !info.dli_fname)
+        throw std::runtime_error("cannot find the folder of the library");
+    std::string path = info.dli_fname;
+    auto slash = path.rfind('/');
+    return slash == std::string::npos ? "." : path.substr(0, slash);
+}
+
+// INSTANCE
+struct Instance {
+    Parameters parameters;  // the corner's file, pulses through the given channel
+    double sample_ps = 0;
+    double trained_instant_ps = 0;  // from the start of the bit at the channel input
+    double instant_ps = 0;          // the same on the output's time axis, after the lead
+    std::array<std::array<std::vector<double>, code_count>, 2> weights;
+    std::unique_ptr<Logic> logic;
+    bool trained = false;
+
+    // GetWave state
+    std::vector<double> tail;  // last inputs, oldest first
+    long long sample_index = 0;
+    long long next_bit = 0;
+    std::array<int, 8> decisions{};
+    double last_output = 0;
+    long long last_window = -1;
+
+    std::string message;
+    std::string parameters_out;
+
+    void initialise(double* impulse_matrix, long row_size, long aggressors, double sample_interval, double bit_time,
+                    const char* parameters_in);
+    long get_wave(double* wave, long wave_size, double* clock_times);
+    std::string settings_text(const char* extra) const;
+};
+
+void Instance::initialise(double* impulse_matrix, long row_size, long aggressors, double sample_interval,
+                          double bit_time, const char* parameters_in)
+{
+    // CORNER AND FILE
+    std::string corner = corner_from(parameters_in);
+    if (std::find(std::begin(corners), std::end(corners), corner) == std::end(corners))
+        throw std::runtime_error("unknown corner \"" + corner + "\" (tt, ss_hot, ss_cold or ff_cold)");
+    std::string path = library_folder() + "/paceq_rx_" + corner + ".params";
+    try {
+        parameters = read_parameters(path);
+    } catch (const ParameterError& error) {
+        throw std::runtime_error(path + ": " + error.what());
+    }
+    if (parameters.corner != corner)
+        throw std::runtime_error(path + " holds corner " + parameters.corner + ", not " + corner);
+    if (!parameters.has_padfront())
+        throw std::runtime_error(path + " holds no padfront records, so the pad front end is unknown");
+
+    // TIMING
+    if (!(sample_interval > 0) || !(bit_time > 0) || row_size < 1 || aggressors < 0)
+        throw std::runtime_error("sample interval, bit time and row size must be positive");
+    const double ui = parameters.unit_interval_ps;
+    if (std::abs(bit_time * 1e12 - ui) > 1e-3 * ui) {
+        std::ostringstream text;
+        text << "bit time " << bit_time * 1e12 << " ps differs from the characterised " << ui << " ps";
+        throw std::runtime_error(text.str());
+    }
+    sample_ps = sample_interval * 1e12;
+    if (sample_ps > ui / 4) throw std::runtime_error("sample interval must be at most a quarter UI");
+
+    const double earliest = std::min(0.0, parameters.padfront[even][0].start_ps);
+    const long lead = static_cast<long>(std::ceil(-earliest / sample_ps - 1e-9));
+    for (int summer = 0; summer < 2; ++summer)
+        for (int code = 0; code < code_count; ++code)
+            weights[summer][code] = pad_weights(parameters.padfront[summer][code], ui, sample_ps, lead);
+
+    // TRAINING PULSES
+    std::vector<double> impulse(impulse_matrix, impulse_matrix + row_size);
+    for (long row = 0; row <= aggressors; ++row)
+        for (long n = 0; n < row_size; ++n)
+            if (!std::isfinite(impulse_matrix[row * row_size + n]))
+                throw std::runtime_error("impulse response holds a non-number");
+    for (int summer = 0; summer < 2; ++summer)
+        for (int code = 0; code < code_count; ++code) {
+            Waveform& pulse = parameters.pulse[summer][code];
+            pulse = channel_pulse(impulse, sample_ps, parameters.padfront[summer][code], symbol_volts);
+            size_t longest = static_cast<size_t>(longest_pulse_ui * ui / pulse.step_ps);
+            if (pulse.volts.size() > longest) pulse.volts.resize(longest);
+        }
+
+    // TRAINING AT THE PEAK, THEN AT THE EYE CENTRE
+    double peak_ps = pulse_peak_ps(parameters.pulse[even][0]);
+    Settings first_settings;
+    {
+        Link link(parameters, peak_ps);
+        link.noise_volts = training_noise_volts;
+        Logic first;
+        first.source = [&] {
+            Sample sample = link.next(first.settings());
+            return Decision{sample.data, sample.error};
+        };
+        train(first);
+        first.run(256);
+        first_settings = first.settings();
+    }
+    Centre centre = find_centre(parameters, first_settings, peak_ps);
+    trained_instant_ps = centre.instant_ps;
+    instant_ps = trained_instant_ps + lead * sample_ps;
+
+    Link link(parameters, trained_instant_ps);
+    link.noise_volts = training_noise_volts;
+    logic.reset(new Logic);
+    Logic& trained_logic = *logic;
+    trained_logic.source = [&] {
+        Sample sample = link.next(trained_logic.settings());
+        return Decision{sample.data, sample.error};
+    };
+    long taken = train(trained_logic);
+    trained_logic.run(64);
+    unsigned status_word = trained_logic.read(reg::status);
+    trained_logic.source = nullptr;
+    trained = taken >= 0 && !(status_word & status::cal_fail);
+
+    // IMPULSE THROUGH THE EQUALISER
+    const auto& response = weights[even][trained_logic.settings().eq_code];
+    for (long row = 0; row <= aggressors; ++row) {
+        double* values = impulse_matrix + row * row_size;
+        std::vector<double> input(values, values + row_size);
+        for (long n = 0; n < row_size; ++n) {
+            double sum = 0;
+            long span = std::min<long>(n + 1, static_cast<long>(response.size()));
+            for (long m = 0; m < span; ++m) sum += response[m] * input[n - m];
+            values[n] = sum;
+        }
+    }
+
+    // GETWAVE STATE
+    size_t longest = 0;
+    for (const auto& summer : weights)
+        for (const auto& response : summer) longest = std::max(longest, response.size());
+    tail.assign(longest - 1, 0.0);
+    decisions.fill(-1);
+    if (instant_ps < 0) next_bit = static_cast<long long>(std::ceil(-instant_ps / ui));
+
+    std::ostringstream text;
+    text << "corner " << corner << ", trained at " << instant_ps << " ps";
+    if (!trained)
+        text << "; training ended in state " << state_name(trained_logic.state()) << " (status 0x" << std::hex
+             << status_word << std::dec << ")";
+    message = text.str();
+    std::ostringstream extra;
+    extra << "(instant_ps " << instant_ps << ")(trained " << (trained ? 1 : 0) << ")";
+    parameters_out = settings_text(extra.str().c_str());
+}
+
+std::string Instance::settings_text(const char* extra) const
+{
+    Settings settings = logic->settings();
+    std::ostringstream text;
+    text << "(paceq_rx (eq_code " << settings.eq_code << ")";
+    for (int j = 0; j < tap_count; ++j) text << "(dfe_tap" << j + 1 << " " << settings.taps[j] << ")";
+    text << "(level " << logic->level() << ")" << extra << ")";
+    return text.str();
+}
+
+// WAVEFORM
+// Each output sample is the summer of the bit whose UI holds it: the pad wave through that
+// summer's front end at the present code plus the feedback of the earlier decisions. The
+// slicers sample it at the trained instant, interpolated between samples.
+long Instance::get_wave(double* wave, long wave_size, double* clock_times)
+{
+    const double ui = parameters.unit_interval_ps;
+    const size_t history = tail.size();
+    std::vector<double> input(tail);
+    input.insert(input.end(), wave, wave + wave_size);
+
+    long samples_per_bit = std::max(1L, static_cast<long>(std::floor(ui / sample_ps)));
+    long capacity = wave_size / samples_per_bit + 7;  // the caller's buffer holds one entry more
+    long written = 0;
+
+    for (long i = 0; i < wave_size; ++i) {
+        const long long n = sample_index + i;
+        const double time_ps = n * sample_ps;
+        const long long window = static_cast<long long>(std::floor((time_ps - instant_ps + 0.5 * ui) / ui));
+        Settings settings = logic->settings();
+        const int summer = window >= 0 ? static_cast<int>(window & 1) : even;
+
+        double volts = 0;
+        if (!settings.cal) {
+            const auto& response = weights[summer][settings.eq_code];
+            const size_t at = history + i;
+            for (size_t m = 0; m < response.size(); ++m) volts += response[m] * input[at - m];
+        }
+        if (window >= 0) {
+            for (int j = 1; j <= tap_count; ++j) {
+                double step = parameters.tap_step(summer, j, settings.taps[j - 1]);
+                double settled = parameters.tap_settle[j - 1];
+                volts += step * (settled * decisions[(window - j) & 7] +
+                                 (1 - settled) * decisions[(window - j - 2) & 7]);
+            }
+        }
+        wave[i] = volts;
+
+        const double bit_instant = instant_ps + next_bit * ui;
+        if (window == next_bit && time_ps >= bit_instant) {
+            double sampled = volts;
+            if (last_window == window && time_ps > bit_instant)
+                sampled = volts - (volts - last_output) * (time_ps - bit_instant) / sample_ps;
+            const int data_slicer = summer == even ? data_even : data_odd;
+            const int error_slicer = summer == even ? error_even : error_odd;
+            auto above = [&](int slicer) {
+                return sampled + parameters.offset[slicer] > parameters.threshold(slicer, settings.thresholds[slicer]);
+            };
+            Decision decision{above(data_slicer), above(error_slicer)};
+            decisions[next_bit & 7] = decision.data ? 1 : -1;
+            logic->push(decision);
+            if (written < capacity) clock_times[written++] = (bit_instant - 0.5 * ui) * 1e-12;
+            ++next_bit;
+        }
+        last_output = volts;
+        last_window = window;
+    }
+    clock_times[written] = -1;
+
+    if (history > 0) tail.assign(input.end() - history, input.end());
+    sample_index += wave_size;
+    parameters_out = settings_text("");
+    return 1;
+}
+
+}  // namespace
+}  // namespace paceq
+
+// AMI FUNCTIONS
+// A failed call still returns its instance, so the message lives until AMI_Close.
+long AMI_Init(double* impulse_matrix, long row_size, long aggressors, double sample_interval, double bit_time,
+              char* AMI_parameters_in, char** AMI_parameters_out, void** AMI_memory_handle, char** msg)
+{
+    auto* instance = new paceq::Instance;
+    *AMI_memory_handle = instance;
+    long result = 1;
+    try {
+        if (!impulse_matrix) throw std::runtime_error("no impulse response");
+        instance->initialise(impulse_matrix, row_size, aggressors, sample_interval, bit_time, AMI_parameters_in);
+    } catch (const std::exception& error) {
+        instance->message = std::string("paceq_rx: ") + error.what();
+        instance->parameters_out = "(paceq_rx)";
+        result = 0;
+    }
+    if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(instance->parameters_out.c_str());
+    if (msg) *msg = const_cast<char*>(instance->message.c_str());
+    return result;
+}
+
+long AMI_GetWave(double* wave, long wave_size, double* clock_times, char** AMI_parameters_out, void* AMI_memory)
+{
+    auto* instance = static_cast<paceq::Instance*>(AMI_memory);
+    if (!instance || !instance->logic || !wave || !clock_times || wave_size < 0) return 0;
+    long result = 0;
+    try {
+        result = instance->get_wave(wave, wave_size, clock_times);
+    } catch (const std::exception& error) {
+        instance->message = std::string("paceq_rx: ") + error.what();
+        instance->parameters_out = "(paceq_rx)";
+        clock_times[0] = -1;
+    }
+    if (AMI_parameters_out) *AMI_parameters_out = const_cast<char*>(instance->parameters_out.c_str());
+    return result;
+}
+
+long AMI_Close(void* AMI_memory)
+{
+    delete static_cast<paceq::Instance*>(AMI_memory);
+    return 1;
+}

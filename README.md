@@ -2,7 +2,7 @@
 
 paceq is a 1.6 Gb/s NRZ receive lane for the host-side electrical input of an optical module's retimer, on SKY130 at 1.8 V. A partial analog equaliser (a second-order bandpass beside a unity feedforward path, 4-bit gain) holds the first precursor down and removes most of the postcursor, and a 3-tap half-rate DFE removes the rest. StrongARM data and error slicers with trim DACs feed a 2:8 deserialiser that makes its own divided clocks. SystemVerilog logic calibrates the slicers, sweeps the equaliser code and adapts the taps and the error level by sign-sign LMS. A bit-by-bit C++17 link model runs that logic, Verilated, on parameters measured from transistor block runs at each corner, and the transistor lane then runs with the codes that the logic found and the sampling phase that the model found. The half-rate clocks come from the bench until an on-chip CDR replaces them.
 
-Every block of the data path is a hand-written transistor subcircuit in `cells/`, one block a file, on the kit's devices. The lane holds 973 MOS devices. The AMI and IBIS models, the layout of the equaliser and the logic's flow are not built yet, and stand in `signoff/pending`.
+Every block of the data path is a hand-written transistor subcircuit in `cells/`, one block a file, on the kit's devices. The lane holds 973 MOS devices. The equaliser is drawn (`layout/equaliser.py`), and every lane row simulates its extracted netlist. The product also carries an IBIS file (`ibis/paceq_rx.ibs`) and an AMI library built from the link model's core (`libpaceq_rx.so` with `ibis/paceq_rx.ami`). The logic goes through the kit's OpenROAD flow by `make flow`, which does not yet meet setup at the slow corner; `doc/datasheet.rst` is the datasheet.
 
 ## Block diagram
 
@@ -18,7 +18,7 @@ Tap 1 of each summer is the other half's slicer latch, tap 2 its own half's, and
 
 ## Results
 
-Transistor figures are from the schematic, with junction areas and estimated wire loads. Nothing is extracted yet. Model figures come from the link model on parameters from the schematic's block runs at the same corner. The lane runs send 180 bits (16 preamble, 127 compared, 37 for the pipeline). A short run proves no low error rate, and ngspice's devices are silent in transient.
+Transistor figures are from ngspice runs with the equaliser extracted from its layout (capacitance only) and every other block on its schematic, with junction areas and estimated wire loads. Model figures come from the link model on parameters from the same block runs at the same corner. The lane runs send 180 bits (16 preamble, 127 compared, 37 for the pipeline). A short run proves no low error rate, and ngspice's devices are silent in transient.
 
 Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a fresh clone of the commit that carries this table, every bench at the corners its row names. "bench C" is a design run `signoff sim signoff/lane.toml BENCH --corner C` on the same cells, for corners that CI does not run.
 
