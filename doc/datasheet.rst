@@ -115,11 +115,12 @@ Results
 
 .. include:: datasheet_rows.rst
 
-"From" names the source of each figure. The transistor figures are the
-worst over the runs at each corner of ``signoff run signoff/lane.toml`` in
-CI, on the commit that carries this datasheet, with the slicer offset the
-worst of 30 fixed-seed mismatch samples. An empty cell is a corner that the
-row does not name.
+"From" names the source of each figure. The figures are the worst over the
+runs at each corner of ``signoff run signoff/lane.toml`` in CI on commit
+44003c8, with the slicer offset the worst of 30 fixed-seed mismatch samples.
+An empty cell is a corner that the row does not name, and "not run" a row
+whose bench CI does not run. The flow rows come from ``make flow``, reported
+under Logic implementation.
 
 The lane runs send 180 bits (16 of preamble, 127 compared and 37 for the
 pipeline). Such a short run shows the eye and the decisions, and proves no
@@ -257,4 +258,19 @@ Figures
 Not met and not run
 -------------------
 
-.. include:: datasheet_open.rst
+- Setup of the training logic after the OpenROAD flow misses by 2.37 ns at
+  the slow corner (rows flow_setup, flow_hold and flow_violations are open;
+  the flow's hold slack of 0.11 ns and its clean route come from the same
+  run, which CI does not repeat because it takes about 50 CPU minutes).
+- Each decision of the slicer offset bench starts with the slicer's held
+  output undefined, which moves the slicer input by about 3.6 mV through the
+  tap-2 pair. The offset row is met, but part of its worst residual may
+  come from that start.
+- The lane was not run with a 1.6 Vppd EMF. The compression row holds the
+  front end at that swing at every corner.
+- The peaking rows were not run at ss_cold on the extracted equaliser; they
+  are judged at tt.
+- Only the equaliser is drawn. Every other block is simulated on its
+  schematic with estimated wire loads.
+- The lane runs are 180 bits long and prove no low error rate. The error
+  rates in this datasheet are the model's estimates.

@@ -7,7 +7,6 @@ import sys
 import tomllib
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-MODEL_BENCHES = {"model", "logic"}
 
 
 class TableError(Exception):
@@ -63,10 +62,18 @@ def cell(row, figures):
 
 
 def source(row):
-    bench = row["figure"].split(".")[0]
-    if bench in MODEL_BENCHES:
+    bench, _, figure = row["figure"].partition(".")
+    if bench == "model":
         return "model"
-    if bench == "lane" and row["name"].startswith(("model_eye", "sampling_offset")):
+    if bench == "logic":
+        return "RTL"
+    if bench == "flow":
+        return "logic flow"
+    if bench == "ibis_check":
+        return "IBIS and transistors"
+    if figure.startswith("ami_"):
+        return "AMI and transistors"
+    if figure.startswith(("model_eye", "sampling_offset")):
         return "model and transistors"
     return "transistors"
 

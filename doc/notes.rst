@@ -341,6 +341,12 @@ Equaliser layout
   fingers into multiplied devices (and drops the dummies, whose terminals
   are one net). The peaking at tt is the same to eight digits, and a sample
   takes 17 s.
+- The CI run with the extracted equaliser took 156 CPU minutes against a
+  budget of 150, and a ``slicer_offset`` sample still took 19 s against 13 s
+  on the schematic. The 243 coupling capacitors between signal nets filled
+  the matrix. The 159 of them under 1 fF (51 fF in all) now go to ground at
+  both ends, which keeps each net's capacitance: a sample takes 14 s, the
+  peaking moves by 0.004 dB and the return loss by none.
 - ``bias_op`` probes the tails by their schematic names, which Magic's
   extraction renumbers, so the headroom row found no device. The merged
   devices now take the names of their schematic instances.

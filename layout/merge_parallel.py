@@ -6,7 +6,8 @@ device with m = mult = N and the mean junction areas of its fingers; the kit's m
 takes mult as the finger count. Dummies, whose terminals are all one net, carry nothing and are
 dropped. Capacitors and everything else pass through unchanged. Given the schematic, each device
 takes the name of the schematic instance with its model, nets and size, so that a bench probes
-it by the same path on either netlist.
+it by the same path on either netlist. Coupling capacitors below a given size can be moved to
+ground at both ends, which keeps every net's capacitance and thins the matrix.
 """
 import argparse
 import re
@@ -139,6 +140,25 @@ def rename(lines, names):
     return renamed
 
 
+def lump(lines, below, ground, supplies):
+    """Coupling capacitors under `below` farads between two signal nets, moved to ground at both
+    ends: one capacitor a net, so the total stays and the sub-femtofarad coupling goes."""
+    kept, to_ground = [], OrderedDict()
+    for line in lines:
+        fields = line.split()
+        if line[:1] in "Cc" and len(fields) == 4 and not {fields[1], fields[2]} & supplies:
+            value = number(fields[3], line)
+            if value < below:
+                for net in fields[1:3]:
+                    to_ground[net] = to_ground.get(net, 0.0) + value
+                continue
+        if line.lower().startswith(".ends"):
+            kept += [f"Clumped{n} {net} {ground} {value:.6g}" for n, (net, value) in enumerate(to_ground.items())]
+            to_ground.clear()
+        kept.append(line)
+    return kept
+
+
 def instance(name, nets, model, sizes, sums, count):
     fields = [name, *nets, model]
     fields += [f"{key}={value}" for key, value in sizes]
@@ -153,6 +173,9 @@ def main():
     parser.add_argument("netlist")
     parser.add_argument("merged")
     parser.add_argument("--schematic", help="name each device after its instance here")
+    parser.add_argument("--lump-below", type=float, help="move coupling capacitors under this (F) to ground")
+    parser.add_argument("--ground", default="vss")
+    parser.add_argument("--supplies", default="vdd,vss", help="nets whose capacitors are kept as they are")
     args = parser.parse_args()
     try:
         with open(args.netlist) as file:
@@ -161,6 +184,8 @@ def main():
         if args.schematic:
             with open(args.schematic) as file:
                 merged = rename(merged, schematic_names(file.readlines()))
+        if args.lump_below:
+            merged = lump(merged, args.lump_below, args.ground, set(args.supplies.split(",")))
     except (OSError, NetlistError) as error:
         sys.exit(f"merge_parallel: {error}")
     if not any(line.lower().startswith(".ends") for line in merged):

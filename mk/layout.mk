@@ -18,7 +18,7 @@ extracted: $(LAYOUT_MERGED)
 
 $(LAYOUT_MERGED): $(LAYOUT_GDS) cells/equaliser.spice layout/merge_parallel.py
 	signoff extract signoff/equaliser.toml equaliser
-	$(PYTHON) layout/merge_parallel.py $(LAYOUT_EXTRACTED) $@ --schematic cells/equaliser.spice
+	$(PYTHON) layout/merge_parallel.py $(LAYOUT_EXTRACTED) $@ --schematic cells/equaliser.spice --lump-below 1e-15
 
 # KLayout's own renderer with the kit's layer colours, 800 px wide. Cuts and implants are hidden and
 # the metals drawn as outlines to keep the file small.

@@ -120,3 +120,14 @@ xcap inp tail sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 def test_schematic_without_sizes_fails():
     with pytest.raises(merge_parallel.NetlistError):
         merge_parallel.schematic_names(["xinput tail inp outp vss sky130_fd_pr__nfet_01v8_lvt m=2\n"])
+
+
+def test_small_coupling_moves_to_ground():
+    lines = [".subckt cell a b vdd vss", "C0 a b 0.4e-15", "C1 a b 2e-15", "C2 a vdd 0.2e-15", "C3 b c 0.5f", ".ends cell"]
+    lumped = merge_parallel.lump(lines, 1e-15, "vss", {"vdd", "vss"})
+    assert "C1 a b 2e-15" in lumped and "C2 a vdd 0.2e-15" in lumped
+    assert not any(line.startswith(("C0", "C3")) for line in lumped)
+    grounded = {line.split()[1]: float(line.split()[3]) for line in lumped if line.startswith("Clumped")}
+    assert grounded == pytest.approx({"a": 0.4e-15, "b": 0.9e-15, "c": 0.5e-15})
+    assert all(line.split()[2] == "vss" for line in lumped if line.startswith("Clumped"))
+    assert lumped[-1] == ".ends cell"

@@ -24,38 +24,65 @@ Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source and run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors in 127 compared bits | 0 | 0 | 0 | 0 | 0 | schematic, CI |
-| Summer eye even / odd at the sampling instant (mV) | at least 50 at ss_hot and ss_cold | 296 / 308 | 350 / 349 | 427 / 482 | 239 / 251 | schematic, CI (lane bench) |
+| PRBS7 errors in 127 compared bits | 0 | 0 | 0 | 0 | 0 | transistors, CI |
+| Summer eye even / odd at the sampling instant (mV) | at least 50 at ss_hot and ss_cold | 285 / 297 | 353 / 318 | 419 / 473 | 229 / 249 | transistors, CI (lane bench) |
 | Training reaches tracking in the model | yes (project) | yes | yes | yes | yes | model with the RTL, CI |
-| Model eye, both summers, taps fed the sent bits (mV) | at least 50 (project) | 335 | 348 | 459 | 269 | model, CI |
-| Model eye against the transistor eye (%) | at most 20 | 12.9 | 7.0 | 7.4 | 12.5 | model and schematic, CI |
-| Model instant from the transistor eye centre (UI) | at most 0.1 (project) | 0.026 | 0.048 | 0.043 | 0.034 | model and schematic, CI |
-| Latency, pad to 16-bit word (word clocks) | at most 5 | 1.87 | 1.88 | 1.88 | 1.86 | model with the RTL, CI |
-| Energy (pJ/bit) | at most 30 at tt | 9.65 | 8.69 | 8.54 | 10.76 | schematic, CI (lane bench) |
-| Peaking at 800 MHz, code 15 (dB) | at least 7 at tt | 9.11 | 8.92 | 11.04 | 8.64 | schematic, CI at tt, bench C |
-| Peaking at 800 MHz, code 0 (dB) | at most 1 at tt | -0.39 | -0.22 | 0.03 | -0.30 | schematic, CI at tt, bench C |
-| SDD11, 10 to 800 MHz (dB) | at most -12 | -19.3 | -16.2 | -17.0 | -19.7 | schematic, CI |
-| Slicer offset after trim, worst of 30 samples (mV) | at most 12 | 6.25 | 9.25 | 7.25 | 10.25 | schematic, CI |
-| Tap-one loop (ps) | at most 625 at ss_hot and ss_cold | | 338 | 357 | 211 | schematic, CI, bench ff_cold |
-| Taps 2 and 3 settled at the sample (%) | at least 90 at ss_hot and ss_cold (project) | | 99.8 / 99.9 | 100.0 / 100.5 | | schematic, CI |
-| Taps 2 and 3 held after the sample (ps) | at least 50 at ff_cold (project) | | | | 106 / 110 | schematic, CI |
-| Pad differential before the preamble (mV) | at most 2 (project) | 0.0005 | 0.0012 | 0.0055 | 0.0066 | schematic, CI |
-| Summer input with cal and PRBS (mV) | at most 1 (project) | 0.0015 | 0.0012 | 0.0015 | 0.0019 | schematic, CI |
-| Settling after cal is released (ns) | at most 80 (project) | 32.5 | 30.9 | 28.8 | 29.9 | schematic, CI |
-| Summer compression at an EMF of 1.6 Vppd (dB) | at most 1 (project) | 0.57 | 0.62 | 0.55 | 0.66 | schematic, CI |
-| Least margin above saturation, tails and mirrors (mV) | at least 50 (project) | 221 | 105 | 122 | 324 | schematic, CI |
+| Model eye, both summers, taps fed the sent bits (mV) | at least 50 (project) | 314 | 336 | 444 | 267 | model, CI |
+| Model eye against the transistor eye (%) | at most 20 | 10.1 | 7.1 | 5.8 | 16.6 | model and transistors, CI |
+| AMI eye height against the transistor eye (%) | at most 20 at tt, ss_hot, ss_cold | 9.3 | 15.1 | 6.9 | | AMI library with its shipped data and transistors, CI |
+| AMI eye width against the transistor eye (%) | at most 20 at tt, ss_hot, ss_cold | 6.6 | 2.0 | 8.2 | | AMI library with its shipped data and transistors, CI |
+| Model instant from the transistor eye centre (UI) | at most 0.1 (project) | 0.042 | 0.033 | 0.025 | 0.038 | model and transistors, CI |
+| Latency, pad to 16-bit word (word clocks) | at most 5 | 1.87 | 1.89 | 1.88 | 1.86 | model with the RTL, CI |
+| Energy (pJ/bit) | at most 30 at tt | 9.63 | 8.70 | 8.49 | 10.74 | transistors, CI (lane bench) |
+| Peaking at 800 MHz, code 15 (dB) | at least 7 at tt | 8.62 | 8.32 | | 8.29 | extracted equaliser, CI at tt (both configurations), bench C |
+| Peaking at 800 MHz, code 0 (dB) | at most 1 at tt | 0.28 | 0.65 | | 0.04 | extracted equaliser, CI at tt, bench C |
+| SDD11, 10 to 800 MHz (dB) | at most -12 | -18.4 | -15.7 | -16.4 | -18.9 | transistors, CI |
+| Slicer offset after trim, worst of 30 samples (mV) | at most 12 | 5.75 | 8.75 | 6.75 | 11.25 | transistors, CI |
+| Tap-one loop (ps) | at most 625 at ss_hot and ss_cold | | 337 | 359 | | transistors, CI |
+| Taps 2 and 3 settled at the sample (%) | at least 90 at ss_hot and ss_cold (project) | | 99.8 / 99.9 | 99.9 / 100.5 | | transistors, CI |
+| Taps 2 and 3 held after the sample (ps) | at least 50 at ff_cold (project) | | | | 106 / 110 | transistors, CI |
+| Pad differential before the preamble (mV) | at most 2 (project) | 0.0018 | 0.0014 | 0.0014 | 0.0021 | transistors, CI |
+| Summer input with cal and PRBS (mV) | at most 1 (project) | 0.51 | 0.56 | 0.51 | 0.46 | transistors, CI |
+| Settling after cal is released (ns) | at most 80 (project) | 34.4 | 30.7 | 27.7 | 31.7 | transistors, CI |
+| Summer compression at an EMF of 1.6 Vppd (dB) | at most 1 (project) | 0.56 | 0.64 | 0.55 | 0.66 | transistors, CI |
+| Least margin above saturation, tails and mirrors (mV) | at least 50 (project) | 221 | 106 | 134 | 330 | transistors, CI |
+| IBIS impedance against the return_loss circuit (%) | at most 1 (project) | 0.0003 | 0.0005 | | 0.0001 | IBIS file and transistors, CI |
 | Logic bench failures / cases, reset unknowns, skew mismatches | 0 / at least 4, 0, 0 | 0 / 10, 0, 0 | | | | model with the RTL and Icarus, CI |
-| Trained code and taps 1 / 2 / 3 | | 15, -2 / -14 / -5 | 12, 9 / -19 / -12 | 14, -11 / -28 / -12 | 14, -4 / -7 / -1 | model, CI (lane bench) |
-| Horizontal margin at 1e-12 (UI), stretch | at least 0.3 | 0.78 | 0.73 | 0.74 | 0.76 | model estimate, 2 ps rms jitter and 1 mV rms noise, CI |
-| log10 BER over the 18 dB channel, stretch | at most -12 | below -100 | below -100 | below -100 | below -100 | model estimate, same noise and jitter, CI; its front-end records are in doubt (pending model_channel_formula) |
-| AMI eye height and width | within 20% | | | | | not built (pending) |
+| Logic after the flow: setup / hold slack (ns), route violations | at least 0 / at least 0, 0 | -2.37 / 0.11, 0 | | | | `make flow` (slow and fast Liberty corners), not CI; setup not met |
+| Trained code and taps 1 / 2 / 3 | | 13, 1 / -14 / -7 | 15, 10 / -20 / -13 | 14, -5 / -29 / -13 | 11, 1 / -5 / -3 | model, CI (lane bench) |
+| Horizontal margin at 1e-12 (UI), stretch | at least 0.3 | 0.77 | 0.71 | 0.74 | 0.79 | model estimate, 2 ps rms jitter and 1 mV rms noise, CI |
+| log10 BER over the 18 dB channel, stretch | at most -12 | below -100 | below -100 | below -100 | below -100 | model estimate, same noise and jitter, CI |
 
-- The equaliser's offset is 1.29 mV σ at its output and 1.57 mV σ at the slicer input over 30 fixed-seed samples at tt (`make offset-mismatch`), outside calibration.
-- CI plants three faults in copies of the project, and each is caught: a bandpass highpass corner set too wide (peaking at code 15 falls to 3.7 dB), the level's full-scale flag left out of the logic (the logic bench fails 2 cases), and the tap DAC's sign steering wired to the opposite gates (the model eye reads -382 to -153 mV at the four corners).
-- The lane costs 1.05 to 1.20 CPU s a bit at the four corners in CI, against a target of 3. The hand-written deserialiser (323 MOS, 989 before) and the smaller DACs took the lane from 2224 to 973 devices.
-- A 5 ps step ceiling with the default truncation tolerance moves the 127 eye samples at tt by at most 3.33 mV against the lane's own run, which already forces time points at every sampling instant (`make lane-step-check`).
+"Transistors" means every block on its schematic but the equaliser, which is extracted. The peaking rows are judged at tt; the other corners are `signoff sim signoff/equaliser.toml equaliser_ac --corner C` runs on the same extracted netlist, and ss_cold was not run.
 
-Plots: the channel's loss against its formula (`doc/figures/channel_loss.png`), the summer eyes of a lane run at tt on the schematic (`doc/figures/lane_eye_tt.png`, `make lane figures`), and the training trace of the model at tt (`doc/figures/training_trace.png`, `make trace`).
+- The equaliser's offset is 1.27 mV σ at its output and 1.57 / 1.63 mV σ at the even / odd slicer input over 30 fixed-seed samples at tt on the extracted equaliser (`make offset-mismatch`), outside calibration. The schematic gave 1.29 and 1.57 mV.
+- CI plants four faults in copies of the project, and each is caught: the bandpass high-pass capacitors drawn at a tenth of their area in schematic and layout (peaking at code 15 falls to 3.2 dB), the level's full-scale flag left out of the logic (the logic bench fails 2 cases), the tap DAC's sign steering wired to the opposite gates (the model eye reads -382 to -153 mV at the four corners), and the MIMs' top-plate vias left out of the layout (LVS fails).
+- The lane costs 0.89 to 1.11 CPU s a bit at the four corners in CI, against a target of 3.
+- A 5 ps step ceiling with the default truncation tolerance moved the 127 eye samples at tt by at most 3.33 mV against the lane's own run, which already forces time points at every sampling instant (`make lane-step-check`, on the schematic equaliser).
+
+## Equaliser layout
+
+The equaliser is drawn by one klayout.db script (`make layout`), with both halves mirrored, the pairs common-centroid with dummies, the resistors interleaved, guard rings and the outputs leaving towards the summers. It passes the kit's KLayout deck, Magic's full rules and netgen's LVS (`signoff run signoff/equaliser.toml`: SIGNOFF PASS). It is 82.0 by 254.4 µm (20,864 µm²), with 1,643 fF of extracted wiring capacitance (signoff's wiring_fF), 390 fF of it between the supplies. The lane simulates Magic's extraction with its parallel fingers merged into multiplied devices named as in the schematic (`make extracted`).
+
+| Figure | Schematic, no wire loads | Extracted | Run |
+|---|---|---|---|
+| Peaking at code 15, tt (dB) | 9.22 | 8.62 | bench tt `--schematic`, CI |
+| Peaking at code 0, tt (dB) | -0.11 | 0.28 | bench tt `--schematic`, CI |
+| SDD11 at tt / ss_hot / ss_cold / ff_cold (dB) | -19.3 / -16.2 / -17.0 / -19.7 | -18.4 / -15.7 / -16.4 / -18.9 | bench C `--schematic`, CI |
+| Summer eye even / odd at ss_hot (mV) | 350 / 349 | 353 / 318 | CI of the schematic lane, CI |
+| Summer eye even / odd at ss_cold (mV) | 427 / 482 | 419 / 473 | CI of the schematic lane, CI |
+| Summer input with cal and PRBS, worst (mV) | 0.0019 | 0.56 | CI of the schematic lane, CI |
+
+The schematic-lane eyes are those of the CI run before the layout (schematic with estimated wire loads). The odd eye at ss_hot lost 31 mV, within its margin; the cal leakage rose through about 5 fF from each sum node to its output, and is within its row. `doc/notes.rst` keeps each DRC and LVS failure met on the way.
+
+## Models and logic
+
+- `ibis/paceq_rx.ibs` (made by `make ibis`) has one Input model with C_comp and clamps at tt (typ), ss_hot (min) and ff_cold (max); C_comp is 957 fF at tt, the whole input with the equaliser behind the pads. It parses in pyibis-ami's parser; no syntax checker of the IBIS committee is available here.
+- `make ami` builds `libpaceq_rx.so` with `paceq_rx.ami` and the shipped data of four corners (`make ami-params`). pyibis-ami 10.0.0 loads it, runs AMI_Init and one GetWave over a whole wave, and reads the clock times back.
+- `make flow` takes the logic through the stock OpenROAD flow on sky130hd: 7,380 cells in 82,379 µm², 30 minutes of wall time and about 50 CPU minutes on two threads. Setup misses by 2.37 ns at the slow corner (see `signoff/pending`), and the flow is too long for CI.
+- `doc/datasheet.rst` is the datasheet.
+
+Plots: the channel's loss against its formula (`doc/figures/channel_loss.png`), the summer eyes of the CI lane runs at ss_hot and ss_cold (`doc/figures/lane_eye_ss_hot.png`, `lane_eye_ss_cold.png`, by `benches/eye_plot.py`), the model's bathtub at tt (`doc/figures/bathtub_tt.png`, `make bathtub`), the training trace of the model at tt (`doc/figures/training_trace.png`, `make trace`) and the equaliser's layout (`doc/figures/equaliser_layout.png`, `make layout-figure`).
 
 ## Set-up
 
