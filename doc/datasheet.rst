@@ -117,7 +117,7 @@ Results
 
 "From" names the source of each figure. The figures are the worst over the
 runs at each corner of ``signoff run signoff/lane.toml`` in CI on commit
-44003c8, with the slicer offset the worst of 30 fixed-seed mismatch samples.
+243a364, with the slicer offset the worst of 30 fixed-seed mismatch samples.
 An empty cell is a corner that the row does not name, and "not run" a row
 whose bench CI does not run. The flow rows come from ``make flow``, reported
 under Logic implementation.

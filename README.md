@@ -20,60 +20,60 @@ Tap 1 of each summer is the other half's slicer latch, tap 2 its own half's, and
 
 Transistor figures are from ngspice runs with the equaliser extracted from its layout (capacitance only) and every other block on its schematic, with junction areas and estimated wire loads. Model figures come from the link model on parameters from the same block runs at the same corner. The lane runs send 180 bits (16 preamble, 127 compared, 37 for the pipeline). A short run proves no low error rate, and ngspice's devices are silent in transient.
 
-Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a fresh clone of the commit that carries this table, every bench at the corners its row names. "bench C" is a design run `signoff sim signoff/lane.toml BENCH --corner C` on the same cells, for corners that CI does not run.
+Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a fresh clone of commit 243a364 (the commit after it changes only documents and figures), every bench at the corners its row names. "bench C" is a design run `signoff sim signoff/lane.toml BENCH --corner C` on the same cells, for corners that CI does not run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source and run |
 |---|---|---|---|---|---|---|
 | PRBS7 errors in 127 compared bits | 0 | 0 | 0 | 0 | 0 | transistors, CI |
-| Summer eye even / odd at the sampling instant (mV) | at least 50 at ss_hot and ss_cold | 285 / 297 | 353 / 318 | 419 / 473 | 229 / 249 | transistors, CI (lane bench) |
+| Summer eye even / odd at the sampling instant (mV) | at least 50 at ss_hot and ss_cold | 283 / 291 | 335 / 318 | 415 / 479 | 239 / 260 | transistors, CI (lane bench) |
 | Training reaches tracking in the model | yes (project) | yes | yes | yes | yes | model with the RTL, CI |
-| Model eye, both summers, taps fed the sent bits (mV) | at least 50 (project) | 314 | 336 | 444 | 267 | model, CI |
-| Model eye against the transistor eye (%) | at most 20 | 10.1 | 7.1 | 5.8 | 16.6 | model and transistors, CI |
-| AMI eye height against the transistor eye (%) | at most 20 at tt, ss_hot, ss_cold | 9.3 | 15.1 | 6.9 | | AMI library with its shipped data and transistors, CI |
-| AMI eye width against the transistor eye (%) | at most 20 at tt, ss_hot, ss_cold | 6.6 | 2.0 | 8.2 | | AMI library with its shipped data and transistors, CI |
-| Model instant from the transistor eye centre (UI) | at most 0.1 (project) | 0.042 | 0.033 | 0.025 | 0.038 | model and transistors, CI |
+| Model eye, both summers, taps fed the sent bits (mV) | at least 50 (project) | 309 | 322 | 438 | 277 | model, CI |
+| Model eye against the transistor eye (%) | at most 20 | 9.3 | 9.6 | 5.6 | 15.8 | model and transistors, CI |
+| AMI eye height against the transistor eye (%) | at most 20 at tt, ss_hot, ss_cold | 11.5 | 15.0 | 8.6 | | AMI library with its shipped data and transistors, CI |
+| AMI eye width against the transistor eye (%) | at most 20 at tt, ss_hot, ss_cold | 7.2 | 3.9 | 7.9 | | AMI library with its shipped data and transistors, CI |
+| Model instant from the transistor eye centre (UI) | at most 0.1 (project) | 0.038 | 0.035 | 0.030 | 0.034 | model and transistors, CI |
 | Latency, pad to 16-bit word (word clocks) | at most 5 | 1.87 | 1.89 | 1.88 | 1.86 | model with the RTL, CI |
-| Energy (pJ/bit) | at most 30 at tt | 9.63 | 8.70 | 8.49 | 10.74 | transistors, CI (lane bench) |
-| Peaking at 800 MHz, code 15 (dB) | at least 7 at tt | 8.62 | 8.32 | | 8.29 | extracted equaliser, CI at tt (both configurations), bench C |
-| Peaking at 800 MHz, code 0 (dB) | at most 1 at tt | 0.28 | 0.65 | | 0.04 | extracted equaliser, CI at tt, bench C |
+| Energy (pJ/bit) | at most 30 at tt | 9.62 | 8.70 | 8.49 | 10.74 | transistors, CI (lane bench) |
+| Peaking at 800 MHz, code 15 (dB) | at least 7 at tt | 8.63 | 8.32 | | 8.29 | extracted equaliser, CI at tt (both configurations), bench C |
+| Peaking at 800 MHz, code 0 (dB) | at most 1 at tt | 0.27 | 0.65 | | 0.04 | extracted equaliser, CI at tt, bench C |
 | SDD11, 10 to 800 MHz (dB) | at most -12 | -18.4 | -15.7 | -16.4 | -18.9 | transistors, CI |
-| Slicer offset after trim, worst of 30 samples (mV) | at most 12 | 5.75 | 8.75 | 6.75 | 11.25 | transistors, CI |
+| Slicer offset after trim, worst of 30 samples (mV) | at most 12 | 5.75 | 9.75 | 7.75 | 11.25 | transistors, CI |
 | Tap-one loop (ps) | at most 625 at ss_hot and ss_cold | | 337 | 359 | | transistors, CI |
 | Taps 2 and 3 settled at the sample (%) | at least 90 at ss_hot and ss_cold (project) | | 99.8 / 99.9 | 99.9 / 100.5 | | transistors, CI |
 | Taps 2 and 3 held after the sample (ps) | at least 50 at ff_cold (project) | | | | 106 / 110 | transistors, CI |
-| Pad differential before the preamble (mV) | at most 2 (project) | 0.0018 | 0.0014 | 0.0014 | 0.0021 | transistors, CI |
-| Summer input with cal and PRBS (mV) | at most 1 (project) | 0.51 | 0.56 | 0.51 | 0.46 | transistors, CI |
-| Settling after cal is released (ns) | at most 80 (project) | 34.4 | 30.7 | 27.7 | 31.7 | transistors, CI |
+| Pad differential before the preamble (mV) | at most 2 (project) | 0.0020 | 0.0012 | 0.0012 | 0.0058 | transistors, CI |
+| Summer input with cal and PRBS (mV) | at most 1 (project) | 0.39 | 0.42 | 0.39 | 0.35 | transistors, CI |
+| Settling after cal is released (ns) | at most 80 (project) | 33.9 | 29.8 | 27.0 | 31.3 | transistors, CI |
 | Summer compression at an EMF of 1.6 Vppd (dB) | at most 1 (project) | 0.56 | 0.64 | 0.55 | 0.66 | transistors, CI |
 | Least margin above saturation, tails and mirrors (mV) | at least 50 (project) | 221 | 106 | 134 | 330 | transistors, CI |
 | IBIS impedance against the return_loss circuit (%) | at most 1 (project) | 0.0003 | 0.0005 | | 0.0001 | IBIS file and transistors, CI |
 | Logic bench failures / cases, reset unknowns, skew mismatches | 0 / at least 4, 0, 0 | 0 / 10, 0, 0 | | | | model with the RTL and Icarus, CI |
 | Logic after the flow: setup / hold slack (ns), route violations | at least 0 / at least 0, 0 | -2.37 / 0.11, 0 | | | | `make flow` (slow and fast Liberty corners), not CI; setup not met |
-| Trained code and taps 1 / 2 / 3 | | 13, 1 / -14 / -7 | 15, 10 / -20 / -13 | 14, -5 / -29 / -13 | 11, 1 / -5 / -3 | model, CI (lane bench) |
-| Horizontal margin at 1e-12 (UI), stretch | at least 0.3 | 0.77 | 0.71 | 0.74 | 0.79 | model estimate, 2 ps rms jitter and 1 mV rms noise, CI |
+| Trained code and taps 1 / 2 / 3 | | 14, 1 / -15 / -8 | 11, 16 / -15 / -11 | 14, -5 / -29 / -14 | 14, -2 / -7 / -2 | model, CI (lane bench) |
+| Horizontal margin at 1e-12 (UI), stretch | at least 0.3 | 0.76 | 0.72 | 0.75 | 0.77 | model estimate, 2 ps rms jitter and 1 mV rms noise, CI |
 | log10 BER over the 18 dB channel, stretch | at most -12 | below -100 | below -100 | below -100 | below -100 | model estimate, same noise and jitter, CI |
 
-"Transistors" means every block on its schematic but the equaliser, which is extracted. The peaking rows are judged at tt; the other corners are `signoff sim signoff/equaliser.toml equaliser_ac --corner C` runs on the same extracted netlist, and ss_cold was not run.
+"Transistors" means every block on its schematic but the equaliser, which is extracted. The peaking rows are judged at tt; the other corners are `signoff sim signoff/equaliser.toml equaliser_ac --corner C` runs on Magic's extracted netlist (no merging or lumping, which moved the tt peaking by 0.004 dB), and ss_cold was not run.
 
-- The equaliser's offset is 1.27 mV σ at its output and 1.57 / 1.63 mV σ at the even / odd slicer input over 30 fixed-seed samples at tt on the extracted equaliser (`make offset-mismatch`), outside calibration. The schematic gave 1.29 and 1.57 mV.
+- The equaliser's offset is 1.27 mV σ at its output and 1.57 / 1.63 mV σ at the even / odd slicer input over 30 fixed-seed samples at tt on the extracted equaliser before its coupling was lumped (`make offset-mismatch`), outside calibration. The schematic gave 1.29 and 1.57 mV.
 - CI plants four faults in copies of the project, and each is caught: the bandpass high-pass capacitors drawn at a tenth of their area in schematic and layout (peaking at code 15 falls to 3.2 dB), the level's full-scale flag left out of the logic (the logic bench fails 2 cases), the tap DAC's sign steering wired to the opposite gates (the model eye reads -382 to -153 mV at the four corners), and the MIMs' top-plate vias left out of the layout (LVS fails).
-- The lane costs 0.89 to 1.11 CPU s a bit at the four corners in CI, against a target of 3.
+- The lane costs 1.08 to 1.31 CPU s a bit at the four corners in CI, against a target of 3.
 - A 5 ps step ceiling with the default truncation tolerance moved the 127 eye samples at tt by at most 3.33 mV against the lane's own run, which already forces time points at every sampling instant (`make lane-step-check`, on the schematic equaliser).
 
 ## Equaliser layout
 
-The equaliser is drawn by one klayout.db script (`make layout`), with both halves mirrored, the pairs common-centroid with dummies, the resistors interleaved, guard rings and the outputs leaving towards the summers. It passes the kit's KLayout deck, Magic's full rules and netgen's LVS (`signoff run signoff/equaliser.toml`: SIGNOFF PASS). It is 82.0 by 254.4 µm (20,864 µm²), with 1,643 fF of extracted wiring capacitance (signoff's wiring_fF), 390 fF of it between the supplies. The lane simulates Magic's extraction with its parallel fingers merged into multiplied devices named as in the schematic (`make extracted`).
+The equaliser is drawn by one klayout.db script (`make layout`), with both halves mirrored, the pairs common-centroid with dummies, the resistors interleaved, guard rings and the outputs leaving towards the summers. It passes the kit's KLayout deck, Magic's full rules and netgen's LVS (`signoff run signoff/equaliser.toml`: SIGNOFF PASS). It is 82.0 by 254.4 µm (20,864 µm²), with 1,643 fF of extracted wiring capacitance (signoff's wiring_fF), 390 fF of it between the supplies. The lane simulates Magic's extraction with its parallel fingers merged into multiplied devices named as in the schematic, and its coupling capacitors under 1 fF (51 fF in all) moved to ground at both ends (`make extracted`).
 
 | Figure | Schematic, no wire loads | Extracted | Run |
 |---|---|---|---|
-| Peaking at code 15, tt (dB) | 9.22 | 8.62 | bench tt `--schematic`, CI |
-| Peaking at code 0, tt (dB) | -0.11 | 0.28 | bench tt `--schematic`, CI |
+| Peaking at code 15, tt (dB) | 9.22 | 8.63 | bench tt `--schematic`, CI |
+| Peaking at code 0, tt (dB) | -0.11 | 0.27 | bench tt `--schematic`, CI |
 | SDD11 at tt / ss_hot / ss_cold / ff_cold (dB) | -19.3 / -16.2 / -17.0 / -19.7 | -18.4 / -15.7 / -16.4 / -18.9 | bench C `--schematic`, CI |
-| Summer eye even / odd at ss_hot (mV) | 350 / 349 | 353 / 318 | CI of the schematic lane, CI |
-| Summer eye even / odd at ss_cold (mV) | 427 / 482 | 419 / 473 | CI of the schematic lane, CI |
-| Summer input with cal and PRBS, worst (mV) | 0.0019 | 0.56 | CI of the schematic lane, CI |
+| Summer eye even / odd at ss_hot (mV) | 350 / 349 | 335 / 318 | CI of the schematic lane, CI |
+| Summer eye even / odd at ss_cold (mV) | 427 / 482 | 415 / 479 | CI of the schematic lane, CI |
+| Summer input with cal and PRBS, worst (mV) | 0.0019 | 0.42 | CI of the schematic lane, CI |
 
-The schematic-lane eyes are those of the CI run before the layout (schematic with estimated wire loads). The odd eye at ss_hot lost 31 mV, within its margin; the cal leakage rose through about 5 fF from each sum node to its output, and is within its row. `doc/notes.rst` keeps each DRC and LVS failure met on the way.
+The schematic-lane eyes are those of the CI run before the layout (schematic with estimated wire loads). The eyes at ss_hot lost 15 and 31 mV, within their margin; the cal leakage rose through about 5 fF from each sum node to its output, and is within its row. `doc/notes.rst` keeps each DRC and LVS failure met on the way.
 
 ## Models and logic
 
@@ -93,12 +93,13 @@ make lane      # runs the block runs, the model and the transistor lane at typic
 make test      # runs the tests of the measurement code, the channel, the model and the logic's build
 ```
 
-`make setup` installs what they use (`.ci/install`). `make signoff` runs `signoff run signoff/lane.toml`, every bench at every corner.
+`make setup` installs what they use (`.ci/install`). `make signoff` runs `signoff run` on `signoff/equaliser.toml` (the drawn equaliser alone) and on `signoff/lane.toml` (every bench at every corner).
 
-The project needs the `signoff` command, which is installed on its machines and judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the `signoff` command, which is installed on its machines and judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. `signoff run signoff/lane.toml --release` has not been run yet: with the flow's rows open its verdict can only be SIGNOFF FAIL.
 
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan and in the first lane, with the test or run that covers each.
 - `doc/notes.rst`: design failures met on the way, with their cause and fix, and the crossed corners.
 - `doc/logic.rst`: the training logic, its registers and its timing.
+- `doc/datasheet.rst`: the datasheet, with every row at every corner (its table is written by `doc/datasheet_table.py` from a sign-off run's values).
