@@ -8,6 +8,7 @@ import numpy
 import pytest
 from pyibisami.ami.model import AMIModel, AMIModelInitializer
 from pyibisami.ami.parser import parse_ami_file_contents
+from synthetic_params import dac_and_timing_lines
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "ami"
@@ -44,14 +45,7 @@ def parameter_text(corner="tt", gain=0.4, padfront=True, padfront_codes=16):
         cursor = " ".join(f"{gain if n < SAMPLES_PER_BIT else 0.0:.6g}" for n in range(600))
         for summer in ("even", "odd"):
             lines += [f"padfront {summer} {code} {cursor}" for code in range(padfront_codes)]
-    for summer in ("even", "odd"):
-        for tap in (1, 2, 3):
-            lines.append(f"tap {summer} {tap} " + " ".join(f"{-0.0025 * code:.6g}" for code in range(-31, 32)))
-    for slicer in ("data_even", "data_odd", "error_even", "error_odd"):
-        lines.append(f"threshold {slicer} " + " ".join(f"{0.004 * code:.6g}" for code in range(-127, 128)))
-        lines.append(f"offset {slicer} 0.002")
-    lines += ["aperture_ps 0", "tap_settle 1 1", "tap_settle 2 1", "tap_settle 3 1", "clock_path_even_ps 450",
-              "clock_path_odd_ps 450", "pad_delay_ps 1000", "deserialiser_ps 6250", "summer_common_mode 1.4"]
+    lines += dac_and_timing_lines()
     return "\n".join(lines) + "\n"
 
 

@@ -2,6 +2,7 @@ import pathlib
 import subprocess
 
 import pytest
+from synthetic_params import dac_and_timing_lines
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "model"
@@ -45,15 +46,7 @@ def parameter_file(path, even_pulse, odd_pulse, tap_sign=1):
         for summer, pulse in (("even", even_pulse), ("odd", odd_pulse)):
             values = " ".join(f"{pulse(5.0 * n):.6g}" for n in range(samples))
             lines += [f"{kind} {summer} {code} {values}" for code in range(16)]
-    for summer in ("even", "odd"):
-        for tap in (1, 2, 3):
-            lines.append(f"tap {summer} {tap} " + " ".join(f"{-0.0025 * tap_sign * code:.6g}" for code in range(-31, 32)))
-    for slicer in ("data_even", "data_odd", "error_even", "error_odd"):
-        lines.append(f"threshold {slicer} " + " ".join(f"{0.004 * code:.6g}" for code in range(-127, 128)))
-        lines.append(f"offset {slicer} 0.002")
-    lines += ["aperture_ps 0", "tap_settle 1 1", "tap_settle 2 1", "tap_settle 3 1",
-              "clock_path_even_ps 450", "clock_path_odd_ps 450", f"pad_delay_ps {PAD_DELAY:g}",
-              f"deserialiser_ps {DESERIALISER:g}", "summer_common_mode 1.4"]
+    lines += dac_and_timing_lines(tap_sign, PAD_DELAY, DESERIALISER)
     path.write_text("\n".join(lines) + "\n")
     return path
 
