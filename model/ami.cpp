@@ -2,19 +2,16 @@
 
 #include <algorithm>
 #include <cmath>
-#include <functional>
 #include <memory>
 #include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
-#include "Vpaceq_logic.h"
 #include "link.hpp"
 #include "measure.hpp"
 #include "parameters.hpp"
 #include "receiver.hpp"
-#include "verilated.h"
 
 #define AMI_EXPORT extern "C" __attribute__((visibility("default")))
 
@@ -36,130 +33,15 @@ constexpr long training_limit = 400000;  // word clocks
 constexpr int longest_pulse_ui = 200;    // within the link's symbol history
 const char* const corners[] = {"tt", "ss_hot", "ss_cold", "ff_cold"};
 
-struct Decision {
-    bool data;
-    bool error;
-};
-
-// LOGIC
-// The Verilated logic clocked as in Receiver, but fed either from a Link (training) or one
-// decision at a time from the waveform (GetWave).
-class Logic {
-public:
-    Logic() : context_(new VerilatedContext), logic_(new Vpaceq_logic(context_.get()))
-    {
-        logic_->clk200 = 0;
-        logic_->clk100 = 0;
-        logic_->rst_n = 0;
-        logic_->rx_data = 0;
-        logic_->rx_error = 0;
-        logic_->reg_addr = reg::status;
-        logic_->reg_wdata = 0;
-        logic_->reg_write = 0;
-        logic_->eval();
-    }
-    ~Logic() { logic_->final(); }
-
-    std::function<Decision()> source;  // next bit at the present settings, for run()
-
-    Settings settings() const { return settings_; }
-    int state() const { return status_ & 0xf; }
-    unsigned status() const { return status_; }
-    int level() const { return level_; }
-
-    void push(Decision decision)
-    {
-        data_ |= unsigned(decision.data) << bits_;
-        error_ |= unsigned(decision.error) << bits_;
-        if (++bits_ == 8) {
-            clock(data_, error_);
-            data_ = error_ = 0;
-            bits_ = 0;
-        }
-    }
-
-    void run(long word_clocks)
-    {
-        for (long i = 0; i < 16 * word_clocks; ++i) push(source());
-    }
-
-    void reset()
-    {
-        logic_->rst_n = 0;
-        logic_->eval();
-        run(4);
-        logic_->rst_n = 1;
-        logic_->eval();
-        run(4);
-    }
-
-    unsigned read(int address)
-    {
-        monitoring_ = false;
-        logic_->reg_addr = address;
-        logic_->eval();
-        run(1);
-        unsigned value = logic_->reg_rdata;
-        logic_->reg_addr = monitor_address_;
-        monitoring_ = true;
-        run(2);
-        return value;
-    }
-
-private:
-    void clock(unsigned data, unsigned error)
-    {
-        logic_->rx_data = data;
-        logic_->rx_error = error;
-        logic_->clk200 = 1;
-        logic_->eval();
-        logic_->clk100 = !logic_->clk100;
-        logic_->eval();
-        bool word_edge = logic_->clk100;
-        logic_->clk200 = 0;
-        logic_->eval();
-        if (word_edge) sample_outputs();
-    }
-
-    void sample_outputs()
-    {
-        settings_.eq_code = logic_->eq_code & 0xf;
-        settings_.taps = {decode_sign_magnitude(logic_->tap1, 5), decode_sign_magnitude(logic_->tap2, 5),
-                          decode_sign_magnitude(logic_->tap3, 5)};
-        settings_.thresholds = {decode_sign_magnitude(logic_->threshold_data_even, 7),
-                                decode_sign_magnitude(logic_->threshold_data_odd, 7),
-                                decode_sign_magnitude(logic_->threshold_error_even, 7),
-                                decode_sign_magnitude(logic_->threshold_error_odd, 7)};
-        settings_.cal = logic_->cal;
-        if (monitoring_) {
-            if (monitor_address_ == reg::status)
-                status_ = logic_->reg_rdata;
-            else
-                level_ = logic_->reg_rdata & 0x7f;
-            monitor_address_ = monitor_address_ == reg::status ? reg::level : reg::status;
-            logic_->reg_addr = monitor_address_;
-        }
-    }
-
-    std::unique_ptr<VerilatedContext> context_;
-    std::unique_ptr<Vpaceq_logic> logic_;
-    Settings settings_;
-    unsigned status_ = 0;
-    int level_ = 0;
-    unsigned data_ = 0, error_ = 0;
-    int bits_ = 0;
-    bool monitoring_ = true;
-    int monitor_address_ = reg::status;
-};
-
 // Word clocks from reset to TRACK, or -1 when the sequencer stops elsewhere
-long train(Logic& logic)
+long train(Receiver& receiver)
 {
-    logic.reset();
+    receiver.link.noise_volts = training_noise_volts;
+    receiver.reset();
     for (long taken = 0; taken <= training_limit; ++taken) {
-        if (logic.state() == track) return taken;
-        if (logic.state() == fail || (logic.status() & status::cal_fail)) return -1;
-        logic.run(1);
+        if (receiver.state() == track) return taken;
+        if (receiver.state() == fail || (receiver.status() & status::cal_fail)) return -1;
+        receiver.run(1);
     }
     return -1;
 }
@@ -249,7 +131,7 @@ struct Instance {
     double trained_instant_ps = 0;  // from the start of the bit at the channel input
     double instant_ps = 0;          // the same on the output's time axis, after the lead
     std::array<std::array<std::vector<double>, code_count>, 2> weights;
-    std::unique_ptr<Logic> logic;
+    std::unique_ptr<Receiver> receiver;
     bool trained = false;
 
     // GetWave state
@@ -323,13 +205,7 @@ void Instance::initialise(double* impulse_matrix, long row_size, long aggressors
     double peak_ps = pulse_peak_ps(parameters.pulse[even][0]);
     Settings first_settings;
     {
-        Link link(parameters, peak_ps);
-        link.noise_volts = training_noise_volts;
-        Logic first;
-        first.source = [&] {
-            Sample sample = link.next(first.settings());
-            return Decision{sample.data, sample.error};
-        };
+        Receiver first(parameters, peak_ps);
         train(first);
         first.run(256);
         first_settings = first.settings();
@@ -338,22 +214,14 @@ void Instance::initialise(double* impulse_matrix, long row_size, long aggressors
     trained_instant_ps = centre.instant_ps;
     instant_ps = trained_instant_ps + lead * sample_ps;
 
-    Link link(parameters, trained_instant_ps);
-    link.noise_volts = training_noise_volts;
-    logic.reset(new Logic);
-    Logic& trained_logic = *logic;
-    trained_logic.source = [&] {
-        Sample sample = link.next(trained_logic.settings());
-        return Decision{sample.data, sample.error};
-    };
-    long taken = train(trained_logic);
-    trained_logic.run(64);
-    unsigned status_word = trained_logic.read(reg::status);
-    trained_logic.source = nullptr;
+    receiver.reset(new Receiver(parameters, trained_instant_ps));
+    long taken = train(*receiver);
+    receiver->run(64);
+    unsigned status_word = receiver->read(reg::status);
     trained = taken >= 0 && !(status_word & status::cal_fail);
 
     // IMPULSE THROUGH THE EQUALISER
-    const auto& response = weights[even][trained_logic.settings().eq_code];
+    const auto& response = weights[even][receiver->settings().eq_code];
     for (long row = 0; row <= aggressors; ++row) {
         double* values = impulse_matrix + row * row_size;
         std::vector<double> input(values, values + row_size);
@@ -376,7 +244,7 @@ void Instance::initialise(double* impulse_matrix, long row_size, long aggressors
     std::ostringstream text;
     text << "corner " << corner << ", trained at " << instant_ps << " ps";
     if (!trained)
-        text << "; training ended in state " << state_name(trained_logic.state()) << " (status 0x" << std::hex
+        text << "; training ended in state " << state_name(receiver->state()) << " (status 0x" << std::hex
              << status_word << std::dec << ")";
     message = text.str();
     std::ostringstream extra;
@@ -386,11 +254,11 @@ void Instance::initialise(double* impulse_matrix, long row_size, long aggressors
 
 std::string Instance::settings_text(const char* extra) const
 {
-    Settings settings = logic->settings();
+    Settings settings = receiver->settings();
     std::ostringstream text;
     text << "(paceq_rx (eq_code " << settings.eq_code << ")";
     for (int j = 0; j < tap_count; ++j) text << "(dfe_tap" << j + 1 << " " << settings.taps[j] << ")";
-    text << "(level " << logic->level() << ")" << extra << ")";
+    text << "(level " << receiver->level() << ")" << extra << ")";
     return text.str();
 }
 
@@ -413,7 +281,7 @@ long Instance::get_wave(double* wave, long wave_size, double* clock_times)
         const long long n = sample_index + i;
         const double time_ps = n * sample_ps;
         const long long window = static_cast<long long>(std::floor((time_ps - instant_ps + 0.5 * ui) / ui));
-        Settings settings = logic->settings();
+        Settings settings = receiver->settings();
         const int summer = window >= 0 ? static_cast<int>(window & 1) : even;
 
         double volts = 0;
@@ -444,7 +312,7 @@ long Instance::get_wave(double* wave, long wave_size, double* clock_times)
             };
             Decision decision{above(data_slicer), above(error_slicer)};
             decisions[next_bit & 7] = decision.data ? 1 : -1;
-            logic->push(decision);
+            receiver->push(decision);
             if (written < capacity) clock_times[written++] = (bit_instant - 0.5 * ui) * 1e-12;
             ++next_bit;
         }
@@ -486,7 +354,7 @@ long AMI_Init(double* impulse_matrix, long row_size, long aggressors, double sam
 long AMI_GetWave(double* wave, long wave_size, double* clock_times, char** AMI_parameters_out, void* AMI_memory)
 {
     auto* instance = static_cast<paceq::Instance*>(AMI_memory);
-    if (!instance || !instance->logic || !wave || !clock_times || wave_size < 0) return 0;
+    if (!instance || !instance->receiver || !wave || !clock_times || wave_size < 0) return 0;
     long result = 0;
     try {
         result = instance->get_wave(wave, wave_size, clock_times);

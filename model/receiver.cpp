@@ -36,23 +36,23 @@ Receiver::~Receiver()
 unsigned Receiver::word() const { return logic_->word; }
 bool Receiver::word_valid() const { return logic_->word_valid; }
 
+// DESERIALISER
+void Receiver::push(Decision decision)
+{
+    const int bit = bits_++ % 8;
+    data_ |= unsigned(decision.data) << bit;
+    error_ |= unsigned(decision.error) << bit;
+    if (bit == 7) {
+        cycle(data_, error_);
+        data_ = error_ = 0;
+    }
+}
+
 // CLOCKING
 // rx_data and rx_error are set ahead of the clk200 rising edge, as the deserialiser launches
 // them on the falling edge. clk100 is evaluated after clk200 because it is a flop output of it.
-void Receiver::cycle()
+void Receiver::cycle(unsigned data, unsigned error)
 {
-    unsigned data = 0, error = 0;
-    for (int bit = 0; bit < 8; ++bit) {
-        Sample sample = link.next(settings_);
-        data |= unsigned(sample.data) << bit;
-        error |= unsigned(sample.error) << bit;
-        if (!settings_.cal && link.amplitude != 0) {
-            ++compared_bits;
-            decision_errors += sample.data != sample.sent;
-        }
-    }
-    bits_ += 8;
-
     logic_->rx_data = data;
     logic_->rx_error = error;
     latency.byte(cycle_, data);
@@ -108,9 +108,17 @@ void Receiver::reset(int word_clocks)
     run(4);
 }
 
+// The link model's own slicers, whose data decisions are also counted against the sent bits
 void Receiver::run(long word_clocks)
 {
-    for (long i = 0; i < 2 * word_clocks; ++i) cycle();
+    for (long i = 0; i < 16 * word_clocks; ++i) {
+        Sample sample = link.next(settings_);
+        if (!settings_.cal && link.amplitude != 0) {
+            ++compared_bits;
+            decision_errors += sample.data != sample.sent;
+        }
+        push({sample.data, sample.error});
+    }
 }
 
 long Receiver::run_until(const std::function<bool()>& done, long limit_word_clocks)

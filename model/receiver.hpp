@@ -40,7 +40,14 @@ struct TracePoint {
     std::array<int, tap_count> taps;
 };
 
-// The Verilated logic closed around the link model, one clk200 cycle (8 bits) at a time
+// One UI from the data and error slicers
+struct Decision {
+    bool data;
+    bool error;
+};
+
+// The Verilated logic behind the deserialiser, clocked once every 8 decisions. run() takes the
+// decisions from the link model's slicers, and an outside slicer path hands in its own through push().
 class Receiver {
 public:
     Receiver(const Parameters& parameters, double instant_ps, std::uint64_t seed = 1);
@@ -50,6 +57,7 @@ public:
 
     void reset(int word_clocks = 4);
     void run(long word_clocks);
+    void push(Decision decision);
     long run_until(const std::function<bool()>& done, long limit_word_clocks);  // word clocks taken, -1 at the limit
     void write(int address, unsigned value);
     unsigned read(int address);
@@ -74,7 +82,7 @@ public:
     void clear_errors() { decision_errors = compared_bits = 0; }
 
 private:
-    void cycle();
+    void cycle(unsigned data, unsigned error);
     void sample_outputs();
 
     std::unique_ptr<VerilatedContext> context_;
@@ -85,6 +93,7 @@ private:
     long cycle_ = 0;
     long word_clock_ = 0;
     long bits_ = 0;
+    unsigned data_ = 0, error_ = 0;  // byte being deserialised
     bool monitoring_ = true;
     int monitor_address_ = reg::status;
 };
