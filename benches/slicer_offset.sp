@@ -75,6 +75,15 @@ xdeserialiserclockp deserialiserclock clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=
 cwire_q q 0 14f $ 12 fF of lane wire and 2 fF inside the deserialiser
 cwire_errorq errorq 0 14f $ 12 fF of lane wire and 2 fF inside the deserialiser
 
+* PREVIOUS DECISION
+* The slicer's held output q is tap 2 of its own summer, which moves its input
+* by a few millivolts. Before the clock's first edge one of two small pull-downs
+* sets q to the wanted previous decision. Both are off before the decision.
+vpresetlow presetlow 0 pwl(0 {vdd} 0.05n {vdd} 0.1n 0)
+vpresethigh presethigh 0 pwl(0 0 0.05n 0 0.1n 0)
+xpresetlow q presetlow 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpresethigh qb presethigh 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .control
 set num_threads=1
 
@@ -110,32 +119,33 @@ alter vinp dc = 0
 alter vinn dc = 0
 op
 let zerovector = v(thp) - v(thn)
-set thresholdzero = "$&zerovector"
+set daczero = "$&zerovector"
 alter vb4 dc = $supply
 op
-let stepvector = (v(thp) - v(thn) - $thresholdzero)/16
+let stepvector = (v(thp) - v(thn) - $daczero)/16
 set trimstep = "$&stepvector"
 alter vb4 dc = 0
 
 * STATE
-* Phase 1 finds the raw offset by bisection at code 0. Phase 2 steps the trim
-* one code at a time from 0 until the decision flips, and phase 3 finds the
-* residual offset at that code by bisection. One decision is taken per step to
-* bound the run time, since the bench has no noise.
+* Phase 1 is the logic's trim walk, which steps from code 0 until the decision
+* flips, each decision after the one before and the first after a decision of
+* 0. Phases 2 and 3 find the residual threshold at that code by bisection,
+* after a decision of 0 and of 1, over +-32 mV because the previous decision
+* moves the threshold by up to about 12 mV. Tap 2 adapts to the part that
+* follows the previous decision, so the offset is the mean of the two. One
+* decision is taken per step to bound the run time, since the bench has no
+* noise.
 set phase = 1
 set code = 0
-let lowvector = -0.128/$gain
-let highvector = 0.128/$gain
-set low = "$&lowvector"
-set high = "$&highvector"
+set previous = 0
 set step = 0
 set first = -1
 set vin = 0
 
 while $phase < 4
 
-  * INPUT AND TRIM CODE
-  if $phase <> 2
+  * INPUT, TRIM CODE AND PREVIOUS DECISION
+  if $phase > 1
     let middle = ($low + $high)/2
     set vin = "$&middle"
   end
@@ -153,52 +163,38 @@ while $phase < 4
     let level = $supply*bit
     alter vb$k dc = $&level
   end
+  let lowgate = $supply*(1 - $previous)
+  let highgate = $supply*$previous
+  alter @vpresetlow[pwl] = [ 0 $&lowgate 0.05n $&lowgate 0.1n 0 ]
+  alter @vpresethigh[pwl] = [ 0 $&highgate 0.05n $&highgate 0.1n 0 ]
 
   * ONE DECISION
   tran 20p 0.95n
+  meas tran qstart find v(q) at=0.15n
   meas tran qdecision find v(q) at=0.9n
-  let one = qdecision gt 0.9
+  let startone = qstart gt $supply/2
+  if startone <> $previous
+    echo "the held output does not start at the wanted previous decision"
+    set phase = 5
+    break
+  end
+  let one = qdecision gt $supply/2
 
-  * BISECTION
-  if $phase <> 2
-    if one
-      set high = "$vin"
-    else
-      set low = "$vin"
-    end
-    let nextstep = $step + 1
-    set step = "$&nextstep"
-    if $phase = 1
-      if $step = 6
-        let rawvector = $gain*($low + $high)/2
-        let rawmv = 1000*rawvector
-        set raw = "$&rawmv"
-        set rawinrange = 1
-        if abs(rawmv) gt 120
-          set rawinrange = 0
-        end
-        set phase = 2
-        set vin = 0
-      end
-    else
-      if $step = 6
-        set phase = 4
-      end
-    end
-  else
-
-  * TRIM SEARCH
+  * TRIM WALK
+  set decided = $phase
+  if $decided = 1
     if $first < 0
       set first = "$&one"
     end
     if $first <> $&one
-      set phase = 3
-      let lowvector = -0.016/$gain
-      let highvector = 0.016/$gain
+      set phase = 2
+      set previous = 0
+      let lowvector = -0.032/$gain
+      let highvector = 0.032/$gain
       set low = "$&lowvector"
       set high = "$&highvector"
-      set step = 0
     else
+      set previous = "$&one"
       let nextcode = $code + 2*one - 1
       set code = "$&nextcode"
       if abs(nextcode) gt 127
@@ -207,31 +203,60 @@ while $phase < 4
       end
     end
   end
+
+  * BISECTION
+  if $decided > 1
+    if one
+      set high = "$vin"
+    else
+      set low = "$vin"
+    end
+    let nextstep = $step + 1
+    set step = "$&nextstep"
+  end
+  if $decided = 2
+    if $step = 7
+      let thresholdvector = $gain*($low + $high)/2
+      set thresholdzero = "$&thresholdvector"
+      set previous = 1
+      let lowvector = -0.032/$gain
+      let highvector = 0.032/$gain
+      set low = "$&lowvector"
+      set high = "$&highvector"
+      set step = 0
+      set phase = 3
+    end
+  end
+  if $decided = 3
+    if $step = 7
+      let thresholdvector = $gain*($low + $high)/2
+      set thresholdone = "$&thresholdvector"
+      set phase = 4
+    end
+  end
 end
 
 * FIGURES
+* A threshold at either end of its bisection range has left the range.
 if $phase = 4
-  let residual = $gain*($low + $high)/2
-  let offsetmv = abs(1000*residual)
-  if abs(residual) gt 0.0157
-    echo "residual offset is beyond the bisection range"
+  if abs($thresholdzero) gt 0.0317
+    echo "residual threshold after a decision of 0 is beyond the bisection range"
+    set phase = 5
+  end
+  if abs($thresholdone) gt 0.0317
+    echo "residual threshold after a decision of 1 is beyond the bisection range"
     set phase = 5
   end
 end
 if $phase = 4
-  if $rawinrange = 1
-    echo "raw_offset_mv = $raw"
-  else
-    echo "raw offset is beyond the bisection range"
-  end
+  let residual = ($thresholdzero + $thresholdone)/2
+  let offsetmv = abs(1000*residual)
+  let shiftmv = 1000*($thresholdone - $thresholdzero)
   echo "trim_code = $code"
   echo "offset_mv = $&offsetmv"
+  echo "previous_decision_shift_mv = $&shiftmv"
   let thresholdstepmv = 1000*abs($trimstep)
   echo "threshold_step_mv = $&thresholdstepmv"
-  if $code <> 0
-    let trimstepmv = abs($raw - 1000*residual)/abs($code)
-    echo "trim_step_mv = $&trimstepmv"
-  end
   echo "input_gain = $gain"
   echo "input_common_mode_v = $common"
 end

@@ -287,6 +287,9 @@ let tap1_level = tap1_start + 0.9 * (tap1_final - tap1_start)
 meas tran t_settled when tap1=$&tap1_level cross=1 td=$&t_edge
 let settle_ps = 1e12 * (t_settled - t_edge)
 let tap1_step_mv = 1000 * (tap1_final - tap1_start)
+* The odd decision goes high at t_edge, so a tap that cancels its postcursor
+* pulls the even summer down, by twice its full scale against the reference.
+let tap1_full_scale_mv = -tap1_step_mv / 2
 let tap1_level = tap1_start + 0.1 * (tap1_final - tap1_start)
 meas tran t_left when tap1=$&tap1_level cross=1 td=$&t_edge
 let rise_ps = 1e12 * (t_settled - t_left)
@@ -351,7 +354,7 @@ if count > 0
   let close_ps = settle_ps + aperture_ps + abs(skew_ps)
 end
 
-print close_ps settle_ps aperture_ps skew_ps rise_ps overdrive_mv tap1_step_mv
+print close_ps settle_ps aperture_ps skew_ps rise_ps overdrive_mv tap1_step_mv tap1_full_scale_mv
 print tap2_settle_pct tap3_settle_pct tap2_hold_ps tap3_hold_ps
 .endc
 .end

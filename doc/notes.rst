@@ -143,13 +143,26 @@ Slicers
   7.875 mV as if it were a result. The window is ±16 mV now, and a result at the
   edge prints nothing, so the run fails.
 - In ngspice's ``let``, ``>`` redirects output to a file. ``gt`` is needed.
-- Each decision of ``slicer_offset`` is a transient from a fresh operating
-  point, where the slicer's held output ``q`` has no drive and settles at
+- Each decision of ``slicer_offset`` was a transient from a fresh operating
+  point, where the slicer's held output ``q`` has no drive and settled at
   either rail or near 0.8 V. Through the summer's tap-2 pair that moves the
-  slicer input by about 3.6 mV (tt, sample 1), so ``option noopiter`` moved
-  one ss_hot sample by two trim codes. The bench is unchanged and this stays
-  open on the pending list: every decision must start from a defined previous
-  decision, as the trim walk does in the logic.
+  slicer input by a few millivolts, so ``option noopiter`` moved one ss_hot
+  sample by two trim codes, and one ff_cold sample read 11.25 mV after a
+  one-code trim. Two small pull-downs on ``q`` and ``qb`` in the bench now set
+  the previous decision before the first clock edge and are off before it.
+  The trim walk starts at code 0 after a decision of 0 and takes each
+  decision after its own last one, as the logic's walk does. The residual is
+  found after a decision of 0 and of 1. Tap 2 adapts to the difference, so
+  the offset is their mean, and the difference is printed as
+  ``previous_decision_shift_mv``.
+- Presetting ``q`` with a first decision on a large input, in the same run,
+  left part of the 50 mV input step unsettled at the second edge and read a
+  shift of -7.5 mV where the pull-downs read -4 mV (tt, sample 2).
+- A walk started two codes short of the code that the raw offset predicts
+  stopped at code 0 with 12.25 mV at ss_hot (sample 7): the threshold DAC's
+  step from code 0 to -1 there is larger than the 14 mV raw offset, so the
+  prediction overshot and the walk came back. The logic's walk from code 0
+  ends at -1 with 1.75 mV. The bench walks from code 0 and has no raw search.
 - The slicer benches held their input at a fixed 1.40 V while the summer
   output sits at 1.11 to 1.45 V over the corners. They now drive the slicers
   from the equaliser and a summer with its tap DACs. The decision at 10 mV
