@@ -163,6 +163,10 @@ Slicers
   step from code 0 to -1 there is larger than the 14 mV raw offset, so the
   prediction overshot and the walk came back. The logic's walk from code 0
   ends at -1 with 1.75 mV. The bench walks from code 0 and has no raw search.
+- The residual searches first spanned ±16 mV. At ss_cold (sample 25) the
+  previous decision moved the threshold by -11.5 mV, and the search after a
+  decision of 1 ran out of its range. Both now span ±32 mV in seven steps,
+  with the same 0.5 mV resolution.
 - The slicer benches held their input at a fixed 1.40 V while the summer
   output sits at 1.11 to 1.45 V over the corners. They now drive the slicers
   from the equaliser and a summer with its tap DACs. The decision at 10 mV
