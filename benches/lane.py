@@ -42,6 +42,12 @@ AMI_FOLDER = ROOT / "build/ami"
 AMI_LIBRARY = AMI_FOLDER / "libpaceq_rx.so"
 AMI_SAMPLE = 5e-12
 
+# TRANSMITTER SWING
+# The block runs and their records stay at the nominal EMF. Another EMF reaches the model through its
+# pulse and front-end records scaled by the ratio, which is linear, and the transistor lane directly.
+NOMINAL_EMF_VPPD = 4 * prbs.SWING
+LARGEST_EMF_VPPD = 3.6  # a 1.8 V driver's full swing on both legs
+
 PROBES = ["clk0", "clk180", "sum_even_p", "sum_even_n", "sum_odd_p", "sum_odd_n"]
 OUTPUTS = [f"data{n}" for n in range(8)] + ["clk200"]
 CODE_KEYS = ["eq_code", "tap1", "tap2", "tap3", "threshold_data_even", "threshold_data_odd",
@@ -64,7 +70,65 @@ def sampling_instants(instant, count):
     return [FIRST_BIT + k * UI + instant for k in range(count)]
 
 
-def deck(settings, header, netlist, corner, vdd, folder, marks, step=LANE_STEP):
+def emf_vppd(text):
+    """Differential EMF of the transmitter in Vppd, from the command line."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number of Vppd") from None
+    if not 0 < value <= LARGEST_EMF_VPPD:
+        raise argparse.ArgumentTypeError(f"an EMF of {text} Vppd is outside 0 to {LARGEST_EMF_VPPD:g} Vppd")
+    return value
+
+
+def emf_swing(vppd):
+    """Level of each leg of the EMF from its common mode, for a differential EMF of vppd."""
+    return vppd / 4
+
+
+def emf_factor(vppd):
+    """Ratio of a differential EMF of vppd to the block runs' own."""
+    return vppd / NOMINAL_EMF_VPPD
+
+
+def scaled_parameters(text, factor, first_line):
+    """A block run's parameter file with its pulse and front-end records scaled by factor, which the
+    model reads as a transmitter EMF factor times the one of the block runs. The pad-referred records
+    and every DAC, offset and timing line are left as they are."""
+    if not 0 < factor < float("inf"):
+        raise measure.MeasureError(f"scale factor {factor!r} is not a positive number")
+    lines = [first_line]
+    counts = {"pulse": 0, "frontend": 0}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#")[0].split()
+        if words[:1] in (["pulse"], ["frontend"]):
+            try:
+                values = [float(word) for word in words[3:]]
+            except ValueError:
+                raise measure.MeasureError(f"line {number}: not a {words[0]} record") from None
+            if len(values) < 2 or not all(math.isfinite(value) for value in values):
+                raise measure.MeasureError(f"line {number}: not a {words[0]} record")
+            lines.append(" ".join(words[:3] + [f"{factor * value:.6g}" for value in values]))
+            counts[words[0]] += 1
+        else:
+            lines.append(line)
+    for name, count in counts.items():
+        if count != 2 * blocks.CODES:
+            raise measure.MeasureError(f"{count} {name} records, {2 * blocks.CODES} expected")
+    return "\n".join(lines) + "\n"
+
+
+def summer_peak(time, values, start, end):
+    """Largest magnitude of a summer's differential output from start to end."""
+    if len(time) != len(values):
+        raise measure.MeasureError("a summer record needs one value for each time point")
+    inside = [abs(value) for instant, value in zip(time, values) if start <= instant <= end]
+    if not inside:
+        raise measure.MeasureError(f"no summer samples between {start:g} and {end:g} s")
+    return max(inside)
+
+
+def deck(settings, header, netlist, corner, vdd, folder, marks, step=LANE_STEP, swing=prbs.SWING):
     bits = prbs.lane_bits(PREAMBLE, COMPARED, PIPELINE)
     stop = FIRST_BIT + len(bits) * UI + 2e-9
     pins = blocks.code_pins(settings)
@@ -72,8 +136,11 @@ def deck(settings, header, netlist, corner, vdd, folder, marks, step=LANE_STEP):
     clock_p = blocks.clock_points(first, stop, vdd / 2, 0.15)
     clock_n = blocks.clock_points(first, stop, vdd / 2, -0.15)
     marker = [(0.0, 0.0)] + [(time, 0.0) for time in marks if 0 < time < stop] + [(stop, 0.0)]
+    title = f"* paceq lane, PRBS7 at {corner}"
+    if swing != prbs.SWING:
+        title += f", EMF {swing / emf_swing(1.0):g} Vppd"
     lines = [
-        f"* paceq lane, PRBS7 at {corner}",
+        title,
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/cells/lane.spice",
@@ -102,7 +169,7 @@ def deck(settings, header, netlist, corner, vdd, folder, marks, step=LANE_STEP):
         "rmark mark 0 1k",
         "",
         "* TRANSMITTER AND CHANNEL",
-        *prbs.transmitter_lines(bits, FIRST_BIT, UI, "padp", "padn"),
+        *prbs.transmitter_lines(bits, FIRST_BIT, UI, "padp", "padn", swing=swing),
         "",
         "* LANE",
         "xlane " + " ".join("0" if pin == "vss" else pin for pin in lane_pins()) + " lane",
@@ -213,10 +280,22 @@ def analyse(folder, bits, vdd, settings, parameters):
     return figures, samples["model"]
 
 
-def run_model(folder):
+def summer_peaks(folder, count):
+    """Largest differential output of each summer while the count bits are sent."""
+    names = [f"v(xlane.sum_{half}_{side})" for half in ("even", "odd") for side in ("p", "n")]
+    wave = measure.read_wrdata(folder / "lane.dat", names)
+    figures = {}
+    for half in ("even", "odd"):
+        values = [p - n for p, n in zip(wave[f"v(xlane.sum_{half}_p)"], wave[f"v(xlane.sum_{half}_n)"])]
+        peak = summer_peak(wave["time"], values, FIRST_BIT, FIRST_BIT + count * UI)
+        figures[f"summer_peak_{half}_mv"] = 1e3 * peak
+    return figures
+
+
+def run_model(folder, params="params.txt"):
     if not MODEL.exists():
         raise SystemExit(f"{MODEL} is not built (make model)")
-    done = subprocess.run([str(MODEL), "--params", "params.txt", "--settings-out", "trained.toml", *MODEL_OPTIONS],
+    done = subprocess.run([str(MODEL), "--params", params, "--settings-out", "trained.toml", *MODEL_OPTIONS],
                           cwd=folder, capture_output=True, text=True)
     (folder / "model.log").write_text(done.stdout)
     (folder / "model.err").write_text(done.stderr)
@@ -234,13 +313,13 @@ def loss_coefficients(text):
         raise SystemExit("the channel file names no loss coefficients a and b") from None
 
 
-def stretch_channel(folder):
+def stretch_channel(folder, params="params.txt"):
     """log10 of the model's bit error rate over the loss formula scaled to 18 dB at 800 MHz.
 
     A training that fails there reads as a rate of 1."""
     a, b = loss_coefficients((ROOT / "channel/channel.spice").read_text())
     channel = f"loss:{a:.7g},{b:.7g},{STRETCH_LENGTH:.7f}"
-    done = subprocess.run([str(MODEL), "--params", "params.txt", "--channel", channel, *MODEL_OPTIONS], cwd=folder,
+    done = subprocess.run([str(MODEL), "--params", params, "--channel", channel, *MODEL_OPTIONS], cwd=folder,
                           capture_output=True, text=True)
     (folder / "model_18db.log").write_text(done.stdout + done.stderr)
     found = re.search(r"^ber_log10 = (\S+)$", done.stdout, re.M)
@@ -448,6 +527,9 @@ def main():
     parser.add_argument("--step", default=LANE_STEP, help="ceiling on the lane's time step, as a .tran step")
     parser.add_argument("--samples-out", help="write the summer samples at the instants to this file")
     parser.add_argument("--from-run", help="take params.txt and the model's results from this earlier run folder")
+    parser.add_argument("--emf-vppd", type=emf_vppd,
+                        help="transmitter EMF of the model and the transistor lane, in Vppd; the block runs keep "
+                             f"{NOMINAL_EMF_VPPD:g} Vppd")
     parser.add_argument("--ami", nargs=3, metavar=("LANE_RUN", "BLOCK_RUN", "CORNER"),
                         help="only the AMI comparison on the lane.dat of LANE_RUN and the block runs of BLOCK_RUN")
     parser.add_argument("--ship", nargs=3, metavar=("PARAMS", "OUT", "NOTE"),
@@ -481,16 +563,35 @@ def main():
     if args.from_run:
         earlier = pathlib.Path(args.from_run).resolve()
         parameters = measure.read_parameters(earlier / "params.txt")
-        model, settings = model_results(earlier)
+        if args.emf_vppd is None:
+            model, settings = model_results(earlier)
+        elif earlier == folder:
+            raise SystemExit("--emf-vppd with --from-run needs a run folder of its own, or the model's "
+                             "nominal results there are overwritten")
     else:
         try:
-            text = blocks.characterise(header, netlist, corner, vdd, folder)
+            text = blocks.characterise_kept(header, netlist, corner, vdd, folder)
         except (blocks.BlockError, measure.MeasureError) as error:
             raise SystemExit(f"block runs at {corner}: {error}")
         (folder / "params.txt").write_text(text)
         parameters = measure.read_parameters(folder / "params.txt")
-        model, settings = run_model(folder)
-        model["ber_18db_log10"] = stretch_channel(folder)
+        if args.emf_vppd is None:
+            model, settings = run_model(folder)
+            model["ber_18db_log10"] = stretch_channel(folder)
+    if args.emf_vppd is not None:
+        factor = emf_factor(args.emf_vppd)
+        source = (earlier if args.from_run else folder) / "params.txt"
+        try:
+            text = scaled_parameters(source.read_text(), factor, f"# {source} with its pulse and frontend "
+                                     f"records scaled by {factor:g}, for an EMF of {args.emf_vppd:g} Vppd")
+        except measure.MeasureError as error:
+            raise SystemExit(f"{source}: {error}")
+        (folder / "params_emf.txt").write_text(text)
+        model, settings = run_model(folder, "params_emf.txt")
+        model["ber_18db_log10"] = stretch_channel(folder, "params_emf.txt")
+        print(f"note: EMF {args.emf_vppd:g} Vppd. The model's figures are a linear estimate from the block runs' "
+              f"records at {NOMINAL_EMF_VPPD:g} Vppd scaled by {factor:g}. The lane's own are the transistor run.")
+        print(f"emf_vppd = {args.emf_vppd:.6g}")
     for name in ("clock_path_even_ps", "clock_path_odd_ps", "aperture_ps", "pad_delay_ps", "deserialiser_ps"):
         print(f"{name} = {parameters[name]:.6g}")
     # The lane prints its own eyes under the same names, so there the model's carry a prefix.
@@ -506,7 +607,8 @@ def main():
     skew = (parameters["clock_path_odd_ps"] - parameters["clock_path_even_ps"]) * 1e-12
     marks = sampling_instants(settings["instant_ps"] * 1e-12, PREAMBLE + COMPARED + PIPELINE)
     marks = sorted(marks + [time + skew for k, time in enumerate(marks) if k % 2])
-    bits, _ = deck(settings, header, netlist, corner, vdd, folder, marks, args.step)
+    swing = prbs.SWING if args.emf_vppd is None else emf_swing(args.emf_vppd)
+    bits, _ = deck(settings, header, netlist, corner, vdd, folder, marks, args.step, swing)
     seconds = simulate(folder)
     figures, samples = analyse(folder, bits, vdd, settings, parameters)
     figures["clock_delay_ps"] = delay
@@ -514,6 +616,8 @@ def main():
     errors = [abs(model[f"eye_{half}_mv"] - figures[f"eye_at_model_instant_{half}_mv"]) /
               max(abs(figures[f"eye_at_model_instant_{half}_mv"]), 1.0) for half in ("even", "odd")]
     figures["model_eye_error_pct"] = 100 * max(errors)
+    if args.emf_vppd is not None:
+        figures |= summer_peaks(folder, len(bits))
     if args.samples_out:
         pathlib.Path(args.samples_out).write_text("".join(f"{value:.9g}\n" for value in samples))
     for name, value in figures.items():
@@ -521,6 +625,11 @@ def main():
     sys.stdout.flush()
 
     # AMI LIBRARY AGAINST THE TRANSISTORS
+    # The AMI library trains on the channel impulse of the block runs, at the nominal EMF.
+    if args.emf_vppd is not None:
+        print(f"AMI comparison at {corner} not made: the EMF is {args.emf_vppd:g} Vppd, not the block runs' "
+              f"{NOMINAL_EMF_VPPD:g} Vppd", file=sys.stderr)
+        return
     compare_ami(folder, pathlib.Path(args.from_run).resolve() if args.from_run else folder, corner)
 
 

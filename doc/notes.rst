@@ -287,7 +287,10 @@ Lane bench
   small at the pad diode. The lane runs with a 20 ps ceiling and forces time
   points at every sampling instant. Against a tt run with a 5 ps ceiling and
   the default truncation tolerance, the 127 eye samples moved by at most
-  3.33 mV (``make lane-step-check``).
+  3.33 mV (``make lane-step-check``). Those two runs were made without
+  signoff's ngspice start-up file, so without the kit's compatibility mode
+  (hsa) that CI uses; the target now passes that file, and the comparison
+  has not been rerun.
 - Because the pads are AC-coupled, a level held from the start reaches the
   summer as zero, and the first offset searches ran into the end of their
   window. Steps and staircases are now built as changes.
@@ -310,6 +313,62 @@ Lane bench
   same process, after its sources had been altered; the same runs of the lane
   bench passed, and a rerun passed. Each pulse path now runs in a process of
   its own.
+- The lane and model benches made the same block runs at each corner, about
+  7 CPU minutes a corner twice over. The first to finish now keeps the
+  parameter file and the channel record under ``build/block_runs``, named by
+  a hash of the header, the cells (comment lines aside), the bench scripts,
+  the channel, the corner and the ngspice version, and the other takes them
+  from there. A planted circuit fault changes the cells and so the name, and
+  its runs are made afresh. The model bench's log says where its block runs
+  came from.
+- The first lane runs outside signoff left out signoff's ngspice start-up
+  file. Without its compatibility mode (hsa) the tt eyes came out 272 / 292
+  mV against 283 / 291 mV, and the 1.6 Vppd eyes 521 / 555 mV. Runs outside
+  signoff now point ``SPICE_USERINIT_DIR`` at the file that signoff wrote.
+
+Large swing
+~~~~~~~~~~~
+
+The lane ran once at tt with the transmitter's EMF at 1.6 Vppd (±400 mV at
+the core, design review L3), by ``make lane-large-swing``. The block runs
+and their records stay at 0.8 Vppd. The model sees the larger EMF through
+its pulse and front-end records doubled, a linear estimate, and the
+transistor lane through its EMF source alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - 0.8 Vppd
+     - 1.6 Vppd
+   * - PRBS errors in 127 bits
+     - 0
+     - 0
+   * - Summer eyes even / odd (mV)
+     - 283 / 291
+     - 544 / 581
+   * - Summer peak (mV)
+     - 337
+     - 627
+   * - Main cursor (mV)
+     - 178
+     - 345
+   * - Trained code, taps 1 / 2 / 3
+     - 14, 1 / -15 / -8
+     - 14, 4 / -29 / -14
+
+- The main cursor is 0.28 dB compressed and the summer peak 0.63 dB, from a
+  least-squares cursor fit on the recorded summer samples. The precursor
+  shrinks by a third and the second postcursor by 11%.
+- What cursors -1 to 3 leave unexplained stays at 6.1% of the main cursor at
+  both swings, so compression adds no ISI beyond what the DFE removes.
+- The taps come from the linear model, which puts tap 2 at -29 of 31 and
+  over-cancels the compressed second postcursor by 14 mV. Taps trained on the
+  transistor pulse would sit near -24 (an estimate from the samples, not a
+  run). Tap 2's headroom at this swing at the slow corners is not measured.
+- This is one tt run with the codes of the RTL at commit f53d308. The other
+  corners, a lane run with taps trained on the transistor pulse and the AMI
+  comparison at this swing were not run.
 
 
 Equaliser layout

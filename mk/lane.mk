@@ -18,11 +18,13 @@ lane-params: setup model extracted
 	    $$1 == "pulse" || $$1 == "frontend" || $$1 == "padfront" { line = $$1 " " $$2 " " $$3; \
 	      for (i = 4; i <= NF; i += 4) line = line " " $$i; print line; next } { print }'; } > model/params/tt.txt
 
-# Eye samples of a finished lane run at tt against the same lane with a 5 ps step ceiling
+# Eye samples of a finished lane run at tt against the same lane with a 5 ps step ceiling, both
+# with the ngspice start-up file that signoff wrote for that run
 lane-step-check: setup model extracted
-	test -f $(LANE_RUN)/params.txt
+	test -f $(LANE_RUN)/params.txt && test -f $(LANE_RUN)/../../../spice/.spiceinit
 	rm -rf $(LANE_STEP_RUN) && mkdir -p $(LANE_STEP_RUN)/default $(LANE_STEP_RUN)/fine
 	for run in default:20p fine:5p; do \
+	  SPICE_USERINIT_DIR=$(CURDIR)/$(LANE_RUN)/../../../spice \
 	  SIGNOFF_HEADER=$(CURDIR)/$(LANE_RUN)/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(LANE_RUN)/cells.spice \
 	  SIGNOFF_DIR=$(CURDIR)/$(LANE_STEP_RUN)/$${run%%:*} SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 \
 	  $(PYTHON) benches/lane.py --from-run $(LANE_RUN) --step $${run##*:} \
