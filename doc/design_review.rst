@@ -197,7 +197,9 @@ the CPU goes. A later reading of the changed plan added A1 to A5.
      - Degrades margin unseen by any row.
      - The summer runs 1.4 mA with 500 Ω of degeneration.
      - ``compression`` prints the compression at every corner as a project
-       row of at most 1 dB.
+       row of at most 1 dB. ``make lane-large-swing`` ran the lane at tt with
+       an EMF of 1.6 Vppd: 0 errors in 127 bits, summer eyes 544 / 581 mV,
+       main cursor 0.28 dB compressed (design notes, Large swing).
    * - L4
      - The equaliser's feedforward tail had 37 mV above saturation at
        ss_hot and its bleed reference 14 mV at ss_cold.
