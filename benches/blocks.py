@@ -1,8 +1,5 @@
-import hashlib
-import os
 import pathlib
 import re
-import shutil
 import subprocess
 
 import lanemeasure as measure
@@ -936,48 +933,3 @@ def characterise(header, netlist, corner, vdd, folder):
     finally:
         session.close()
     return parameter_text(corner, static, clocked)
-
-
-# KEPT BLOCK RUNS
-# The lane and model benches make the same block runs at a corner. The first to finish keeps the
-# parameter file and the channel record under build/block_runs, named by a hash of all that the
-# runs read, and the other takes them from there. A changed cell, deck script or corner changes
-# the name, so a run is never taken for another.
-KEPT_FOLDER = ROOT / "build" / "block_runs"
-KEPT_FILES = ("params.txt", "channel.dat")
-
-
-def block_run_key(header, netlist, corner, vdd):
-    """Hash of the models, the cells (comment lines aside), the block-run scripts, the channel,
-    the corner and the simulator."""
-    digest = hashlib.sha256()
-    for path in (header, netlist):
-        lines = pathlib.Path(path).read_text().splitlines()
-        digest.update("\n".join(line for line in lines if not line.lstrip().startswith("*")).encode())
-    for path in sorted([*(ROOT / "benches").glob("*.py"), *(ROOT / "channel").glob("*.spice")]):
-        digest.update(path.name.encode() + b"\0" + path.read_bytes())
-    version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    digest.update(f"{corner} {vdd} {os.environ.get('SIGNOFF_TEMP', '')} {version.stdout}".encode())
-    return digest.hexdigest()[:20]
-
-
-def characterise_kept(header, netlist, corner, vdd, folder, store=KEPT_FOLDER):
-    """characterise(), or its files from an earlier bench's identical block runs."""
-    folder = pathlib.Path(folder)
-    kept = pathlib.Path(store) / f"{corner}-{block_run_key(header, netlist, corner, vdd)}"
-    if all((kept / name).is_file() for name in KEPT_FILES):
-        for name in KEPT_FILES:
-            shutil.copyfile(kept / name, folder / name)
-        print(f"block runs taken from {kept}")
-        return (folder / "params.txt").read_text()
-    text = characterise(header, netlist, corner, vdd, folder)
-    (folder / "params.txt").write_text(text)
-    partial = kept.with_name(f".{kept.name}.{os.getpid()}")
-    try:
-        partial.mkdir(parents=True, exist_ok=True)
-        for name in KEPT_FILES:
-            shutil.copyfile(folder / name, partial / name)
-        partial.rename(kept)
-    except OSError:
-        shutil.rmtree(partial, ignore_errors=True)
-    return text

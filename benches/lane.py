@@ -570,7 +570,7 @@ def main():
                              "nominal results there are overwritten")
     else:
         try:
-            text = blocks.characterise_kept(header, netlist, corner, vdd, folder)
+            text = blocks.characterise(header, netlist, corner, vdd, folder)
         except (blocks.BlockError, measure.MeasureError) as error:
             raise SystemExit(f"block runs at {corner}: {error}")
         (folder / "params.txt").write_text(text)

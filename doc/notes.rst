@@ -313,14 +313,6 @@ Lane bench
   same process, after its sources had been altered; the same runs of the lane
   bench passed, and a rerun passed. Each pulse path now runs in a process of
   its own.
-- The lane and model benches made the same block runs at each corner, about
-  7 CPU minutes a corner twice over. The first to finish now keeps the
-  parameter file and the channel record under ``build/block_runs``, named by
-  a hash of the header, the cells (comment lines aside), the bench scripts,
-  the channel, the corner and the ngspice version, and the other takes them
-  from there. A planted circuit fault changes the cells and so the name, and
-  its runs are made afresh. The model bench's log says where its block runs
-  came from.
 - The first lane runs outside signoff left out signoff's ngspice start-up
   file. Without its compatibility mode (hsa) the tt eyes came out 272 / 292
   mV against 283 / 291 mV, and the 1.6 Vppd eyes 521 / 555 mV. Runs outside
