@@ -81,7 +81,8 @@ Ports
 The top module has two parameters. ``LEVEL_START`` (32) is the level at the
 start of every sweep and the level register's reset value. ``SETTLE_WORDS``
 (5) is the number of words ignored after each trim step, each LMS move and
-each load of the LMS.
+each load of the LMS, besides the word held in the calibration's count stage
+or the LMS vote stage.
 
 8:16 stage
 ----------
@@ -96,8 +97,12 @@ period less the lag of hold margin.
 
 To find that edge the stage samples clk100 as data on clk200 falling, where
 it is 1.7 ns or more from any of its own edges. When clk100 is high there,
-the next clk200 rising edge is the midway edge. This puts the following
-requirements on the clocks and the data:
+the next clk200 rising edge is the midway edge. Because clk100 toggles every
+clk200 period, the sample at one falling edge is the inverse of the sample
+at the next, so a clk200 rising flop predicts the load one period ahead.
+The half-period path from the falling-edge flop then ends at that one flop
+and not at the enables of the whole holding register. This puts the
+following requirements on the clocks and the data:
 
 - clk100 must change at least a setup time before clk200 falls, so any lag
   from zero up to about 2 ns after clk200 rises is accepted, and the lag of
@@ -119,7 +124,8 @@ Sequencer
 
 The sequencer state is status bits 3:0. Waiting states count word clocks
 against their own register, and a wait of N lasts N word clocks (at least
-one).
+one). The end of a wait is registered one word clock ahead, so a limit
+written during a wait takes effect one word clock late.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +160,8 @@ one).
      - SWEEP_SETTLE at the next code, CHOOSE after code 15
    * - 5
      - CHOOSE
-     - Scans the 16 records, one per word clock.
+     - Fetches the 16 records one per word clock and compares each a word
+       clock after its fetch, then takes the kept code in one more.
      - READAPT, or RETRY_WAIT when no code is eligible
    * - 6
      - READAPT
@@ -194,6 +201,10 @@ data odd, error even, error odd, each from trim 0:
   word register only through the output flop, the slicer, the deserialiser
   and the 8:16 stage, about four word clocks, and a count over older words
   would carry the loop past the offset.
+- The ones among the slicer's eight samples of a word are counted in a
+  register stage of their own, to keep the popcount out of the step logic.
+  The word held in that stage at a step was sampled on the old trim or
+  slicer and is ignored as well.
 - The slicer's eight samples in each of the next cal_step_words words are
   counted. More ones than zeros steps the trim up, otherwise down.
 - The slicer is done at the first step whose direction differs from the one
@@ -202,10 +213,10 @@ data odd, error even, error odd, each from trim 0:
 - A step that reaches +127 or -127 sets cal_fail and trim_end. A slicer that
   takes cal_timeout word clocks without a toggle sets cal_fail and timeout.
 
-One step costs SETTLE_WORDS + cal_step_words word clocks (7 at reset), so a
-trim needs 889 word clocks to reach full scale. cal_timeout is 1024 at reset
-so that a slicer stuck at one value ends on trim_end rather than on the
-time-out.
+One step costs SETTLE_WORDS + 1 + cal_step_words word clocks (8 at reset),
+so a trim needs 1016 word clocks to reach full scale. cal_timeout is 1024 at
+reset so that a slicer stuck at one value ends on trim_end rather than on
+the time-out.
 
 Sign-sign LMS
 -------------
@@ -218,11 +229,14 @@ reach back into the previous word. After majority_words counted words the
 level and the taps move one step by the sign of their vote, with no move on
 a tie. Taps clamp at +31 and -31, the level at 0 and 127.
 
-After a window in which anything moved, the next SETTLE_WORDS words are
-ignored for the same reason as in calibration. With majority_words at 4 a
-vote takes 9 word clocks, so adapt_words at 1024 allows about 110 steps at
-each code. The count of data-1 samples in the counted words saturates at
-65535 and serves the eligibility check.
+The votes of each word are registered before they are summed, so the
+popcounts and the step logic take a word clock each. After a window in which
+anything moved, the next SETTLE_WORDS words are ignored for the same reason
+as in calibration, and so is the word held in the vote stage at the move,
+because it left the slicers before the move and would vote with a stale
+sign. With majority_words at 4 a vote takes 10 word clocks, so adapt_words
+at 1024 allows about 100 steps at each code. The count of data-1 samples in
+the counted words saturates at 65535 and serves the eligibility check.
 
 Sweep and choice
 ----------------
@@ -235,7 +249,7 @@ sign-sign LMS on an idle line grows the taps from noise until the DFE feeds
 itself with a self-sustained pattern, and the level then rides on that
 pattern and passes min_level at every code. With zero taps an idle line
 leaves the level near the noise. On a line with a signal the check costs
-about 9 word clocks per level step, so about 80 word clocks a code with
+about 10 word clocks per level step, so about 90 word clocks a code with
 min_level at 8.
 
 The full adaptation of the first code of a sweep starts with the level at
@@ -275,7 +289,8 @@ n-6 XOR bit n-7 in received order. Its rule is:
   last seven bits become its state and prbs_lock is set.
 - Seeded, it predicts the 16 bits of each word from its own state, so a wrong
   received bit is counted exactly once, and adds the mismatches to
-  error_count, which saturates at 65535.
+  error_count one word clock later, through a register stage. error_count
+  saturates at 65535.
 - A word with at most two mismatches sets prbs_lock. A word with more clears
   prbs_lock, and the fourth such word in a row unseeds the checker, which then
   seeds again from the next consistent word.
@@ -435,14 +450,14 @@ Training time
 With the reset values a whole training on a line with a signal takes about
 19,000 word clocks:
 
-- Calibration takes 7 word clocks for each step of each slicer plus one
+- Calibration takes 8 word clocks for each step of each slicer plus one
   more window at the toggle, so an offset of n trim steps costs about
-  7 (n + 2) word clocks a slicer.
+  8 (n + 2) word clocks a slicer.
 - The sweep takes 16 times (8 + 1024) word clocks, or 16,512, plus about
-  80 word clocks a code for the signal check.
+  90 word clocks a code for the signal check.
 - On an idle line each code takes another adapt_words for the check, so a
   sweep takes about 33,000 word clocks before retry_wait.
-- CHOOSE takes 17 word clocks and READAPT 1032.
+- CHOOSE takes 19 word clocks and READAPT 1032.
 
 Verification
 ------------
@@ -458,13 +473,17 @@ Verification
      - No warning with -Wall
    * - Yosys synthesis with read_slang
      - ``make rtl-synth``
-     - 6218 generic cells, of which 1020 flops
+     - 6620 generic cells, of which 1081 flops
    * - Reset test, Icarus
      - ``make reset-test``
      - reset_unknowns = 0 over 88 output bits and all 64 read addresses
    * - Skew test, Icarus
      - ``make reset-test``
      - skew_mismatches = 0 over 400 words in 10 cases against the reference
+   * - Stock ORFS flow on sky130hd, slow and fast corners, 5% derate
+     - ``make flow``
+     - Setup slack 0.38 ns and hold slack 0.12 ns, no detailed-router
+       violation, 6674 cells
 
 The reset test releases reset, reads every register address, asserts reset
 again in the middle of training and checks every output bit for X or Z

@@ -488,8 +488,30 @@ Logic flow
   moves it to the right edge.
 - The stock reports give the worst slack over both corners only, so the
   final report step writes each corner's slack as well.
-- Setup misses by 2.37 ns at the slow corner, from logic depth in the
-  word-clock loops (LMS, slicer calibration, sequencer). Not fixed.
+- Setup missed by 2.37 ns at the slow corner from logic depth in the
+  word-clock loops. Register stages now sit in the LMS votes, the
+  calibration counts, the PRBS error sum, the sequencer's end of wait and the
+  CHOOSE fetch. Each stage holds one word sampled before a change, which is
+  skipped, so no loop votes on a stale sign.
+- Popcounts written as a chain of 16 additions stayed 16 adders deep after
+  synthesis. Balanced trees gained about 1 ns.
+- The register read ran through two 4:1 multiplexers and a sign-magnitude
+  negation. A one-hot AND-OR read of records stored in sign and magnitude
+  replaced it.
+- The flop that marks clk100's high half fed 33 load enables on a
+  half-period path and failed by 0.03 ns. The load is now predicted one
+  clk200 period ahead.
+- A hold margin of 0.1 ns put 1 ns delay cells on the rx ports, which broke
+  the half-period setup path. 0.05 ns does not. Port buffering picked
+  clkdlybuf4s15_1, so it is told to use buf_4.
+- Pin access took about 6 CPU minutes a call, a third of it in rows of
+  abutting cells. One site of padding beside every cell removed that part.
+- Global routing filled met1 and met2 to about 46%, and detailed routing
+  started from 3,700 violations. Layer adjustments of 0.5 and 0.3 cut that
+  by about a quarter.
+- About ten antenna violations appear only after detailed routing and cost a
+  second pin access and reroute. A 20% margin at global routing did not
+  prevent them.
 
 
 Crossed corners

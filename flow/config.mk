@@ -23,8 +23,25 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.60
+
+# A free site on each side of every cell. Pin access then has no rows of
+# abutting cells to solve together, which took about 160 s of each of its runs.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Port buffering otherwise picks clkdlybuf4s15_1, 0.5 ns at the slow corner on
+# each side of the combinational register read.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
+
+# ROUTING
+export FASTROUTE_TCL = $(FLOW_SOURCES)/fastroute.tcl
 
 # REPAIR
-export HOLD_SLACK_MARGIN = 0.1
+# Setup is repaired to 0.3 ns of margin. The rx ports hold with about 0.08 ns
+# at the fast corner without delay cells, so a hold margin of 0.1 ns put delay
+# cells of 1 ns at the slow corner on them, which the half-period setup path
+# from clk200 falling cannot afford.
+export SETUP_SLACK_MARGIN = 0.3
+export HOLD_SLACK_MARGIN = 0.05
 export OR_SEED = 1

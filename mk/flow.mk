@@ -1,6 +1,7 @@
 # LOGIC FLOW
-# The stock ORFS flow of the training logic on sky130hd, about 30 minutes of wall time on two
-# threads and 50 CPU minutes, so it runs here and not in CI.
+# The stock ORFS flow of the training logic on sky130hd, about 16 minutes of wall time on two
+# threads and 28 CPU minutes, of which detailed routing takes 20. The sign-off bench flow runs
+# the same script.
 .PHONY: flow
 
 flow:

@@ -30,6 +30,17 @@ module byte_to_word (
     else clk100_high <= clk100;
   end
 
+  // clk100 toggles every clk200 period, so the sample one falling edge later
+  // is the inverse of this one. The load is taken from that prediction, a
+  // whole clk200 period ahead, so the half-period path from the falling edge
+  // drives one flop rather than the enables of the whole holding register.
+  logic load_next;  // clk100_high of the falling edge to come
+
+  always_ff @(posedge clk200 or negedge rst200_n) begin
+    if (!rst200_n) load_next <= 1'b0;
+    else load_next <= !clk100_high;
+  end
+
   always_ff @(posedge clk200 or negedge rst200_n) begin
     if (!rst200_n) begin
       first_data   <= '0;
@@ -42,7 +53,7 @@ module byte_to_word (
       first_data   <= rx_data;
       first_error  <= rx_error;
       first_loaded <= 1'b1;
-      if (clk100_high) begin
+      if (load_next) begin
         hold_data    <= {rx_data, first_data};
         hold_error   <= {rx_error, first_error};
         hold_loaded  <= first_loaded;

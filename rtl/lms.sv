@@ -25,13 +25,18 @@ module lms #(
 );
 
   localparam logic signed [5:0] TAP_TOP = 6'sd31;
-  localparam logic [2:0]        SETTLE  = 3'(SETTLE_WORDS);
+  localparam logic [3:0]        SETTLE  = 4'(SETTLE_WORDS + 1);  // words skipped, the staged one too
 
+  // Popcount as a balanced adder tree, four adders deep. Synthesis does not
+  // rebalance a chain of sixteen additions.
   function automatic logic [4:0] count_ones(input logic [15:0] bits);
-    logic [4:0] total;
-    total = '0;
-    for (int i = 0; i < 16; i++) total = total + {4'd0, bits[i]};
-    return total;
+    logic [7:0][1:0] pairs;
+    logic [3:0][2:0] quads;
+    logic [1:0][3:0] octets;
+    for (int i = 0; i < 8; i++) pairs[i] = {1'b0, bits[2*i]} + {1'b0, bits[2*i+1]};
+    for (int i = 0; i < 4; i++) quads[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i+1]};
+    for (int i = 0; i < 2; i++) octets[i] = {1'b0, quads[2*i]} + {1'b0, quads[2*i+1]};
+    return {1'b0, octets[0]} + {1'b0, octets[1]};
   endfunction
 
   // Votes of one word: +1 for each agreeing pair, -1 for each other, on data-1 bits only.
@@ -65,16 +70,36 @@ module lms #(
   assign late2 = {word_data[13:0], previous[2:1]};
   assign late3 = {word_data[12:0], previous};
 
-  // VOTES OF THIS WORD
+  // VOTE STAGE
+  // The votes of each word are registered before they are summed, so the
+  // popcounts and the step logic take a word clock each. The stage adds one
+  // word to the loop, so a move, a load or a start skips one more word than
+  // SETTLE_WORDS: the word held in the stage left the slicers before the
+  // change and would be counted with a stale sign.
   logic signed [6:0] level_word;
   logic signed [6:0] tap1_word;
   logic signed [6:0] tap2_word;
   logic signed [6:0] tap3_word;
+  logic [4:0]        ones_word;
+  logic              vote_valid;
 
-  assign level_word = word_vote(word_data, word_error);
-  assign tap1_word  = word_vote(word_data, ~(word_error ^ late1));
-  assign tap2_word  = word_vote(word_data, ~(word_error ^ late2));
-  assign tap3_word  = word_vote(word_data, ~(word_error ^ late3));
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      level_word <= '0;
+      tap1_word  <= '0;
+      tap2_word  <= '0;
+      tap3_word  <= '0;
+      ones_word  <= '0;
+      vote_valid <= 1'b0;
+    end else begin
+      level_word <= word_vote(word_data, word_error);
+      tap1_word  <= word_vote(word_data, ~(word_error ^ late1));
+      tap2_word  <= word_vote(word_data, ~(word_error ^ late2));
+      tap3_word  <= word_vote(word_data, ~(word_error ^ late3));
+      ones_word  <= count_ones(word_data);
+      vote_valid <= word_valid;
+    end
+  end
 
   // VOTE WINDOW
   logic signed [12:0] level_vote;
@@ -82,7 +107,7 @@ module lms #(
   logic signed [12:0] tap2_vote;
   logic signed [12:0] tap3_vote;
   logic [7:0]         window;
-  logic [2:0]         settle;
+  logic [3:0]         settle;
 
   logic signed [12:0] level_sum;
   logic signed [12:0] tap1_sum;
@@ -101,7 +126,7 @@ module lms #(
   assign tap2_sum   = tap2_vote + 13'(tap2_word);
   assign tap3_sum   = tap3_vote + 13'(tap3_word);
   assign window_end = ({1'b0, window} + 9'd1) >= {1'b0, majority_words};
-  assign ones_sum   = {1'b0, ones_count} + {12'd0, count_ones(word_data)};
+  assign ones_sum   = {1'b0, ones_count} + {12'd0, ones_word};
 
   always_comb begin
     level_next = level;
@@ -145,9 +170,9 @@ module lms #(
       window     <= '0;
       settle     <= SETTLE;
       ones_count <= '0;
-    end else if (run && word_valid) begin
-      if (settle != 3'd0) begin
-        settle <= settle - 3'd1;
+    end else if (run && vote_valid) begin
+      if (settle != 4'd0) begin
+        settle <= settle - 4'd1;
       end else begin
         ones_count <= ones_sum[16] ? 16'hffff : ones_sum[15:0];
         if (window_end) begin
@@ -162,7 +187,7 @@ module lms #(
           tap2_vote  <= '0;
           tap3_vote  <= '0;
           window     <= '0;
-          settle     <= moved ? SETTLE : 3'd0;
+          settle     <= moved ? SETTLE : 4'd0;
         end else begin
           level_vote <= level_sum;
           tap1_vote  <= tap1_sum;

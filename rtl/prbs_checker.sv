@@ -22,11 +22,16 @@ module prbs_checker (
     return bits;
   endfunction
 
+  // Popcount as a balanced adder tree, four adders deep. Synthesis does not
+  // rebalance a chain of sixteen additions.
   function automatic logic [4:0] count_ones(input logic [15:0] bits);
-    logic [4:0] total;
-    total = '0;
-    for (int i = 0; i < 16; i++) total = total + {4'd0, bits[i]};
-    return total;
+    logic [7:0][1:0] pairs;
+    logic [3:0][2:0] quads;
+    logic [1:0][3:0] octets;
+    for (int i = 0; i < 8; i++) pairs[i] = {1'b0, bits[2*i]} + {1'b0, bits[2*i+1]};
+    for (int i = 0; i < 4; i++) quads[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i+1]};
+    for (int i = 0; i < 2; i++) octets[i] = {1'b0, quads[2*i]} + {1'b0, quads[2*i+1]};
+    return {1'b0, octets[0]} + {1'b0, octets[1]};
   endfunction
 
   // SEED AND PREDICTION
@@ -37,13 +42,15 @@ module prbs_checker (
   logic [8:0]  seed_check;   // bits 7 to 15 predicted from bits 0 to 6
   logic        seed_ok;
   logic [4:0]  errors;
+  logic [4:0]  counted;      // errors of the word in the count stage
+  logic        count_valid;
   logic [16:0] count_sum;
 
   assign expected   = predict(history);
   assign seed_check = 9'(predict(word_data[6:0]));
   assign seed_ok    = word_data[6:0] != 7'd0 && seed_check == word_data[15:7];
   assign errors     = count_ones(expected ^ word_data);
-  assign count_sum  = {1'b0, error_count} + {12'd0, errors};
+  assign count_sum  = {1'b0, error_count} + {12'd0, counted};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -66,7 +73,6 @@ module prbs_checker (
       end else if (word_valid) begin
         // The prediction runs on from its own bits, so one wrong bit is counted once.
         history <= expected[15:9];
-        if (!clear) error_count <= count_sum[16] ? 16'hffff : count_sum[15:0];
         if (errors <= 5'd2) begin
           lock      <= 1'b1;
           bad_words <= '0;
@@ -78,6 +84,21 @@ module prbs_checker (
       end
 
       if (clear) error_count <= '0;
+      else if (count_valid) error_count <= count_sum[16] ? 16'hffff : count_sum[15:0];
+    end
+  end
+
+  // COUNT STAGE
+  // The mismatches of a word are registered before they are added, so the
+  // popcount and the 16-bit sum take a word clock each. A word reaches
+  // error_count one word clock after it is checked.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      counted     <= '0;
+      count_valid <= 1'b0;
+    end else begin
+      counted     <= errors;
+      count_valid <= enable && word_valid && seeded && !clear;
     end
   end
 

@@ -44,7 +44,7 @@ module registers (
   input  logic [7:0]        trim_error_even,
   input  logic [7:0]        trim_error_odd,
   input  logic [15:0][6:0]  record_level,
-  input  logic [15:0][5:0]  record_tap1,    // two's complement
+  input  logic [15:0][5:0]  record_tap1,
   input  logic [15:0][5:0]  record_tap2,
   input  logic [15:0][5:0]  record_tap3
 );
@@ -141,24 +141,38 @@ module registers (
   end
 
   // CODE RECORDS
-  logic [3:0] record;
-  logic [5:0] record_tap1_coded;
-  logic [5:0] record_tap2_coded;
-  logic [5:0] record_tap3_coded;
+  // A record is read through a one-hot decode of reg_addr and an AND-OR tree,
+  // which is shallower than a tree of 4:1 muxes and meets the read's
+  // combinational budget from reg_addr to reg_rdata.
+  logic [15:0]       record_hit;
+  logic [15:0][15:0] record_words;  // 0x20 + n, each zero unless hit
+  logic [15:0][15:0] taps_words;    // 0x30 + n
+  logic [15:0]       record_word;
+  logic [15:0]       taps_word;
 
-  assign record = reg_addr[3:0];
+  for (genvar n = 0; n < 16; n++) begin : records
+    assign record_hit[n]   = reg_addr[3:0] == 4'(n);
+    assign record_words[n] = {16{record_hit[n]}}
+                           & {full_scale[n], eligible[n], record_tap1[n], 1'b0, record_level[n]};
+    assign taps_words[n]   = {16{record_hit[n]}} & {2'b00, record_tap3[n], 2'b00, record_tap2[n]};
+  end
 
-  sign_magnitude #(.WIDTH(6)) record_tap1_code (.value(record_tap1[record]), .coded(record_tap1_coded));
-  sign_magnitude #(.WIDTH(6)) record_tap2_code (.value(record_tap2[record]), .coded(record_tap2_coded));
-  sign_magnitude #(.WIDTH(6)) record_tap3_code (.value(record_tap3[record]), .coded(record_tap3_coded));
+  always_comb begin
+    record_word = '0;
+    taps_word   = '0;
+    for (int n = 0; n < 16; n++) begin
+      record_word = record_word | record_words[n];
+      taps_word   = taps_word | taps_words[n];
+    end
+  end
 
   // READ
   // The read is combinational on reg_addr, so reg_rdata is valid in the same word clock.
   always_comb begin
     reg_rdata = '0;
     case (reg_addr[5:4])
-      2'b10: reg_rdata = {full_scale[record], eligible[record], record_tap1_coded, 1'b0, record_level[record]};
-      2'b11: reg_rdata = {2'b00, record_tap3_coded, 2'b00, record_tap2_coded};
+      2'b10: reg_rdata = record_word;
+      2'b11: reg_rdata = taps_word;
       default:
         case (reg_addr)
           CONTROL:        reg_rdata = {13'd0, freeze, 1'b0, enable};

@@ -63,7 +63,7 @@ module sequencer #(
   output logic [15:0]             eligible,
   output logic [15:0]             full_scale,
   output logic [15:0][6:0]        record_level,
-  output logic [15:0][5:0]        record_tap1,
+  output logic [15:0][5:0]        record_tap1,    // sign and magnitude
   output logic [15:0][5:0]        record_tap2,
   output logic [15:0][5:0]        record_tap3
 );
@@ -82,8 +82,8 @@ module sequencer #(
 
   localparam logic signed [5:0] TAP_TOP = 6'sd31;
 
-  function automatic logic [4:0] magnitude(input logic signed [5:0] value);
-    return value[5] ? -value[4:0] : value[4:0];
+  function automatic logic signed [5:0] from_sign_magnitude(input logic [5:0] coded);
+    return coded[5] ? -$signed({1'b0, coded[4:0]}) : $signed({1'b0, coded[4:0]});
   endfunction
 
   // WORD CLOCK COUNT
@@ -104,8 +104,6 @@ module sequencer #(
     endcase
   end
 
-  assign wait_over = ({1'b0, count} + 17'd1) >= {1'b0, limit};
-
   // CODE SWEEP
   logic [3:0]        code;
   logic              code_full_scale;
@@ -123,21 +121,43 @@ module sequencer #(
   assign code_eligible   = signal_found && !code_full_scale && ones_count >= min_ones
                         && level >= min_level;
 
+  // Records keep the taps in sign and magnitude, as they are read.
+  logic [5:0] tap1_coded;
+  logic [5:0] tap2_coded;
+  logic [5:0] tap3_coded;
+
+  sign_magnitude #(.WIDTH(6)) tap1_code (.value(tap1), .coded(tap1_coded));
+  sign_magnitude #(.WIDTH(6)) tap2_code (.value(tap2), .coded(tap2_coded));
+  sign_magnitude #(.WIDTH(6)) tap3_code (.value(tap3), .coded(tap3_coded));
+
   // CHOICE
-  logic [4:0] scan;            // code under scan, 16 when the scan is over
+  logic [4:0] scan;            // fetch at 0 to 15, compare at 1 to 16, pick at 17, done at 18
   logic       bound_found;
   logic [3:0] bound_code;
   logic [6:0] bound_level;
   logic       any_found;
   logic [3:0] any_code;
   logic [4:0] any_magnitude;
-  logic [3:0] scan_code;
+  logic [3:0] scan_code;       // the code under scan, then the kept code
   logic [4:0] scan_magnitude;
   logic [3:0] pick;
+  logic [3:0] fetched_code;    // the record fetched in the word clock before
+  logic [6:0] fetched_level;
+  logic [4:0] fetched_magnitude;
+  logic       fetched_eligible;
 
-  // The end of the scan points at the kept code, so one mux serves both.
-  assign scan_code      = scan[4] ? pick : scan[3:0];
-  assign scan_magnitude = magnitude(record_tap1[scan_code]);
+  logic [15:0][4:0] record_magnitude;
+
+  // scan_code is a register that steps with the scan and then takes the kept
+  // code, so one record mux serves the scan and the load, and the pick is
+  // not in front of the mux. The record under scan is fetched into registers
+  // a word clock before it is compared, so the mux and the compares each
+  // have a word clock. The fetch and the pick cost CHOOSE two word clocks.
+  for (genvar n = 0; n < 16; n++) begin : magnitudes
+    assign record_magnitude[n] = record_tap1[n][4:0];
+  end
+
+  assign scan_magnitude = record_magnitude[scan_code];
   assign pick           = bound_found ? bound_code : any_code;
 
   // NEXT STATE
@@ -152,7 +172,7 @@ module sequencer #(
       CAL_SETTLE:   if (wait_over) next_state = SWEEP_SETTLE;
       SWEEP_SETTLE: if (checking && (level >= min_level || wait_over)) next_state = SWEEP_ADAPT;
       SWEEP_ADAPT:  if (wait_over) next_state = code == 4'd15 ? CHOOSE : SWEEP_SETTLE;
-      CHOOSE:       if (scan[4]) next_state = any_found ? READAPT : RETRY_WAIT;
+      CHOOSE:       if (scan == 5'd18) next_state = any_found ? READAPT : RETRY_WAIT;
       READAPT:      if (adapting && wait_over) next_state = TRACK;
       RETRY_WAIT:   if (wait_over) next_state = SWEEP_SETTLE;
       IDLE:         next_state = RESET;
@@ -165,10 +185,47 @@ module sequencer #(
   logic entering;
   logic readapt_turn;   // READAPT moves from settling to adapting
   logic check_turn;     // SWEEP_SETTLE moves from settling to the level check
+  logic restart_count;  // the count starts again from zero
+  logic adapting_next;
+  logic checking_next;
 
-  assign entering     = next_state != state;
-  assign readapt_turn = state == READAPT && next_state == READAPT && !adapting && wait_over;
-  assign check_turn   = state == SWEEP_SETTLE && next_state == SWEEP_SETTLE && !checking && wait_over;
+  assign entering      = next_state != state;
+  assign readapt_turn  = state == READAPT && next_state == READAPT && !adapting && wait_over;
+  assign check_turn    = state == SWEEP_SETTLE && next_state == SWEEP_SETTLE && !checking && wait_over;
+  assign restart_count = entering || readapt_turn || check_turn;
+  assign adapting_next = !entering && (adapting || readapt_turn);
+  assign checking_next = !entering && (checking || check_turn);
+
+  // The ends of SWEEP_ADAPT and CHOOSE are decoded from the state and not
+  // from next_state, because they enable every record flop.
+  logic record_turn;
+  logic choice_turn;
+
+  assign record_turn = state == SWEEP_ADAPT && wait_over && enable && !restart;
+  assign choice_turn = state == CHOOSE && scan == 5'd18 && enable && !restart;
+
+  // wait_over is a register, worked out a word clock ahead, so the state
+  // decode does not wait for the 16-bit compare. A limit written during a
+  // wait therefore takes effect one word clock late.
+  logic        short_next;    // the limit of the next wait is 0 or 1
+  logic [15:0] count_next;
+  logic        wait_over_next;
+
+  assign count_next = count == 16'hffff ? count : count + 16'd1;
+
+  always_comb begin
+    case (next_state)
+      CAL_SETTLE:   short_next = cal_settle <= 16'd1;
+      SWEEP_SETTLE: short_next = checking_next ? adapt_words <= 16'd1 : code_settle <= 16'd1;
+      SWEEP_ADAPT:  short_next = adapt_words <= 16'd1;
+      READAPT:      short_next = adapting_next ? adapt_words <= 16'd1 : code_settle <= 16'd1;
+      RETRY_WAIT:   short_next = retry_wait <= 16'd1;
+      default:      short_next = lock_timeout <= 16'd1;
+    endcase
+  end
+
+  assign wait_over_next = restart_count ? short_next
+                        : ({1'b0, count_next} + 17'd1) >= {1'b0, limit};
 
   // BLOCK CONTROL
   logic safe;
@@ -202,9 +259,12 @@ module sequencer #(
                         : load_carry ? carry_level
                         : load_check ? 7'd0
                         : LEVEL_START;
-  assign lms_load_tap1  = load_record ? record_tap1[scan_code] : load_carry ? carry_tap1 : 6'sd0;
-  assign lms_load_tap2  = load_record ? record_tap2[scan_code] : load_carry ? carry_tap2 : 6'sd0;
-  assign lms_load_tap3  = load_record ? record_tap3[scan_code] : load_carry ? carry_tap3 : 6'sd0;
+  assign lms_load_tap1  = load_record ? from_sign_magnitude(record_tap1[scan_code])
+                        : load_carry ? carry_tap1 : 6'sd0;
+  assign lms_load_tap2  = load_record ? from_sign_magnitude(record_tap2[scan_code])
+                        : load_carry ? carry_tap2 : 6'sd0;
+  assign lms_load_tap3  = load_record ? from_sign_magnitude(record_tap3[scan_code])
+                        : load_carry ? carry_tap3 : 6'sd0;
   assign lms_start      = (entering && next_state == TRACK) || readapt_turn || check_turn;
 
   // The last word clock of each phase takes no vote, so a record holds the
@@ -225,6 +285,7 @@ module sequencer #(
     if (!rst_n) begin
       state         <= RESET;
       count         <= '0;
+      wait_over     <= 1'b0;
       adapting      <= 1'b0;
       checking      <= 1'b0;
       code          <= '0;
@@ -234,6 +295,11 @@ module sequencer #(
       carry_tap2    <= '0;
       carry_tap3    <= '0;
       scan          <= '0;
+      scan_code     <= '0;
+      fetched_code      <= '0;
+      fetched_level     <= '0;
+      fetched_magnitude <= '0;
+      fetched_eligible  <= 1'b0;
       bound_found   <= 1'b0;
       bound_code    <= '0;
       bound_level   <= '0;
@@ -256,8 +322,9 @@ module sequencer #(
     end else begin
       state <= next_state;
 
-      if (entering || readapt_turn || check_turn) count <= '0;
-      else if (count != 16'hffff) count <= count + 16'd1;
+      if (restart_count) count <= '0;
+      else count <= count_next;
+      wait_over <= wait_over_next;
 
       // Flags
       if (state == RESET) begin
@@ -290,11 +357,11 @@ module sequencer #(
         end
       end
       if (state == SWEEP_SETTLE && entering) signal_found <= level >= min_level;
-      if (state == SWEEP_ADAPT && entering && next_state != IDLE && next_state != RESET) begin
+      if (record_turn) begin
         record_level[code] <= level;
-        record_tap1[code]  <= tap1;
-        record_tap2[code]  <= tap2;
-        record_tap3[code]  <= tap3;
+        record_tap1[code]  <= tap1_coded;
+        record_tap2[code]  <= tap2_coded;
+        record_tap3[code]  <= tap3_coded;
         eligible[code]     <= code_eligible;
         full_scale[code]   <= code_full_scale;
       end
@@ -302,35 +369,45 @@ module sequencer #(
       // Choice
       if (entering && next_state == CHOOSE) begin
         scan        <= '0;
+        scan_code   <= '0;
         bound_found <= 1'b0;
         any_found   <= 1'b0;
-      end else if (state == CHOOSE && !scan[4]) begin
-        scan <= scan + 5'd1;
-        if (eligible[scan_code]) begin
-          if (scan_magnitude <= tap1_bound
-              && (!bound_found || record_level[scan_code] > bound_level)) begin
+      end else if (state == CHOOSE && scan == 5'd17) begin
+        scan      <= 5'd18;
+        scan_code <= pick;
+      end else if (state == CHOOSE && scan != 5'd18) begin
+        scan      <= scan + 5'd1;
+        scan_code <= scan_code + 4'd1;
+        if (scan != 5'd0 && fetched_eligible) begin
+          if (fetched_magnitude <= tap1_bound
+              && (!bound_found || fetched_level > bound_level)) begin
             bound_found <= 1'b1;
-            bound_code  <= scan_code;
-            bound_level <= record_level[scan_code];
+            bound_code  <= fetched_code;
+            bound_level <= fetched_level;
           end
-          if (!any_found || scan_magnitude < any_magnitude) begin
+          if (!any_found || fetched_magnitude < any_magnitude) begin
             any_found     <= 1'b1;
-            any_code      <= scan_code;
-            any_magnitude <= scan_magnitude;
+            any_code      <= fetched_code;
+            any_magnitude <= fetched_magnitude;
           end
         end
       end
-      if (state == CHOOSE && entering && next_state != IDLE && next_state != RESET) begin
-        kept_code     <= any_found ? pick : 4'd0;
+
+      // Record fetch
+      fetched_code      <= scan_code;
+      fetched_level     <= record_level[scan_code];
+      fetched_magnitude <= scan_magnitude;
+      fetched_eligible  <= eligible[scan_code];
+
+      if (choice_turn) begin
+        kept_code     <= any_found ? scan_code : 4'd0;
         no_code       <= any_found && !bound_found;
         none_eligible <= !any_found;
       end
 
       // Phases
-      if (entering) adapting <= 1'b0;
-      else if (readapt_turn) adapting <= 1'b1;
-      if (entering) checking <= 1'b0;
-      else if (check_turn) checking <= 1'b1;
+      adapting <= adapting_next;
+      checking <= checking_next;
 
       // Track
       if (entering && next_state == TRACK) locked_once <= 1'b0;

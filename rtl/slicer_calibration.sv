@@ -21,7 +21,16 @@ module slicer_calibration #(
 );
 
   localparam logic signed [7:0] TRIM_TOP = 8'sd127;
-  localparam logic [2:0]        SETTLE   = 3'(SETTLE_WORDS);
+  localparam logic [3:0]        SETTLE   = 4'(SETTLE_WORDS + 1);  // words skipped, the staged one too
+
+  // Popcount as a balanced adder tree, three adders deep
+  function automatic logic [3:0] count_ones(input logic [7:0] bits);
+    logic [3:0][1:0] pairs;
+    logic [1:0][2:0] quads;
+    for (int i = 0; i < 4; i++) pairs[i] = {1'b0, bits[2*i]} + {1'b0, bits[2*i+1]};
+    for (int i = 0; i < 2; i++) quads[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i+1]};
+    return {1'b0, quads[0]} + {1'b0, quads[1]};
+  endfunction
 
   // SLICER UNDER TRIM
   logic [1:0] slicer;  // data even, data odd, error even, error odd
@@ -41,9 +50,21 @@ module slicer_calibration #(
     endcase
   end
 
-  always_comb begin
-    ones = '0;
-    for (int i = 0; i < 8; i++) ones = ones + {3'd0, samples[i]};
+  // COUNT STAGE
+  // The count of each word is registered before it is summed, so the sample
+  // select and popcount take a word clock of their own. The stage adds one
+  // word to the loop, so a step or a change of slicer skips one more word than
+  // SETTLE_WORDS: the staged word was counted on the old trim or slicer.
+  logic ones_valid;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ones       <= '0;
+      ones_valid <= 1'b0;
+    end else begin
+      ones       <= count_ones(samples);
+      ones_valid <= word_valid;
+    end
   end
 
   logic signed [7:0] trim;
@@ -61,7 +82,7 @@ module slicer_calibration #(
   logic signed [11:0] balance;
   logic signed [11:0] balance_sum;
   logic [7:0]         window;
-  logic [2:0]         settle;
+  logic [3:0]         settle;
   logic [15:0]        elapsed;
   logic               stepped;    // at least one step taken on this slicer
   logic               last_up;
@@ -112,12 +133,12 @@ module slicer_calibration #(
       elapsed <= elapsed + 16'd1;
       if (({1'b0, elapsed} + 17'd1) >= {1'b0, cal_timeout}) timed_out <= 1'b1;
 
-      if (word_valid && settle != 3'd0) begin
-        settle <= settle - 3'd1;
-      end else if (word_valid && !window_end) begin
+      if (ones_valid && settle != 4'd0) begin
+        settle <= settle - 4'd1;
+      end else if (ones_valid && !window_end) begin
         balance <= balance_sum;
         window  <= window + 8'd1;
-      end else if (word_valid) begin
+      end else if (ones_valid) begin
         balance <= '0;
         window  <= '0;
         settle  <= SETTLE;
