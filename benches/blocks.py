@@ -53,8 +53,15 @@ STEP_LEVEL = 0.035  # EMF differential, about 20 mV at the summer at code 0
 UNBALANCED = 7.0
 SEARCH_ROUNDS = 7
 SEARCH_WINDOW_PS = 300.0
+# A data decision is read this long after its clock edge. The slicer evaluates for half a period
+# and its latch holds the result until the next edge at 1250 ps. Through the searches at every
+# corner the outputs had settled within 10% of the rail by 530 ps (ss_cold).
+DECISION_READ_PS = 800.0
 SETTLE_CODE = 31
 DESERIALISER_BITS = 24
+# The last word whose first bit was sent is held 9.8 UI after the last bit at the slowest corner
+# (ss_hot), so the run ends 12 UI after it.
+DESERIALISER_TAIL_UI = 12
 
 SLICER_SIDES = {"data_even": ("slice_data_even", "thde"), "data_odd": ("slice_data_odd", "thdo"),
                 "error_even": ("slice_error_even", "thee"), "error_odd": ("slice_error_odd", "theo")}
@@ -409,7 +416,11 @@ def dc_runs(session, folder):
     # (tap code -24 at ss_cold, threshold code 19 at tt). A singular matrix at a sweep point is
     # passed to gmin stepping by ngspice and tolerated here, since every table must be monotonic
     # and agree with the operating point at code 0.
+    # A sweep point that Newton does not reach from its neighbour is solved again from scratch and
+    # then by gmin stepping. Skipping the solve from scratch (noopiter) left every table unchanged
+    # to the last digit at tt and ss_cold and took about a quarter off the sweeps.
     tap_codes, threshold_codes = symmetric(TAP_CODES), symmetric(THRESHOLD_CODES)
+    session.command("option noopiter")
     session.command(f"dc vset_tap -{len(TAP_CODES) - 1} {len(TAP_CODES) - 1} 1 vset_which 1 3 1\n"
                     f"{DIFFERENTIAL}\nwrdata taps.dat even odd v(tap_which) v(tap_index)", tolerated=SWEEP_NOTE)
     taps = read(folder, "taps.dat", ["even", "odd", "v(tap_which)", "v(tap_index)"], scale="v-sweep")
@@ -680,7 +691,7 @@ def search_instants(clocked, vdd, frontend_delay_ps, series=("balanced", "unbala
     edge_even = SEARCH_EDGE_PS * 1e-12
     edge_odd = edge_even + UI_PS * 1e-12
     stop = edge_odd + 1.6e-9
-    read_after = 1.1e-9
+    read_after = DECISION_READ_PS * 1e-12
 
     clocked.emf([(0.0, 0.0)])
     first = clocked.run(stop)
@@ -810,13 +821,15 @@ def tap_settling(clocked, vdd, instants):
     change = SEARCH_EDGE_PS * 1e-12
     fractions = {}
     # Taps 1 and 3 follow the odd data slicer, tap 2 the even one. Tap 3 passes the latch at the
-    # even edge after the odd decision and is used one period later.
-    for tap, prefix, half in ((1, "thdo", "odd"), (2, "thde", "even"), (3, "thdo", "odd")):
+    # even edge after the odd decision and is used one period later, so its run is a period longer.
+    # The decisions came at the first or second instant after the change at every corner, and the
+    # last read fell at least 0.7 ns before the end of each run (ss_cold).
+    for tap, prefix, half, periods in ((1, "thdo", "odd", 5), (2, "thde", "even", 5), (3, "thdo", "odd", 6)):
         changes = {f"{prefix}_b{n}": [(0.0, 1)] for n in range(7)}
         changes[f"{prefix}_sign"] = [(0.0, 0), (change, 1)]
         changes |= {f"tap{tap}_b{n}": [(0.0, 1)] for n in range(5)}
         clocked.codes(changes)
-        wave = clocked.run(change + 6 * period)
+        wave = clocked.run(change + periods * period)
         rises = [t for t in measure.crossings(wave["time"], wave[f"data_{half}"], vdd / 2) if t > change]
         if not rises:
             raise BlockError(f"the {half} data slicer never turned to 1 for tap {tap}")
@@ -850,7 +863,7 @@ def deserialiser_delay(clocked, vdd, instants, gain, frontend_delay_ps):
                 [(edge(k), level if bit else -level) for k, bit in enumerate(bits)])
     clocked.session.command(f"alter @vreset[pwl] = [ 0 0 {release:.6g} 0 {release + 60e-12:.6g} {vdd} ]")
     extra = [f"data{n}" for n in range(8)] + ["clk200"]
-    wave = clocked.run(first + (DESERIALISER_BITS + 16) * ui, extra)
+    wave = clocked.run(first + (DESERIALISER_BITS + DESERIALISER_TAIL_UI) * ui, extra)
     clocked.session.command("alter @vreset[pwl] = [ 0 0 1 0 ]")
     clocked.emf([(0.0, 0.0)])
 
@@ -919,9 +932,12 @@ def characterise(header, netlist, corner, vdd, folder):
     static |= pulse_runs(open_session, folder, vdd)
     # Every transient solves its own operating point. Guesses for every node, from one operating
     # point of the clocked deck itself, let it converge without gmin stepping each time.
+    # This operating point has guesses for only part of the nodes. Skipping the direct attempt from
+    # them (noopiter) halved its time at tt and left every node voltage unchanged.
     deck, pins = clocked_deck(header, netlist, corner, vdd, folder, nodeset=static["operating_point"])
     session = Session(deck, folder)
     try:
+        session.command("option noopiter")
         point = session.values("op\nprint all")
     finally:
         session.close()

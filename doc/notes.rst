@@ -313,6 +313,29 @@ Lane bench
   same process, after its sources had been altered; the same runs of the lane
   bench passed, and a rerun passed. Each pulse path now runs in a process of
   its own.
+- Most DC sweep points failed to converge from their neighbour, and ngspice
+  then tried a solve from scratch, which never converged, before gmin
+  stepping. ``option noopiter`` skips that attempt. The tables are
+  bit-identical and the sweeps about a quarter faster.
+- The clocked deck's first operating point, with guesses for only part of
+  the nodes, took 15 s at tt. With ``noopiter`` it takes 7 s and every node
+  voltage is the same.
+- Search decisions were read 1.1 ns after the clock edge, although the
+  outputs settle by 530 ps at ss_cold. They are read at 800 ps now, with the
+  same bisection. Tap settling for taps 1 and 2 and the deserialiser run's
+  tail were shortened in the same way. The model bench took 14% less CPU at
+  tt and 11% less at ss_cold, with its parameter file unchanged.
+- The tt training sits on a tie between equaliser codes 12 (level 42) and 11
+  (level 41). Pulse records scaled by 1.0001, or offsets moved by 16 µV,
+  flip it, which moves the instant by 2.1 ps and the eye by 1.2%. Any change
+  to the block runs shows up there first.
+- A ±6 mV offset staircase instead of ±8 mV moved the ss_cold odd offset by
+  2.1 mV, because the pick of fewest contradictions fell in another gap. The
+  staircase stays at ±8 mV.
+- The pad-referred front-end records carry about 1 mV rms of step-size
+  error: a 20 ps ceiling against 10 ps gives 0.93 mV rms. Forced time points
+  after each step with a 200 ps ceiling ran 3.5 times faster but moved them
+  by 0.9 mV rms, so they are not used.
 - The first lane runs outside signoff left out signoff's ngspice start-up
   file. Without its compatibility mode (hsa) the tt eyes came out 272 / 292
   mV against 283 / 291 mV, and the 1.6 Vppd eyes 521 / 555 mV. Runs outside
