@@ -27,25 +27,9 @@ module lms #(
   localparam logic signed [5:0] TAP_TOP = 6'sd31;
   localparam logic [3:0]        SETTLE  = 4'(SETTLE_WORDS + 1);  // words skipped, the staged one too
 
-  // Popcount as a balanced adder tree, four adders deep. Synthesis does not
-  // rebalance a chain of sixteen additions.
-  function automatic logic [4:0] count_ones(input logic [15:0] bits);
-    logic [7:0][1:0] pairs;
-    logic [3:0][2:0] quads;
-    logic [1:0][3:0] octets;
-    for (int i = 0; i < 8; i++) pairs[i] = {1'b0, bits[2*i]} + {1'b0, bits[2*i+1]};
-    for (int i = 0; i < 4; i++) quads[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i+1]};
-    for (int i = 0; i < 2; i++) octets[i] = {1'b0, quads[2*i]} + {1'b0, quads[2*i+1]};
-    return {1'b0, octets[0]} + {1'b0, octets[1]};
-  endfunction
-
   // Votes of one word: +1 for each agreeing pair, -1 for each other, on data-1 bits only.
-  function automatic logic signed [6:0] word_vote(input logic [15:0] data, input logic [15:0] agree);
-    logic [5:0] agreeing;
-    logic [5:0] ones;
-    agreeing = {count_ones(data & agree), 1'b0};
-    ones     = {1'b0, count_ones(data)};
-    return $signed({1'b0, agreeing}) - $signed({1'b0, ones});
+  function automatic logic signed [6:0] word_vote(input logic [4:0] agreeing, input logic [4:0] ones);
+    return $signed({1'b0, agreeing, 1'b0}) - $signed({2'b0, ones});
   endfunction
 
   function automatic logic signed [5:0] tap_step(input logic signed [5:0] tap, input logic signed [12:0] vote);
@@ -83,6 +67,18 @@ module lms #(
   logic [4:0]        ones_word;
   logic              vote_valid;
 
+  logic [4:0] ones_now;
+  logic [4:0] level_agree;
+  logic [4:0] tap1_agree;
+  logic [4:0] tap2_agree;
+  logic [4:0] tap3_agree;
+
+  popcount count_data  (.bits(word_data),                           .count(ones_now));
+  popcount count_level (.bits(word_data & word_error),              .count(level_agree));
+  popcount count_tap1  (.bits(word_data & ~(word_error ^ late1)),   .count(tap1_agree));
+  popcount count_tap2  (.bits(word_data & ~(word_error ^ late2)),   .count(tap2_agree));
+  popcount count_tap3  (.bits(word_data & ~(word_error ^ late3)),   .count(tap3_agree));
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       level_word <= '0;
@@ -92,11 +88,11 @@ module lms #(
       ones_word  <= '0;
       vote_valid <= 1'b0;
     end else begin
-      level_word <= word_vote(word_data, word_error);
-      tap1_word  <= word_vote(word_data, ~(word_error ^ late1));
-      tap2_word  <= word_vote(word_data, ~(word_error ^ late2));
-      tap3_word  <= word_vote(word_data, ~(word_error ^ late3));
-      ones_word  <= count_ones(word_data);
+      level_word <= word_vote(level_agree, ones_now);
+      tap1_word  <= word_vote(tap1_agree, ones_now);
+      tap2_word  <= word_vote(tap2_agree, ones_now);
+      tap3_word  <= word_vote(tap3_agree, ones_now);
+      ones_word  <= ones_now;
       vote_valid <= word_valid;
     end
   end

@@ -22,18 +22,6 @@ module prbs_checker (
     return bits;
   endfunction
 
-  // Popcount as a balanced adder tree, four adders deep. Synthesis does not
-  // rebalance a chain of sixteen additions.
-  function automatic logic [4:0] count_ones(input logic [15:0] bits);
-    logic [7:0][1:0] pairs;
-    logic [3:0][2:0] quads;
-    logic [1:0][3:0] octets;
-    for (int i = 0; i < 8; i++) pairs[i] = {1'b0, bits[2*i]} + {1'b0, bits[2*i+1]};
-    for (int i = 0; i < 4; i++) quads[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i+1]};
-    for (int i = 0; i < 2; i++) octets[i] = {1'b0, quads[2*i]} + {1'b0, quads[2*i+1]};
-    return {1'b0, octets[0]} + {1'b0, octets[1]};
-  endfunction
-
   // SEED AND PREDICTION
   logic        seeded;
   logic [6:0]  history;
@@ -49,8 +37,9 @@ module prbs_checker (
   assign expected   = predict(history);
   assign seed_check = 9'(predict(word_data[6:0]));
   assign seed_ok    = word_data[6:0] != 7'd0 && seed_check == word_data[15:7];
-  assign errors     = count_ones(expected ^ word_data);
   assign count_sum  = {1'b0, error_count} + {12'd0, counted};
+
+  popcount count_errors (.bits(expected ^ word_data), .count(errors));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -23,19 +23,13 @@ module slicer_calibration #(
   localparam logic signed [7:0] TRIM_TOP = 8'sd127;
   localparam logic [3:0]        SETTLE   = 4'(SETTLE_WORDS + 1);  // words skipped, the staged one too
 
-  // Popcount as a balanced adder tree, three adders deep
-  function automatic logic [3:0] count_ones(input logic [7:0] bits);
-    logic [3:0][1:0] pairs;
-    logic [1:0][2:0] quads;
-    for (int i = 0; i < 4; i++) pairs[i] = {1'b0, bits[2*i]} + {1'b0, bits[2*i+1]};
-    for (int i = 0; i < 2; i++) quads[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i+1]};
-    return {1'b0, quads[0]} + {1'b0, quads[1]};
-  endfunction
-
   // SLICER UNDER TRIM
   logic [1:0] slicer;  // data even, data odd, error even, error odd
   logic [7:0] samples;
   logic [3:0] ones;
+  logic [4:0] sample_ones;
+
+  popcount count_samples (.bits({8'd0, samples}), .count(sample_ones));
 
   always_comb begin
     case (slicer)
@@ -62,7 +56,7 @@ module slicer_calibration #(
       ones       <= '0;
       ones_valid <= 1'b0;
     end else begin
-      ones       <= count_ones(samples);
+      ones       <= 4'(sample_ones);
       ones_valid <= word_valid;
     end
   end
