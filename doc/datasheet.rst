@@ -117,10 +117,9 @@ Results
 
 "From" names the source of each figure. The figures are the worst over the
 runs at each corner of ``signoff run signoff/lane.toml`` in CI on commit
-243a364, with the slicer offset the worst of 30 fixed-seed mismatch samples.
-An empty cell is a corner that the row does not name, and "not run" a row
-whose bench CI does not run. The flow rows come from ``make flow``, reported
-under Logic implementation.
+73c438a, with the slicer offset the worst of 30 fixed-seed mismatch samples.
+An empty cell is a corner that the row does not name. The flow rows come from
+the bench ``flow`` in the same run, reported under Logic implementation.
 
 The lane runs send 180 bits (16 of preamble, 127 compared and 37 for the
 pipeline). Such a short run shows the eye and the decisions, and proves no
@@ -222,15 +221,15 @@ Logic implementation
 --------------------
 
 The training logic goes through the kit's stock OpenROAD flow on sky130hd
-(``make flow``, two threads), with slow (ss_100C_1v60) and fast
-(ff_n40C_1v95) Liberty, clk100 generated from clk200 with the divider delay as
-source latency, and a 5% derate. One run gave 7,380 cells in 82,379 µm² on a
-401 µm square die, no detailed-router violation, and 0.11 ns of hold slack,
-but -2.37 ns of setup slack at the slow corner. The word-clock loops of the
-LMS, the slicer calibration and the sequencer each compute a whole update in
-one 10 ns cycle, 20 to 25 gate levels at the slow corner, and need a pipeline
-stage each. The flow took 30 minutes of wall time and about 50 CPU minutes,
-so CI does not run it, and the three flow rows are open.
+(``make flow`` and the bench ``flow``, two threads), with slow (ss_100C_1v60)
+and fast (ff_n40C_1v95) Liberty, clk100 generated from clk200 with the divider
+delay as source latency, and a 5% derate. In CI on commit 73c438a it gave
+6,778 cells in 71,703 µm², 0.42 ns of setup slack and 0.06 ns of hold slack
+over both corners, and no detailed-router violation. The word-clock loops of
+the LMS, the slicer calibration, the sequencer and the PRBS checker each
+carry a register stage, and the register read is a one-hot AND-OR. The flow
+took 18.5 minutes of wall time and 32 CPU minutes, 20 of them in detailed
+routing.
 
 Figures
 -------
@@ -258,16 +257,12 @@ Figures
 Not met and not run
 -------------------
 
-- Setup of the training logic after the OpenROAD flow misses by 2.37 ns at
-  the slow corner (rows flow_setup, flow_hold and flow_violations are open;
-  the flow's hold slack of 0.11 ns and its clean route come from the same
-  run, which CI does not repeat because it takes about 50 CPU minutes).
-- Each decision of the slicer offset bench starts with the slicer's held
-  output undefined, which moves the slicer input by about 3.6 mV through the
-  tap-2 pair. The offset row is met, but part of its worst residual may
-  come from that start.
-- The lane was not run with a 1.6 Vppd EMF. The compression row holds the
-  front end at that swing at every corner.
+- CI took 43 minutes of wall time on 8 cores and 217 CPU minutes, against
+  30 minutes and 150 CPU minutes. The block runs of the model and lane
+  benches (about 7.5 CPU minutes each, twelve times with the planted model
+  fault) and the flow's detailed routing (20 CPU minutes) hold most of it.
+- The lane ran once at an EMF of 1.6 Vppd, at tt only (0 errors in 127 bits,
+  eyes 544 / 581 mV).
 - The peaking rows were not run at ss_cold on the extracted equaliser; they
   are judged at tt.
 - Only the equaliser is drawn. Every other block is simulated on its

@@ -88,8 +88,9 @@ will bring that test.
      - ``model_eye_even`` and ``model_eye_odd`` on the model bench at every
        corner, moved by the planted tap DAC fault. The eye is taken with the
        sent bits fed to the taps, so a DFE that feeds itself reads shut: under
-       the fault it is -346, -354, -382 and -153 mV at tt, ss_hot, ss_cold and
-       ff_cold (``signoff sim`` of bench ``model`` on a patched copy). A
+       the fault it is -424 to -117 mV over the four corners (CI of 73c438a).
+       The fault is the only one in the lane configuration beside the logic's,
+       so signoff gives its four model runs four cores. A
        failed training prints its figures, and ``model_trained`` holds the
        training itself at every corner. CI prints the wall time of each part.
    * - R9

@@ -473,7 +473,7 @@ Verification
      - No warning with -Wall
    * - Yosys synthesis with read_slang
      - ``make rtl-synth``
-     - 6620 generic cells, of which 1081 flops
+     - 6609 generic cells, of which 1081 flops
    * - Reset test, Icarus
      - ``make reset-test``
      - reset_unknowns = 0 over 88 output bits and all 64 read addresses
@@ -481,9 +481,9 @@ Verification
      - ``make reset-test``
      - skew_mismatches = 0 over 400 words in 10 cases against the reference
    * - Stock ORFS flow on sky130hd, slow and fast corners, 5% derate
-     - ``make flow``
-     - Setup slack 0.38 ns and hold slack 0.12 ns, no detailed-router
-       violation, 6674 cells
+     - ``make flow``, bench ``flow`` in CI
+     - Setup slack 0.42 ns and hold slack 0.06 ns, no detailed-router
+       violation, 6,778 cells in 71,703 µm² (CI of 73c438a)
 
 The reset test releases reset, reads every register address, asserts reset
 again in the middle of training and checks every output bit for X or Z

@@ -2,7 +2,7 @@
 
 paceq is a 1.6 Gb/s NRZ receive lane for the host-side electrical input of an optical module's retimer, on SKY130 at 1.8 V. A partial analog equaliser (a second-order bandpass beside a unity feedforward path, 4-bit gain) holds the first precursor down and removes most of the postcursor, and a 3-tap half-rate DFE removes the rest. StrongARM data and error slicers with trim DACs feed a 2:8 deserialiser that makes its own divided clocks. SystemVerilog logic calibrates the slicers, sweeps the equaliser code and adapts the taps and the error level by sign-sign LMS. A bit-by-bit C++17 link model runs that logic, Verilated, on parameters measured from transistor block runs at each corner, and the transistor lane then runs with the codes that the logic found and the sampling phase that the model found. The half-rate clocks come from the bench until an on-chip CDR replaces them.
 
-Every block of the data path is a hand-written transistor subcircuit in `cells/`, one block a file, on the kit's devices. The lane holds 973 MOS devices. The equaliser is drawn (`layout/equaliser.py`), and every lane row simulates its extracted netlist. The product also carries an IBIS file (`ibis/paceq_rx.ibs`) and an AMI library built from the link model's core (`libpaceq_rx.so` with `ibis/paceq_rx.ami`). The logic goes through the kit's OpenROAD flow by `make flow`, which does not yet meet setup at the slow corner; `doc/datasheet.rst` is the datasheet.
+Every block of the data path is a hand-written transistor subcircuit in `cells/`, one block a file, on the kit's devices. The lane holds 973 MOS devices. The equaliser is drawn (`layout/equaliser.py`), and every lane row simulates its extracted netlist. The product also carries an IBIS file (`ibis/paceq_rx.ibs`) and an AMI library built from the link model's core (`libpaceq_rx.so` with `ibis/paceq_rx.ami`). The logic goes through the kit's stock OpenROAD flow (`make flow`, and the sign-off bench `flow`) and meets setup and hold at its slow and fast corners; `doc/datasheet.rst` is the datasheet.
 
 ## Block diagram
 
@@ -20,45 +20,48 @@ Tap 1 of each summer is the other half's slicer latch, tap 2 its own half's, and
 
 Transistor figures are from ngspice runs with the equaliser extracted from its layout (capacitance only) and every other block on its schematic, with junction areas and estimated wire loads. Model figures come from the link model on parameters from the same block runs at the same corner. The lane runs send 180 bits (16 preamble, 127 compared, 37 for the pipeline). A short run proves no low error rate, and ngspice's devices are silent in transient.
 
-Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a fresh clone of commit 243a364 (the commit after it changes only documents, figures and the pending list), every bench at the corners its row names. "bench C" is a design run `signoff sim signoff/lane.toml BENCH --corner C` on the same cells, for corners that CI does not run.
+Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a fresh clone of commit 73c438a (the commit after it changes only documents and the pending list), every bench at the corners its row names. "bench C" is a design run `signoff sim signoff/lane.toml BENCH --corner C` on the same cells, for corners that CI does not run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source and run |
 |---|---|---|---|---|---|---|
 | PRBS7 errors in 127 compared bits | 0 | 0 | 0 | 0 | 0 | transistors, CI |
-| Summer eye even / odd at the sampling instant (mV) | at least 50 at ss_hot and ss_cold | 283 / 291 | 335 / 318 | 415 / 479 | 239 / 260 | transistors, CI (lane bench) |
+| Summer eye even / odd at the sampling instant (mV) | at least 50 at ss_hot and ss_cold | 285 / 301 | 343 / 334 | 425 / 478 | 243 / 247 | transistors, CI (lane bench) |
 | Training reaches tracking in the model | yes (project) | yes | yes | yes | yes | model with the RTL, CI |
-| Model eye, both summers, taps fed the sent bits (mV) | at least 50 (project) | 309 | 322 | 438 | 277 | model, CI |
-| Model eye against the transistor eye (%) | at most 20 | 9.3 | 9.6 | 5.6 | 15.8 | model and transistors, CI |
-| AMI eye height against the transistor eye (%) | at most 20 at tt, ss_hot, ss_cold | 11.5 | 15.0 | 8.6 | | AMI library with its shipped data and transistors, CI |
-| AMI eye width against the transistor eye (%) | at most 20 at tt, ss_hot, ss_cold | 7.2 | 3.9 | 7.9 | | AMI library with its shipped data and transistors, CI |
-| Model instant from the transistor eye centre (UI) | at most 0.1 (project) | 0.038 | 0.035 | 0.030 | 0.034 | model and transistors, CI |
+| Model eye, both summers, taps fed the sent bits (mV) | at least 50 (project) | 317 | 333 | 458 | 272 | model, CI |
+| Model eye against the transistor eye (%) | at most 20 | 11.3 | 10.3 | 7.8 | 13.9 | model and transistors, CI |
+| AMI eye height against the transistor eye (%) | at most 20 at tt, ss_hot, ss_cold | 13.4 | 13.7 | 8.4 | | AMI library with its shipped data and transistors, CI |
+| AMI eye width against the transistor eye (%) | at most 20 at tt, ss_hot, ss_cold | 5.0 | 5.9 | 8.2 | | AMI library with its shipped data and transistors, CI |
+| Model instant from the transistor eye centre (UI) | at most 0.1 (project) | 0.041 | 0.027 | 0.025 | 0.037 | model and transistors, CI |
 | Latency, pad to 16-bit word (word clocks) | at most 5 | 1.87 | 1.89 | 1.88 | 1.86 | model with the RTL, CI |
-| Energy (pJ/bit) | at most 30 at tt | 9.62 | 8.70 | 8.49 | 10.74 | transistors, CI (lane bench) |
+| Energy (pJ/bit) | at most 30 at tt | 9.63 | 8.69 | 8.50 | 10.74 | transistors, CI (lane bench) |
 | Peaking at 800 MHz, code 15 (dB) | at least 7 at tt | 8.63 | 8.32 | | 8.29 | extracted equaliser, CI at tt (both configurations), bench C |
 | Peaking at 800 MHz, code 0 (dB) | at most 1 at tt | 0.27 | 0.65 | | 0.04 | extracted equaliser, CI at tt, bench C |
 | SDD11, 10 to 800 MHz (dB) | at most -12 | -18.4 | -15.7 | -16.4 | -18.9 | transistors, CI |
-| Slicer offset after trim, worst of 30 samples (mV) | at most 12 | 5.75 | 9.75 | 7.75 | 11.25 | transistors, CI |
+| Slicer offset after trim, worst of 30 samples (mV) | at most 12 | 8.75 | 9.25 | 10.0 | 8.25 | transistors, CI (mean over a previous decision of 0 and of 1) |
 | Tap-one loop (ps) | at most 625 at ss_hot and ss_cold | | 337 | 359 | | transistors, CI |
-| Taps 2 and 3 settled at the sample (%) | at least 90 at ss_hot and ss_cold (project) | | 99.8 / 99.9 | 99.9 / 100.5 | | transistors, CI |
+| Taps 2 and 3 settled at the sample (%) | at least 90 at ss_hot and ss_cold (project) | | 99.8 / 99.9 | 100.0 / 100.5 | | transistors, CI |
+| Tap 1 at full scale against the postcursor (mV) | at least 60 at ss_hot, ss_cold, ff_cold (project) | | 73.6 | 68.0 | 79.2 | transistors, CI |
 | Taps 2 and 3 held after the sample (ps) | at least 50 at ff_cold (project) | | | | 106 / 110 | transistors, CI |
-| Pad differential before the preamble (mV) | at most 2 (project) | 0.0020 | 0.0012 | 0.0012 | 0.0058 | transistors, CI |
+| Pad differential before the preamble (mV) | at most 2 (project) | 0.0006 | 0.0013 | 0.0005 | 0.0012 | transistors, CI |
 | Summer input with cal and PRBS (mV) | at most 1 (project) | 0.39 | 0.42 | 0.39 | 0.35 | transistors, CI |
 | Settling after cal is released (ns) | at most 80 (project) | 33.9 | 29.8 | 27.0 | 31.3 | transistors, CI |
 | Summer compression at an EMF of 1.6 Vppd (dB) | at most 1 (project) | 0.56 | 0.64 | 0.55 | 0.66 | transistors, CI |
 | Least margin above saturation, tails and mirrors (mV) | at least 50 (project) | 221 | 106 | 134 | 330 | transistors, CI |
 | IBIS impedance against the return_loss circuit (%) | at most 1 (project) | 0.0003 | 0.0005 | | 0.0001 | IBIS file and transistors, CI |
 | Logic bench failures / cases, reset unknowns, skew mismatches | 0 / at least 4, 0, 0 | 0 / 10, 0, 0 | | | | model with the RTL and Icarus, CI |
-| Logic after the flow: setup / hold slack (ns), route violations | at least 0 / at least 0, 0 | -2.37 / 0.11, 0 | | | | `make flow` (slow and fast Liberty corners), not CI; setup not met |
-| Trained code and taps 1 / 2 / 3 | | 14, 1 / -15 / -8 | 11, 16 / -15 / -11 | 14, -5 / -29 / -14 | 14, -2 / -7 / -2 | model, CI (lane bench) |
-| Horizontal margin at 1e-12 (UI), stretch | at least 0.3 | 0.76 | 0.72 | 0.75 | 0.77 | model estimate, 2 ps rms jitter and 1 mV rms noise, CI |
+| Logic after the flow: setup / hold slack (ns), route violations | at least 0 / at least 0, 0 | 0.42 / 0.06, 0 | | | | OpenROAD flow, slow and fast Liberty corners, CI |
+| Trained code and taps 1 / 2 / 3 | | 12, 4 / -13 / -5 | 14, 11 / -19 / -11 | 15, -5 / -27 / -13 | 10, 3 / -6 / -1 | model, CI (lane bench) |
+| Horizontal margin at 1e-12 (UI), stretch | at least 0.3 | 0.77 | 0.71 | 0.74 | 0.79 | model estimate, 2 ps rms jitter and 1 mV rms noise, CI |
 | log10 BER over the 18 dB channel, stretch | at most -12 | below -100 | below -100 | below -100 | below -100 | model estimate, same noise and jitter, CI |
 
 "Transistors" means every block on its schematic but the equaliser, which is extracted. The peaking rows are judged at tt; the other corners are `signoff sim signoff/equaliser.toml equaliser_ac --corner C` runs on Magic's extracted netlist (no merging or lumping, which moved the tt peaking by 0.004 dB), and ss_cold was not run.
 
 - The equaliser's offset is 1.27 mV σ at its output and 1.57 / 1.63 mV σ at the even / odd slicer input over 30 fixed-seed samples at tt on the extracted equaliser before its coupling was lumped (`make offset-mismatch`), outside calibration. The schematic gave 1.29 and 1.57 mV.
-- CI plants four faults in copies of the project, and each is caught: the bandpass high-pass capacitors drawn at a tenth of their area in schematic and layout (peaking at code 15 falls to 3.2 dB), the level's full-scale flag left out of the logic (the logic bench fails 2 cases), the tap DAC's sign steering wired to the opposite gates (the model eye reads -382 to -153 mV at the four corners), and the MIMs' top-plate vias left out of the layout (LVS fails).
-- The lane costs 1.08 to 1.31 CPU s a bit at the four corners in CI, against a target of 3.
-- A 5 ps step ceiling with the default truncation tolerance moved the 127 eye samples at tt by at most 3.33 mV against the lane's own run, which already forces time points at every sampling instant (`make lane-step-check`, on the schematic equaliser).
+- CI plants four faults in copies of the project, and each is caught. In the equaliser's configuration: the bandpass high-pass capacitors drawn at a tenth of their area in schematic and layout (peaking at code 15 falls to 3.2 dB) and the MIMs' top-plate vias left out of the layout (LVS fails). In the lane's: the level's full-scale flag left out of the logic (the logic bench fails 2 cases) and the tap DAC's sign steering wired to the opposite gates (the model eye reads -424 to -117 mV at the four corners).
+- The lane costs 1.26 to 1.58 CPU s a bit at the four corners in CI, against a target of 3.
+- The slicer offset is found as the logic's trim walk finds it: from code 0, each decision after the one before, and the residual after a previous decision of 0 and of 1. Tap 2 adapts to their difference (up to 12 mV at the corners), so the row holds their mean.
+- One lane run at tt with an EMF of 1.6 Vppd (`make lane-large-swing`, design review L3) made no error in 127 bits, with summer eyes of 544 / 581 mV and the main cursor 0.28 dB compressed (design notes, Large swing).
+- A 5 ps step ceiling with the default truncation tolerance moved the 127 eye samples at tt by at most 3.33 mV against the lane's own run, which already forces time points at every sampling instant (`make lane-step-check`, on the schematic equaliser, run without the kit's compatibility mode that CI uses; not rerun since).
 
 ## Equaliser layout
 
@@ -69,17 +72,17 @@ The equaliser is drawn by one klayout.db script (`make layout`), with both halve
 | Peaking at code 15, tt (dB) | 9.22 | 8.63 | bench tt `--schematic`, CI |
 | Peaking at code 0, tt (dB) | -0.11 | 0.27 | bench tt `--schematic`, CI |
 | SDD11 at tt / ss_hot / ss_cold / ff_cold (dB) | -19.3 / -16.2 / -17.0 / -19.7 | -18.4 / -15.7 / -16.4 / -18.9 | bench C `--schematic`, CI |
-| Summer eye even / odd at ss_hot (mV) | 350 / 349 | 335 / 318 | CI of the schematic lane, CI |
-| Summer eye even / odd at ss_cold (mV) | 427 / 482 | 415 / 479 | CI of the schematic lane, CI |
+| Summer eye even / odd at ss_hot (mV) | 350 / 349 | 343 / 334 | CI of the schematic lane, CI |
+| Summer eye even / odd at ss_cold (mV) | 427 / 482 | 425 / 478 | CI of the schematic lane, CI |
 | Summer input with cal and PRBS, worst (mV) | 0.0019 | 0.42 | CI of the schematic lane, CI |
 
-The schematic-lane eyes are those of the CI run before the layout (schematic with estimated wire loads). The eyes at ss_hot lost 15 and 31 mV, within their margin; the cal leakage rose through about 5 fF from each sum node to its output, and is within its row. `doc/notes.rst` keeps each DRC and LVS failure met on the way.
+The schematic-lane eyes are those of the CI run before the layout (schematic with estimated wire loads); the extracted column is this README's CI, whose logic carries the pipeline stages of the flow and trains to other codes at tt and ss_hot. On the first extracted CI (243a364, same logic as the schematic run) the eyes at ss_hot lost 15 and 31 mV, within their margin; the cal leakage rose through about 5 fF from each sum node to its output, and is within its row. `doc/notes.rst` keeps each DRC and LVS failure met on the way.
 
 ## Models and logic
 
 - `ibis/paceq_rx.ibs` (made by `make ibis`) has one Input model with C_comp and clamps at tt (typ), ss_hot (min) and ff_cold (max); C_comp is 957 fF at tt, the whole input with the equaliser behind the pads. It parses in pyibis-ami's parser; no syntax checker of the IBIS committee is available here.
 - `make ami` builds `libpaceq_rx.so` with `paceq_rx.ami` and the shipped data of four corners (`make ami-params`). pyibis-ami 10.0.0 loads it, runs AMI_Init and one GetWave over a whole wave, and reads the clock times back.
-- `make flow` takes the logic through the stock OpenROAD flow on sky130hd: 7,380 cells in 82,379 µm², 30 minutes of wall time and about 50 CPU minutes on two threads. Setup misses by 2.37 ns at the slow corner (see `signoff/pending`), and the flow is too long for CI.
+- `make flow` and the bench `flow` take the logic through the stock OpenROAD flow on sky130hd. In CI it gave 6,778 cells in 71,703 µm², 0.42 ns of setup and 0.06 ns of hold slack over the slow and fast corners and no route violation, in 18.5 minutes of wall time and 32 CPU minutes on two threads, most of it in detailed routing.
 - `doc/datasheet.rst` is the datasheet.
 
 Plots: the channel's loss against its formula (`doc/figures/channel_loss.png`), the summer eyes of the CI lane runs at ss_hot and ss_cold (`doc/figures/lane_eye_ss_hot.png`, `lane_eye_ss_cold.png`, by `benches/eye_plot.py`), the model's bathtub at tt (`doc/figures/bathtub_tt.png`, `make bathtub`), the training trace of the model at tt (`doc/figures/training_trace.png`, `make trace`) and the equaliser's layout (`doc/figures/equaliser_layout.png`, `make layout-figure`).
@@ -95,7 +98,11 @@ make test      # runs the tests of the measurement code, the channel, the model 
 
 `make setup` installs what they use (`.ci/install`). `make signoff` runs `signoff run` on `signoff/equaliser.toml` (the drawn equaliser alone) and on `signoff/lane.toml` (every bench at every corner).
 
-The project needs the `signoff` command, which is installed on its machines and judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. `signoff run signoff/lane.toml --release` has not been run yet: with the flow's rows open its verdict can only be SIGNOFF FAIL.
+The project needs the `signoff` command, which is installed on its machines and judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+CI (`.ci/run` on a fresh clone of 73c438a, empty HOME) ended in `SIGNOFF PASS equaliser` and `SIGNOFF PASS lane`, with every row of both configurations met and all four faults caught. It took 43 minutes of wall time and 217 CPU minutes on 8 cores, over its targets of 30 minutes and 150 CPU minutes; `signoff/pending` keeps that open, with its reasons.
+
+`signoff run signoff/lane.toml --release` was run once, on the same clone after CI (44 minutes of wall time). Its last line: `SIGNOFF PASS lane: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 39 of 39, faults 2 of 2, nothing open at the release bars).
 
 ## Documents
 
