@@ -497,14 +497,14 @@ def pulse_runs(open_session, folder, vdd):
     run = path_transient(open_session, folder, vdd, "frontend", emf, slot, stop, FRONTEND_CEILING)
     quiet = path_transient(open_session, folder, vdd, "frontend_rest", [emf[0], (stop, -level)], slot, stop,
                            REST_CEILING)
-    lead = int(FRONTEND_LEAD_PS / STEP_PS)
-    count = lead + int(FRONTEND_LENGTH_PS / STEP_PS)
+    head = int(FRONTEND_LEAD_PS / STEP_PS)
+    count = head + int(FRONTEND_LENGTH_PS / STEP_PS)
     unit_samples = int(round(UI_PS / STEP_PS))
     figures["frontend"] = {summer: [] for summer in ("even", "odd")}
     figures["padfront"] = {summer: [] for summer in ("even", "odd")}
     for c, start in enumerate(steps):
         sign = 1 if c % 2 == 0 else -1
-        instants = [start + (n - lead) * STEP_PS * 1e-12 for n in range(count)]
+        instants = [start + (n - head) * STEP_PS * 1e-12 for n in range(count)]
         rest = start - FRONTEND_LEAD_PS * 1e-12
 
         def unit_step(name):
@@ -514,9 +514,9 @@ def pulse_runs(open_session, folder, vdd):
         pad = unit_step("pad")
         for summer in ("even", "odd"):
             summer_step = unit_step(summer)
-            figures["frontend"][summer].append(measure.step_to_pulse(summer_step, lead, unit_samples, swing))
+            figures["frontend"][summer].append(measure.step_to_pulse(summer_step, head, unit_samples, swing))
             figures["padfront"][summer].append(measure.pad_referred_pulse(summer_step, pad, STEP_PS, UI_PS,
-                                                                          PADFRONT_GUARD_GHZ, lead))
+                                                                          PADFRONT_GUARD_GHZ, head))
     return figures
 
 

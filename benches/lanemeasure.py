@@ -304,18 +304,18 @@ def quiet_record(run, quiet, rest, instants):
     return [value - moved[0] for value in moved[1:]]
 
 
-def step_to_pulse(step, lead, unit_samples, swing):
+def step_to_pulse(step, head, unit_samples, swing):
     """Response to a pulse of one UI and height swing, from the response to a unit step.
 
-    The step record starts lead samples before the step and is zero there. Sample n of the pulse
+    The step record starts head samples before the step and is zero there. Sample n of the pulse
     is n samples after the start of the pulse."""
-    if not 0 <= lead < len(step) or unit_samples <= 0:
-        raise MeasureError("a step record must hold its lead and one sample after it")
+    if not 0 <= head < len(step) or unit_samples <= 0:
+        raise MeasureError("a step record must hold its head and one sample after it")
     before = lambda index: step[index] if index >= 0 else 0.0
-    return [swing * (step[index] - before(index - unit_samples)) for index in range(lead, len(step))]
+    return [swing * (step[index] - before(index - unit_samples)) for index in range(head, len(step))]
 
 
-def pad_referred_pulse(summer_step, pad_step, step_ps, unit_interval_ps, guard_ghz, lead):
+def pad_referred_pulse(summer_step, pad_step, step_ps, unit_interval_ps, guard_ghz, head):
     """Summer response to a rectangular pulse of one UI and 1 V at the pads, from the responses of
     summer and pad to one step of the source in the same run.
 
@@ -324,7 +324,7 @@ def pad_referred_pulse(summer_step, pad_step, step_ps, unit_interval_ps, guard_g
     the quotient is rolled off with a raised cosine to zero at guard_ghz[1], since there the pad's
     spectrum falls towards the nulls of its edge and the quotient holds only the runs' error. The
     roll-off has no phase, so it spreads the pulse's edges to both sides: sample n of the pulse is
-    n - lead samples after the pulse reaches the pads, and the record has the length of the inputs."""
+    n - head samples after the pulse reaches the pads, and the record has the length of the inputs."""
     import numpy
 
     summer, pad = numpy.asarray(summer_step, float), numpy.asarray(pad_step, float)
@@ -338,8 +338,8 @@ def pad_referred_pulse(summer_step, pad_step, step_ps, unit_interval_ps, guard_g
         raise MeasureError("the unit interval must be a whole number of steps")
     if abs(pad[-1]) < 1e-6 or abs(pad[-1] - pad[0]) < 0.5 * numpy.max(numpy.abs(pad - pad[0])):
         raise MeasureError("the pad record holds no settled step")
-    if not 0 <= lead < summer.size:
-        raise MeasureError("the lead must lie inside the record")
+    if not 0 <= head < summer.size:
+        raise MeasureError("the head must lie inside the record")
 
     size = 1 << int(numpy.ceil(numpy.log2(2 * summer.size)))
     frequencies = numpy.fft.rfftfreq(size, step_ps * 1e-12)
@@ -352,7 +352,7 @@ def pad_referred_pulse(summer_step, pad_step, step_ps, unit_interval_ps, guard_g
     window = numpy.where(passed, 0.5 * (1 + numpy.cos(numpy.pi * taper)), 0.0)
     quotient = numpy.zeros_like(summer_spectrum)
     quotient[passed] = summer_spectrum[passed] / pad_spectrum[passed] * window[passed]
-    impulse = numpy.roll(numpy.fft.irfft(quotient, size), lead)[:summer.size]
+    impulse = numpy.roll(numpy.fft.irfft(quotient, size), head)[:summer.size]
     unit_step = numpy.cumsum(impulse)
     return [float(value) for value in step_to_pulse(list(unit_step), 0, round(unit_samples), 1.0)]
 

@@ -50,19 +50,19 @@ long train(Receiver& receiver)
 // The step response from the pad is the sum of the one-UI pulse repeated every UI. Its
 // differences on the tool's grid are the weights of a filter whose step response matches it
 // at every sample, so Init and GetWave apply the same response. A record that starts before
-// the pad's edge is kept whole by delaying the filter by lead samples.
-std::vector<double> pad_weights(const Waveform& pulse, double unit_interval_ps, double sample_ps, long lead)
+// the pad's edge is kept whole by delaying the filter by delay samples.
+std::vector<double> pad_weights(const Waveform& pulse, double unit_interval_ps, double sample_ps, long delay)
 {
     auto step = [&](double time_ps) {
         double sum = 0;
         for (double shifted = time_ps; shifted >= pulse.start_ps; shifted -= unit_interval_ps) sum += pulse.at(shifted);
         return sum;
     };
-    size_t count = static_cast<size_t>(std::ceil((pulse.end_ps() + unit_interval_ps) / sample_ps)) + lead + 1;
+    size_t count = static_cast<size_t>(std::ceil((pulse.end_ps() + unit_interval_ps) / sample_ps)) + delay + 1;
     std::vector<double> weights(count);
     double previous = 0;
     for (size_t n = 0; n < count; ++n) {
-        double value = step((static_cast<long>(n) - lead) * sample_ps);
+        double value = step((static_cast<long>(n) - delay) * sample_ps);
         weights[n] = value - previous;
         previous = value;
     }
@@ -129,7 +129,7 @@ struct Instance {
     Parameters parameters;  // the corner's file, pulses through the given channel
     double sample_ps = 0;
     double trained_instant_ps = 0;  // from the start of the bit at the channel input
-    double instant_ps = 0;          // the same on the output's time axis, after the lead
+    double instant_ps = 0;          // the same on the output's time axis, after the delay
     std::array<std::array<std::vector<double>, code_count>, 2> weights;
     std::unique_ptr<Receiver> receiver;
     bool trained = false;
@@ -182,10 +182,10 @@ void Instance::initialise(double* impulse_matrix, long row_size, long aggressors
     if (sample_ps > ui / 4) throw std::runtime_error("sample interval must be at most a quarter UI");
 
     const double earliest = std::min(0.0, parameters.padfront[even][0].start_ps);
-    const long lead = static_cast<long>(std::ceil(-earliest / sample_ps - 1e-9));
+    const long delay = static_cast<long>(std::ceil(-earliest / sample_ps - 1e-9));
     for (int summer = 0; summer < 2; ++summer)
         for (int code = 0; code < code_count; ++code)
-            weights[summer][code] = pad_weights(parameters.padfront[summer][code], ui, sample_ps, lead);
+            weights[summer][code] = pad_weights(parameters.padfront[summer][code], ui, sample_ps, delay);
 
     // TRAINING PULSES
     std::vector<double> impulse(impulse_matrix, impulse_matrix + row_size);
@@ -212,7 +212,7 @@ void Instance::initialise(double* impulse_matrix, long row_size, long aggressors
     }
     Centre centre = find_centre(parameters, first_settings, peak_ps);
     trained_instant_ps = centre.instant_ps;
-    instant_ps = trained_instant_ps + lead * sample_ps;
+    instant_ps = trained_instant_ps + delay * sample_ps;
 
     receiver.reset(new Receiver(parameters, trained_instant_ps));
     long taken = train(*receiver);

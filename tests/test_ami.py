@@ -303,10 +303,10 @@ def test_init_reproduces_model_pulse(built, tmp_path):
     pulses = records(MODEL_TT.read_text(), "pulse")
     padfront = records(text, "padfront")
     stride = int(round(pulses["step_ps"] / STEP))
-    lead = int(numpy.ceil(-min(0.0, padfront["padfront_start_ps"]) / STEP - 1e-9))
+    delay = int(numpy.ceil(-min(0.0, padfront["padfront_start_ps"]) / STEP - 1e-9))
     start = int(round(pulses["pulse_start_ps"] / STEP))
     model_pulse = pulses[code]
-    ami_aligned = ami_pulse[lead + start::stride][:len(model_pulse)]
+    ami_aligned = ami_pulse[delay + start::stride][:len(model_pulse)]
     peak = numpy.argmax(model_pulse)
     assert ami_aligned[peak] == pytest.approx(model_pulse[peak], rel=0.1)
     assert numpy.max(numpy.abs(ami_aligned - model_pulse[:len(ami_aligned)])) < 0.1 * model_pulse[peak]

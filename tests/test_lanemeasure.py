@@ -290,7 +290,7 @@ def test_quiet_record_removes_the_rest_run_and_the_level_at_rest():
 
 
 def test_step_to_pulse_takes_the_step_less_itself_one_ui_later():
-    # A step that rises over two samples to 1, two samples of lead, a UI of three samples
+    # A step that rises over two samples to 1, two samples ahead of it, a UI of three samples
     step = [0.0, 0.0, 0.5, 1.0, 1.0, 1.0, 1.0, 1.0]
     assert measure.step_to_pulse(step, 2, 3, 0.4) == pytest.approx([0.2, 0.4, 0.4, 0.2, 0.0, 0.0])
     with pytest.raises(measure.MeasureError):
