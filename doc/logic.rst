@@ -473,7 +473,7 @@ Verification
      - No warning with -Wall
    * - Yosys synthesis with read_slang
      - ``make rtl-synth``
-     - 6609 generic cells, of which 1081 flops
+     - 6622 generic cells, of which 1081 flops
    * - Reset test, Icarus
      - ``make reset-test``
      - reset_unknowns = 0 over 88 output bits and all 64 read addresses

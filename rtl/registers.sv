@@ -44,7 +44,7 @@ module registers (
   input  logic [7:0]        trim_error_even,
   input  logic [7:0]        trim_error_odd,
   input  logic [15:0][6:0]  record_level,
-  input  logic [15:0][5:0]  record_tap1,
+  input  logic [15:0][5:0]  record_tap1,    // sign and magnitude
   input  logic [15:0][5:0]  record_tap2,
   input  logic [15:0][5:0]  record_tap3
 );

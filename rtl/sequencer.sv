@@ -38,6 +38,9 @@ module sequencer #(
   input  logic signed [5:0]       tap1,
   input  logic signed [5:0]       tap2,
   input  logic signed [5:0]       tap3,
+  input  logic [5:0]              tap1_coded,     // the same taps in sign and magnitude
+  input  logic [5:0]              tap2_coded,
+  input  logic [5:0]              tap3_coded,
   input  logic [15:0]             ones_count,
 
   // PRBS CHECKER
@@ -93,16 +96,24 @@ module sequencer #(
   logic        adapting;   // second phase of READAPT
   logic        checking;   // second phase of SWEEP_SETTLE
 
-  always_comb begin
-    case (state)
-      CAL_SETTLE:   limit = cal_settle;
-      SWEEP_SETTLE: limit = checking ? adapt_words : code_settle;
-      SWEEP_ADAPT:  limit = adapt_words;
-      READAPT:      limit = adapting ? adapt_words : code_settle;
-      RETRY_WAIT:   limit = retry_wait;
-      default:      limit = lock_timeout;
+  // Length of the wait in a phase, for the present state and, a word clock
+  // ahead, for the next one. The limits come in as arguments so that every
+  // simulator sees them in the sensitivity of the assignments.
+  function automatic logic [15:0] wait_limit(input logic [3:0] phase, input logic check, input logic adapt,
+                                             input logic [15:0] cal_words, input logic [15:0] settle_words,
+                                             input logic [15:0] adapt_length, input logic [15:0] retry_words,
+                                             input logic [15:0] timeout_words);
+    case (phase)
+      CAL_SETTLE:   return cal_words;
+      SWEEP_SETTLE: return check ? adapt_length : settle_words;
+      SWEEP_ADAPT:  return adapt_length;
+      READAPT:      return adapt ? adapt_length : settle_words;
+      RETRY_WAIT:   return retry_words;
+      default:      return timeout_words;
     endcase
-  end
+  endfunction
+
+  assign limit = wait_limit(state, checking, adapting, cal_settle, code_settle, adapt_words, retry_wait, lock_timeout);
 
   // CODE SWEEP
   logic [3:0]        code;
@@ -120,15 +131,6 @@ module sequencer #(
                         || tap3 == TAP_TOP || tap3 == -TAP_TOP;
   assign code_eligible   = signal_found && !code_full_scale && ones_count >= min_ones
                         && level >= min_level;
-
-  // Records keep the taps in sign and magnitude, as they are read.
-  logic [5:0] tap1_coded;
-  logic [5:0] tap2_coded;
-  logic [5:0] tap3_coded;
-
-  sign_magnitude #(.WIDTH(6)) tap1_code (.value(tap1), .coded(tap1_coded));
-  sign_magnitude #(.WIDTH(6)) tap2_code (.value(tap2), .coded(tap2_coded));
-  sign_magnitude #(.WIDTH(6)) tap3_code (.value(tap3), .coded(tap3_coded));
 
   // CHOICE
   logic [4:0] scan;            // fetch at 0 to 15, compare at 1 to 16, pick at 17, done at 18
@@ -207,24 +209,13 @@ module sequencer #(
   // wait_over is a register, worked out a word clock ahead, so the state
   // decode does not wait for the 16-bit compare. A limit written during a
   // wait therefore takes effect one word clock late.
-  logic        short_next;    // the limit of the next wait is 0 or 1
   logic [15:0] count_next;
   logic        wait_over_next;
 
   assign count_next = count == 16'hffff ? count : count + 16'd1;
 
-  always_comb begin
-    case (next_state)
-      CAL_SETTLE:   short_next = cal_settle <= 16'd1;
-      SWEEP_SETTLE: short_next = checking_next ? adapt_words <= 16'd1 : code_settle <= 16'd1;
-      SWEEP_ADAPT:  short_next = adapt_words <= 16'd1;
-      READAPT:      short_next = adapting_next ? adapt_words <= 16'd1 : code_settle <= 16'd1;
-      RETRY_WAIT:   short_next = retry_wait <= 16'd1;
-      default:      short_next = lock_timeout <= 16'd1;
-    endcase
-  end
-
-  assign wait_over_next = restart_count ? short_next
+  assign wait_over_next = restart_count ? wait_limit(next_state, checking_next, adapting_next, cal_settle, code_settle,
+                                                   adapt_words, retry_wait, lock_timeout) <= 16'd1
                         : ({1'b0, count_next} + 17'd1) >= {1'b0, limit};
 
   // BLOCK CONTROL
@@ -359,7 +350,7 @@ module sequencer #(
       if (state == SWEEP_SETTLE && entering) signal_found <= level >= min_level;
       if (record_turn) begin
         record_level[code] <= level;
-        record_tap1[code]  <= tap1_coded;
+        record_tap1[code]  <= tap1_coded;  // records keep the taps as they are read
         record_tap2[code]  <= tap2_coded;
         record_tap3[code]  <= tap3_coded;
         eligible[code]     <= code_eligible;

@@ -27,7 +27,10 @@ module slicer_calibration #(
   logic [1:0] slicer;  // data even, data odd, error even, error odd
   logic [7:0] samples;
   logic [3:0] ones;
+  // The eight samples count to 8 at most, so the top bit is always zero.
+  /* verilator lint_off UNUSEDSIGNAL */
   logic [4:0] sample_ones;
+  /* verilator lint_on UNUSEDSIGNAL */
 
   popcount count_samples (.bits({8'd0, samples}), .count(sample_ones));
 
