@@ -1,3 +1,4 @@
+import concurrent.futures
 import pathlib
 import re
 import subprocess
@@ -447,16 +448,19 @@ def dc_runs(session, folder):
     return figures
 
 
-def pulse_runs(open_session, folder, vdd):
+def pulse_runs(open_session, folder, vdd, pool, frontend_codes=CODES):
     """Pulses through the channel and small steps straight at the pads, the codes in slots: code c is
     set at the start of slot c and its bit or step follows after settling. Each path runs once more
     with the EMF held at rest, and that run is subtracted, so the records hold neither the code
-    changes nor the rest level."""
+    changes nor the rest level. The four transients run at once in the pool. The front-end steps
+    cover the first frontend_codes slots; its pad-referred records are made only for every code."""
     figures = {}
     ui = UI_PS * 1e-12
     swing = 2 * prbs.SWING
+    if not 1 <= frontend_codes <= CODES:
+        raise BlockError(f"{frontend_codes} front-end codes, not 1 to {CODES}")
 
-    # CHANNEL
+    # RUNS
     slot = (SLOT_SETTLE_PS + PULSE_LENGTH_PS) * 1e-12
     bits = [c * slot + SLOT_SETTLE_PS * 1e-12 for c in range(CODES)]
     emf = [(0.0, -swing)]
@@ -465,9 +469,26 @@ def pulse_runs(open_session, folder, vdd):
     step_start = pad_step_start_ps() * 1e-12
     emf.append((step_start, swing))
     stop = step_start + PAD_STEP_PS * 1e-12
-    run = path_transient(open_session, folder, vdd, "channel", emf, slot, stop, PULSE_CEILING)
-    quiet = path_transient(open_session, folder, vdd, "channel_rest", [emf[0], (stop, -swing)], slot, stop,
-                           REST_CEILING)
+
+    # Steps of alternating sign, each FRONTEND_STEP of EMF. A pulse of the full swing straight at
+    # the pads drove the summers to 0.54 V (code 0) and 0.75 V (code 15), beyond their linear range,
+    # and its peaks came out 8% and 27% below the small-signal ones at tt. The small step keeps every
+    # code linear. The pad is recorded in the same run, so the pad-referred front end is the summer's
+    # step response divided by the pad's.
+    front_slot = (SLOT_SETTLE_PS + FRONTEND_LENGTH_PS) * 1e-12
+    steps = [c * front_slot + SLOT_SETTLE_PS * 1e-12 for c in range(frontend_codes)]
+    level = FRONTEND_STEP / 2
+    front_emf = [(0.0, -level)] + [(start, level if c % 2 == 0 else -level) for c, start in enumerate(steps)]
+    front_stop = frontend_codes * front_slot
+
+    runs = {name: pool.submit(path_transient, open_session, folder, vdd, name, *arguments) for name, arguments in (
+        ("channel", (emf, slot, stop, PULSE_CEILING)),
+        ("channel_rest", ([emf[0], (stop, -swing)], slot, stop, REST_CEILING)),
+        ("frontend", (front_emf, front_slot, front_stop, FRONTEND_CEILING)),
+        ("frontend_rest", ([front_emf[0], (front_stop, -level)], front_slot, front_stop, REST_CEILING)))}
+
+    # CHANNEL
+    run, quiet = runs["channel"].result(), runs["channel_rest"].result()
     count = int(PULSE_LENGTH_PS / STEP_PS)
     records = {}
     for summer in ("even", "odd"):
@@ -484,19 +505,7 @@ def pulse_runs(open_session, folder, vdd):
                                                               [run["pad"][i] for i in after]) - step_start)
 
     # FRONT END
-    # Steps of alternating sign, each FRONTEND_STEP of EMF. A pulse of the full swing straight at
-    # the pads drove the summers to 0.54 V (code 0) and 0.75 V (code 15), beyond their linear range,
-    # and its peaks came out 8% and 27% below the small-signal ones at tt. The small step keeps every
-    # code linear. The pad is recorded in the same run, so the pad-referred front end is the summer's
-    # step response divided by the pad's.
-    slot = (SLOT_SETTLE_PS + FRONTEND_LENGTH_PS) * 1e-12
-    steps = [c * slot + SLOT_SETTLE_PS * 1e-12 for c in range(CODES)]
-    level = FRONTEND_STEP / 2
-    emf = [(0.0, -level)] + [(start, level if c % 2 == 0 else -level) for c, start in enumerate(steps)]
-    stop = CODES * slot
-    run = path_transient(open_session, folder, vdd, "frontend", emf, slot, stop, FRONTEND_CEILING)
-    quiet = path_transient(open_session, folder, vdd, "frontend_rest", [emf[0], (stop, -level)], slot, stop,
-                           REST_CEILING)
+    run, quiet = runs["frontend"].result(), runs["frontend_rest"].result()
     head = int(FRONTEND_LEAD_PS / STEP_PS)
     count = head + int(FRONTEND_LENGTH_PS / STEP_PS)
     unit_samples = int(round(UI_PS / STEP_PS))
@@ -515,8 +524,9 @@ def pulse_runs(open_session, folder, vdd):
         for summer in ("even", "odd"):
             summer_step = unit_step(summer)
             figures["frontend"][summer].append(measure.step_to_pulse(summer_step, head, unit_samples, swing))
-            figures["padfront"][summer].append(measure.pad_referred_pulse(summer_step, pad, STEP_PS, UI_PS,
-                                                                          PADFRONT_GUARD_GHZ, head))
+            if frontend_codes == CODES:
+                figures["padfront"][summer].append(measure.pad_referred_pulse(summer_step, pad, STEP_PS, UI_PS,
+                                                                              PADFRONT_GUARD_GHZ, head))
     return figures
 
 
@@ -527,7 +537,8 @@ def pad_step_start_ps():
 
 def path_transient(open_session, folder, vdd, name, emf, slot, stop, ceiling):
     """One transient in its own process: the EMF through the channel (name starting channel) or
-    behind 50 ohm at the pads, the equaliser code stepping at the start of every slot."""
+    behind 50 ohm at the pads, the equaliser code stepping at the start of every slot up to code 15,
+    also where the run stops earlier."""
     session = open_session(name)
     try:
         points = emf_points(emf)
@@ -646,9 +657,10 @@ class Clocked:
     PROBES = ("vbn", "clk0", "clk180", "sum_even_p", "sum_even_n", "sum_odd_p", "sum_odd_n", "data_even", "data_odd",
               "error_even", "error_odd")
 
-    def __init__(self, session, folder, vdd, pins, step_ceiling="20p"):
+    def __init__(self, session, folder, vdd, pins, step_ceiling="20p", name="clocked"):
         self.session, self.folder, self.vdd, self.pins = session, pathlib.Path(folder), vdd, pins
         self.step_ceiling = step_ceiling
+        self.name = name
         self.count = 0
         point = session.values("op\nprint v(vbn)")
         if "v(vbn)" not in point:
@@ -672,7 +684,7 @@ class Clocked:
 
     def run(self, stop, extra=()):
         self.count += 1
-        name = f"clocked_{self.count}.dat"
+        name = f"{self.name}_{self.count}.dat"
         vectors = [f"v({net})" for net in (*self.PROBES, *extra)]
         self.session.command(f"tran {self.step_ceiling} {stop:.6g} 0 {self.step_ceiling}\nwrdata {name} " +
                              " ".join(vectors))
@@ -748,7 +760,9 @@ def differential(wave, half):
     return [p - n for p, n in zip(wave[f"sum_{half}_p"], wave[f"sum_{half}_n"])]
 
 
-def clocked_runs(session, folder, vdd, pins, static):
+def clocked_runs(session, folder, vdd, pins, static, settling_waves):
+    """The searches, offsets and deserialiser in the session. settling_waves() gives the tap
+    settling runs, which need nothing of these until they are read."""
     clocked = Clocked(session, folder, vdd, pins)
     figures = {}
     frontend_delay = measure.rise_delay_ps(static["frontend"]["even"][0], STEP_PS)
@@ -808,28 +822,43 @@ def clocked_runs(session, folder, vdd, pins, static):
                                      UNBALANCED, half == "even") for half in ("even", "odd")]
     figures["aperture_ps"] = sum(apertures) / 2
 
-    figures["tap_settle"] = tap_settling(clocked, vdd, instants)
     figures["deserialiser_ps"] = deserialiser_delay(clocked, vdd, instants, gain, frontend_delay)
+    figures["tap_settle"] = tap_settling(settling_waves(), vdd, instants)
     return figures
 
 
-def tap_settling(clocked, vdd, instants):
+# Taps 1 and 3 follow the odd data slicer, tap 2 the even one. Tap 3 passes the latch at the even
+# edge after the odd decision and is used one period later, so its run is a period longer. The
+# decisions came at the first or second instant after the change at every corner, and the last read
+# fell at least 0.7 ns before the end of each run (ss_cold).
+SETTLING_RUNS = ((1, "thdo", "odd", 5), (2, "thde", "even", 5), (3, "thdo", "odd", 6))
+
+
+def tap_settling_runs(clocked):
     """Each tap at full scale in turn, its decision flipped by the threshold code of its slicer with the
-    input at rest. The even summer is read at the even instant that first uses the new decision, and
-    at even instants before and after it, so that the kickback, alike at each instant, drops out."""
+    input at rest; the waves by tap."""
     period = 2 * UI_PS * 1e-12
     change = SEARCH_EDGE_PS * 1e-12
-    fractions = {}
-    # Taps 1 and 3 follow the odd data slicer, tap 2 the even one. Tap 3 passes the latch at the
-    # even edge after the odd decision and is used one period later, so its run is a period longer.
-    # The decisions came at the first or second instant after the change at every corner, and the
-    # last read fell at least 0.7 ns before the end of each run (ss_cold).
-    for tap, prefix, half, periods in ((1, "thdo", "odd", 5), (2, "thde", "even", 5), (3, "thdo", "odd", 6)):
+    waves = {}
+    for tap, prefix, _, periods in SETTLING_RUNS:
         changes = {f"{prefix}_b{n}": [(0.0, 1)] for n in range(7)}
         changes[f"{prefix}_sign"] = [(0.0, 0), (change, 1)]
         changes |= {f"tap{tap}_b{n}": [(0.0, 1)] for n in range(5)}
         clocked.codes(changes)
-        wave = clocked.run(change + periods * period)
+        waves[tap] = clocked.run(change + periods * period)
+    clocked.codes({})
+    return waves
+
+
+def tap_settling(waves, vdd, instants):
+    """Settled fraction of each tap. The even summer is read at the even instant that first uses the
+    new decision, and at even instants before and after it, so that the kickback, alike at each
+    instant, drops out."""
+    period = 2 * UI_PS * 1e-12
+    change = SEARCH_EDGE_PS * 1e-12
+    fractions = {}
+    for tap, _, half, _ in SETTLING_RUNS:
+        wave = waves[tap]
         rises = [t for t in measure.crossings(wave["time"], wave[f"data_{half}"], vdd / 2) if t > change]
         if not rises:
             raise BlockError(f"the {half} data slicer never turned to 1 for tap {tap}")
@@ -846,7 +875,6 @@ def tap_settling(clocked, vdd, instants):
             raise BlockError(f"tap {tap}: the decision changed too late to read the settled tap")
         values = measure.sample(wave["time"], differential(wave, "even"), [before, used, after])
         fractions[tap] = measure.settled_fraction(*values)
-    clocked.codes({})
     return fractions
 
 
@@ -884,14 +912,15 @@ def parameter_text(corner, static, clocked):
             lines.append(f"pulse {summer} {code} " + " ".join(f"{v:.6g}" for v in static["channel"][summer][code]))
     lines.append(f"frontend_start_ps {0.0:g}")
     for summer in ("even", "odd"):
-        for code in range(CODES):
-            lines.append(f"frontend {summer} {code} " + " ".join(f"{v:.6g}" for v in static["frontend"][summer][code]))
+        for code, record in enumerate(static["frontend"][summer]):
+            lines.append(f"frontend {summer} {code} " + " ".join(f"{v:.6g}" for v in record))
     # Pad-referred: the summer's response to a rectangular pulse of one UI and 1 V differential at the
     # pads, from the front-end steps divided by the pad's own step in the same run
-    lines.append(f"padfront_start_ps {-FRONTEND_LEAD_PS:g}")
-    for summer in ("even", "odd"):
-        for code in range(CODES):
-            lines.append(f"padfront {summer} {code} " + " ".join(f"{v:.6g}" for v in static["padfront"][summer][code]))
+    if static["padfront"]["even"]:
+        lines.append(f"padfront_start_ps {-FRONTEND_LEAD_PS:g}")
+        for summer in ("even", "odd"):
+            for code, record in enumerate(static["padfront"][summer]):
+                lines.append(f"padfront {summer} {code} " + " ".join(f"{v:.6g}" for v in record))
     for summer in ("even", "odd"):
         for tap in (1, 2, 3):
             lines.append(f"tap {summer} {tap} " + " ".join(f"{v:.6g}" for v in static["taps"][summer][tap]))
@@ -910,15 +939,18 @@ def parameter_text(corner, static, clocked):
     return "\n".join(lines) + "\n"
 
 
-def characterise(header, netlist, corner, vdd, folder):
-    """Block runs at one corner; returns the parameter file's text."""
+def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES):
+    """Block runs at one corner; returns the parameter file's text. The front end is stepped at the
+    first frontend_codes codes."""
     folder = pathlib.Path(folder)
-    static = {}
-    session = Session(static_deck(header, netlist, corner, vdd, folder, True), folder)
-    try:
-        static |= dc_runs(session, folder)
-    finally:
-        session.close()
+    dc_deck = static_deck(header, netlist, corner, vdd, folder, True)
+
+    def sweeps():
+        session = Session(dc_deck, folder)
+        try:
+            return dc_runs(session, folder)
+        finally:
+            session.close()
 
     # One ngspice process a pulse path. ngspice 45 once crashed (segfault) in the second path's
     # transient after the sources had been altered for the first.
@@ -929,7 +961,12 @@ def characterise(header, netlist, corner, vdd, folder):
         copy.write_text(deck.read_text())
         return Session(copy, folder)
 
-    static |= pulse_runs(open_session, folder, vdd)
+    # The sweeps and the four pulse paths need nothing of each other, so their five processes run
+    # at once. Each is the same run as alone, and the clocked runs wait for all of them.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
+        swept = pool.submit(sweeps)
+        static = pulse_runs(open_session, folder, vdd, pool, frontend_codes)
+        static |= swept.result()
     # Every transient solves its own operating point. Guesses for every node, from one operating
     # point of the clocked deck itself, let it converge without gmin stepping each time.
     # This operating point has guesses for only part of the nodes. Skipping the direct attempt from
@@ -943,9 +980,23 @@ def characterise(header, netlist, corner, vdd, folder):
         session.close()
     guesses = static["operating_point"] | {node: value for node, value in point.items() if "#" not in node and "(" not in node}
     deck, pins = clocked_deck(header, netlist, corner, vdd, folder, nodeset=guesses)
-    session = Session(deck, folder)
-    try:
-        clocked = clocked_runs(session, folder, vdd, pins, static)
-    finally:
-        session.close()
+    settling_deck = folder / "clocked_settling.sp"
+    settling_deck.write_text(deck.read_text())
+
+    def settling():
+        session = Session(settling_deck, folder)
+        try:
+            return tap_settling_runs(Clocked(session, folder, vdd, pins, name="clocked_settling"))
+        finally:
+            session.close()
+
+    # The tap settling runs go in a process of their own beside the searches. A transient in a new
+    # process came out the same to the last digit as in a session after other runs.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        settled = pool.submit(settling)
+        session = Session(deck, folder)
+        try:
+            clocked = clocked_runs(session, folder, vdd, pins, static, settled.result)
+        finally:
+            session.close()
     return parameter_text(corner, static, clocked)
