@@ -569,15 +569,20 @@ def main():
             raise SystemExit("--emf-vppd with --from-run needs a run folder of its own, or the model's "
                              "nominal results there are overwritten")
     else:
+        # The lane at the nominal EMF needs the front end at code 0 alone, for the searches' delay and
+        # gain. The other codes feed only the model's 18 dB estimate and the AMI's pad front end, which
+        # come from the model bench.
+        nominal_lane = not args.model and args.emf_vppd is None
         try:
-            text = blocks.characterise(header, netlist, corner, vdd, folder)
+            text = blocks.characterise(header, netlist, corner, vdd, folder, 1 if nominal_lane else blocks.CODES)
         except (blocks.BlockError, measure.MeasureError) as error:
             raise SystemExit(f"block runs at {corner}: {error}")
         (folder / "params.txt").write_text(text)
         parameters = measure.read_parameters(folder / "params.txt")
         if args.emf_vppd is None:
             model, settings = run_model(folder)
-            model["ber_18db_log10"] = stretch_channel(folder)
+            if not nominal_lane:
+                model["ber_18db_log10"] = stretch_channel(folder)
     if args.emf_vppd is not None:
         factor = emf_factor(args.emf_vppd)
         source = (earlier if args.from_run else folder) / "params.txt"

@@ -130,6 +130,8 @@ Waveform convolve(const std::vector<double>& impulse, double impulse_start_ps, c
 
 void apply_channel(Parameters& parameters, const std::vector<double>& impulse, double impulse_start_ps)
 {
+    if (!parameters.has_frontend_codes())
+        throw ParameterError("the parameter file holds the front end at code 0 alone, so no other channel can be applied");
     for (int summer = 0; summer < 2; ++summer)
         for (int code = 0; code < code_count; ++code)
             parameters.pulse[summer][code] = convolve(impulse, impulse_start_ps, parameters.frontend[summer][code]);

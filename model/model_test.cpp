@@ -51,6 +51,7 @@ struct Synthetic {
     double tap_step_volts = -0.0025;  // per tap code
     double tap_settle = 1.0;
     double aperture_ps = 0;
+    int frontend_codes = code_count;
     std::string drop;    // a record left out
     std::string append;  // extra text
 
@@ -67,7 +68,7 @@ struct Synthetic {
         record("frontend_start_ps", "0");
         for (int summer = 0; summer < 2; ++summer) {
             for (const char* kind : {"pulse", "frontend"}) {
-                for (int code = 0; code < code_count; ++code) {
+                for (int code = 0; code < (kind == std::string("frontend") ? frontend_codes : code_count); ++code) {
                     std::ostringstream values;
                     values.precision(10);
                     for (int n = 0; n < 800; ++n) values << " " << (summer == even ? even_pulse : odd_pulse)(5.0 * n);
@@ -120,12 +121,25 @@ void test_parameter_file()
     near(parameters.tap_step(odd, 2, -31), 0.0775, 1e-12, "parameters: tap table indexed from code -31");
     near(parameters.threshold(error_even, 127), 0.508, 1e-12, "parameters: threshold table indexed from code -127");
 
-    for (const char* dropped : {"pulse odd 15", "frontend even 3", "tap odd 3", "threshold error_odd", "offset data_odd",
+    for (const char* dropped : {"pulse odd 15", "frontend even 3", "frontend odd 0", "tap odd 3", "threshold error_odd", "offset data_odd",
                                 "tap_settle 2", "deserialiser_ps", "pad_delay_ps", "corner"}) {
         Synthetic missing;
         missing.drop = dropped;
         check(fails_to_parse(missing.text()), std::string("parameters: missing ") + dropped + " fails");
     }
+    Synthetic code_zero;
+    code_zero.frontend_codes = 1;
+    Parameters front_at_zero = parse_parameters(code_zero.text());
+    check(!front_at_zero.has_frontend_codes(), "parameters: the front end at code 0 alone is read as such");
+    bool refused = false;
+    try {
+        apply_channel(front_at_zero, loss_impulse(0, 0, 1, 5), 0.0);
+    } catch (const ParameterError&) {
+        refused = true;
+    }
+    check(refused, "parameters: no channel is applied to the front end at code 0 alone");
+    check(parse_parameters(Synthetic().text()).has_frontend_codes(), "parameters: the front end at every code is read as such");
+
     Synthetic garbled;
     garbled.append = "pad_delay_ps 12x\n";
     check(fails_to_parse(garbled.text()), "parameters: repeated or garbled value fails");

@@ -196,10 +196,8 @@ Parameters parse_parameters(const std::string& text)
                                       "aperture_ps", "clock_path_even_ps", "clock_path_odd_ps", "pad_delay_ps",
                                       "deserialiser_ps", "summer_common_mode"};
     for (const char* summer : {"even", "odd"}) {
-        for (int code = 0; code < code_count; ++code) {
-            required.push_back(std::string("pulse ") + summer + " " + std::to_string(code));
-            required.push_back(std::string("frontend ") + summer + " " + std::to_string(code));
-        }
+        for (int code = 0; code < code_count; ++code) required.push_back(std::string("pulse ") + summer + " " + std::to_string(code));
+        required.push_back(std::string("frontend ") + summer + " 0");
         for (int tap = 1; tap <= tap_count; ++tap) required.push_back(std::string("tap ") + summer + " " + std::to_string(tap));
     }
     for (const char* slicer : {"data_even", "data_odd", "error_even", "error_odd"}) {
@@ -210,16 +208,22 @@ Parameters parse_parameters(const std::string& text)
     for (const auto& key : required)
         if (!seen.count(key)) throw ParameterError("missing record: " + key);
 
-    // The pad front end is optional, but a partial set is an error.
-    std::vector<std::string> padfront_keys{"padfront_start_ps"};
+    // The front end above code 0 and the pad front end are optional, but a partial set is an error.
+    auto all_or_none = [&](std::vector<std::string> keys) {
+        bool any = false;
+        for (const auto& key : keys) any = any || seen.count(key);
+        if (any)
+            for (const auto& key : keys)
+                if (!seen.count(key)) throw ParameterError("missing record: " + key);
+    };
+    std::vector<std::string> frontend_keys, padfront_keys{"padfront_start_ps"};
     for (const char* summer : {"even", "odd"})
-        for (int code = 0; code < code_count; ++code)
+        for (int code = 0; code < code_count; ++code) {
+            if (code > 0) frontend_keys.push_back(std::string("frontend ") + summer + " " + std::to_string(code));
             padfront_keys.push_back(std::string("padfront ") + summer + " " + std::to_string(code));
-    bool any_padfront = false;
-    for (const auto& key : padfront_keys) any_padfront = any_padfront || seen.count(key);
-    if (any_padfront)
-        for (const auto& key : padfront_keys)
-            if (!seen.count(key)) throw ParameterError("missing record: " + key);
+        }
+    all_or_none(frontend_keys);
+    all_or_none(padfront_keys);
 
     if (parameters.unit_interval_ps <= 0 || parameters.step_ps <= 0)
         throw ParameterError("unit interval and step must be positive");

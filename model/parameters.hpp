@@ -49,6 +49,7 @@ struct Parameters {
     double summer_common_mode = 0;
 
     bool has_padfront() const { return !padfront[even][0].volts.empty(); }
+    bool has_frontend_codes() const { return !frontend[even][code_count - 1].volts.empty(); }  // every code, not code 0 alone
     double tap_step(int summer, int tap, int code) const;  // tap 1..3
     double threshold(int slicer, int code) const;
 };

@@ -1,5 +1,6 @@
 import pathlib
 import subprocess
+import sys
 
 import pytest
 from synthetic_params import dac_and_timing_lines
@@ -129,3 +130,38 @@ def test_missing_parameters_fail(built, tmp_path):
     assert result.returncode != 0
     result = subprocess.run([str(built)], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def _block_run_parameters(frontend_codes):
+    """Parameter text as the block runs write it, with a triangle pulse and front end."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+
+    pulse = [triangle(0.2, 600, 300, 600)(5.0 * n) for n in range(240)]
+    static = {"channel": {half: [pulse] * 16 for half in ("even", "odd")},
+              "frontend": {half: [pulse] * frontend_codes for half in ("even", "odd")},
+              "padfront": {half: [pulse] * 16 if frontend_codes == 16 else [] for half in ("even", "odd")},
+              "taps": {half: {tap: [-0.0025 * code for code in range(-31, 32)] for tap in (1, 2, 3)}
+                       for half in ("even", "odd")},
+              "thresholds": {slicer: [0.004 * code for code in range(-127, 128)] for slicer in blocks.SLICER_SIDES},
+              "pad_delay_ps": PAD_DELAY, "summer_common_mode": 1.4}
+    clocked = {"offsets": {slicer: 0.002 for slicer in blocks.SLICER_SIDES}, "aperture_ps": 0.0,
+               "tap_settle": {1: 1.0, 2: 1.0, 3: 1.0}, "clock_path_even_ps": 450.0, "clock_path_odd_ps": 450.0,
+               "deserialiser_ps": DESERIALISER}
+    return blocks.parameter_text("tt", static, clocked)
+
+
+def test_front_end_at_code_zero_alone_trains_but_takes_no_other_channel(built, tmp_path):
+    path = tmp_path / "code_zero.txt"
+    path.write_text(_block_run_parameters(1))
+    text = path.read_text()
+    assert text.count("\nfrontend ") == 2 and "padfront" not in text
+    assert train(built, path)["trained"] == "1"
+    refused = subprocess.run([str(built), "--params", str(path), "--channel", "loss:2e-05,1e-09,1"],
+                             capture_output=True, text=True)
+    assert refused.returncode != 0 and "code 0 alone" in refused.stderr
+
+    every = tmp_path / "every.txt"
+    every.write_text(_block_run_parameters(16))
+    assert every.read_text().count("\nfrontend ") == 32 and every.read_text().count("\npadfront ") == 32
+    assert train(built, every, "--channel", "loss:2e-05,1e-09,1")["trained"] == "1"
