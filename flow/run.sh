@@ -31,11 +31,18 @@ foreach corner $::env(CORNERS) {
 TCL
 
 # FLOW
+# Detailed routing takes three quarters of the flow and scales with every core. Placement and
+# global routing on eight threads took 2.5 times their CPU time on two for the same result, so
+# they stop at two.
+export FLOW_HOME root work
+export ROUTE_CORES=${NUM_CORES:-$(nproc)}
+export PLACE_CORES=$(( ROUTE_CORES < 2 ? ROUTE_CORES : 2 ))
 rm -rf "$work/logs" "$work/reports" "$work/results" "$work/objects"
 ( cd "$work" && /usr/bin/time -o "$work/flow_time.txt" \
     -f $'user_seconds = %U\nsystem_seconds = %S\nwall_seconds = %e' \
-    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-      NUM_CORES="${NUM_CORES:-2}" POST_FINAL_REPORT_TCL="$work/corner_slack.tcl" \
+    bash -c 'flow() { make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+                        POST_FINAL_REPORT_TCL="$work/corner_slack.tcl" "$@"; }
+             flow NUM_CORES="$PLACE_CORES" grt && flow NUM_CORES="$ROUTE_CORES"' \
       > "$work/flow.log" 2>&1 )
 status=$?
 if [ "$status" -ne 0 ]; then
