@@ -84,6 +84,11 @@ vpresethigh presethigh 0 pwl(0 0 0.05n 0 0.1n 0)
 xpresetlow q presetlow 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpresethigh qb presethigh 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Every operating point here, each decision's among them, ends in gmin stepping
+* after a failed direct attempt, so the attempt is skipped. That took a fifth off
+* a sample and left its figures unchanged.
+.option noopiter
+
 .control
 set num_threads=1
 
