@@ -35,7 +35,8 @@ TCL
 # global routing on eight threads took 2.5 times their CPU time on two for the same result, so
 # they stop at two.
 export FLOW_HOME root work
-export ROUTE_CORES=${NUM_CORES:-$(nproc)}
+# nproc follows OMP_NUM_THREADS, which signoff sets to 1 for every command.
+export ROUTE_CORES=${NUM_CORES:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 export PLACE_CORES=$(( ROUTE_CORES < 2 ? ROUTE_CORES : 2 ))
 rm -rf "$work/logs" "$work/reports" "$work/results" "$work/objects"
 ( cd "$work" && /usr/bin/time -o "$work/flow_time.txt" \
