@@ -397,19 +397,29 @@ def swept_codes(indices, codes):
     return out
 
 
+def node_voltages(point):
+    return {node: value for node, value in point.items() if "#" not in node and "(" not in node}
+
+
 SWEEP_NOTE = re.compile(r"^Warning: singular matrix:")
 DIFFERENTIAL = "let even = v(sum_even_p) - v(sum_even_n)\nlet odd = v(sum_odd_p) - v(sum_odd_n)"
+
+
+def operating_point(session):
+    """Every node voltage of the deck's operating point, as the session's first command."""
+    point = session.values("op\nprint all")
+    if "sum_even_p" not in point or "sum_odd_n" not in point:
+        raise BlockError("no summer outputs in the operating point")
+    return point
 
 
 def dc_runs(session, folder):
     figures = {}
 
     # OPERATING POINT
-    point = session.values("op\nprint all")
-    if "sum_even_p" not in point or "sum_odd_n" not in point:
-        raise BlockError("no summer outputs in the operating point")
+    point = operating_point(session)
     figures["summer_common_mode"] = (point["sum_even_p"] + point["sum_even_n"] + point["sum_odd_p"] + point["sum_odd_n"]) / 4
-    figures["operating_point"] = {node: value for node, value in point.items() if "#" not in node and "(" not in node}
+    figures["operating_point"] = node_voltages(point)
     point["even"] = point["sum_even_p"] - point["sum_even_n"]
 
     # TAP AND THRESHOLD DACS
@@ -448,19 +458,13 @@ def dc_runs(session, folder):
     return figures
 
 
-def pulse_runs(open_session, folder, vdd, pool, frontend_codes=CODES):
-    """Pulses through the channel and small steps straight at the pads, the codes in slots: code c is
-    set at the start of slot c and its bit or step follows after settling. Each path runs once more
-    with the EMF held at rest, and that run is subtracted, so the records hold neither the code
-    changes nor the rest level. The four transients run at once in the pool. The front-end steps
-    cover the first frontend_codes slots; its pad-referred records are made only for every code."""
-    figures = {}
+def channel_runs(open_session, folder, vdd):
+    """Pulses through the channel, the codes in slots: code c is set at the start of slot c and its
+    bit follows after settling. The path runs once more with the EMF held at rest, and that run is
+    subtracted, so the records hold neither the code changes nor the rest level. A step at the end
+    gives the pad delay."""
     ui = UI_PS * 1e-12
     swing = 2 * prbs.SWING
-    if not 1 <= frontend_codes <= CODES:
-        raise BlockError(f"{frontend_codes} front-end codes, not 1 to {CODES}")
-
-    # RUNS
     slot = (SLOT_SETTLE_PS + PULSE_LENGTH_PS) * 1e-12
     bits = [c * slot + SLOT_SETTLE_PS * 1e-12 for c in range(CODES)]
     emf = [(0.0, -swing)]
@@ -469,26 +473,12 @@ def pulse_runs(open_session, folder, vdd, pool, frontend_codes=CODES):
     step_start = pad_step_start_ps() * 1e-12
     emf.append((step_start, swing))
     stop = step_start + PAD_STEP_PS * 1e-12
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(path_transient, open_session, folder, vdd, name, levels, slot, stop, ceiling)
+                for name, levels, ceiling in (("channel", emf, PULSE_CEILING),
+                                              ("channel_rest", [emf[0], (stop, -swing)], REST_CEILING))]
+        run, quiet = (future.result() for future in runs)
 
-    # Steps of alternating sign, each FRONTEND_STEP of EMF. A pulse of the full swing straight at
-    # the pads drove the summers to 0.54 V (code 0) and 0.75 V (code 15), beyond their linear range,
-    # and its peaks came out 8% and 27% below the small-signal ones at tt. The small step keeps every
-    # code linear. The pad is recorded in the same run, so the pad-referred front end is the summer's
-    # step response divided by the pad's.
-    front_slot = (SLOT_SETTLE_PS + FRONTEND_LENGTH_PS) * 1e-12
-    steps = [c * front_slot + SLOT_SETTLE_PS * 1e-12 for c in range(frontend_codes)]
-    level = FRONTEND_STEP / 2
-    front_emf = [(0.0, -level)] + [(start, level if c % 2 == 0 else -level) for c, start in enumerate(steps)]
-    front_stop = frontend_codes * front_slot
-
-    runs = {name: pool.submit(path_transient, open_session, folder, vdd, name, *arguments) for name, arguments in (
-        ("channel", (emf, slot, stop, PULSE_CEILING)),
-        ("channel_rest", ([emf[0], (stop, -swing)], slot, stop, REST_CEILING)),
-        ("frontend", (front_emf, front_slot, front_stop, FRONTEND_CEILING)),
-        ("frontend_rest", ([front_emf[0], (front_stop, -level)], front_slot, front_stop, REST_CEILING)))}
-
-    # CHANNEL
-    run, quiet = runs["channel"].result(), runs["channel_rest"].result()
     count = int(PULSE_LENGTH_PS / STEP_PS)
     records = {}
     for summer in ("even", "odd"):
@@ -498,33 +488,54 @@ def pulse_runs(open_session, folder, vdd, pool, frontend_codes=CODES):
             values = measure.quiet_record((run["time"], run[summer]), (quiet["time"], quiet[summer]),
                                           start - EMF_REST_PS * 1e-12, instants)
             records[summer].append([value / 2 for value in values])
-    figures["channel"] = records
     after = [index for index, time in enumerate(run["time"])
              if step_start <= time <= step_start + PAD_DELAY_WINDOW_PS * 1e-12]
-    figures["pad_delay_ps"] = 1e12 * (measure.half_step_time([run["time"][i] for i in after],
-                                                              [run["pad"][i] for i in after]) - step_start)
+    pad_delay = measure.half_step_time([run["time"][i] for i in after], [run["pad"][i] for i in after])
+    return {"channel": records, "pad_delay_ps": 1e12 * (pad_delay - step_start)}
 
-    # FRONT END
-    run, quiet = runs["frontend"].result(), runs["frontend_rest"].result()
+
+def frontend_runs(open_session, folder, vdd, codes=CODES, name="frontend"):
+    """Small steps straight at the pads at the first codes codes, in slots as the channel's pulses,
+    less a run at rest. The pad-referred records are made only when every code is stepped.
+
+    Steps of alternating sign, each FRONTEND_STEP of EMF. A pulse of the full swing straight at the
+    pads drove the summers to 0.54 V (code 0) and 0.75 V (code 15), beyond their linear range, and
+    its peaks came out 8% and 27% below the small-signal ones at tt. The small step keeps every code
+    linear. The pad is recorded in the same run, so the pad-referred front end is the summer's step
+    response divided by the pad's."""
+    if not 1 <= codes <= CODES:
+        raise BlockError(f"{codes} front-end codes, not 1 to {CODES}")
+    swing = 2 * prbs.SWING
+    slot = (SLOT_SETTLE_PS + FRONTEND_LENGTH_PS) * 1e-12
+    steps = [c * slot + SLOT_SETTLE_PS * 1e-12 for c in range(codes)]
+    level = FRONTEND_STEP / 2
+    emf = [(0.0, -level)] + [(start, level if c % 2 == 0 else -level) for c, start in enumerate(steps)]
+    stop = codes * slot
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(path_transient, open_session, folder, vdd, run_name, levels, slot, stop, ceiling)
+                for run_name, levels, ceiling in ((name, emf, FRONTEND_CEILING),
+                                                  (f"{name}_rest", [emf[0], (stop, -level)], REST_CEILING))]
+        run, quiet = (future.result() for future in runs)
+
     head = int(FRONTEND_LEAD_PS / STEP_PS)
     count = head + int(FRONTEND_LENGTH_PS / STEP_PS)
     unit_samples = int(round(UI_PS / STEP_PS))
-    figures["frontend"] = {summer: [] for summer in ("even", "odd")}
-    figures["padfront"] = {summer: [] for summer in ("even", "odd")}
+    figures = {"frontend": {summer: [] for summer in ("even", "odd")},
+               "padfront": {summer: [] for summer in ("even", "odd")}}
     for c, start in enumerate(steps):
         sign = 1 if c % 2 == 0 else -1
         instants = [start + (n - head) * STEP_PS * 1e-12 for n in range(count)]
         rest = start - FRONTEND_LEAD_PS * 1e-12
 
-        def unit_step(name):
-            values = measure.quiet_record((run["time"], run[name]), (quiet["time"], quiet[name]), rest, instants)
+        def unit_step(wave):
+            values = measure.quiet_record((run["time"], run[wave]), (quiet["time"], quiet[wave]), rest, instants)
             return [sign * value / FRONTEND_STEP for value in values]
 
         pad = unit_step("pad")
         for summer in ("even", "odd"):
             summer_step = unit_step(summer)
             figures["frontend"][summer].append(measure.step_to_pulse(summer_step, head, unit_samples, swing))
-            if frontend_codes == CODES:
+            if codes == CODES:
                 figures["padfront"][summer].append(measure.pad_referred_pulse(summer_step, pad, STEP_PS, UI_PS,
                                                                               PADFRONT_GUARD_GHZ, head))
     return figures
@@ -760,13 +771,14 @@ def differential(wave, half):
     return [p - n for p, n in zip(wave[f"sum_{half}_p"], wave[f"sum_{half}_n"])]
 
 
-def clocked_runs(session, folder, vdd, pins, static, settling_waves):
-    """The searches, offsets and deserialiser in the session. settling_waves() gives the tap
-    settling runs, which need nothing of these until they are read."""
+def clocked_runs(session, folder, vdd, pins, front_zero, thresholds, settling_waves):
+    """The searches, offsets and deserialiser in the session, from the even summer's front-end
+    record at code 0. thresholds() gives the threshold tables and settling_waves() the tap settling
+    runs, which the searches do not need."""
     clocked = Clocked(session, folder, vdd, pins)
     figures = {}
-    frontend_delay = measure.rise_delay_ps(static["frontend"]["even"][0], STEP_PS)
-    gain = measure.frontend_gain(static["frontend"]["even"][0], STEP_PS, UI_PS, 4 * prbs.SWING)
+    frontend_delay = measure.rise_delay_ps(front_zero, STEP_PS)
+    gain = measure.frontend_gain(front_zero, STEP_PS, UI_PS, 4 * prbs.SWING)
     edge_even = SEARCH_EDGE_PS * 1e-12
     period = 2 * UI_PS * 1e-12
 
@@ -784,6 +796,7 @@ def clocked_runs(session, folder, vdd, pins, static, settling_waves):
     stop = start + (len(steps) + 1) * period
     wave = clocked.run(stop)
     clocked.emf([(0.0, 0.0)])
+    tables = thresholds()
     offsets = {}
     for slicer in SLICER_SIDES:
         half = slicer.split("_")[1]
@@ -791,7 +804,7 @@ def clocked_runs(session, folder, vdd, pins, static, settling_waves):
         sampled = [t for t in measure.instants(first, period, stop - 0.5e-9) if t > start]
         samples = measure.sample(wave["time"], differential(wave, half), sampled)
         decisions = [value > vdd / 2 for value in measure.sample(wave["time"], wave[slicer], [t + 0.5e-9 for t in sampled])]
-        threshold = static["thresholds"][slicer][THRESHOLD_RANGE]
+        threshold = tables[slicer][THRESHOLD_RANGE]
         offsets[slicer] = threshold - measure.switching_level(samples, decisions)
     figures["offsets"] = offsets
 
@@ -804,7 +817,7 @@ def clocked_runs(session, folder, vdd, pins, static, settling_waves):
     for (series, half), (_, early, late) in flips.items():
         if early is None or late is None:
             raise BlockError(f"the {series} {half} search never bracketed the decision")
-        level = static["thresholds"][f"data_{half}"][THRESHOLD_RANGE] - offsets[f"data_{half}"]
+        level = tables[f"data_{half}"][THRESHOLD_RANGE] - offsets[f"data_{half}"]
         # Kickback and the first level's own change also cross the switching level, so the crossing
         # is taken after half the frontend delay from the final step time.
         after = flips[(series, half)][0] + 0.5 * frontend_delay * 1e-12
@@ -941,14 +954,21 @@ def parameter_text(corner, static, clocked):
 
 def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES):
     """Block runs at one corner; returns the parameter file's text. The front end is stepped at the
-    first frontend_codes codes."""
+    first frontend_codes codes.
+
+    Every run is an ngspice process of its own, and a run came out the same to the last digit alone
+    as after other runs in one process. So the sweeps, the channel pulses and the front-end steps run
+    at once, and the clocked runs start as soon as they have the sweeps' operating point and the
+    front end at code 0, each from a run of its own."""
     folder = pathlib.Path(folder)
     dc_deck = static_deck(header, netlist, corner, vdd, folder, True)
+    point_deck = folder / "dc_point.sp"
+    point_deck.write_text(dc_deck.read_text())
 
-    def sweeps():
-        session = Session(dc_deck, folder)
+    def in_session(deck, work):
+        session = Session(deck, folder)
         try:
-            return dc_runs(session, folder)
+            return work(session)
         finally:
             session.close()
 
@@ -961,42 +981,29 @@ def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES):
         copy.write_text(deck.read_text())
         return Session(copy, folder)
 
-    # The sweeps and the four pulse paths need nothing of each other, so their five processes run
-    # at once. Each is the same run as alone, and the clocked runs wait for all of them.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
-        swept = pool.submit(sweeps)
-        static = pulse_runs(open_session, folder, vdd, pool, frontend_codes)
-        static |= swept.result()
-    # Every transient solves its own operating point. Guesses for every node, from one operating
-    # point of the clocked deck itself, let it converge without gmin stepping each time.
-    # This operating point has guesses for only part of the nodes. Skipping the direct attempt from
-    # them (noopiter) halved its time at tt and left every node voltage unchanged.
-    deck, pins = clocked_deck(header, netlist, corner, vdd, folder, nodeset=static["operating_point"])
-    session = Session(deck, folder)
-    try:
-        session.command("option noopiter")
-        point = session.values("op\nprint all")
-    finally:
-        session.close()
-    guesses = static["operating_point"] | {node: value for node, value in point.items() if "#" not in node and "(" not in node}
-    deck, pins = clocked_deck(header, netlist, corner, vdd, folder, nodeset=guesses)
-    settling_deck = folder / "clocked_settling.sp"
-    settling_deck.write_text(deck.read_text())
+    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
+        swept = pool.submit(in_session, dc_deck, lambda session: dc_runs(session, folder))
+        first_point = pool.submit(in_session, point_deck, operating_point)
+        channel = pool.submit(channel_runs, open_session, folder, vdd)
+        front = pool.submit(frontend_runs, open_session, folder, vdd, frontend_codes)
+        front_zero = front if frontend_codes == 1 else pool.submit(frontend_runs, open_session, folder, vdd, 1,
+                                                                   "frontend_zero")
 
-    def settling():
-        session = Session(settling_deck, folder)
-        try:
-            return tap_settling_runs(Clocked(session, folder, vdd, pins, name="clocked_settling"))
-        finally:
-            session.close()
-
-    # The tap settling runs go in a process of their own beside the searches. A transient in a new
-    # process came out the same to the last digit as in a session after other runs.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        settled = pool.submit(settling)
-        session = Session(deck, folder)
-        try:
-            clocked = clocked_runs(session, folder, vdd, pins, static, settled.result)
-        finally:
-            session.close()
+        # Every transient solves its own operating point. Guesses for every node, from one operating
+        # point of the clocked deck itself, let it converge without gmin stepping each time.
+        # This operating point has guesses for only part of the nodes. Skipping the direct attempt from
+        # them (noopiter) halved its time at tt and left every node voltage unchanged.
+        static_point = node_voltages(first_point.result())
+        clocked_deck_path, pins = clocked_deck(header, netlist, corner, vdd, folder, nodeset=static_point)
+        point = in_session(clocked_deck_path, lambda session: session.values("option noopiter\nop\nprint all"))
+        guesses = static_point | node_voltages(point)
+        clocked_deck_path, pins = clocked_deck(header, netlist, corner, vdd, folder, nodeset=guesses)
+        settling_deck = folder / "clocked_settling.sp"
+        settling_deck.write_text(clocked_deck_path.read_text())
+        settled = pool.submit(in_session, settling_deck, lambda session: tap_settling_runs(
+            Clocked(session, folder, vdd, pins, name="clocked_settling")))
+        clocked = in_session(clocked_deck_path, lambda session: clocked_runs(
+            session, folder, vdd, pins, front_zero.result()["frontend"]["even"][0],
+            lambda: swept.result()["thresholds"], settled.result))
+        static = swept.result() | channel.result() | front.result()
     return parameter_text(corner, static, clocked)
