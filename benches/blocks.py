@@ -1,7 +1,9 @@
 import concurrent.futures
+import os
 import pathlib
 import re
 import subprocess
+import time
 
 import lanemeasure as measure
 import prbs
@@ -59,6 +61,9 @@ SEARCH_WINDOW_PS = 300.0
 # corner the outputs had settled within 10% of the rail by 530 ps (ss_cold).
 DECISION_READ_PS = 800.0
 SETTLE_CODE = 31
+# The block runs start processes side by side only with this many cores idle: the sweeps, four
+# pulse paths and the extra front-end pair make eight at most, for the first few seconds.
+PARALLEL_CORES = 6
 DESERIALISER_BITS = 24
 # The last word whose first bit was sent is held 9.8 UI after the last bit at the slowest corner
 # (ss_hot), so the run ends 12 UI after it.
@@ -458,7 +463,7 @@ def dc_runs(session, folder):
     return figures
 
 
-def channel_runs(open_session, folder, vdd):
+def channel_runs(open_session, folder, vdd, pool):
     """Pulses through the channel, the codes in slots: code c is set at the start of slot c and its
     bit follows after settling. The path runs once more with the EMF held at rest, and that run is
     subtracted, so the records hold neither the code changes nor the rest level. A step at the end
@@ -473,11 +478,10 @@ def channel_runs(open_session, folder, vdd):
     step_start = pad_step_start_ps() * 1e-12
     emf.append((step_start, swing))
     stop = step_start + PAD_STEP_PS * 1e-12
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(path_transient, open_session, folder, vdd, name, levels, slot, stop, ceiling)
-                for name, levels, ceiling in (("channel", emf, PULSE_CEILING),
-                                              ("channel_rest", [emf[0], (stop, -swing)], REST_CEILING))]
-        run, quiet = (future.result() for future in runs)
+    runs = [pool.submit(path_transient, open_session, folder, vdd, name, levels, slot, stop, ceiling)
+            for name, levels, ceiling in (("channel", emf, PULSE_CEILING),
+                                          ("channel_rest", [emf[0], (stop, -swing)], REST_CEILING))]
+    run, quiet = (future.result() for future in runs)
 
     count = int(PULSE_LENGTH_PS / STEP_PS)
     records = {}
@@ -494,7 +498,7 @@ def channel_runs(open_session, folder, vdd):
     return {"channel": records, "pad_delay_ps": 1e12 * (pad_delay - step_start)}
 
 
-def frontend_runs(open_session, folder, vdd, codes=CODES, name="frontend"):
+def frontend_runs(open_session, folder, vdd, pool, codes=CODES, name="frontend"):
     """Small steps straight at the pads at the first codes codes, in slots as the channel's pulses,
     less a run at rest. The pad-referred records are made only when every code is stepped.
 
@@ -511,11 +515,10 @@ def frontend_runs(open_session, folder, vdd, codes=CODES, name="frontend"):
     level = FRONTEND_STEP / 2
     emf = [(0.0, -level)] + [(start, level if c % 2 == 0 else -level) for c, start in enumerate(steps)]
     stop = codes * slot
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(path_transient, open_session, folder, vdd, run_name, levels, slot, stop, ceiling)
-                for run_name, levels, ceiling in ((name, emf, FRONTEND_CEILING),
-                                                  (f"{name}_rest", [emf[0], (stop, -level)], REST_CEILING))]
-        run, quiet = (future.result() for future in runs)
+    runs = [pool.submit(path_transient, open_session, folder, vdd, run_name, levels, slot, stop, ceiling)
+            for run_name, levels, ceiling in ((name, emf, FRONTEND_CEILING),
+                                              (f"{name}_rest", [emf[0], (stop, -level)], REST_CEILING))]
+    run, quiet = (future.result() for future in runs)
 
     head = int(FRONTEND_LEAD_PS / STEP_PS)
     count = head + int(FRONTEND_LENGTH_PS / STEP_PS)
@@ -952,15 +955,56 @@ def parameter_text(corner, static, clocked):
     return "\n".join(lines) + "\n"
 
 
-def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES):
+# PARALLEL RUNS
+class InlineExecutor:
+    """Runs each call as it is submitted, in the order of submission."""
+
+    def submit(self, function, *args):
+        future = concurrent.futures.Future()
+        future.set_result(function(*args))
+        return future
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+
+def idle_cores(loadavg=None, cpus=None, reads=5):
+    """Cores that no runnable task holds, the least over a few reads of /proc/loadavg a fifth of a
+    second apart. The reading process is runnable itself and is not counted."""
+    cpus = len(os.sched_getaffinity(0)) if cpus is None else cpus
+    idle = cpus
+    for read in range(reads):
+        text = pathlib.Path("/proc/loadavg").read_text() if loadavg is None else loadavg
+        fields = text.split()
+        try:
+            running = int(fields[3].split("/")[0])
+        except (IndexError, ValueError):
+            raise BlockError(f"cannot read the runnable count from /proc/loadavg: {text.strip()!r}") from None
+        if running < 1:
+            raise BlockError(f"no runnable task in /proc/loadavg: {text.strip()!r}")
+        idle = min(idle, cpus - (running - 1))
+        if loadavg is None and read < reads - 1:
+            time.sleep(0.2)
+    return max(0, idle)
+
+
+def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES, parallel=None):
     """Block runs at one corner; returns the parameter file's text. The front end is stepped at the
     first frontend_codes codes.
 
     Every run is an ngspice process of its own, and a run came out the same to the last digit alone
-    as after other runs in one process. So the sweeps, the channel pulses and the front-end steps run
-    at once, and the clocked runs start as soon as they have the sweeps' operating point and the
-    front end at code 0, each from a run of its own."""
+    as after other runs in one process. With PARALLEL_CORES idle cores (parallel None), or parallel
+    True, the sweeps, the channel pulses and the front-end steps run at once, and the clocked runs
+    start as soon as they have the sweeps' operating point and the front end at code 0, each from a
+    run of its own. Otherwise the runs go one after another, since processes beyond the cores
+    slowed every run on the machine: sixteen slicer samples at once took twice the CPU time of two
+    groups of eight."""
     folder = pathlib.Path(folder)
+    if parallel is None:
+        parallel = idle_cores() >= PARALLEL_CORES
     dc_deck = static_deck(header, netlist, corner, vdd, folder, True)
     point_deck = folder / "dc_point.sp"
     point_deck.write_text(dc_deck.read_text())
@@ -981,19 +1025,23 @@ def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES):
         copy.write_text(deck.read_text())
         return Session(copy, folder)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
+    # Enough threads that no run waits for one; at most eight ngspice processes run at once.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=12) if parallel else InlineExecutor() as pool:
         swept = pool.submit(in_session, dc_deck, lambda session: dc_runs(session, folder))
-        first_point = pool.submit(in_session, point_deck, operating_point)
-        channel = pool.submit(channel_runs, open_session, folder, vdd)
-        front = pool.submit(frontend_runs, open_session, folder, vdd, frontend_codes)
-        front_zero = front if frontend_codes == 1 else pool.submit(frontend_runs, open_session, folder, vdd, 1,
-                                                                   "frontend_zero")
+        first_point = pool.submit(in_session, point_deck, lambda session: node_voltages(operating_point(session))) \
+            if parallel else concurrent.futures.Future()
+        if not parallel:
+            first_point.set_result(swept.result()["operating_point"])
+        channel = pool.submit(channel_runs, open_session, folder, vdd, pool)
+        front = pool.submit(frontend_runs, open_session, folder, vdd, pool, frontend_codes)
+        front_zero = pool.submit(frontend_runs, open_session, folder, vdd, pool, 1, "frontend_zero") \
+            if parallel and frontend_codes > 1 else front
 
         # Every transient solves its own operating point. Guesses for every node, from one operating
         # point of the clocked deck itself, let it converge without gmin stepping each time.
         # This operating point has guesses for only part of the nodes. Skipping the direct attempt from
         # them (noopiter) halved its time at tt and left every node voltage unchanged.
-        static_point = node_voltages(first_point.result())
+        static_point = first_point.result()
         clocked_deck_path, pins = clocked_deck(header, netlist, corner, vdd, folder, nodeset=static_point)
         point = in_session(clocked_deck_path, lambda session: session.values("option noopiter\nop\nprint all"))
         guesses = static_point | node_voltages(point)

@@ -120,3 +120,29 @@ def test_starting_guesses_only_for_nodes_of_the_deck():
     assert blocks.shared_nodes(voltages, lines) == {"vbn": 0.84, "xsum.tail": 0.3}
     assert blocks.nodeset_lines({"vbn": 0.84}) == ["* STARTING GUESSES", ".nodeset v(vbn)=0.84", ""]
     assert blocks.nodeset_lines({}) == []
+
+
+# PARALLEL RUNS
+@pytest.mark.parametrize("loadavg, idle", [("0.50 0.40 0.30 1/300 12345", 8), ("7.9 7.5 7.0 9/310 4242", 0),
+                                           ("2.0 2.0 2.0 3/290 77", 6), ("12.0 11.0 10.0 14/400 9", 0)])
+def test_idle_cores_count_every_runnable_task_but_the_reader(loadavg, idle):
+    assert blocks.idle_cores(loadavg, cpus=8, reads=1) == idle
+
+
+@pytest.mark.parametrize("loadavg", ["", "0.5 0.4 0.3", "0.5 0.4 0.3 x/300 1", "0.5 0.4 0.3 0/300 1"])
+def test_idle_cores_refuse_a_garbled_loadavg(loadavg):
+    with pytest.raises(blocks.BlockError):
+        blocks.idle_cores(loadavg, cpus=8, reads=1)
+
+
+def test_idle_cores_read_the_machine():
+    assert 0 <= blocks.idle_cores(reads=1) <= len(__import__("os").sched_getaffinity(0))
+
+
+def test_inline_executor_runs_each_call_when_submitted():
+    order = []
+    with blocks.InlineExecutor() as pool:
+        first = pool.submit(order.append, 1)
+        order.append(2)
+        second = pool.submit(lambda value: order.append(value) or value, 3)
+    assert order == [1, 2, 3] and first.done() and second.result() == 3
