@@ -537,6 +537,52 @@ Logic flow
   prevent them.
 
 
+CI time
+-------
+
+- CI on 73c438a took 43 minutes of wall time and 217 CPU minutes on 8
+  cores, against 30 minutes and 150 CPU minutes. The planted tap DAC fault
+  reran the model bench at all four corners after every other run had
+  ended, and the flow ran on two threads as the 137th of 158 runs, so it
+  started 13 minutes in and ended last. The planted fault now names
+  ``model_eye_even_tt``, a copy of the model eye row at tt alone, and reruns
+  one model bench.
+- The lane bench stepped the front end at all sixteen codes, although its
+  searches use code 0 alone and the other codes feed only the model's 18 dB
+  estimate. It now steps code 0 alone, and the model reads a parameter file
+  with the front end at code 0 alone but refuses another channel on it.
+  Every other record of the lane's parameter file at tt was the same to the
+  last digit as the model bench's, and so were the trained codes.
+- Every operating point of the slicer offset bench ends in gmin stepping
+  after a failed direct attempt. ``noopiter`` skips the attempt: a sample
+  took 12.9 s against 16.4 s, and all 120 samples of the four corners gave
+  the same figures.
+- The flow now routes on every core and places on two. Placement on eight
+  threads took 448 CPU seconds against 53 on two for the same result, while
+  detailed routing took 20 CPU minutes either way. nproc follows
+  ``OMP_NUM_THREADS``, which signoff sets to 1 for every command, so the
+  first CI of this change routed on one thread and was stopped.
+- The block runs were first made to run side by side in every bench (the
+  sweeps, the channel and front-end paths, and the clocked runs from a
+  front-end run at code 0 of their own). A transient in a new ngspice
+  process came out the same to the last digit as in a session after other
+  runs, and the parameter file at tt was unchanged. That CI took 30.1
+  minutes and 190 CPU minutes, and every run was two to three times slower
+  than alone (a slicer sample 26 s against 12.9 s, ``tap1_loop`` 421 s
+  against 130 s). On this machine processes beyond the cores cost CPU time
+  of their own: sixteen slicer samples at once took 475 CPU seconds and 64 s
+  of wall time, two groups of eight 264 CPU seconds and 42 s. The block runs
+  now go side by side only when six cores are idle, as for the planted fault
+  at the end of CI, and one after another otherwise.
+- ``bypass=1`` on the lane's transient saved a quarter of its time at tt but
+  moved eye samples by up to 3.8 mV and the pad before the preamble from
+  0.0006 to 0.53 mV, so it is not used.
+- Detailed routing starts from about 2,700 violations spread over the whole
+  die, mostly met1 pin-access conflicts under other nets' met1 wires, and
+  every routing window is redone in each of four iterations. No setting
+  tried (cell bans, a global-route antenna margin, diodes alone, routing on
+  met2 and above) brought it far from 20 CPU minutes.
+
 Crossed corners
 ---------------
 
