@@ -221,15 +221,16 @@ Logic implementation
 --------------------
 
 The training logic goes through the kit's stock OpenROAD flow on sky130hd
-(``make flow`` and the bench ``flow``, two threads), with slow (ss_100C_1v60)
+(``make flow`` and the bench ``flow``), with slow (ss_100C_1v60)
 and fast (ff_n40C_1v95) Liberty, clk100 generated from clk200 with the divider
-delay as source latency, and a 5% derate. In CI on commit 73c438a it gave
-6,778 cells in 71,703 µm², 0.42 ns of setup slack and 0.06 ns of hold slack
+delay as source latency, and a 5% derate. In CI on commit 693f24a it gave
+6,923 cells in 72,444 µm², 0.45 ns of setup slack and 0.08 ns of hold slack
 over both corners, and no detailed-router violation. The word-clock loops of
 the LMS, the slicer calibration, the sequencer and the PRBS checker each
 carry a register stage, and the register read is a one-hot AND-OR. The flow
-took 18.5 minutes of wall time and 32 CPU minutes, 20 of them in detailed
-routing.
+took 9.9 minutes of wall time and 28.8 CPU minutes in CI. Detailed routing
+takes about 20 of those and runs on every core; the steps before it run on
+two.
 
 Figures
 -------
@@ -257,10 +258,11 @@ Figures
 Not met and not run
 -------------------
 
-- CI took 43 minutes of wall time on 8 cores and 217 CPU minutes, against
-  30 minutes and 150 CPU minutes. The block runs of the model and lane
-  benches (about 7.5 CPU minutes each, twelve times with the planted model
-  fault) and the flow's detailed routing (20 CPU minutes) hold most of it.
+- CI on commit 693f24a took 24.3 minutes of wall time on 8 cores, within
+  its 30 minutes, and 154.6 CPU minutes, over its 150. The block runs of the
+  model and lane benches (about 6.5 and 5 CPU minutes a corner, nine times
+  with the planted model fault), the flow's detailed routing (20 CPU
+  minutes) and the 120 slicer offset samples hold most of it.
 - The lane ran once at an EMF of 1.6 Vppd, at tt only (0 errors in 127 bits,
   eyes 544 / 581 mV).
 - The peaking rows were not run at ss_cold on the extracted equaliser; they

@@ -86,13 +86,12 @@ will bring that test.
      - Degrades CI time.
      - The model bench prints its own eye at every corner.
      - ``model_eye_even`` and ``model_eye_odd`` on the model bench at every
-       corner, moved by the planted tap DAC fault. The eye is taken with the
-       sent bits fed to the taps, so a DFE that feeds itself reads shut: under
-       the fault it is -424 to -117 mV over the four corners (CI of 73c438a).
-       The fault is the only one in the lane configuration beside the logic's,
-       so signoff gives its four model runs four cores. A
-       failed training prints its figures, and ``model_trained`` holds the
-       training itself at every corner. CI prints the wall time of each part.
+       corner. The planted tap DAC fault moves ``model_eye_even_tt``, the
+       same eye at tt alone, so it reruns one model bench. The eye is taken
+       with the sent bits fed to the taps, so a DFE that feeds itself reads
+       shut: under the fault it is -358 mV at tt (CI of 693f24a). A failed
+       training prints its figures, and ``model_trained`` holds the training
+       itself at every corner. CI prints the wall and CPU time of each part.
    * - R9
      - The 100 nF coupling has a 10 µs time constant, so a transmitter that
        starts on its first bit shifts the pad by about 190 mV for the whole

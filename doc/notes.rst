@@ -582,6 +582,11 @@ CI time
   every routing window is redone in each of four iterations. No setting
   tried (cell bans, a global-route antenna margin, diodes alone, routing on
   met2 and above) brought it far from 20 CPU minutes.
+- With all of this, CI on 693f24a took 24.3 minutes of wall time and 154.6
+  CPU minutes on 8 cores (the flow 10 minutes, the planted faults 3), and
+  every row's figure but the flow's slack equals the CI of 73c438a to the
+  datasheet table's digits. The CPU time is still over its 150 minutes, and
+  ``signoff/pending`` keeps it open.
 
 Crossed corners
 ---------------

@@ -31,9 +31,10 @@ foreach corner $::env(CORNERS) {
 TCL
 
 # FLOW
-# Detailed routing takes three quarters of the flow and scales with every core. Placement and
-# global routing on eight threads took 2.5 times their CPU time on two for the same result, so
-# they stop at two.
+# Detailed routing takes three quarters of the flow and scales with every core. In CI it comes
+# after the other long benches have ended, so it takes every core. Placement and global routing
+# on eight threads took over three times their CPU time on two for the same result, so they stop
+# at two.
 export FLOW_HOME root work
 # nproc follows OMP_NUM_THREADS, which signoff sets to 1 for every command.
 export ROUTE_CORES=${NUM_CORES:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}

@@ -20,7 +20,7 @@ Tap 1 of each summer is the other half's slicer latch, tap 2 its own half's, and
 
 Transistor figures are from ngspice runs with the equaliser extracted from its layout (capacitance only) and every other block on its schematic, with junction areas and estimated wire loads. Model figures come from the link model on parameters from the same block runs at the same corner. The lane runs send 180 bits (16 preamble, 127 compared, 37 for the pipeline). A short run proves no low error rate, and ngspice's devices are silent in transient.
 
-Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a fresh clone of commit 73c438a (the commit after it changes only documents and the pending list), every bench at the corners its row names. "bench C" is a design run `signoff sim signoff/lane.toml BENCH --corner C` on the same cells, for corners that CI does not run.
+Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a fresh clone of commit 693f24a (the commits after it change only documents, the pending list and a comment in `flow/run.sh`), every bench at the corners its row names. Every row's figure in that run but the flow's slack equals the CI of 73c438a (to the datasheet table's digits), before the changes that cut CI's time. "bench C" is a design run `signoff sim signoff/lane.toml BENCH --corner C` on the same cells, for corners that CI does not run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source and run |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a
 | Least margin above saturation, tails and mirrors (mV) | at least 50 (project) | 221 | 106 | 134 | 330 | transistors, CI |
 | IBIS impedance against the return_loss circuit (%) | at most 1 (project) | 0.0003 | 0.0005 | | 0.0001 | IBIS file and transistors, CI |
 | Logic bench failures / cases, reset unknowns, skew mismatches | 0 / at least 4, 0, 0 | 0 / 10, 0, 0 | | | | model with the RTL and Icarus, CI |
-| Logic after the flow: setup / hold slack (ns), route violations | at least 0 / at least 0, 0 | 0.42 / 0.06, 0 | | | | OpenROAD flow, slow and fast Liberty corners, CI |
+| Logic after the flow: setup / hold slack (ns), route violations | at least 0 / at least 0, 0 | 0.45 / 0.08, 0 | | | | OpenROAD flow, slow and fast Liberty corners, CI |
 | Trained code and taps 1 / 2 / 3 | | 12, 4 / -13 / -5 | 14, 11 / -19 / -11 | 15, -5 / -27 / -13 | 10, 3 / -6 / -1 | model, CI (lane bench) |
 | Horizontal margin at 1e-12 (UI), stretch | at least 0.3 | 0.77 | 0.71 | 0.74 | 0.79 | model estimate, 2 ps rms jitter and 1 mV rms noise, CI |
 | log10 BER over the 18 dB channel, stretch | at most -12 | below -100 | below -100 | below -100 | below -100 | model estimate, same noise and jitter, CI |
@@ -57,8 +57,8 @@ Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a
 "Transistors" means every block on its schematic but the equaliser, which is extracted. The peaking rows are judged at tt; the other corners are `signoff sim signoff/equaliser.toml equaliser_ac --corner C` runs on Magic's extracted netlist (no merging or lumping, which moved the tt peaking by 0.004 dB), and ss_cold was not run.
 
 - The equaliser's offset is 1.27 mV σ at its output and 1.57 / 1.63 mV σ at the even / odd slicer input over 30 fixed-seed samples at tt on the extracted equaliser before its coupling was lumped (`make offset-mismatch`), outside calibration. The schematic gave 1.29 and 1.57 mV.
-- CI plants four faults in copies of the project, and each is caught. In the equaliser's configuration: the bandpass high-pass capacitors drawn at a tenth of their area in schematic and layout (peaking at code 15 falls to 3.2 dB) and the MIMs' top-plate vias left out of the layout (LVS fails). In the lane's: the level's full-scale flag left out of the logic (the logic bench fails 2 cases) and the tap DAC's sign steering wired to the opposite gates (the model eye reads -424 to -117 mV at the four corners).
-- The lane costs 1.26 to 1.58 CPU s a bit at the four corners in CI, against a target of 3.
+- CI plants four faults in copies of the project, and each is caught. In the equaliser's configuration: the bandpass high-pass capacitors drawn at a tenth of their area in schematic and layout (peaking at code 15 falls to 3.2 dB) and the MIMs' top-plate vias left out of the layout (LVS fails). In the lane's: the level's full-scale flag left out of the logic (the logic bench fails 2 cases) and the tap DAC's sign steering wired to the opposite gates (the model eye at tt reads -358 mV, on the row `model_eye_even_tt` that the fault reruns).
+- The lane costs 1.12 to 1.27 CPU s a bit at the four corners in CI, against a target of 3.
 - The slicer offset is found as the logic's trim walk finds it: from code 0, each decision after the one before, and the residual after a previous decision of 0 and of 1. Tap 2 adapts to their difference (up to 12 mV at the corners), so the row holds their mean.
 - One lane run at tt with an EMF of 1.6 Vppd (`make lane-large-swing`, design review L3) made no error in 127 bits, with summer eyes of 544 / 581 mV and the main cursor 0.28 dB compressed (design notes, Large swing).
 - A 5 ps step ceiling with the default truncation tolerance moved the 127 eye samples at tt by at most 3.33 mV against the lane's own run, which already forces time points at every sampling instant (`make lane-step-check`, on the schematic equaliser, run without the kit's compatibility mode that CI uses; not rerun since).
@@ -82,7 +82,7 @@ The schematic-lane eyes are those of the CI run before the layout (schematic wit
 
 - `ibis/paceq_rx.ibs` (made by `make ibis`) has one Input model with C_comp and clamps at tt (typ), ss_hot (min) and ff_cold (max); C_comp is 957 fF at tt, the whole input with the equaliser behind the pads. It parses in pyibis-ami's parser; no syntax checker of the IBIS committee is available here.
 - `make ami` builds `libpaceq_rx.so` with `paceq_rx.ami` and the shipped data of four corners (`make ami-params`). pyibis-ami 10.0.0 loads it, runs AMI_Init and one GetWave over a whole wave, and reads the clock times back.
-- `make flow` and the bench `flow` take the logic through the stock OpenROAD flow on sky130hd. In CI it gave 6,778 cells in 71,703 µm², 0.42 ns of setup and 0.06 ns of hold slack over the slow and fast corners and no route violation, in 18.5 minutes of wall time and 32 CPU minutes on two threads, most of it in detailed routing.
+- `make flow` and the bench `flow` take the logic through the stock OpenROAD flow on sky130hd. In CI it gave 6,923 cells in 72,444 µm², 0.45 ns of setup and 0.08 ns of hold slack over the slow and fast corners and no route violation, in 9.9 minutes of wall time and 28.8 CPU minutes. Detailed routing, about 20 of those CPU minutes, runs on every core and the steps before it on two.
 - `doc/datasheet.rst` is the datasheet.
 
 Plots: the channel's loss against its formula (`doc/figures/channel_loss.png`), the summer eyes of the CI lane runs at ss_hot and ss_cold (`doc/figures/lane_eye_ss_hot.png`, `lane_eye_ss_cold.png`, by `benches/eye_plot.py`), the model's bathtub at tt (`doc/figures/bathtub_tt.png`, `make bathtub`), the training trace of the model at tt (`doc/figures/training_trace.png`, `make trace`) and the equaliser's layout (`doc/figures/equaliser_layout.png`, `make layout-figure`).
@@ -100,9 +100,9 @@ make test      # runs the tests of the measurement code, the channel, the model 
 
 The project needs the `signoff` command, which is installed on its machines and judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-CI (`.ci/run` on a fresh clone of 73c438a, empty HOME) ended in `SIGNOFF PASS equaliser` and `SIGNOFF PASS lane`, with every row of both configurations met and all four faults caught. It took 43 minutes of wall time and 217 CPU minutes on 8 cores, over its targets of 30 minutes and 150 CPU minutes; `signoff/pending` keeps that open, with its reasons.
+CI (`.ci/run` on a fresh clone of 693f24a, empty HOME) ended in `SIGNOFF PASS equaliser` and `SIGNOFF PASS lane`, with every row of both configurations met and all four faults caught. It took 24.3 minutes of wall time on 8 cores, within its 30 minutes, and 154.6 CPU minutes (user and system), over its 150; `signoff/pending` keeps the CPU time open, with its reasons. `.ci/run` prints both for each part.
 
-`signoff run signoff/lane.toml --release` was run once, on the same clone after CI (44 minutes of wall time). Its last line: `SIGNOFF PASS lane: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 39 of 39, faults 2 of 2, nothing open at the release bars).
+`signoff run signoff/lane.toml --release` was run once, on the same clone of 693f24a after CI (20.2 minutes of wall time, 137 CPU minutes). Its last line: `SIGNOFF PASS lane: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 40 of 40, faults 2 of 2, nothing open at the release bars).
 
 ## Documents
 
