@@ -61,8 +61,9 @@ SEARCH_WINDOW_PS = 300.0
 # corner the outputs had settled within 10% of the rail by 530 ps (ss_cold).
 DECISION_READ_PS = 800.0
 SETTLE_CODE = 31
-# The block runs start processes side by side only with this many cores idle: the sweeps, four
-# pulse paths and the extra front-end pair make eight at most, for the first few seconds.
+# The block runs start processes side by side only with this many cores idle: the sweeps and
+# their operating point, four pulse paths and the extra front-end pair make eight at most, for the
+# first few seconds.
 PARALLEL_CORES = 6
 DESERIALISER_BITS = 24
 # The last word whose first bit was sent is held 9.8 UI after the last bit at the slowest corner
@@ -1006,8 +1007,6 @@ def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES, par
     if parallel is None:
         parallel = idle_cores() >= PARALLEL_CORES
     dc_deck = static_deck(header, netlist, corner, vdd, folder, True)
-    point_deck = folder / "dc_point.sp"
-    point_deck.write_text(dc_deck.read_text())
 
     def in_session(deck, work):
         session = Session(deck, folder)
@@ -1028,10 +1027,12 @@ def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES, par
     # Enough threads that no run waits for one; at most eight ngspice processes run at once.
     with concurrent.futures.ThreadPoolExecutor(max_workers=12) if parallel else InlineExecutor() as pool:
         swept = pool.submit(in_session, dc_deck, lambda session: dc_runs(session, folder))
-        first_point = pool.submit(in_session, point_deck, lambda session: node_voltages(operating_point(session))) \
-            if parallel else concurrent.futures.Future()
-        if not parallel:
-            first_point.set_result(swept.result()["operating_point"])
+        if parallel:
+            point_deck = folder / "dc_point.sp"
+            point_deck.write_text(dc_deck.read_text())
+            first_point = pool.submit(in_session, point_deck, lambda session: node_voltages(operating_point(session)))
+        else:
+            first_point = pool.submit(lambda: swept.result()["operating_point"])
         channel = pool.submit(channel_runs, open_session, folder, vdd, pool)
         front = pool.submit(frontend_runs, open_session, folder, vdd, pool, frontend_codes)
         front_zero = pool.submit(frontend_runs, open_session, folder, vdd, pool, 1, "frontend_zero") \

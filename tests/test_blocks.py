@@ -1,3 +1,4 @@
+import os
 import pathlib
 import re
 import subprocess
@@ -136,7 +137,7 @@ def test_idle_cores_refuse_a_garbled_loadavg(loadavg):
 
 
 def test_idle_cores_read_the_machine():
-    assert 0 <= blocks.idle_cores(reads=1) <= len(__import__("os").sched_getaffinity(0))
+    assert 0 <= blocks.idle_cores(reads=1) <= len(os.sched_getaffinity(0))
 
 
 def test_inline_executor_runs_each_call_when_submitted():
