@@ -20,7 +20,7 @@ Tap 1 of each summer is the other half's slicer latch, tap 2 its own half's, and
 
 Transistor figures are from ngspice runs with the equaliser extracted from its layout (capacitance only) and every other block on its schematic, with junction areas and estimated wire loads. Model figures come from the link model on parameters from the same block runs at the same corner. The lane runs send 180 bits (16 preamble, 127 compared, 37 for the pipeline). A short run proves no low error rate, and ngspice's devices are silent in transient.
 
-Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a fresh clone of commit 693f24a (the commits after it change only documents, the pending list and a comment in `flow/run.sh`), every bench at the corners its row names. Every row's figure in that run but the flow's slack equals the CI of 73c438a (to the datasheet table's digits), before the changes that cut CI's time. "bench C" is a design run `signoff sim signoff/lane.toml BENCH --corner C` on the same cells, for corners that CI does not run.
+Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a fresh clone of commit 693f24a (the commits after it change documents, the pending list, a comment in `flow/run.sh`, and where the block runs write one deck copy), every bench at the corners its row names. Every row's figure in that run but the flow's slack equals the CI of 73c438a (to the datasheet table's digits), before the changes that cut CI's time. "bench C" is a design run `signoff sim signoff/lane.toml BENCH --corner C` on the same cells, for corners that CI does not run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source and run |
 |---|---|---|---|---|---|---|
