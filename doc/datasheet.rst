@@ -262,7 +262,9 @@ Not met and not run
   its 30 minutes, and 154.6 CPU minutes, over its 150. The block runs of the
   model and lane benches (about 6.5 and 5 CPU minutes a corner, nine times
   with the planted model fault), the flow's detailed routing (20 CPU
-  minutes) and the 120 slicer offset samples hold most of it.
+  minutes) and the 120 slicer offset samples hold most of it. CI on
+  commit 3c3ced6, with the same rows, took 12.9 minutes and 81.9 CPU
+  minutes on a less loaded machine.
 - The lane ran once at an EMF of 1.6 Vppd, at tt only (0 errors in 127 bits,
   eyes 544 / 581 mV).
 - The peaking rows were not run at ss_cold on the extracted equaliser; they

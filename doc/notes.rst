@@ -587,6 +587,9 @@ CI time
   every row's figure but the flow's slack equals the CI of 73c438a to the
   datasheet table's digits. The CPU time is still over its 150 minutes, and
   ``signoff/pending`` keeps it open.
+- CI on 3c3ced6 gave the same rows in 12.9 minutes and 81.9 CPU minutes.
+  The lane ran at 0.39 to 0.44 CPU s a bit there against 1.12 to 1.27 on
+  693f24a, so the machine's own load about halves or doubles CI's CPU time.
 
 Crossed corners
 ---------------

@@ -100,7 +100,7 @@ make test      # runs the tests of the measurement code, the channel, the model 
 
 The project needs the `signoff` command, which is installed on its machines and judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-CI (`.ci/run` on a fresh clone of 693f24a, empty HOME) ended in `SIGNOFF PASS equaliser` and `SIGNOFF PASS lane`, with every row of both configurations met and all four faults caught. It took 24.3 minutes of wall time on 8 cores, within its 30 minutes, and 154.6 CPU minutes (user and system), over its 150; `signoff/pending` keeps the CPU time open, with its reasons. `.ci/run` prints both for each part.
+CI (`.ci/run` on a fresh clone of 693f24a, empty HOME) ended in `SIGNOFF PASS equaliser` and `SIGNOFF PASS lane`, with every row of both configurations met and all four faults caught. It took 24.3 minutes of wall time on 8 cores, within its 30 minutes, and 154.6 CPU minutes (user and system), over its 150. CI on 3c3ced6, whose rows equal those of 693f24a to the datasheet table's digits, took 12.9 minutes and 81.9 CPU minutes; the machine then ran the lane at 0.39 to 0.44 CPU s a bit against 1.12 to 1.27 in the run above. The CPU time follows the machine's load, so `signoff/pending` keeps it open, with its reasons. `.ci/run` prints both for each part.
 
 `signoff run signoff/lane.toml --release` was run once, on the same clone of 693f24a after CI (20.2 minutes of wall time, 137 CPU minutes). Its last line: `SIGNOFF PASS lane: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 40 of 40, faults 2 of 2, nothing open at the release bars).
 
