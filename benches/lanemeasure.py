@@ -538,7 +538,7 @@ def read_parameters(path):
         lines = pathlib.Path(path).read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"no parameter file {path}: {error}") from None
-    found = {"threshold": {}, "offset": {}, "tap_settle": {}}
+    found = {"threshold": {}, "offset": {}, "tap_settle": {}, "error_switching": {}}
     for number, line in enumerate(lines, 1):
         words = line.split("#")[0].split()
         if not words:
@@ -547,6 +547,8 @@ def read_parameters(path):
             if words[0] in ("threshold", "offset") and len(words) >= 3:
                 values = [float(word) for word in words[2:]]
                 found[words[0]][words[1]] = values if words[0] == "threshold" else values[0]
+            elif words[0] == "error_switching" and len(words) == 4:
+                found["error_switching"].setdefault(words[1], {})[int(words[2])] = float(words[3])
             elif words[0] == "tap_settle" and len(words) == 3:
                 found["tap_settle"][int(words[1])] = float(words[2])
             elif words[0] in ("pulse", "frontend", "padfront", "tap"):

@@ -186,6 +186,17 @@ Parameters parse_parameters(const std::string& text)
             scalar(parameters.deserialiser_ps);
         } else if (key == "summer_common_mode") {
             scalar(parameters.summer_common_mode);
+        } else if (key == "pulse_emf_vppd") {
+            scalar(parameters.pulse_emf_vppd);
+        } else if (key == "error_switching") {
+            if (words.size() != 4)
+                throw ParameterError("line " + std::to_string(line) + ": error_switching takes a slicer, a code and a level");
+            int slicer = slicer_index(words[1], line);
+            if (slicer != error_even && slicer != error_odd)
+                throw ParameterError("line " + std::to_string(line) + ": error_switching is for the error slicers");
+            int code = integer_in(words[2], -threshold_full_scale, threshold_full_scale, line);
+            once(key + " " + words[1] + " " + std::to_string(code));
+            parameters.error_switching[slicer][code] = number(words[3], line);
         } else {
             throw ParameterError("line " + std::to_string(line) + ": unknown record " + key);
         }

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <array>
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -47,6 +48,8 @@ struct Parameters {
     double pad_delay_ps = 0;
     double deserialiser_ps = 0;
     double summer_common_mode = 0;
+    double pulse_emf_vppd = 0;  // transmitter EMF of the pulse records
+    std::array<std::map<int, double>, 4> error_switching;  // error slicers: code -> switching level at the summer
 
     bool has_padfront() const { return !padfront[even][0].volts.empty(); }
     bool has_frontend_codes() const { return !frontend[even][code_count - 1].volts.empty(); }  // every code, not code 0 alone
