@@ -21,11 +21,14 @@ module lms #(
   output logic signed [5:0] tap1,
   output logic signed [5:0] tap2,
   output logic signed [5:0] tap3,
-  output logic [15:0]       ones_count       // data-1 samples used, saturating
+  output logic [15:0]       ones_count,      // data-1 samples used, saturating
+  output logic              shut             // the last SHUT_WORDS words were all stuck
 );
 
   localparam logic signed [5:0] TAP_TOP = 6'sd31;
   localparam logic [3:0]        SETTLE  = 4'(SETTLE_WORDS + 1);  // words skipped, the staged one too
+  localparam int unsigned       SHUT_WORDS = 64;                 // stuck words that shut the eye
+  localparam int unsigned       SHUT_BITS  = $clog2(SHUT_WORDS) + 1;
 
   // Votes of one word: +1 for each agreeing pair, -1 for each other, on data-1 bits only.
   function automatic logic signed [6:0] word_vote(input logic [4:0] agreeing, input logic [4:0] ones);
@@ -65,6 +68,7 @@ module lms #(
   logic signed [6:0] tap2_word;
   logic signed [6:0] tap3_word;
   logic [4:0]        ones_word;
+  logic              stuck_word;   // no data 0, or no data 1 below the level
   logic              vote_valid;
 
   logic [4:0] ones_now;
@@ -86,6 +90,7 @@ module lms #(
       tap2_word  <= '0;
       tap3_word  <= '0;
       ones_word  <= '0;
+      stuck_word <= 1'b0;
       vote_valid <= 1'b0;
     end else begin
       level_word <= word_vote(level_agree, ones_now);
@@ -93,6 +98,7 @@ module lms #(
       tap2_word  <= word_vote(tap2_agree, ones_now);
       tap3_word  <= word_vote(tap3_agree, ones_now);
       ones_word  <= ones_now;
+      stuck_word <= word_data == '1 || (word_data & ~word_error) == '0;
       vote_valid <= word_valid;
     end
   end
@@ -194,5 +200,22 @@ module lms #(
       end
     end
   end
+
+  // SHUT EYE
+  // A word is stuck when every decision is 1, or when no data-1 sample falls
+  // below the level, which includes every decision 0. A run of stuck words is
+  // counted on every word whatever run is, so a frozen lane is watched too.
+  logic [SHUT_BITS-1:0] stuck_run;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) stuck_run <= '0;
+    else if (load || start) stuck_run <= '0;
+    else if (vote_valid) begin
+      if (!stuck_word) stuck_run <= '0;
+      else if (!shut) stuck_run <= stuck_run + 1'b1;
+    end
+  end
+
+  assign shut = stuck_run[SHUT_BITS-1];
 
 endmodule

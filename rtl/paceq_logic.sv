@@ -69,6 +69,9 @@ module paceq_logic #(
   logic             none_eligible;
   logic             timeout;
   logic             trim_end;
+  logic             shut_eye;
+  logic             full_scale_tracking;
+  logic             sweep_restarted;
   logic [3:0]       kept_code;
   logic [15:0]      eligible;
   logic [15:0]      full_scale;
@@ -132,6 +135,9 @@ module paceq_logic #(
     .prbs_lock       (prbs_lock),
     .timeout         (timeout),
     .trim_end        (trim_end),
+    .shut_eye        (shut_eye),
+    .full_scale_tracking (full_scale_tracking),
+    .sweep_restarted (sweep_restarted),
     .eligible        (eligible),
     .full_scale      (full_scale),
     .kept_code       (kept_code),
@@ -165,6 +171,7 @@ module paceq_logic #(
   logic              lms_run;
   logic              lms_level_only;
   logic [15:0]       ones_count;
+  logic              shut;
   logic              prbs_enable;
   logic              prbs_clear;
   logic [3:0]        code;
@@ -173,7 +180,7 @@ module paceq_logic #(
   logic              trims_on;
   logic              level_on;
 
-  sequencer #(.LEVEL_START(LEVEL_START)) training (
+  sequencer #(.LEVEL_START(LEVEL_START), .SETTLE_WORDS(SETTLE_WORDS)) training (
     .clk            (clk100),
     .rst_n          (rst100_n),
     .enable         (enable),
@@ -182,6 +189,7 @@ module paceq_logic #(
     .cal_settle     (cal_settle),
     .code_settle    (code_settle),
     .adapt_words    (adapt_words),
+    .majority_words (majority_words),
     .min_ones       (min_ones),
     .min_level      (min_level),
     .tap1_bound     (tap1_bound),
@@ -208,6 +216,7 @@ module paceq_logic #(
     .tap2_coded     (tap2_coded),
     .tap3_coded     (tap3_coded),
     .ones_count     (ones_count),
+    .shut           (shut),
     .prbs_enable    (prbs_enable),
     .prbs_clear     (prbs_clear),
     .prbs_lock      (prbs_lock),
@@ -222,6 +231,9 @@ module paceq_logic #(
     .none_eligible  (none_eligible),
     .timeout        (timeout),
     .trim_end       (trim_end),
+    .shut_eye       (shut_eye),
+    .full_scale_tracking (full_scale_tracking),
+    .sweep_restarted (sweep_restarted),
     .kept_code      (kept_code),
     .eligible       (eligible),
     .full_scale     (full_scale),
@@ -271,7 +283,8 @@ module paceq_logic #(
     .tap1           (tap1_value),
     .tap2           (tap2_value),
     .tap3           (tap3_value),
-    .ones_count     (ones_count)
+    .ones_count     (ones_count),
+    .shut           (shut)
   );
 
   // PRBS CHECKER

@@ -31,6 +31,9 @@ module registers (
   input  logic              prbs_lock,
   input  logic              timeout,
   input  logic              trim_end,
+  input  logic              shut_eye,
+  input  logic              full_scale_tracking,
+  input  logic              sweep_restarted,
   input  logic [15:0]       eligible,
   input  logic [15:0]       full_scale,
   input  logic [3:0]        kept_code,
@@ -176,8 +179,8 @@ module registers (
       default:
         case (reg_addr)
           CONTROL:        reg_rdata = {13'd0, freeze, 1'b0, enable};
-          STATUS:         reg_rdata = {5'd0, write_refused, trim_end, timeout, prbs_lock,
-                                       none_eligible, no_code, cal_fail, state};
+          STATUS:         reg_rdata = {2'd0, sweep_restarted, full_scale_tracking, shut_eye, write_refused,
+                                       trim_end, timeout, prbs_lock, none_eligible, no_code, cal_fail, state};
           ELIGIBLE:       reg_rdata = eligible;
           FULL_SCALE:     reg_rdata = full_scale;
           KEPT_CODE:      reg_rdata = {12'd0, kept_code};

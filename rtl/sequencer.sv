@@ -1,6 +1,7 @@
 // Training sequencer with the equaliser code sweep and the choice of code.
 module sequencer #(
-  parameter logic [6:0] LEVEL_START = 7'd32
+  parameter logic [6:0]  LEVEL_START  = 7'd32,
+  parameter int unsigned SETTLE_WORDS = 5
 ) (
   input  logic                    clk,
   input  logic                    rst_n,
@@ -12,6 +13,7 @@ module sequencer #(
   input  logic [15:0]             cal_settle,
   input  logic [15:0]             code_settle,
   input  logic [15:0]             adapt_words,
+  input  logic [7:0]              majority_words,
   input  logic [15:0]             min_ones,
   input  logic [6:0]              min_level,
   input  logic [4:0]              tap1_bound,
@@ -42,6 +44,7 @@ module sequencer #(
   input  logic [5:0]              tap2_coded,
   input  logic [5:0]              tap3_coded,
   input  logic [15:0]             ones_count,
+  input  logic                    shut,
 
   // PRBS CHECKER
   output logic                    prbs_enable,
@@ -62,6 +65,9 @@ module sequencer #(
   output logic                    none_eligible,
   output logic                    timeout,
   output logic                    trim_end,
+  output logic                    shut_eye,
+  output logic                    full_scale_tracking,
+  output logic                    sweep_restarted,
   output logic [3:0]              kept_code,
   output logic [15:0]             eligible,
   output logic [15:0]             full_scale,
@@ -101,11 +107,11 @@ module sequencer #(
   // simulator sees them in the sensitivity of the assignments.
   function automatic logic [15:0] wait_limit(input logic [3:0] phase, input logic check, input logic adapt,
                                              input logic [15:0] cal_words, input logic [15:0] settle_words,
-                                             input logic [15:0] adapt_length, input logic [15:0] retry_words,
-                                             input logic [15:0] timeout_words);
+                                             input logic [15:0] check_length, input logic [15:0] adapt_length,
+                                             input logic [15:0] retry_words, input logic [15:0] timeout_words);
     case (phase)
       CAL_SETTLE:   return cal_words;
-      SWEEP_SETTLE: return check ? adapt_length : settle_words;
+      SWEEP_SETTLE: return check ? check_length : settle_words;
       SWEEP_ADAPT:  return adapt_length;
       READAPT:      return adapt ? adapt_length : settle_words;
       RETRY_WAIT:   return retry_words;
@@ -113,23 +119,43 @@ module sequencer #(
     endcase
   endfunction
 
-  assign limit = wait_limit(state, checking, adapting, cal_settle, code_settle, adapt_words, retry_wait, lock_timeout);
+  // The signal check allows 128 level steps, each of majority_words counted
+  // words plus the skipped ones, so every majority length can reach any
+  // min_level on a line with a signal.
+  logic [15:0] check_words;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) check_words <= '0;
+    else check_words <= {9'(majority_words) + 9'(SETTLE_WORDS + 1), 7'd0};
+  end
+
+  assign limit = wait_limit(state, checking, adapting, cal_settle, code_settle, check_words, adapt_words, retry_wait,
+                            lock_timeout);
 
   // CODE SWEEP
   logic [3:0]        code;
+  logic              at_full_scale;
+  logic              long_full_scale;
   logic              code_full_scale;
   logic              code_eligible;
   logic              signal_found;   // the level check of this code passed
+  logic              check_missed;   // a level check of this sweep failed
+  logic              sweep_shut;     // a code of this sweep ended with the eye shut
+  logic [15:0]       full_scale_words;
   logic [6:0]        carry_level;    // values the next adaptation starts from
   logic signed [5:0] carry_tap1;
   logic signed [5:0] carry_tap2;
   logic signed [5:0] carry_tap3;
 
-  assign code_full_scale = level == 7'd127
+  // A code or a tracking lane is at full scale when a tap or the level sits
+  // there for more than an eighth of adapt_words, or when a code ends there.
+  assign at_full_scale   = level == 7'd127
                         || tap1 == TAP_TOP || tap1 == -TAP_TOP
                         || tap2 == TAP_TOP || tap2 == -TAP_TOP
                         || tap3 == TAP_TOP || tap3 == -TAP_TOP;
-  assign code_eligible   = signal_found && !code_full_scale && ones_count >= min_ones
+  assign long_full_scale = full_scale_words > {3'd0, adapt_words[15:3]};
+  assign code_full_scale = at_full_scale || long_full_scale;
+  assign code_eligible   = signal_found && !code_full_scale && !shut && ones_count >= min_ones
                         && level >= min_level;
 
   // CHOICE
@@ -163,7 +189,13 @@ module sequencer #(
   assign pick           = bound_found ? bound_code : any_code;
 
   // NEXT STATE
+  // A check that passes after a failed one in the same sweep means that a
+  // signal appeared during the sweep, and the sweep starts again at code 0,
+  // once a sweep.
   logic [3:0] next_state;
+  logic       restart_sweep;
+
+  assign restart_sweep = state == SWEEP_SETTLE && checking && level >= min_level && check_missed && !sweep_restarted;
 
   always_comb begin
     next_state = state;
@@ -172,11 +204,14 @@ module sequencer #(
       CALIBRATE:    if (cal_trim_end || cal_timed_out) next_state = FAIL;
                     else if (cal_done) next_state = CAL_SETTLE;
       CAL_SETTLE:   if (wait_over) next_state = SWEEP_SETTLE;
-      SWEEP_SETTLE: if (checking && (level >= min_level || wait_over)) next_state = SWEEP_ADAPT;
+      SWEEP_SETTLE: if (restart_sweep) next_state = SWEEP_SETTLE;
+                    else if (checking && (level >= min_level || wait_over)) next_state = SWEEP_ADAPT;
       SWEEP_ADAPT:  if (wait_over) next_state = code == 4'd15 ? CHOOSE : SWEEP_SETTLE;
       CHOOSE:       if (scan == 5'd18) next_state = any_found ? READAPT : RETRY_WAIT;
-      READAPT:      if (adapting && wait_over) next_state = TRACK;
+      READAPT:      if (adapting && shut) next_state = RETRY_WAIT;
+                    else if (adapting && wait_over) next_state = TRACK;
       RETRY_WAIT:   if (wait_over) next_state = SWEEP_SETTLE;
+      TRACK:        if (shut) next_state = RETRY_WAIT;
       IDLE:         next_state = RESET;
       default:      next_state = state;
     endcase
@@ -191,7 +226,7 @@ module sequencer #(
   logic adapting_next;
   logic checking_next;
 
-  assign entering      = next_state != state;
+  assign entering      = next_state != state || (restart_sweep && next_state == SWEEP_SETTLE);
   assign readapt_turn  = state == READAPT && next_state == READAPT && !adapting && wait_over;
   assign check_turn    = state == SWEEP_SETTLE && next_state == SWEEP_SETTLE && !checking && wait_over;
   assign restart_count = entering || readapt_turn || check_turn;
@@ -215,7 +250,7 @@ module sequencer #(
   assign count_next = count == 16'hffff ? count : count + 16'd1;
 
   assign wait_over_next = restart_count ? wait_limit(next_state, checking_next, adapting_next, cal_settle, code_settle,
-                                                   adapt_words, retry_wait, lock_timeout) <= 16'd1
+                                                   check_words, adapt_words, retry_wait, lock_timeout) <= 16'd1
                         : ({1'b0, count_next} + 17'd1) >= {1'b0, limit};
 
   // BLOCK CONTROL
@@ -303,6 +338,12 @@ module sequencer #(
       none_eligible <= 1'b0;
       timeout       <= 1'b0;
       trim_end      <= 1'b0;
+      shut_eye      <= 1'b0;
+      full_scale_tracking <= 1'b0;
+      sweep_restarted     <= 1'b0;
+      check_missed  <= 1'b0;
+      sweep_shut    <= 1'b0;
+      full_scale_words    <= '0;
       locked_once   <= 1'b0;
       eligible      <= '0;
       full_scale    <= '0;
@@ -324,6 +365,9 @@ module sequencer #(
         none_eligible <= 1'b0;
         timeout       <= 1'b0;
         trim_end      <= 1'b0;
+        shut_eye      <= 1'b0;
+        full_scale_tracking <= 1'b0;
+        sweep_restarted     <= 1'b0;
         kept_code     <= '0;
       end
       if (state == CALIBRATE && next_state == FAIL) begin
@@ -347,7 +391,13 @@ module sequencer #(
           carry_tap3  <= '0;
         end
       end
+      if (entering && next_state == SWEEP_SETTLE && state != SWEEP_ADAPT) begin
+        check_missed <= 1'b0;
+        sweep_shut   <= 1'b0;
+        sweep_restarted <= restart_sweep;
+      end
       if (state == SWEEP_SETTLE && entering) signal_found <= level >= min_level;
+      if (state == SWEEP_SETTLE && next_state == SWEEP_ADAPT && level < min_level) check_missed <= 1'b1;
       if (record_turn) begin
         record_level[code] <= level;
         record_tap1[code]  <= tap1_coded;  // records keep the taps as they are read
@@ -355,7 +405,13 @@ module sequencer #(
         record_tap3[code]  <= tap3_coded;
         eligible[code]     <= code_eligible;
         full_scale[code]   <= code_full_scale;
+        if (shut) sweep_shut <= 1'b1;
       end
+
+      // Full-scale count over SWEEP_ADAPT, and over TRACK from its entry
+      if (entering && (next_state == SWEEP_ADAPT || next_state == TRACK)) full_scale_words <= '0;
+      else if ((state == SWEEP_ADAPT || state == TRACK) && at_full_scale && full_scale_words != 16'hffff)
+        full_scale_words <= full_scale_words + 16'd1;
 
       // Choice
       if (entering && next_state == CHOOSE) begin
@@ -394,11 +450,20 @@ module sequencer #(
         kept_code     <= any_found ? scan_code : 4'd0;
         no_code       <= any_found && !bound_found;
         none_eligible <= !any_found;
+        if (!any_found && sweep_shut) shut_eye <= 1'b1;
       end
 
       // Phases
       adapting <= adapting_next;
       checking <= checking_next;
+
+      // Shut eye and full scale
+      if (entering && next_state == TRACK) begin
+        shut_eye            <= 1'b0;
+        full_scale_tracking <= 1'b0;
+      end
+      if (((state == READAPT && adapting) || state == TRACK) && shut) shut_eye <= 1'b1;
+      if (state == TRACK && long_full_scale) full_scale_tracking <= 1'b1;
 
       // Track
       if (entering && next_state == TRACK) locked_once <= 1'b0;

@@ -152,6 +152,40 @@ std::array<int, 4> trims(Receiver& receiver)
             decode_sign_magnitude(error & 0xff, 7), decode_sign_magnitude(error >> 8, 7)};
 }
 
+// Status bits seen set at any word clock of a run, and word clocks spent in TRACK
+struct Watch {
+    unsigned status = 0;
+    long in_track = 0;
+    long trained = 0;  // in TRACK with neither cal_fail nor shut_eye
+};
+
+void watch(Receiver& receiver, Watch& seen)
+{
+    receiver.on_word_clock = [&seen](Receiver& r) {
+        seen.status |= r.status();
+        if (r.state() == track) {
+            ++seen.in_track;
+            if (!(r.status() & (status::cal_fail | status::shut_eye))) ++seen.trained;
+        }
+    };
+}
+
+// A narrow lobe at the instant lifts the main cursor of one code to a share of the error slicer's
+// range and leaves every other cursor as measured.
+void lift_main_cursor(Parameters& parameters, double instant_ps, int code, double share)
+{
+    const double half_width = 0.9 * parameters.unit_interval_ps;
+    Link probe(parameters, instant_ps);
+    for (int summer = 0; summer < 2; ++summer) {
+        auto& pulse = parameters.pulse[summer][code];
+        double lift = share * parameters.threshold(error_even, threshold_full_scale) - probe.cursor(summer, code, 0);
+        for (size_t n = 0; n < pulse.volts.size(); ++n) {
+            double distance = std::abs(pulse.start_ps + n * pulse.step_ps - instant_ps);
+            pulse.volts[n] += lift * std::max(0.0, 1 - distance / half_width);
+        }
+    }
+}
+
 // CASES
 void training(const Bench& bench)
 {
@@ -335,18 +369,7 @@ void level_full_scale(const Bench& bench)
     // measured. The lower codes keep their pulses, so that an eligible code remains.
     constexpr int first_scaled = code_count - 4;
     Parameters parameters = bench.parameters;
-    const double half_width = 0.9 * parameters.unit_interval_ps;
-    Link probe(parameters, bench.instant_ps);
-    for (int code = first_scaled; code < code_count; ++code) {
-        for (int summer = 0; summer < 2; ++summer) {
-            auto& pulse = parameters.pulse[summer][code];
-            double lift = 1.15 * parameters.threshold(error_even, threshold_full_scale) - probe.cursor(summer, code, 0);
-            for (size_t n = 0; n < pulse.volts.size(); ++n) {
-                double distance = std::abs(pulse.start_ps + n * pulse.step_ps - bench.instant_ps);
-                pulse.volts[n] += lift * std::max(0.0, 1 - distance / half_width);
-            }
-        }
-    }
+    for (int code = first_scaled; code < code_count; ++code) lift_main_cursor(parameters, bench.instant_ps, code, 1.15);
 
     auto receiver = start(parameters, bench.instant_ps);
     receiver->run_until([&] { return stopped(*receiver) || receiver->state() == retry_wait_state; }, training_limit);
@@ -476,6 +499,179 @@ void wait_after_cal(const Bench& bench)
     finish(result);
 }
 
+void majority_255(const Bench& bench)
+{
+    Case result{"majority_255"};
+
+    // Each level step of the signal check takes majority_words + 6 word clocks.
+    auto receiver = start(bench.parameters, bench.instant_ps);
+    receiver->write(reg::majority_words, 255);
+    receiver->write(reg::control, 0x3);
+    receiver->run_until([&] { return stopped(*receiver) || receiver->state() == retry_wait_state; }, training_limit);
+    result.check(receiver->state() == track, std::string("reaches TRACK (state ") + state_name(receiver->state()) + ")");
+    unsigned eligible = receiver->read(reg::eligible);
+    int count = 0;
+    for (int code = 0; code < code_count; ++code) count += (eligible >> code) & 1;
+    result.check(count == code_count, "every code passes its signal check and is eligible (" + std::to_string(count) + ")");
+    receiver->run(2048);
+    unsigned status_word = receiver->read(reg::status);
+    result.check((status_word & status::prbs_lock) && !(status_word & (status::shut_eye | status::timeout)),
+                 "prbs_lock without shut_eye or timeout");
+    finish(result);
+}
+
+void full_scale_in_tracking(const Bench& bench)
+{
+    Case result{"full_scale_in_tracking"};
+
+    // A weak tap-2 DAC during TRACK needs a tap 2 far beyond full scale, as a lossier line would.
+    auto receiver = start(bench.parameters, bench.instant_ps);
+    receiver->run_until([&] { return stopped(*receiver); }, training_limit);
+    result.check(receiver->state() == track, std::string("reaches TRACK (state ") + state_name(receiver->state()) + ")");
+    receiver->run(2048);
+    result.check(!(receiver->read(reg::status) & status::full_scale_tracking), "full_scale_tracking clear at the trained taps");
+
+    for (auto& table : receiver->link.tap_table)
+        for (auto& volts : table[1]) volts *= 0.2;
+    long at_full_scale = 0;
+    receiver->on_word_clock = [&](Receiver& r) { at_full_scale += std::abs(r.settings().taps[1]) == tap_full_scale; };
+    receiver->run(4096);
+    receiver->on_word_clock = nullptr;
+    unsigned status_word = receiver->read(reg::status);
+    result.check(at_full_scale > 2048, "tap 2 at full scale for " + std::to_string(at_full_scale) + " of 4096 word clocks");
+    result.check(receiver->state() == track && !(status_word & status::shut_eye), "stays in TRACK without shut_eye");
+    result.check(status_word & status::full_scale_tracking, "full_scale_tracking set");
+    finish(result);
+}
+
+void full_scale_count(const Bench& bench)
+{
+    Case result{"full_scale_count"};
+
+    // A weak tap-2 DAC puts tap 2 near full scale at the sweep's codes. The flag must follow the
+    // time at full scale over each code's adaptation (an eighth of adapt_words), not its last value.
+    Parameters parameters = bench.parameters;
+    for (auto& table : parameters.tap_table)
+        for (auto& volts : table[1]) volts *= 0.42;
+    auto receiver = start(parameters, bench.instant_ps);
+    std::array<long, code_count> adapting{}, at_full_scale{};
+    receiver->on_word_clock = [&](Receiver& r) {
+        if (r.state() != sweep_adapt) return;
+        const Settings& settings = r.settings();
+        ++adapting[settings.eq_code];
+        bool full = r.level() == threshold_full_scale;
+        for (int tap : settings.taps) full = full || std::abs(tap) == tap_full_scale;
+        at_full_scale[settings.eq_code] += full;
+    };
+    receiver->run_until([&] { return receiver->state() == choose; }, training_limit);
+    receiver->on_word_clock = nullptr;
+    auto codes = records(*receiver);
+    unsigned full_scale = receiver->read(reg::full_scale);
+
+    int by_count = 0, wrong = 0;
+    const long eighth = 1024 / 8, margin = 8;
+    for (int code = 0; code < code_count; ++code) {
+        bool last = codes[code].level == threshold_full_scale || std::abs(codes[code].tap1) == tap_full_scale ||
+                    std::abs(codes[code].tap2) == tap_full_scale || std::abs(codes[code].tap3) == tap_full_scale;
+        bool flagged = (full_scale >> code) & 1;
+        if (at_full_scale[code] > eighth + margin && !last) by_count += flagged;
+        if (at_full_scale[code] > eighth + margin && !flagged) ++wrong;
+        if (at_full_scale[code] < eighth - margin && !last && flagged) ++wrong;
+        if (last && !flagged) ++wrong;
+        std::printf("    code %2d: %4ld of %4ld word clocks at full scale, last tap 2 %3d, flag %d\n", code,
+                    at_full_scale[code], adapting[code], codes[code].tap2, int(flagged));
+    }
+    result.check(wrong == 0, "every flag follows the count over the window (" + std::to_string(wrong) + " wrong)");
+    result.check(by_count > 0, std::to_string(by_count) + " codes flagged by the count with their last sample below full scale");
+    finish(result);
+}
+
+void signal_mid_sweep(const Bench& bench)
+{
+    Case result{"signal_mid_sweep"};
+
+    // Code 2 gets the largest level by far, so a sweep that misses it keeps another code.
+    constexpr int best = 2;
+    Parameters parameters = bench.parameters;
+    lift_main_cursor(parameters, bench.instant_ps, best, 0.5);
+
+    auto clean = start(parameters, bench.instant_ps);
+    clean->run_until([&] { return stopped(*clean); }, training_limit);
+    int clean_kept = clean->read(reg::kept_code) & 0xf;
+    unsigned clean_status = clean->read(reg::status);
+    result.check(clean->state() == track && clean_kept == best,
+                 "clean start keeps code " + std::to_string(clean_kept) + " (lifted code " + std::to_string(best) + ")");
+    result.check(!(clean_status & status::sweep_restarted), "clean start leaves sweep_restarted clear");
+
+    auto late = start(parameters, bench.instant_ps);
+    late->link.amplitude = 0;
+    bool reached = late->run_until([&] { return late->state() == sweep_settle && late->settings().eq_code == 5; },
+                                   training_limit) >= 0;
+    result.check(reached, "idle line reaches the check of code 5");
+    late->link.amplitude = 1;
+    late->run_until([&] { return stopped(*late); }, training_limit);
+    int late_kept = late->read(reg::kept_code) & 0xf;
+    unsigned late_status = late->read(reg::status);
+    result.check(late->state() == track, std::string("reaches TRACK (state ") + state_name(late->state()) + ")");
+    result.check(late_status & status::sweep_restarted, "sweep_restarted set");
+    result.check(late_kept == clean_kept, "kept code " + std::to_string(late_kept) + " equals the clean start's " +
+                                              std::to_string(clean_kept));
+    finish(result);
+}
+
+void shut_eye(const Bench& bench)
+{
+    Case result{"shut_eye"};
+
+    // A tenth and a fifth of the nominal EMF through the project channel
+    for (double amplitude : {0.1, 0.2}) {
+        std::string label = "amplitude " + std::to_string(amplitude).substr(0, 3) + ": ";
+        auto receiver = start(bench.parameters, bench.instant_ps);
+        receiver->link.amplitude = amplitude;
+        Watch seen;
+        watch(*receiver, seen);
+        receiver->run(80000);
+        receiver->on_word_clock = nullptr;
+        unsigned status_word = receiver->read(reg::status);
+        result.check(status_word & status::shut_eye, label + "shut_eye set");
+        result.check(seen.trained == 0 && seen.in_track == 0,
+                     label + "never in TRACK (" + std::to_string(seen.in_track) + " word clocks)");
+    }
+
+    auto nominal = start(bench.parameters, bench.instant_ps);
+    Watch seen;
+    watch(*nominal, seen);
+    nominal->run_until([&] { return stopped(*nominal); }, training_limit);
+    nominal->run(8192);
+    nominal->on_word_clock = nullptr;
+    result.check(nominal->state() == track, "nominal swing: stays in TRACK");
+    result.check(!(seen.status & status::shut_eye), "nominal swing: shut_eye never set");
+    finish(result);
+}
+
+void equal_levels(const Bench& bench)
+{
+    Case result{"equal_levels"};
+
+    // Every code carries the pulses of one code, so the records' levels tie within the LMS dither.
+    auto receiver = start(alone(bench.parameters, 12), bench.instant_ps);
+    receiver->run_until([&] { return stopped(*receiver); }, training_limit);
+    result.check(receiver->state() == track, std::string("reaches TRACK (state ") + state_name(receiver->state()) + ")");
+    auto codes = records(*receiver);
+    int top = -1, lowest = -1, tied = 0;
+    for (int code = 0; code < code_count; ++code)
+        if (codes[code].eligible && codes[code].level > top) top = codes[code].level;
+    for (int code = 0; code < code_count; ++code)
+        if (codes[code].eligible && codes[code].level == top) {
+            if (lowest < 0) lowest = code;
+            ++tied;
+        }
+    int kept = receiver->read(reg::kept_code) & 0xf;
+    result.check(tied >= 2, std::to_string(tied) + " eligible codes share the largest level " + std::to_string(top));
+    result.check(kept == lowest, "kept code " + std::to_string(kept) + " is the lowest of them (" + std::to_string(lowest) + ")");
+    finish(result);
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -510,6 +706,12 @@ int main(int argc, char** argv)
         calibration_with_data(bench);
         tap_one_bound(bench);
         wait_after_cal(bench);
+        majority_255(bench);
+        full_scale_in_tracking(bench);
+        full_scale_count(bench);
+        signal_mid_sweep(bench);
+        shut_eye(bench);
+        equal_levels(bench);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic_bench: %s\n", error.what());
         return 1;
