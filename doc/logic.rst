@@ -151,8 +151,11 @@ written during a wait takes effect one word clock late.
    * - 3
      - SWEEP_SETTLE
      - Sets the code with zero taps and waits code_settle. Then checks for a
-       signal by adapting the level alone from zero, for at most adapt_words.
-     - SWEEP_ADAPT when the level reaches min_level or the check times out
+       signal by adapting the level alone from zero, for at most 128 level
+       steps.
+     - SWEEP_ADAPT when the level reaches min_level or the check times out.
+       SWEEP_SETTLE at code 0 when the check passes after a failed one, once
+       a sweep.
    * - 4
      - SWEEP_ADAPT
      - Loads the level and taps that the previous code ended with, runs the
@@ -167,11 +170,11 @@ written during a wait takes effect one word clock late.
      - READAPT
      - Sets the kept code with its recorded level and taps, waits
        code_settle, then runs the LMS for adapt_words.
-     - TRACK
+     - TRACK, or RETRY_WAIT on a shut eye
    * - 7
      - TRACK
      - LMS runs unless freeze is set. The PRBS checker runs.
-     - stays
+     - RETRY_WAIT on a shut eye, else stays
    * - 8
      - RETRY_WAIT
      - Code 0 with zero taps, waits retry_wait.
@@ -243,14 +246,25 @@ Sweep and choice
 
 At each code the logic first looks for a signal. With the taps held at zero
 it adapts the level alone, starting from zero, and the check passes as soon
-as the level reaches min_level. A check that has not passed after adapt_words
-word clocks fails, and the code is not eligible. We need this check because
-sign-sign LMS on an idle line grows the taps from noise until the DFE feeds
-itself with a self-sustained pattern, and the level then rides on that
-pattern and passes min_level at every code. With zero taps an idle line
-leaves the level near the noise. On a line with a signal the check costs
-about 10 word clocks per level step, so about 90 word clocks a code with
-min_level at 8.
+as the level reaches min_level. Each level step takes majority_words + 6
+word clocks (the counted words, the skipped words and the word in the vote
+stage), so the check lasts at most 128 times (majority_words + 6) word
+clocks. Any min_level can then be reached with every legal majority_words,
+and a check that has not passed by then fails, so the code is not eligible.
+We need this check because sign-sign LMS on an idle line grows the taps from
+noise until the DFE feeds itself with a self-sustained pattern, and the
+level then rides on that pattern and passes min_level at every code. With
+zero taps an idle line leaves the level near the noise. On a line with a
+signal the check costs about 10 word clocks per level step, so about 90 word
+clocks a code with min_level at 8.
+
+A check that passes after a failed one in the same sweep means that a signal
+appeared during the sweep. The sweep then starts again at code 0 with the
+start values and sets sweep_restarted, so a code is never kept from the part
+of a sweep that saw the signal. This happens once a sweep, because on a long
+line the lowest codes can fail their checks with the signal present, and a
+second restart would then never end. sweep_restarted is cleared when a new
+sweep starts after CAL_SETTLE or RETRY_WAIT.
 
 The full adaptation of the first code of a sweep starts with the level at
 LEVEL_START and zero taps, and each later code starts from the values the
@@ -258,16 +272,19 @@ previous code ended with. The last word clock of SWEEP_ADAPT takes no vote,
 so the record holds exactly those values. At the end of each code the logic
 records its level, its taps, its eligibility and its full-scale flag:
 
-- The code is at full scale when the level is 127 or any tap is +31 or -31 at
-  the end of its adaptation.
+- The code is at full scale when the level is 127 or any tap is +31 or -31
+  for more than adapt_words/8 word clocks of its adaptation, or at its end.
+  A tap that dithers between 30 and 31 is caught even when its last value
+  is 30.
 - The code is eligible when its signal check passed, its count of data-1
-  samples is at least min_ones, its level is at least min_level and it is
-  not at full scale.
+  samples is at least min_ones, its level is at least min_level, it is
+  not at full scale and its eye is not shut at the end of its adaptation.
 
 CHOOSE then scans the records from code 0 to 15:
 
 - Among eligible codes with abs(tap1) at most tap1_bound, the one with the
-  largest level is kept. A tie keeps the lowest code.
+  largest level is kept. Levels are whole steps, so codes whose levels
+  differ by less than a step are equal, and the lowest of them is kept.
 - If codes are eligible but none is inside the bound, no_code is set and the
   eligible code with the smallest abs(tap1) is kept, again the lowest code on
   a tie.
@@ -277,6 +294,40 @@ CHOOSE then scans the records from code 0 to 15:
 READAPT then loads the kept code's recorded level and taps, waits
 code_settle and adapts for adapt_words before TRACK, so the kept code never
 runs with taps from another code.
+
+Shut eye
+--------
+
+At a small swing the DFE can feed its own decisions into a stuck state. The
+taps then hold the summer on one side of the data threshold, every decision
+takes one value and the LMS, which only counts data-1 samples, has nothing
+left to vote on. The logic therefore watches every word from the vote
+stage. A word is stuck when all its data decisions are 1, or when none of
+its data-1 samples has the error slicer below the level, which includes a
+word of all 0. 64 stuck words in a row shut the eye. The count starts again
+at every load and start of the LMS.
+
+- A code whose eye is shut at the end of its adaptation is not eligible.
+- When no code is eligible and a code of that sweep ended with its eye shut,
+  shut_eye is set along with none_eligible.
+- A shut eye while READAPT adapts, or in TRACK, sets shut_eye and sends the
+  sequencer to RETRY_WAIT, so it never stays in TRACK with a shut eye.
+- shut_eye is cleared by RESET and on entry to TRACK.
+
+A lane is trained when it is in TRACK with neither cal_fail nor shut_eye.
+An idle line also sets shut_eye with none_eligible, because its decisions
+are stuck at one value once the taps grow from noise. On the 14 dB channel
+at tt a tenth and a fifth of the nominal swing set it, and the nominal swing
+never does.
+
+Full scale in tracking
+----------------------
+
+In TRACK the logic counts the word clocks at which the level is 127 or a tap
+is +31 or -31, from the entry to TRACK. More than adapt_words/8 of them set
+full_scale_tracking, which stays set until RESET or the next entry to TRACK.
+The lane keeps tracking, since the eye can still be open with one tap
+clamped, but its margin is below what the records promised.
 
 PRBS7 checker
 -------------
@@ -324,7 +375,8 @@ trims read as sign and magnitude, like the ports.
      - RO
      - 0
      - 3:0 state, 4 cal_fail, 5 no_code, 6 none_eligible, 7 prbs_lock,
-       8 timeout, 9 trim_end, 10 write_refused
+       8 timeout, 9 trim_end, 10 write_refused, 11 shut_eye,
+       12 full_scale_tracking, 13 sweep_restarted
    * - 0x02
      - eligible
      - RO
@@ -455,8 +507,10 @@ With the reset values a whole training on a line with a signal takes about
   8 (n + 2) word clocks a slicer.
 - The sweep takes 16 times (8 + 1024) word clocks, or 16,512, plus about
   90 word clocks a code for the signal check.
-- On an idle line each code takes another adapt_words for the check, so a
-  sweep takes about 33,000 word clocks before retry_wait.
+- On an idle line each code takes another 1280 word clocks for the check, so
+  a sweep takes about 37,000 word clocks before retry_wait.
+- With majority_words at 255 a level step takes 261 word clocks, so the
+  check takes about 2100 word clocks a code and a sweep about 50,000.
 - CHOOSE takes 19 word clocks and READAPT 1032.
 
 Verification
@@ -473,7 +527,7 @@ Verification
      - No warning with -Wall
    * - Yosys synthesis with read_slang
      - ``make rtl-synth``
-     - 6622 generic cells, of which 1081 flops
+     - 6849 generic cells, of which 1119 flops
    * - Reset test, Icarus
      - ``make reset-test``
      - reset_unknowns = 0 over 88 output bits and all 64 read addresses
