@@ -536,8 +536,8 @@ Verification
      - skew_mismatches = 0 over 400 words in 10 cases against the reference
    * - Stock ORFS flow on sky130hd, slow and fast corners, 5% derate
      - ``make flow``, bench ``flow`` in CI
-     - Setup slack 0.42 ns and hold slack 0.06 ns, no detailed-router
-       violation, 6,778 cells in 71,703 µm² (CI of 73c438a)
+     - Setup slack 0.40 ns and hold slack 0.08 ns, no detailed-router
+       violation, 7,176 cells in 75,998 µm² (flow bench at 18c3474)
 
 The reset test releases reset, reads every register address, asserts reset
 again in the middle of training and checks every output bit for X or Z
