@@ -211,6 +211,8 @@ void training(const Bench& bench)
     unsigned status_word = receiver->read(reg::status);
     unsigned errors_after = receiver->read(reg::error_count);
     result.check(status_word & status::prbs_lock, "prbs_lock");
+    result.check(!(status_word & (status::shut_eye | status::full_scale_tracking | status::sweep_restarted)),
+                 "shut_eye, full_scale_tracking and sweep_restarted clear");
     result.check(errors_after == errors_before, "no PRBS error over 65536 bits (" + std::to_string(errors_after) + ")");
     result.check(receiver->decision_errors == 0 && receiver->compared_bits >= 65536,
                  "no decision error in the model (" + std::to_string(receiver->decision_errors) + " of " +
@@ -646,6 +648,14 @@ void shut_eye(const Bench& bench)
     nominal->on_word_clock = nullptr;
     result.check(nominal->state() == track, "nominal swing: stays in TRACK");
     result.check(!(seen.status & status::shut_eye), "nominal swing: shut_eye never set");
+
+    // The swing falls to a tenth in TRACK, so the eye shuts under a trained lane.
+    nominal->link.amplitude = 0.1;
+    long left = nominal->run_until([&] { return nominal->state() != track; }, 1024);
+    nominal->run(4);
+    result.check(left >= 0 && nominal->state() == retry_wait_state && (nominal->status() & status::shut_eye),
+                 "swing dropped in TRACK: leaves for RETRY_WAIT with shut_eye after " + std::to_string(left) +
+                     " word clocks");
     finish(result);
 }
 
