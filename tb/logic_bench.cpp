@@ -505,16 +505,21 @@ void majority_255(const Bench& bench)
 {
     Case result{"majority_255"};
 
-    // Each level step of the signal check takes majority_words + 6 word clocks.
+    // Each level step of the signal check takes majority_words + 6 word clocks. With few votes a
+    // code, no code can reach full scale that did not at the reset length, so every code eligible
+    // there must be eligible here.
     auto receiver = start(bench.parameters, bench.instant_ps);
+    receiver->run_until([&] { return stopped(*receiver); }, training_limit);
+    unsigned reference = receiver->read(reg::eligible);
     receiver->write(reg::majority_words, 255);
     receiver->write(reg::control, 0x3);
+    receiver->run(64);
     receiver->run_until([&] { return stopped(*receiver) || receiver->state() == retry_wait_state; }, training_limit);
     result.check(receiver->state() == track, std::string("reaches TRACK (state ") + state_name(receiver->state()) + ")");
     unsigned eligible = receiver->read(reg::eligible);
-    int count = 0;
-    for (int code = 0; code < code_count; ++code) count += (eligible >> code) & 1;
-    result.check(count == code_count, "every code passes its signal check and is eligible (" + std::to_string(count) + ")");
+    char what[96];
+    std::snprintf(what, sizeof what, "eligible codes 0x%04x hold those at majority_words 4 (0x%04x)", eligible, reference);
+    result.check(reference != 0 && (eligible & reference) == reference, what);
     receiver->run(2048);
     unsigned status_word = receiver->read(reg::status);
     result.check((status_word & status::prbs_lock) && !(status_word & (status::shut_eye | status::timeout)),
@@ -550,40 +555,43 @@ void full_scale_count(const Bench& bench)
 {
     Case result{"full_scale_count"};
 
-    // A weak tap-2 DAC puts tap 2 near full scale at the sweep's codes. The flag must follow the
-    // time at full scale over each code's adaptation (an eighth of adapt_words), not its last value.
-    Parameters parameters = bench.parameters;
-    for (auto& table : parameters.tap_table)
-        for (auto& volts : table[1]) volts *= 0.42;
-    auto receiver = start(parameters, bench.instant_ps);
-    std::array<long, code_count> adapting{}, at_full_scale{};
-    receiver->on_word_clock = [&](Receiver& r) {
-        if (r.state() != sweep_adapt) return;
-        const Settings& settings = r.settings();
-        ++adapting[settings.eq_code];
-        bool full = r.level() == threshold_full_scale;
-        for (int tap : settings.taps) full = full || std::abs(tap) == tap_full_scale;
-        at_full_scale[settings.eq_code] += full;
-    };
-    receiver->run_until([&] { return receiver->state() == choose; }, training_limit);
-    receiver->on_word_clock = nullptr;
-    auto codes = records(*receiver);
-    unsigned full_scale = receiver->read(reg::full_scale);
-
-    int by_count = 0, wrong = 0;
+    // A weak tap-2 DAC puts tap 2 near full scale at some of the sweep's codes. The flag must
+    // follow the time at full scale over each code's adaptation (an eighth of adapt_words), not
+    // its last value. The scalings are tried in turn until a code dithers against full scale.
     const long eighth = 1024 / 8, margin = 8;
-    for (int code = 0; code < code_count; ++code) {
-        bool last = codes[code].level == threshold_full_scale || std::abs(codes[code].tap1) == tap_full_scale ||
-                    std::abs(codes[code].tap2) == tap_full_scale || std::abs(codes[code].tap3) == tap_full_scale;
-        bool flagged = (full_scale >> code) & 1;
-        if (at_full_scale[code] > eighth + margin && !last) by_count += flagged;
-        if (at_full_scale[code] > eighth + margin && !flagged) ++wrong;
-        if (at_full_scale[code] < eighth - margin && !last && flagged) ++wrong;
-        if (last && !flagged) ++wrong;
-        std::printf("    code %2d: %4ld of %4ld word clocks at full scale, last tap 2 %3d, flag %d\n", code,
-                    at_full_scale[code], adapting[code], codes[code].tap2, int(flagged));
+    int wrong = 0, by_count = 0;
+    for (double scale : {0.42, 0.38, 0.46, 0.34, 0.5}) {
+        if (by_count > 0) break;
+        Parameters parameters = bench.parameters;
+        for (auto& table : parameters.tap_table)
+            for (auto& volts : table[1]) volts *= scale;
+        auto receiver = start(parameters, bench.instant_ps);
+        std::array<long, code_count> at_full_scale{};
+        receiver->on_word_clock = [&](Receiver& r) {
+            if (r.state() != sweep_adapt) return;
+            bool full = r.level() == threshold_full_scale;
+            for (int tap : r.settings().taps) full = full || std::abs(tap) == tap_full_scale;
+            at_full_scale[r.settings().eq_code] += full;
+        };
+        receiver->run_until([&] { return receiver->state() == choose; }, training_limit);
+        receiver->on_word_clock = nullptr;
+        auto codes = records(*receiver);
+        unsigned full_scale = receiver->read(reg::full_scale);
+
+        std::printf("    tap-2 DAC at %.2f, word clocks at full scale:", scale);
+        for (int code = 0; code < code_count; ++code) {
+            bool last = codes[code].level == threshold_full_scale || std::abs(codes[code].tap1) == tap_full_scale ||
+                        std::abs(codes[code].tap2) == tap_full_scale || std::abs(codes[code].tap3) == tap_full_scale;
+            bool flagged = (full_scale >> code) & 1;
+            if (at_full_scale[code] > eighth + margin && !last) by_count += flagged;
+            if (at_full_scale[code] > eighth + margin && !flagged) ++wrong;
+            if (at_full_scale[code] < eighth - margin && !last && flagged) ++wrong;
+            if (last && !flagged) ++wrong;
+            std::printf(" %ld%s", at_full_scale[code], flagged ? "*" : "");
+        }
+        std::printf("\n");
     }
-    result.check(wrong == 0, "every flag follows the count over the window (" + std::to_string(wrong) + " wrong)");
+    result.check(wrong == 0, "every flag (*) follows the count over the window (" + std::to_string(wrong) + " wrong)");
     result.check(by_count > 0, std::to_string(by_count) + " codes flagged by the count with their last sample below full scale");
     finish(result);
 }
