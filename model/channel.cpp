@@ -7,6 +7,8 @@
 
 namespace paceq {
 
+constexpr double step_final_fraction = 0.1;  // of the peak, at the end of a step response
+
 void fourier(std::vector<std::complex<double>>& values, bool inverse)
 {
     size_t count = values.size();
@@ -96,6 +98,12 @@ std::vector<double> step_file_impulse(const std::string& path, double step_ps, d
         values.push_back(value);
     }
     if (times.size() < 2) throw ParameterError("channel step response holds fewer than two points");
+
+    // A step response settles at the channel's DC gain, where a pulse response returns to zero.
+    double peak = 0;
+    for (double value : values) peak = std::max(peak, std::abs(value));
+    if (!(peak > 0) || std::abs(values.back()) < step_final_fraction * peak)
+        throw ParameterError("channel step response " + path + " returns to near zero at its end, so it is a pulse, not a step");
 
     auto step_at = [&](double time) {
         if (time <= times.front()) return values.front();

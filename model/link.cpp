@@ -6,54 +6,65 @@
 
 namespace paceq {
 
-Link::Link(const Parameters& parameters, double instant_ps, std::uint64_t seed)
-    : offset(parameters.offset), tap_table(parameters.tap_table), parameters_(parameters), random_(seed)
+// CURSORS
+double Cursors::at(int index) const
+{
+    int i = index - first;
+    return i >= 0 && i < static_cast<int>(values.size()) ? values[i] : 0.0;
+}
+
+Cursors sample_cursors(const Parameters& parameters, int summer, int code, double instant_ps)
+{
+    constexpr int points = 9;
+    const double ui = parameters.unit_interval_ps;
+    const double aperture = parameters.aperture_ps;
+    const Waveform& pulse = parameters.pulse[summer][code];
+    const double instant = instant_ps + parameters.skew_ps(summer);
+
+    Cursors cursors;
+    cursors.first = static_cast<int>(std::ceil((pulse.start_ps - instant) / ui));
+    int last = static_cast<int>(std::floor((pulse.end_ps() - instant) / ui));
+    cursors.values.assign(std::max(last - cursors.first + 1, 0), 0.0);
+    cursors.slopes.assign(cursors.values.size(), 0.0);
+    for (size_t i = 0; i < cursors.values.size(); ++i) {
+        double centre = instant + (cursors.first + static_cast<int>(i)) * ui;
+        for (int p = 0; p < points; ++p) {
+            double time = centre + aperture * ((p + 0.5) / points - 0.5);
+            cursors.values[i] += pulse.at(time) / points;
+            cursors.slopes[i] += pulse.slope(time) / points;
+        }
+    }
+    return cursors;
+}
+
+Link::Link(const Parameters& parameters, double instant_ps, std::uint64_t seed) : parameters_(parameters), random_(seed)
 {
     decisions_.fill(-1);
     set_instant(instant_ps);
 }
 
-// CURSORS
-// Each cursor is the pulse averaged over the slicer aperture, and its slope gives the
-// first-order change of the sample with a jittered instant.
 void Link::set_instant(double instant_ps)
 {
-    const double ui = parameters_.unit_interval_ps;
-    const auto& reference = parameters_.pulse[even][0];
-    first_index_ = static_cast<int>(std::ceil((reference.start_ps - instant_ps) / ui));
-    int last_index = static_cast<int>(std::floor((reference.end_ps() - instant_ps) / ui));
+    int first = 0, last = 0;
     for (int summer = 0; summer < 2; ++summer)
-        for (const auto& waveform : parameters_.pulse[summer])
-            last_index = std::max(last_index, static_cast<int>(std::floor((waveform.end_ps() - instant_ps) / ui)));
-    if (last_index - first_index_ + 1 >= history / 2) throw std::runtime_error("pulse longer than the symbol history");
-
-    constexpr int points = 9;
-    const double aperture = parameters_.aperture_ps;
-    for (int summer = 0; summer < 2; ++summer) {
         for (int code = 0; code < code_count; ++code) {
-            const auto& pulse = parameters_.pulse[summer][code];
-            auto& h = cursors_[summer][code];
-            auto& g = slopes_[summer][code];
-            h.assign(last_index - first_index_ + 1, 0.0);
-            g.assign(h.size(), 0.0);
-            for (size_t i = 0; i < h.size(); ++i) {
-                double centre = instant_ps + (first_index_ + static_cast<int>(i)) * ui;
-                for (int p = 0; p < points; ++p) {
-                    double time = centre + aperture * ((p + 0.5) / points - 0.5);
-                    h[i] += pulse.at(time) / points;
-                    g[i] += pulse.slope(time) / points;
-                }
-            }
+            Cursors& cursors = cursors_[summer][code];
+            cursors = sample_cursors(parameters_, summer, code, instant_ps);
+            first = std::min(first, cursors.first);
+            last = std::max(last, cursors.last());
         }
-    }
+    first_index_ = first;
     instant_ps_ = instant_ps;
-}
 
-double Link::cursor(int summer, int code, int index) const
-{
-    int i = index - first_index_;
-    const auto& h = cursors_[summer][code];
-    return i >= 0 && i < static_cast<int>(h.size()) ? h[i] : 0.0;
+    size_t reach = static_cast<size_t>(last - first + 1) + 8;
+    size_t size = 64;
+    while (size < 2 * reach) size *= 2;
+    if (size > history_) {
+        if (generated_ > 0) throw std::logic_error("the symbol history cannot grow once bits are sent");
+        history_ = size;
+        symbols_.assign(history_, 0.0);
+        sent_.assign(history_, 0);
+    }
 }
 
 // ONE BIT
@@ -65,14 +76,14 @@ Sample Link::next(const Settings& settings)
     const int code = settings.eq_code;
 
     // Bits up to the latest one that reaches the instant, and never fewer than bit k itself (an
-    // instant before the pulse record starts has no precursor, so first_index_ > 0).
-    while (generated_ <= k - std::min(first_index_, 0)) {
+    // instant before the pulse record starts has no precursor, so first_index_ may be 0).
+    while (generated_ <= k - first_index_) {
         bool bit = transmitter_.next();
-        symbols_[generated_ % history] = amplitude * (bit ? 1.0 : -1.0);
-        sent_[generated_ % history] = bit;
+        symbols_[generated_ % history_] = amplitude * (bit ? 1.0 : -1.0);
+        sent_[generated_ % history_] = bit;
         ++generated_;
     }
-    auto symbol = [&](long index) { return index < 0 ? 0.0 : symbols_[index % history]; };
+    auto symbol = [&](long index) { return index < 0 ? 0.0 : symbols_[index % history_]; };
     auto decision = [&](int back) { return decisions_[(k - back) & 7]; };
 
     double delay = jitter_ps > 0 ? jitter_ps * gauss_(random_) : 0.0;
@@ -80,15 +91,13 @@ Sample Link::next(const Settings& settings)
     if (settings.cal) {
         volts = cal_leak * symbol(k);
     } else {
-        const auto& h = cursors_[summer][code];
-        const auto& g = slopes_[summer][code];
-        for (size_t i = 0; i < h.size(); ++i) volts += (h[i] + g[i] * delay) * symbol(k - first_index_ - static_cast<long>(i));
+        const Cursors& cursors = cursors_[summer][code];
+        for (size_t i = 0; i < cursors.values.size(); ++i)
+            volts += (cursors.values[i] + cursors.slopes[i] * delay) * symbol(k - cursors.first - static_cast<long>(i));
     }
 
     for (int j = 1; j <= tap_count; ++j) {
-        int tap = settings.taps[j - 1];
-        if (tap < -tap_full_scale || tap > tap_full_scale) throw std::out_of_range("tap code");
-        double step = tap_table[summer][j - 1][tap + tap_full_scale];
+        double step = parameters_.tap_step(summer, j, settings.taps[j - 1]);
         double settled = parameters_.tap_settle[j - 1];
         volts += step * (settled * decision(j) + (1 - settled) * decision(j + 2));
     }
@@ -100,10 +109,10 @@ Sample Link::next(const Settings& settings)
     Sample sample;
     sample.bit_index = k;
     sample.summer = summer;
-    sample.sent = sent_[k % history];
+    sample.sent = sent_[k % history_];
     sample.volts = volts;
-    sample.data = volts + offset[data_slicer] > parameters_.threshold(data_slicer, settings.thresholds[data_slicer]);
-    sample.error = volts + offset[error_slicer] > parameters_.threshold(error_slicer, settings.thresholds[error_slicer]);
+    sample.data = volts > parameters_.switching_level(data_slicer, settings.thresholds[data_slicer]);
+    sample.error = volts > parameters_.switching_level(error_slicer, settings.thresholds[error_slicer]);
     decisions_[k & 7] = (feedback_sent ? sample.sent : sample.data) ? 1 : -1;
     return sample;
 }

@@ -39,6 +39,20 @@ private:
     unsigned state_;
 };
 
+// CURSORS
+// v(instant + i UI) for i from first on, each averaged over the slicer aperture, with its slope for a
+// first-order jittered instant. The instant is the summer's own: the odd one adds the clock skew.
+struct Cursors {
+    int first = 0;
+    std::vector<double> values;
+    std::vector<double> slopes;
+
+    int last() const { return first + static_cast<int>(values.size()) - 1; }
+    double at(int index) const;
+};
+
+Cursors sample_cursors(const Parameters& parameters, int summer, int code, double instant_ps);
+
 class Link {
 public:
     Link(const Parameters& parameters, double instant_ps, std::uint64_t seed = 1);
@@ -48,7 +62,7 @@ public:
 
     Sample next(const Settings& settings);
 
-    double cursor(int summer, int code, int index) const;  // v(instant + index UI), aperture averaged
+    double cursor(int summer, int code, int index) const { return cursors_[summer][code].at(index); }
 
     // SOURCE AND IMPAIRMENTS
     double amplitude = 1;    // transmitter scale, 0 holds the line idle
@@ -56,20 +70,18 @@ public:
     double jitter_ps = 0;    // rms on the sampling instant
     double cal_leak = 0;     // fraction of the symbol that reaches the summer while cal is asserted
     bool feedback_sent = false;  // taps fed by the sent bits (an error-free DFE), for the eye; else by the decisions
-    std::array<double, 4> offset;
-    std::array<std::array<std::vector<double>, tap_count>, 2> tap_table;
 
 private:
     const Parameters& parameters_;
     double instant_ps_ = 0;
-    int first_index_ = 0;  // most negative cursor index (precursors)
-    std::array<std::array<std::vector<double>, code_count>, 2> cursors_;
-    std::array<std::array<std::vector<double>, code_count>, 2> slopes_;
+    int first_index_ = 0;  // most negative cursor index of either summer (precursors)
+    std::array<std::array<Cursors, code_count>, 2> cursors_;
 
-    static constexpr int history = 512;
+    // The history holds every bit that a cursor reaches, and a power of two of them.
+    size_t history_ = 0;
     Prbs7 transmitter_;
-    std::array<double, history> symbols_{};
-    std::array<bool, history> sent_{};
+    std::vector<double> symbols_;
+    std::vector<char> sent_;
     std::array<int, 8> decisions_{};
     long next_bit_ = 0;
     long generated_ = 0;

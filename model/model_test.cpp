@@ -51,6 +51,8 @@ struct Synthetic {
     double tap_step_volts = -0.0025;  // per tap code
     double tap_settle = 1.0;
     double aperture_ps = 0;
+    double clock_path_odd_ps = 450;
+    int points = 6000;  // 30 ns
     int frontend_codes = code_count;
     std::string drop;    // a record left out
     std::string append;  // extra text
@@ -67,15 +69,13 @@ struct Synthetic {
         record("pulse_start_ps", "0");
         record("frontend_start_ps", "0");
         for (int summer = 0; summer < 2; ++summer) {
-            for (const char* kind : {"pulse", "frontend"}) {
-                for (int code = 0; code < (kind == std::string("frontend") ? frontend_codes : code_count); ++code) {
-                    std::ostringstream values;
-                    values.precision(10);
-                    for (int n = 0; n < 800; ++n) values << " " << (summer == even ? even_pulse : odd_pulse)(5.0 * n);
-                    record(std::string(kind) + " " + (summer == even ? "even " : "odd ") + std::to_string(code),
-                           values.str().substr(1));
-                }
-            }
+            std::ostringstream values;
+            values.precision(10);
+            for (int n = 0; n < points; ++n) values << " " << (summer == even ? even_pulse : odd_pulse)(5.0 * n);
+            const std::string body = values.str().substr(1);
+            for (const char* kind : {"pulse", "frontend"})
+                for (int code = 0; code < (kind == std::string("frontend") ? frontend_codes : code_count); ++code)
+                    record(std::string(kind) + " " + (summer == even ? "even " : "odd ") + std::to_string(code), body);
             for (int tap = 1; tap <= tap_count; ++tap) {
                 std::ostringstream values;
                 values.precision(10);
@@ -94,10 +94,13 @@ struct Synthetic {
         record("tap_settle 2", "1");
         record("tap_settle 3", "1");
         record("clock_path_even_ps", "450");
-        record("clock_path_odd_ps", "450");
+        record("clock_path_odd_ps", std::to_string(clock_path_odd_ps));
         record("pad_delay_ps", "1000");
         record("deserialiser_ps", "6250");
         record("summer_common_mode", "1.4");
+        record("pulse_emf_vppd", "0.8");
+        for (const char* slicer : {"error_even", "error_odd"})
+            for (int code : {0, 20, 40, 60}) record(std::string("error_switching ") + slicer, std::to_string(code) + " " + std::to_string(0.004 * code));
         out << append;
         return out.str();
     }
@@ -139,6 +142,84 @@ void test_parameter_file()
     }
     check(refused, "parameters: no channel is applied to the front end at code 0 alone");
     check(parse_parameters(Synthetic().text()).has_frontend_codes(), "parameters: the front end at every code is read as such");
+
+    // LINK RECORDS
+    for (const char* dropped : {"pulse_emf_vppd", "error_switching error_odd"}) {
+        Synthetic missing;
+        missing.drop = dropped;
+        check(fails_to_parse(missing.text()), std::string("parameters: missing ") + dropped + " fails");
+        check(!fails_to_parse(missing.text()) || [&] {
+            parse_parameters(missing.text(), Reading::pad_front_end);
+            return true;
+        }(), std::string("parameters: the AMI library's reading does without ") + dropped);
+    }
+    Synthetic one_positive;
+    one_positive.drop = "error_switching error_even";
+    one_positive.append = "error_switching error_even 0 0\nerror_switching error_even 30 0.12\n";
+    check(fails_to_parse(one_positive.text()), "parameters: error_switching at one positive code fails");
+    check(fails_to_parse(Synthetic().text() + "error_switching data_even 0 0\n"), "parameters: error_switching of a data slicer fails");
+    check(fails_to_parse(Synthetic().text() + "error_switching error_even 20 0.09\n"), "parameters: repeated error_switching fails");
+    Synthetic negative_emf;
+    negative_emf.drop = "pulse_emf_vppd";
+    negative_emf.append = "pulse_emf_vppd 0\n";
+    check(fails_to_parse(negative_emf.text()), "parameters: pulse_emf_vppd of 0 fails");
+
+    // Measured 1, 85 and 165 mV at codes 0, 20 and 40 against a table of 4 mV a code
+    Synthetic measured;
+    measured.drop = "error_switching error_even";
+    measured.append = "error_switching error_even 0 0.001\nerror_switching error_even 20 0.085\nerror_switching error_even 40 0.165\n";
+    Parameters switching = parse_parameters(measured.text());
+    near(switching.switching_level(error_even, 20), 0.085, 1e-12, "switching: at a measured code");
+    near(switching.switching_level(error_even, 10), 0.043, 1e-12, "switching: linear between measured codes");
+    near(switching.switching_level(error_even, 50), 0.205, 1e-12, "switching: the table's change above the highest code");
+    near(switching.switching_level(error_even, -5), -0.019, 1e-12, "switching: the table's change below the lowest code");
+    near(switching.switching_level(error_odd, 50), 0.2, 1e-12, "switching: the other error slicer keeps its own");
+    Parameters data_offset = switching;
+    data_offset.offset[data_odd] = 0.003;
+    near(data_offset.switching_level(data_odd, 5), 0.017, 1e-12, "switching: a data slicer is its table less its offset");
+    Synthetic error_pulse;
+    error_pulse.even_pulse = triangle(0.09, 1000, 300, 300);
+    error_pulse.odd_pulse = error_pulse.even_pulse;
+    error_pulse.drop = "error_switching error_even";
+    error_pulse.append = "error_switching error_even 0 0\nerror_switching error_even 20 0.095\nerror_switching error_even 40 0.105\n";
+    Parameters error_levels = parse_parameters(error_pulse.text());
+    Link slicing(error_levels, 1000);
+    Settings at_level;
+    at_level.thresholds = {0, 0, 20, 20};  // the table's 80 mV, but 95 mV measured at the even error slicer
+    // The ones sit at 90 mV, between the two.
+    bool errors_right = true;
+    for (int k = 0; k < 200; ++k) {
+        Sample sample = slicing.next(at_level);
+        bool expected = sample.sent && sample.summer == odd;
+        errors_right = errors_right && sample.error == expected;
+    }
+    check(errors_right, "switching: the link's error slicer switches at the measured level");
+
+    // RECORD LENGTH
+    Synthetic two_points;
+    two_points.append = "";
+    two_points.drop = "pulse even 7";
+    check(fails_to_parse(two_points.text() + "pulse even 7 0.1 0.2\n"), "parameters: a pulse record of two points fails");
+    check(!fails_to_parse(two_points.text() + "pulse even 7 0.1 0.2\n") || [&] {
+        parse_parameters(two_points.text() + "pulse even 7 0.1 0.2\n", Reading::pad_front_end);
+        return true;
+    }(), "parameters: the AMI library's reading leaves the pulse records to the channel");
+    Synthetic short_record;
+    short_record.even_pulse = triangle(0.1, 1000, 300, 300);
+    short_record.points = static_cast<int>((1000 + 4.9 * 625) / 5);  // 4.9 UI past the peak
+    check(fails_to_parse(short_record.text()), "parameters: a record short of 5 UI past its peak fails");
+    short_record.points = static_cast<int>((1000 + 5 * 625) / 5) + 1;
+    check(!fails_to_parse(short_record.text()), "parameters: a record of 5 UI past its peak is read");
+    bool named = false;
+    try {
+        Waveform record;
+        record.step_ps = 5;
+        record.volts = {0.0, 0.1, 0.05};
+        check_cover(record, 625, "pulse odd 3");
+    } catch (const ParameterError& error) {
+        named = std::string(error.what()).find("pulse odd 3") != std::string::npos;
+    }
+    check(named, "parameters: a short record is named");
 
     Synthetic garbled;
     garbled.append = "pad_delay_ps 12x\n";
@@ -223,14 +304,30 @@ void test_convolution()
         garbled = true;
     }
     check(garbled, "step file: garbled line fails");
+
+    // A pulse given as a step returns to zero.
+    {
+        std::ofstream file(path);
+        file << "0 0\n100 1\n600 1\n700 0.02\n5000 0.01\n";
+    }
+    bool pulse_refused = false;
+    try {
+        step_file_impulse(path, 5, start);
+    } catch (const ParameterError& error) {
+        pulse_refused = std::string(error.what()).find("pulse, not a step") != std::string::npos;
+    }
+    check(pulse_refused, "step file: a pulse response fails");
 }
 
 void test_link_equation()
 {
-    // s(k) = h0 a(k) + T(tap1) [F d(k-1) + (1-F) d(k-3)], here with exactly known decisions
+    // s(k) = h0 a(k) + h40 a(k-40) + T(tap1) [F d(k-1) + (1-F) d(k-3)], here with exactly known
+    // decisions. The 40th postcursor lies 25 ns late, in the tail of a 30 ns record.
     Synthetic synthetic;
-    synthetic.even_pulse = triangle(0.1, 1000, 300, 300);
-    synthetic.odd_pulse = triangle(0.1, 1000, 300, 300);
+    auto main_cursor = triangle(0.1, 1000, 300, 300);
+    auto late_cursor = triangle(0.004, 1000 + 40 * 625, 300, 300);
+    synthetic.even_pulse = [=](double t) { return main_cursor(t) + late_cursor(t); };
+    synthetic.odd_pulse = synthetic.even_pulse;
     synthetic.tap_settle = 0.8;
     Parameters parameters = parse_parameters(synthetic.text());
     Link link(parameters, 1000);
@@ -238,13 +335,14 @@ void test_link_equation()
     settings.taps = {6, 0, 0};
     const double step = -0.0025 * 6;
 
-    std::vector<int> decided;
+    std::vector<int> decided, sent;
     double worst = 0;
     for (int k = 0; k < 300; ++k) {
         Sample sample = link.next(settings);
-        double a = sample.sent ? 1 : -1;
+        sent.push_back(sample.sent ? 1 : -1);
         auto d = [&](int back) { return k - back >= 0 ? decided[k - back] : -1; };
-        double expected = 0.1 * a + step * (0.8 * d(1) + 0.2 * d(3));
+        auto a = [&](int back) { return k - back >= 0 ? sent[k - back] : 0; };
+        double expected = 0.1 * a(0) + 0.004 * a(40) + step * (0.8 * d(1) + 0.2 * d(3));
         worst = std::max(worst, std::abs(sample.volts - expected));
         decided.push_back(sample.data ? 1 : -1);
     }
@@ -352,37 +450,183 @@ void test_centre()
     check(!find_centre(parse_parameters(shut.text()), Settings(), 1000).open, "centre: shut eye reported shut");
 }
 
-void test_error_rate()
+// Gaussian tail, independent of the model's own
+double gaussian_tail(double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); }
+
+// Every pattern of the residual cursors, each as likely as the others
+double pattern_rate(double main, const std::vector<double>& residual, double shift, double sigma)
+{
+    double sum = 0;
+    size_t count = size_t(1) << residual.size();
+    for (size_t pattern = 0; pattern < count; ++pattern) {
+        double x = main - shift;
+        for (size_t i = 0; i < residual.size(); ++i) x += (pattern >> i & 1) ? residual[i] : -residual[i];
+        sum += sigma > 0 ? gaussian_tail(x / sigma) : (x < 0 ? 1.0 : x == 0 ? 0.5 : 0.0);
+    }
+    return sum / count;
+}
+
+// Shift at which pattern_rate meets the target
+double pattern_margin(double main, const std::vector<double>& residual, double sigma, double target)
+{
+    double low = -1, high = 1;
+    for (int i = 0; i < 100; ++i) {
+        double middle = 0.5 * (low + high);
+        (pattern_rate(main, residual, middle, sigma) <= target ? low : high) = middle;
+    }
+    return low;
+}
+
+// A main cursor of 100 mV, a 10 mV precursor, postcursors of 30 and -20 mV, and 5 mV 40 UI late.
+// The triangles are 600 ps wide, so each instant sees one of them a UI, all scaled alike off the peak.
+Synthetic known_pulse(double main_volts = 0.1)
+{
+    Synthetic known;
+    std::vector<std::function<double(double)>> parts{
+        triangle(main_volts, 1000, 300, 300), triangle(0.01, 375, 300, 300), triangle(0.03, 1625, 300, 300),
+        triangle(-0.02, 2250, 300, 300), triangle(0.005, 1000 + 40 * 625, 300, 300)};
+    known.even_pulse = [parts](double t) {
+        double sum = 0;
+        for (const auto& part : parts) sum += part(t);
+        return sum;
+    };
+    known.odd_pulse = known.even_pulse;
+    return known;
+}
+
+void test_statistical_eye()
 {
     near(log10_error_rate(7.0345, 1), -12, 0.01, "rate: 7.03 sigma is 1e-12");
     near(log10_error_rate(0, 1), std::log10(0.5), 1e-12, "rate: no margin is one half");
     near(log10_error_rate(40, 1), -349.4, 0.5, "rate: asymptotic tail at 40 sigma");
-    check(log10_error_rate(0.02, 0.001) < log10_error_rate(0.01, 0.001), "rate: more margin, fewer errors");
 
-    // A 100 mV symmetric triangle from 300 to 900 ps with the threshold at zero: the opening is the pulse itself.
-    Synthetic single;
-    single.even_pulse = triangle(0.1, 600, 300, 300);
-    single.odd_pulse = single.even_pulse;
-    Parameters parameters = parse_parameters(single.text());
+    Parameters parameters = parse_parameters(known_pulse().text());
+    const std::vector<double> residual{0.01, 0.03, -0.02, 0.005};
+    Settings settings;
 
-    // Noise of 10 mV needs 70.3 mV, reached within 89 ps of the peak.
-    Margin noisy = estimate_margin(parameters, Settings(), 600, 0.01, 0);
-    near(noisy.horizontal_ui, 2 * 300 * (1 - 0.70345) / 625, 0.007, "rate: horizontal margin with noise alone");
-    near(noisy.log10_rate, log10_error_rate(0.1, 0.01), 1e-9, "rate: estimate at the peak");
+    // Without noise the 1e-12 eye is the worst of 16 patterns, 2 x (100 - 65) mV.
+    StatisticalEye quiet(parameters, settings, 1000, 0, 0);
+    near(quiet.opening(even), 0.07, 2e-4, "statistical eye: worst case without noise, even");
+    near(quiet.opening(odd), 0.07, 2e-4, "statistical eye: worst case without noise, odd");
 
-    // Jitter of 10 ps on a slope of 1/3 mV/ps is 3.33 mV, so 23.4 mV is needed, within 230 ps of the peak.
-    // The bathtub is the same estimate at each instant: its centre is the estimate at the peak, and
-    // on a symmetric pulse an instant 89 ps early and one 89 ps late read alike.
-    std::vector<BathtubPoint> curve = bathtub(parameters, Settings(), 600, 0.01, 0);
+    // Tap 1 at code 12 (-30 mV) cancels the first postcursor, and of the wrong sign doubles it.
+    // Settled to 0.8, a fifth of it lands two UI later.
+    Settings cancelled = settings;
+    cancelled.taps = {12, 0, 0};
+    near(StatisticalEye(parameters, cancelled, 1000, 0, 0).opening(even), 0.13, 2e-4, "statistical eye: tap 1 cancels its cursor");
+    Settings wrong_sign = settings;
+    wrong_sign.taps = {-12, 0, 0};
+    near(StatisticalEye(parameters, wrong_sign, 1000, 0, 0).opening(even), 0.01, 2e-4, "statistical eye: tap 1 of the wrong sign");
+    Synthetic unsettled = known_pulse();
+    unsettled.tap_settle = 0.8;
+    near(StatisticalEye(parse_parameters(unsettled.text()), cancelled, 1000, 0, 0).opening(even), 2 * (0.1 - 0.047), 2e-4,
+         "statistical eye: the unsettled fifth of tap 1 two UI later");
+
+    // With noise, the whole distribution: rate and eye against every pattern, and a threshold of
+    // 3 codes (12 mV) moves the zeros' and the ones' margins apart.
+    const double sigma = 0.01;
+    StatisticalEye noisy(parameters, settings, 1000, sigma, 0);
+    double expected = std::log10(pattern_rate(0.1, residual, 0, sigma));
+    near(noisy.log10_rate(even, 1000), expected, 0.01, "statistical eye: rate of one half with noise");
+    near(noisy.log10_rate(1000), expected, 0.01, "statistical eye: rate of both halves with noise");
+    Settings raised = settings;
+    raised.thresholds = {3, 3, 0, 0};
+    expected = std::log10(0.5 * (pattern_rate(0.1, residual, 0.012, sigma) + pattern_rate(0.1, residual, -0.012, sigma)));
+    near(StatisticalEye(parameters, raised, 1000, sigma, 0).log10_rate(1000), expected, 0.01,
+         "statistical eye: rate against a raised data slicer");
+    double above = pattern_margin(0.1, residual, 0.005, 1e-12) - 0.012;
+    near(StatisticalEye(parameters, raised, 1000, 0.005, 0).opening(even), 2 * above, 2e-4,
+         "statistical eye: noisy eye is twice the lesser margin to the raised slicer");
+    near(StatisticalEye(parameters, settings, 1000, 0.005, 0).opening(odd), 2 * pattern_margin(0.1, residual, 0.005, 1e-12), 2e-4,
+         "statistical eye: noisy eye at a centred slicer");
+
+    // Off the peak every cursor scales by 1 - |t| / 300 ps, so the bathtub's 1e-12 edges are where
+    // the scaled patterns meet the target, here with 3 mV of noise.
+    const double small_sigma = 0.003;
+    double low = 0, high = 1;
+    for (int i = 0; i < 60; ++i) {
+        double middle = 0.5 * (low + high);
+        (pattern_rate(middle * 0.1, {middle * 0.01, middle * 0.03, middle * -0.02, middle * 0.005}, 0, small_sigma) <= 1e-12
+             ? high : low) = middle;
+    }
+    double width_ui = 2 * 300 * (1 - high) / 625;
+    check(width_ui > 0.2 && width_ui < 0.9, "statistical eye: the bathtub's known width lies inside the pulse");
+    StatisticalEye open(parameters, settings, 1000, small_sigma, 0);
+    near(open.horizontal_margin(), width_ui, 0.004, "statistical eye: bathtub width with noise");
+    near(StatisticalEye(parameters, settings, 1000, 2 * small_sigma, 0).horizontal_margin(),
+         2 * 300 * (1 - [&] {
+             double a = 0, b = 1;
+             for (int i = 0; i < 60; ++i) {
+                 double m = 0.5 * (a + b);
+                 (pattern_rate(m * 0.1, {m * 0.01, m * 0.03, m * -0.02, m * 0.005}, 0, 2 * small_sigma) <= 1e-12 ? b : a) = m;
+             }
+             return b;
+         }()) / 625,
+         0.004, "statistical eye: bathtub width with twice the noise");
+    std::vector<BathtubPoint> curve = noisy.bathtub();
     size_t centre = curve.size() / 2;
     near(curve[centre].offset_ui, 0, 1e-12, "bathtub: centred on the instant");
-    near(curve[centre].log10_rate, noisy.log10_rate, 1e-12, "bathtub: centre is the estimate at the instant");
-    near(curve[centre - 45].log10_rate, curve[centre + 45].log10_rate, 1e-9, "bathtub: symmetric pulse, symmetric tub");
-    near(curve[centre + 45].offset_ui, 90.0 / 625, 1e-12, "bathtub: 2 ps a point");
+    near(curve[centre].log10_rate, noisy.log10_rate(1000), 1e-9, "bathtub: centre is the rate at the instant");
+    near(curve[centre + 45].offset_ui, 90.0 / 625, 1e-9, "bathtub: 2 ps a point");
+    near(curve[centre - 45].log10_rate, curve[centre + 45].log10_rate, 0.01, "bathtub: symmetric pulse, symmetric tub");
     check(curve[centre + 45].log10_rate > curve[centre].log10_rate, "bathtub: rate rises away from the centre");
 
-    Margin jittery = estimate_margin(parameters, Settings(), 600, 0, 10);
-    near(jittery.horizontal_ui, 2 * 300 * (1 - 0.70345 / 3) / 625, 0.007, "rate: horizontal margin with jitter alone");
+    // Jitter of 5 ps rms averages the noisy rate over the instants, integrated here on a fine grid,
+    // at the centre and 150 ps from it.
+    for (double offset : {0.0, 150.0}) {
+        double jittered = 0;
+        for (double t = -40; t <= 40; t += 0.01) {
+            double scale = 1 - std::abs(t + offset) / 300;
+            jittered += 0.01 * std::exp(-0.5 * t * t / 25) / std::sqrt(2 * M_PI * 25) *
+                        pattern_rate(scale * 0.1, {scale * 0.01, scale * 0.03, scale * -0.02, scale * 0.005}, 0, small_sigma);
+        }
+        StatisticalEye shaky(parameters, settings, 1000, small_sigma, 5);
+        near(shaky.log10_rate(1000 + offset), std::log10(jittered), 0.05,
+             "statistical eye: rate with jitter " + std::to_string(int(offset)) + " ps from the centre");
+    }
+    StatisticalEye shaky(parameters, settings, 1000, small_sigma, 5);
+    check(shaky.horizontal_margin() < open.horizontal_margin() - 0.01, "statistical eye: jitter narrows the bathtub");
+
+    // A missing cursor or a factor of 2 shows: without the 40th postcursor the eye is 10 mV wider.
+    Synthetic short_tail = known_pulse();
+    auto full = short_tail.even_pulse;
+    short_tail.even_pulse = [full](double t) { return t > 20000 ? 0.0 : full(t); };
+    near(StatisticalEye(parse_parameters(short_tail.text()), settings, 1000, 0, 0).opening(even), 0.08, 2e-4,
+         "statistical eye: the 40th postcursor counts");
+    near(StatisticalEye(parameters, settings, 1000, 0, 0, 2).opening(even), 0.14, 4e-4, "statistical eye: twice the amplitude");
+}
+
+void test_halves()
+{
+    // The odd half samples clock_path_odd - clock_path_even later: 100 ps off the peak every cursor
+    // is two thirds of itself. The even half stays.
+    Settings settings;
+    Parameters same = parse_parameters(known_pulse().text());
+    Synthetic skewed = known_pulse();
+    skewed.clock_path_odd_ps = 550;
+    Parameters late_odd = parse_parameters(skewed.text());
+    near(StatisticalEye(late_odd, settings, 1000, 0, 0).opening(odd), 0.07 * 2 / 3, 2e-4, "halves: skew moves the odd eye");
+    near(StatisticalEye(late_odd, settings, 1000, 0, 0).opening(even), 0.07, 2e-4, "halves: skew leaves the even eye");
+    Eye prbs_same = measure_eye(same, settings, 1000);
+    Eye prbs_late = measure_eye(late_odd, settings, 1000);
+    near(prbs_late.height[odd], prbs_same.height[odd] * 2 / 3, 1e-9, "halves: skew moves the odd PRBS eye");
+    near(prbs_late.height[even], prbs_same.height[even], 1e-12, "halves: skew leaves the even PRBS eye");
+
+    // An odd main cursor of 80 mV moves the odd eye alone, and the same on the even records the even alone.
+    Synthetic smaller_odd = known_pulse();
+    smaller_odd.odd_pulse = known_pulse(0.08).odd_pulse;
+    Parameters odd_changed = parse_parameters(smaller_odd.text());
+    near(StatisticalEye(odd_changed, settings, 1000, 0, 0).opening(odd), 0.03, 2e-4, "halves: odd records move the odd eye");
+    near(StatisticalEye(odd_changed, settings, 1000, 0, 0).opening(even), 0.07, 2e-4, "halves: odd records leave the even eye");
+    Synthetic smaller_even = known_pulse();
+    smaller_even.even_pulse = known_pulse(0.08).even_pulse;
+    Parameters even_changed = parse_parameters(smaller_even.text());
+    near(StatisticalEye(even_changed, settings, 1000, 0, 0).opening(even), 0.03, 2e-4, "halves: even records move the even eye");
+    near(StatisticalEye(even_changed, settings, 1000, 0, 0).opening(odd), 0.07, 2e-4, "halves: even records leave the odd eye");
+    near(measure_eye(odd_changed, settings, 1000).height[even], prbs_same.height[even], 1e-12,
+         "halves: odd records leave the even PRBS eye");
+    near(measure_eye(odd_changed, settings, 1000).height[odd], prbs_same.height[odd] - 0.04, 1e-9,
+         "halves: odd records move the odd PRBS eye");
 }
 
 void test_latency()
@@ -460,7 +704,8 @@ int main(int argc, char** argv)
     test_link_equation();
     test_eye();
     test_centre();
-    test_error_rate();
+    test_statistical_eye();
+    test_halves();
     test_latency();
     if (argc > 1) test_project_channel(argv[1]);
     std::printf("checks = %d\nfailures = %d\n", checks, failures);

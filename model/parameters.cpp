@@ -1,7 +1,9 @@
 #include "parameters.hpp"
 
 #include <cmath>
+#include <cstdlib>
 #include <fstream>
+#include <iterator>
 #include <map>
 #include <set>
 #include <sstream>
@@ -35,6 +37,37 @@ double Parameters::threshold(int slicer, int code) const
     return threshold_table[slicer][code + threshold_full_scale];
 }
 
+// An error slicer switches where its staircase found it: linear in code between measured codes,
+// and beyond them the threshold table's change from the nearest measured code.
+double Parameters::switching_level(int slicer, int code) const
+{
+    const auto& measured = error_switching[slicer];
+    if (measured.empty()) return threshold(slicer, code) - offset[slicer];
+
+    auto above = measured.lower_bound(code);
+    if (above != measured.end() && above->first == code) return above->second;
+    if (above == measured.begin()) return above->second + threshold(slicer, code) - threshold(slicer, above->first);
+    auto below = std::prev(above);
+    if (above == measured.end()) return below->second + threshold(slicer, code) - threshold(slicer, below->first);
+    double fraction = double(code - below->first) / (above->first - below->first);
+    return below->second + fraction * (above->second - below->second);
+}
+
+void check_cover(const Waveform& record, double unit_interval_ps, const std::string& name)
+{
+    if (record.volts.size() < 2) throw ParameterError(name + " holds fewer than two points");
+    size_t peak = 0;
+    for (size_t n = 1; n < record.volts.size(); ++n)
+        if (std::abs(record.volts[n]) > std::abs(record.volts[peak])) peak = n;
+    double needed_ps = record.start_ps + peak * record.step_ps + covered_postcursors * unit_interval_ps;
+    if (record.end_ps() < needed_ps) {
+        std::ostringstream text;
+        text << name << " ends at " << record.end_ps() << " ps, short of " << needed_ps << " ps, "
+             << covered_postcursors << " UI past its peak (" << record.volts.size() << " points)";
+        throw ParameterError(text.str());
+    }
+}
+
 int decode_sign_magnitude(unsigned value, int magnitude_bits)
 {
     int magnitude = value & ((1u << magnitude_bits) - 1);
@@ -46,16 +79,24 @@ namespace {
 
 double number(const std::string& word, int line)
 {
-    size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(word, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != word.size() || !std::isfinite(value))
+    char* end = nullptr;
+    double value = std::strtod(word.c_str(), &end);
+    if (word.empty() || end != word.c_str() + word.size() || !std::isfinite(value))
         throw ParameterError("line " + std::to_string(line) + ": not a number: " + word);
     return value;
+}
+
+std::vector<std::string> split(const std::string& text)
+{
+    static const char* blanks = " \t\r\v\f";
+    std::vector<std::string> words;
+    size_t start = text.find_first_not_of(blanks);
+    while (start != std::string::npos) {
+        size_t end = text.find_first_of(blanks, start);
+        words.push_back(text.substr(start, end - start));
+        start = end == std::string::npos ? end : text.find_first_not_of(blanks, end);
+    }
+    return words;
 }
 
 int summer_index(const std::string& word, int line)
@@ -84,7 +125,7 @@ int integer_in(const std::string& word, int low, int high, int line)
 
 }  // namespace
 
-Parameters parse_parameters(const std::string& text)
+Parameters parse_parameters(const std::string& text, Reading reading)
 {
     Parameters parameters;
     std::set<std::string> seen;
@@ -105,9 +146,7 @@ Parameters parse_parameters(const std::string& text)
         ++line;
         auto hash = raw.find('#');
         if (hash != std::string::npos) raw.erase(hash);
-        std::istringstream fields(raw);
-        std::vector<std::string> words;
-        for (std::string word; fields >> word;) words.push_back(word);
+        std::vector<std::string> words = split(raw);
         if (words.empty()) continue;
         const std::string& key = words[0];
 
@@ -216,6 +255,7 @@ Parameters parse_parameters(const std::string& text)
         required.push_back(std::string("offset ") + slicer);
     }
     for (int tap = 1; tap <= tap_count; ++tap) required.push_back("tap_settle " + std::to_string(tap));
+    if (reading == Reading::link) required.push_back("pulse_emf_vppd");
     for (const auto& key : required)
         if (!seen.count(key)) throw ParameterError("missing record: " + key);
 
@@ -242,16 +282,36 @@ Parameters parse_parameters(const std::string& text)
     for (auto* set : {&parameters.pulse, &parameters.frontend, &parameters.padfront})
         for (auto& summer : *set)
             for (auto& waveform : summer) waveform.step_ps = parameters.step_ps;
+    if (reading == Reading::pad_front_end) return parameters;
+
+    // LINK MODEL RECORDS
+    if (!(parameters.pulse_emf_vppd > 0)) throw ParameterError("pulse_emf_vppd must be positive");
+    for (int slicer : {error_even, error_odd}) {
+        const auto& measured = parameters.error_switching[slicer];
+        const char* name = slicer == error_even ? "error_even" : "error_odd";
+        int positive = 0;
+        for (const auto& entry : measured) positive += entry.first > 0;
+        if (!measured.count(0) || positive < 2)
+            throw ParameterError(std::string("error_switching ") + name + " needs code 0 and at least two positive codes");
+    }
+    const char* summers[] = {"even", "odd"};
+    for (int summer = 0; summer < 2; ++summer)
+        for (int code = 0; code < code_count; ++code) {
+            std::string suffix = std::string(" ") + summers[summer] + " " + std::to_string(code);
+            check_cover(parameters.pulse[summer][code], parameters.unit_interval_ps, "pulse" + suffix);
+            if (code == 0 || parameters.has_frontend_codes())
+                check_cover(parameters.frontend[summer][code], parameters.unit_interval_ps, "frontend" + suffix);
+        }
     return parameters;
 }
 
-Parameters read_parameters(const std::string& path)
+Parameters read_parameters(const std::string& path, Reading reading)
 {
     std::ifstream file(path);
     if (!file) throw ParameterError("cannot read " + path);
     std::ostringstream text;
     text << file.rdbuf();
-    return parse_parameters(text.str());
+    return parse_parameters(text.str(), reading);
 }
 
 }  // namespace paceq

@@ -20,6 +20,15 @@ struct ParameterError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// The link model reads every record. The AMI library replaces the pulse records by the channel it is
+// handed, so it reads them unchecked and takes the error slicers from the threshold table when the
+// file holds no error_switching records.
+enum class Reading { link, pad_front_end };
+
+// UI past its peak that a pulse record must reach: the postcursors of the taps and of their
+// unsettled parts two UI later
+constexpr int covered_postcursors = tap_count + 2;
+
 // Samples at start_ps + n * step_ps, zero outside
 struct Waveform {
     double start_ps = 0;
@@ -55,10 +64,15 @@ struct Parameters {
     bool has_frontend_codes() const { return !frontend[even][code_count - 1].volts.empty(); }  // every code, not code 0 alone
     double tap_step(int summer, int tap, int code) const;  // tap 1..3
     double threshold(int slicer, int code) const;
+    double switching_level(int slicer, int code) const;  // summer differential at which the slicer switches
+    double skew_ps(int summer) const { return summer == odd ? clock_path_odd_ps - clock_path_even_ps : 0.0; }
 };
 
-Parameters read_parameters(const std::string& path);
-Parameters parse_parameters(const std::string& text);
+Parameters read_parameters(const std::string& path, Reading reading = Reading::link);
+Parameters parse_parameters(const std::string& text, Reading reading = Reading::link);
+
+// Throws unless the record reaches covered_postcursors UI past its peak
+void check_cover(const Waveform& record, double unit_interval_ps, const std::string& name);
 
 int decode_sign_magnitude(unsigned value, int magnitude_bits);
 

@@ -25,6 +25,7 @@ constexpr int lock_timeout = 0x15, code_record = 0x20, code_taps = 0x30;
 namespace status {
 constexpr unsigned cal_fail = 1u << 4, no_code = 1u << 5, none_eligible = 1u << 6, prbs_lock = 1u << 7;
 constexpr unsigned timeout = 1u << 8, trim_end = 1u << 9, write_refused = 1u << 10;
+constexpr unsigned shut_eye = 1u << 11, full_scale_tracking = 1u << 12, sweep_restarted = 1u << 13;
 }  // namespace status
 
 enum State { reset_state = 0, calibrate = 1, cal_settle_state = 2, sweep_settle = 3, sweep_adapt = 4, choose = 5,
