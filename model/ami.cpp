@@ -30,20 +30,32 @@ constexpr double symbol_volts = 0.5;
 // Training adds the model's own default noise, which keeps sign-sign LMS from resting on ties.
 constexpr double training_noise_volts = 1e-3;
 constexpr long training_limit = 400000;  // word clocks
-constexpr int longest_pulse_ui = 200;    // within the link's symbol history
+constexpr int longest_pulse_ui = 200;    // the tail beyond is cut
 const char* const corners[] = {"tt", "ss_hot", "ss_cold", "ff_cold"};
 
-// Word clocks from reset to TRACK, or -1 when the sequencer stops elsewhere
+// Word clocks from reset to TRACK, or -1 when the sequencer stops elsewhere. A sweep that found no
+// eligible code stops it too, because the impulse it trains on never changes.
 long train(Receiver& receiver)
 {
     receiver.link.noise_volts = training_noise_volts;
     receiver.reset();
     for (long taken = 0; taken <= training_limit; ++taken) {
+        if (receiver.status() & (status::cal_fail | status::shut_eye)) return -1;
         if (receiver.state() == track) return taken;
-        if (receiver.state() == fail || (receiver.status() & status::cal_fail)) return -1;
+        if (receiver.state() == fail || receiver.state() == retry_wait_state) return -1;
         receiver.run(1);
     }
     return -1;
+}
+
+std::string failure_text(Receiver& receiver, const char* where)
+{
+    std::ostringstream text;
+    text << "not trained: training " << where << " ended in state " << state_name(receiver.state()) << " (status 0x"
+         << std::hex << receiver.status() << std::dec << ")";
+    if (receiver.status() & status::shut_eye) text << " with the eye shut";
+    if (receiver.status() & status::cal_fail) text << " with a calibration failure";
+    return text.str();
 }
 
 // FRONT END ON THE SAMPLE GRID
@@ -160,7 +172,7 @@ void Instance::initialise(double* impulse_matrix, long row_size, long aggressors
         throw std::runtime_error("unknown corner \"" + corner + "\" (tt, ss_hot, ss_cold or ff_cold)");
     std::string path = library_folder() + "/paceq_rx_" + corner + ".params";
     try {
-        parameters = read_parameters(path);
+        parameters = read_parameters(path, Reading::responses);
     } catch (const ParameterError& error) {
         throw std::runtime_error(path + ": " + error.what());
     }
@@ -204,9 +216,10 @@ void Instance::initialise(double* impulse_matrix, long row_size, long aggressors
     // TRAINING AT THE PEAK, THEN AT THE EYE CENTRE
     double peak_ps = pulse_peak_ps(parameters.pulse[even][0]);
     Settings first_settings;
+    std::string failure;
     {
         Receiver first(parameters, peak_ps);
-        train(first);
+        if (train(first) < 0) failure = failure_text(first, "at the pulse peak");
         first.run(256);
         first_settings = first.settings();
     }
@@ -216,9 +229,12 @@ void Instance::initialise(double* impulse_matrix, long row_size, long aggressors
 
     receiver.reset(new Receiver(parameters, trained_instant_ps));
     long taken = train(*receiver);
+    if (taken < 0 && failure.empty()) failure = failure_text(*receiver, "at the eye centre");
     receiver->run(64);
     unsigned status_word = receiver->read(reg::status);
-    trained = taken >= 0 && !(status_word & status::cal_fail);
+    if (failure.empty() && (status_word & (status::cal_fail | status::shut_eye)))
+        failure = failure_text(*receiver, "at the eye centre");
+    trained = failure.empty();
 
     // IMPULSE THROUGH THE EQUALISER
     const auto& response = weights[even][receiver->settings().eq_code];
@@ -242,10 +258,13 @@ void Instance::initialise(double* impulse_matrix, long row_size, long aggressors
     if (instant_ps < 0) next_bit = static_cast<long long>(std::ceil(-instant_ps / ui));
 
     std::ostringstream text;
-    text << "corner " << corner << ", trained at " << instant_ps << " ps";
-    if (!trained)
-        text << "; training ended in state " << state_name(receiver->state()) << " (status 0x" << std::hex
-             << status_word << std::dec << ")";
+    text << "corner " << corner;
+    if (trained)
+        text << ", trained at " << instant_ps << " ps";
+    else
+        text << ", " << failure;
+    if (parameters.error_switching[error_even].empty() || parameters.error_switching[error_odd].empty())
+        text << "; error slicer levels from the threshold table, as the file holds no error_switching records";
     message = text.str();
     std::ostringstream extra;
     extra << "(instant_ps " << instant_ps << ")(trained " << (trained ? 1 : 0) << ")";

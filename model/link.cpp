@@ -40,21 +40,23 @@ Cursors sample_cursors(const Parameters& parameters, int summer, int code, doubl
 Link::Link(const Parameters& parameters, double instant_ps, std::uint64_t seed) : parameters_(parameters), random_(seed)
 {
     decisions_.fill(-1);
+    level_code_.fill(threshold_full_scale + 1);
     set_instant(instant_ps);
 }
 
 void Link::set_instant(double instant_ps)
 {
+    const double ui = parameters_.unit_interval_ps;
     int first = 0, last = 0;
     for (int summer = 0; summer < 2; ++summer)
-        for (int code = 0; code < code_count; ++code) {
-            Cursors& cursors = cursors_[summer][code];
-            cursors = sample_cursors(parameters_, summer, code, instant_ps);
-            first = std::min(first, cursors.first);
-            last = std::max(last, cursors.last());
+        for (const Waveform& pulse : parameters_.pulse[summer]) {
+            double instant = instant_ps + parameters_.skew_ps(summer);
+            first = std::min(first, static_cast<int>(std::ceil((pulse.start_ps - instant) / ui)));
+            last = std::max(last, static_cast<int>(std::floor((pulse.end_ps() - instant) / ui)));
         }
     first_index_ = first;
     instant_ps_ = instant_ps;
+    for (auto& summer : sampled_) summer.fill(false);
 
     size_t reach = static_cast<size_t>(last - first + 1) + 8;
     size_t size = 64;
@@ -65,6 +67,24 @@ void Link::set_instant(double instant_ps)
         symbols_.assign(history_, 0.0);
         sent_.assign(history_, 0);
     }
+}
+
+const Cursors& Link::cursors(int summer, int code)
+{
+    if (!sampled_[summer][code]) {
+        cursors_[summer][code] = sample_cursors(parameters_, summer, code, instant_ps_);
+        sampled_[summer][code] = true;
+    }
+    return cursors_[summer][code];
+}
+
+double Link::switching_level(int slicer, int code)
+{
+    if (level_code_[slicer] != code) {
+        level_[slicer] = parameters_.switching_level(slicer, code);
+        level_code_[slicer] = code;
+    }
+    return level_[slicer];
 }
 
 // ONE BIT
@@ -91,9 +111,9 @@ Sample Link::next(const Settings& settings)
     if (settings.cal) {
         volts = cal_leak * symbol(k);
     } else {
-        const Cursors& cursors = cursors_[summer][code];
-        for (size_t i = 0; i < cursors.values.size(); ++i)
-            volts += (cursors.values[i] + cursors.slopes[i] * delay) * symbol(k - cursors.first - static_cast<long>(i));
+        const Cursors& sampled = cursors(summer, code);
+        for (size_t i = 0; i < sampled.values.size(); ++i)
+            volts += (sampled.values[i] + sampled.slopes[i] * delay) * symbol(k - sampled.first - static_cast<long>(i));
     }
 
     for (int j = 1; j <= tap_count; ++j) {
@@ -111,8 +131,8 @@ Sample Link::next(const Settings& settings)
     sample.summer = summer;
     sample.sent = sent_[k % history_];
     sample.volts = volts;
-    sample.data = volts > parameters_.switching_level(data_slicer, settings.thresholds[data_slicer]);
-    sample.error = volts > parameters_.switching_level(error_slicer, settings.thresholds[error_slicer]);
+    sample.data = volts > switching_level(data_slicer, settings.thresholds[data_slicer]);
+    sample.error = volts > switching_level(error_slicer, settings.thresholds[error_slicer]);
     decisions_[k & 7] = (feedback_sent ? sample.sent : sample.data) ? 1 : -1;
     return sample;
 }

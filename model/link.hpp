@@ -62,7 +62,7 @@ public:
 
     Sample next(const Settings& settings);
 
-    double cursor(int summer, int code, int index) const { return cursors_[summer][code].at(index); }
+    double cursor(int summer, int code, int index) { return cursors(summer, code).at(index); }
 
     // SOURCE AND IMPAIRMENTS
     double amplitude = 1;    // transmitter scale, 0 holds the line idle
@@ -75,7 +75,12 @@ private:
     const Parameters& parameters_;
     double instant_ps_ = 0;
     int first_index_ = 0;  // most negative cursor index of either summer (precursors)
-    std::array<std::array<Cursors, code_count>, 2> cursors_;
+    std::array<std::array<Cursors, code_count>, 2> cursors_;  // sampled at a code's first use
+    std::array<std::array<bool, code_count>, 2> sampled_{};
+    std::array<int, 4> level_code_{};
+    std::array<double, 4> level_{};  // switching level of each slicer at level_code_
+    const Cursors& cursors(int summer, int code);
+    double switching_level(int slicer, int code);
 
     // The history holds every bit that a cursor reaches, and a power of two of them.
     size_t history_ = 0;

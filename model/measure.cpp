@@ -261,11 +261,14 @@ double StatisticalEye::log10_tail(const Density& density) const
 {
     double sum = tail(density, 0);
     if (sum > 1e-280 || noise_volts_ <= 0) return sum > 0 ? std::log10(sum) : -std::numeric_limits<double>::infinity();
+    // The tail falls with the bin and no mass exceeds 1, so bins whose tail alone lies 20 decades
+    // below the largest term so far add nothing.
     double result = -std::numeric_limits<double>::infinity();
-    for (size_t n = 0; n < density.mass.size(); ++n)
-        if (density.mass[n] > 0)
-            result = log10_sum(result, std::log10(density.mass[n]) +
-                                           log10_error_rate((density.first + static_cast<long>(n)) * volts_step_, noise_volts_));
+    for (size_t n = 0; n < density.mass.size(); ++n) {
+        double tail_log10 = log10_error_rate((density.first + static_cast<long>(n)) * volts_step_, noise_volts_);
+        if (tail_log10 < result - 20) break;
+        if (density.mass[n] > 0) result = log10_sum(result, std::log10(density.mass[n]) + tail_log10);
+    }
     return result;
 }
 
@@ -307,13 +310,18 @@ double StatisticalEye::log10_rate(int summer, double instant_ps)
     if (jitter_ps_ <= 0) return at(instant_ps);
 
     const int reach = static_cast<int>(jitter_reach * jitter_nodes_per_sigma);
-    double total = -std::numeric_limits<double>::infinity(), weights = 0;
-    for (int k = -reach; k <= reach; ++k) weights += std::exp(-0.5 * k * k / double(jitter_nodes_per_sigma * jitter_nodes_per_sigma));
+    std::vector<double> terms;  // log10 of weight times rate
+    double weights = 0, highest = -std::numeric_limits<double>::infinity();
     for (int k = -reach; k <= reach; ++k) {
-        double weight = std::exp(-0.5 * k * k / double(jitter_nodes_per_sigma * jitter_nodes_per_sigma)) / weights;
-        total = log10_sum(total, std::log10(weight) + at(instant_ps + k * jitter_ps_ / jitter_nodes_per_sigma));
+        double exponent = -0.5 * k * k / double(jitter_nodes_per_sigma * jitter_nodes_per_sigma);
+        weights += std::exp(exponent);
+        terms.push_back(exponent / std::log(10.0) + at(instant_ps + k * jitter_ps_ / jitter_nodes_per_sigma));
+        highest = std::max(highest, terms.back());
     }
-    return total;
+    if (!std::isfinite(highest)) return highest;
+    double sum = 0;
+    for (double term : terms) sum += std::pow(10.0, term - highest);
+    return highest + std::log10(sum / weights);
 }
 
 double StatisticalEye::log10_rate(double instant_ps)

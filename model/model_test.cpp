@@ -149,7 +149,7 @@ void test_parameter_file()
         missing.drop = dropped;
         check(fails_to_parse(missing.text()), std::string("parameters: missing ") + dropped + " fails");
         check(!fails_to_parse(missing.text()) || [&] {
-            parse_parameters(missing.text(), Reading::pad_front_end);
+            parse_parameters(missing.text(), Reading::responses);
             return true;
         }(), std::string("parameters: the AMI library's reading does without ") + dropped);
     }
@@ -201,7 +201,7 @@ void test_parameter_file()
     two_points.drop = "pulse even 7";
     check(fails_to_parse(two_points.text() + "pulse even 7 0.1 0.2\n"), "parameters: a pulse record of two points fails");
     check(!fails_to_parse(two_points.text() + "pulse even 7 0.1 0.2\n") || [&] {
-        parse_parameters(two_points.text() + "pulse even 7 0.1 0.2\n", Reading::pad_front_end);
+        parse_parameters(two_points.text() + "pulse even 7 0.1 0.2\n", Reading::responses);
         return true;
     }(), "parameters: the AMI library's reading leaves the pulse records to the channel");
     Synthetic short_record;
@@ -677,7 +677,7 @@ void test_latency()
 void test_project_channel(const std::string& path)
 {
     // The loss formula with the project's coefficients against the pulse through the project's channel
-    Parameters measured = read_parameters(path);
+    Parameters measured = read_parameters(path, Reading::responses);
     Parameters formula = measured;
     apply_channel(formula, loss_impulse(2.442260e-05, 1.151293e-09, 1, formula.step_ps), 0.0);
     double worst = 0;

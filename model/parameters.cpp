@@ -282,7 +282,7 @@ Parameters parse_parameters(const std::string& text, Reading reading)
     for (auto* set : {&parameters.pulse, &parameters.frontend, &parameters.padfront})
         for (auto& summer : *set)
             for (auto& waveform : summer) waveform.step_ps = parameters.step_ps;
-    if (reading == Reading::pad_front_end) return parameters;
+    if (reading == Reading::responses) return parameters;
 
     // LINK MODEL RECORDS
     if (!(parameters.pulse_emf_vppd > 0)) throw ParameterError("pulse_emf_vppd must be positive");

@@ -20,10 +20,11 @@ struct ParameterError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-// The link model reads every record. The AMI library replaces the pulse records by the channel it is
-// handed, so it reads them unchecked and takes the error slicers from the threshold table when the
-// file holds no error_switching records.
-enum class Reading { link, pad_front_end };
+// The link model reads every record. Responses alone leave the pulse records unchecked and do
+// without the records' EMF and the error slicers' switching levels: the AMI library replaces the
+// pulse records by the channel it is handed, and takes the error slicers from the threshold table
+// when the file holds no error_switching records.
+enum class Reading { link, responses };
 
 // UI past its peak that a pulse record must reach: the postcursors of the taps and of their
 // unsettled parts two UI later

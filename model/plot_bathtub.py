@@ -34,7 +34,7 @@ def main():
     axes.set_ylim(FLOOR, 0)
     axes.set_xlabel("sampling instant from the model's instant (UI)")
     axes.set_ylabel("log10 bit error rate")
-    axes.set_title(f"{sys.argv[3]}\n{assumptions}, worst-pattern opening", fontsize=9)
+    axes.set_title(f"{sys.argv[3]}\n{assumptions}, statistical eye over random data", fontsize=9)
     axes.legend(loc="upper right", fontsize=8)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()

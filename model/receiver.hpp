@@ -50,6 +50,9 @@ struct Decision {
 // The Verilated logic behind the deserialiser, clocked once every 8 decisions. run() takes the
 // decisions from the link model's slicers, and an outside slicer path hands in its own through push().
 class Receiver {
+    // The link reads this copy, so a receiver outlives the parameters it was built from.
+    Parameters parameters_;
+
 public:
     Receiver(const Parameters& parameters, double instant_ps, std::uint64_t seed = 1);
     ~Receiver();

@@ -8,7 +8,7 @@ import numpy
 import pytest
 from pyibisami.ami.model import AMIModel, AMIModelInitializer
 from pyibisami.ami.parser import parse_ami_file_contents
-from synthetic_params import dac_and_timing_lines
+from synthetic_params import RECORD_SAMPLES, dac_and_timing_lines
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "ami"
@@ -36,7 +36,7 @@ def parameter_text(corner="tt", gain=0.4, padfront=True, padfront_codes=16):
     the pad voltage for exactly one UI."""
     lines = ["corner " + corner, f"unit_interval_ps {UNIT_INTERVAL:g}", f"step_ps {STEP:g}", "pulse_start_ps 0",
              "frontend_start_ps 0"]
-    triangle = " ".join(f"{max(0.0, 0.15 * (1 - abs(STEP * n - 500) / 300)):.6g}" for n in range(240))
+    triangle = " ".join(f"{max(0.0, 0.15 * (1 - abs(STEP * n - 500) / 300)):.6g}" for n in range(RECORD_SAMPLES))
     for kind in ("pulse", "frontend"):
         for summer in ("even", "odd"):
             lines += [f"{kind} {summer} {code} {triangle}" for code in range(16)]
@@ -165,6 +165,16 @@ def test_unknown_corner_and_file_of_another_corner_fail(built, tmp_path):
     assert result == 0 and "nokit" in message
     _, result, _, message = raw_init(library, channel_impulse(), b'(paceq_rx (corner "ss_cold"))')
     assert result == 0 and "ss_cold" in message
+
+
+# A pad front end of 2 mV a volt leaves the summer at 1 mV, far below the signal check's level.
+def test_failed_training_is_reported(built, tmp_path):
+    library = install(built, tmp_path, {"paceq_rx_tt.params": parameter_text(gain=0.002)})
+    model = initialised(library, channel_impulse())
+    assert b"not trained" in model.msg, model.msg
+    assert output_values(model.ami_params_out)["trained"] == 0
+    _, result, _, message = raw_init(library, channel_impulse(), b'(paceq_rx (corner "tt"))')
+    assert "not trained" in message and "trained at" not in message
 
 
 def test_garbled_impulse_fails(built, tmp_path):
