@@ -122,17 +122,26 @@ std::vector<double> step_file_impulse(const std::string& path, double step_ps, d
     return impulse;
 }
 
+// Through the transform, since a 30 ns record against an 80 ns channel is 10^8 products directly
 Waveform convolve(const std::vector<double>& impulse, double impulse_start_ps, const Waveform& response)
 {
+    if (impulse.empty() || response.volts.empty()) throw std::invalid_argument("nothing to convolve");
     Waveform result;
     result.step_ps = response.step_ps;
     result.start_ps = response.start_ps + impulse_start_ps;
-    result.volts.assign(response.volts.size() + impulse.size() - 1, 0.0);
-    for (size_t m = 0; m < impulse.size(); ++m) {
-        double weight = impulse[m] * response.step_ps;
-        if (weight == 0) continue;
-        for (size_t n = 0; n < response.volts.size(); ++n) result.volts[m + n] += weight * response.volts[n];
-    }
+    const size_t length = response.volts.size() + impulse.size() - 1;
+    size_t count = 1;
+    while (count < length) count *= 2;
+
+    std::vector<std::complex<double>> channel(count), record(count);
+    for (size_t m = 0; m < impulse.size(); ++m) channel[m] = impulse[m] * response.step_ps;
+    for (size_t n = 0; n < response.volts.size(); ++n) record[n] = response.volts[n];
+    fourier(channel, false);
+    fourier(record, false);
+    for (size_t k = 0; k < count; ++k) record[k] *= channel[k];
+    fourier(record, true);
+    result.volts.resize(length);
+    for (size_t n = 0; n < length; ++n) result.volts[n] = record[n].real();
     return result;
 }
 

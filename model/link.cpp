@@ -87,6 +87,19 @@ double Link::switching_level(int slicer, int code)
     return level_[slicer];
 }
 
+// Sum of weight i times the symbol of bit newest - i, in four partial sums that the processor
+// can add side by side
+double Link::dot(const std::vector<double>& weights, long newest, size_t count) const
+{
+    const size_t mask = history_ - 1;
+    double sums[4] = {0, 0, 0, 0};
+    size_t i = 0;
+    for (; i + 4 <= count; i += 4)
+        for (size_t j = 0; j < 4; ++j) sums[j] += weights[i + j] * symbols_[(newest - i - j) & mask];
+    for (; i < count; ++i) sums[0] += weights[i] * symbols_[(newest - i) & mask];
+    return (sums[0] + sums[1]) + (sums[2] + sums[3]);
+}
+
 // ONE BIT
 // s(k) = sum_i v(tau + i UI) a(k-i) + sum_j T_j(tap_j) [F_j d(k-j) + (1 - F_j) d(k-j-2)] + n(k)
 Sample Link::next(const Settings& settings)
@@ -99,21 +112,24 @@ Sample Link::next(const Settings& settings)
     // instant before the pulse record starts has no precursor, so first_index_ may be 0).
     while (generated_ <= k - first_index_) {
         bool bit = transmitter_.next();
-        symbols_[generated_ % history_] = amplitude * (bit ? 1.0 : -1.0);
-        sent_[generated_ % history_] = bit;
+        symbols_[generated_ & (history_ - 1)] = amplitude * (bit ? 1.0 : -1.0);
+        sent_[generated_ & (history_ - 1)] = bit;
         ++generated_;
     }
-    auto symbol = [&](long index) { return index < 0 ? 0.0 : symbols_[index % history_]; };
+    const size_t mask = history_ - 1;
     auto decision = [&](int back) { return decisions_[(k - back) & 7]; };
 
     double delay = jitter_ps > 0 ? jitter_ps * gauss_(random_) : 0.0;
     double volts = 0;
     if (settings.cal) {
-        volts = cal_leak * symbol(k);
+        volts = cal_leak * symbols_[k & mask];
     } else {
+        // Bit k - first - i meets cursor i, and bits before the first sent one are idle.
         const Cursors& sampled = cursors(summer, code);
-        for (size_t i = 0; i < sampled.values.size(); ++i)
-            volts += (sampled.values[i] + sampled.slopes[i] * delay) * symbol(k - sampled.first - static_cast<long>(i));
+        const long newest = k - sampled.first;
+        const size_t count = std::min<size_t>(sampled.values.size(), static_cast<size_t>(std::max(newest + 1, 0L)));
+        volts = dot(sampled.values, newest, count);
+        if (delay != 0) volts += delay * dot(sampled.slopes, newest, count);
     }
 
     for (int j = 1; j <= tap_count; ++j) {
@@ -129,7 +145,7 @@ Sample Link::next(const Settings& settings)
     Sample sample;
     sample.bit_index = k;
     sample.summer = summer;
-    sample.sent = sent_[k % history_];
+    sample.sent = sent_[k & mask];
     sample.volts = volts;
     sample.data = volts > switching_level(data_slicer, settings.thresholds[data_slicer]);
     sample.error = volts > switching_level(error_slicer, settings.thresholds[error_slicer]);

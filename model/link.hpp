@@ -80,6 +80,7 @@ private:
     std::array<int, 4> level_code_{};
     std::array<double, 4> level_{};  // switching level of each slicer at level_code_
     const Cursors& cursors(int summer, int code);
+    double dot(const std::vector<double>& weights, long newest, size_t count) const;
     double switching_level(int slicer, int code);
 
     // The history holds every bit that a cursor reaches, and a power of two of them.

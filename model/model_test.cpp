@@ -159,6 +159,11 @@ void test_parameter_file()
     check(fails_to_parse(one_positive.text()), "parameters: error_switching at one positive code fails");
     check(fails_to_parse(Synthetic().text() + "error_switching data_even 0 0\n"), "parameters: error_switching of a data slicer fails");
     check(fails_to_parse(Synthetic().text() + "error_switching error_even 20 0.09\n"), "parameters: repeated error_switching fails");
+    Synthetic nan_emf;
+    nan_emf.drop = "pulse_emf_vppd";
+    nan_emf.append = "pulse_emf_vppd nan\n";
+    check(fails_to_parse(nan_emf.text()), "parameters: pulse_emf_vppd of nan fails");
+    check(fails_to_parse(Synthetic().text() + "error_switching error_odd 30 inf\n"), "parameters: an infinite level fails");
     Synthetic negative_emf;
     negative_emf.drop = "pulse_emf_vppd";
     negative_emf.append = "pulse_emf_vppd 0\n";
@@ -503,6 +508,18 @@ void test_statistical_eye()
     Parameters parameters = parse_parameters(known_pulse().text());
     const std::vector<double> residual{0.01, 0.03, -0.02, 0.005};
     Settings settings;
+    auto refuses = [&](double noise, double jitter) {
+        try {
+            StatisticalEye(parameters, settings, 1000, noise, jitter);
+        } catch (const std::invalid_argument&) {
+            return true;
+        }
+        return false;
+    };
+    for (double bad : {std::nan(""), HUGE_VAL, -0.001}) {
+        check(refuses(bad, 0), "statistical eye: a noise of " + std::to_string(bad) + " fails");
+        check(refuses(0.001, bad), "statistical eye: a jitter of " + std::to_string(bad) + " fails");
+    }
 
     // Without noise the 1e-12 eye is the worst of 16 patterns, 2 x (100 - 65) mV.
     StatisticalEye quiet(parameters, settings, 1000, 0, 0);
