@@ -326,9 +326,7 @@ long Instance::get_wave(double* wave, long wave_size, double* clock_times)
                 sampled = volts - (volts - last_output) * (time_ps - bit_instant) / sample_ps;
             const int data_slicer = summer == even ? data_even : data_odd;
             const int error_slicer = summer == even ? error_even : error_odd;
-            auto above = [&](int slicer) {
-                return sampled + parameters.offset[slicer] > parameters.threshold(slicer, settings.thresholds[slicer]);
-            };
+            auto above = [&](int slicer) { return sampled > parameters.switching_level(slicer, settings.thresholds[slicer]); };
             Decision decision{above(data_slicer), above(error_slicer)};
             decisions[next_bit & 7] = decision.data ? 1 : -1;
             receiver->push(decision);
