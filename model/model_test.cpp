@@ -215,6 +215,10 @@ void test_parameter_file()
     check(fails_to_parse(short_record.text()), "parameters: a record short of 5 UI past its peak fails");
     short_record.points = static_cast<int>((1000 + 5 * 625) / 5) + 1;
     check(!fails_to_parse(short_record.text()), "parameters: a record of 5 UI past its peak is read");
+    Synthetic stepped;
+    auto rise = triangle(0.1, 1000, 300, 300);
+    stepped.odd_pulse = [rise](double t) { return t < 1000 ? rise(t) : 0.1; };
+    check(fails_to_parse(stepped.text()), "parameters: a step response given as a pulse record fails");
     bool named = false;
     try {
         Waveform record;

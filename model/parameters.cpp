@@ -37,6 +37,8 @@ double Parameters::threshold(int slicer, int code) const
     return threshold_table[slicer][code + threshold_full_scale];
 }
 
+constexpr double pulse_end_fraction = 0.1;  // of the peak, at the end of a pulse record
+
 // An error slicer switches where its staircase found it: linear in code between measured codes,
 // and beyond them the threshold table's change from the nearest measured code.
 double Parameters::switching_level(int slicer, int code) const
@@ -66,6 +68,8 @@ void check_cover(const Waveform& record, double unit_interval_ps, const std::str
              << covered_postcursors << " UI past its peak (" << record.volts.size() << " points)";
         throw ParameterError(text.str());
     }
+    if (std::abs(record.volts.back()) > pulse_end_fraction * std::abs(record.volts[peak]))
+        throw ParameterError(name + " stays away from zero at its end, so it is a step, not a pulse");
 }
 
 int decode_sign_magnitude(unsigned value, int magnitude_bits)

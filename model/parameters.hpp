@@ -72,7 +72,7 @@ struct Parameters {
 Parameters read_parameters(const std::string& path, Reading reading = Reading::link);
 Parameters parse_parameters(const std::string& text, Reading reading = Reading::link);
 
-// Throws unless the record reaches covered_postcursors UI past its peak
+// Throws unless the record reaches covered_postcursors UI past its peak and returns to near zero
 void check_cover(const Waveform& record, double unit_interval_ps, const std::string& name);
 
 int decode_sign_magnitude(unsigned value, int magnitude_bits);

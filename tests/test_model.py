@@ -211,6 +211,13 @@ def test_short_records_fail(built, tmp_path, samples):
     assert "past its peak" in refused(built, "--params", str(path))
 
 
+def test_step_given_as_pulse_fails(built, tmp_path):
+    def step(time):
+        return 0.15 * min(max((time - 300) / 200, 0.0), 1.0)
+    path = parameter_file(tmp_path / "step.txt", step, step)
+    assert "a step, not a pulse" in refused(built, "--params", str(path))
+
+
 @pytest.mark.parametrize("dropped", ["pulse_emf_vppd", "error_switching error_odd"])
 def test_link_records_are_required(built, tmp_path, dropped):
     path = parameter_file(tmp_path / "full.txt", triangle(0.15, 500, 200, 400), triangle(0.15, 500, 200, 400))
