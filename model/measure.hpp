@@ -33,7 +33,8 @@ struct Centre {
 };
 
 // Centre of the horizontal opening at the data thresholds, worst summer, or the instant of
-// the least closure when the eye is shut everywhere
+// the least closure when the eye is shut everywhere. It is the PRBS7 eye of the bits that the lane
+// compares on the transistors, and it assumes no noise or jitter.
 Centre find_centre(const Parameters& parameters, const Settings& settings, double start_ps, double amplitude = 1);
 
 double pulse_peak_ps(const Waveform& pulse);
@@ -67,9 +68,6 @@ public:
 
     std::vector<BathtubPoint> bathtub();                   // rate within half a UI of the centre, 2 ps apart
     double horizontal_margin(double target_log10 = -12);  // UI around the centre at or below the target
-
-    double volts_step() const { return volts_step_; }
-    double time_step_ps() const { return time_step_ps_; }
 
 private:
     struct Density {
