@@ -284,7 +284,8 @@ std::string Instance::settings_text(const char* extra) const
 // WAVEFORM
 // Each output sample is the summer of the bit whose UI holds it: the pad wave through that
 // summer's front end at the present code plus the feedback of the earlier decisions. The
-// slicers sample it at the trained instant, interpolated between samples.
+// slicers sample it at the trained instant, the odd ones after their own clock path, interpolated
+// between samples.
 long Instance::get_wave(double* wave, long wave_size, double* clock_times)
 {
     const double ui = parameters.unit_interval_ps;
@@ -319,7 +320,7 @@ long Instance::get_wave(double* wave, long wave_size, double* clock_times)
         }
         wave[i] = volts;
 
-        const double bit_instant = instant_ps + next_bit * ui;
+        const double bit_instant = instant_ps + next_bit * ui + parameters.skew_ps(next_bit & 1 ? odd : even);
         if (window == next_bit && time_ps >= bit_instant) {
             double sampled = volts;
             if (last_window == window && time_ps > bit_instant)

@@ -213,6 +213,24 @@ def test_getwave_one_call(built, tmp_path):
     assert {"dfe_tap1", "dfe_tap2", "dfe_tap3", "eq_code"} <= set(values)
 
 
+# The odd slicers sample after their own clock path, here 60 ps later than the even ones.
+def test_odd_bits_sample_at_their_own_clock_path(built, tmp_path):
+    text = parameter_text().replace("clock_path_odd_ps 450", "clock_path_odd_ps 510")
+    library = install(built, tmp_path, {"paceq_rx_tt.params": text})
+    impulse = channel_impulse()
+    model = initialised(library, impulse)
+    bits = numpy.random.default_rng(5).integers(0, 2, 120)
+    wave = numpy.convolve(numpy.repeat(bits - 0.5, SAMPLES_PER_BIT), impulse * STEP * 1e-12)[:len(bits) * SAMPLES_PER_BIT]
+    # The instant lies after the first bit starts, so the first clock is bit 0, an even one.
+    instant = output_values(model.ami_params_out)["instant_ps"]
+    _, clocks, _ = model.getWave(wave, bits_per_call=len(bits))
+    times = 1e12 * clocks[:list(clocks).index(-1)]
+    assert 0 < instant < UNIT_INTERVAL + CHANNEL_DELAY and times[0] == pytest.approx(instant - UNIT_INTERVAL / 2, abs=1e-3)
+    steps = numpy.diff(times)
+    assert numpy.allclose(steps[0::2], UNIT_INTERVAL + 60, atol=1e-3)
+    assert numpy.allclose(steps[1::2], UNIT_INTERVAL - 60, atol=1e-3)
+
+
 def test_clock_times_stay_in_the_caller_buffer(built, tmp_path):
     library = install(built, tmp_path, {"paceq_rx_tt.params": parameter_text()})
     impulse = channel_impulse()
