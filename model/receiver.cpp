@@ -15,7 +15,8 @@ const char* state_name(int state)
 }
 
 Receiver::Receiver(const Parameters& parameters, double instant_ps, std::uint64_t seed)
-    : parameters_(parameters), link(parameters_, instant_ps, seed), context_(new VerilatedContext), logic_(new Vpaceq_logic(context_.get()))
+    : parameters_(parameters), link(parameters_, instant_ps, seed), context_(new VerilatedContext),
+      logic_(new Vpaceq_logic(context_.get()))
 {
     logic_->clk200 = 0;
     logic_->clk100 = 0;
