@@ -8,7 +8,7 @@ import numpy
 import pytest
 from pyibisami.ami.model import AMIModel, AMIModelInitializer
 from pyibisami.ami.parser import parse_ami_file_contents
-from synthetic_params import dac_and_timing_lines
+from synthetic_params import RECORD_SAMPLES, dac_and_timing_lines
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "ami"
@@ -36,7 +36,7 @@ def parameter_text(corner="tt", gain=0.4, padfront=True, padfront_codes=16):
     the pad voltage for exactly one UI."""
     lines = ["corner " + corner, f"unit_interval_ps {UNIT_INTERVAL:g}", f"step_ps {STEP:g}", "pulse_start_ps 0",
              "frontend_start_ps 0"]
-    triangle = " ".join(f"{max(0.0, 0.15 * (1 - abs(STEP * n - 500) / 300)):.6g}" for n in range(240))
+    triangle = " ".join(f"{max(0.0, 0.15 * (1 - abs(STEP * n - 500) / 300)):.6g}" for n in range(RECORD_SAMPLES))
     for kind in ("pulse", "frontend"):
         for summer in ("even", "odd"):
             lines += [f"{kind} {summer} {code} {triangle}" for code in range(16)]
@@ -167,6 +167,16 @@ def test_unknown_corner_and_file_of_another_corner_fail(built, tmp_path):
     assert result == 0 and "ss_cold" in message
 
 
+# A pad front end of 2 mV a volt leaves the summer at 1 mV, far below the signal check's level.
+def test_failed_training_is_reported(built, tmp_path):
+    library = install(built, tmp_path, {"paceq_rx_tt.params": parameter_text(gain=0.002)})
+    model = initialised(library, channel_impulse())
+    assert b"not trained" in model.msg, model.msg
+    assert output_values(model.ami_params_out)["trained"] == 0
+    _, result, _, message = raw_init(library, channel_impulse(), b'(paceq_rx (corner "tt"))')
+    assert "not trained" in message and "trained at" not in message
+
+
 def test_garbled_impulse_fails(built, tmp_path):
     library = install(built, tmp_path, {"paceq_rx_tt.params": parameter_text()})
     impulse = channel_impulse()
@@ -201,6 +211,24 @@ def test_getwave_one_call(built, tmp_path):
     assert numpy.max(numpy.abs(sampled[8:] - expected[8:])) < 0.02
     values = output_values(parameters_out[-1])
     assert {"dfe_tap1", "dfe_tap2", "dfe_tap3", "eq_code"} <= set(values)
+
+
+# The odd slicers sample after their own clock path, here 60 ps later than the even ones.
+def test_odd_bits_sample_at_their_own_clock_path(built, tmp_path):
+    text = parameter_text().replace("clock_path_odd_ps 450", "clock_path_odd_ps 510")
+    library = install(built, tmp_path, {"paceq_rx_tt.params": text})
+    impulse = channel_impulse()
+    model = initialised(library, impulse)
+    bits = numpy.random.default_rng(5).integers(0, 2, 120)
+    wave = numpy.convolve(numpy.repeat(bits - 0.5, SAMPLES_PER_BIT), impulse * STEP * 1e-12)[:len(bits) * SAMPLES_PER_BIT]
+    # The instant lies after the first bit starts, so the first clock is bit 0, an even one.
+    instant = output_values(model.ami_params_out)["instant_ps"]
+    _, clocks, _ = model.getWave(wave, bits_per_call=len(bits))
+    times = 1e12 * clocks[:list(clocks).index(-1)]
+    assert 0 < instant < UNIT_INTERVAL + CHANNEL_DELAY and times[0] == pytest.approx(instant - UNIT_INTERVAL / 2, abs=1e-3)
+    steps = numpy.diff(times)
+    assert numpy.allclose(steps[0::2], UNIT_INTERVAL + 60, atol=1e-3)
+    assert numpy.allclose(steps[1::2], UNIT_INTERVAL - 60, atol=1e-3)
 
 
 def test_clock_times_stay_in_the_caller_buffer(built, tmp_path):
