@@ -66,6 +66,8 @@ public:
     void write(int address, unsigned value);
     unsigned read(int address);
 
+    // The link reads the tap tables at every bit, and samples each code's pulse at its first use.
+    Parameters& parameters() { return parameters_; }
     Settings settings() const { return settings_; }
     int state() const { return status_ & 0xf; }
     unsigned status() const { return status_; }

@@ -538,7 +538,7 @@ void full_scale_in_tracking(const Bench& bench)
     receiver->run(2048);
     result.check(!(receiver->read(reg::status) & status::full_scale_tracking), "full_scale_tracking clear at the trained taps");
 
-    for (auto& table : receiver->link.tap_table)
+    for (auto& table : receiver->parameters().tap_table)
         for (auto& volts : table[1]) volts *= 0.2;
     long at_full_scale = 0;
     receiver->on_word_clock = [&](Receiver& r) { at_full_scale += std::abs(r.settings().taps[1]) == tap_full_scale; };
