@@ -22,10 +22,13 @@ STRETCH_LENGTH = 18.0 / 14.0
 UI = blocks.UI_PS * 1e-12
 BIT_RATE = 1 / UI
 
-# Bench timing. Data starts once bias, clocks and the deserialiser's reset have settled.
-FIRST_BIT = 4e-9
+# Bench timing. Data starts once bias, clocks and the deserialiser's reset have settled. The clock
+# buffer's self-bias moves the clock path for tens of ns after the clock starts, so the preamble waits
+# for at least CLOCK_SETTLE of running clock.
+FIRST_BIT = 32e-9
 RESET_RELEASE = 2e-9
 CLOCK_EARLIEST = 0.2e-9
+CLOCK_SETTLE = 30e-9
 PREAMBLE = 16
 COMPARED = 127
 PIPELINE = 37
@@ -49,9 +52,12 @@ NOMINAL_EMF_VPPD = 4 * prbs.SWING
 LARGEST_EMF_VPPD = 3.6  # a 1.8 V driver's full swing on both legs
 
 PROBES = ["clk0", "clk180", "sum_even_p", "sum_even_n", "sum_odd_p", "sum_odd_n"]
-OUTPUTS = [f"data{n}" for n in range(8)] + ["clk200"]
+OUTPUTS = [f"data{n}" for n in range(8)] + [f"error{n}" for n in range(8)] + ["clk200"]
 CODE_KEYS = ["eq_code", "tap1", "tap2", "tap3", "threshold_data_even", "threshold_data_odd",
              "threshold_error_even", "threshold_error_odd"]
+# The model leaves these out when its training fails
+TRAINED_FIGURES = ["eye_even_mv", "eye_odd_mv", "eye_prbs_even_mv", "eye_prbs_odd_mv", "hmargin_ui", "ber_log10",
+                   "latency_word_clocks", "instant_ps"]
 
 
 def lane_pins():
@@ -92,16 +98,26 @@ def emf_factor(vppd):
 
 
 def scaled_parameters(text, factor, first_line):
-    """A block run's parameter file with its pulse and front-end records scaled by factor, which the
-    model reads as a transmitter EMF factor times the one of the block runs. The pad-referred records
-    and every DAC, offset and timing line are left as they are."""
+    """A block run's parameter file with its pulse and front-end records and their EMF scaled by factor,
+    which the model reads as a transmitter EMF factor times the one of the block runs. The pad-referred
+    records and every DAC, offset and timing line are left as they are."""
     if not 0 < factor < float("inf"):
         raise measure.MeasureError(f"scale factor {factor!r} is not a positive number")
     lines = [first_line]
     counts = {"pulse": 0, "frontend": 0}
+    emf_records = 0
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split("#")[0].split()
-        if words[:1] in (["pulse"], ["frontend"]):
+        if words[:1] == ["pulse_emf_vppd"]:
+            try:
+                value = float(words[1]) if len(words) == 2 else math.nan
+            except ValueError:
+                value = math.nan
+            if not 0 < value < float("inf"):
+                raise measure.MeasureError(f"line {number}: not a pulse_emf_vppd record")
+            lines.append(f"pulse_emf_vppd {factor * value:.6g}")
+            emf_records += 1
+        elif words[:1] in (["pulse"], ["frontend"]):
             try:
                 values = [float(word) for word in words[3:]]
             except ValueError:
@@ -115,6 +131,8 @@ def scaled_parameters(text, factor, first_line):
     for name, count in counts.items():
         if count != 2 * blocks.CODES:
             raise measure.MeasureError(f"{count} {name} records, {2 * blocks.CODES} expected")
+    if emf_records > 1:
+        raise measure.MeasureError(f"{emf_records} pulse_emf_vppd records, at most one expected")
     return "\n".join(lines) + "\n"
 
 
@@ -173,7 +191,7 @@ def deck(settings, header, netlist, corner, vdd, folder, marks, step=LANE_STEP, 
         "",
         "* LANE",
         "xlane " + " ".join("0" if pin == "vss" else pin for pin in lane_pins()) + " lane",
-        *[f"cload_{name} {name} 0 5f" for name in (*OUTPUTS, *[f"error{n}" for n in range(8)], "clk100")],
+        *[f"cload_{name} {name} 0 5f" for name in (*OUTPUTS, "clk100")],
         "",
         LANE_OPTIONS,
         f".tran {step} {stop:.5g}",
@@ -216,6 +234,25 @@ def switching_levels(parameters, settings):
     return levels
 
 
+def error_levels(parameters, settings):
+    """Error slicer switching level of each summer at the trained threshold codes, from the staircases."""
+    levels = {}
+    for half in ("even", "odd"):
+        slicer = f"error_{half}"
+        levels[half] = measure.error_switching_level(parameters["error_switching"][slicer],
+                                                     settings[f"threshold_{slicer}"],
+                                                     parameters["threshold"].get(slicer), blocks.THRESHOLD_RANGE)
+    return levels
+
+
+def received_stream(time, wave, edges, names, vdd):
+    """Bits of the deserialiser outputs names (bit 0 first) held at each clk200 edge, as one stream."""
+    words = []
+    for edge in edges:
+        words.append([int(measure.sample(time, wave[f"v({name})"], [edge])[0] > vdd / 2) for name in names])
+    return measure.words_to_bits(words)
+
+
 def analyse(folder, bits, vdd, settings, parameters):
     names = ["supply_current", "pad_diff", *[f"v(xlane.{name})" for name in PROBES], *[f"v({name})" for name in OUTPUTS]]
     wave = measure.read_wrdata(folder / "lane.dat", names)
@@ -224,11 +261,7 @@ def analyse(folder, bits, vdd, settings, parameters):
 
     # Words launched on the falling edge of clk200, read on its rising edge.
     edges = [t for t in measure.crossings(time, wave["v(clk200)"], vdd / 2, rising=True) if t > RESET_RELEASE]
-    words = []
-    for edge in edges:
-        levels = [measure.sample(time, wave[f"v(data{n})"], [edge])[0] for n in range(8)]
-        words.append([int(level > vdd / 2) for level in levels])
-    received = measure.words_to_bits(words)
+    received = received_stream(time, wave, edges, [f"data{n}" for n in range(8)], vdd)
     offset, errors = measure.align(bits, received, PREAMBLE, COMPARED)
     figures["prbs_errors"] = errors
     figures["prbs_bits"] = COMPARED
@@ -237,7 +270,7 @@ def analyse(folder, bits, vdd, settings, parameters):
 
     # Summer eyes at each slicer's own sampling instant, even bits on the even summer. The even
     # slicer samples at the model's instant by construction, the odd one later by the difference
-    # of the two clock paths.
+    # of the two clock paths, as the model samples them.
     instant = settings["instant_ps"] * 1e-12
     skew = (parameters["clock_path_odd_ps"] - parameters["clock_path_even_ps"]) * 1e-12
     summers = {half: [p - n for p, n in zip(wave[f"v(xlane.sum_{half}_p)"], wave[f"v(xlane.sum_{half}_n)"])]
@@ -246,13 +279,18 @@ def analyse(folder, bits, vdd, settings, parameters):
     instants = sampling_instants(instant, len(bits))
     own = [instants[k] + (skew if k % 2 else 0.0) for k in range(len(bits))]
     switching = switching_levels(parameters, settings)
-    samples = {}
-    for name, times in (("own", own), ("model", instants)):
-        samples[name] = [measure.sample(time, summers["even" if k % 2 == 0 else "odd"], [times[k]])[0] for k in window]
+    samples = [measure.sample(time, summers["even" if k % 2 == 0 else "odd"], [own[k]])[0] for k in window]
     for half, parity in (("even", 0), ("odd", 1)):
-        for name, prefix in (("own", "eye"), ("model", "eye_at_model_instant")):
-            chosen = [(samples[name][i], bits[k]) for i, k in enumerate(window) if k % 2 == parity]
-            figures[f"{prefix}_{half}_mv"] = 1e3 * measure.eye_height([c[0] for c in chosen], [c[1] for c in chosen])
+        chosen = [(samples[i], bits[k]) for i, k in enumerate(window) if k % 2 == parity]
+        figures[f"eye_{half}_mv"] = 1e3 * measure.eye_height([c[0] for c in chosen], [c[1] for c in chosen])
+
+    # Error words against the summer and each error slicer's switching level, framed as the data words
+    levels = error_levels(parameters, settings)
+    errors_received = received_stream(time, wave, edges, [f"error{n}" for n in range(8)], vdd)
+    figures["error_word_mismatches"] = measure.error_word_mismatches(samples, errors_received, offset, PREAMBLE,
+                                                                     (levels["even"], levels["odd"]))
+    for half in ("even", "odd"):
+        figures[f"error_level_{half}_mv"] = 1e3 * levels[half]
 
     # Eye centre of each summer, as the model finds its own
     offsets = []
@@ -261,14 +299,14 @@ def analyse(folder, bits, vdd, settings, parameters):
         shifts = [step * 5e-12 for step in range(-125, 126)]
         openings = []
         for shift in shifts:
-            values = measure.sample(time, summers[half], [instants[k] + shift for k in chosen])
+            values = measure.sample(time, summers[half], [own[k] + shift for k in chosen])
             openings.append(measure.eye_opening(values, [bits[k] for k in chosen], switching[half]))
         centre = measure.eye_centre(shifts, openings)
         offsets.append(abs(centre) / UI)
     figures["sampling_offset_ui"] = max(offsets)
 
     # Residual cursors at the summer outputs, both halves together
-    residual = measure.cursors(samples["own"], [bits[k] for k in window])
+    residual = measure.cursors(samples, [bits[k] for k in window])
     for k in (-1, 0, 1, 2, 3):
         figures[f"cursor_{'pre' if k < 0 else k}_mv"] = 1e3 * residual[k]
 
@@ -276,8 +314,20 @@ def analyse(folder, bits, vdd, settings, parameters):
     figures["energy_pj_per_bit"] = 1e12 * measure.energy_per_bit(time, wave["supply_current"], vdd, start, end, BIT_RATE)
     before = [abs(value) for t, value in zip(time, wave["pad_diff"]) if 1e-9 < t < FIRST_BIT - 50e-12]
     figures["pad_diff_before_mv"] = 1e3 * max(before)
+
+    # Latency from the pads to the word, against the model's from its own parameters. The pads can
+    # see the second change of the bits no earlier than the EMF makes it.
     figures["latency_bits"] = offset
-    return figures, samples["model"]
+    first_run = next((k for k in range(1, len(bits)) if bits[k] != bits[0]), len(bits))
+    arrival = measure.pad_arrival(time, wave["pad_diff"], FIRST_BIT - UI / 2, FIRST_BIT + (first_run - 0.5) * UI)
+    lane_ps = 1e12 * measure.lane_pad_to_word(arrival, UI, edges, offset, PREAMBLE, COMPARED)
+    model_ps = measure.model_pad_to_word_ps(settings["instant_ps"], parameters["pad_delay_ps"],
+                                            parameters["deserialiser_ps"])
+    figures["pad_arrival_ps"] = 1e12 * (arrival - FIRST_BIT)
+    figures["pad_to_word_ps"] = lane_ps
+    figures["model_pad_to_word_ps"] = model_ps
+    figures["latency_difference_bits"] = measure.latency_difference_bits(lane_ps, model_ps, blocks.UI_PS)
+    return figures, samples
 
 
 def summer_peaks(folder, count):
@@ -295,6 +345,7 @@ def summer_peaks(folder, count):
 def run_model(folder, params="params.txt"):
     if not MODEL.exists():
         raise SystemExit(f"{MODEL} is not built (make model)")
+    (folder / "trained.toml").unlink(missing_ok=True)
     done = subprocess.run([str(MODEL), "--params", params, "--settings-out", "trained.toml", *MODEL_OPTIONS],
                           cwd=folder, capture_output=True, text=True)
     (folder / "model.log").write_text(done.stdout)
@@ -314,32 +365,61 @@ def loss_coefficients(text):
 
 
 def stretch_channel(folder, params="params.txt"):
-    """log10 of the model's bit error rate over the loss formula scaled to 18 dB at 800 MHz.
-
-    A training that fails there reads as a rate of 1."""
+    """log10 of the model's bit error rate over the loss formula scaled to 18 dB at 800 MHz, or None
+    with its reason on stderr when the model fails or its training there fails."""
     a, b = loss_coefficients((ROOT / "channel/channel.spice").read_text())
     channel = f"loss:{a:.7g},{b:.7g},{STRETCH_LENGTH:.7f}"
     done = subprocess.run([str(MODEL), "--params", params, "--channel", channel, *MODEL_OPTIONS], cwd=folder,
                           capture_output=True, text=True)
     (folder / "model_18db.log").write_text(done.stdout + done.stderr)
-    found = re.search(r"^ber_log10 = (\S+)$", done.stdout, re.M)
-    return float(found.group(1)) if done.returncode == 0 and found else 0.0
+    figures = model_figures(done.stdout)
+    if done.returncode != 0:
+        reason = f"the model failed: {done.stderr.strip()[-200:]}"
+    elif figures.get("trained") != 1:
+        reason = f"its training failed (trained = {figures.get('trained', 'missing')})"
+    elif "ber_log10" not in figures:
+        reason = "the model printed no ber_log10"
+    else:
+        return figures["ber_log10"]
+    print(f"no ber_18db_log10 over the 18 dB channel: {reason}", file=sys.stderr)
+    return None
 
 
-def model_results(folder):
-    """The model's figures from model.log and its settings from trained.toml."""
+def model_figures(text):
+    """The model's name = value lines; a value that is not a number is left out."""
     figures = {}
-    for line in (folder / "model.log").read_text().splitlines():
-        name, _, value = line.partition("=")
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        if not equals:
+            continue
         try:
             figures[name.strip()] = float(value)
         except ValueError:
             continue
-    settings = tomllib.loads((folder / "trained.toml").read_text())
+    return figures
+
+
+def model_results(folder):
+    """The model's figures from model.log and its settings from trained.toml, which a failed training
+    may leave out."""
+    figures = model_figures((folder / "model.log").read_text())
+    path = folder / "trained.toml"
+    settings = tomllib.loads(path.read_text()) if path.exists() else {}
+    return figures, settings
+
+
+def training_failures(figures, settings):
+    """Why the model's training cannot feed the lane: a failed training, or figures and settings left out."""
+    reasons = []
+    if figures.get("trained") != 1:
+        reasons.append(f"the model's training failed (trained = {figures.get('trained', 'missing')})")
+    missing = [name for name in TRAINED_FIGURES if name not in figures]
+    if missing:
+        reasons.append(f"the model printed no {', '.join(missing)}")
     missing = [key for key in (*CODE_KEYS, "instant_ps") if key not in settings]
     if missing:
-        raise SystemExit(f"the model's settings hold no {', '.join(missing)}")
-    return figures, settings
+        reasons.append(f"the model's settings hold no {', '.join(missing)}")
+    return reasons
 
 
 # AMI COMPARISON
@@ -397,7 +477,10 @@ def ami_figures(folder, params_folder, corner):
     if errors or "corner" not in specific:
         raise measure.MeasureError(f"paceq_rx.ami does not parse or has no corner: {errors}")
     parameters = measure.read_parameters(params_folder / "params.txt")
-    _, settings = model_results(params_folder)
+    model, settings = model_results(params_folder)
+    failures = training_failures(model, settings)
+    if failures:
+        raise measure.MeasureError("; ".join(failures))
     names = ["pad_diff", *[f"v(xlane.{name})" for name in PROBES]]
     wave = measure.read_wrdata(folder / "lane.dat", names)
 
@@ -562,7 +645,10 @@ def main():
     # BLOCK RUNS AND MODEL
     if args.from_run:
         earlier = pathlib.Path(args.from_run).resolve()
-        parameters = measure.read_parameters(earlier / "params.txt")
+        try:
+            parameters = measure.read_parameters(earlier / "params.txt")
+        except measure.MeasureError as error:
+            raise SystemExit(str(error))
         if args.emf_vppd is None:
             model, settings = model_results(earlier)
         elif earlier == folder:
@@ -578,11 +664,16 @@ def main():
         except (blocks.BlockError, measure.MeasureError) as error:
             raise SystemExit(f"block runs at {corner}: {error}")
         (folder / "params.txt").write_text(text)
-        parameters = measure.read_parameters(folder / "params.txt")
+        try:
+            parameters = measure.read_parameters(folder / "params.txt")
+        except measure.MeasureError as error:
+            raise SystemExit(str(error))
         if args.emf_vppd is None:
             model, settings = run_model(folder)
             if not nominal_lane:
-                model["ber_18db_log10"] = stretch_channel(folder)
+                stretch = stretch_channel(folder)
+                if stretch is not None:
+                    model["ber_18db_log10"] = stretch
     if args.emf_vppd is not None:
         factor = emf_factor(args.emf_vppd)
         source = (earlier if args.from_run else folder) / "params.txt"
@@ -593,7 +684,9 @@ def main():
             raise SystemExit(f"{source}: {error}")
         (folder / "params_emf.txt").write_text(text)
         model, settings = run_model(folder, "params_emf.txt")
-        model["ber_18db_log10"] = stretch_channel(folder, "params_emf.txt")
+        stretch = stretch_channel(folder, "params_emf.txt")
+        if stretch is not None:
+            model["ber_18db_log10"] = stretch
         print(f"note: EMF {args.emf_vppd:g} Vppd. The model's figures are a linear estimate from the block runs' "
               f"records at {NOMINAL_EMF_VPPD:g} Vppd scaled by {factor:g}. The lane's own are the transistor run.")
         print(f"emf_vppd = {args.emf_vppd:.6g}")
@@ -603,6 +696,10 @@ def main():
     prefix = "" if args.model else "model_"
     for name, value in model.items():
         print(f"{prefix}{name} = {value:.6g}")
+    sys.stdout.flush()
+    failures = training_failures(model, settings)
+    if failures:
+        raise SystemExit("; ".join(failures) + ("" if args.model else ", so the transistor lane is not run"))
     if args.model:
         return
 
@@ -615,11 +712,14 @@ def main():
     swing = prbs.SWING if args.emf_vppd is None else emf_swing(args.emf_vppd)
     bits, _ = deck(settings, header, netlist, corner, vdd, folder, marks, args.step, swing)
     seconds = simulate(folder)
-    figures, samples = analyse(folder, bits, vdd, settings, parameters)
+    try:
+        figures, samples = analyse(folder, bits, vdd, settings, parameters)
+    except measure.MeasureError as error:
+        raise SystemExit(f"the lane run in {folder}: {error}")
     figures["clock_delay_ps"] = delay
     figures["cpu_seconds_per_bit"] = seconds / len(bits)
-    errors = [abs(model[f"eye_{half}_mv"] - figures[f"eye_at_model_instant_{half}_mv"]) /
-              max(abs(figures[f"eye_at_model_instant_{half}_mv"]), 1.0) for half in ("even", "odd")]
+    errors = [abs(model[f"eye_prbs_{half}_mv"] - figures[f"eye_{half}_mv"]) / max(abs(figures[f"eye_{half}_mv"]), 1.0)
+              for half in ("even", "odd")]
     figures["model_eye_error_pct"] = 100 * max(errors)
     if args.emf_vppd is not None:
         figures |= summer_peaks(folder, len(bits))

@@ -531,6 +531,96 @@ def eye_centre(shifts, openings):
     return 0.5 * (edge(-1) + edge(+1))
 
 
+# ERROR SLICERS
+ERROR_MARGIN = 5e-3
+
+
+def error_switching_level(measured, code, table=None, span=127):
+    """Summer differential at which an error slicer switches at a threshold code.
+
+    measured maps codes to the levels found by staircase. Between measured codes the level is
+    linear in code. Beyond them it follows the threshold table's change from the nearest measured
+    code, so a code outside needs the table, ordered from -span to +span."""
+    if len(measured) < 2:
+        raise MeasureError("an error slicer needs switching levels at two or more codes")
+    whole = round(code)
+    if abs(code - whole) > 1e-9 or not -span <= whole <= span:
+        raise MeasureError(f"threshold code {code} is not a whole code within +-{span}")
+    codes = sorted(measured)
+    if codes[0] <= whole <= codes[-1]:
+        high = next(known for known in codes if known >= whole)
+        if high == whole:
+            return measured[high]
+        low = codes[codes.index(high) - 1]
+        return measured[low] + (whole - low) / (high - low) * (measured[high] - measured[low])
+    if table is None or len(table) != 2 * span + 1:
+        raise MeasureError(f"code {whole} lies outside the measured codes {codes[0]}..{codes[-1]} and "
+                           "there is no threshold table to extend them")
+    nearest = codes[0] if whole < codes[0] else codes[-1]
+    return measured[nearest] + table[whole + span] - table[nearest + span]
+
+
+def error_word_mismatches(samples, received, offset, first, levels, margin=ERROR_MARGIN):
+    """Error bits that disagree with sign(summer - level) where the two differ by more than margin.
+
+    samples[i] is the summer of bit first + i at its own slicer's instant, and its error bit is
+    received[offset + i], framed as the data words are. levels holds the switching level of the
+    even and the odd error slicer, each taken by the parity of the bit."""
+    _check_bits(received, "error bits")
+    if len(levels) != 2 or not all(math.isfinite(level) for level in levels):
+        raise MeasureError("an error check needs the levels of the even and the odd slicer")
+    if offset < 0 or offset + len(samples) > len(received) or not samples:
+        raise MeasureError(f"{len(samples)} error bits from {offset} do not lie inside the {len(received)} received")
+    count = 0
+    for index, value in enumerate(samples):
+        if not math.isfinite(value):
+            raise MeasureError(f"summer sample {index} is not a number")
+        difference = value - levels[(first + index) % 2]
+        if abs(difference) > margin and received[offset + index] != int(difference > 0):
+            count += 1
+    return count
+
+
+# LATENCY
+def pad_arrival(times, values, start, stop):
+    """Time at which the first move of the pad differential from rest passes half of where it has
+    got to by stop. The window must end before the pads can see the second change of the bits."""
+    inside = [index for index, time in enumerate(times) if start <= time <= stop]
+    if len(inside) < 2:
+        raise MeasureError(f"no pad samples between {start:g} and {stop:g} s")
+    return half_step_time([times[index] for index in inside], [values[index] for index in inside])
+
+
+def lane_pad_to_word(pad_first, unit_interval, edges, offset, first, count):
+    """Time from the pad arrival of each compared bit held in data0 to the clk200 edge that holds its word.
+
+    Bit k reaches the pads at pad_first + k unit_interval. Compared bit first + i is received bit
+    offset + i, and received bit j lies in word j // 8, held at edges[j // 8]."""
+    if unit_interval <= 0 or count <= 0:
+        raise MeasureError("the latency needs a positive unit interval and compared bits")
+    delays = [edges[(offset + index) // 8] - (pad_first + (first + index) * unit_interval)
+              for index in range(count) if (offset + index) % 8 == 0 and (offset + index) // 8 < len(edges)]
+    if not delays:
+        raise MeasureError("no compared bit is held in data0 of a word")
+    if max(delays) - min(delays) > 50e-12:
+        raise MeasureError("the words are not held at one delay after their bits")
+    return sum(delays) / len(delays)
+
+
+def model_pad_to_word_ps(instant_ps, pad_delay_ps, deserialiser_ps):
+    """The model's time from a bit's pad arrival to the clk200 edge that holds it in data0: the
+    instant from the bit's start at the EMF, less the pad delay, plus the deserialiser's delay."""
+    return instant_ps - pad_delay_ps + deserialiser_ps
+
+
+def latency_difference_bits(lane_ps, model_ps, unit_interval_ps):
+    """The lane's pad-to-word time less the model's, in whole bits."""
+    difference = (lane_ps - model_ps) / unit_interval_ps
+    if not math.isfinite(difference):
+        raise MeasureError("the latencies hold no number")
+    return round(difference)
+
+
 # PARAMETER FILE
 def read_parameters(path):
     """Scalars, tables and settling fractions of a model parameter file."""
@@ -548,7 +638,11 @@ def read_parameters(path):
                 values = [float(word) for word in words[2:]]
                 found[words[0]][words[1]] = values if words[0] == "threshold" else values[0]
             elif words[0] == "error_switching" and len(words) == 4:
-                found["error_switching"].setdefault(words[1], {})[int(words[2])] = float(words[3])
+                levels = found["error_switching"].setdefault(words[1], {})
+                code, level = int(words[2]), float(words[3])
+                if code in levels or not math.isfinite(level):
+                    raise ValueError
+                levels[code] = level
             elif words[0] == "tap_settle" and len(words) == 3:
                 found["tap_settle"][int(words[1])] = float(words[2])
             elif words[0] in ("pulse", "frontend", "padfront", "tap"):
@@ -565,6 +659,10 @@ def read_parameters(path):
     missing = [name for name in needed if name not in found]
     missing += [f"threshold {name}" for name in ("data_even", "data_odd") if len(found["threshold"].get(name, [])) != 255]
     missing += [f"offset {name}" for name in ("data_even", "data_odd") if name not in found["offset"]]
+    for name in ("error_even", "error_odd"):
+        codes = found["error_switching"].get(name, {})
+        if 0 not in codes or sum(code > 0 for code in codes) < 2:
+            missing.append(f"error_switching {name} at code 0 and two positive codes")
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)}")
     return found

@@ -1,11 +1,15 @@
+import os
 import pathlib
+import subprocess
 import sys
 
 import pytest
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import lane  # noqa: E402
 import lanemeasure as measure  # noqa: E402
+from synthetic_params import dac_and_timing_lines  # noqa: E402
 
 UI = lane.UI
 
@@ -17,6 +21,11 @@ def test_clock_rises_at_the_data_start_plus_its_delay(delay):
     assert lane.CLOCK_EARLIEST <= first < lane.CLOCK_EARLIEST + 2 * UI
     periods = (lane.FIRST_BIT + delay - first) / (2 * UI)
     assert periods == pytest.approx(round(periods), abs=1e-9)
+
+
+@pytest.mark.parametrize("delay", [0.0, 300e-12, 1100e-12, 1249e-12])
+def test_preamble_follows_the_settling_time_of_running_clock(delay):
+    assert lane.FIRST_BIT - lane.clock_first(delay) >= lane.CLOCK_SETTLE >= 30e-9
 
 
 @pytest.mark.parametrize("instant_ps, path_ps", [(1900.0, 420.0), (420.0, 1900.0)])
@@ -40,6 +49,143 @@ def test_switching_level_takes_the_trained_code_and_the_offset_of_each_half():
     levels = lane.switching_levels(parameters, settings)
     assert levels["even"] == pytest.approx(0.012 - 0.001)
     assert levels["odd"] == pytest.approx(-0.010 + 0.002)
+
+
+def test_error_levels_take_each_half_at_its_own_code():
+    parameters = {"error_switching": {"error_even": {0: 0.002, 20: 0.082, 60: 0.242},
+                                      "error_odd": {0: -0.001, 30: 0.149, 50: 0.249}},
+                  "threshold": {"error_even": [0.004 * code for code in range(-127, 128)]}}
+    settings = {"threshold_error_even": 40, "threshold_error_odd": 40}
+    levels = lane.error_levels(parameters, settings)
+    assert levels["even"] == pytest.approx(0.162)
+    assert levels["odd"] == pytest.approx(0.199)
+    # Beyond the measured codes the even half follows its table and the odd half has none
+    settings = {"threshold_error_even": 70, "threshold_error_odd": 40}
+    assert lane.error_levels(parameters, settings)["even"] == pytest.approx(0.242 + 0.04)
+    with pytest.raises(measure.MeasureError):
+        lane.error_levels(parameters, {"threshold_error_even": 40, "threshold_error_odd": 70})
+
+
+def test_lane_deck_saves_the_error_words(tmp_path):
+    marks = lane.sampling_instants(2000e-12, 10)
+    lane.deck({"clock_delay": 500e-12}, "header.spice", "cells.spice", "tt", 1.8, tmp_path, marks)
+    lines = (tmp_path / "lane.sp").read_text().splitlines()
+    saved = next(line for line in lines if line.startswith("save ")).split()
+    written = next(line for line in lines if line.startswith("wrdata ")).split()
+    for n in range(8):
+        assert f"error{n}" in saved and f"v(error{n})" in written
+        assert f"data{n}" in saved and f"v(data{n})" in written
+
+
+# FAILED TRAINING
+TRAINED_LOG = """eye_even_mv = 250
+eye_odd_mv = 240
+eye_prbs_even_mv = 280
+eye_prbs_odd_mv = 270
+hmargin_ui = 0.7
+ber_log10 = -40
+latency_word_clocks = 1.9
+instant_ps = 2055.4
+trained = 1
+"""
+TRAINED_SETTINGS = """eq_code = 12
+tap1 = 4
+tap2 = -13
+tap3 = -5
+threshold_data_even = -1
+threshold_data_odd = -1
+threshold_error_even = 40
+threshold_error_odd = 40
+instant_ps = 2055.4
+"""
+
+
+def _model_run(folder, log, settings=TRAINED_SETTINGS):
+    folder.mkdir(exist_ok=True)
+    (folder / "model.log").write_text(log)
+    if settings is not None:
+        (folder / "trained.toml").write_text(settings)
+    return lane.model_results(folder)
+
+
+def test_a_trained_model_feeds_the_lane(tmp_path):
+    figures, settings = _model_run(tmp_path, TRAINED_LOG)
+    assert lane.training_failures(figures, settings) == []
+    assert figures["eye_prbs_odd_mv"] == 270
+
+
+@pytest.mark.parametrize("log, settings, reason", [
+    (TRAINED_LOG.replace("trained = 1", "trained = 0"), TRAINED_SETTINGS, "trained = 0"),
+    (TRAINED_LOG.replace("trained = 1\n", ""), TRAINED_SETTINGS, "trained = missing"),
+    ("trained = 0\ncode_0_level = 21\n", None, "printed no eye_even_mv"),
+    (TRAINED_LOG.replace("eye_prbs_odd_mv = 270\n", ""), TRAINED_SETTINGS, "printed no eye_prbs_odd_mv"),
+    (TRAINED_LOG.replace("latency_word_clocks = 1.9\n", ""), TRAINED_SETTINGS, "latency_word_clocks"),
+    (TRAINED_LOG.replace("ber_log10 = -40", "ber_log10 = many"), TRAINED_SETTINGS, "ber_log10"),
+    (TRAINED_LOG, TRAINED_SETTINGS.replace("tap2 = -13\n", ""), "settings hold no tap2"),
+    (TRAINED_LOG, None, "settings hold no eq_code"),
+])
+def test_a_failed_or_partial_training_is_a_failure(tmp_path, log, settings, reason):
+    figures, found = _model_run(tmp_path, log, settings)
+    failures = lane.training_failures(figures, found)
+    assert failures and reason in "; ".join(failures)
+
+
+def _parameter_file(folder):
+    lines = ["# synthetic", "corner tt", "unit_interval_ps 625", "step_ps 5"]
+    lines += [f"error_switching {slicer} {code} {0.004 * code:.6g}" for slicer in ("error_even", "error_odd")
+              for code in (0, 20, 60)]
+    (folder / "params.txt").write_text("\n".join(lines + dac_and_timing_lines()) + "\n")
+
+
+@pytest.mark.parametrize("log", [TRAINED_LOG.replace("trained = 1", "trained = 0"),
+                                 TRAINED_LOG.replace("eye_prbs_even_mv = 280\n", "")])
+def test_the_lane_prints_what_it_has_and_stops_before_the_transistors(tmp_path, log):
+    earlier, run = tmp_path / "earlier", tmp_path / "run"
+    _model_run(earlier, log)
+    run.mkdir()
+    _parameter_file(earlier)
+    environment = dict(os.environ, SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="cells.spice", SIGNOFF_DIR=str(run))
+    done = subprocess.run([sys.executable, str(lane.ROOT / "benches/lane.py"), "--from-run", str(earlier)],
+                          capture_output=True, text=True, env=environment, timeout=60)
+    assert done.returncode != 0
+    assert "model_eye_even_mv = 250" in done.stdout and "clock_path_even_ps = 450" in done.stdout
+    assert "transistor lane is not run" in done.stderr
+    assert not (run / "lane.sp").exists()
+
+
+def test_the_lane_refuses_a_parameter_file_without_error_switching_levels(tmp_path):
+    earlier, run = tmp_path / "earlier", tmp_path / "run"
+    _model_run(earlier, TRAINED_LOG)
+    run.mkdir()
+    _parameter_file(earlier)
+    text = (earlier / "params.txt").read_text()
+    (earlier / "params.txt").write_text("".join(line + "\n" for line in text.splitlines() if "error_odd 60" not in line))
+    environment = dict(os.environ, SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="cells.spice", SIGNOFF_DIR=str(run))
+    done = subprocess.run([sys.executable, str(lane.ROOT / "benches/lane.py"), "--from-run", str(earlier)],
+                          capture_output=True, text=True, env=environment, timeout=60)
+    assert done.returncode != 0 and "error_switching error_odd" in done.stderr
+    assert not (run / "lane.sp").exists()
+
+
+def _fake_model(folder, output, status=0):
+    script = folder / "fake_model"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{output}END\nexit {status}\n")
+    script.chmod(0o755)
+    return script
+
+
+@pytest.mark.parametrize("output, status, value", [
+    ("trained = 1\nber_log10 = -14.5\n", 0, -14.5),
+    ("trained = 0\nber_log10 = -14.5\n", 0, None),
+    ("code_0_level = 21\nber_log10 = -14.5\n", 0, None),
+    ("trained = 1\n", 0, None),
+    ("trained = 1\nber_log10 = -14.5\n", 1, None),
+])
+def test_the_stretch_run_gives_no_rate_when_its_training_fails(tmp_path, monkeypatch, capsys, output, status, value):
+    monkeypatch.setattr(lane, "MODEL", _fake_model(tmp_path, output, status))
+    assert lane.stretch_channel(tmp_path) == value
+    if value is None:
+        assert "no ber_18db_log10" in capsys.readouterr().err
 
 
 # STRETCH CHANNEL

@@ -473,10 +473,15 @@ def test_parameter_file_reads_scalars_and_tables(tmp_path):
              "pad_delay_ps 1200", "deserialiser_ps 5000", "tap_settle 1 0.95", "pulse even 0 0.1 0.2",
              "offset data_even 0.001", "offset data_odd -0.002",
              "threshold data_even " + " ".join(str(0.004 * c) for c in range(-127, 128)),
-             "threshold data_odd " + " ".join(str(0.004 * c) for c in range(-127, 128))]
+             "threshold data_odd " + " ".join(str(0.004 * c) for c in range(-127, 128)),
+             "error_switching error_even 0 0.003", "error_switching error_even 20 0.083",
+             "error_switching error_even 60 0.243", "error_switching error_odd 0 -0.001",
+             "error_switching error_odd 30 0.119", "error_switching error_odd 50 0.199"]
     path = tmp_path / "params.txt"
     path.write_text("\n".join(lines) + "\n")
     found = measure.read_parameters(path)
+    assert found["error_switching"]["error_even"] == {0: 0.003, 20: 0.083, 60: 0.243}
+    assert found["error_switching"]["error_odd"][50] == pytest.approx(0.199)
     assert found["clock_path_even_ps"] == pytest.approx(410.5)
     assert found["threshold"]["data_odd"][127 + 10] == pytest.approx(0.04)
     assert found["offset"]["data_odd"] == pytest.approx(-0.002)
@@ -512,3 +517,163 @@ def test_sample_files_refuse_text_and_absence(tmp_path):
         measure.read_samples(path)
     with pytest.raises(measure.MeasureError):
         measure.read_samples(tmp_path / "missing.txt")
+
+
+def test_parameter_file_refuses_missing_repeated_or_garbled_error_switching(tmp_path):
+    base = ["corner tt", "clock_path_even_ps 410", "clock_path_odd_ps 415", "aperture_ps 30", "pad_delay_ps 1200",
+            "deserialiser_ps 5000", "offset data_even 0.001", "offset data_odd -0.002",
+            "threshold data_even " + " ".join(str(0.004 * c) for c in range(-127, 128)),
+            "threshold data_odd " + " ".join(str(0.004 * c) for c in range(-127, 128))]
+    full = [f"error_switching {slicer} {code} {0.004 * code:.6g}" for slicer in ("error_even", "error_odd")
+            for code in (0, 20, 60)]
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(base + full) + "\n")
+    measure.read_parameters(path)
+    cases = [[line for line in full if "error_odd" not in line],
+             [line for line in full if line != "error_switching error_even 0 0"],
+             [line for line in full if line != "error_switching error_odd 60 0.24"],
+             full + ["error_switching error_even 20 0.081"],
+             full + ["error_switching error_even 30 many"],
+             full + ["error_switching error_even 30 nan"],
+             full + ["error_switching error_even 30"]]
+    for lines in cases:
+        path.write_text("\n".join(base + lines) + "\n")
+        with pytest.raises(measure.MeasureError):
+            measure.read_parameters(path)
+
+
+# ERROR SLICERS
+def test_error_switching_level_is_linear_between_measured_codes():
+    measured = {0: 0.003, 20: 0.083, 60: 0.203}
+    assert measure.error_switching_level(measured, 20) == pytest.approx(0.083)
+    assert measure.error_switching_level(measured, 10) == pytest.approx(0.043)
+    assert measure.error_switching_level(measured, 40) == pytest.approx(0.143)
+    assert measure.error_switching_level({60: 0.203, 0: 0.003, 20: 0.083}, 40) == pytest.approx(0.143)
+
+
+def test_error_switching_level_follows_the_table_beyond_the_measured_codes():
+    measured = {0: 0.003, 20: 0.083, 60: 0.203}
+    table = [0.005 * code for code in range(-127, 128)]
+    assert measure.error_switching_level(measured, 70, table) == pytest.approx(0.203 + 0.05)
+    assert measure.error_switching_level(measured, -10, table) == pytest.approx(0.003 - 0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.error_switching_level(measured, 70)
+    with pytest.raises(measure.MeasureError):
+        measure.error_switching_level(measured, 70, table[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.error_switching_level(measured, 12.5, table)
+    with pytest.raises(measure.MeasureError):
+        measure.error_switching_level({0: 0.003}, 0, table)
+
+
+def _error_case():
+    """Summer samples of 12 bits from bit 4 on, error bits that agree with them, levels 40 and 20 mV."""
+    samples = [0.100, 0.0255, -0.2, 0.060, 0.030, 0.010, 0.150, -0.05, 0.041, 0.100, 0.030, 0.200]
+    levels = (0.040, 0.020)
+    decisions = [int(value > levels[(4 + index) % 2]) for index, value in enumerate(samples)]
+    return samples, [1, 0, 1] + decisions + [0, 1], levels
+
+
+def test_error_words_agree_with_the_summer_and_levels():
+    samples, received, levels = _error_case()
+    assert measure.error_word_mismatches(samples, received, 3, 4, levels) == 0
+
+
+def test_error_words_count_a_flipped_bit():
+    samples, received, levels = _error_case()
+    received[3 + 0] ^= 1
+    assert measure.error_word_mismatches(samples, received, 3, 4, levels) == 1
+    received[3 + 2] ^= 1
+    assert measure.error_word_mismatches(samples, received, 3, 4, levels) == 2
+
+
+def test_error_words_leave_out_samples_within_the_margin():
+    samples, received, levels = _error_case()
+    # Sample 8 is 41 mV against the even level of 40 mV; sample 1 is 25.5 mV against the odd 20 mV
+    received[3 + 8] ^= 1
+    assert measure.error_word_mismatches(samples, received, 3, 4, levels) == 0
+    received[3 + 1] ^= 1
+    assert measure.error_word_mismatches(samples, received, 3, 4, levels) == 1
+    assert measure.error_word_mismatches(samples, received, 3, 4, levels, margin=6e-3) == 0
+
+
+def test_error_words_catch_swapped_halves():
+    samples, received, levels = _error_case()
+    body = received[3:15]
+    swapped = received[:3] + [body[index ^ 1] for index in range(len(body))] + received[15:]
+    assert measure.error_word_mismatches(samples, swapped, 3, 4, levels) > 0
+    assert measure.error_word_mismatches(samples, received, 3, 4, levels[::-1]) > 0
+    # The same stream one bit off, as a slip of the error words against the data words
+    assert measure.error_word_mismatches(samples, received, 2, 4, levels) > 0
+
+
+def test_error_words_refuse_garbled_or_short_input():
+    samples, received, levels = _error_case()
+    with pytest.raises(measure.MeasureError):
+        measure.error_word_mismatches(samples, received[:10], 3, 4, levels)
+    with pytest.raises(measure.MeasureError):
+        measure.error_word_mismatches(samples, received[:5] + [2] + received[6:], 3, 4, levels)
+    with pytest.raises(measure.MeasureError):
+        measure.error_word_mismatches(samples, received, 3, 4, (0.04,))
+    with pytest.raises(measure.MeasureError):
+        measure.error_word_mismatches(samples[:3] + [math.nan] + samples[4:], received, 3, 4, levels)
+    with pytest.raises(measure.MeasureError):
+        measure.error_word_mismatches([], received, 3, 4, levels)
+
+
+# LATENCY
+def test_pad_arrival_of_a_ramp_in_either_direction():
+    times = [n * 10e-12 for n in range(400)]
+    rising = [0.0 if t < 1.8e-9 else min(0.2, 0.2 * (t - 1.8e-9) / 200e-12) for t in times]
+    assert measure.pad_arrival(times, rising, 0.0, 3e-9) == pytest.approx(1.9e-9)
+    falling = [-value for value in rising]
+    assert measure.pad_arrival(times, falling, 0.0, 3e-9) == pytest.approx(1.9e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.pad_arrival(times, rising, 0.0, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.pad_arrival(times, rising, 5e-9, 6e-9)
+
+
+def _held_words(slip=0):
+    """Edges of 8-bit words whose data0 bit reaches the pads 3000 ps before its edge, for bits from 16
+    on received at offset 21, and one bit later along the whole stream for a slip of 1."""
+    ui = 625e-12
+    pad_first = 1.8e-9
+    offset = 21 + slip
+    edges = []
+    for word in range(30):
+        bit = 8 * word - 21 + 16
+        edges.append(pad_first + bit * ui + 3000e-12)
+    return pad_first, ui, edges, offset
+
+
+def test_lane_pad_to_word_known_answer():
+    pad_first, ui, edges, offset = _held_words()
+    assert measure.lane_pad_to_word(pad_first, ui, edges, offset, 16, 127) == pytest.approx(3000e-12)
+
+
+@pytest.mark.parametrize("slip, bits", [(1, 1), (-1, -1), (2, 2)])
+def test_a_slip_of_the_stream_reads_as_whole_bits(slip, bits):
+    pad_first, ui, edges, offset = _held_words(slip)
+    lane_ps = 1e12 * measure.lane_pad_to_word(pad_first, ui, edges, offset, 16, 127)
+    model_ps = measure.model_pad_to_word_ps(2100.0, 1800.0, 2700.0)
+    assert model_ps == pytest.approx(3000.0)
+    assert measure.latency_difference_bits(lane_ps, model_ps, 625.0) == bits
+
+
+def test_latency_difference_rounds_to_the_nearest_bit():
+    assert measure.latency_difference_bits(3000.0 + 300.0, 3000.0, 625.0) == 0
+    assert measure.latency_difference_bits(3000.0 - 330.0, 3000.0, 625.0) == -1
+    with pytest.raises(measure.MeasureError):
+        measure.latency_difference_bits(math.nan, 3000.0, 625.0)
+
+
+def test_lane_pad_to_word_refuses_uneven_or_missing_words():
+    pad_first, ui, edges, offset = _held_words()
+    uneven = edges[:10] + [edges[10] + 100e-12] + edges[11:]
+    with pytest.raises(measure.MeasureError):
+        measure.lane_pad_to_word(pad_first, ui, uneven, offset, 16, 127)
+    with pytest.raises(measure.MeasureError):
+        measure.lane_pad_to_word(pad_first, ui, edges[:2], offset, 16, 7)
+    with pytest.raises(measure.MeasureError):
+        measure.lane_pad_to_word(pad_first, ui, edges, offset, 16, 0)

@@ -18,7 +18,7 @@ LANE = lane.ROOT / "benches/lane.py"
 
 def parameter_text(pulse_count=16):
     """Pulse, front-end and pad-referred records with values that name their record, then the DACs."""
-    lines = ["# synthetic", "corner tt", "unit_interval_ps 625", "step_ps 5", "pulse_start_ps 0"]
+    lines = ["# synthetic", "corner tt", "unit_interval_ps 625", "step_ps 5", "pulse_start_ps 0", "pulse_emf_vppd 0.8"]
     for summer, base in (("even", 0.1), ("odd", 0.2)):
         for code in range(pulse_count):
             lines.append(f"pulse {summer} {code} {base} {0.001 * code} -0.004")
@@ -30,6 +30,8 @@ def parameter_text(pulse_count=16):
     for summer in ("even", "odd"):
         for code in range(16):
             lines.append(f"padfront {summer} {code} 0.5 0.25")
+    for slicer in ("error_even", "error_odd"):
+        lines += [f"error_switching {slicer} {code} {0.004 * code + 0.002:.6g}" for code in (0, 20, 40, 60)]
     return "\n".join(lines + dac_and_timing_lines()) + "\n"
 
 
@@ -126,7 +128,10 @@ def test_scaled_parameters_scale_pulse_and_frontend_records_only(tmp_path, facto
     (tmp_path / "params.txt").write_text(scaled)
     original = tmp_path / "original.txt"
     original.write_text(text)
-    assert measure.read_parameters(tmp_path / "params.txt") == measure.read_parameters(original)
+    read_scaled, read_original = measure.read_parameters(tmp_path / "params.txt"), measure.read_parameters(original)
+    assert read_scaled.pop("pulse_emf_vppd") == pytest.approx(0.8 * factor)
+    assert read_original.pop("pulse_emf_vppd") == pytest.approx(0.8)
+    assert read_scaled == read_original
 
 
 def test_scaled_parameters_refuse_missing_or_garbled_records():
@@ -139,6 +144,14 @@ def test_scaled_parameters_refuse_missing_or_garbled_records():
     for factor in (0.0, -2.0, math.nan, math.inf):
         with pytest.raises(measure.MeasureError):
             lane.scaled_parameters(parameter_text(), factor, "#")
+    for bad in ("pulse_emf_vppd many", "pulse_emf_vppd -0.8", "pulse_emf_vppd", "pulse_emf_vppd 0.8\npulse_emf_vppd 0.8"):
+        with pytest.raises(measure.MeasureError, match="pulse_emf_vppd"):
+            lane.scaled_parameters(parameter_text().replace("pulse_emf_vppd 0.8", bad), 2.0, "#")
+
+
+def test_scaled_parameters_keep_a_file_without_the_pulse_emf():
+    text = parameter_text().replace("pulse_emf_vppd 0.8\n", "")
+    assert "pulse_emf_vppd" not in lane.scaled_parameters(text, 2.0, "#")
 
 
 def test_scaled_model_may_not_overwrite_the_run_it_reads(tmp_path):
@@ -185,7 +198,7 @@ def test_summer_peaks_read_both_summers_of_a_lane_run(tmp_path):
     names = [f"v(xlane.sum_{half}_{side})" for half in ("even", "odd") for side in ("p", "n")]
     rows = ["time " + " ".join(names)]
     for n in range(200):
-        t = n * 50e-12
+        t = lane.FIRST_BIT + (n - 20) * 50e-12
         even = 0.2 if n % 2 else -0.3
         odd = 0.4 if n % 3 else -0.1
         rows.append(f"{t:.6g} {1.2 + even / 2:.6g} {1.2 - even / 2:.6g} {1.2 + odd / 2:.6g} {1.2 - odd / 2:.6g}")
