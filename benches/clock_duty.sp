@@ -6,8 +6,10 @@ vclock vdd vddclock 0
 * BENCH CLOCK
 * 800 MHz, 600 mVppd from 50 ohm per side, 75 ps ramps (60 ps from 10 to 90%).
 * Each source starts at its mean, so the coupling capacitors start charged.
-vclkp sourcep 0 pwl(0 0.9 37.5p 1.05 587.5p 1.05 662.5p 0.75 1212.5p 0.75 1250p 0.9) r=0
-vclkn sourcen 0 pwl(0 0.9 37.5p 0.75 587.5p 0.75 662.5p 1.05 1212.5p 1.05 1250p 0.9) r=0
+* The repeat starts on a flat top, since a repeat at the crossing read a
+* crossing 3 ps out of place at 75 ns.
+vclkp sourcep 0 pwl(0 0.9 37.5p 1.05 587.5p 1.05 662.5p 0.75 1212.5p 0.75 1287.5p 1.05) r=37.5p
+vclkn sourcen 0 pwl(0 0.9 37.5p 0.75 587.5p 0.75 662.5p 1.05 1212.5p 1.05 1287.5p 0.75) r=37.5p
 rclkp sourcep clkp 50
 rclkn sourcen clkn 50
 
@@ -38,14 +40,22 @@ xdeserialiser 0 0 0 0 clk0 clk180 vdd
 cwire_clk0 clk0 0 26f $ 220 um of met3, as in the lane
 cwire_clk180 clk180 0 26f $ 220 um of met3, as in the lane
 
-.tran 5p 25n
+.tran 5p 125n
 
 .control
 run
 
 * MEASUREMENTS
-* The window starts 15 ns in, after the coupling capacitors have settled.
-let window = 15n
+* Duty cycle, skew and current are read after 30 ns of running clock, once the
+* buffer's self-bias has settled. The delay is from the clock's differential
+* crossing to clk0 rising, and the spacing is the delay of clk180 rising after
+* the falling crossing less that of clk0, as the odd and even clock paths of
+* the block runs differ. Both are read at the first edges after 1 ns, where the
+* block runs used to measure, at the first edges after 30 ns, and over every
+* edge from 30 ns to 122 ns, which holds the lane's window from its first
+* preamble bit to its last compared bit wherever its clock starts.
+let window = 30n
+let lane_end = 122n
 let period = 1.25n
 let failures = 0
 let clock_difference = v(clkp) - v(clkn)
@@ -68,6 +78,62 @@ foreach name crossing rise0 fall0 next0 fall180 rise180 next180 clock_current
   end
 end
 
+* DELAY AND SPACING EDGE BY EDGE
+* The source's differential crosses zero at its repeat point, where it can
+* read a second crossing, so the falling crossing is sought a quarter period on.
+let edges = 0
+let start = 1n
+let delay_first = 0
+let spacing_first = 0
+let settled = 0
+let delay_settled = 0
+let spacing_settled = 0
+let delay_low = 1
+let delay_high = -1
+let spacing_low = 1
+let spacing_high = -1
+while start < lane_end
+  foreach name rising edge0 falling edge180
+    let $name = -1
+  end
+  meas tran rising when clock_difference=0 rise=1 td=$&start
+  let late = rising + period / 4
+  meas tran edge0 when v(clk0)=0.9 rise=1 td=$&rising
+  meas tran falling when clock_difference=0 fall=1 td=$&late
+  meas tran edge180 when v(clk180)=0.9 rise=1 td=$&falling
+  if rising < 0 | edge0 < 0 | falling < 0 | edge180 < 0
+    let failures = failures + 1
+    break
+  end
+  let delay = edge0 - rising
+  let spacing = edge180 - falling - delay
+  if abs(spacing) > period / 4
+    echo "clk180 edge out of place after $&falling"
+    let failures = failures + 1
+    break
+  end
+  if edges = 0
+    let delay_first = delay
+    let spacing_first = spacing
+  end
+  if rising >= window & settled = 0
+    let delay_settled = delay
+    let spacing_settled = spacing
+    let settled = 1
+  end
+  if rising >= window & rising <= lane_end
+    let delay_low = min(delay_low, delay)
+    let delay_high = max(delay_high, delay)
+    let spacing_low = min(spacing_low, spacing)
+    let spacing_high = max(spacing_high, spacing)
+  end
+  let edges = edges + 1
+  let start = rising + period / 2
+end
+if delay_high < delay_low | settled = 0
+  let failures = failures + 1
+end
+
 if failures > 0
   echo "measurement failed: $&failures"
 else
@@ -81,6 +147,18 @@ else
   echo "skew_ps = $&skew_ps"
   echo "delay_ps = $&delay_ps"
   echo "clock_ma = $&clock_ma"
+  let clock_delay_first_edges_ps = 1e12 * delay_first
+  let clock_spacing_first_edges_ps = 1e12 * spacing_first
+  let clock_delay_after_30ns_ps = 1e12 * delay_settled
+  let clock_spacing_after_30ns_ps = 1e12 * spacing_settled
+  let clock_delay_lane_spread_ps = 1e12 * (delay_high - delay_low)
+  let clock_spacing_lane_spread_ps = 1e12 * (spacing_high - spacing_low)
+  echo "clock_delay_first_edges_ps = $&clock_delay_first_edges_ps"
+  echo "clock_spacing_first_edges_ps = $&clock_spacing_first_edges_ps"
+  echo "clock_delay_after_30ns_ps = $&clock_delay_after_30ns_ps"
+  echo "clock_spacing_after_30ns_ps = $&clock_spacing_after_30ns_ps"
+  echo "clock_delay_lane_spread_ps = $&clock_delay_lane_spread_ps"
+  echo "clock_spacing_lane_spread_ps = $&clock_spacing_lane_spread_ps"
 end
 .endc
 
