@@ -11,9 +11,12 @@ cwire_vbn vbn 0 40f
 * The test differential is an EMF about the termination's own centre tap,
 * 50 ohm per side, as the board's coupling capacitors leave it. The pads are
 * left out because their diodes' internal series resistance multiplies the
-* Newton iterations by ten, and they carry no current here.
-vinp sourcep vcm 0
-vinn vcm sourcen 0
+* Newton iterations by ten, and they carry no current here. In series, a pulse
+* at the start of each run drives the slicer's previous decision.
+vinp sourcep previousp 0
+vinn previousn sourcen 0
+vpreviousp previousp vcm pwl(0 0 1n 0)
+vpreviousn vcm previousn pwl(0 0 1n 0)
 rinp sourcep corep 50
 rinn sourcen coren 50
 cwire_corep corep 0 4f
@@ -39,7 +42,8 @@ xtap3 0 0 0 0 0 0 t3pos t3neg vbn vdd 0 tap_dac
 xsummerodd equalp equaln oddp oddn q qb 0 0 0 0 vdd vdd vdd vdd vdd vdd vbn vdd 0 summer
 
 * CLOCK
-vclock clocksource 0 pulse(0 {vdd} 0.2n 60p 60p 565p 1.25n)
+* The first edge decides the previous bit, the second the one that is read.
+vclock clocksource 0 pulse(0 {vdd} 0.15n 60p 60p 565p 1.25n)
 rclock clocksource clockin 50
 xclockdriver1 clockin 0 0 vdd vdd clockb sky130_fd_sc_hd__clkinv_2
 xclockdriver2 clockb 0 0 vdd vdd clk sky130_fd_sc_hd__clkinv_4
@@ -77,12 +81,12 @@ cwire_errorq errorq 0 14f $ 12 fF of lane wire and 2 fF inside the deserialiser
 
 * PREVIOUS DECISION
 * The slicer's held output q is tap 2 of its own summer, which moves its input
-* by a few millivolts. Before the clock's first edge one of two small pull-downs
-* sets q to the wanted previous decision. Both are off before the decision.
-vpresetlow presetlow 0 pwl(0 {vdd} 0.05n {vdd} 0.1n 0)
-vpresethigh presethigh 0 pwl(0 0 0.05n 0 0.1n 0)
-xpresetlow q presetlow 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpresethigh qb presethigh 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* by a few millivolts. Each run takes two decisions a clock period apart, as
+* the lane does. A pulse of 100 mV at the summer, of the wanted sign, makes
+* the first one, and the second is read. What is left of the pulse at the
+* second edge is read on the odd summer, whose taps are off, and taken out of
+* the shift, so the shift is the slicer's own history and the summer's tap 2
+* imbalance at code 0.
 
 * Every operating point here, each decision's among them, ends in gmin stepping
 * after a failed direct attempt, so the attempt is skipped. That took a fifth off
@@ -107,11 +111,15 @@ let plusvector = v(sump) - v(sumn)
 set plus = "$&plusvector"
 let commonvector = (v(sump) + v(sumn))/2
 set common = "$&commonvector"
+let oddplusvector = v(oddp) - v(oddn)
+set oddplus = "$&oddplusvector"
 alter vinp dc = -0.01
 alter vinn dc = -0.01
 op
 let gainvector = ($plus - v(sump) + v(sumn))/0.04
 set gain = "$&gainvector"
+let oddgainvector = ($oddplus - v(oddp) + v(oddn))/0.04
+set oddgain = "$&oddgainvector"
 
 * THRESHOLD STEP
 * The step at the DAC output, from its difference at codes 0 and 16
@@ -168,18 +176,23 @@ while $phase < 4
     let level = $supply*bit
     alter vb$k dc = $&level
   end
-  let lowgate = $supply*(1 - $previous)
-  let highgate = $supply*$previous
-  alter @vpresetlow[pwl] = [ 0 $&lowgate 0.05n $&lowgate 0.1n 0 ]
-  alter @vpresethigh[pwl] = [ 0 $&highgate 0.05n $&highgate 0.1n 0 ]
+  let pulse = (2*$previous - 1)*0.05/$gain
+  alter @vpreviousp[pwl] = [ 0 0 30p $&pulse 0.4n $&pulse 0.46n 0 ]
+  alter @vpreviousn[pwl] = [ 0 0 30p $&pulse 0.4n $&pulse 0.46n 0 ]
 
-  * ONE DECISION
-  tran 20p 0.95n
-  meas tran qstart find v(q) at=0.15n
-  meas tran qdecision find v(q) at=0.9n
+  * TWO DECISIONS
+  let qstart = -1
+  let qdecision = -1
+  tran 20p 2.15n
+  let summerdifference = v(sump) - v(sumn)
+  let odddifference = v(oddp) - v(oddn)
+  meas tran qstart find v(q) at=1.35n
+  meas tran qdecision find v(q) at=2.1n
+  meas tran summer find summerdifference at=1.4n
+  meas tran oddsummer find odddifference at=1.4n
   let startone = qstart gt $supply/2
   if startone <> $previous
-    echo "the held output does not start at the wanted previous decision"
+    echo "the first decision is not the wanted previous decision"
     set phase = 5
     break
   end
@@ -223,6 +236,10 @@ while $phase < 4
     if $step = 7
       let thresholdvector = $gain*($low + $high)/2
       set thresholdzero = "$&thresholdvector"
+      let summervector = summer - $gain*$vin
+      set summerzero = "$&summervector"
+      let oddvector = oddsummer - $oddgain*$vin
+      set oddzero = "$&oddvector"
       set previous = 1
       let lowvector = -0.032/$gain
       let highvector = 0.032/$gain
@@ -236,6 +253,10 @@ while $phase < 4
     if $step = 7
       let thresholdvector = $gain*($low + $high)/2
       set thresholdone = "$&thresholdvector"
+      let summervector = summer - $gain*$vin
+      set summerone = "$&summervector"
+      let oddvector = oddsummer - $oddgain*$vin
+      set oddone = "$&oddvector"
       set phase = 4
     end
   end
@@ -256,10 +277,19 @@ end
 if $phase = 4
   let residual = ($thresholdzero + $thresholdone)/2
   let offsetmv = abs(1000*residual)
-  let shiftmv = 1000*($thresholdone - $thresholdzero)
+  let residue = ($oddone - $oddzero)*$gain/$oddgain
+  let shift = $thresholdone - $thresholdzero + residue
+  let summerpart = residue - ($summerone - $summerzero)
+  let shiftmv = 1000*shift
+  let summermv = 1000*summerpart
+  let slicermv = 1000*(shift - summerpart)
+  let residuemv = 1000*residue
   echo "trim_code = $code"
   echo "offset_mv = $&offsetmv"
   echo "previous_decision_shift_mv = $&shiftmv"
+  echo "previous_decision_summer_mv = $&summermv"
+  echo "previous_decision_slicer_mv = $&slicermv"
+  echo "previous_pulse_residue_mv = $&residuemv"
   let thresholdstepmv = 1000*abs($trimstep)
   echo "threshold_step_mv = $&thresholdstepmv"
   echo "input_gain = $gain"
