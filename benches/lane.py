@@ -284,13 +284,18 @@ def analyse(folder, bits, vdd, settings, parameters):
         chosen = [(samples[i], bits[k]) for i, k in enumerate(window) if k % 2 == parity]
         figures[f"eye_{half}_mv"] = 1e3 * measure.eye_height([c[0] for c in chosen], [c[1] for c in chosen])
 
-    # Error words against the summer and each error slicer's switching level, framed as the data words
-    levels = error_levels(parameters, settings)
-    errors_received = received_stream(time, wave, edges, [f"error{n}" for n in range(8)], vdd)
-    figures["error_word_mismatches"] = measure.error_word_mismatches(samples, errors_received, offset, PREAMBLE,
-                                                                     (levels["even"], levels["odd"]))
-    for half in ("even", "odd"):
-        figures[f"error_level_{half}_mv"] = 1e3 * levels[half]
+    # Error words against the summer and each error slicer's switching level, framed as the data words.
+    # A figure that cannot be measured is left out and its reason kept, so the bench fails after printing.
+    problems = []
+    try:
+        levels = error_levels(parameters, settings)
+        errors_received = received_stream(time, wave, edges, [f"error{n}" for n in range(8)], vdd)
+        figures["error_word_mismatches"] = measure.error_word_mismatches(samples, errors_received, offset, PREAMBLE,
+                                                                         (levels["even"], levels["odd"]))
+        for half in ("even", "odd"):
+            figures[f"error_level_{half}_mv"] = 1e3 * levels[half]
+    except measure.MeasureError as error:
+        problems.append(f"error words: {error}")
 
     # Eye centre of each summer, as the model finds its own
     offsets = []
@@ -319,15 +324,18 @@ def analyse(folder, bits, vdd, settings, parameters):
     # see the second change of the bits no earlier than the EMF makes it.
     figures["latency_bits"] = offset
     first_run = next((k for k in range(1, len(bits)) if bits[k] != bits[0]), len(bits))
-    arrival = measure.pad_arrival(time, wave["pad_diff"], FIRST_BIT - UI / 2, FIRST_BIT + (first_run - 0.5) * UI)
-    lane_ps = 1e12 * measure.lane_pad_to_word(arrival, UI, edges, offset, PREAMBLE, COMPARED)
-    model_ps = measure.model_pad_to_word_ps(settings["instant_ps"], parameters["pad_delay_ps"],
-                                            parameters["deserialiser_ps"])
-    figures["pad_arrival_ps"] = 1e12 * (arrival - FIRST_BIT)
-    figures["pad_to_word_ps"] = lane_ps
-    figures["model_pad_to_word_ps"] = model_ps
-    figures["latency_difference_bits"] = measure.latency_difference_bits(lane_ps, model_ps, blocks.UI_PS)
-    return figures, samples
+    try:
+        arrival = measure.pad_arrival(time, wave["pad_diff"], FIRST_BIT - UI / 2, FIRST_BIT + (first_run - 0.5) * UI)
+        lane_ps = 1e12 * measure.lane_pad_to_word(arrival, UI, edges, offset, PREAMBLE, COMPARED)
+        model_ps = measure.model_pad_to_word_ps(settings["instant_ps"], parameters["pad_delay_ps"],
+                                                parameters["deserialiser_ps"])
+        figures["pad_arrival_ps"] = 1e12 * (arrival - FIRST_BIT)
+        figures["pad_to_word_ps"] = lane_ps
+        figures["model_pad_to_word_ps"] = model_ps
+        figures["latency_difference_bits"] = measure.latency_difference_bits(lane_ps, model_ps, blocks.UI_PS)
+    except measure.MeasureError as error:
+        problems.append(f"latency: {error}")
+    return figures, samples, problems
 
 
 def summer_peaks(folder, count):
@@ -713,7 +721,7 @@ def main():
     bits, _ = deck(settings, header, netlist, corner, vdd, folder, marks, args.step, swing)
     seconds = simulate(folder)
     try:
-        figures, samples = analyse(folder, bits, vdd, settings, parameters)
+        figures, samples, problems = analyse(folder, bits, vdd, settings, parameters)
     except measure.MeasureError as error:
         raise SystemExit(f"the lane run in {folder}: {error}")
     figures["clock_delay_ps"] = delay
@@ -734,8 +742,10 @@ def main():
     if args.emf_vppd is not None:
         print(f"AMI comparison at {corner} not made: the EMF is {args.emf_vppd:g} Vppd, not the block runs' "
               f"{NOMINAL_EMF_VPPD:g} Vppd", file=sys.stderr)
-        return
-    compare_ami(folder, pathlib.Path(args.from_run).resolve() if args.from_run else folder, corner)
+    else:
+        compare_ami(folder, pathlib.Path(args.from_run).resolve() if args.from_run else folder, corner)
+    if problems:
+        raise SystemExit("not measured: " + "; ".join(problems))
 
 
 if __name__ == "__main__":
