@@ -384,13 +384,17 @@ def stretch_channel(folder, params="params.txt"):
     if done.returncode != 0:
         reason = f"the model failed: {done.stderr.strip()[-200:]}"
     elif figures.get("trained") != 1:
-        reason = f"its training failed (trained = {figures.get('trained', 'missing')})"
+        reason = f"its training failed (trained = {trained_text(figures)})"
     elif "ber_log10" not in figures:
         reason = "the model printed no ber_log10"
     else:
         return figures["ber_log10"]
     print(f"no ber_18db_log10 over the 18 dB channel: {reason}", file=sys.stderr)
     return None
+
+
+def trained_text(figures):
+    return "missing" if "trained" not in figures else f"{figures['trained']:g}"
 
 
 def model_figures(text):
@@ -420,7 +424,7 @@ def training_failures(figures, settings):
     """Why the model's training cannot feed the lane: a failed training, or figures and settings left out."""
     reasons = []
     if figures.get("trained") != 1:
-        reasons.append(f"the model's training failed (trained = {figures.get('trained', 'missing')})")
+        reasons.append(f"the model's training failed (trained = {trained_text(figures)})")
     missing = [name for name in TRAINED_FIGURES if name not in figures]
     if missing:
         reasons.append(f"the model printed no {', '.join(missing)}")
