@@ -475,6 +475,14 @@ def ami_instants(clock_times, count, instant, first_bit, ui):
     return placed
 
 
+def ami_training(params_out, message=""):
+    """The codes that AMI_Init returns, when it reports a trained lane."""
+    trained = dict(re.findall(r"\((eq_code|dfe_tap[123]|trained) (-?\d+)\)", params_out))
+    if "eq_code" not in trained or trained.get("trained") != "1":
+        raise measure.MeasureError(f"AMI_Init reports no trained lane: {message!r} {params_out!r}")
+    return trained
+
+
 def ami_figures(folder, params_folder, corner):
     """AMI library at the corner against the transistor lane in folder, as (name, value) pairs.
 
@@ -504,9 +512,7 @@ def ami_figures(folder, params_folder, corner):
     initializer.channel_response = impulse
     model = AMIModel(str(AMI_LIBRARY))
     model.initialize(initializer)
-    trained = dict(re.findall(r"\((eq_code|dfe_tap[123]|trained) (-?\d+)\)", model.ami_params_out))
-    if "eq_code" not in trained:
-        raise measure.MeasureError(f"AMI_Init trained nothing: {model.msg!r} {model.ami_params_out!r}")
+    trained = ami_training(model.ami_params_out, model.msg)
     # The AMI counts its bits from the start of the wave, so the wave starts on a bit boundary
     start = FIRST_BIT - math.floor(FIRST_BIT / UI + 1e-9) * UI
     pad = resampled(wave, "pad_diff", start, AMI_SAMPLE)

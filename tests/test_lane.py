@@ -245,6 +245,16 @@ def test_pad_impulse_refuses_a_run_without_its_step(tmp_path):
         lane.pad_impulse(tmp_path / "none")
 
 
+def test_ami_training_takes_the_codes_of_a_trained_lane_only():
+    out = "(paceq_rx (eq_code 12)(dfe_tap1 4)(dfe_tap2 -13)(dfe_tap3 -5)(instant_ps 2055.4)(trained 1))"
+    assert lane.ami_training(out) == {"eq_code": "12", "dfe_tap1": "4", "dfe_tap2": "-13", "dfe_tap3": "-5",
+                                      "trained": "1"}
+    for bad in (out.replace("(trained 1)", "(trained 0)"), out.replace("(trained 1)", ""),
+                out.replace("(eq_code 12)", ""), ""):
+        with pytest.raises(measure.MeasureError, match="no trained lane"):
+            lane.ami_training(bad)
+
+
 def test_ami_figures_fail_without_the_library(tmp_path, monkeypatch):
     monkeypatch.setattr(lane, "AMI_FOLDER", tmp_path)
     monkeypatch.setattr(lane, "AMI_LIBRARY", tmp_path / "libpaceq_rx.so")
