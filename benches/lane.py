@@ -414,9 +414,12 @@ def model_figures(text):
 def model_results(folder):
     """The model's figures from model.log and its settings from trained.toml, which a failed training
     may leave out."""
-    figures = model_figures((folder / "model.log").read_text())
-    path = folder / "trained.toml"
-    settings = tomllib.loads(path.read_text()) if path.exists() else {}
+    try:
+        figures = model_figures((folder / "model.log").read_text())
+        path = folder / "trained.toml"
+        settings = tomllib.loads(path.read_text()) if path.exists() else {}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"the model's results in {folder}: {error}") from None
     return figures, settings
 
 

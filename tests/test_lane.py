@@ -130,6 +130,13 @@ def test_a_failed_or_partial_training_is_a_failure(tmp_path, log, settings, reas
     assert failures and reason in "; ".join(failures)
 
 
+def test_missing_or_garbled_model_results_stop_the_bench(tmp_path):
+    with pytest.raises(SystemExit):
+        lane.model_results(tmp_path)
+    with pytest.raises(SystemExit):
+        _model_run(tmp_path, TRAINED_LOG, "eq_code = = 12\n")
+
+
 def _parameter_file(folder):
     lines = ["# synthetic", "corner tt", "unit_interval_ps 625", "step_ps 5"]
     lines += [f"error_switching {slicer} {code} {0.004 * code:.6g}" for slicer in ("error_even", "error_odd")
