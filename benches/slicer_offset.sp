@@ -86,7 +86,9 @@ cwire_errorq errorq 0 14f $ 12 fF of lane wire and 2 fF inside the deserialiser
 * the first one, and the second is read. What is left of the pulse at the
 * second edge is read on the odd summer, whose taps are off, and taken out of
 * the shift, so the shift is the slicer's own history and the summer's tap 2
-* imbalance at code 0.
+* imbalance at code 0. The summers are read 100 ps before the second edge,
+* after the slicer's reset and ahead of its kickback, so the summer's part
+* holds tap 2 alone.
 
 * Every operating point here, each decision's among them, ends in gmin stepping
 * after a failed direct attempt, so the attempt is skipped. That took a fifth off
@@ -183,13 +185,22 @@ while $phase < 4
   * TWO DECISIONS
   let qstart = -1
   let qdecision = -1
+  let clockedge = -1
   tran 20p 2.15n
   let summerdifference = v(sump) - v(sumn)
   let odddifference = v(oddp) - v(oddn)
-  meas tran qstart find v(q) at=1.35n
+  let halfsupply = $supply/2
+  meas tran clockedge when v(clk)=$&halfsupply rise=2
+  let beforeedge = clockedge - 100p
+  meas tran qstart find v(q) at=$&beforeedge
   meas tran qdecision find v(q) at=2.1n
-  meas tran summer find summerdifference at=1.4n
-  meas tran oddsummer find odddifference at=1.4n
+  meas tran summer find summerdifference at=$&beforeedge
+  meas tran oddsummer find odddifference at=$&beforeedge
+  if clockedge < 1n
+    echo "the second clock edge was not found"
+    set phase = 5
+    break
+  end
   let startone = qstart gt $supply/2
   if startone <> $previous
     echo "the first decision is not the wanted previous decision"
