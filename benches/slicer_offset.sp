@@ -146,9 +146,9 @@ alter vb4 dc = 0
 * flips, each decision after the one before and the first after a decision of
 * 0. Phases 2 and 3 find the residual threshold at that code by bisection,
 * after a decision of 0 and of 1, over +-32 mV because the previous decision
-* moves the threshold by up to about 12 mV. Tap 2 adapts to the part that
+* moves the threshold by up to about 15 mV. Tap 2 adapts to the part that
 * follows the previous decision, so the offset is the mean of the two. One
-* decision is taken per step to bound the run time, since the bench has no
+* decision is read per step to bound the run time, since the bench has no
 * noise.
 set phase = 1
 set code = 0
