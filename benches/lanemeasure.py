@@ -614,11 +614,12 @@ def model_pad_to_word_ps(instant_ps, pad_delay_ps, deserialiser_ps):
 
 
 def latency_difference_bits(lane_ps, model_ps, unit_interval_ps):
-    """The lane's pad-to-word time less the model's, in whole bits."""
+    """Magnitude of the lane's pad-to-word time less the model's, in whole bits, so that a row of
+    zero catches a slip either way."""
     difference = (lane_ps - model_ps) / unit_interval_ps
     if not math.isfinite(difference):
         raise MeasureError("the latencies hold no number")
-    return round(difference)
+    return abs(round(difference))
 
 
 # PARAMETER FILE

@@ -652,7 +652,7 @@ def test_lane_pad_to_word_known_answer():
     assert measure.lane_pad_to_word(pad_first, ui, edges, offset, 16, 127) == pytest.approx(3000e-12)
 
 
-@pytest.mark.parametrize("slip, bits", [(1, 1), (-1, -1), (2, 2)])
+@pytest.mark.parametrize("slip, bits", [(1, 1), (-1, 1), (2, 2), (0, 0)])
 def test_a_slip_of_the_stream_reads_as_whole_bits(slip, bits):
     pad_first, ui, edges, offset = _held_words(slip)
     lane_ps = 1e12 * measure.lane_pad_to_word(pad_first, ui, edges, offset, 16, 127)
@@ -663,7 +663,8 @@ def test_a_slip_of_the_stream_reads_as_whole_bits(slip, bits):
 
 def test_latency_difference_rounds_to_the_nearest_bit():
     assert measure.latency_difference_bits(3000.0 + 300.0, 3000.0, 625.0) == 0
-    assert measure.latency_difference_bits(3000.0 - 330.0, 3000.0, 625.0) == -1
+    assert measure.latency_difference_bits(3000.0 - 330.0, 3000.0, 625.0) == 1
+    assert measure.latency_difference_bits(3000.0 - 290.0, 3000.0, 625.0) == 0
     with pytest.raises(measure.MeasureError):
         measure.latency_difference_bits(math.nan, 3000.0, 625.0)
 
