@@ -139,8 +139,6 @@ def test_missing_or_garbled_model_results_stop_the_bench(tmp_path):
 
 def _parameter_file(folder):
     lines = ["# synthetic", "corner tt", "unit_interval_ps 625", "step_ps 5"]
-    lines += [f"error_switching {slicer} {code} {0.004 * code:.6g}" for slicer in ("error_even", "error_odd")
-              for code in (0, 20, 60)]
     (folder / "params.txt").write_text("\n".join(lines + dac_and_timing_lines()) + "\n")
 
 
@@ -166,7 +164,8 @@ def test_the_lane_refuses_a_parameter_file_without_error_switching_levels(tmp_pa
     run.mkdir()
     _parameter_file(earlier)
     text = (earlier / "params.txt").read_text()
-    (earlier / "params.txt").write_text("".join(line + "\n" for line in text.splitlines() if "error_odd 60" not in line))
+    (earlier / "params.txt").write_text("".join(line + "\n" for line in text.splitlines()
+                                                if not line.startswith("error_switching error_odd")))
     environment = dict(os.environ, SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="cells.spice", SIGNOFF_DIR=str(run))
     done = subprocess.run([sys.executable, str(lane.ROOT / "benches/lane.py"), "--from-run", str(earlier)],
                           capture_output=True, text=True, env=environment, timeout=60)

@@ -18,7 +18,7 @@ LANE = lane.ROOT / "benches/lane.py"
 
 def parameter_text(pulse_count=16):
     """Pulse, front-end and pad-referred records with values that name their record, then the DACs."""
-    lines = ["# synthetic", "corner tt", "unit_interval_ps 625", "step_ps 5", "pulse_start_ps 0", "pulse_emf_vppd 0.8"]
+    lines = ["# synthetic", "corner tt", "unit_interval_ps 625", "step_ps 5", "pulse_start_ps 0"]
     for summer, base in (("even", 0.1), ("odd", 0.2)):
         for code in range(pulse_count):
             lines.append(f"pulse {summer} {code} {base} {0.001 * code} -0.004")
@@ -30,8 +30,6 @@ def parameter_text(pulse_count=16):
     for summer in ("even", "odd"):
         for code in range(16):
             lines.append(f"padfront {summer} {code} 0.5 0.25")
-    for slicer in ("error_even", "error_odd"):
-        lines += [f"error_switching {slicer} {code} {0.004 * code + 0.002:.6g}" for code in (0, 20, 40, 60)]
     return "\n".join(lines + dac_and_timing_lines()) + "\n"
 
 
