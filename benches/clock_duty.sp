@@ -46,8 +46,8 @@ cwire_clk180 clk180 0 26f $ 220 um of met3, as in the lane
 run
 
 * MEASUREMENTS
-* Duty cycle, skew and current are read after 30 ns of running clock, once the
-* buffer's self-bias has settled. The delay is from the clock's differential
+* Duty cycle, skew and current are read after 30 ns of running clock, where
+* the lane's preamble starts and the buffer's self-bias has nearly settled. The delay is from the clock's differential
 * crossing to clk0 rising, and the spacing is the delay of clk180 rising after
 * the falling crossing less that of clk0, as the odd and even clock paths of
 * the block runs differ. Both are read at the first edges after 1 ns, where the
