@@ -47,13 +47,14 @@ run
 
 * MEASUREMENTS
 * Duty cycle, skew and current are read after 30 ns of running clock, where
-* the lane's preamble starts and the buffer's self-bias has nearly settled. The delay is from the clock's differential
-* crossing to clk0 rising, and the spacing is the delay of clk180 rising after
-* the falling crossing less that of clk0, as the odd and even clock paths of
-* the block runs differ. Both are read at the first edges after 1 ns, where the
-* block runs used to measure, at the first edges after 30 ns, and over every
-* edge from 30 ns to 122 ns, which holds the lane's window from its first
-* preamble bit to its last compared bit wherever its clock starts.
+* the lane's preamble starts and the buffer's self-bias has nearly settled.
+* The delay is from the clock's differential crossing to clk0 rising, and the
+* spacing is the delay of clk180 rising after the falling crossing less that
+* of clk0, as the odd and even clock paths of the block runs differ. Both are
+* read at the first edges after 1 ns, where the block runs used to measure, at
+* the first edges after 30 ns, and over every edge from 30 ns to 122 ns, which
+* holds the lane's window from its first preamble bit to its last compared bit
+* wherever its clock starts.
 let window = 30n
 let lane_end = 122n
 let period = 1.25n
