@@ -1,8 +1,11 @@
 import concurrent.futures
+import contextlib
+import math
 import os
 import pathlib
 import re
 import subprocess
+import threading
 import time
 
 import lanemeasure as measure
@@ -26,21 +29,39 @@ FAILED = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\)
 # (237 mA from the supply), so it stays off here.
 BLOCK_OPTIONS = ".option klu"
 
-# Pulse records, in ps from the start of the pulse bit at the EMF
-PULSE_LENGTH_PS = 9000.0
-SLOT_SETTLE_PS = 1000.0
+# Pulse records, in ps from the start of the pulse bit at the EMF. Each code's slot holds its pulse
+# alone: with 10 ns slots the previous code's pulse was still recovering and moved the records by up
+# to 3 mV at 9 ns (tt).
+PULSE_LENGTH_PS = 64000.0
+# A code change at the summer settles to 0.01 mV in 6 ns (tt). A pulse 1 ns after it, on its last
+# few mV, lost up to 10% of its area to a slow residue (code 8).
+SLOT_SETTLE_PS = 6000.0
 EMF_REST_PS = 50.0  # before the ramp's centre, outside its 75 ps
 # Against a 10 ps ceiling, a 50 ps ceiling moved the pulse at code 0 by 0.47 mV at most and ran 4 times faster.
 PULSE_CEILING = "50p"
 # The pad step ends the channel run. Its first 6 ns give the pad delay; the lane takes the channel's
-# impulse at the pads from all of it, since at 6 ns the step is still 10% below its value at 30 ns.
+# impulse at the pads from all of it.
 PAD_STEP_PS = 30000.0
 PAD_DELAY_WINDOW_PS = 6000.0
+# The board coupling makes the channel's step at the pads turn down after its slow rise (at 130 ns at
+# tt), and its largest value is taken as the final one, from a run of the step alone. The records must
+# end within SETTLED of it.
+FINAL_STEP_PS = 200000.0
+FINAL_TURN_PS = 20000.0
+SETTLED = 0.005
+AREA_TOLERANCE = 0.02
+# Runs whose records start late in a slow response. Against a 50 ps ceiling at tt, a 500 ps one was
+# 30 mV off during a channel pulse but within 0.02 mV of it from 9 ns on, and the front-end steps
+# within 0.04% of their peak.
+TAIL_CEILING = "500p"
+SPLICE_TOLERANCE = 0.5e-3  # V of a pulse record
 
-# Front-end steps straight at the pads. At codes above 0 the bandpass path's undershoot recovers
-# with a time constant near 3.6 ns (tt) and is 45 mV/V short of its end at 9 ns, so the records run
-# to 20 ns. A 20 ps ceiling kept the records within 0.5% of a 10 ps one; 50 ps was 2% off.
-FRONTEND_LENGTH_PS = 20000.0
+# Front-end steps straight at the pads, in records of the pulse records' length. At codes above 0
+# the bandpass path's undershoot recovers with a time constant near 3.6 ns (tt) and is 45 mV/V short
+# of its end at 9 ns, so the runs with a fine ceiling have 20 ns slots and the rest of each record
+# comes from runs with long slots. A 20 ps ceiling kept the records within 0.5% of a 10 ps one; 50 ps
+# was 2% off.
+FRONTEND_HEAD_PS = 20000.0
 FRONTEND_LEAD_PS = 100.0
 FRONTEND_STEP = 0.1
 FRONTEND_CEILING = "20p"
@@ -62,8 +83,8 @@ SEARCH_WINDOW_PS = 300.0
 DECISION_READ_PS = 800.0
 SETTLE_CODE = 31
 # The block runs start processes side by side only with this many cores idle: the sweeps and
-# their operating point, four pulse paths and the extra front-end pair make eight at most, for the
-# first few seconds.
+# their operating point and the pulse and front-end runs make nine at most, for the first few
+# seconds.
 PARALLEL_CORES = 6
 DESERIALISER_BITS = 24
 # The last word whose first bit was sent is held 9.8 UI after the last bit at the slowest corner
@@ -242,9 +263,13 @@ def level_points(changes, vdd, ramp=100e-12):
     return points
 
 
-def clock_points(first, stop, middle, swing, ui=UI_PS * 1e-12, ramp=75e-12):
-    """One leg of the bench clock: it leaves middle at first, then crosses middle every UI."""
-    points = [(0.0, middle), (first, middle), (first + ramp / 2, middle + swing)]
+def clock_points(first, stop, middle, swing, ui=UI_PS * 1e-12, ramp=75e-12, running=False):
+    """One leg of the bench clock: it leaves middle at first, then crosses middle every UI. A running
+    clock starts at its low level and makes a whole edge at first."""
+    if running:
+        points = [(0.0, middle - swing), (first - ramp / 2, middle - swing), (first + ramp / 2, middle + swing)]
+    else:
+        points = [(0.0, middle), (first, middle), (first + ramp / 2, middle + swing)]
     edge, level = first + ui, swing
     while edge < stop:
         points += [(edge - ramp / 2, middle + level), (edge + ramp / 2, middle - level)]
@@ -270,7 +295,8 @@ class Session:
 
     def __init__(self, deck, folder):
         self.folder = pathlib.Path(folder)
-        self.log = open(self.folder / f"{pathlib.Path(deck).stem}.log", "w")
+        self.name = pathlib.Path(deck).stem
+        self.log = open(self.folder / f"{self.name}.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.command("set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7")
@@ -305,7 +331,17 @@ class Session:
                     pass
         return found
 
+    def cpu_seconds(self):
+        """User and system time of the ngspice process so far."""
+        try:
+            fields = pathlib.Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            raise BlockError(f"cannot read the CPU time of ngspice in {self.folder}") from None
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def close(self):
+        if self.process.poll() is None:
+            CPU.add(self.name, self.cpu_seconds())
         try:
             self.process.stdin.write("quit\n")
             self.process.stdin.flush()
@@ -313,6 +349,41 @@ class Session:
             pass
         self.process.wait()
         self.log.close()
+
+
+class CpuLog:
+    """CPU seconds of the block runs by part, written beside the parameter file."""
+
+    def __init__(self):
+        self.parts = {}
+        self.lock = threading.Lock()
+
+    def add(self, part, seconds):
+        with self.lock:
+            self.parts[part] = self.parts.get(part, 0.0) + seconds
+
+    def clear(self):
+        with self.lock:
+            self.parts = {}
+
+    def text(self):
+        with self.lock:
+            lines = [f"{part} {seconds:.1f}" for part, seconds in sorted(self.parts.items())]
+            total = sum(self.parts.values())
+        return "\n".join(lines + [f"total {total:.1f}"]) + "\n"
+
+
+CPU = CpuLog()
+
+
+@contextlib.contextmanager
+def cpu_part(session, part):
+    """Charges the session's CPU time inside the block to part instead of the session."""
+    start = session.cpu_seconds()
+    yield
+    spent = session.cpu_seconds() - start
+    CPU.add(part, spent)
+    CPU.add(session.name, -spent)
 
 
 def read(folder, name, columns, scale="time"):
@@ -419,7 +490,7 @@ def operating_point(session):
     return point
 
 
-def dc_runs(session, folder):
+def dc_runs(session, folder, vdd):
     figures = {}
 
     # OPERATING POINT
@@ -438,14 +509,20 @@ def dc_runs(session, folder):
     # to the last digit at tt and ss_cold and took about a quarter off the sweeps.
     tap_codes, threshold_codes = symmetric(TAP_CODES), symmetric(THRESHOLD_CODES)
     session.command("option noopiter")
-    session.command(f"dc vset_tap -{len(TAP_CODES) - 1} {len(TAP_CODES) - 1} 1 vset_which 1 3 1\n"
-                    f"{DIFFERENTIAL}\nwrdata taps.dat even odd v(tap_which) v(tap_index)", tolerated=SWEEP_NOTE)
-    taps = read(folder, "taps.dat", ["even", "odd", "v(tap_which)", "v(tap_index)"], scale="v-sweep")
-    taps["v(tap_value)"] = swept_codes(taps["v(tap_index)"], tap_codes)
-    at_zero = [even for even, code in zip(taps["even"], taps["v(tap_value)"]) if abs(code) < 0.5]
+    decisions = tap_decisions()
+    plus = tap_sweep(session, folder, "taps", (1, 2, 3), vdd)
+    at_zero = [even for even, code in zip(plus["even"], plus["v(tap_value)"]) if abs(code) < 0.5]
     if any(abs(value - point["even"]) > 0.5e-3 for value in at_zero):
         raise BlockError("the tap sweep at code 0 left the operating point")
-    figures["taps"] = measure.tap_steps(taps, TAP_RANGE)
+
+    # Each tap's own decision goes to -1 alone, since a tap at code 0 moves the summer too
+    figures["taps"] = {"even": {}, "odd": {}}
+    for group, nets in enumerate(flip_groups(decisions)):
+        fed = {(summer, tap) for (summer, tap), net in decisions.items() if net in nets}
+        minus = tap_sweep(session, folder, f"taps_minus{group}", sorted({tap for _, tap in fed}), vdd, nets)
+        for summer, tap in fed:
+            figures["taps"][summer][tap] = tap_table(
+                *(sweep_rows(sweep, summer, tap) for sweep in (plus, minus)), TAP_RANGE)
     columns = [f"v({prefix}_{side})" for prefix in ("thde", "thdo", "thee", "theo") for side in ("p", "n")]
     session.command(f"dc vset_threshold -{len(THRESHOLD_CODES) - 1} {len(THRESHOLD_CODES) - 1} 1\n"
                     "wrdata thresholds.dat v(threshold_index) " + " ".join(columns), tolerated=SWEEP_NOTE)
@@ -464,11 +541,91 @@ def dc_runs(session, folder):
     return figures
 
 
+def tap_decisions(path=ROOT / "cells/lane.spice"):
+    """Decision nets of each summer's taps, (summer, tap) -> (true, complement), from the lane's summer
+    instances."""
+    _, body = lane_body(path)
+    found = {}
+    for words in instances(body, "summer"):
+        summer = "even" if "sum_even_p" in words else "odd" if "sum_odd_p" in words else None
+        if summer is None:
+            raise BlockError(f"summer {words[0]} drives neither summer output")
+        for tap in (1, 2, 3):
+            found[(summer, tap)] = (words[3 + 2 * tap], words[4 + 2 * tap])
+    if len(found) != 6:
+        raise BlockError("the lane needs one even and one odd summer")
+    return found
+
+
+def flip_groups(decisions):
+    """Decisions in groups that flip together, with at most one input of each summer in a group."""
+    groups = []
+    for (summer, _), net in sorted(decisions.items(), key=lambda item: (item[0][1], item[0][0])):
+        if any(net in group for group in groups):
+            continue
+        summers = {other for (other, _), fed in decisions.items() if fed == net}
+        for group in groups:
+            if not summers & {other for (other, _), fed in decisions.items() if fed in group}:
+                group.append(net)
+                break
+        else:
+            groups.append([net])
+    return groups
+
+
+def tap_sweep(session, folder, name, taps, vdd, flipped=()):
+    """DC sweep of the tap codes for the listed taps, with the flipped decisions (pairs of nets) at -1."""
+
+    def decide(level):
+        return "\n".join(f"alter vdecision_{high} dc = {vdd * level}\nalter vdecision_{low} dc = {vdd * (1 - level)}"
+                         for high, low in flipped)
+
+    if flipped:
+        session.command(decide(0))
+    session.command(f"dc vset_tap -{len(TAP_CODES) - 1} {len(TAP_CODES) - 1} 1 vset_which {min(taps)} {max(taps)} 1\n"
+                    f"{DIFFERENTIAL}\nwrdata {name}.dat even odd v(tap_which) v(tap_index)", tolerated=SWEEP_NOTE)
+    if flipped:
+        session.command(decide(1))
+    sweep = read(folder, f"{name}.dat", ["even", "odd", "v(tap_which)", "v(tap_index)"], scale="v-sweep")
+    sweep["v(tap_value)"] = swept_codes(sweep["v(tap_index)"], symmetric(TAP_CODES))
+    return sweep
+
+
+def sweep_rows(sweep, summer, tap):
+    """(codes, summer outputs) of one tap in a tap sweep."""
+    rows = [index for index, chosen in enumerate(sweep["v(tap_which)"]) if round(chosen) == tap]
+    if not rows:
+        raise BlockError(f"the tap sweep holds no rows of tap {tap}")
+    return [sweep["v(tap_value)"][index] for index in rows], [sweep[summer][index] for index in rows]
+
+
+def tap_table(plus, minus, span):
+    """Half the summer output's difference between decision +1 and -1 at each code, from (codes, outputs)
+    of each decision; codes between the measured ones are interpolated.
+
+    A positive code pulls the summer down for decision +1, so a table that rises with the code has its
+    decisions swapped."""
+    (codes, high), (other, low) = plus, minus
+    if sorted(codes) != sorted(other) or len(high) != len(codes) or len(low) != len(other):
+        raise BlockError("the two decisions' tap sweeps hold different codes")
+    lower = dict(zip(other, low, strict=True))
+    values = [(value - lower[code]) / 2 for code, value in zip(codes, high, strict=True)]
+    if not all(math.isfinite(value) for value in values):
+        raise BlockError("a tap sweep holds a value that is not a number")
+    try:
+        table = measure.interpolated_table(codes, values, span)
+    except measure.MeasureError as error:
+        raise BlockError(f"tap table: {error}") from None
+    if not table[0] > table[-1]:
+        raise BlockError("the tap table rises with the code, so its decisions are swapped")
+    return table
+
+
 def channel_runs(open_session, folder, vdd, pool):
     """Pulses through the channel, the codes in slots: code c is set at the start of slot c and its
     bit follows after settling. The path runs once more with the EMF held at rest, and that run is
     subtracted, so the records hold neither the code changes nor the rest level. A step at the end
-    gives the pad delay."""
+    gives the pad delay, and a long step in a run of its own the channel's final value at the pads."""
     ui = UI_PS * 1e-12
     swing = 2 * prbs.SWING
     slot = (SLOT_SETTLE_PS + PULSE_LENGTH_PS) * 1e-12
@@ -479,10 +636,15 @@ def channel_runs(open_session, folder, vdd, pool):
     step_start = pad_step_start_ps() * 1e-12
     emf.append((step_start, swing))
     stop = step_start + PAD_STEP_PS * 1e-12
-    runs = [pool.submit(path_transient, open_session, folder, vdd, name, levels, slot, stop, ceiling)
-            for name, levels, ceiling in (("channel", emf, PULSE_CEILING),
-                                          ("channel_rest", [emf[0], (stop, -swing)], REST_CEILING))]
-    run, quiet = (future.result() for future in runs)
+    final_start = 1e-9
+    final_stop = final_start + FINAL_STEP_PS * 1e-12
+    # The step alone holds code 0, its slot longer than its run.
+    runs = [pool.submit(path_transient, open_session, folder, vdd, name, levels, length, end, ceiling)
+            for name, levels, length, end, ceiling in (
+                ("channel", emf, slot, stop, PULSE_CEILING),
+                ("channel_rest", [emf[0], (stop, -swing)], slot, stop, REST_CEILING),
+                ("channel_final", [emf[0], (final_start, swing)], 2 * final_stop, final_stop, TAIL_CEILING))]
+    run, quiet, final_run = (future.result() for future in runs)
 
     count = int(PULSE_LENGTH_PS / STEP_PS)
     records = {}
@@ -496,7 +658,81 @@ def channel_runs(open_session, folder, vdd, pool):
     after = [index for index, time in enumerate(run["time"])
              if step_start <= time <= step_start + PAD_DELAY_WINDOW_PS * 1e-12]
     pad_delay = measure.half_step_time([run["time"][i] for i in after], [run["pad"][i] for i in after])
-    return {"channel": records, "pad_delay_ps": 1e12 * (pad_delay - step_start)}
+    final, settled = step_settling(final_run["time"], final_run["pad"], final_start, PULSE_LENGTH_PS * 1e-12)
+    if settled < 1 - SETTLED:
+        raise BlockError(f"the channel's step at the pads is {100 * settled:.2f}% of its final value after "
+                         f"{PULSE_LENGTH_PS / 1000:g} ns, short of {100 * (1 - SETTLED):g}%")
+    return {"channel": records, "pad_delay_ps": 1e12 * (pad_delay - step_start),
+            "channel_gain": final / (2 * swing), "channel_settled": settled}
+
+
+def joined_step(head, tail, count, unit, tolerance, name):
+    """The first count values of head, then tail moved to continue it. Over the last unit values
+    before the joint both must change alike within tolerance, so that a pulse made from the joined
+    step has no break there.
+
+    The runs with short slots carry their history. Their steps came out up to 1.5% from those of the
+    long slots (code 8, tt), a difference set within the first nanoseconds and flat after, and their
+    pulses were within 0.04 mV of them at the joint."""
+    if not 0 < unit < count or len(head) < count or len(tail) <= count:
+        raise BlockError(f"{name}: the records are too short to join at value {count}")
+    change = (head[count - 1] - head[count - 1 - unit]) - (tail[count - 1] - tail[count - 1 - unit])
+    if not abs(change) <= tolerance:
+        raise BlockError(f"{name}: the two runs change by {abs(change):.3g} apart over the UI before the joint, "
+                         f"more than {tolerance:g}")
+    shift = head[count - 1] - tail[count - 1]
+    return list(head[:count]) + [value + shift for value in tail[count:]]
+
+
+def step_settling(times, values, start, length):
+    """Final value of the step whose EMF ramp is centred at start, as its largest change from the level
+    just before it, and the least fraction of it from start + length to where it is reached.
+
+    The largest change must come at least FINAL_TURN_PS before the run ends, so that the step has
+    turned."""
+    if len(times) != len(values) or len(times) < 2 or not all(math.isfinite(value) for value in values):
+        raise BlockError("the pad step holds no record of numbers")
+    if not times[0] <= start - EMF_REST_PS * 1e-12 < start + length < times[-1]:
+        raise BlockError("the pad step's run does not hold the step and the record length after it")
+    before = measure.sample(times, values, [start - EMF_REST_PS * 1e-12])[0]
+    after = [(time, value - before) for time, value in zip(times, values) if time >= start]
+    reached, final = max(after, key=lambda point: point[1])
+    if not final > 0:
+        raise BlockError("the pad step never rose")
+    if reached > times[-1] - FINAL_TURN_PS * 1e-12:
+        raise BlockError(f"the pad step still rises {1e9 * (times[-1] - reached):.1f} ns before its run ends")
+    end = start + length
+    at_end = measure.sample(times, values, [end])[0] - before
+    later = [value for time, value in after if end <= time <= reached]
+    return final, min([at_end, *later]) / final
+
+
+def pulse_area_error(record, step_ps, unit_interval_ps, emf, frontend_gain, channel_gain):
+    """Relative difference between a pulse record's area over one UI and the product of its EMF and
+    the front end's and the channel's gains."""
+    if not record or not all(math.isfinite(value) for value in record):
+        raise BlockError("a pulse record holds no numbers")
+    expected = emf * frontend_gain * channel_gain
+    if not (math.isfinite(expected) and expected > 0):
+        raise BlockError(f"the gains give no positive area ({expected:g})")
+    return sum(record) * step_ps / unit_interval_ps / expected - 1
+
+
+def check_pulse_areas(channel, frontend_gains, channel_gain, emf=2 * prbs.SWING):
+    """Fails unless every pulse record with a front-end record of its code has the area of the gains
+    within AREA_TOLERANCE; returns the largest error."""
+    worst = 0.0
+    for summer, gains in frontend_gains.items():
+        if not gains or len(gains) > len(channel[summer]):
+            raise BlockError(f"{len(gains)} front-end gains of the {summer} summer for {len(channel[summer])} pulses")
+        for code, gain in enumerate(gains):
+            error = pulse_area_error(channel[summer][code], STEP_PS, UI_PS, emf, gain, channel_gain)
+            if abs(error) > AREA_TOLERANCE:
+                raise BlockError(f"pulse {summer} {code}: area {100 * error:+.2f}% from the front end's gain "
+                                 f"times the channel's, beyond {100 * AREA_TOLERANCE:g}%")
+            if abs(error) > abs(worst):
+                worst = error
+    return worst
 
 
 def frontend_runs(open_session, folder, vdd, pool, codes=CODES, name="frontend"):
@@ -507,38 +743,49 @@ def frontend_runs(open_session, folder, vdd, pool, codes=CODES, name="frontend")
     pads drove the summers to 0.54 V (code 0) and 0.75 V (code 15), beyond their linear range, and
     its peaks came out 8% and 27% below the small-signal ones at tt. The small step keeps every code
     linear. The pad is recorded in the same run, so the pad-referred front end is the summer's step
-    response divided by the pad's."""
+    response divided by the pad's, and the front end's gain is the ratio of their settled values."""
     if not 1 <= codes <= CODES:
         raise BlockError(f"{codes} front-end codes, not 1 to {CODES}")
     swing = 2 * prbs.SWING
-    slot = (SLOT_SETTLE_PS + FRONTEND_LENGTH_PS) * 1e-12
-    steps = [c * slot + SLOT_SETTLE_PS * 1e-12 for c in range(codes)]
     level = FRONTEND_STEP / 2
-    emf = [(0.0, -level)] + [(start, level if c % 2 == 0 else -level) for c, start in enumerate(steps)]
-    stop = codes * slot
-    runs = [pool.submit(path_transient, open_session, folder, vdd, run_name, levels, slot, stop, ceiling)
-            for run_name, levels, ceiling in ((name, emf, FRONTEND_CEILING),
-                                              (f"{name}_rest", [emf[0], (stop, -level)], REST_CEILING))]
-    run, quiet = (future.result() for future in runs)
+    slots, futures = {}, {}
+    for run, length, ceiling in ((name, FRONTEND_HEAD_PS, FRONTEND_CEILING), (f"{name}_tail", PULSE_LENGTH_PS, TAIL_CEILING)):
+        slot = (SLOT_SETTLE_PS + length) * 1e-12
+        steps = [c * slot + SLOT_SETTLE_PS * 1e-12 for c in range(codes)]
+        emf = [(0.0, -level)] + [(start, level if c % 2 == 0 else -level) for c, start in enumerate(steps)]
+        stop = codes * slot
+        slots[run] = steps
+        futures[run] = pool.submit(path_transient, open_session, folder, vdd, run, emf, slot, stop, ceiling)
+        futures[f"{run}_rest"] = pool.submit(path_transient, open_session, folder, vdd, f"{run}_rest",
+                                             [emf[0], (stop, -level)], slot, stop, REST_CEILING)
+    waves = {run: future.result() for run, future in futures.items()}
 
     head = int(FRONTEND_LEAD_PS / STEP_PS)
-    count = head + int(FRONTEND_LENGTH_PS / STEP_PS)
+    count = head + int(PULSE_LENGTH_PS / STEP_PS)
+    joint = head + int(FRONTEND_HEAD_PS / STEP_PS)
     unit_samples = int(round(UI_PS / STEP_PS))
     figures = {"frontend": {summer: [] for summer in ("even", "odd")},
-               "padfront": {summer: [] for summer in ("even", "odd")}}
-    for c, start in enumerate(steps):
+               "padfront": {summer: [] for summer in ("even", "odd")},
+               "frontend_gain": {summer: [] for summer in ("even", "odd")}}
+    for c in range(codes):
         sign = 1 if c % 2 == 0 else -1
-        instants = [start + (n - head) * STEP_PS * 1e-12 for n in range(count)]
-        rest = start - FRONTEND_LEAD_PS * 1e-12
 
         def unit_step(wave):
-            values = measure.quiet_record((run["time"], run[wave]), (quiet["time"], quiet[wave]), rest, instants)
-            return [sign * value / FRONTEND_STEP for value in values]
+            parts = []
+            for run, length in ((name, joint), (f"{name}_tail", count)):
+                start = slots[run][c]
+                instants = [start + (n - head) * STEP_PS * 1e-12 for n in range(length)]
+                values = measure.quiet_record((waves[run]["time"], waves[run][wave]),
+                                              (waves[f"{run}_rest"]["time"], waves[f"{run}_rest"][wave]),
+                                              start - FRONTEND_LEAD_PS * 1e-12, instants)
+                parts.append([sign * value / FRONTEND_STEP for value in values])
+            return joined_step(*parts, joint, unit_samples, SPLICE_TOLERANCE / swing, f"front-end step {wave} {c}")
 
         pad = unit_step("pad")
         for summer in ("even", "odd"):
             summer_step = unit_step(summer)
             figures["frontend"][summer].append(measure.step_to_pulse(summer_step, head, unit_samples, swing))
+            figures["frontend_gain"][summer].append(sum(summer_step[-unit_samples:]) / sum(pad[-unit_samples:]))
             if codes == CODES:
                 figures["padfront"][summer].append(measure.pad_referred_pulse(summer_step, pad, STEP_PS, UI_PS,
                                                                               PADFRONT_GUARD_GHZ, head))
@@ -574,13 +821,16 @@ def path_transient(open_session, folder, vdd, name, emf, slot, stop, ceiling):
 
 
 # RUNS WITH CLOCKS
-def clocked_deck(header, netlist, corner, vdd, folder, extra_clock_delay_ps=0.0, nodeset=None):
+def clocked_deck(header, netlist, corner, vdd, folder, extra_clock_delay_ps=0.0, nodeset=None, running=None,
+                 name="clocked"):
+    """The whole lane with the bench clock. running holds the clock buffer's node voltages from a warm
+    run at a whole number of clock periods; the clock then starts as that run's clock continues."""
     cell_ports = subckt_ports(netlist)
     ports, body = lane_body()
     lines, _ = cut_lane(body, cell_ports)
     stop = 1e-6
-    clock_p = clock_points(CLOCK_FIRST_PS * 1e-12, stop, vdd / 2, 0.15)
-    clock_n = clock_points(CLOCK_FIRST_PS * 1e-12, stop, vdd / 2, -0.15)
+    clock_p = clock_points(CLOCK_FIRST_PS * 1e-12, stop, vdd / 2, 0.15, running=bool(running))
+    clock_n = clock_points(CLOCK_FIRST_PS * 1e-12, stop, vdd / 2, -0.15, running=bool(running))
     pins = code_pins({})
     deck = [
         f"* paceq block runs with clocks at {corner}",
@@ -626,10 +876,11 @@ def clocked_deck(header, netlist, corner, vdd, folder, extra_clock_delay_ps=0.0,
         *[f"cload_{pin} {pin} 0 5f" for pin in ports if re.fullmatch(r"(data|error)\d|clk200|clk100", pin)],
         "",
         *nodeset_lines(shared_nodes(nodeset or {}, deck)),
+        *initial_lines(running or {}),
         BLOCK_OPTIONS,
         ".end",
     ]
-    path = pathlib.Path(folder) / "clocked.sp"
+    path = pathlib.Path(folder) / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
     return path, pins
 
@@ -660,6 +911,52 @@ def nodeset_lines(voltages):
         return []
     pairs = [f"v({node})={value:.6g}" for node, value in sorted(voltages.items())]
     return ["* STARTING GUESSES"] + [".nodeset " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)] + [""]
+
+
+def initial_lines(voltages):
+    """The running clock buffer's state, held while the operating point is solved and then let go."""
+    if not voltages:
+        return []
+    pairs = [f"v({node})={value:.9g}" for node, value in sorted(voltages.items())]
+    return ["* RUNNING CLOCK BUFFER"] + [".ic " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)] + [""]
+
+
+# The clock buffer's self-bias moves for tens of ns after its clock starts: at ss_cold the odd-even
+# spacing was -20.6 ps 1.25 ns after the start and -5.1 ps at 20 ns. Every clocked run starts from
+# its state after WARM_PS or more of running clock, at a whole number of clock periods.
+WARM_PS = 30000.0
+
+
+def warm_clock(session, folder):
+    """Clock buffer node voltages at the first whole clock period that ends WARM_PS or more after the
+    clock starts, from a run of the clocked deck in the session."""
+    period = 2 * UI_PS
+    stop = period * math.ceil((WARM_PS + CLOCK_FIRST_PS) / period) * 1e-12
+    session.command(f"tran 20p {stop:.9g} 0 20p")
+    _, body = lane_body()
+    clocks = instances(body, "clock_buffer")
+    if len(clocks) != 1:
+        raise BlockError(f"{len(clocks)} clock buffers in the lane, not one")
+    nodes = clock_buffer_nodes(session.command("display"), clocks[0][0], clocks[0][3:5])
+    vectors = [f"v({node})" for node in nodes]
+    session.command("wrdata clock_warm.dat " + " ".join(vectors))
+    wave = read(folder, "clock_warm.dat", vectors)
+    if abs(wave["time"][-1] - stop) > 1e-15:
+        raise BlockError(f"the warm clock run ended at {wave['time'][-1]:.6g} s, not {stop:.6g} s")
+    return {node: wave[vector][-1] for node, vector in zip(nodes, vectors)}
+
+
+def clock_buffer_nodes(listing, instance="xclock", outputs=("clk0", "clk180")):
+    """Node voltages of the clock buffer instance and its outputs among the vectors that ngspice's
+    display lists."""
+    nodes = []
+    for line in listing:
+        match = re.match(r"^\s*([\w.]+)\s*:\s*voltage", line.split("->")[-1])
+        if match and (match.group(1).lower().startswith(f"{instance}.") or match.group(1).lower() in outputs):
+            nodes.append(match.group(1).lower())
+    if not any(node.startswith(f"{instance}.") for node in nodes) or not all(output in nodes for output in outputs):
+        raise BlockError(f"no node voltages of {instance} and its outputs in the clocked run")
+    return sorted(nodes)
 
 
 class Clocked:
@@ -787,30 +1084,25 @@ def clocked_runs(session, folder, vdd, pins, front_zero, thresholds, settling_wa
     period = 2 * UI_PS * 1e-12
 
     # STEP SEARCHES
-    flips = search_instants(clocked, vdd, frontend_delay)
+    with cpu_part(session, "clocked searches"):
+        flips = search_instants(clocked, vdd, frontend_delay)
     rough_path = flips[("balanced", "even")][0] + frontend_delay * 1e-12 - edge_even
 
     # OFFSETS
-    # The pads are AC-coupled, so the staircase is made of changes: from rest to -8 mV at the summer,
-    # then 1 mV more each clock period, each change midway between an odd sample and the next even one.
-    # Each slicer's decision is read against the summer at its own sampling instant.
-    steps = [level * 1e-3 for level in range(-8, 9)]
-    start = edge_even + rough_path + 1.5 * UI_PS * 1e-12 - frontend_delay * 1e-12
-    clocked.emf([(0.0, 0.0)] + [(start + i * period, level / gain) for i, level in enumerate(steps)])
-    stop = start + (len(steps) + 1) * period
-    wave = clocked.run(stop)
-    clocked.emf([(0.0, 0.0)])
+    first_even = edge_even + rough_path
+    staircase_start = first_even + 1.5 * UI_PS * 1e-12 - frontend_delay * 1e-12
+    with cpu_part(session, "clocked offsets"):
+        levels = staircase_levels(clocked, vdd, [level * 1e-3 for level in range(-8, 9)], gain, staircase_start,
+                                  first_even, SLICER_SIDES)
+    if not all(math.isfinite(level) for level in levels.values()):
+        raise BlockError("a slicer never changed its decision over the offsets' staircase")
     tables = thresholds()
-    offsets = {}
-    for slicer in SLICER_SIDES:
-        half = slicer.split("_")[1]
-        first = edge_even + rough_path + (UI_PS * 1e-12 if half == "odd" else 0.0)
-        sampled = [t for t in measure.instants(first, period, stop - 0.5e-9) if t > start]
-        samples = measure.sample(wave["time"], differential(wave, half), sampled)
-        decisions = [value > vdd / 2 for value in measure.sample(wave["time"], wave[slicer], [t + 0.5e-9 for t in sampled])]
-        threshold = tables[slicer][THRESHOLD_RANGE]
-        offsets[slicer] = threshold - measure.switching_level(samples, decisions)
+    offsets = {slicer: tables[slicer][THRESHOLD_RANGE] - levels[slicer] for slicer in SLICER_SIDES}
     figures["offsets"] = offsets
+
+    # ERROR SLICERS' SWITCHING LEVELS
+    with cpu_part(session, "clocked error slicers"):
+        figures["error_switching"] = error_switching(clocked, vdd, tables, levels, gain, staircase_start, first_even)
 
     # SAMPLING INSTANTS AND APERTURE ON THE SUMMER OUTPUTS
     # Each search ends with a step just early enough and one just too late; the summer crosses the
@@ -839,9 +1131,77 @@ def clocked_runs(session, folder, vdd, pins, front_zero, thresholds, settling_wa
                                      UNBALANCED, half == "even") for half in ("even", "odd")]
     figures["aperture_ps"] = sum(apertures) / 2
 
-    figures["deserialiser_ps"] = deserialiser_delay(clocked, vdd, instants, gain, frontend_delay)
+    with cpu_part(session, "clocked deserialiser"):
+        figures["deserialiser_ps"] = deserialiser_delay(clocked, vdd, instants, gain, frontend_delay)
     figures["tap_settle"] = tap_settling(settling_waves(), vdd, instants)
     return figures
+
+
+def staircase_levels(clocked, vdd, steps, gain, start, first_even, slicers):
+    """Switching level of each slicer at the summer, from a staircase of summer levels.
+
+    The pads are AC-coupled, so the staircase is made of changes: from rest to the first level at the
+    summer, then to the next each clock period, each change midway between an odd sample and the
+    next even one. Each slicer's decision is read against the summer at its own sampling instant.
+    A slicer that never changes its decision over the staircase gets +inf when it always decided 0,
+    -inf when it always decided 1."""
+    period = 2 * UI_PS * 1e-12
+    clocked.emf([(0.0, 0.0)] + [(start + i * period, level / gain) for i, level in enumerate(steps)])
+    stop = start + (len(steps) + 1) * period
+    wave = clocked.run(stop)
+    clocked.emf([(0.0, 0.0)])
+    levels = {}
+    for slicer in slicers:
+        half = slicer.split("_")[1]
+        first = first_even + (UI_PS * 1e-12 if half == "odd" else 0.0)
+        sampled = [t for t in measure.instants(first, period, stop - 0.5e-9) if t > start]
+        samples = measure.sample(wave["time"], differential(wave, half), sampled)
+        decisions = [value > vdd / 2 for value in measure.sample(wave["time"], wave[slicer], [t + 0.5e-9 for t in sampled])]
+        if all(decisions) or not any(decisions):
+            levels[slicer] = -math.inf if all(decisions) else math.inf
+        else:
+            levels[slicer] = measure.switching_level(samples, decisions)
+    return levels
+
+
+# Threshold codes of the error slicers' staircases beside code 0, about the trained levels' range,
+# and each staircase's levels about the level that the threshold table predicts. At ss_cold the level
+# at code 20 came out 15 to 28 mV above the table's and at code 60 over 60 mV above it, so each code
+# after the first is predicted from the slope that the slicer showed at the code before.
+ERROR_CODES = (20, 60)
+ERROR_STEPS = tuple(level * 1e-3 for level in range(-6, 7))
+ERROR_TRIES = 6
+
+
+def error_switching(clocked, vdd, tables, zero_levels, gain, start, first_even):
+    """Summer level at which each error slicer switches, by slicer and threshold code. Code 0 comes
+    from the offsets' staircase; at each of ERROR_CODES both error slicers share a staircase, which
+    moves by its own span towards a slicer that it did not switch."""
+    slicers = ("error_even", "error_odd")
+    found = {slicer: {0: zero_levels[slicer]} for slicer in slicers}
+    slope = {slicer: 1.0 for slicer in slicers}
+    span = ERROR_STEPS[-1] - ERROR_STEPS[0] + (ERROR_STEPS[1] - ERROR_STEPS[0])
+    for code in ERROR_CODES:
+        bits = {f"{prefix}_b{n}": [(0.0, (code >> n) & 1)] for prefix in ("thee", "theo") for n in range(7)}
+        clocked.codes(bits | {"thee_sign": [(0.0, 0)], "theo_sign": [(0.0, 0)]})
+        rise = {slicer: tables[slicer][THRESHOLD_RANGE + code] - tables[slicer][THRESHOLD_RANGE] for slicer in slicers}
+        centre = {slicer: found[slicer][0] + slope[slicer] * rise[slicer] for slicer in slicers}
+        for _ in range(ERROR_TRIES):
+            missing = [slicer for slicer in slicers if code not in found[slicer]]
+            if not missing:
+                break
+            middle = sum(centre[slicer] for slicer in missing) / len(missing)
+            levels = staircase_levels(clocked, vdd, [middle + step for step in ERROR_STEPS], gain, start, first_even, missing)
+            for slicer in missing:
+                if math.isfinite(levels[slicer]):
+                    found[slicer][code] = levels[slicer]
+                else:
+                    centre[slicer] = middle + math.copysign(span, levels[slicer])
+        clocked.codes({})
+        if any(code not in found[slicer] for slicer in slicers):
+            raise BlockError(f"an error slicer never switched at threshold code {code} within {ERROR_TRIES} staircases")
+        slope = {slicer: (found[slicer][code] - found[slicer][0]) / rise[slicer] for slicer in slicers}
+    return found
 
 
 # Taps 1 and 3 follow the odd data slicer, tap 2 the even one. Tap 3 passes the latch at the even
@@ -923,7 +1283,7 @@ def deserialiser_delay(clocked, vdd, instants, gain, frontend_delay_ps):
 def parameter_text(corner, static, clocked):
     lines = [f"# generated by benches/lane.py at corner {corner}; do not edit", f"corner {corner}",
              f"unit_interval_ps {UI_PS:g}", f"step_ps {STEP_PS:g}",
-             f"pulse_start_ps {0.0:g}"]
+             f"pulse_start_ps {0.0:g}", f"pulse_emf_vppd {4 * prbs.SWING:g}"]
     for summer in ("even", "odd"):
         for code in range(CODES):
             lines.append(f"pulse {summer} {code} " + " ".join(f"{v:.6g}" for v in static["channel"][summer][code]))
@@ -945,6 +1305,9 @@ def parameter_text(corner, static, clocked):
         lines.append(f"threshold {slicer} " + " ".join(f"{v:.6g}" for v in static["thresholds"][slicer]))
     for slicer in SLICER_SIDES:
         lines.append(f"offset {slicer} {clocked['offsets'][slicer]:.6g}")
+    for slicer, levels in clocked.get("error_switching", {}).items():
+        for code, volts in sorted(levels.items()):
+            lines.append(f"error_switching {slicer} {code} {volts:.6g}")
     lines.append(f"aperture_ps {clocked['aperture_ps']:.4g}")
     for tap in (1, 2, 3):
         lines.append(f"tap_settle {tap} {clocked['tap_settle'][tap]:.4f}")
@@ -1004,6 +1367,7 @@ def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES, par
     slowed every run on the machine: sixteen slicer samples at once took twice the CPU time of two
     groups of eight."""
     folder = pathlib.Path(folder)
+    CPU.clear()
     if parallel is None:
         parallel = idle_cores() >= PARALLEL_CORES
     dc_deck = static_deck(header, netlist, corner, vdd, folder, True)
@@ -1024,9 +1388,9 @@ def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES, par
         copy.write_text(deck.read_text())
         return Session(copy, folder)
 
-    # Enough threads that no run waits for one; at most eight ngspice processes run at once.
+    # Enough threads that no run waits for one; at most nine ngspice processes run at once.
     with concurrent.futures.ThreadPoolExecutor(max_workers=12) if parallel else InlineExecutor() as pool:
-        swept = pool.submit(in_session, dc_deck, lambda session: dc_runs(session, folder))
+        swept = pool.submit(in_session, dc_deck, lambda session: dc_runs(session, folder, vdd))
         if parallel:
             point_deck = folder / "dc_point.sp"
             point_deck.write_text(dc_deck.read_text())
@@ -1046,7 +1410,9 @@ def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES, par
         clocked_deck_path, pins = clocked_deck(header, netlist, corner, vdd, folder, nodeset=static_point)
         point = in_session(clocked_deck_path, lambda session: session.values("option noopiter\nop\nprint all"))
         guesses = static_point | node_voltages(point)
-        clocked_deck_path, pins = clocked_deck(header, netlist, corner, vdd, folder, nodeset=guesses)
+        warm_deck, _ = clocked_deck(header, netlist, corner, vdd, folder, nodeset=guesses, name="clock_warm")
+        running = in_session(warm_deck, lambda session: warm_clock(session, folder))
+        clocked_deck_path, pins = clocked_deck(header, netlist, corner, vdd, folder, nodeset=guesses, running=running)
         settling_deck = folder / "clocked_settling.sp"
         settling_deck.write_text(clocked_deck_path.read_text())
         settled = pool.submit(in_session, settling_deck, lambda session: tap_settling_runs(
@@ -1055,4 +1421,9 @@ def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES, par
             session, folder, vdd, pins, front_zero.result()["frontend"]["even"][0],
             lambda: swept.result()["thresholds"], settled.result))
         static = swept.result() | channel.result() | front.result()
+    worst = check_pulse_areas(static["channel"], static["frontend_gain"], static["channel_gain"])
+    (folder / "pulse_checks.txt").write_text(
+        f"channel step at the pads after {PULSE_LENGTH_PS / 1000:g} ns {100 * static['channel_settled']:.3f}% of final\n"
+        f"largest pulse area error {100 * worst:+.3f}%\n")
+    (folder / "cpu.txt").write_text(CPU.text())
     return parameter_text(corner, static, clocked)

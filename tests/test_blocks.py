@@ -1,3 +1,4 @@
+import math
 import os
 import pathlib
 import re
@@ -147,3 +148,111 @@ def test_inline_executor_runs_each_call_when_submitted():
         order.append(2)
         second = pool.submit(lambda value: order.append(value) or value, 3)
     assert order == [1, 2, 3] and first.done() and second.result() == 3
+
+
+# TAP TABLES
+def _tap_rows(values):
+    return [-2, -1, 0, 1, 2], values
+
+
+def test_tap_table_is_half_the_difference_of_the_two_decisions():
+    plus = _tap_rows([0.021, 0.011, 0.002, -0.008, -0.018])
+    minus = _tap_rows([-0.019, -0.009, 0.0, 0.010, 0.020])
+    assert blocks.tap_table(plus, minus, 2) == pytest.approx([0.020, 0.010, 0.001, -0.009, -0.019])
+
+
+def test_tap_table_interpolates_between_measured_codes():
+    plus = ([-4, 0, 4], [0.04, 0.0, -0.04])
+    minus = ([4, -4, 0], [0.04, -0.04, 0.0])
+    assert blocks.tap_table(plus, minus, 4)[1:4] == pytest.approx([0.03, 0.02, 0.01])
+
+
+def test_tap_table_with_swapped_decisions_fails():
+    plus = _tap_rows([0.021, 0.011, 0.002, -0.008, -0.018])
+    minus = _tap_rows([-0.019, -0.009, 0.0, 0.010, 0.020])
+    with pytest.raises(blocks.BlockError):
+        blocks.tap_table(minus, plus, 2)
+
+
+@pytest.mark.parametrize("minus", [([-2, -1, 0, 1], [0.0] * 4), ([-2, -1, 0, 1, 2], [0.0, 0.0, float("nan"), 0.0, 0.0]),
+                                   ([-2, -1, 0, 1, 3], [0.0] * 5)])
+def test_tap_table_refuses_garbled_sweeps(minus):
+    with pytest.raises(blocks.BlockError):
+        blocks.tap_table(_tap_rows([0.02, 0.01, 0.0, -0.01, -0.02]), minus, 2)
+
+
+def test_each_tap_flips_alone_in_its_summer():
+    decisions = blocks.tap_decisions()
+    assert decisions[("even", 1)] == ("data_odd", "data_odd_b") and decisions[("odd", 3)] == ("hold_odd", "hold_odd_b")
+    groups = blocks.flip_groups(decisions)
+    assert sorted(net for group in groups for net in group) == sorted(set(decisions.values()))
+    for group in groups:
+        for summer in ("even", "odd"):
+            assert sum(1 for tap in (1, 2, 3) if decisions[(summer, tap)] in group) <= 1
+
+
+# PULSE RECORDS
+def _pulse(area_ps_volts, length=400):
+    """A record of 5 ps samples whose sum times the step is the given area."""
+    return [area_ps_volts / (5.0 * 100)] * 100 + [0.0] * (length - 100)
+
+
+def test_pulse_area_matches_the_gains():
+    record = _pulse(0.4 * 0.8 * 0.5 * 625.0)
+    assert blocks.pulse_area_error(record, 5.0, 625.0, 0.4, 0.8, 0.5) == pytest.approx(0.0, abs=1e-12)
+    channel = {"even": [record] * 3, "odd": [record] * 3}
+    assert blocks.check_pulse_areas(channel, {"even": [0.8], "odd": [0.8, 0.8]}, 0.5, emf=0.4) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("gains", [{"even": [1.6], "odd": [0.8]}, {"even": [0.8], "odd": [0.8, 0.4]}])
+def test_pulse_area_a_factor_of_two_off_fails(gains):
+    record = _pulse(0.4 * 0.8 * 0.5 * 625.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.check_pulse_areas({"even": [record] * 2, "odd": [record] * 2}, gains, 0.5, emf=0.4)
+
+
+@pytest.mark.parametrize("record, gains", [([], {"even": [0.8]}), ([0.1, float("nan")], {"even": [0.8]}),
+                                           (_pulse(100.0), {"even": []}), (_pulse(100.0), {"even": [0.8] * 3}),
+                                           (_pulse(100.0), {"even": [float("nan")]})])
+def test_pulse_area_of_a_garbled_record_fails(record, gains):
+    with pytest.raises(blocks.BlockError):
+        blocks.check_pulse_areas({"even": [record, record]}, gains, 0.5, emf=0.4)
+
+
+def _exponential_step(start, tau, turn, end, final=0.4, spacing=100e-12):
+    times = [n * spacing for n in range(int(end / spacing) + 1)]
+    values = [0.0 if t < start else final * (1 - math.exp(-(t - start) / tau)) * math.exp(-(t - start) / turn)
+              for t in times]
+    return times, values
+
+
+def test_step_settling_finds_the_final_value_and_the_settled_fraction():
+    times, values = _exponential_step(10e-9, 10e-9, 20e-6, 250e-9)
+    final, settled = blocks.step_settling(times, values, 10e-9, 64e-9)
+    peak = max(values)
+    assert final == pytest.approx(peak, rel=1e-9)
+    expected = 0.4 * (1 - math.exp(-6.4)) * math.exp(-64e-9 / 20e-6) / peak
+    assert settled == pytest.approx(expected, rel=1e-4) and 0.99 < settled < 1
+    _, slow = blocks.step_settling(times, values, 10e-9, 20e-9)
+    assert slow == pytest.approx(0.4 * (1 - math.exp(-2)) * math.exp(-20e-9 / 20e-6) / peak, rel=1e-4)
+
+
+def test_step_settling_needs_a_step_that_has_turned():
+    times, values = _exponential_step(10e-9, 10e-9, 20e-6, 100e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.step_settling(times, values, 10e-9, 64e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.step_settling(times, [-value for value in values], 10e-9, 30e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.step_settling(times[:-1], values, 10e-9, 30e-9)
+
+
+def test_steps_join_where_they_change_alike():
+    head, tail = [1.0, 2.0, 3.0, 0.0], [9.0, 9.0002, 10.0002, 11.0, 12.0]
+    assert blocks.joined_step(head, tail, 3, 1, 0.5e-3, "test") == pytest.approx([1.0, 2.0, 3.0, 3.9998, 4.9998])
+    with pytest.raises(blocks.BlockError):
+        blocks.joined_step(head, [9.0, 9.0, 10.01, 11.0, 12.0], 3, 1, 0.5e-3, "test")
+    with pytest.raises(blocks.BlockError):
+        blocks.joined_step(head, tail[:3], 3, 1, 0.5e-3, "test")
+    with pytest.raises(blocks.BlockError):
+        blocks.joined_step(head, [9.0, 9.5, float("nan"), 11.0, 12.0], 3, 1, 0.5e-3, "test")
