@@ -1421,9 +1421,18 @@ def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES, par
             session, folder, vdd, pins, front_zero.result()["frontend"]["even"][0],
             lambda: swept.result()["thresholds"], settled.result))
         static = swept.result() | channel.result() | front.result()
-    worst = check_pulse_areas(static["channel"], static["frontend_gain"], static["channel_gain"])
-    (folder / "pulse_checks.txt").write_text(
-        f"channel step at the pads after {PULSE_LENGTH_PS / 1000:g} ns {100 * static['channel_settled']:.3f}% of final\n"
-        f"largest pulse area error {100 * worst:+.3f}%\n")
     (folder / "cpu.txt").write_text(CPU.text())
+    (folder / "pulse_checks.txt").write_text(pulse_check_text(static))
+    check_pulse_areas(static["channel"], static["frontend_gain"], static["channel_gain"])
     return parameter_text(corner, static, clocked)
+
+
+def pulse_check_text(static, emf=2 * prbs.SWING):
+    """The channel's settled fraction and each pulse record's area error, for the run folder."""
+    lines = [f"channel step at the pads after {PULSE_LENGTH_PS / 1000:g} ns: {100 * static['channel_settled']:.3f}% of final",
+             f"channel gain at the pads: {static['channel_gain']:.5f}"]
+    for summer, gains in static["frontend_gain"].items():
+        for code, gain in enumerate(gains):
+            error = pulse_area_error(static["channel"][summer][code], STEP_PS, UI_PS, emf, gain, static["channel_gain"])
+            lines.append(f"pulse {summer} {code}: front-end gain {gain:.5f}, area error {100 * error:+.3f}%")
+    return "\n".join(lines) + "\n"

@@ -256,3 +256,53 @@ def test_steps_join_where_they_change_alike():
         blocks.joined_step(head, tail[:3], 3, 1, 0.5e-3, "test")
     with pytest.raises(blocks.BlockError):
         blocks.joined_step(head, [9.0, 9.5, float("nan"), 11.0, 12.0], 3, 1, 0.5e-3, "test")
+
+
+# ERROR SLICERS
+class _StaircaseLane:
+    """Summer at the EMF level, each error slicer switching at its own level for the threshold code."""
+
+    def __init__(self, level):
+        self.level, self.code, self.changes, self.runs = level, 0, [(0.0, 0.0)], 0
+
+    def emf(self, changes):
+        self.changes = changes
+
+    def codes(self, changes):
+        self.code = sum(changes.get(f"thee_b{n}", [(0.0, 0)])[0][1] << n for n in range(7))
+
+    def run(self, stop):
+        self.runs += 1
+        times = [n * 5e-12 for n in range(int(stop / 5e-12) + 1)]
+        summer = [max([level for time, level in self.changes if time <= t], default=0.0) if t > 0 else 0.0
+                  for t in times]
+        wave = {"time": times, "sum_even_p": [v / 2 for v in summer], "sum_even_n": [-v / 2 for v in summer]}
+        wave["sum_odd_p"], wave["sum_odd_n"] = wave["sum_even_p"], wave["sum_even_n"]
+        for slicer in ("error_even", "error_odd"):
+            delayed = [summer[max(0, n - 100)] for n in range(len(times))]
+            wave[slicer] = [1.8 if value > self.level(slicer, self.code) else 0.0 for value in delayed]
+        return wave
+
+
+def _error_levels(level):
+    lane = _StaircaseLane(level)
+    tables = {slicer: [0.0046 * code for code in range(-127, 128)] for slicer in ("error_even", "error_odd")}
+    zero = {"error_even": level("error_even", 0), "error_odd": level("error_odd", 0)}
+    first = 1e-9
+    found = blocks.error_switching(lane, 1.8, tables, zero, 1.0, first + 1.5 * 625e-12, first)
+    return found, lane.runs
+
+
+def test_error_switching_finds_levels_away_from_the_table():
+    level = lambda slicer, code: (0.001 if slicer == "error_even" else -0.002) + 0.0046 * code * 1.25
+    found, runs = _error_levels(level)
+    for slicer in ("error_even", "error_odd"):
+        assert sorted(found[slicer]) == [0, *blocks.ERROR_CODES]
+        for code, volts in found[slicer].items():
+            assert volts == pytest.approx(level(slicer, code), abs=1e-3)
+    assert runs == 4  # three at code 20, then one at code 60 from the slope at code 20
+
+
+def test_error_switching_with_a_swapped_threshold_pair_fails():
+    with pytest.raises(blocks.BlockError):
+        _error_levels(lambda slicer, code: -0.0046 * code if slicer == "error_odd" else 0.0046 * code)
