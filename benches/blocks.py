@@ -929,7 +929,11 @@ WARM_PS = 30000.0
 
 def warm_clock(session, folder):
     """Clock buffer node voltages at the first whole clock period that ends WARM_PS or more after the
-    clock starts, from a run of the clocked deck in the session."""
+    clock starts, from a run of the clocked deck in the session, and every node voltage there.
+
+    With the clock buffer held there and the static guesses elsewhere, every operating point of the
+    clocked runs went through gmin stepping (22 at tt, 86 CPU s in all), so the whole state at that
+    instant becomes their starting guesses."""
     period = 2 * UI_PS
     stop = period * math.ceil((WARM_PS + CLOCK_FIRST_PS) / period) * 1e-12
     session.command(f"tran 20p {stop:.9g} 0 20p")
@@ -937,13 +941,22 @@ def warm_clock(session, folder):
     clocks = instances(body, "clock_buffer")
     if len(clocks) != 1:
         raise BlockError(f"{len(clocks)} clock buffers in the lane, not one")
-    nodes = clock_buffer_nodes(session.command("display"), clocks[0][0], clocks[0][3:5])
-    vectors = [f"v({node})" for node in nodes]
-    session.command("wrdata clock_warm.dat " + " ".join(vectors))
-    wave = read(folder, "clock_warm.dat", vectors)
-    if abs(wave["time"][-1] - stop) > 1e-15:
-        raise BlockError(f"the warm clock run ended at {wave['time'][-1]:.6g} s, not {stop:.6g} s")
-    return {node: wave[vector][-1] for node, vector in zip(nodes, vectors)}
+    listing = session.command("display")
+    nodes = clock_buffer_nodes(listing, clocks[0][0], clocks[0][3:5])
+    every = sorted({match.group(1).lower() for match in
+                    (re.match(r"^\s*([\w.]+)\s*:\s*voltage", line.split("->")[-1]) for line in listing) if match})
+    state = {}
+    for first in range(0, len(every), WARM_COLUMNS):
+        vectors = [f"v({node})" for node in every[first:first + WARM_COLUMNS]]
+        session.command("wrdata clock_warm.dat " + " ".join(vectors))
+        wave = read(folder, "clock_warm.dat", vectors)
+        if abs(wave["time"][-1] - stop) > 1e-15:
+            raise BlockError(f"the warm clock run ended at {wave['time'][-1]:.6g} s, not {stop:.6g} s")
+        state |= {vector[2:-1]: wave[vector][-1] for vector in vectors}
+    return {node: state[node] for node in nodes}, state
+
+
+WARM_COLUMNS = 200
 
 
 def clock_buffer_nodes(listing, instance="xclock", outputs=("clk0", "clk180")):
@@ -1411,8 +1424,9 @@ def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES, par
         point = in_session(clocked_deck_path, lambda session: session.values("option noopiter\nop\nprint all"))
         guesses = static_point | node_voltages(point)
         warm_deck, _ = clocked_deck(header, netlist, corner, vdd, folder, nodeset=guesses, name="clock_warm")
-        running = in_session(warm_deck, lambda session: warm_clock(session, folder))
-        clocked_deck_path, pins = clocked_deck(header, netlist, corner, vdd, folder, nodeset=guesses, running=running)
+        running, warm_state = in_session(warm_deck, lambda session: warm_clock(session, folder))
+        clocked_deck_path, pins = clocked_deck(header, netlist, corner, vdd, folder, nodeset=guesses | warm_state,
+                                               running=running)
         settling_deck = folder / "clocked_settling.sp"
         settling_deck.write_text(clocked_deck_path.read_text())
         settled = pool.submit(in_session, settling_deck, lambda session: tap_settling_runs(
