@@ -823,8 +823,8 @@ def path_transient(open_session, folder, vdd, name, emf, slot, stop, ceiling):
 # RUNS WITH CLOCKS
 def clocked_deck(header, netlist, corner, vdd, folder, extra_clock_delay_ps=0.0, nodeset=None, running=None,
                  name="clocked"):
-    """The whole lane with the bench clock. running holds the clock buffer's node voltages from a warm
-    run at a whole number of clock periods; the clock then starts as that run's clock continues."""
+    """The whole lane with the bench clock. running holds node voltages from a warm run at a whole
+    number of clock periods; the clock then starts as that run's clock continues."""
     cell_ports = subckt_ports(netlist)
     ports, body = lane_body()
     lines, _ = cut_lane(body, cell_ports)
@@ -914,11 +914,11 @@ def nodeset_lines(voltages):
 
 
 def initial_lines(voltages):
-    """The running clock buffer's state, held while the operating point is solved and then let go."""
+    """The warm state, held while the operating point is solved and then let go."""
     if not voltages:
         return []
     pairs = [f"v({node})={value:.9g}" for node, value in sorted(voltages.items())]
-    return ["* RUNNING CLOCK BUFFER"] + [".ic " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)] + [""]
+    return ["* WARM STATE"] + [".ic " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)] + [""]
 
 
 # The clock buffer's self-bias moves for tens of ns after its clock starts: at ss_cold the odd-even
@@ -928,12 +928,10 @@ WARM_PS = 30000.0
 
 
 def warm_clock(session, folder):
-    """Clock buffer node voltages at the first whole clock period that ends WARM_PS or more after the
-    clock starts, from a run of the clocked deck in the session, and every node voltage there.
-
-    With the clock buffer held there and the static guesses elsewhere, every operating point of the
-    clocked runs went through gmin stepping (22 at tt, 86 CPU s in all), so the whole state at that
-    instant becomes their starting guesses."""
+    """Every node voltage at the first whole clock period that ends WARM_PS or more after the clock
+    starts, from a run of the clocked deck in the session. The clocked runs hold most of it and take
+    it all as starting guesses: from the static guesses, each of their operating points went through
+    gmin stepping (86 CPU s in all at tt)."""
     period = 2 * UI_PS
     stop = period * math.ceil((WARM_PS + CLOCK_FIRST_PS) / period) * 1e-12
     session.command(f"tran 20p {stop:.9g} 0 20p")
@@ -953,10 +951,28 @@ def warm_clock(session, folder):
         if abs(wave["time"][-1] - stop) > 1e-15:
             raise BlockError(f"the warm clock run ended at {wave['time'][-1]:.6g} s, not {stop:.6g} s")
         state |= {vector[2:-1]: wave[vector][-1] for vector in vectors}
-    return {node: state[node] for node in nodes}, state
+    if any(node not in state for node in nodes):
+        raise BlockError("the warm clock run lost a node of the clock buffer")
+    return state
 
 
 WARM_COLUMNS = 200
+
+
+def held_state(state, pins):
+    """The warm state without the nodes that the runs set apart: those of the tap and threshold DACs
+    and their outputs, which follow the codes, and the nodes of sources. Holding the clock buffer
+    alone left the summer outputs' common mode 9 mV and vbn 0.1 mV from the warm state, and the
+    sampling instants 3.6 ps (even) and 5.0 ps (odd) late at tt."""
+    _, body = lane_body()
+    dacs, outputs = set(), set()
+    for cell in ("tap_dac", "threshold_dac"):
+        for words in instances(body, cell):
+            dacs.add(words[0])
+            outputs.update(words[-6:-4])
+    driven = set(pins) | {"vdd", "iref", "clock_source_p", "clock_source_n", "reset_source", "directp", "directn"}
+    return {node: value for node, value in state.items()
+            if node.split(".")[0] not in dacs and node not in outputs and node not in driven}
 
 
 def clock_buffer_nodes(listing, instance="xclock", outputs=("clk0", "clk180")):
@@ -1424,9 +1440,9 @@ def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES, par
         point = in_session(clocked_deck_path, lambda session: session.values("option noopiter\nop\nprint all"))
         guesses = static_point | node_voltages(point)
         warm_deck, _ = clocked_deck(header, netlist, corner, vdd, folder, nodeset=guesses, name="clock_warm")
-        running, warm_state = in_session(warm_deck, lambda session: warm_clock(session, folder))
+        warm_state = in_session(warm_deck, lambda session: warm_clock(session, folder))
         clocked_deck_path, pins = clocked_deck(header, netlist, corner, vdd, folder, nodeset=guesses | warm_state,
-                                               running=running)
+                                               running=held_state(warm_state, code_pins({})))
         settling_deck = folder / "clocked_settling.sp"
         settling_deck.write_text(clocked_deck_path.read_text())
         settled = pool.submit(in_session, settling_deck, lambda session: tap_settling_runs(

@@ -306,3 +306,9 @@ def test_error_switching_finds_levels_away_from_the_table():
 def test_error_switching_with_a_swapped_threshold_pair_fails():
     with pytest.raises(blocks.BlockError):
         _error_levels(lambda slicer, code: -0.0046 * code if slicer == "error_odd" else 0.0046 * code)
+
+
+def test_held_state_leaves_the_dacs_and_the_sources_free():
+    state = {"xclock.gatep": 0.8, "sum_even_p": 1.27, "xth_error_even.top": 1.5, "thee_p": 1.3, "t1pos_even": 1.2,
+             "xtap1_even.on": 0.3, "vdd": 1.8, "thee_b3": 0.0, "clock_source_p": 0.75}
+    assert blocks.held_state(state, blocks.code_pins({})) == {"xclock.gatep": 0.8, "sum_even_p": 1.27}
