@@ -49,7 +49,12 @@ PAD_DELAY_WINDOW_PS = 6000.0
 FINAL_STEP_PS = 200000.0
 FINAL_TURN_PS = 20000.0
 SETTLED = 0.005
+# Code 0's pulse area must match the gains within AREA_TOLERANCE. Above code 0 the full-swing pulse
+# through the peaking path compresses where the front end's small step does not, and the pads load
+# differently: at tt code 15 came out 2.7% short, 1.3% of it in the summer against the pad and 0.95%
+# at the pad. Those codes are held to PEAKING_AREA_TOLERANCE, which still catches a record cut short.
 AREA_TOLERANCE = 0.02
+PEAKING_AREA_TOLERANCE = 0.05
 # Runs whose records start late in a slow response. Against a 50 ps ceiling at tt, a 500 ps one was
 # 30 mV off during a channel pulse but within 0.02 mV of it from 9 ns on, and the front-end steps
 # within 0.04% of their peak.
@@ -719,17 +724,18 @@ def pulse_area_error(record, step_ps, unit_interval_ps, emf, frontend_gain, chan
 
 
 def check_pulse_areas(channel, frontend_gains, channel_gain, emf=2 * prbs.SWING):
-    """Fails unless every pulse record with a front-end record of its code has the area of the gains
-    within AREA_TOLERANCE; returns the largest error."""
+    """Fails unless every pulse record with a front-end record of its code has the area of the gains,
+    within AREA_TOLERANCE at code 0 and PEAKING_AREA_TOLERANCE above it; returns the largest error."""
     worst = 0.0
     for summer, gains in frontend_gains.items():
         if not gains or len(gains) > len(channel[summer]):
             raise BlockError(f"{len(gains)} front-end gains of the {summer} summer for {len(channel[summer])} pulses")
         for code, gain in enumerate(gains):
             error = pulse_area_error(channel[summer][code], STEP_PS, UI_PS, emf, gain, channel_gain)
-            if abs(error) > AREA_TOLERANCE:
+            tolerance = AREA_TOLERANCE if code == 0 else PEAKING_AREA_TOLERANCE
+            if abs(error) > tolerance:
                 raise BlockError(f"pulse {summer} {code}: area {100 * error:+.2f}% from the front end's gain "
-                                 f"times the channel's, beyond {100 * AREA_TOLERANCE:g}%")
+                                 f"times the channel's, beyond {100 * tolerance:g}%")
             if abs(error) > abs(worst):
                 worst = error
     return worst

@@ -211,6 +211,18 @@ def test_pulse_area_a_factor_of_two_off_fails(gains):
         blocks.check_pulse_areas({"even": [record] * 2, "odd": [record] * 2}, gains, 0.5, emf=0.4)
 
 
+def test_pulse_area_tolerance_is_tighter_at_code_0():
+    record = _pulse(0.4 * 0.8 * 0.5 * 625.0)
+    short = _pulse(0.97 * 0.4 * 0.8 * 0.5 * 625.0)
+    assert blocks.check_pulse_areas({"even": [record, short]}, {"even": [0.8, 0.8]}, 0.5, emf=0.4) == \
+        pytest.approx(-0.03, abs=1e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.check_pulse_areas({"even": [short, record]}, {"even": [0.8, 0.8]}, 0.5, emf=0.4)
+    with pytest.raises(blocks.BlockError):
+        blocks.check_pulse_areas({"even": [record, _pulse(0.75 * 0.4 * 0.8 * 0.5 * 625.0)]}, {"even": [0.8, 0.8]},
+                                 0.5, emf=0.4)
+
+
 @pytest.mark.parametrize("record, gains", [([], {"even": [0.8]}), ([0.1, float("nan")], {"even": [0.8]}),
                                            (_pulse(100.0), {"even": []}), (_pulse(100.0), {"even": [0.8] * 3}),
                                            (_pulse(100.0), {"even": [float("nan")]})])

@@ -280,11 +280,10 @@ def _block_run_parameters(frontend_codes):
               "pad_delay_ps": PAD_DELAY, "summer_common_mode": 1.4}
     clocked = {"offsets": {slicer: 0.002 for slicer in blocks.SLICER_SIDES}, "aperture_ps": 0.0,
                "tap_settle": {1: 1.0, 2: 1.0, 3: 1.0}, "clock_path_even_ps": 450.0, "clock_path_odd_ps": 450.0,
-               "deserialiser_ps": DESERIALISER}
-    text = blocks.parameter_text("tt", static, clocked)
-    if "pulse_emf_vppd" not in text:
-        text += "\n".join(link_lines(0.002)) + "\n"
-    return text
+               "deserialiser_ps": DESERIALISER,
+               "error_switching": {slicer: {code: 0.004 * code - 0.002 for code in (0, 20, 40, 60)}
+                                   for slicer in ("error_even", "error_odd")}}
+    return blocks.parameter_text("tt", static, clocked)
 
 
 def test_front_end_at_code_zero_alone_trains_but_takes_no_other_channel(built, tmp_path):
