@@ -34,6 +34,7 @@ const char* usage =
 
 constexpr double target_log10 = -12;
 constexpr double sensitivity_resolution_mv = 2;
+constexpr double sensitivity_step = 0.02;  // of the nominal EMF
 
 double finite_number(const std::string& flag, const std::string& value)
 {
@@ -161,11 +162,20 @@ bool link_holds(const Parameters& parameters, const Options& options, double amp
     return eye.log10_rate(centre.instant_ps) <= target_log10;
 }
 
-// Bisection on the amplitude between no signal and the nominal EMF, which must hold
+// Steps down from the nominal EMF, which must hold, to the first swing that fails, then bisection
+// between it and the last that held. Near the signal check's threshold a training can fail at one
+// swing and hold at a smaller one, so a bisection from no signal could land below a failing swing.
 double sensitivity_mvppd(const Parameters& parameters, const Options& options)
 {
     const double nominal_mv = 1e3 * parameters.pulse_emf_vppd;
     double failing = 0, holding = 1;
+    for (double amplitude = 1 - sensitivity_step; amplitude > 0; amplitude -= sensitivity_step) {
+        if (!link_holds(parameters, options, amplitude)) {
+            failing = amplitude;
+            break;
+        }
+        holding = amplitude;
+    }
     while ((holding - failing) * nominal_mv > sensitivity_resolution_mv) {
         double middle = 0.5 * (failing + holding);
         (link_holds(parameters, options, middle) ? holding : failing) = middle;
