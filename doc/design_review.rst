@@ -283,3 +283,167 @@ the CPU goes. A later reading of the changed plan added A1 to A5.
        a level reached with the taps held at zero. With none eligible the
        logic flags it, holds code 0 with zero taps and sweeps again.
      - The logic bench case with no signal at start, then signal.
+
+Review of the signed-off lane
+-----------------------------
+
+The signed-off lane was read again as a design review would read it, with
+short decks and small programs at one corner at a time, and channels the
+project had never run. V1 to V8 and V22 to V25 below concern the model, the
+logic and the lane's measurements. The others (the AMI kit, the equaliser's
+layout, the DACs' matching and the supply) are not built yet and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The pulse records stopped 9 ns after the source bit, where the
+       channel's step at the pads is at 94% of its final value, so a
+       quarter of the tail was missing and the model's eye was flattered.
+     - Misleads the model eye, the stretch rows and the lane's phase.
+     - The records run 64 ns. Through the board's 100 nF coupling the step
+       at the pads rises until about 130 ns, and it is within 0.5% of that
+       peak only after about 62 ns. Each code's slot now has 6 ns for its
+       code change to settle and holds its pulse alone (design notes,
+       Model records).
+     - The block runs fail unless the channel's step is within 0.5% of its
+       peak at the record's end, and unless each pulse record's area equals
+       the front end's DC gain times the channel's, within 2% at code 0 and
+       5% at the peaking codes (``check_pulse_areas``, with tests of a
+       known answer, a factor of two and a garbled record). Every run
+       writes each record's area error to ``pulse_checks.txt``.
+   * - V2
+     - Eye, bathtub and rate were taken over one PRBS7 period, which
+       averages the long tail away.
+     - Misleads the stretch rows.
+     - Every margin, bathtub and rate is statistical: the distribution of
+       the residual ISI over the whole record from the trained cursors,
+       convolved with the stated Gaussian noise and averaged over the
+       Gaussian jitter of the instant. The PRBS7 eye of the compared bits
+       stays for the comparisons with the transistors
+       (``eye_prbs_even_mv``, ``eye_prbs_odd_mv``).
+     - Known-answer tests in ``model_test`` on a pulse of five cursors, one
+       of them 40 UI late, against every pattern in closed form: the eye
+       with and without noise, the rate, the bathtub width at two noise
+       levels, jitter against an independent integration, tap sign and
+       settling, a missing cursor and twice the amplitude. The model eye
+       rows and both stretch rows are statistical in CI.
+   * - V3
+     - The odd summer's records were the even one's, and the odd–even
+       clock skew was read but never used.
+     - Misleads the model eye and the AMI rows.
+     - Each half samples its own records at its own clock path (the model's
+       instant plus the clock path difference), in training, in both eyes
+       and in the AMI library's GetWave.
+     - Tests that a change to the odd records, or to the skew, moves only
+       the odd eye, and a change to the even records only the even eye.
+   * - V4
+     - A legal ``majority_words`` of 128 or 255 never reached tracking,
+       because the signal check ended before the level could climb.
+     - Blocks training for legal register values.
+     - The signal check lasts up to 128 × (``majority_words`` + 6) word
+       clocks.
+     - Logic bench case ``majority_255``.
+   * - V5
+     - Full scale was judged from each code's last sample, so a tap that
+       sat at full scale for most of tracking went unflagged.
+     - Degrades margin unseen.
+     - A code is at full scale when the level or a tap sits there for more
+       than an eighth of its adaptation. In tracking the same count sets
+       ``full_scale_tracking`` (status bit 12).
+     - Logic bench cases ``full_scale_in_tracking`` and
+       ``full_scale_count``.
+   * - V6
+     - A signal that appeared during a sweep left the early codes
+       ineligible, so the code was chosen from part of the sweep.
+     - Degrades margin unseen.
+     - A signal check that passes after a failed one in the same sweep
+       restarts the sweep once, and sets ``sweep_restarted`` (bit 13).
+     - Logic bench case ``signal_mid_sweep``: the kept code equals that of
+       a clean start.
+   * - V7
+     - At a fifth of the specified swing the logic reached tracking with
+       every decision 0 and the DFE holding the summer down, and reported a
+       trained lane. No sensitivity was stated.
+     - Misleads. Blocks use at small swings.
+     - A word whose decisions are all 1, or whose data-1 samples never put
+       the error slicer below the level, is stuck, and 64 stuck words shut
+       the eye: the code is not eligible, and in readaption or tracking
+       ``shut_eye`` (bit 11) is set and the logic waits and starts again.
+       The model prints ``sensitivity_mvppd``, the least EMF from which
+       every swing up to the nominal trains and is estimated error-free at
+       1e-12 with 1 mV rms noise and 2 ps rms jitter, and AMI_Init reports
+       an untrained lane in its message and returns ``trained 0``.
+     - The project row ``sensitivity`` (at most 400 mVppd) at every corner.
+       Logic bench case ``shut_eye`` at a tenth and a fifth of the swing,
+       and a swing dropped in tracking. A pyibis-ami test of AMI_Init on a
+       tiny impulse.
+   * - V8
+     - The model took a NaN noise or jitter, read a file named as a pulse
+       as a step, and accepted records of two samples. The lane script
+       read a failed training's rate as a figure.
+     - Misleads.
+     - Options are checked, ``--channel step:FILE`` names what it reads and
+       refuses a response that returns to zero, and a record must reach
+       5 UI past its peak and end below a tenth of it. A training that
+       fails prints ``trained = 0`` and leaves out every figure that
+       depends on it, and the lane script then stops before the transistor
+       run.
+     - C++ and pytest tests for each bad input, for a failed training in
+       the model and in ``benches/lane.py``, and for the 18 dB run that
+       gives no rate when its training fails.
+   * - V22
+     - The clock path and the odd–even spacing were measured 1.25 ns after
+       the bench clock started, while the clock buffer's self-bias was
+       still moving (-20.6 ps of spacing at ss_cold, against -2.2 ps after
+       30 ns).
+     - Degrades the instant row unseen.
+     - The block runs make one run of 31.25 ns of running clock, and every
+       clocked run holds its state as initial conditions, with the clock
+       continuing in phase. The lane sends its first preamble bit at 32 ns.
+     - At tt and ss_cold the clock paths from the held state agreed with a
+       run that first ran 31.25 ns literally within 0.10 ps. ``clock_duty``
+       prints delay and spacing at the first edges, after 30 ns and their
+       spread over the lane's window.
+   * - V23
+     - The error slicers were seen only through their DAC's table, and the
+       lane never saved the error words.
+     - Hides a class of faults (a swapped threshold pair).
+     - Each error slicer's switching level is found through the slicer by a
+       staircase at codes 0, 20 and 60. They switch 9 to 20% above the
+       DAC's table. The model interpolates them, and the lane saves
+       ``error0..7``.
+     - The project row ``error_word_mismatches``: error bits against the
+       sign of the summer less the measured level, where the two differ by
+       more than 5 mV, zero at every corner. Tests of the count (a flipped
+       bit, a sample within 5 mV, swapped halves and levels, a slip).
+   * - V24
+     - ``slicer_offset`` set the previous decision with pull-downs, so its
+       previous-decision shift was mostly the summer's tap-2 imbalance, and
+       the model's tap tables subtracted code 0.
+     - Misleads.
+     - The previous decision comes from a regeneration one clock period
+       earlier in the same run, and the bench prints the summer's part of
+       the shift apart from the slicer's own. The tap tables are half the
+       difference between the two decisions at every code. The real
+       regeneration showed up to 16 mV of slicer hysteresis at the slow
+       corners, which pushed two samples over the offset row. Equalisers
+       across both node pairs during reset bring it to 2 to 3.5 mV (design
+       notes, Slicers).
+     - ``slicer_offset`` at every corner (30 samples),
+       ``previous_decision_slicer_mv`` and ``previous_decision_summer_mv``.
+   * - V25
+     - The lane's word alignment was free, so a slip of the whole stream
+       passed, and its latency was never compared with the model's.
+     - Minor.
+     - The lane compares its own pad-to-word time with the model's
+       prediction from its parameters, in whole bits.
+     - The project row ``latency_difference`` (zero bits at every corner),
+       and a test that a one-bit slip gives 1.

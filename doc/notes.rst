@@ -195,6 +195,25 @@ Slicers
   ss_hot with low resistors. The unit current now comes from one summer tail
   unit through a local mirror, so the full scale follows res_high_po alone
   and the common mode follows the summer within 19 mV at every corner.
+- The pull-downs set the previous decision on ``q`` alone, so the shift they
+  measured was mostly the summer's tap-2 imbalance at code 0, not the
+  slicer's memory. The bench now makes the previous decision with a 100 mV
+  pulse at the summer one clock period earlier and prints the summer's part
+  (``previous_decision_summer_mv``) apart from the slicer's own
+  (``previous_decision_slicer_mv``).
+- That real regeneration showed 7 to 16 mV of slicer hysteresis at ss_hot and
+  ss_cold. The reset devices left about 7 mV of the last decision on the
+  regeneration nodes at the next edge, the trim walk stopped a code late, and
+  one sample at each slow corner read 13.75 and 12.75 mV against the 12 mV
+  row. A PMOS equaliser across each node pair (w=1, on ``clk``) brings the
+  slicer's part to -3.5 to -2.2 mV at ss_hot and -2.7 to -1.6 mV at ss_cold,
+  and the worst samples to 10.75 and 10 mV (``signoff sim`` at those corners,
+  30 samples each).
+- Through the slicer, the error slicers switch 9 to 20% above their DAC's
+  table (101 against 93 mV at code 20, tt), because the slicer's gain from
+  its threshold pair is not one. The model takes their levels from a
+  staircase at codes 0, 20 and 60. With the table's levels the lane counted
+  12 to 15 error bits against the summer at tt.
 
 Clock and deserialiser
 ----------------------
@@ -210,6 +229,13 @@ Clock and deserialiser
   sampling, word order and launch edge. Its word outputs are dynamic while
   ``clk200`` is high and hold 1.75 V at worst before the next launch. Its
   reset is synchronous now, so reset needs the clocks running.
+- The clock buffer's self-bias settles over tens of nanoseconds: at ss_cold
+  the odd-even spacing is -20.6 ps at the first edges and -2.2 ps after
+  30 ns. The block runs now make one run of 31.25 ns of running clock and
+  hold its state in every clocked run. Holding the clock buffer's nodes alone
+  left the clock paths 3.6 ps (even) and 5 ps (odd) late at tt, and every
+  operating point then needed gmin stepping, so the whole state is held but
+  for the DACs and the sources.
 
 Training logic and model
 ------------------------
@@ -250,6 +276,16 @@ Training logic and model
   bit was read before it was sent and every sample counted as a zero. The
   centre search then found an eye open for more than one UI. Bits are now
   generated up to the sampled one at least.
+- At a fifth of the nominal swing the lane reached tracking with every
+  decision 0, the taps at -11 and the summer held down by the DFE, and
+  reported a trained lane. The logic now detects a shut eye (status bit 11)
+  and never tracks with it.
+- A legal ``majority_words`` of 255 never reached tracking, since the signal
+  check ended before the level could climb. The check now follows the
+  majority length.
+- The model's statistical eye at tt is 207 / 219 mV against a PRBS7 eye of
+  294 / 303 mV on the same 64 ns records, and the 18 dB stretch estimate
+  moved from -1770 (one PRBS7 period, 9 ns records) to -592.
 
 Lane bench
 ----------
@@ -496,6 +532,27 @@ Front-end records, IBIS and AMI
 - The pads, ESD and termination alone have 204 fF, a fifth of the input's
   957 fF with the equaliser and summers behind it. C_comp is taken from the
   whole input, as the return_loss bench sees it.
+- Ten-nanosecond slots left each pulse record on the recovery of the code
+  before it, about 2.7 mV low at 9 ns for codes 2 to 15, and a code change
+  1 ns before the bit still had a slow residue that took up to 10% off the
+  area (code 8). Each slot now gives its code change 6 ns and holds its pulse
+  alone.
+- Cut at 9 ns, the records missed a quarter of the pulse area. Through the
+  board's 100 nF coupling the channel's step at the pads keeps rising until
+  about 130 ns (tt) and then droops, and it is within 0.5% of that peak only
+  after about 62 ns, so the records run 64 ns. A separate 200 ns step at a
+  500 ps ceiling gives the peak. From 9 ns on, runs at a 500 ps ceiling stayed
+  within 0.02 mV of the 50 ps channel run, and within 0.04% of the front
+  end's 20 ps run, so the front-end records take their tails from long slots
+  at 500 ps. During a pulse the 500 ps ceiling was 30 mV off, so the channel
+  run keeps 50 ps throughout.
+- Code 0's pulse area came within 0.83% of the front end's DC gain times the
+  channel's at tt, but the peaking codes came out 2.3 to 2.7% short (3.6% at
+  ss_cold). The front end's gain is taken from small steps, while the pulse
+  is full swing: at code 15 the summer's area against the pad's is 1.3% below
+  the small-step gain, and the pad's own area is 0.95% below code 0's. The
+  check holds code 0 to 2% and the peaking codes to 5%, which still catches
+  a record cut short.
 
 Logic flow
 ----------
