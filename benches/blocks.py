@@ -72,8 +72,9 @@ FRONTEND_STEP = 0.1
 FRONTEND_CEILING = "20p"
 PADFRONT_GUARD_GHZ = (6.0, 10.0)
 # The runs with the EMF at rest hold only the code changes, which are slow after their first
-# nanosecond. A 200 ps ceiling moved the records by 0.1% of their peak against 20 ps.
-REST_CEILING = "200p"
+# nanosecond. A 200 ps ceiling moved the records by 0.1% of their peak against 20 ps, and 500 ps
+# by at most 0.003% against 200 ps (ss_cold), for a third of the CPU.
+REST_CEILING = "500p"
 
 # Clocked runs: the first clkp rising crossing, then the crossing that the searches use
 CLOCK_FIRST_PS = 200.0
