@@ -78,11 +78,11 @@ Ports
      - clk100
      - Received word, word[0] the first bit.
 
-The top module has two parameters. ``LEVEL_START`` (32) is the level at the
-start of every sweep and the level register's reset value. ``SETTLE_WORDS``
-(5) is the number of words ignored after each trim step, each LMS move and
-each load of the LMS, besides the word held in the calibration's count stage
-or the LMS vote stage.
+The top module has two parameters. ``LEVEL_START`` (32) is the level
+register's reset value and the level held through calibration and
+RETRY_WAIT. ``SETTLE_WORDS`` (5) is the number of words ignored after each
+trim step, each LMS move and each load of the LMS, besides the word held in
+the calibration's count stage or the LMS vote stage.
 
 8:16 stage
 ----------
@@ -267,10 +267,11 @@ second restart would then never end. sweep_restarted is cleared when a new
 sweep starts after CAL_SETTLE or RETRY_WAIT.
 
 The full adaptation of the first code of a sweep starts with the level at
-LEVEL_START and zero taps, and each later code starts from the values the
-previous code ended with. The last word clock of SWEEP_ADAPT takes no vote,
-so the record holds exactly those values. At the end of each code the logic
-records its level, its taps, its eligibility and its full-scale flag:
+min_level, where its passed check leaves it, and zero taps. Each later
+code starts from the values the previous code ended with. The last word
+clock of SWEEP_ADAPT takes no vote, so the record holds exactly those
+values. At the end of each code the logic records its level, its taps, its
+eligibility and its full-scale flag:
 
 - The code is at full scale when the level is 127 or any tap is +31 or -31
   for more than adapt_words/8 word clocks of its adaptation, or at its end.
@@ -317,8 +318,55 @@ at every load and start of the LMS.
 A lane is trained when it is in TRACK with neither cal_fail nor shut_eye.
 An idle line also sets shut_eye with none_eligible, because its decisions
 are stuck at one value once the taps grow from noise. On the 14 dB channel
-at tt a tenth and a fifth of the nominal swing set it, and the nominal swing
-never does.
+at tt a tenth of the nominal swing sets it, and the nominal swing never does.
+A fifth of the nominal swing trains, with the eye open by about 20 mV at the
+trained settings.
+
+The watch misses one shut eye. When the swing falls to a tenth in TRACK, the
+LMS moves the taps to about 18, -23 and 6, where the DFE holds a pattern of
+its own. Its words hold both decision values and some data-1 samples below
+the level, so no word is stuck. The eye is shut by about 100 mV and
+prbs_lock is lost, but the lane stays in TRACK. The bench's shut_eye case
+keeps this as a listed miss.
+
+Swing range
+-----------
+
+At a small swing the first code of a sweep used to start its adaptation
+from LEVEL_START. With the level far above the main cursor, every data-1
+sample falls below the level. The taps then walk negative while the level
+falls, and the code settles near level 19 and tap1 -13 with the eye shut.
+That record can be eligible and has the largest level, so CHOOSE keeps it
+and READAPT ends on a shut eye, sweep after sweep. When it is not kept, the
+next codes still start from its values, and at the lowest swings the whole
+sweep stays in that state. Whether training failed therefore depended on
+small differences in the records, and success was not monotonic in swing.
+The first code now starts from min_level, where its signal check has just
+put the level, and no longer from far above its main cursor.
+
+We ran the link model on the tt block runs, with the pulse and front-end
+records scaled to each swing from 200 to 800 mVppd in 20 mV steps, with
+1 mV of noise and 2 ps of jitter. The bench's swing_range case runs the same
+swings through the link amplitude on ``model/params/tt.txt`` and asks for
+TRACK at the first sweep and a PRBS lock without errors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Fails from LEVEL_START, mVppd
+     - Fails from min_level, mVppd
+   * - Link model, scaled block runs
+     - 200, 220, 240, 300, 340
+     - none
+   * - Bench swing_range
+     - 200, 220, 360
+     - none
+
+With the change every swing from 200 to 800 mVppd trains, so success is
+monotonic in swing over that range. In the link model the lane trains down
+to 140 mVppd. At 100 and 120 mVppd no code passes the eligibility check and
+the sweep repeats.
 
 Full scale in tracking
 ----------------------
@@ -527,7 +575,7 @@ Verification
      - No warning with -Wall
    * - Yosys synthesis with read_slang
      - ``make rtl-synth``
-     - 6849 generic cells, of which 1119 flops
+     - 6877 generic cells, of which 1119 flops
    * - Reset test, Icarus
      - ``make reset-test``
      - reset_unknowns = 0 over 88 output bits and all 64 read addresses

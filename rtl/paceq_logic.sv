@@ -1,6 +1,6 @@
 // Training logic of the paceq receive lane.
 module paceq_logic #(
-  parameter logic [6:0]  LEVEL_START  = 7'd32,  // level at the start of every sweep
+  parameter logic [6:0]  LEVEL_START  = 7'd32,  // level at reset and while waiting
   parameter int unsigned SETTLE_WORDS = 5       // words skipped after a trim or LMS step
 ) (
   input  logic        clk200,

@@ -377,6 +377,10 @@ module sequencer #(
       end
 
       // Sweep
+      // The first code starts from min_level, where its passed check leaves the
+      // level. From LEVEL_START, far above the main cursor at a small swing, the
+      // taps walk negative while the level falls, and the code can settle with
+      // the eye shut but a large level.
       if (entering && next_state == SWEEP_SETTLE) begin
         code <= state == SWEEP_ADAPT ? code + 4'd1 : 4'd0;
         if (state == SWEEP_ADAPT) begin
@@ -385,7 +389,7 @@ module sequencer #(
           carry_tap2  <= tap2;
           carry_tap3  <= tap3;
         end else begin
-          carry_level <= LEVEL_START;
+          carry_level <= min_level;
           carry_tap1  <= '0;
           carry_tap2  <= '0;
           carry_tap3  <= '0;

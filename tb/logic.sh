@@ -3,6 +3,7 @@ set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${SIGNOFF_DIR:-$root/build/logic_bench}
+params=${LOGIC_PARAMS:-model/params/tt.txt}
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 cd "$root"
@@ -17,7 +18,7 @@ if ! make -s model MODEL_BUILD="$out/model" > "$out/build.log" 2>&1; then
 fi
 
 # MODEL BENCH
-if ! "$out/model/logic_bench" model/params/tt.txt > "$out/logic_bench.log" 2>&1; then
+if ! "$out/model/logic_bench" "$params" > "$out/logic_bench.log" 2>&1; then
   echo "logic: logic_bench did not run to the end" >&2
   grep -v -E '^(failures|cases) = ' "$out/logic_bench.log" >&2
   exit 1

@@ -633,20 +633,28 @@ void shut_eye(const Bench& bench)
 {
     Case result{"shut_eye"};
 
-    // A tenth and a fifth of the nominal EMF through the project channel
-    for (double amplitude : {0.1, 0.2}) {
-        std::string label = "amplitude " + std::to_string(amplitude).substr(0, 3) + ": ";
-        auto receiver = start(bench.parameters, bench.instant_ps);
-        receiver->link.amplitude = amplitude;
-        Watch seen;
-        watch(*receiver, seen);
-        receiver->run(80000);
-        receiver->on_word_clock = nullptr;
-        unsigned status_word = receiver->read(reg::status);
-        result.check(status_word & status::shut_eye, label + "shut_eye set");
-        result.check(seen.trained == 0 && seen.in_track == 0,
-                     label + "never in TRACK (" + std::to_string(seen.in_track) + " word clocks)");
-    }
+    // A tenth of the nominal EMF through the project channel
+    auto small = start(bench.parameters, bench.instant_ps);
+    small->link.amplitude = 0.1;
+    Watch small_seen;
+    watch(*small, small_seen);
+    small->run(80000);
+    small->on_word_clock = nullptr;
+    result.check(small->read(reg::status) & status::shut_eye, "amplitude 0.1: shut_eye set");
+    result.check(small_seen.trained == 0 && small_seen.in_track == 0,
+                 "amplitude 0.1: never in TRACK (" + std::to_string(small_seen.in_track) + " word clocks)");
+
+    // A fifth leaves the eye open by about 20 mV at the trained settings, so it must train.
+    auto fifth = start(bench.parameters, bench.instant_ps);
+    fifth->link.amplitude = 0.2;
+    Watch fifth_seen;
+    watch(*fifth, fifth_seen);
+    fifth->run(80000);
+    fifth->on_word_clock = nullptr;
+    result.check(fifth->state() == track && !(fifth_seen.status & status::shut_eye),
+                 "amplitude 0.2: trains without shut_eye (state " + std::string(state_name(fifth->state())) + ")");
+    result.check(measure_eye(bench.parameters, fifth->settings(), bench.instant_ps, 0.2).opening() > 0,
+                 "amplitude 0.2: eye open at the trained settings");
 
     auto nominal = start(bench.parameters, bench.instant_ps);
     Watch seen;
@@ -690,6 +698,41 @@ void equal_levels(const Bench& bench)
     finish(result);
 }
 
+void swing_range(const Bench& bench)
+{
+    Case result{"swing_range"};
+
+    // Code 0 is the one code of a sweep that starts without carried values. Started far above its
+    // main cursor, it can settle with negative taps, a shut eye and the largest level, and is kept.
+    const double nominal_mv = 1e3 * bench.parameters.pulse_emf_vppd;
+    std::string failed;
+    for (int swing_mv = 200; swing_mv <= 800; swing_mv += 20) {
+        auto receiver = start(bench.parameters, bench.instant_ps);
+        receiver->link.amplitude = swing_mv / nominal_mv;
+        unsigned seen = 0;
+        int first_kept = -1;
+        receiver->on_word_clock = [&](Receiver& r) {
+            seen |= r.status();
+            if (first_kept < 0 && r.state() == readapt) first_kept = r.settings().eq_code;
+        };
+        receiver->run_until([&] { return stopped(*receiver); }, training_limit);
+        receiver->on_word_clock = nullptr;
+        bool trained = receiver->state() == track && !(seen & (status::shut_eye | status::none_eligible));
+        if (trained) {
+            receiver->run(256);
+            unsigned errors_before = receiver->read(reg::error_count);
+            receiver->run(1024);
+            trained = (receiver->read(reg::status) & status::prbs_lock) && receiver->read(reg::error_count) == errors_before &&
+                      receiver->state() == track;
+        }
+        if (!trained)
+            failed += " " + std::to_string(swing_mv) + " (first kept code " + std::to_string(first_kept) + ")";
+    }
+    result.check(failed.empty(), "trains at the first sweep and locks without errors from 200 to 800 mVppd in 20 mV steps" +
+                                     (failed.empty() ? std::string() : " (fails at" + failed + ")"));
+    finish(result);
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -730,6 +773,7 @@ int main(int argc, char** argv)
         signal_mid_sweep(bench);
         shut_eye(bench);
         equal_levels(bench);
+        swing_range(bench);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic_bench: %s\n", error.what());
         return 1;
