@@ -303,10 +303,18 @@ At a small swing the DFE can feed its own decisions into a stuck state. The
 taps then hold the summer on one side of the data threshold, every decision
 takes one value and the LMS, which only counts data-1 samples, has nothing
 left to vote on. The logic therefore watches every word from the vote
-stage. A word is stuck when all its data decisions are 1, or when none of
-its data-1 samples has the error slicer below the level, which includes a
-word of all 0. 64 stuck words in a row shut the eye. The count starts again
-at every load and start of the LMS.
+stage. A word is stuck in any of three cases:
+
+- All its data decisions are 1.
+- None of its data-1 samples has the error slicer below the level, which
+  includes a word of all 0.
+- Every one of its 16 decisions follows the taps, that is, takes the sign
+  that the three taps alone put on the summer from the three decisions
+  before it. A decision whose history makes the taps cancel follows neither
+  way, so zero taps never make a word stuck.
+
+64 stuck words in a row shut the eye. The count starts again at every load
+and start of the LMS.
 
 - A code whose eye is shut at the end of its adaptation is not eligible.
 - When no code is eligible and a code of that sweep ended with its eye shut,
@@ -322,12 +330,85 @@ at tt a tenth of the nominal swing sets it, and the nominal swing never does.
 A fifth of the nominal swing trains, with the eye open by about 20 mV at the
 trained settings.
 
-The watch misses one shut eye. When the swing falls to a tenth in TRACK, the
-LMS moves the taps to about 18, -23 and 6, where the DFE holds a pattern of
-its own. Its words hold both decision values and some data-1 samples below
-the level, so no word is stuck. The eye is shut by about 100 mV and
-prbs_lock is lost, but the lane stays in TRACK. The bench's shut_eye case
-keeps this as a listed miss.
+The third case catches a DFE that sustains a pattern of its own. When the
+swing falls to a tenth in TRACK, the LMS moves the taps to about 18, -23 and
+8 while the level falls to 26. The sum of the taps then outweighs the main
+cursor at the summer, and each decision is set by the three before it. Those
+words hold both decision values and some data-1 samples below the level, so
+the first two cases never see them. The eye is shut by about 100 mV, half
+the decisions are wrong and prbs_lock is lost.
+
+A comparison of the taps' sum with the level does not separate this state
+from a healthy one. At code 0 on the nominal swing the taps sum to 33 steps
+against a level of 18, about 84 mV against 83 mV at the summer, with the eye
+open. That is the same ratio as in the stuck state, because a DFE is meant
+to cancel a first post-cursor as large as the main cursor. The decisions
+themselves do separate the two. On a line with data about half the bits
+follow the taps, while in the self-sustained state all of them do.
+
+We measured with the bench's settings on ``model/params/tt.txt``, with
+1 mV of noise, counting the bits and the words whose 16 bits all follow the
+taps at each word clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Swing, of nominal
+     - State
+     - Level
+     - Taps
+     - Bits that follow
+     - Longest run of words that follow
+   * - 1.0
+     - TRACK
+     - 37
+     - 6, -12, -5
+     - 0.495
+     - 0
+   * - 0.5
+     - TRACK
+     - 19
+     - 2, -6, -2
+     - 0.494
+     - 0
+   * - 0.2
+     - TRACK
+     - 8
+     - 1, -2, -1
+     - 0.495
+     - 0
+   * - 0.2
+     - SWEEP_ADAPT, all codes
+     -
+     -
+     - 0.499
+     - 1
+   * - 0.1, dropped in TRACK
+     - TRACK
+     - 26
+     - 18, -23, 8
+     - 1.000
+     - 8191 of 8192
+
+With the third case the lane leaves TRACK 70 word clocks after the swing
+falls to a tenth, and 90 word clocks after it falls to 0.15 of nominal.
+A fall to 0.2 was already caught by the first two cases, after 126 word
+clocks, and falls to 0.25, 0.3 and 0.5 keep the lane in TRACK with
+prbs_lock, as before. Started at a tenth, the sweep sees runs of up to 380
+such words at some codes, which were already not eligible. The bench gives the
+same results in every other case as without the third case.
+
+The follow test needs the sign of the taps' sum for each of the eight
+histories. Four sums serve all eight, because a complemented history has
+the opposite sum, and their signs are registered from the taps. The word
+path gains an XOR, one 8:1 select per bit and a 16-bit AND ahead of the
+stuck_word flop, about as deep as the popcounts that feed the vote flops
+from the same word. We have not run the flow on this change, so the slack
+under Verification is from before it.
+
+Like the first case, the third assumes data with transitions, such as the
+PRBS7 of training. A repeating pattern that the taps happen to predict for
+64 words, such as 1010 with a large positive tap 1, would shut the eye as well.
 
 Swing range
 -----------
@@ -575,7 +656,7 @@ Verification
      - No warning with -Wall
    * - Yosys synthesis with read_slang
      - ``make rtl-synth``
-     - 6877 generic cells, of which 1119 flops
+     - 7385 generic cells, of which 1127 flops
    * - Reset test, Icarus
      - ``make reset-test``
      - reset_unknowns = 0 over 88 output bits and all 64 read addresses

@@ -68,7 +68,7 @@ module lms #(
   logic signed [6:0] tap2_word;
   logic signed [6:0] tap3_word;
   logic [4:0]        ones_word;
-  logic              stuck_word;   // no data 0, or no data 1 below the level
+  logic              stuck_word;   // no data 0, no data 1 below the level, or all follow the taps
   logic              vote_valid;
 
   logic [4:0] ones_now;
@@ -76,6 +76,40 @@ module lms #(
   logic [4:0] tap1_agree;
   logic [4:0] tap2_agree;
   logic [4:0] tap3_agree;
+
+  // SELF-SUSTAINED DECISIONS
+  // A bit follows the taps when its decision takes the sign that the taps
+  // alone put on the summer from the three decisions before it. The summer
+  // subtracts the taps, so a negative sum gives a 1, and a history whose taps
+  // cancel follows neither way. The signs are registered to keep the adders
+  // out of the word path.
+  logic signed [7:0] taps_same;       // tap2 and tap3 with the same sign of decision
+  logic signed [7:0] taps_opposite;
+  logic signed [7:0] sum_after_111;   // after decisions d(k-3), d(k-2), d(k-1)
+  logic signed [7:0] sum_after_011;
+  logic signed [7:0] sum_after_101;
+  logic signed [7:0] sum_after_001;
+  logic [7:0]        taps_give_one;   // by history {d(k-3), d(k-2), d(k-1)}
+  logic [15:0]       follows_taps;
+
+  assign taps_same     = 8'(tap2) + 8'(tap3);
+  assign taps_opposite = 8'(tap2) - 8'(tap3);
+  assign sum_after_111 = 8'(tap1) + taps_same;
+  assign sum_after_011 = 8'(tap1) + taps_opposite;
+  assign sum_after_101 = 8'(tap1) - taps_opposite;
+  assign sum_after_001 = 8'(tap1) - taps_same;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) taps_give_one <= '0;
+    else taps_give_one <= {sum_after_111 < 0, sum_after_001 > 0, sum_after_101 < 0, sum_after_011 > 0,
+                           sum_after_011 < 0, sum_after_101 > 0, sum_after_001 < 0, sum_after_111 > 0};
+  end
+
+  // A complemented history has the opposite sum, so a decision of 0 follows
+  // the taps when the complement of its history gives a 1.
+  for (genvar k = 0; k < 16; k++) begin : follows
+    assign follows_taps[k] = taps_give_one[{late3[k], late2[k], late1[k]} ^ {3{~word_data[k]}}];
+  end
 
   popcount count_data  (.bits(word_data),                           .count(ones_now));
   popcount count_level (.bits(word_data & word_error),              .count(level_agree));
@@ -98,7 +132,7 @@ module lms #(
       tap2_word  <= word_vote(tap2_agree, ones_now);
       tap3_word  <= word_vote(tap3_agree, ones_now);
       ones_word  <= ones_now;
-      stuck_word <= word_data == '1 || (word_data & ~word_error) == '0;
+      stuck_word <= word_data == '1 || (word_data & ~word_error) == '0 || follows_taps == '1;
       vote_valid <= word_valid;
     end
   end
@@ -202,9 +236,10 @@ module lms #(
   end
 
   // SHUT EYE
-  // A word is stuck when every decision is 1, or when no data-1 sample falls
-  // below the level, which includes every decision 0. A run of stuck words is
-  // counted on every word whatever run is, so a frozen lane is watched too.
+  // A word is stuck when every decision is 1, when no data-1 sample falls
+  // below the level, which includes every decision 0, or when every decision
+  // follows the taps. A run of stuck words is counted on every word whatever
+  // run is, so a frozen lane is watched too.
   logic [SHUT_BITS-1:0] stuck_run;
 
   always_ff @(posedge clk or negedge rst_n) begin
