@@ -77,15 +77,23 @@ register in word clocks:
   cal_release row bounds that recovery).
 - Sweep: each of the 16 equaliser codes is set with the taps at zero, checked
   for a signal by adapting the level alone, then adapted (taps 1 to 3 and the
-  level). A code is eligible when enough data-1 samples were seen, its level
-  passed min_level, and neither the level nor a tap reached full scale.
+  level). The signal check lasts up to 128 × (majority_words + 6) word
+  clocks, so every legal majority length can reach min_level. A code is
+  eligible when enough data-1 samples were seen, its level passed min_level,
+  neither the level nor a tap sat at full scale for more than an eighth of
+  its adaptation, and its eye did not shut. A signal that appears during a
+  sweep restarts it once (sweep_restarted).
 - Choose: among eligible codes with |tap 1| inside tap1_bound, the one with
-  the largest level is kept. If none is inside the bound, no_code is set and
-  the eligible code with the smallest |tap 1| is kept. If no code is
-  eligible, none_eligible is set, code 0 is held with zero taps and the
-  sweep repeats after retry_wait.
+  the largest level is kept, and of equal levels the lower code. If none is
+  inside the bound, no_code is set and the eligible code with the smallest
+  |tap 1| is kept. If no code is eligible, none_eligible is set, code 0 is
+  held with zero taps and the sweep repeats after retry_wait.
 - Adapt and track: the logic adapts again at the kept code and then tracks,
-  with the PRBS7 checker counting errors once it has locked.
+  with the PRBS7 checker counting errors once it has locked. A tap or the
+  level that sits at full scale in tracking sets full_scale_tracking. A shut
+  or stuck eye (decisions all one value, or the error slicer never below the
+  level, for 64 words in a row) sets shut_eye, and the logic waits and
+  starts again instead of tracking.
 
 Registers
 ---------
@@ -100,7 +108,9 @@ Registers.
    * - Address
      - Registers
    * - 0x00 to 0x0A
-     - control, status (state, cal_fail, no_code, none_eligible, prbs_lock),
+     - control, status (state, cal_fail, no_code, none_eligible, prbs_lock,
+       timeout, trim_end, write_refused, shut_eye, full_scale_tracking,
+       sweep_restarted),
        eligible and full-scale flags, kept code, error count, level, taps,
        slicer trims
    * - 0x0B to 0x15
@@ -204,13 +214,29 @@ and one GetWave call over a whole waveform, and reads the clock times back
 lane's own pad waveform with the transistor summers (rows ami_eye_height
 and ami_eye_width).
 
-Stretch estimates
------------------
+Eyes, margins and sensitivity from the model
+--------------------------------------------
 
-The horizontal margin at 1e-12 and the rate over the 18 dB channel are
-statistical estimates of the model, from its measured pulse, with 1 mV rms
-noise at the summer and 2 ps rms jitter on the sampling instant, taken on
-the worst-pattern opening. They are in the results table.
+Every eye, margin and rate of the model is statistical over random data. The
+residual ISI of the trained cursors, over the whole 64 ns pulse record, is
+built as a distribution on a fine voltage grid, convolved with 1 mV rms of
+Gaussian noise at the summer and averaged over 2 ps rms of Gaussian jitter on
+the sampling instant. Each half uses its own records at its own clock path.
+The model eye rows are the vertical opening at 1e-12 of each half, the
+horizontal margin is the width of the bathtub at 1e-12, and the 18 dB row is
+the rate at the instant through the 18 dB channel. The PRBS7 eye of the
+compared bits is kept only for the comparison with the transistors.
+
+The figures of the signed-off lane before this (model eye 317 / 317 mV at
+tt, horizontal margin 0.77 UI, 18 dB rate below -1000) were taken over one
+PRBS7 period on records cut at 9 ns, with the odd half a copy of the even
+one. They are superseded.
+
+The sensitivity is the least transmitter EMF from which every swing up to
+the nominal 800 mVppd trains to tracking through the project channel and is
+estimated error-free at 1e-12 with the same noise and jitter. It is a
+project row of at most 400 mVppd at every corner. Below it the logic reports
+a shut eye or no eligible code, and AMI_Init returns ``trained 0``.
 
 .. figure:: figures/bathtub_tt.png
    :width: 70%

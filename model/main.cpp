@@ -34,7 +34,7 @@ const char* usage =
 
 constexpr double target_log10 = -12;
 constexpr double sensitivity_resolution_mv = 2;
-constexpr double sensitivity_step = 0.02;  // of the nominal EMF
+constexpr double sensitivity_step_mv = 20;
 
 double finite_number(const std::string& flag, const std::string& value)
 {
@@ -169,7 +169,8 @@ double sensitivity_mvppd(const Parameters& parameters, const Options& options)
 {
     const double nominal_mv = 1e3 * parameters.pulse_emf_vppd;
     double failing = 0, holding = 1;
-    for (double amplitude = 1 - sensitivity_step; amplitude > 0; amplitude -= sensitivity_step) {
+    const double step = sensitivity_step_mv / nominal_mv;
+    for (double amplitude = 1 - step; amplitude > 0; amplitude -= step) {
         if (!link_holds(parameters, options, amplitude)) {
             failing = amplitude;
             break;
