@@ -7,6 +7,7 @@ import re
 import subprocess
 import threading
 import time
+import typing
 
 import lanemeasure as measure
 import prbs
@@ -1129,16 +1130,22 @@ def clocked_runs(session, folder, vdd, pins, front_zero, thresholds, settling_wa
     staircase_start = first_even + 1.5 * UI_PS * 1e-12 - frontend_delay * 1e-12
     with cpu_part(session, "clocked offsets"):
         levels = staircase_levels(clocked, vdd, [level * 1e-3 for level in range(-8, 9)], gain, staircase_start,
-                                  first_even, SLICER_SIDES)
-    if not all(math.isfinite(level) for level in levels.values()):
+                                  first_even, SLICER_SIDES, both_ways=ERROR_SLICERS)
+    climb = {slicer: levels[slicer].rising if slicer in ERROR_SLICERS else levels[slicer] for slicer in SLICER_SIDES}
+    if not all(math.isfinite(level) for level in climb.values()):
         raise BlockError("a slicer never changed its decision over the offsets' staircase")
     tables = thresholds()
-    offsets = {slicer: tables[slicer][THRESHOLD_RANGE] - levels[slicer] for slicer in SLICER_SIDES}
+    offsets = {slicer: tables[slicer][THRESHOLD_RANGE] - climb[slicer] for slicer in SLICER_SIDES}
     figures["offsets"] = offsets
 
     # ERROR SLICERS' SWITCHING LEVELS
+    # The slicer's threshold moves with its own previous decision, which is 0 all the way up a
+    # climbing staircase. Each level is the mean of the climb and the way back down.
     with cpu_part(session, "clocked error slicers"):
-        figures["error_switching"] = error_switching(clocked, vdd, tables, levels, gain, staircase_start, first_even)
+        two_way = error_switching(clocked, vdd, tables, levels, gain, staircase_start, first_even)
+    figures["error_switching"] = {slicer: {code: found.level for code, found in codes.items()}
+                                  for slicer, codes in two_way.items()}
+    (pathlib.Path(folder) / "error_switching.txt").write_text(two_way_text(two_way))
 
     # SAMPLING INSTANTS AND APERTURE ON THE SUMMER OUTPUTS
     # Each search ends with a step just early enough and one just too late; the summer crosses the
@@ -1173,17 +1180,22 @@ def clocked_runs(session, folder, vdd, pins, front_zero, thresholds, settling_wa
     return figures
 
 
-def staircase_levels(clocked, vdd, steps, gain, start, first_even, slicers):
+def staircase_levels(clocked, vdd, steps, gain, start, first_even, slicers, both_ways=()):
     """Switching level of each slicer at the summer, from a staircase of summer levels.
 
     The pads are AC-coupled, so the staircase is made of changes: from rest to the first level at the
     summer, then to the next each clock period, each change midway between an odd sample and the
     next even one. Each slicer's decision is read against the summer at its own sampling instant.
     A slicer that never changes its decision over the staircase gets +inf when it always decided 0,
-    -inf when it always decided 1."""
+    -inf when it always decided 1.
+
+    With slicers in both_ways the staircase climbs back down through the same levels, and those
+    slicers get a TwoWayLevel, each leg with its own infinite marker. The other slicers take the
+    climb alone."""
     period = 2 * UI_PS * 1e-12
-    clocked.emf([(0.0, 0.0)] + [(start + i * period, level / gain) for i, level in enumerate(steps)])
-    stop = start + (len(steps) + 1) * period
+    sequence = list(steps) + (list(steps[-2::-1]) if both_ways else [])
+    clocked.emf([(0.0, 0.0)] + [(start + i * period, level / gain) for i, level in enumerate(sequence)])
+    stop = start + (len(sequence) + 1) * period
     wave = clocked.run(stop)
     clocked.emf([(0.0, 0.0)])
     levels = {}
@@ -1193,50 +1205,165 @@ def staircase_levels(clocked, vdd, steps, gain, start, first_even, slicers):
         sampled = [t for t in measure.instants(first, period, stop - 0.5e-9) if t > start]
         samples = measure.sample(wave["time"], differential(wave, half), sampled)
         decisions = [value > vdd / 2 for value in measure.sample(wave["time"], wave[slicer], [t + 0.5e-9 for t in sampled])]
-        if all(decisions) or not any(decisions):
-            levels[slicer] = -math.inf if all(decisions) else math.inf
+        climb, back = staircase_legs(samples, decisions) if both_ways else ((samples, decisions), None)
+        if slicer in both_ways:
+            widest = WIDEST_GAP * abs(steps[1] - steps[0])
+            rising = leg_level(*climb, widest)
+            # A climb that never switched leaves the way back down without meaning
+            levels[slicer] = TwoWayLevel(rising, leg_level(*back, widest) if math.isfinite(rising) else math.nan)
         else:
-            levels[slicer] = measure.switching_level(samples, decisions)
+            bound = leg_bound(climb[1])
+            levels[slicer] = measure.switching_level(*climb) if bound is None else bound
     return levels
+
+
+def leg_bound(decisions):
+    """+inf for a leg that always decided 0, -inf for one that always decided 1, else None."""
+    if all(decisions):
+        return -math.inf
+    if not any(decisions):
+        return math.inf
+    return None
+
+
+# A switch is taken only between samples at most this many steps apart. The first sample of a
+# staircase can still be on its way from rest: at ss_hot the odd sample of a first level near 345 mV
+# read 166 mV, and a switch at the first step would have read 90 mV low.
+WIDEST_GAP = 2.5
+
+
+def leg_level(samples, decisions, widest=math.inf):
+    """Switching level on one leg of a staircase, +inf when it lies above the leg's samples and -inf
+    below them. A switch at the lowest or highest sample across a gap wider than widest counts as
+    beyond the leg."""
+    bound = leg_bound(decisions)
+    if bound is not None:
+        return bound
+    try:
+        level = measure.switching_level(samples, decisions)
+    except measure.MeasureError as error:
+        raise BlockError(f"staircase: {error}") from None
+    below = max(value for value in samples if value < level)
+    above = min(value for value in samples if value > level)
+    if above - below <= widest:
+        return level
+    if below == min(samples):
+        return -math.inf
+    if above == max(samples):
+        return math.inf
+    raise BlockError(f"the staircase left a gap of {1e3 * (above - below):.2f} mV at the switch")
+
+
+class TwoWayLevel(typing.NamedTuple):
+    rising: float
+    falling: float
+
+    @property
+    def level(self):
+        return 0.5 * (self.rising + self.falling)
+
+    @property
+    def hysteresis(self):
+        return self.rising - self.falling
+
+
+def staircase_legs(samples, decisions):
+    """A staircase record in time order split after its highest sample into the climb and the way
+    back down, each as (samples, decisions)."""
+    if len(samples) != len(decisions) or not samples:
+        raise BlockError("a staircase record needs one decision for each sample")
+    if not all(math.isfinite(value) for value in samples):
+        raise BlockError("a staircase sample is not a number")
+    top = max(range(len(samples)), key=samples.__getitem__)
+    if top < 2 or len(samples) - top < 3:
+        raise BlockError(f"the staircase does not climb and then fall: its highest sample is {top + 1} of {len(samples)}")
+    return (samples[:top + 1], decisions[:top + 1]), (samples[top + 1:], decisions[top + 1:])
+
+
+def two_way_level(samples, decisions, widest=math.inf):
+    """Switching levels of a slicer on the climb, where every decision before the switch follows a 0,
+    and on the way back down, where it follows a 1, from a staircase record in time order."""
+    climb, back = staircase_legs(samples, decisions)
+    found = TwoWayLevel(leg_level(*climb, widest), leg_level(*back, widest))
+    for name, level in zip(("climb", "way back down"), found):
+        if not math.isfinite(level):
+            raise BlockError(f"the staircase's {name} never switched between its samples")
+    return found
+
+
+def two_way_text(found):
+    """Each error slicer's levels by code, for the run folder."""
+    lines = []
+    for slicer, levels in found.items():
+        for code, two_way in sorted(levels.items()):
+            lines.append(f"{slicer} code {code}: rising {1e3 * two_way.rising:.3f} mV, falling "
+                         f"{1e3 * two_way.falling:.3f} mV, level {1e3 * two_way.level:.3f} mV, "
+                         f"hysteresis {1e3 * two_way.hysteresis:.3f} mV\n")
+    return "".join(lines)
 
 
 # Threshold codes of the error slicers' staircases beside code 0, about the trained levels' range,
 # and each staircase's levels about the level that the threshold table predicts. At ss_cold the level
 # at code 20 came out 15 to 28 mV above the table's and at code 60 over 60 mV above it, so each code
 # after the first is predicted from the slope that the slicer showed at the code before.
+ERROR_SLICERS = ("error_even", "error_odd")
 ERROR_CODES = (20, 60)
 ERROR_STEPS = tuple(level * 1e-3 for level in range(-6, 7))
 ERROR_TRIES = 6
 
 
 def error_switching(clocked, vdd, tables, zero_levels, gain, start, first_even):
-    """Summer level at which each error slicer switches, by slicer and threshold code. Code 0 comes
-    from the offsets' staircase; at each of ERROR_CODES both error slicers share a staircase, which
-    moves by its own span towards a slicer that it did not switch."""
-    slicers = ("error_even", "error_odd")
-    found = {slicer: {0: zero_levels[slicer]} for slicer in slicers}
-    slope = {slicer: 1.0 for slicer in slicers}
+    """Summer level at which each error slicer switches, by slicer and threshold code, as a
+    TwoWayLevel. Code 0 comes from the offsets' staircase where both of its legs switched there. At
+    each code both error slicers share a staircase that climbs and falls back. It moves by its own span
+    towards a slicer whose climb did not switch, by half as much after each turn back, and below the
+    climb's level when only the way back down did not switch."""
+    found = {slicer: {} for slicer in ERROR_SLICERS}
+    for slicer in ERROR_SLICERS:
+        if math.isfinite(zero_levels[slicer].rising) and math.isfinite(zero_levels[slicer].falling):
+            found[slicer][0] = zero_levels[slicer]
+    slope = {slicer: 1.0 for slicer in ERROR_SLICERS}
     span = ERROR_STEPS[-1] - ERROR_STEPS[0] + (ERROR_STEPS[1] - ERROR_STEPS[0])
-    for code in ERROR_CODES:
-        bits = {f"{prefix}_b{n}": [(0.0, (code >> n) & 1)] for prefix in ("thee", "theo") for n in range(7)}
-        clocked.codes(bits | {"thee_sign": [(0.0, 0)], "theo_sign": [(0.0, 0)]})
-        rise = {slicer: tables[slicer][THRESHOLD_RANGE + code] - tables[slicer][THRESHOLD_RANGE] for slicer in slicers}
-        centre = {slicer: found[slicer][0] + slope[slicer] * rise[slicer] for slicer in slicers}
+    for code in (0, *ERROR_CODES):
+        rise = {slicer: tables[slicer][THRESHOLD_RANGE + code] - tables[slicer][THRESHOLD_RANGE] for slicer in ERROR_SLICERS}
+        if code == 0:
+            centre = {slicer: zero_levels[slicer].rising for slicer in ERROR_SLICERS}
+        else:
+            centre = {slicer: found[slicer][0].level + slope[slicer] * rise[slicer] for slicer in ERROR_SLICERS}
+        if any(code not in found[slicer] for slicer in ERROR_SLICERS):
+            bits = {f"{prefix}_b{n}": [(0.0, (code >> n) & 1)] for prefix in ("thee", "theo") for n in range(7)}
+            clocked.codes(bits | {"thee_sign": [(0.0, 0)], "theo_sign": [(0.0, 0)]})
+        move = {slicer: span for slicer in ERROR_SLICERS}
+        last = {slicer: 0.0 for slicer in ERROR_SLICERS}
         for _ in range(ERROR_TRIES):
-            missing = [slicer for slicer in slicers if code not in found[slicer]]
+            missing = [slicer for slicer in ERROR_SLICERS if code not in found[slicer]]
             if not missing:
                 break
             middle = sum(centre[slicer] for slicer in missing) / len(missing)
-            levels = staircase_levels(clocked, vdd, [middle + step for step in ERROR_STEPS], gain, start, first_even, missing)
+            levels = staircase_levels(clocked, vdd, [middle + step for step in ERROR_STEPS], gain, start, first_even,
+                                      missing, both_ways=missing)
             for slicer in missing:
-                if math.isfinite(levels[slicer]):
-                    found[slicer][code] = levels[slicer]
+                rising, falling = levels[slicer]
+                if not math.isfinite(rising):
+                    # The summer's small-signal gain falls at the higher codes' levels, so a staircase
+                    # there covers less than its span and the next one can step over the level. Each
+                    # turn back halves the move.
+                    direction = math.copysign(1.0, rising)
+                    if direction == -last[slicer]:
+                        move[slicer] /= 2
+                    last[slicer] = direction
+                    centre[slicer] = middle + direction * move[slicer]
+                elif not math.isfinite(falling):
+                    centre[slicer] = rising + math.copysign(span / 4, falling)
                 else:
-                    centre[slicer] = middle + math.copysign(span, levels[slicer])
+                    found[slicer][code] = levels[slicer]
         clocked.codes({})
-        if any(code not in found[slicer] for slicer in slicers):
-            raise BlockError(f"an error slicer never switched at threshold code {code} within {ERROR_TRIES} staircases")
-        slope = {slicer: (found[slicer][code] - found[slicer][0]) / rise[slicer] for slicer in slicers}
+        if any(code not in found[slicer] for slicer in ERROR_SLICERS):
+            raise BlockError(f"an error slicer never switched both ways at threshold code {code} "
+                             f"within {ERROR_TRIES} staircases")
+        if code:
+            slope = {slicer: (found[slicer][code].level - found[slicer][0].level) / rise[slicer]
+                     for slicer in ERROR_SLICERS}
     return found
 
 

@@ -271,11 +271,74 @@ def test_steps_join_where_they_change_alike():
 
 
 # ERROR SLICERS
-class _StaircaseLane:
-    """Summer at the EMF level, each error slicer switching at its own level for the threshold code."""
+def _slicer_record(levels_mv, level_mv, hysteresis_mv):
+    """Decisions of a slicer whose threshold drops by the hysteresis after a 1."""
+    decisions, previous = [], False
+    for value in levels_mv:
+        previous = value > level_mv - hysteresis_mv * previous
+        decisions.append(previous)
+    return [1e-3 * value for value in levels_mv], decisions
 
-    def __init__(self, level):
-        self.level, self.code, self.changes, self.runs = level, 0, [(0.0, 0.0)], 0
+
+CLIMB_AND_BACK_MV = [*range(-6, 7), *range(5, -7, -1)]
+
+
+def test_two_way_level_gives_the_mean_and_the_hysteresis():
+    found = blocks.two_way_level(*_slicer_record(CLIMB_AND_BACK_MV, 2.3, 4.0))
+    assert found.rising == pytest.approx(2.5e-3, abs=1e-12)
+    assert found.falling == pytest.approx(-1.5e-3, abs=1e-12)
+    assert found.level == pytest.approx(0.5e-3, abs=1e-12)
+    assert found.hysteresis == pytest.approx(4e-3, abs=1e-12)
+    assert blocks.two_way_level(*_slicer_record(CLIMB_AND_BACK_MV, 2.3, 0.0)).hysteresis == pytest.approx(0.0, abs=1e-12)
+
+
+def test_two_way_level_outvotes_one_disturbed_decision():
+    samples, decisions = _slicer_record(CLIMB_AND_BACK_MV, 2.3, 4.0)
+    decisions[15] = not decisions[15]
+    assert blocks.two_way_level(samples, decisions).falling == pytest.approx(-1.5e-3, abs=1e-12)
+
+
+def test_two_way_level_with_swapped_directions_fails():
+    samples, decisions = _slicer_record(CLIMB_AND_BACK_MV[12:] + CLIMB_AND_BACK_MV[:12], 2.3, 4.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.two_way_level(samples, decisions)
+    samples, decisions = _slicer_record(CLIMB_AND_BACK_MV, 2.3, 4.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.two_way_level(samples, [not decided for decided in decisions])
+
+
+@pytest.mark.parametrize("level_mv, hysteresis_mv", [(9.0, 0.0), (-9.0, 0.0), (2.3, 9.0)])
+def test_two_way_level_of_a_staircase_that_never_switches_fails(level_mv, hysteresis_mv):
+    with pytest.raises(blocks.BlockError):
+        blocks.two_way_level(*_slicer_record(CLIMB_AND_BACK_MV, level_mv, hysteresis_mv))
+
+
+def test_a_switch_across_the_first_sample_on_its_way_from_rest_lies_beyond_the_leg():
+    samples, decisions = _slicer_record(CLIMB_AND_BACK_MV, -6.5, 0.0)
+    samples[0] = -180e-3
+    decisions[0] = False
+    assert blocks.leg_level(samples[:13], decisions[:13], 2.5e-3) == -math.inf
+    assert blocks.leg_level(samples[:13], decisions[:13]) == pytest.approx(-92.5e-3, abs=1e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.two_way_level(samples, decisions, 2.5e-3)
+    samples, decisions = _slicer_record(CLIMB_AND_BACK_MV, 2.3, 4.0)
+    assert blocks.two_way_level(samples, decisions, 2.5e-3).level == pytest.approx(0.5e-3, abs=1e-12)
+
+
+@pytest.mark.parametrize("garble", [lambda s, d: (s, d[:-1]), lambda s, d: ([], []),
+                                    lambda s, d: (s[:5] + [float("nan")] + s[6:], d)])
+def test_two_way_level_of_a_garbled_record_fails(garble):
+    with pytest.raises(blocks.BlockError):
+        blocks.two_way_level(*garble(*_slicer_record(CLIMB_AND_BACK_MV, 2.3, 4.0)))
+
+
+class _StaircaseLane:
+    """Summer at the EMF level, each error slicer switching at its own level for the threshold code,
+    and at that level less the hysteresis while it holds a 1."""
+
+    def __init__(self, level, hysteresis=0.0, compression=1.0):
+        self.level, self.hysteresis, self.code, self.changes, self.runs = level, hysteresis, 0, [(0.0, 0.0)], 0
+        self.compression = compression
 
     def emf(self, changes):
         self.changes = changes
@@ -286,38 +349,91 @@ class _StaircaseLane:
     def run(self, stop):
         self.runs += 1
         times = [n * 5e-12 for n in range(int(stop / 5e-12) + 1)]
-        summer = [max([level for time, level in self.changes if time <= t], default=0.0) if t > 0 else 0.0
-                  for t in times]
+        first = self.changes[1][1] if len(self.changes) > 1 else 0.0
+        summer = [([first + self.compression * (level - first) for time, level in self.changes[1:] if time <= t]
+                   or [0.0])[-1] for t in times]
         wave = {"time": times, "sum_even_p": [v / 2 for v in summer], "sum_even_n": [-v / 2 for v in summer]}
         wave["sum_odd_p"], wave["sum_odd_n"] = wave["sum_even_p"], wave["sum_even_n"]
         for slicer in ("error_even", "error_odd"):
-            delayed = [summer[max(0, n - 100)] for n in range(len(times))]
-            wave[slicer] = [1.8 if value > self.level(slicer, self.code) else 0.0 for value in delayed]
+            held, output = False, []
+            for n in range(len(times)):
+                held = summer[max(0, n - 100)] > self.level(slicer, self.code) - self.hysteresis * held
+                output.append(1.8 if held else 0.0)
+            wave[slicer] = output
         return wave
 
 
-def _error_levels(level):
-    lane = _StaircaseLane(level)
-    tables = {slicer: [0.0046 * code for code in range(-127, 128)] for slicer in ("error_even", "error_odd")}
-    zero = {"error_even": level("error_even", 0), "error_odd": level("error_odd", 0)}
+def _error_levels(level, hysteresis=0.0, zero=None, compression=1.0):
+    lane = _StaircaseLane(level, hysteresis, compression)
+    tables = {slicer: [0.0046 * code for code in range(-127, 128)] for slicer in blocks.ERROR_SLICERS}
+    if zero is None:
+        zero = {slicer: blocks.TwoWayLevel(level(slicer, 0), level(slicer, 0) - hysteresis)
+                for slicer in blocks.ERROR_SLICERS}
     first = 1e-9
     found = blocks.error_switching(lane, 1.8, tables, zero, 1.0, first + 1.5 * 625e-12, first)
     return found, lane.runs
 
 
+def _fitted(slicer, code):
+    return (0.001 if slicer == "error_even" else -0.002) + 0.0046 * code * 1.25
+
+
 def test_error_switching_finds_levels_away_from_the_table():
-    level = lambda slicer, code: (0.001 if slicer == "error_even" else -0.002) + 0.0046 * code * 1.25
-    found, runs = _error_levels(level)
-    for slicer in ("error_even", "error_odd"):
+    found, runs = _error_levels(_fitted)
+    for slicer in blocks.ERROR_SLICERS:
         assert sorted(found[slicer]) == [0, *blocks.ERROR_CODES]
-        for code, volts in found[slicer].items():
-            assert volts == pytest.approx(level(slicer, code), abs=1e-3)
+        for code, two_way in found[slicer].items():
+            assert two_way.level == pytest.approx(_fitted(slicer, code), abs=1e-3)
+            assert two_way.hysteresis == pytest.approx(0.0, abs=1e-3)
     assert runs == 4  # three at code 20, then one at code 60 from the slope at code 20
+
+
+def test_error_switching_takes_the_mean_of_both_ways():
+    found, _ = _error_levels(_fitted, hysteresis=3e-3)
+    for slicer in blocks.ERROR_SLICERS:
+        for code in blocks.ERROR_CODES:
+            assert found[slicer][code].rising == pytest.approx(_fitted(slicer, code), abs=0.51e-3)
+            assert found[slicer][code].level == pytest.approx(_fitted(slicer, code) - 1.5e-3, abs=0.51e-3)
+            assert found[slicer][code].hysteresis == pytest.approx(3e-3, abs=1.01e-3)
+
+
+def test_error_switching_at_code_0_climbs_again_when_the_way_down_never_switched():
+    level = lambda slicer, code: 0.0046 * code
+    zero = {slicer: blocks.TwoWayLevel(0.0, -math.inf) for slicer in blocks.ERROR_SLICERS}
+    found, runs = _error_levels(level, hysteresis=4e-3, zero=zero)
+    for slicer in blocks.ERROR_SLICERS:
+        assert found[slicer][0].rising == pytest.approx(0.0, abs=0.51e-3)
+        assert found[slicer][0].falling == pytest.approx(-4e-3, abs=0.51e-3)
+    assert runs == 3
+
+
+def test_error_switching_halves_its_move_when_the_staircases_step_over_the_level():
+    level = lambda slicer, code: 0.00475 * code
+    found, runs = _error_levels(level, compression=0.5)
+    for slicer in blocks.ERROR_SLICERS:
+        for code in blocks.ERROR_CODES:
+            assert found[slicer][code].level == pytest.approx(level(slicer, code), abs=0.26e-3)
+    assert runs == 4  # code 20 below, above and then halfway back, then code 60 from the slope
 
 
 def test_error_switching_with_a_swapped_threshold_pair_fails():
     with pytest.raises(blocks.BlockError):
         _error_levels(lambda slicer, code: -0.0046 * code if slicer == "error_odd" else 0.0046 * code)
+
+
+def test_a_staircase_both_ways_leaves_the_other_slicers_on_the_climb():
+    lane = _StaircaseLane(lambda slicer, code: 2.3e-3, 4e-3)
+    first = 1e-9
+    levels = blocks.staircase_levels(lane, 1.8, [step * 1e-3 for step in range(-6, 7)], 1.0, first + 1.5 * 625e-12,
+                                     first, blocks.ERROR_SLICERS, both_ways=("error_even",))
+    assert levels["error_even"].level == pytest.approx(0.5e-3, abs=1e-9)
+    assert levels["error_even"].hysteresis == pytest.approx(4e-3, abs=1e-9)
+    assert levels["error_odd"] == pytest.approx(2.5e-3, abs=1e-9)
+
+
+def test_two_way_text_holds_both_levels_and_their_difference():
+    text = blocks.two_way_text({"error_even": {0: blocks.TwoWayLevel(2.5e-3, -1.5e-3)}})
+    assert text == "error_even code 0: rising 2.500 mV, falling -1.500 mV, level 0.500 mV, hysteresis 4.000 mV\n"
 
 
 def test_held_state_leaves_the_dacs_and_the_sources_free():
