@@ -1226,9 +1226,11 @@ def leg_bound(decisions):
     return None
 
 
-# A switch is taken only between samples at most this many steps apart. The first sample of a
-# staircase can still be on its way from rest: at ss_hot the odd sample of a first level near 345 mV
-# read 166 mV, and a switch at the first step would have read 90 mV low.
+# A switch at the lowest or highest sample of a leg is taken only across a gap of at most this many
+# steps. The first sample of a staircase can still be on its way from rest: at ss_hot the odd sample
+# of a first level near 345 mV read 166 mV, and a switch at the first step would have read 90 mV low.
+# Inside a leg wider gaps stand, since the data slicers' own switch moves the summer by a few mV on
+# the offsets' staircase (3.2 mV at ss_cold).
 WIDEST_GAP = 2.5
 
 
@@ -1245,13 +1247,11 @@ def leg_level(samples, decisions, widest=math.inf):
         raise BlockError(f"staircase: {error}") from None
     below = max(value for value in samples if value < level)
     above = min(value for value in samples if value > level)
-    if above - below <= widest:
-        return level
-    if below == min(samples):
+    if above - below > widest and below == min(samples):
         return -math.inf
-    if above == max(samples):
+    if above - below > widest and above == max(samples):
         return math.inf
-    raise BlockError(f"the staircase left a gap of {1e3 * (above - below):.2f} mV at the switch")
+    return level
 
 
 class TwoWayLevel(typing.NamedTuple):

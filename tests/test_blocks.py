@@ -325,6 +325,12 @@ def test_a_switch_across_the_first_sample_on_its_way_from_rest_lies_beyond_the_l
     assert blocks.two_way_level(samples, decisions, 2.5e-3).level == pytest.approx(0.5e-3, abs=1e-12)
 
 
+def test_a_wide_gap_inside_a_leg_keeps_its_switch():
+    samples = [1e-3 * value for value in (-6, -5, -4, -3, -2, -1, 0.5, 3.5, 4, 5, 6)]
+    decisions = [False] * 7 + [True] * 4
+    assert blocks.leg_level(samples, decisions, 2.5e-3) == pytest.approx(2e-3, abs=1e-12)
+
+
 @pytest.mark.parametrize("garble", [lambda s, d: (s, d[:-1]), lambda s, d: ([], []),
                                     lambda s, d: (s[:5] + [float("nan")] + s[6:], d)])
 def test_two_way_level_of_a_garbled_record_fails(garble):
