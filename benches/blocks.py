@@ -1205,12 +1205,12 @@ def staircase_levels(clocked, vdd, steps, gain, start, first_even, slicers, both
         sampled = [t for t in measure.instants(first, period, stop - 0.5e-9) if t > start]
         samples = measure.sample(wave["time"], differential(wave, half), sampled)
         decisions = [value > vdd / 2 for value in measure.sample(wave["time"], wave[slicer], [t + 0.5e-9 for t in sampled])]
-        climb, back = staircase_legs(samples, decisions) if both_ways else ((samples, decisions), None)
+        climb, _ = staircase_legs(samples, decisions) if both_ways else ((samples, decisions), None)
         if slicer in both_ways:
-            widest = WIDEST_GAP * abs(steps[1] - steps[0])
-            rising = leg_level(*climb, widest)
-            # A climb that never switched leaves the way back down without meaning
-            levels[slicer] = TwoWayLevel(rising, leg_level(*back, widest) if math.isfinite(rising) else math.nan)
+            try:
+                levels[slicer] = two_way_level(samples, decisions, WIDEST_GAP * abs(steps[1] - steps[0]))
+            except BeyondStaircase as beyond:
+                levels[slicer] = beyond.found
         else:
             bound = leg_bound(climb[1])
             levels[slicer] = measure.switching_level(*climb) if bound is None else bound
@@ -1280,14 +1280,23 @@ def staircase_legs(samples, decisions):
     return (samples[:top + 1], decisions[:top + 1]), (samples[top + 1:], decisions[top + 1:])
 
 
+class BeyondStaircase(BlockError):
+    """A leg that never switched between its samples. found holds the infinite marker of each leg, and
+    NaN for the way back down after a climb that never switched, which leaves it without meaning."""
+
+    def __init__(self, found):
+        super().__init__(f"the staircase never switched between its samples: {found}")
+        self.found = found
+
+
 def two_way_level(samples, decisions, widest=math.inf):
     """Switching levels of a slicer on the climb, where every decision before the switch follows a 0,
     and on the way back down, where it follows a 1, from a staircase record in time order."""
     climb, back = staircase_legs(samples, decisions)
-    found = TwoWayLevel(leg_level(*climb, widest), leg_level(*back, widest))
-    for name, level in zip(("climb", "way back down"), found):
-        if not math.isfinite(level):
-            raise BlockError(f"the staircase's {name} never switched between its samples")
+    rising = leg_level(*climb, widest)
+    found = TwoWayLevel(rising, leg_level(*back, widest) if math.isfinite(rising) else math.nan)
+    if not all(math.isfinite(level) for level in found):
+        raise BeyondStaircase(found)
     return found
 
 

@@ -307,10 +307,14 @@ def test_two_way_level_with_swapped_directions_fails():
         blocks.two_way_level(samples, [not decided for decided in decisions])
 
 
-@pytest.mark.parametrize("level_mv, hysteresis_mv", [(9.0, 0.0), (-9.0, 0.0), (2.3, 9.0)])
-def test_two_way_level_of_a_staircase_that_never_switches_fails(level_mv, hysteresis_mv):
-    with pytest.raises(blocks.BlockError):
+@pytest.mark.parametrize("level_mv, hysteresis_mv, rising, falling", [(9.0, 0.0, math.inf, math.nan),
+                                                                     (-9.0, 0.0, -math.inf, math.nan),
+                                                                     (2.3, 9.0, 2.5e-3, -math.inf)])
+def test_two_way_level_of_a_staircase_that_never_switches_fails(level_mv, hysteresis_mv, rising, falling):
+    with pytest.raises(blocks.BlockError) as failed:
         blocks.two_way_level(*_slicer_record(CLIMB_AND_BACK_MV, level_mv, hysteresis_mv))
+    assert failed.value.found.rising == pytest.approx(rising, abs=1e-12)
+    assert failed.value.found.falling == pytest.approx(falling, nan_ok=True)
 
 
 def test_a_switch_across_the_first_sample_on_its_way_from_rest_lies_beyond_the_leg():
