@@ -1128,44 +1128,64 @@ def clocked_runs(session, folder, vdd, pins, front_zero, thresholds, settling_wa
     # OFFSETS
     first_even = edge_even + rough_path
     staircase_start = first_even + 1.5 * UI_PS * 1e-12 - frontend_delay * 1e-12
+    offset_runs = []
     with cpu_part(session, "clocked offsets"):
         levels = staircase_levels(clocked, vdd, [level * 1e-3 for level in range(-8, 9)], gain, staircase_start,
-                                  first_even, SLICER_SIDES, both_ways=ERROR_SLICERS)
-    climb = {slicer: levels[slicer].rising if slicer in ERROR_SLICERS else levels[slicer] for slicer in SLICER_SIDES}
-    if not all(math.isfinite(level) for level in climb.values()):
-        raise BlockError("a slicer never changed its decision over the offsets' staircase")
+                                  first_even, SLICER_SIDES, both_ways=ERROR_SLICERS, runs=offset_runs)
     tables = thresholds()
-    offsets = {slicer: tables[slicer][THRESHOLD_RANGE] - climb[slicer] for slicer in SLICER_SIDES}
-    figures["offsets"] = offsets
 
     # ERROR SLICERS' SWITCHING LEVELS
     # The slicer's threshold moves with its own previous decision, which is 0 all the way up a
     # climbing staircase. Each level is the mean of the climb and the way back down.
+    sources = {}
     with cpu_part(session, "clocked error slicers"):
-        two_way = error_switching(clocked, vdd, tables, levels, gain, staircase_start, first_even)
-    figures["error_switching"] = {slicer: {code: found.level for code, found in codes.items()}
-                                  for slicer, codes in two_way.items()}
-    (pathlib.Path(folder) / "error_switching.txt").write_text(two_way_text(two_way))
+        error_switching(clocked, vdd, tables, levels, gain, staircase_start, first_even, offset_runs[0], sources)
 
     # SAMPLING INSTANTS AND APERTURE ON THE SUMMER OUTPUTS
     # Each search ends with a step just early enough and one just too late; the summer crosses the
     # slicer's switching level at the mean of their two crossings. The balanced steps cross there at
     # the sampling instant, the unbalanced ones three eighths of the aperture earlier (even half) or
     # later (odd half), since they must outweigh their own start.
-    crossings = {}
-    for (series, half), (_, early, late) in flips.items():
-        if early is None or late is None:
-            raise BlockError(f"the {series} {half} search never bracketed the decision")
-        level = tables[f"data_{half}"][THRESHOLD_RANGE] - offsets[f"data_{half}"]
-        # Kickback and the first level's own change also cross the switching level, so the crossing
-        # is taken after half the frontend delay from the final step time.
-        after = flips[(series, half)][0] + 0.5 * frontend_delay * 1e-12
-        times = [crossing_after(wave["time"], differential(wave, half), level, after, half == "even")
-                 for wave in (early, late)]
-        crossings[(series, half)] = sum(times) / 2
-    instants = {}
+    # The staircases are read first a step's delay after the searches' step, then again at the
+    # instants that the crossings give, and the crossings follow the offsets read there. Read 19 ps
+    # from the instants (ss_cold), the error slicers' levels missed the summer's kickback dip at
+    # the instant, by up to 4.7 mV at code 60.
+    firsts = {"even": first_even, "odd": first_even + UI_PS * 1e-12}
+    for _ in range(STAIRCASE_READS):
+        levels = staircase_read(offset_runs[0], vdd, firsts)
+        climb = {slicer: levels[slicer].rising if slicer in ERROR_SLICERS else levels[slicer] for slicer in SLICER_SIDES}
+        if not all(math.isfinite(level) for level in climb.values()):
+            raise BlockError("a slicer never changed its decision over the offsets' staircase")
+        offsets = {slicer: tables[slicer][THRESHOLD_RANGE] - climb[slicer] for slicer in SLICER_SIDES}
+        crossings = {}
+        for (series, half), (_, early, late) in flips.items():
+            if early is None or late is None:
+                raise BlockError(f"the {series} {half} search never bracketed the decision")
+            level = tables[f"data_{half}"][THRESHOLD_RANGE] - offsets[f"data_{half}"]
+            # Kickback and the first level's own change also cross the switching level, so the crossing
+            # is taken after half the frontend delay from the final step time.
+            after = flips[(series, half)][0] + 0.5 * frontend_delay * 1e-12
+            times = [crossing_after(wave["time"], differential(wave, half), level, after, half == "even")
+                     for wave in (early, late)]
+            crossings[(series, half)] = sum(times) / 2
+        firsts = {half: crossings[("balanced", half)] for half in ("even", "odd")}
+    instants = firsts
+    levels = staircase_read(offset_runs[0], vdd, instants)
+    climb = {slicer: levels[slicer].rising if slicer in ERROR_SLICERS else levels[slicer] for slicer in SLICER_SIDES}
+    if not all(math.isfinite(level) for level in climb.values()):
+        raise BlockError("a slicer never changed its decision over the offsets' staircase")
+    figures["offsets"] = {slicer: tables[slicer][THRESHOLD_RANGE] - climb[slicer] for slicer in SLICER_SIDES}
+    two_way = {slicer: {code: staircase_read(run, vdd, instants)[slicer] for code, run in codes.items()}
+               for slicer, codes in sources.items()}
+    for slicer, codes in two_way.items():
+        for code, found in codes.items():
+            if not isinstance(found, TwoWayLevel) or not all(math.isfinite(level) for level in found):
+                raise BlockError(f"{slicer} at code {code} switched on both legs of its staircase at the searches' "
+                                 "step delay, but not at the sampling instant")
+    figures["error_switching"] = {slicer: {code: found.level for code, found in codes.items()}
+                                  for slicer, codes in two_way.items()}
+    (pathlib.Path(folder) / "error_switching.txt").write_text(two_way_text(two_way))
     for half, edge in (("even", edge_even), ("odd", edge_even + UI_PS * 1e-12)):
-        instants[half] = crossings[("balanced", half)]
         figures[f"clock_path_{half}_ps"] = 1e12 * (instants[half] - edge)
     (pathlib.Path(folder) / "searches.txt").write_text("".join(
         f"{series} {half} step {1e12 * flips[(series, half)][0]:.2f} ps, summer {1e12 * crossings[(series, half)]:.2f} ps\n"
@@ -1180,7 +1200,16 @@ def clocked_runs(session, folder, vdd, pins, front_zero, thresholds, settling_wa
     return figures
 
 
-def staircase_levels(clocked, vdd, steps, gain, start, first_even, slicers, both_ways=()):
+class Staircase(typing.NamedTuple):
+    wave: dict
+    start: float
+    stop: float
+    steps: tuple
+    slicers: tuple
+    both_ways: tuple
+
+
+def staircase_levels(clocked, vdd, steps, gain, start, first_even, slicers, both_ways=(), runs=None):
     """Switching level of each slicer at the summer, from a staircase of summer levels.
 
     The pads are AC-coupled, so the staircase is made of changes: from rest to the first level at the
@@ -1191,18 +1220,28 @@ def staircase_levels(clocked, vdd, steps, gain, start, first_even, slicers, both
 
     With slicers in both_ways the staircase climbs back down through the same levels, and those
     slicers get a TwoWayLevel, each leg with its own infinite marker. The other slicers take the
-    climb alone."""
+    climb alone. Each run is appended to runs, to be read again at other instants."""
     period = 2 * UI_PS * 1e-12
     sequence = list(steps) + (list(steps[-2::-1]) if both_ways else [])
     clocked.emf([(0.0, 0.0)] + [(start + i * period, level / gain) for i, level in enumerate(sequence)])
     stop = start + (len(sequence) + 1) * period
     wave = clocked.run(stop)
     clocked.emf([(0.0, 0.0)])
+    run = Staircase(wave, start, stop, tuple(steps), tuple(slicers), tuple(both_ways))
+    if runs is not None:
+        runs.append(run)
+    return staircase_read(run, vdd, {"even": first_even, "odd": first_even + UI_PS * 1e-12})
+
+
+def staircase_read(run, vdd, firsts):
+    """The levels of a staircase run with the summer of each half read at firsts[half] and every
+    clock period after it."""
+    period = 2 * UI_PS * 1e-12
+    wave, steps, both_ways = run.wave, run.steps, run.both_ways
     levels = {}
-    for slicer in slicers:
+    for slicer in run.slicers:
         half = slicer.split("_")[1]
-        first = first_even + (UI_PS * 1e-12 if half == "odd" else 0.0)
-        sampled = [t for t in measure.instants(first, period, stop - 0.5e-9) if t > start]
+        sampled = [t for t in measure.instants(firsts[half], period, run.stop - 0.5e-9) if t > run.start]
         samples = measure.sample(wave["time"], differential(wave, half), sampled)
         decisions = [value > vdd / 2 for value in measure.sample(wave["time"], wave[slicer], [t + 0.5e-9 for t in sampled])]
         climb, _ = staircase_legs(samples, decisions) if both_ways else ((samples, decisions), None)
@@ -1316,21 +1355,26 @@ def two_way_text(found):
 # at code 20 came out 15 to 28 mV above the table's and at code 60 over 60 mV above it, so each code
 # after the first is predicted from the slope that the slicer showed at the code before.
 ERROR_SLICERS = ("error_even", "error_odd")
+STAIRCASE_READS = 2
 ERROR_CODES = (20, 60)
 ERROR_STEPS = tuple(level * 1e-3 for level in range(-6, 7))
 ERROR_TRIES = 6
 
 
-def error_switching(clocked, vdd, tables, zero_levels, gain, start, first_even):
+def error_switching(clocked, vdd, tables, zero_levels, gain, start, first_even, zero_run=None, sources=None):
     """Summer level at which each error slicer switches, by slicer and threshold code, as a
     TwoWayLevel. Code 0 comes from the offsets' staircase where both of its legs switched there. At
     each code both error slicers share a staircase that climbs and falls back. It moves by its own span
     towards a slicer whose climb did not switch, by half as much after each turn back, and below the
-    climb's level when only the way back down did not switch."""
+    climb's level when only the way back down did not switch. sources, when given, gets the staircase
+    run of each level found, by slicer and code."""
     found = {slicer: {} for slicer in ERROR_SLICERS}
+    sources = {slicer: {} for slicer in ERROR_SLICERS} if sources is None else sources
     for slicer in ERROR_SLICERS:
+        sources.setdefault(slicer, {})
         if math.isfinite(zero_levels[slicer].rising) and math.isfinite(zero_levels[slicer].falling):
             found[slicer][0] = zero_levels[slicer]
+            sources[slicer][0] = zero_run
     slope = {slicer: 1.0 for slicer in ERROR_SLICERS}
     span = ERROR_STEPS[-1] - ERROR_STEPS[0] + (ERROR_STEPS[1] - ERROR_STEPS[0])
     for code in (0, *ERROR_CODES):
@@ -1349,8 +1393,9 @@ def error_switching(clocked, vdd, tables, zero_levels, gain, start, first_even):
             if not missing:
                 break
             middle = sum(centre[slicer] for slicer in missing) / len(missing)
+            runs = []
             levels = staircase_levels(clocked, vdd, [middle + step for step in ERROR_STEPS], gain, start, first_even,
-                                      missing, both_ways=missing)
+                                      missing, both_ways=missing, runs=runs)
             for slicer in missing:
                 rising, falling = levels[slicer]
                 if not math.isfinite(rising):
@@ -1366,6 +1411,7 @@ def error_switching(clocked, vdd, tables, zero_levels, gain, start, first_even):
                     centre[slicer] = rising + math.copysign(span / 4, falling)
                 else:
                     found[slicer][code] = levels[slicer]
+                    sources[slicer][code] = runs[0]
         clocked.codes({})
         if any(code not in found[slicer] for slicer in ERROR_SLICERS):
             raise BlockError(f"an error slicer never switched both ways at threshold code {code} "

@@ -202,7 +202,8 @@ parameter ``corner`` selects tt, ss_hot, ss_cold or ff_cold.
 AMI_Init trains the Verilated logic on PRBS7 through the impulse it is
 given and returns that impulse through the equaliser at the kept code, with
 the code, the taps (dfe_tap1 to dfe_tap3), the level and the sampling instant
-in its output parameters. AMI_GetWave runs the equaliser switched by the
+in its output parameters. A training that fails, or ends with a shut eye, is
+reported in its message and returned as ``trained 0``, never as trained. AMI_GetWave runs the equaliser switched by the
 logic's code, the DFE, the slicers and the logic on the unequalised pad
 waveform, and returns the summer output with clock times at the sampling
 instants less half a UI. The library's front end is the response from the

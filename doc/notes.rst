@@ -214,6 +214,21 @@ Slicers
   its threshold pair is not one. The model takes their levels from a
   staircase at codes 0, 20 and 60. With the table's levels the lane counted
   12 to 15 error bits against the summer at tt.
+- With levels from a climbing staircase the lane still counted 1 error bit at
+  ss_hot and ff_cold and 4 at ss_cold against the summer. A staircase that
+  also falls back (previous decisions 1) found the error slicers' own
+  hysteresis to be only -1.1 to +1.3 mV (4.2 mV once), and its mean left 7 at
+  ss_cold. The staircases read the summer a step's delay after the searches'
+  step, 19 ps (even) and 26.5 ps (odd) after the sampling instant at ss_cold,
+  which missed the kickback dip at the instant: 6 mV at code 20 and 22 mV at
+  code 60 on the even half. The staircases are now read again at the
+  instants that the searches give, and the offsets with them.
+- The first sample of a staircase can still be on its way from rest (318 mV
+  against the next 332 mV at ss_hot, code 60), and its midpoint read the
+  level 5 mV low. A switch at a leg's first or last sample across a gap of
+  more than 2.5 steps now counts as beyond the staircase. Near 340 mV the
+  summer compresses, so two staircases one span apart stepped over the level
+  in turn. Each turn back halves the move.
 
 Clock and deserialiser
 ----------------------

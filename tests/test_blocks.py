@@ -441,6 +441,19 @@ def test_a_staircase_both_ways_leaves_the_other_slicers_on_the_climb():
     assert levels["error_odd"] == pytest.approx(2.5e-3, abs=1e-9)
 
 
+def test_a_staircase_run_reads_again_at_the_same_instants_alike():
+    lane = _StaircaseLane(lambda slicer, code: 2.3e-3, 4e-3)
+    first = 1e-9
+    runs = []
+    levels = blocks.staircase_levels(lane, 1.8, [step * 1e-3 for step in range(-6, 7)], 1.0, first + 1.5 * 625e-12,
+                                     first, blocks.ERROR_SLICERS, both_ways=("error_even",), runs=runs)
+    assert len(runs) == 1
+    again = blocks.staircase_read(runs[0], 1.8, {"even": first, "odd": first + 625e-12})
+    assert again["error_even"] == levels["error_even"] and again["error_odd"] == levels["error_odd"]
+    with pytest.raises(KeyError):
+        blocks.staircase_read(runs[0], 1.8, {"even": first})
+
+
 def test_two_way_text_holds_both_levels_and_their_difference():
     text = blocks.two_way_text({"error_even": {0: blocks.TwoWayLevel(2.5e-3, -1.5e-3)}})
     assert text == "error_even code 0: rising 2.500 mV, falling -1.500 mV, level 0.500 mV, hysteresis 4.000 mV\n"
