@@ -417,13 +417,17 @@ layout, the DACs' matching and the supply) are not built yet and stand in
        lane never saved the error words.
      - Hides a class of faults (a swapped threshold pair).
      - Each error slicer's switching level is found through the slicer by a
-       staircase at codes 0, 20 and 60. They switch 9 to 20% above the
-       DAC's table. The model interpolates them, and the lane saves
-       ``error0..7``.
+       staircase that climbs and falls back at codes 0, 20 and 60, read at
+       the sampling instants that the searches give. They switch 9 to 20%
+       above the DAC's table. The model interpolates them, and the lane
+       saves ``error0..7``.
      - The project row ``error_word_mismatches``: error bits against the
        sign of the summer less the measured level, where the two differ by
-       more than 5 mV, zero at every corner. Tests of the count (a flipped
-       bit, a sample within 5 mV, swapped halves and levels, a slip).
+       more than 5 mV. Zero at tt, ss_hot and ff_cold, and 3 at ss_cold,
+       which stands in ``signoff/pending`` with its four attempts (design
+       notes, Slicers). Tests of the count (a flipped bit, a sample within
+       5 mV, swapped halves and levels, a slip), and of the staircase's two
+       legs.
    * - V24
      - ``slicer_offset`` set the previous decision with pull-downs, so its
        previous-decision shift was mostly the summer's tap-2 imbalance, and
