@@ -307,7 +307,12 @@ stage. A word is stuck in any of three cases:
 
 - All its data decisions are 1.
 - None of its data-1 samples has the error slicer below the level, which
-  includes a word of all 0.
+  includes a word of all 0. This case counts only while the level's last
+  move was not up, because a level still climbing to the eye looks the same:
+  at majority_words 255 a level step takes 261 word clocks, and a code whose
+  level was carried in below its eye shut it after 64 words and was not
+  eligible. A summer held above the level still shuts the eye once the level
+  has climbed to full scale.
 - Every one of its 16 decisions follows the taps, that is, takes the sign
   that the three taps alone put on the summer from the three decisions
   before it. A decision whose history makes the taps cancel follows neither

@@ -68,7 +68,8 @@ module lms #(
   logic signed [6:0] tap2_word;
   logic signed [6:0] tap3_word;
   logic [4:0]        ones_word;
-  logic              stuck_word;   // no data 0, no data 1 below the level, or all follow the taps
+  logic              stuck_word;   // no data 0, or all follow the taps
+  logic              stuck_below;  // no data 1 below the level
   logic              vote_valid;
 
   logic [4:0] ones_now;
@@ -125,6 +126,7 @@ module lms #(
       tap3_word  <= '0;
       ones_word  <= '0;
       stuck_word <= 1'b0;
+      stuck_below <= 1'b0;
       vote_valid <= 1'b0;
     end else begin
       level_word <= word_vote(level_agree, ones_now);
@@ -132,7 +134,8 @@ module lms #(
       tap2_word  <= word_vote(tap2_agree, ones_now);
       tap3_word  <= word_vote(tap3_agree, ones_now);
       ones_word  <= ones_now;
-      stuck_word <= word_data == '1 || (word_data & ~word_error) == '0 || follows_taps == '1;
+      stuck_word <= word_data == '1 || follows_taps == '1;
+      stuck_below <= (word_data & ~word_error) == '0;
       vote_valid <= word_valid;
     end
   end
@@ -143,6 +146,7 @@ module lms #(
   logic signed [12:0] tap2_vote;
   logic signed [12:0] tap3_vote;
   logic [7:0]         window;
+  logic              level_rose;   // the level's last move was up
   logic [3:0]         settle;
 
   logic signed [12:0] level_sum;
@@ -192,6 +196,7 @@ module lms #(
       window     <= '0;
       settle     <= '0;
       ones_count <= '0;
+      level_rose <= 1'b0;
     end else if (load || start) begin
       if (load) begin
         level <= load_level;
@@ -206,6 +211,7 @@ module lms #(
       window     <= '0;
       settle     <= SETTLE;
       ones_count <= '0;
+      level_rose <= 1'b0;
     end else if (run && vote_valid) begin
       if (settle != 4'd0) begin
         settle <= settle - 4'd1;
@@ -213,6 +219,7 @@ module lms #(
         ones_count <= ones_sum[16] ? 16'hffff : ones_sum[15:0];
         if (window_end) begin
           level      <= level_next;
+          level_rose <= level_next > level;
           if (!level_only) begin
             tap1 <= tap1_next;
             tap2 <= tap2_next;
@@ -239,14 +246,18 @@ module lms #(
   // A word is stuck when every decision is 1, when no data-1 sample falls
   // below the level, which includes every decision 0, or when every decision
   // follows the taps. A run of stuck words is counted on every word whatever
-  // run is, so a frozen lane is watched too.
+  // run is, so a frozen lane is watched too. No data-1 sample below the level
+  // is also how a level still climbing to the eye looks, which takes
+  // majority_words + 6 words a step, so it counts only while the level's last
+  // move was not up. A summer stuck above the level then shuts the eye once
+  // the level has reached full scale.
   logic [SHUT_BITS-1:0] stuck_run;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) stuck_run <= '0;
     else if (load || start) stuck_run <= '0;
     else if (vote_valid) begin
-      if (!stuck_word) stuck_run <= '0;
+      if (!(stuck_word || (stuck_below && !level_rose))) stuck_run <= '0;
       else if (!shut) stuck_run <= stuck_run + 1'b1;
     end
   end
