@@ -610,8 +610,9 @@ def tap_table(plus, minus, span):
     """Half the summer output's difference between decision +1 and -1 at each code, from (codes, outputs)
     of each decision; codes between the measured ones are interpolated.
 
-    A positive code pulls the summer down for decision +1, so a table that rises with the code has its
-    decisions swapped."""
+    A positive code pulls the summer down for decision +1, so the table falls with the code. One that
+    rises is kept as measured: a DAC steered the wrong way is the circuit's, and the model's eye shows
+    it."""
     (codes, high), (other, low) = plus, minus
     if sorted(codes) != sorted(other) or len(high) != len(codes) or len(low) != len(other):
         raise BlockError("the two decisions' tap sweeps hold different codes")
@@ -623,8 +624,6 @@ def tap_table(plus, minus, span):
         table = measure.interpolated_table(codes, values, span)
     except measure.MeasureError as error:
         raise BlockError(f"tap table: {error}") from None
-    if not table[0] > table[-1]:
-        raise BlockError("the tap table rises with the code, so its decisions are swapped")
     return table
 
 

@@ -718,9 +718,14 @@ def main():
     for name, value in model.items():
         print(f"{prefix}{name} = {value:.6g}")
     sys.stdout.flush()
+    # On the model bench a failed training is a result: trained = 0 is printed, the figures that depend
+    # on it are not, and their rows fail. The lane bench cannot go on to the transistors.
     failures = training_failures(model, settings)
+    if failures and args.model:
+        print("; ".join(failures) + ", so the figures that depend on the training are left out", file=sys.stderr)
+        return
     if failures:
-        raise SystemExit("; ".join(failures) + ("" if args.model else ", so the transistor lane is not run"))
+        raise SystemExit("; ".join(failures) + ", so the transistor lane is not run")
     if args.model:
         return
 

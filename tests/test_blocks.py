@@ -167,11 +167,10 @@ def test_tap_table_interpolates_between_measured_codes():
     assert blocks.tap_table(plus, minus, 4)[1:4] == pytest.approx([0.03, 0.02, 0.01])
 
 
-def test_tap_table_with_swapped_decisions_fails():
+def test_tap_table_with_swapped_decisions_rises_with_the_code():
     plus = _tap_rows([0.021, 0.011, 0.002, -0.008, -0.018])
     minus = _tap_rows([-0.019, -0.009, 0.0, 0.010, 0.020])
-    with pytest.raises(blocks.BlockError):
-        blocks.tap_table(minus, plus, 2)
+    assert blocks.tap_table(minus, plus, 2) == pytest.approx([-0.020, -0.010, -0.001, 0.009, 0.019])
 
 
 @pytest.mark.parametrize("minus", [([-2, -1, 0, 1], [0.0] * 4), ([-2, -1, 0, 1, 2], [0.0, 0.0, float("nan"), 0.0, 0.0]),

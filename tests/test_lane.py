@@ -158,6 +158,19 @@ def test_the_lane_prints_what_it_has_and_stops_before_the_transistors(tmp_path, 
     assert not (run / "lane.sp").exists()
 
 
+def test_the_model_bench_prints_a_failed_training_as_a_result(tmp_path):
+    earlier, run = tmp_path / "earlier", tmp_path / "run"
+    _model_run(earlier, "trained = 0\ncode_0_level = 21\n")
+    run.mkdir()
+    _parameter_file(earlier)
+    environment = dict(os.environ, SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="cells.spice", SIGNOFF_DIR=str(run))
+    done = subprocess.run([sys.executable, str(lane.ROOT / "benches/lane.py"), "--model", "--from-run", str(earlier)],
+                          capture_output=True, text=True, env=environment, timeout=60)
+    assert done.returncode == 0
+    assert "\ntrained = 0\n" in "\n" + done.stdout and "eye_even_mv" not in done.stdout
+    assert "left out" in done.stderr
+
+
 def test_the_lane_refuses_a_parameter_file_without_error_switching_levels(tmp_path):
     earlier, run = tmp_path / "earlier", tmp_path / "run"
     _model_run(earlier, TRAINED_LOG)
