@@ -127,7 +127,7 @@ Results
 
 "From" names the source of each figure. The figures are the worst over the
 runs at each corner of ``signoff run signoff/lane.toml`` in CI on commit
-73c438a, with the slicer offset the worst of 30 fixed-seed mismatch samples.
+e820d4b, with the slicer offset the worst of 30 fixed-seed mismatch samples.
 An empty cell is a corner that the row does not name. The flow rows come from
 the bench ``flow`` in the same run, reported under Logic implementation.
 
@@ -250,14 +250,13 @@ Logic implementation
 The training logic goes through the kit's stock OpenROAD flow on sky130hd
 (``make flow`` and the bench ``flow``), with slow (ss_100C_1v60)
 and fast (ff_n40C_1v95) Liberty, clk100 generated from clk200 with the divider
-delay as source latency, and a 5% derate. In CI on commit 693f24a it gave
-6,923 cells in 72,444 µm², 0.45 ns of setup slack and 0.08 ns of hold slack
+delay as source latency, and a 5% derate. In CI on commit e820d4b it gave
+7,445 cells in 77,985 µm², 0.39 ns of setup slack and 0.12 ns of hold slack
 over both corners, and no detailed-router violation. The word-clock loops of
 the LMS, the slicer calibration, the sequencer and the PRBS checker each
 carry a register stage, and the register read is a one-hot AND-OR. The flow
-took 9.9 minutes of wall time and 28.8 CPU minutes in CI. Detailed routing
-takes about 20 of those and runs on every core; the steps before it run on
-two.
+took 7.2 minutes of wall time and 20.6 CPU minutes in CI. Detailed routing
+runs on every core and the steps before it on two.
 
 Figures
 -------
@@ -285,15 +284,21 @@ Figures
 Not met and not run
 -------------------
 
-- CI on commit 693f24a took 24.3 minutes of wall time on 8 cores, within
-  its 30 minutes, and 154.6 CPU minutes, over its 150. The block runs of the
-  model and lane benches (about 6.5 and 5 CPU minutes a corner, nine times
-  with the planted model fault), the flow's detailed routing (20 CPU
-  minutes) and the 120 slicer offset samples hold most of it. CI on
-  commit 3c3ced6, with the same rows, took 12.9 minutes and 81.9 CPU
-  minutes on a less loaded machine.
+- The row error_word_mismatches reads 3 error bits at ss_cold (0 at the other
+  corners), so the lane's configuration ends in SIGNOFF OPEN. The three even
+  bits have the summer 6 to 10 mV below the error slicer's measured level at
+  the sampling instant and still read 1. Each lies at a dip of the summer
+  that the slicer's window reads higher. The row stands in
+  ``signoff/pending`` with its four attempts.
+- CI on commit e820d4b took 26.0 minutes of wall time on 8 cores and 137.8
+  CPU minutes, within its 30 minutes and 150 CPU minutes. The machine's load
+  moves both, by up to a factor of two between runs of the same rows.
+- The AMI kit for other platforms, the equaliser's antenna, current density
+  and mirroring, the tap DAC's matching, headroom over the transient, the
+  gain code's spacing and the supply and package are not built yet (design
+  review V9 to V21 and V26, in ``signoff/pending``).
 - The lane ran once at an EMF of 1.6 Vppd, at tt only (0 errors in 127 bits,
-  eyes 544 / 581 mV).
+  eyes 544 / 581 mV), before the changes of this datasheet.
 - The peaking rows were not run at ss_cold on the extracted equaliser; they
   are judged at tt.
 - Only the equaliser is drawn. Every other block is simulated on its

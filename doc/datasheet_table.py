@@ -73,7 +73,7 @@ def source(row):
         return "IBIS and transistors"
     if figure.startswith("ami_"):
         return "AMI and transistors"
-    if figure.startswith(("model_eye", "sampling_offset")):
+    if figure.startswith(("model_eye", "sampling_offset", "latency_difference")):
         return "model and transistors"
     return "transistors"
 

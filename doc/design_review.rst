@@ -86,12 +86,13 @@ will bring that test.
      - Degrades CI time.
      - The model bench prints its own eye at every corner.
      - ``model_eye_even`` and ``model_eye_odd`` on the model bench at every
-       corner. The planted tap DAC fault moves ``model_eye_even_tt``, the
-       same eye at tt alone, so it reruns one model bench. The eye is taken
-       with the sent bits fed to the taps, so a DFE that feeds itself reads
-       shut: under the fault it is -358 mV at tt (CI of 693f24a). A failed
-       training prints its figures, and ``model_trained`` holds the training
-       itself at every corner. CI prints the wall and CPU time of each part.
+       corner. The planted tap DAC fault moves ``model_trained_tt``, the
+       training at tt alone, so it reruns one model bench. Under the fault
+       the DFE feeds itself, the logic reports a shut eye and the training
+       fails, so the model prints ``trained = 0`` and leaves its eyes out
+       (until 693f24a the fault moved the eye at tt, which read -358 mV).
+       ``model_trained`` holds the training at every corner. CI prints the
+       wall and CPU time of each part.
    * - R9
      - The 100 nF coupling has a 10 µs time constant, so a transmitter that
        starts on its first bit shifts the pad by about 190 mV for the whole
@@ -373,17 +374,23 @@ layout, the DACs' matching and the supply) are not built yet and stand in
        every decision 0 and the DFE holding the summer down, and reported a
        trained lane. No sensitivity was stated.
      - Misleads. Blocks use at small swings.
-     - A word whose decisions are all 1, or whose data-1 samples never put
-       the error slicer below the level, is stuck, and 64 stuck words shut
-       the eye: the code is not eligible, and in readaption or tracking
-       ``shut_eye`` (bit 11) is set and the logic waits and starts again.
+     - A word whose decisions are all 1, whose data-1 samples never put
+       the error slicer below the level (while the level is not climbing),
+       or whose 16 decisions all follow the sign that the taps alone give,
+       is stuck, and 64 stuck words shut the eye: the code is not eligible,
+       and in readaption or tracking ``shut_eye`` (bit 11) is set and the
+       logic waits and starts again. Code 0 of a sweep starts its level at
+       ``min_level`` instead of 32, which kept a false lock at code 0 and
+       made training fail at some swings between 200 and 340 mVppd.
        The model prints ``sensitivity_mvppd``, the least EMF from which
        every swing up to the nominal trains and is estimated error-free at
        1e-12 with 1 mV rms noise and 2 ps rms jitter, and AMI_Init reports
        an untrained lane in its message and returns ``trained 0``.
      - The project row ``sensitivity`` (at most 400 mVppd) at every corner.
-       Logic bench case ``shut_eye`` at a tenth and a fifth of the swing,
-       and a swing dropped in tracking. A pyibis-ami test of AMI_Init on a
+       Logic bench cases ``shut_eye`` (a tenth of the swing shuts, a fifth
+       trains with its eye open, a swing dropped to a tenth in tracking
+       leaves it) and ``swing_range`` (every swing from 200 to 800 mVppd in
+       20 mVppd steps trains). A pyibis-ami test of AMI_Init on a
        tiny impulse.
    * - V8
      - The model took a NaN noise or jitter, read a file named as a pulse
@@ -394,8 +401,8 @@ layout, the DACs' matching and the supply) are not built yet and stand in
        refuses a response that returns to zero, and a record must reach
        5 UI past its peak and end below a tenth of it. A training that
        fails prints ``trained = 0`` and leaves out every figure that
-       depends on it, and the lane script then stops before the transistor
-       run.
+       depends on it, so every row on those figures fails. The lane bench
+       then stops before the transistor run.
      - C++ and pytest tests for each bad input, for a failed training in
        the model and in ``benches/lane.py``, and for the 18 dB run that
        gives no rate when its training fails.

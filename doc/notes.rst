@@ -298,6 +298,27 @@ Training logic and model
 - A legal ``majority_words`` of 255 never reached tracking, since the signal
   check ended before the level could climb. The check now follows the
   majority length.
+- Training at tt failed at 200 to 240, 300 and 340 mVppd of EMF and held at
+  260, 280, 320 and 360, so a bisection for the sensitivity landed anywhere
+  from 232 to 358 mVppd. Code 0 of each sweep started its level at 32,
+  far above its main cursor below about 350 mVppd, so every data-1 sample
+  fell below it, the taps walked negative as the level fell, and the false
+  lock was kept for its large level. Code 0 now starts at ``min_level``,
+  where its signal check leaves it, and every swing from 200 to 800 mVppd
+  trains. The model still finds the sensitivity by steps down from the
+  nominal EMF, then bisection.
+- The first shut-eye watch missed a DFE that sustains its own pattern after
+  the swing falls in TRACK (taps near 18, -23 and 6): no word was all 1 and
+  data-1 samples still fell below the level. Every decision there follows
+  the sign that the taps alone give from the three before it, which in
+  healthy tracking holds for about half the bits, so a word of 16 such
+  decisions is now stuck too. A ratio of the taps' sum to the level could
+  not tell the two apart, since code 0 at the nominal swing trains with the
+  same ratio.
+- At ``majority_words`` 255 code 4 came out ineligible, because its level,
+  carried in from code 3 below its eye, climbs one step in 261 word clocks
+  and no data-1 sample fell below it for 64 words. That case now counts only
+  while the level's last move was not up.
 - The model's statistical eye at tt is 207 / 219 mV against a PRBS7 eye of
   294 / 303 mV on the same 64 ns records, and the 18 dB stretch estimate
   moved from -1770 (one PRBS7 period, 9 ns records) to -592.
@@ -616,9 +637,14 @@ CI time
   cores, against 30 minutes and 150 CPU minutes. The planted tap DAC fault
   reran the model bench at all four corners after every other run had
   ended, and the flow ran on two threads as the 137th of 158 runs, so it
-  started 13 minutes in and ended last. The planted fault now names
-  ``model_eye_even_tt``, a copy of the model eye row at tt alone, and reruns
-  one model bench.
+  started 13 minutes in and ended last. The planted fault now names a
+  model row at tt alone and reruns one model bench. It was the model eye at
+  tt until the logic learnt to report a shut eye: under the fault the
+  training now fails, the model leaves its eyes out, and the fault names
+  ``model_trained_tt``. The tap tables first refused a table that rises with
+  the code, which stopped the block runs under the fault with no figure at
+  all. A DAC steered the wrong way is a fault of the circuit, not of the
+  measurement, so the table is now kept as measured.
 - The lane bench stepped the front end at all sixteen codes, although its
   searches use code 0 alone and the other codes feed only the model's 18 dB
   estimate. It now steps code 0 alone, and the model reads a parameter file
@@ -662,6 +688,14 @@ CI time
 - CI on 3c3ced6 gave the same rows in 12.9 minutes and 81.9 CPU minutes.
   The lane ran at 0.39 to 0.44 CPU s a bit there against 1.12 to 1.27 on
   693f24a, so the machine's own load about halves or doubles CI's CPU time.
+- The 64 ns records, the warm clock run, the error slicers' staircases and
+  the sensitivity search roughly doubled the block runs (204 to 432 CPU s at
+  tt). The runs at rest at a 500 ps ceiling took back about 35 s a set. CI
+  on e820d4b took 26.0 minutes and 137.8 CPU minutes (the lane's signoff run
+  1490 s and 135.7 CPU minutes, the flow 7.2 minutes and 20.6 CPU minutes,
+  the faults 224 s), within both limits, and CI on 860f7de 23.8 minutes and
+  142.8 CPU minutes. The model bench at ff_cold ran last among the rows and
+  set the wall time.
 
 Crossed corners
 ---------------

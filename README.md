@@ -2,7 +2,7 @@
 
 paceq is a 1.6 Gb/s NRZ receive lane for the host-side electrical input of an optical module's retimer, on SKY130 at 1.8 V. A partial analog equaliser (a second-order bandpass beside a unity feedforward path, 4-bit gain) holds the first precursor down and removes most of the postcursor, and a 3-tap half-rate DFE removes the rest. StrongARM data and error slicers with trim DACs feed a 2:8 deserialiser that makes its own divided clocks. SystemVerilog logic calibrates the slicers, sweeps the equaliser code and adapts the taps and the error level by sign-sign LMS. A bit-by-bit C++17 link model runs that logic, Verilated, on parameters measured from transistor block runs at each corner, and the transistor lane then runs with the codes that the logic found and the sampling phase that the model found. The half-rate clocks come from the bench until an on-chip CDR replaces them.
 
-Every block of the data path is a hand-written transistor subcircuit in `cells/`, one block a file, on the kit's devices. The lane holds 973 MOS devices. The equaliser is drawn (`layout/equaliser.py`), and every lane row simulates its extracted netlist. The product also carries an IBIS file (`ibis/paceq_rx.ibs`) and an AMI library built from the link model's core (`libpaceq_rx.so` with `ibis/paceq_rx.ami`). The logic goes through the kit's stock OpenROAD flow (`make flow`, and the sign-off bench `flow`) and meets setup and hold at its slow and fast corners; `doc/datasheet.rst` is the datasheet.
+Every block of the data path is a hand-written transistor subcircuit in `cells/`, one block a file, on the kit's devices. The lane holds 981 MOS devices. The equaliser is drawn (`layout/equaliser.py`), and every lane row simulates its extracted netlist. The product also carries an IBIS file (`ibis/paceq_rx.ibs`) and an AMI library built from the link model's core (`libpaceq_rx.so` with `ibis/paceq_rx.ami`). The logic goes through the kit's stock OpenROAD flow (`make flow`, and the sign-off bench `flow`) and meets setup and hold at its slow and fast corners; `doc/datasheet.rst` is the datasheet.
 
 ## Block diagram
 
@@ -18,48 +18,54 @@ Tap 1 of each summer is the other half's slicer latch, tap 2 its own half's, and
 
 ## Results
 
-Transistor figures are from ngspice runs with the equaliser extracted from its layout (capacitance only) and every other block on its schematic, with junction areas and estimated wire loads. Model figures come from the link model on parameters from the same block runs at the same corner. The lane runs send 180 bits (16 preamble, 127 compared, 37 for the pipeline). A short run proves no low error rate, and ngspice's devices are silent in transient.
+Transistor figures are from ngspice runs with the equaliser extracted from its layout (capacitance only) and every other block on its schematic, with junction areas and estimated wire loads. Model figures come from the link model on parameters from the same block runs at the same corner. Every eye, margin and rate of the model is statistical over random data, from the whole 64 ns pulse records, with 1 mV rms noise and 2 ps rms jitter. The lane runs send 180 bits (16 preamble, 127 compared, 37 for the pipeline), the first 32 ns after the bench clock starts. A short run proves no low error rate, and ngspice's devices are silent in transient.
 
-Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a fresh clone of commit 693f24a (the commits after it change documents, the pending list, a comment in `flow/run.sh`, and where the block runs write one deck copy), every bench at the corners its row names. Every row's figure in that run but the flow's slack equals the CI of 73c438a (to the datasheet table's digits), before the changes that cut CI's time. "bench C" is a design run `signoff sim signoff/lane.toml BENCH --corner C` on the same cells, for corners that CI does not run.
+Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a fresh clone of commit e820d4b, every bench at the corners its row names (the commits after it change documents and the datasheet generator's source column). "bench C" is a design run `signoff sim signoff/lane.toml BENCH --corner C` on the same cells, for corners that CI does not run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source and run |
 |---|---|---|---|---|---|---|
 | PRBS7 errors in 127 compared bits | 0 | 0 | 0 | 0 | 0 | transistors, CI |
-| Summer eye even / odd at the sampling instant (mV) | at least 50 at ss_hot and ss_cold | 285 / 301 | 343 / 334 | 425 / 478 | 243 / 247 | transistors, CI (lane bench) |
+| Summer eye even / odd at the sampling instant (mV) | at least 50 at ss_hot and ss_cold | 283 / 303 | 322 / 355 | 413 / 439 | 246 / 253 | transistors, CI (lane bench) |
 | Training reaches tracking in the model | yes (project) | yes | yes | yes | yes | model with the RTL, CI |
-| Model eye, both summers, taps fed the sent bits (mV) | at least 50 (project) | 317 | 333 | 458 | 272 | model, CI |
-| Model eye against the transistor eye (%) | at most 20 | 11.3 | 10.3 | 7.8 | 13.9 | model and transistors, CI |
-| AMI eye height against the transistor eye (%) | at most 20 at tt, ss_hot, ss_cold | 13.4 | 13.7 | 8.4 | | AMI library with its shipped data and transistors, CI |
-| AMI eye width against the transistor eye (%) | at most 20 at tt, ss_hot, ss_cold | 5.0 | 5.9 | 8.2 | | AMI library with its shipped data and transistors, CI |
-| Model instant from the transistor eye centre (UI) | at most 0.1 (project) | 0.041 | 0.027 | 0.025 | 0.037 | model and transistors, CI |
+| Model eye even / odd, statistical at 1e-12 (mV) | at least 50 (project) | 207 / 219 | 234 / 234 | 325 / 331 | 177 / 175 | model estimate, 1 mV rms noise, 2 ps rms jitter, CI |
+| Model PRBS7 eye even / odd of the compared bits (mV) | | 293 / 302 | 325 / 321 | 426 / 428 | 263 / 261 | model, CI |
+| Model PRBS7 eye against the transistor eye (%) | at most 20 | 3.2 | 9.6 | 3.2 | 6.9 | model and transistors, CI |
+| AMI eye height against the transistor eye (%) | at most 20 at tt, ss_hot, ss_cold | 12.2 | 12.1 | 12.7 | 11.8 | AMI library with its shipped data and transistors, CI |
+| AMI eye width against the transistor eye (%) | at most 20 at tt, ss_hot, ss_cold | 7.0 | 8.5 | 6.3 | 8.5 | AMI library with its shipped data and transistors, CI |
+| Model instant from the transistor eye centre (UI) | at most 0.1 (project) | 0.068 | 0.033 | 0.024 | 0.042 | model and transistors, CI |
 | Latency, pad to 16-bit word (word clocks) | at most 5 | 1.87 | 1.89 | 1.88 | 1.86 | model with the RTL, CI |
-| Energy (pJ/bit) | at most 30 at tt | 9.63 | 8.69 | 8.50 | 10.74 | transistors, CI (lane bench) |
+| Lane latency against the model's (bits) | 0 (project) | 0 | 0 | 0 | 0 | model and transistors, CI |
+| Error bits against the summer and each error slicer's measured level | 0 (project) | 0 | 0 | **3 (pending)** | 0 | transistors, CI |
+| Sensitivity, least EMF through the 14 dB channel (mVppd) | at most 400 (project) | 131 | 122 | 100 | 154 | model estimate, 1 mV rms noise, 2 ps rms jitter, CI |
+| Energy (pJ/bit) | at most 30 at tt | 9.69 | 8.70 | 8.57 | 10.81 | transistors, CI (lane bench) |
 | Peaking at 800 MHz, code 15 (dB) | at least 7 at tt | 8.63 | 8.32 | | 8.29 | extracted equaliser, CI at tt (both configurations), bench C |
 | Peaking at 800 MHz, code 0 (dB) | at most 1 at tt | 0.27 | 0.65 | | 0.04 | extracted equaliser, CI at tt, bench C |
 | SDD11, 10 to 800 MHz (dB) | at most -12 | -18.4 | -15.7 | -16.4 | -18.9 | transistors, CI |
-| Slicer offset after trim, worst of 30 samples (mV) | at most 12 | 8.75 | 9.25 | 10.0 | 8.25 | transistors, CI (mean over a previous decision of 0 and of 1) |
-| Tap-one loop (ps) | at most 625 at ss_hot and ss_cold | | 337 | 359 | | transistors, CI |
-| Taps 2 and 3 settled at the sample (%) | at least 90 at ss_hot and ss_cold (project) | | 99.8 / 99.9 | 100.0 / 100.5 | | transistors, CI |
-| Tap 1 at full scale against the postcursor (mV) | at least 60 at ss_hot, ss_cold, ff_cold (project) | | 73.6 | 68.0 | 79.2 | transistors, CI |
-| Taps 2 and 3 held after the sample (ps) | at least 50 at ff_cold (project) | | | | 106 / 110 | transistors, CI |
-| Pad differential before the preamble (mV) | at most 2 (project) | 0.0006 | 0.0013 | 0.0005 | 0.0012 | transistors, CI |
+| Slicer offset after trim, worst of 30 samples (mV) | at most 12 | 8.0 | 10.75 | 10.0 | 8.25 | transistors, CI (mean over a previous decision of 0 and of 1) |
+| Tap-one loop (ps) | at most 625 at ss_hot and ss_cold | | 343 | 348 | | transistors, CI |
+| Taps 2 and 3 settled at the sample (%) | at least 90 at ss_hot and ss_cold (project) | | 99.4 / 99.8 | 99.6 / 100.4 | | transistors, CI |
+| Tap 1 at full scale against the postcursor (mV) | at least 60 at ss_hot, ss_cold, ff_cold (project) | | 73.3 | 67.7 | 79.3 | transistors, CI |
+| Taps 2 and 3 held after the sample (ps) | at least 50 at ff_cold (project) | | | | 109 / 111 | transistors, CI |
+| Pad differential before the preamble (mV) | at most 2 (project) | 0.0008 | 0.0013 | 0.0011 | 0.0029 | transistors, CI |
 | Summer input with cal and PRBS (mV) | at most 1 (project) | 0.39 | 0.42 | 0.39 | 0.35 | transistors, CI |
 | Settling after cal is released (ns) | at most 80 (project) | 33.9 | 29.8 | 27.0 | 31.3 | transistors, CI |
 | Summer compression at an EMF of 1.6 Vppd (dB) | at most 1 (project) | 0.56 | 0.64 | 0.55 | 0.66 | transistors, CI |
 | Least margin above saturation, tails and mirrors (mV) | at least 50 (project) | 221 | 106 | 134 | 330 | transistors, CI |
 | IBIS impedance against the return_loss circuit (%) | at most 1 (project) | 0.0003 | 0.0005 | | 0.0001 | IBIS file and transistors, CI |
-| Logic bench failures / cases, reset unknowns, skew mismatches | 0 / at least 4, 0, 0 | 0 / 10, 0, 0 | | | | model with the RTL and Icarus, CI |
-| Logic after the flow: setup / hold slack (ns), route violations | at least 0 / at least 0, 0 | 0.45 / 0.08, 0 | | | | OpenROAD flow, slow and fast Liberty corners, CI |
-| Trained code and taps 1 / 2 / 3 | | 12, 4 / -13 / -5 | 14, 11 / -19 / -11 | 15, -5 / -27 / -13 | 10, 3 / -6 / -1 | model, CI (lane bench) |
-| Horizontal margin at 1e-12 (UI), stretch | at least 0.3 | 0.77 | 0.71 | 0.74 | 0.79 | model estimate, 2 ps rms jitter and 1 mV rms noise, CI |
-| log10 BER over the 18 dB channel, stretch | at most -12 | below -100 | below -100 | below -100 | below -100 | model estimate, same noise and jitter, CI |
+| Logic bench failures / cases, reset unknowns, skew mismatches | 0 / at least 4, 0, 0 | 0 / 17, 0, 0 | | | | model with the RTL and Icarus, CI |
+| Logic after the flow: setup / hold slack (ns), route violations | at least 0 / at least 0, 0 | 0.39 / 0.12, 0 | | | | OpenROAD flow, slow and fast Liberty corners, CI |
+| Trained code and taps 1 / 2 / 3 | | 12, 7 / -12 / -6 | 15, 13 / -19 / -12 | 12, 0 / -25 / -12 | 12, 2 / -8 / -1 | model, CI (model bench) |
+| Horizontal margin at 1e-12 (UI), stretch | at least 0.3 | 0.63 | 0.57 | 0.63 | 0.62 | model estimate, statistical, 2 ps rms jitter and 1 mV rms noise, CI |
+| log10 BER over the 18 dB channel, stretch | at most -12 | below -300 | below -300 | below -300 | below -300 | model estimate, statistical, same noise and jitter, CI |
 
 "Transistors" means every block on its schematic but the equaliser, which is extracted. The peaking rows are judged at tt; the other corners are `signoff sim signoff/equaliser.toml equaliser_ac --corner C` runs on Magic's extracted netlist (no merging or lumping, which moved the tt peaking by 0.004 dB), and ss_cold was not run.
 
 - The equaliser's offset is 1.27 mV σ at its output and 1.57 / 1.63 mV σ at the even / odd slicer input over 30 fixed-seed samples at tt on the extracted equaliser before its coupling was lumped (`make offset-mismatch`), outside calibration. The schematic gave 1.29 and 1.57 mV.
-- CI plants four faults in copies of the project, and each is caught. In the equaliser's configuration: the bandpass high-pass capacitors drawn at a tenth of their area in schematic and layout (peaking at code 15 falls to 3.2 dB) and the MIMs' top-plate vias left out of the layout (LVS fails). In the lane's: the level's full-scale flag left out of the logic (the logic bench fails 2 cases) and the tap DAC's sign steering wired to the opposite gates (the model eye at tt reads -358 mV, on the row `model_eye_even_tt` that the fault reruns).
-- The lane costs 1.12 to 1.27 CPU s a bit at the four corners in CI, against a target of 3.
-- The slicer offset is found as the logic's trim walk finds it: from code 0, each decision after the one before, and the residual after a previous decision of 0 and of 1. Tap 2 adapts to their difference (up to 12 mV at the corners), so the row holds their mean.
+- The model's eye and stretch figures of the lane signed off before (eye 317 / 317 mV at tt, horizontal margin 0.71 to 0.79 UI, 18 dB rate below -1000) came from one PRBS7 period on pulse records cut at 9 ns, with the odd half a copy of the even one. They are superseded by the statistical figures above.
+- The error-bit row is met at tt, ss_hot and ff_cold and stands in `signoff/pending` at ss_cold, where three even bits whose summer sits 6 to 10 mV below the error slicer's measured level still read 1; the four attempts are in the design notes (Slicers).
+- CI plants four faults in copies of the project, and each is caught. In the equaliser's configuration: the bandpass high-pass capacitors drawn at a tenth of their area in schematic and layout (peaking at code 15 falls to 3.2 dB) and the MIMs' top-plate vias left out of the layout (LVS fails). In the lane's: the level's full-scale flag left out of the logic (the logic bench fails one check) and the tap DAC's sign steering wired to the opposite gates (the DFE feeds itself, the logic reports a shut eye and the model's training fails at tt, on the row `model_trained_tt` that the fault reruns).
+- The lane costs 0.47 to 0.56 CPU s a bit at the four corners in CI, against a target of 3.
+- The slicer offset is found as the logic's trim walk finds it: from code 0, each decision after the one before, and the residual after a previous decision of 0 and of 1, each made by a real regeneration of the slicer one clock period earlier. Tap 2 adapts to their difference, so the row holds their mean, and the bench prints the summer's part of that difference apart from the slicer's own.
 - One lane run at tt with an EMF of 1.6 Vppd (`make lane-large-swing`, design review L3) made no error in 127 bits, with summer eyes of 544 / 581 mV and the main cursor 0.28 dB compressed (design notes, Large swing).
 - A 5 ps step ceiling with the default truncation tolerance moved the 127 eye samples at tt by at most 3.33 mV against the lane's own run, which already forces time points at every sampling instant (`make lane-step-check`, on the schematic equaliser, run without the kit's compatibility mode that CI uses; not rerun since).
 
@@ -72,17 +78,17 @@ The equaliser is drawn by one klayout.db script (`make layout`), with both halve
 | Peaking at code 15, tt (dB) | 9.22 | 8.63 | bench tt `--schematic`, CI |
 | Peaking at code 0, tt (dB) | -0.11 | 0.27 | bench tt `--schematic`, CI |
 | SDD11 at tt / ss_hot / ss_cold / ff_cold (dB) | -19.3 / -16.2 / -17.0 / -19.7 | -18.4 / -15.7 / -16.4 / -18.9 | bench C `--schematic`, CI |
-| Summer eye even / odd at ss_hot (mV) | 350 / 349 | 343 / 334 | CI of the schematic lane, CI |
-| Summer eye even / odd at ss_cold (mV) | 427 / 482 | 425 / 478 | CI of the schematic lane, CI |
+| Summer eye even / odd at ss_hot (mV) | 350 / 349 | 322 / 355 | CI of the schematic lane, CI |
+| Summer eye even / odd at ss_cold (mV) | 427 / 482 | 413 / 439 | CI of the schematic lane, CI |
 | Summer input with cal and PRBS, worst (mV) | 0.0019 | 0.42 | CI of the schematic lane, CI |
 
-The schematic-lane eyes are those of the CI run before the layout (schematic with estimated wire loads); the extracted column is this README's CI, whose logic carries the pipeline stages of the flow and trains to other codes at tt and ss_hot. On the first extracted CI (243a364, same logic as the schematic run) the eyes at ss_hot lost 15 and 31 mV, within their margin; the cal leakage rose through about 5 fF from each sum node to its output, and is within its row. `doc/notes.rst` keeps each DRC and LVS failure met on the way.
+The schematic-lane eyes are those of the CI run before the layout (schematic with estimated wire loads); the extracted column is this README's CI, whose logic, slicers, records and measurements have changed since, and which trains to other codes. On the first extracted CI (243a364, same logic as the schematic run) the eyes at ss_hot lost 15 and 31 mV, within their margin; the cal leakage rose through about 5 fF from each sum node to its output, and is within its row. `doc/notes.rst` keeps each DRC and LVS failure met on the way.
 
 ## Models and logic
 
 - `ibis/paceq_rx.ibs` (made by `make ibis`) has one Input model with C_comp and clamps at tt (typ), ss_hot (min) and ff_cold (max); C_comp is 957 fF at tt, the whole input with the equaliser behind the pads. It parses in pyibis-ami's parser; no syntax checker of the IBIS committee is available here.
 - `make ami` builds `libpaceq_rx.so` with `paceq_rx.ami` and the shipped data of four corners (`make ami-params`). pyibis-ami 10.0.0 loads it, runs AMI_Init and one GetWave over a whole wave, and reads the clock times back.
-- `make flow` and the bench `flow` take the logic through the stock OpenROAD flow on sky130hd. In CI it gave 6,923 cells in 72,444 µm², 0.45 ns of setup and 0.08 ns of hold slack over the slow and fast corners and no route violation, in 9.9 minutes of wall time and 28.8 CPU minutes. Detailed routing, about 20 of those CPU minutes, runs on every core and the steps before it on two.
+- `make flow` and the bench `flow` take the logic through the stock OpenROAD flow on sky130hd. In CI it gave 7,445 cells in 77,985 µm², 0.39 ns of setup and 0.12 ns of hold slack over the slow and fast corners and no route violation, in 7.2 minutes of wall time and 20.6 CPU minutes. Detailed routing runs on every core and the steps before it on two.
 - `doc/datasheet.rst` is the datasheet.
 
 Plots: the channel's loss against its formula (`doc/figures/channel_loss.png`), the summer eyes of the CI lane runs at ss_hot and ss_cold (`doc/figures/lane_eye_ss_hot.png`, `lane_eye_ss_cold.png`, by `benches/eye_plot.py`), the model's bathtub at tt (`doc/figures/bathtub_tt.png`, `make bathtub`), the training trace of the model at tt (`doc/figures/training_trace.png`, `make trace`) and the equaliser's layout (`doc/figures/equaliser_layout.png`, `make layout-figure`).
@@ -100,13 +106,11 @@ make test      # runs the tests of the measurement code, the channel, the model 
 
 The project needs the `signoff` command, which is installed on its machines and judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-CI (`.ci/run` on a fresh clone of 693f24a, empty HOME) ended in `SIGNOFF PASS equaliser` and `SIGNOFF PASS lane`, with every row of both configurations met and all four faults caught. It took 24.3 minutes of wall time on 8 cores, within its 30 minutes, and 154.6 CPU minutes (user and system), over its 150. CI on 3c3ced6, whose rows equal those of 693f24a to the datasheet table's digits, took 12.9 minutes and 81.9 CPU minutes; the machine then ran the lane at 0.39 to 0.44 CPU s a bit against 1.12 to 1.27 in the run above. The CPU time follows the machine's load, so `signoff/pending` keeps it open, with its reasons. `.ci/run` prints both for each part.
-
-`signoff run signoff/lane.toml --release` was run once, on the same clone of 693f24a after CI (20.2 minutes of wall time, 137 CPU minutes). Its last line: `SIGNOFF PASS lane: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 40 of 40, faults 2 of 2, nothing open at the release bars).
+CI (`.ci/run` on a fresh clone of e820d4b, empty HOME) ended in `SIGNOFF PASS equaliser` and `SIGNOFF OPEN lane (not signed off): 2 passed; open: spec`, with every row met but the error-bit row at ss_cold, which stands in `signoff/pending` with its attempts, and all four faults caught. The lane's configuration is therefore not signed off. CI took 26.0 minutes of wall time on 8 cores and 137.8 CPU minutes (user and system), within its 30 minutes and 150 CPU minutes; `.ci/run` prints both for each part. An earlier CI of this work on 860f7de took 23.8 minutes and 142.8 CPU minutes. No release run was made, since the release bars allow nothing open.
 
 ## Documents
 
-- `doc/design_review.rst`: the faults found in the plan and in the first lane, with the test or run that covers each.
+- `doc/design_review.rst`: the faults found in the plan, in the first lane and in the signed-off lane, with the test or run that covers each.
 - `doc/notes.rst`: design failures met on the way, with their cause and fix, and the crossed corners.
 - `doc/logic.rst`: the training logic, its registers and its timing.
 - `doc/datasheet.rst`: the datasheet, with every row at every corner (its table is written by `doc/datasheet_table.py` from a sign-off run's values).
