@@ -633,24 +633,25 @@ void shut_eye(const Bench& bench)
 {
     Case result{"shut_eye"};
 
-    // A tenth of the nominal EMF through the project channel
-    auto small = start(bench.parameters, bench.instant_ps);
-    small->link.amplitude = 0.1;
+    // A start at a fraction of the nominal EMF through the project channel, watched throughout
+    auto run_at = [&](double amplitude, Watch& seen) {
+        auto receiver = start(bench.parameters, bench.instant_ps);
+        receiver->link.amplitude = amplitude;
+        watch(*receiver, seen);
+        receiver->run(80000);
+        receiver->on_word_clock = nullptr;
+        return receiver;
+    };
+
     Watch small_seen;
-    watch(*small, small_seen);
-    small->run(80000);
-    small->on_word_clock = nullptr;
+    auto small = run_at(0.1, small_seen);
     result.check(small->read(reg::status) & status::shut_eye, "amplitude 0.1: shut_eye set");
     result.check(small_seen.trained == 0 && small_seen.in_track == 0,
                  "amplitude 0.1: never in TRACK (" + std::to_string(small_seen.in_track) + " word clocks)");
 
     // A fifth leaves the eye open by about 20 mV at the trained settings, so it must train.
-    auto fifth = start(bench.parameters, bench.instant_ps);
-    fifth->link.amplitude = 0.2;
     Watch fifth_seen;
-    watch(*fifth, fifth_seen);
-    fifth->run(80000);
-    fifth->on_word_clock = nullptr;
+    auto fifth = run_at(0.2, fifth_seen);
     result.check(fifth->state() == track && !(fifth_seen.status & status::shut_eye),
                  "amplitude 0.2: trains without shut_eye (state " + std::string(state_name(fifth->state())) + ")");
     result.check(measure_eye(bench.parameters, fifth->settings(), bench.instant_ps, 0.2).opening() > 0,

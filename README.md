@@ -20,7 +20,7 @@ Tap 1 of each summer is the other half's slicer latch, tap 2 its own half's, and
 
 Transistor figures are from ngspice runs with the equaliser extracted from its layout (capacitance only) and every other block on its schematic, with junction areas and estimated wire loads. Model figures come from the link model on parameters from the same block runs at the same corner. Every eye, margin and rate of the model is statistical over random data, from the whole 64 ns pulse records, with 1 mV rms noise and 2 ps rms jitter. The lane runs send 180 bits (16 preamble, 127 compared, 37 for the pipeline), the first 32 ns after the bench clock starts. A short run proves no low error rate, and ngspice's devices are silent in transient.
 
-Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a fresh clone of commit e820d4b, every bench at the corners its row names (the commits after it change documents and the datasheet generator's source column). "bench C" is a design run `signoff sim signoff/lane.toml BENCH --corner C` on the same cells, for corners that CI does not run.
+Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a fresh clone of commit e820d4b, every bench at the corners its row names (the commits after it change documents, the datasheet generator's source column, the figures and one logic bench case written as a loop, which `bash tb/logic.sh` reran with 0 failures in 17 cases). "bench C" is a design run `signoff sim signoff/lane.toml BENCH --corner C` on the same cells, for corners that CI does not run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source and run |
 |---|---|---|---|---|---|---|
