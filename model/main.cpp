@@ -2,6 +2,7 @@
 #include <cstdio>
 #include <ctime>
 #include <fstream>
+#include <memory>
 #include <optional>
 #include <sstream>
 #include <string>
@@ -141,25 +142,50 @@ std::string stop_text(Receiver& receiver)
     return text;
 }
 
+// TRAINING
+// Training at the pulse peak, the eye centre at the codes it leaves, and retraining there. A
+// training that fails is a result, not an error. early stops at the first failed training, for the
+// sensitivity search.
+struct Training {
+    std::unique_ptr<Receiver> first;
+    std::unique_ptr<Receiver> receiver;  // at the eye centre
+    Centre centre{};
+    bool first_trained = false;
+    long word_clocks = -1;  // of the training at the centre
+};
+
+Training train_twice(const Parameters& parameters, const Options& options, double amplitude, bool early,
+                     bool tracing = false)
+{
+    Training training;
+    double peak_ps = pulse_peak_ps(parameters.pulse[even][0]);
+    training.first = std::make_unique<Receiver>(parameters, peak_ps, options.seed);
+    configure(*training.first, options, amplitude);
+    training.first_trained = train(*training.first, early) >= 0;
+    if (early && !training.first_trained) return training;
+    training.first->run(256);
+    training.centre = find_centre(parameters, training.first->settings(), peak_ps, amplitude);
+
+    training.receiver = std::make_unique<Receiver>(parameters, training.centre.instant_ps, options.seed);
+    configure(*training.receiver, options, amplitude);
+    training.receiver->tracing = tracing;
+    training.word_clocks = train(*training.receiver, early);
+    return training;
+}
+
 // SENSITIVITY
-// The whole procedure at a link amplitude: training at the pulse peak, the eye centre, retraining
-// there, and the statistical rate at that centre with the stated noise and jitter.
+// The whole procedure at a link amplitude, and the statistical rate at its centre with the stated
+// noise and jitter.
 bool link_holds(const Parameters& parameters, const Options& options, double amplitude)
 {
-    double peak_ps = pulse_peak_ps(parameters.pulse[even][0]);
-    Receiver first(parameters, peak_ps, options.seed);
-    configure(first, options, amplitude);
-    if (train(first, true) < 0) return false;
-    first.run(256);
-    Centre centre = find_centre(parameters, first.settings(), peak_ps, amplitude);
-
-    Receiver receiver(parameters, centre.instant_ps, options.seed);
-    configure(receiver, options, amplitude);
-    if (train(receiver, true) < 0) return false;
+    Training training = train_twice(parameters, options, amplitude, true);
+    if (!training.first_trained || training.word_clocks < 0) return false;
+    Receiver& receiver = *training.receiver;
     receiver.run(64);
     if (receiver.read(reg::status) & (status::cal_fail | status::shut_eye)) return false;
-    StatisticalEye eye(parameters, receiver.settings(), centre.instant_ps, options.noise_mv * 1e-3, options.jitter_ps, amplitude);
-    return eye.log10_rate(centre.instant_ps) <= target_log10;
+    StatisticalEye eye(parameters, receiver.settings(), training.centre.instant_ps, options.noise_mv * 1e-3,
+                       options.jitter_ps, amplitude);
+    return eye.log10_rate(training.centre.instant_ps) <= target_log10;
 }
 
 // Steps down from the nominal EMF, which must hold, to the first swing that fails, then bisection
@@ -204,23 +230,17 @@ int main(int argc, char** argv)
         set_channel(parameters, options.channel);
         const double noise_volts = options.noise_mv * 1e-3;
 
-        // FIRST TRAINING AT THE PULSE PEAK
-        // A training that fails is a result, not an error: trained = 0 is printed with the codes the
-        // logic holds, and every figure that rests on the training is left out.
-        double peak_ps = pulse_peak_ps(parameters.pulse[even][0]);
-        Receiver first(parameters, peak_ps, options.seed);
-        configure(first, options, 1);
-        bool first_trained = train(first) >= 0;
+        // TRAINING
+        // A failed training prints trained = 0 with the codes the logic holds, and every figure that
+        // rests on the training is left out.
+        Training training = train_twice(parameters, options, 1, false, !options.trace_out.empty());
+        Receiver& first = *training.first;
+        Receiver& receiver = *training.receiver;
+        const Centre& centre = training.centre;
+        bool first_trained = training.first_trained;
+        long training_word_clocks = training.word_clocks;
         if (!first_trained)
             std::fprintf(stderr, "paceq_model: training at the pulse peak ended in %s\n", stop_text(first).c_str());
-        first.run(256);
-        Centre centre = find_centre(parameters, first.settings(), peak_ps);
-
-        // RETRAINING AT THE EYE CENTRE
-        Receiver receiver(parameters, centre.instant_ps, options.seed);
-        configure(receiver, options, 1);
-        receiver.tracing = !options.trace_out.empty();
-        long training_word_clocks = train(receiver);
         if (training_word_clocks < 0)
             std::fprintf(stderr, "paceq_model: training at the eye centre ended in %s\n", stop_text(receiver).c_str());
         receiver.run(64);
