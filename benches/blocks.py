@@ -89,6 +89,9 @@ SEARCH_WINDOW_PS = 300.0
 # corner the outputs had settled within 10% of the rail by 530 ps (ss_cold).
 DECISION_READ_PS = 800.0
 SETTLE_CODE = 31
+# Reads of the staircases and crossings in turn: each reads the staircases at the instants that the
+# crossings before it gave
+STAIRCASE_READS = 2
 # The block runs start processes side by side only with this many cores idle: the sweeps and
 # their operating point and the pulse and front-end runs make nine at most, for the first few
 # seconds.
@@ -1149,13 +1152,14 @@ def clocked_runs(session, folder, vdd, pins, front_zero, thresholds, settling_wa
     # instants that the crossings give, and the crossings follow the offsets read there. Read 19 ps
     # from the instants (ss_cold), the error slicers' levels missed the summer's kickback dip at
     # the instant, by up to 4.7 mV at code 60.
-    firsts = {"even": first_even, "odd": first_even + UI_PS * 1e-12}
-    for _ in range(STAIRCASE_READS):
+    def offsets_at(firsts):
         levels = staircase_read(offset_runs[0], vdd, firsts)
         climb = {slicer: levels[slicer].rising if slicer in ERROR_SLICERS else levels[slicer] for slicer in SLICER_SIDES}
         if not all(math.isfinite(level) for level in climb.values()):
             raise BlockError("a slicer never changed its decision over the offsets' staircase")
-        offsets = {slicer: tables[slicer][THRESHOLD_RANGE] - climb[slicer] for slicer in SLICER_SIDES}
+        return {slicer: tables[slicer][THRESHOLD_RANGE] - climb[slicer] for slicer in SLICER_SIDES}
+
+    def crossings_for(offsets):
         crossings = {}
         for (series, half), (_, early, late) in flips.items():
             if early is None or late is None:
@@ -1167,13 +1171,13 @@ def clocked_runs(session, folder, vdd, pins, front_zero, thresholds, settling_wa
             times = [crossing_after(wave["time"], differential(wave, half), level, after, half == "even")
                      for wave in (early, late)]
             crossings[(series, half)] = sum(times) / 2
-        firsts = {half: crossings[("balanced", half)] for half in ("even", "odd")}
-    instants = firsts
-    levels = staircase_read(offset_runs[0], vdd, instants)
-    climb = {slicer: levels[slicer].rising if slicer in ERROR_SLICERS else levels[slicer] for slicer in SLICER_SIDES}
-    if not all(math.isfinite(level) for level in climb.values()):
-        raise BlockError("a slicer never changed its decision over the offsets' staircase")
-    figures["offsets"] = {slicer: tables[slicer][THRESHOLD_RANGE] - climb[slicer] for slicer in SLICER_SIDES}
+        return crossings
+
+    instants = {"even": first_even, "odd": first_even + UI_PS * 1e-12}
+    for _ in range(STAIRCASE_READS):
+        crossings = crossings_for(offsets_at(instants))
+        instants = {half: crossings[("balanced", half)] for half in ("even", "odd")}
+    figures["offsets"] = offsets_at(instants)
     two_way = {slicer: {code: staircase_read(run, vdd, instants)[slicer] for code, run in codes.items()}
                for slicer, codes in sources.items()}
     for slicer, codes in two_way.items():
@@ -1354,7 +1358,6 @@ def two_way_text(found):
 # at code 20 came out 15 to 28 mV above the table's and at code 60 over 60 mV above it, so each code
 # after the first is predicted from the slope that the slicer showed at the code before.
 ERROR_SLICERS = ("error_even", "error_odd")
-STAIRCASE_READS = 2
 ERROR_CODES = (20, 60)
 ERROR_STEPS = tuple(level * 1e-3 for level in range(-6, 7))
 ERROR_TRIES = 6

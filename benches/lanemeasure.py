@@ -276,22 +276,6 @@ def interpolated_table(codes, values, span):
     return out
 
 
-def tap_steps(sweep, span):
-    """Summer output change against code 0 for each tap and summer, from a nested sweep of code and tap.
-
-    sweep holds the columns even, odd, v(tap_which) and v(tap_value). Codes between the measured
-    ones are interpolated."""
-    steps = {"even": {}, "odd": {}}
-    which = [round(value) for value in sweep["v(tap_which)"]]
-    for tap in (1, 2, 3):
-        rows = [index for index, chosen in enumerate(which) if chosen == tap]
-        codes = [sweep["v(tap_value)"][index] for index in rows]
-        for summer in steps:
-            table = interpolated_table(codes, [sweep[summer][index] for index in rows], span)
-            steps[summer][tap] = [value - table[span] for value in table]
-    return steps
-
-
 def quiet_record(run, quiet, rest, instants):
     """run less quiet at each instant, less that difference at rest.
 

@@ -260,19 +260,6 @@ def test_interpolated_table_refuses_gaps_repeats_and_steps_back(codes, values):
         measure.interpolated_table(codes, values, 1)
 
 
-def test_tap_steps_are_taken_against_code_zero_of_their_own_tap():
-    sweep = {"even": [], "odd": [], "v(tap_which)": [], "v(tap_value)": []}
-    for tap in (1, 2, 3):
-        for code in (-1, 0, 1):
-            sweep["v(tap_which)"].append(float(tap))
-            sweep["v(tap_value)"].append(float(code))
-            sweep["even"].append(0.010 * tap - 0.0025 * tap * code)
-            sweep["odd"].append(-0.020 - 0.0030 * code)
-    steps = measure.tap_steps(sweep, 1)
-    assert steps["even"][2] == pytest.approx([0.005, 0.0, -0.005])
-    assert steps["odd"][3] == pytest.approx([0.003, 0.0, -0.003])
-
-
 def test_quiet_record_removes_the_rest_run_and_the_level_at_rest():
     # The rest run carries a code change (a ramp from 0.5 to 0.7 V); the pulse run has it too.
     times = [0.0, 1.0, 2.0, 3.0, 4.0]
