@@ -1,4 +1,8 @@
+#ifdef _WIN32
+#include <windows.h>
+#else
 #include <dlfcn.h>
+#endif
 
 #include <algorithm>
 #include <cmath>
@@ -13,7 +17,11 @@
 #include "parameters.hpp"
 #include "receiver.hpp"
 
+#ifdef _WIN32
+#define AMI_EXPORT extern "C" __declspec(dllexport)
+#else
 #define AMI_EXPORT extern "C" __attribute__((visibility("default")))
+#endif
 
 AMI_EXPORT long AMI_Init(double* impulse_matrix, long row_size, long aggressors, double sample_interval,
                          double bit_time, char* AMI_parameters_in, char** AMI_parameters_out,
@@ -128,12 +136,23 @@ std::string corner_from(const char* text)
 
 std::string library_folder()
 {
+#ifdef _WIN32
+    HMODULE module = nullptr;
+    char path[MAX_PATH];
+    if (!GetModuleHandleExA(GET_MODULE_HANDLE_EX_FLAG_FROM_ADDRESS | GET_MODULE_HANDLE_EX_FLAG_UNCHANGED_REFCOUNT,
+                            reinterpret_cast<LPCSTR>(&AMI_Init), &module) ||
+        GetModuleFileNameA(module, path, MAX_PATH) == 0)
+        throw std::runtime_error("cannot find the folder of the library");
+    std::string file = path;
+    auto slash = file.find_last_of("\\/");
+#else
     Dl_info info;
     if (!dladdr(reinterpret_cast<void*>(&AMI_Init), &info) || !info.dli_fname)
         throw std::runtime_error("cannot find the folder of the library");
-    std::string path = info.dli_fname;
-    auto slash = path.rfind('/');
-    return slash == std::string::npos ? "." : path.substr(0, slash);
+    std::string file = info.dli_fname;
+    auto slash = file.rfind('/');
+#endif
+    return slash == std::string::npos ? "." : file.substr(0, slash);
 }
 
 // INSTANCE

@@ -37,7 +37,32 @@ Cursors sample_cursors(const Parameters& parameters, int summer, int code, doubl
     return cursors;
 }
 
-Link::Link(const Parameters& parameters, double instant_ps, std::uint64_t seed) : parameters_(parameters), random_(seed)
+// NOISE
+double Gaussian::uniform()
+{
+    double value = static_cast<double>(engine_()) / 18446744073709551616.0;
+    return value < 1 ? value : std::nextafter(1.0, 0.0);
+}
+
+double Gaussian::operator()()
+{
+    if (has_saved_) {
+        has_saved_ = false;
+        return saved_;
+    }
+    double x, y, radius;
+    do {
+        x = 2 * uniform() - 1;
+        y = 2 * uniform() - 1;
+        radius = x * x + y * y;
+    } while (radius > 1 || radius == 0);
+    const double scale = std::sqrt(-2 * std::log(radius) / radius);
+    saved_ = x * scale;
+    has_saved_ = true;
+    return y * scale;
+}
+
+Link::Link(const Parameters& parameters, double instant_ps, std::uint64_t seed) : parameters_(parameters), gauss_(seed)
 {
     decisions_.fill(-1);
     level_code_.fill(threshold_full_scale + 1);
@@ -119,7 +144,7 @@ Sample Link::next(const Settings& settings)
     const size_t mask = history_ - 1;
     auto decision = [&](int back) { return decisions_[(k - back) & 7]; };
 
-    double delay = jitter_ps > 0 ? jitter_ps * gauss_(random_) : 0.0;
+    double delay = jitter_ps > 0 ? jitter_ps * gauss_() : 0.0;
     double volts = 0;
     if (settings.cal) {
         volts = cal_leak * symbols_[k & mask];
@@ -138,7 +163,7 @@ Sample Link::next(const Settings& settings)
         volts += step * (settled * decision(j) + (1 - settled) * decision(j + 2));
     }
 
-    if (noise_volts > 0) volts += noise_volts * gauss_(random_);
+    if (noise_volts > 0) volts += noise_volts * gauss_();
 
     const int data_slicer = summer == even ? data_even : data_odd;
     const int error_slicer = summer == even ? error_even : error_odd;

@@ -53,6 +53,22 @@ struct Cursors {
 
 Cursors sample_cursors(const Parameters& parameters, int summer, int code, double instant_ps);
 
+
+// Normal deviates by the polar method on uniforms of one 64-bit draw each. It is written out
+// because the C++ libraries' normal_distribution differ, and the AMI library, built on another
+// one, must train on the same noise as the model.
+class Gaussian {
+public:
+    explicit Gaussian(std::uint64_t seed) : engine_(seed) {}
+    double operator()();
+
+private:
+    double uniform();
+    std::mt19937_64 engine_;
+    double saved_ = 0;
+    bool has_saved_ = false;
+};
+
 class Link {
 public:
     Link(const Parameters& parameters, double instant_ps, std::uint64_t seed = 1);
@@ -92,8 +108,7 @@ private:
     long next_bit_ = 0;
     long generated_ = 0;
 
-    std::mt19937_64 random_;
-    std::normal_distribution<double> gauss_{0.0, 1.0};
+    Gaussian gauss_;
 };
 
 }  // namespace paceq

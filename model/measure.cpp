@@ -192,7 +192,10 @@ void StatisticalEye::cursors(int summer, double instant_ps, double& main, std::v
 StatisticalEye::Density StatisticalEye::isi(const std::vector<double>& residual) const
 {
     std::vector<double> order(residual);
-    std::sort(order.begin(), order.end(), [](double a, double b) { return std::abs(a) < std::abs(b); });
+    // Ties broken by value, so that every C++ library adds them in one order
+    std::sort(order.begin(), order.end(), [](double a, double b) {
+        return std::abs(a) != std::abs(b) ? std::abs(a) < std::abs(b) : a < b;
+    });
 
     Density density;
     density.mass = {1.0};
