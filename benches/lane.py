@@ -497,8 +497,8 @@ def ami_figures(folder, params_folder, corner):
     from pyibisami.ami.parser import parse_ami_file_contents
 
     errors, _, root, _, _, specific = parse_ami_file_contents((AMI_FOLDER / "paceq_rx.ami").read_text())
-    if errors or "corner" not in specific:
-        raise measure.MeasureError(f"paceq_rx.ami does not parse or has no corner: {errors}")
+    if errors or "corner_name" not in specific:
+        raise measure.MeasureError(f"paceq_rx.ami does not parse or has no corner_name: {errors}")
     parameters = measure.read_parameters(params_folder / "params.txt")
     model, settings = model_results(params_folder)
     failures = training_failures(model, settings)
@@ -508,7 +508,8 @@ def ami_figures(folder, params_folder, corner):
     wave = measure.read_wrdata(folder / "lane.dat", names)
 
     impulse = pad_impulse(params_folder)
-    initializer = AMIModelInitializer({"root_name": root, "corner": corner})
+    # ss_cold has no IBIS corner, so every corner is given by name
+    initializer = AMIModelInitializer({"root_name": root, "corner_name": corner})
     initializer.sample_interval = AMI_SAMPLE
     initializer.bit_time = UI
     initializer.num_aggressors = 0

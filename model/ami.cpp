@@ -5,7 +5,10 @@
 #endif
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
+#include <fstream>
+#include <map>
 #include <memory>
 #include <sstream>
 #include <stdexcept>
@@ -117,21 +120,99 @@ Waveform channel_pulse(const std::vector<double>& impulse, double sample_ps, con
     return result;
 }
 
-// Value of (corner NAME) in the input parameters, tt when absent
-std::string corner_from(const char* text)
+// INPUT PARAMETERS
+// The tool sends (paceq_rx (name value) ...). A name that the .ami does not declare is refused, so
+// that a misspelt one is never left at its default.
+const char* const root_name = "paceq_rx";
+const char* const declared[] = {"corner", "corner_name"};
+// Reserved parameters that a tool may send; only DLL_Path is read
+const char* const reserved[] = {"DLL_Path", "DLL_ID", "AMI_Version", "Init_Returns_Impulse", "GetWave_Exists",
+                                "Ignore_Bits", "Supporting_Files", "Max_Init_Aggressors", "Use_Init_Output"};
+const char* const ibis_corners[][2] = {{"typ", "tt"}, {"min", "ss_hot"}, {"max", "ff_cold"}};
+
+std::vector<std::string> tokens(const std::string& text)
 {
-    const std::string parameters = text ? text : "";
-    auto blank = [&](size_t at) { return std::isspace(static_cast<unsigned char>(parameters[at])) != 0; };
-    for (size_t found = parameters.find("(corner"); found != std::string::npos;
-         found = parameters.find("(corner", found + 1)) {
-        size_t position = found + 7;
-        if (position >= parameters.size() || !blank(position)) continue;
-        while (position < parameters.size() && (blank(position) || parameters[position] == '"')) ++position;
-        size_t end = position;
-        while (end < parameters.size() && parameters[end] != ')' && parameters[end] != '"' && !blank(end)) ++end;
-        return parameters.substr(position, end - position);
+    std::vector<std::string> found;
+    size_t at = 0;
+    while (at < text.size()) {
+        char c = text[at];
+        if (std::isspace(static_cast<unsigned char>(c))) {
+            ++at;
+        } else if (c == '(' || c == ')') {
+            found.emplace_back(1, c);
+            ++at;
+        } else if (c == '"') {
+            size_t close = text.find('"', at + 1);
+            if (close == std::string::npos) throw std::runtime_error("parameters: a string is not closed");
+            found.push_back(text.substr(at, close - at + 1));
+            at = close + 1;
+        } else {
+            size_t end = at;
+            while (end < text.size() && !std::isspace(static_cast<unsigned char>(text[end])) && text[end] != '(' &&
+                   text[end] != ')' && text[end] != '"')
+                ++end;
+            found.push_back(text.substr(at, end - at));
+            at = end;
+        }
     }
-    return "tt";
+    return found;
+}
+
+std::string unquoted(const std::string& word)
+{
+    return word.size() >= 2 && word.front() == '"' ? word.substr(1, word.size() - 2) : word;
+}
+
+// Name to value of each (name value) under the root. An empty or absent text has none.
+std::map<std::string, std::string> read_input(const char* text)
+{
+    std::map<std::string, std::string> values;
+    std::vector<std::string> words = tokens(text ? text : "");
+    if (words.empty()) return values;
+    int depth = 0;
+    for (size_t at = 0; at < words.size(); ++at) {
+        depth += words[at] == "(" ? 1 : words[at] == ")" ? -1 : 0;
+        if (depth < 0 || (depth == 0 && at + 1 < words.size()))
+            throw std::runtime_error("parameters: a parenthesis closes nothing in \"" + std::string(text) + "\"");
+    }
+    if (depth != 0) throw std::runtime_error("parameters: a parenthesis is not closed in \"" + std::string(text) + "\"");
+    if (words.size() < 3 || words[0] != "(" || words[1] != root_name || words.back() != ")")
+        throw std::runtime_error(std::string("parameters must be (") + root_name + " (name value) ...), not \"" +
+                                 (text ? text : "") + "\"");
+    size_t at = 2;
+    while (at < words.size() - 1) {
+        if (words[at] != "(" || at + 3 >= words.size() || words[at + 1] == "(" || words[at + 1] == ")" ||
+            words[at + 2] == "(" || words[at + 2] == ")" || words[at + 3] != ")")
+            throw std::runtime_error("parameters: expected (name value) at \"" + words[at] + "\"");
+        const std::string& name = words[at + 1];
+        bool known = std::find(std::begin(declared), std::end(declared), name) != std::end(declared) ||
+                     std::find(std::begin(reserved), std::end(reserved), name) != std::end(reserved);
+        if (!known) {
+            std::string names;
+            for (const char* each : declared) names += std::string(names.empty() ? "" : ", ") + each;
+            throw std::runtime_error("unknown parameter \"" + name + "\" (the model takes " + names + ")");
+        }
+        values[name] = unquoted(words[at + 2]);
+        at += 4;
+    }
+    return values;
+}
+
+// The IBIS corner as sent for the Corner parameter, or a corner by name in its place
+std::string corner_from(const std::map<std::string, std::string>& input)
+{
+    auto named = input.find("corner_name");
+    if (named != input.end() && named->second != "ibis") {
+        if (std::find(std::begin(corners), std::end(corners), named->second) == std::end(corners))
+            throw std::runtime_error("unknown corner_name \"" + named->second +
+                                     "\" (ibis, tt, ss_hot, ss_cold or ff_cold)");
+        return named->second;
+    }
+    auto corner = input.find("corner");
+    if (corner == input.end()) return "tt";
+    for (const auto& pair : ibis_corners)
+        if (corner->second == pair[1] || corner->second == pair[0]) return pair[1];
+    throw std::runtime_error("unknown corner \"" + corner->second + "\" (tt, ss_hot or ff_cold, from the IBIS corner)");
 }
 
 std::string library_folder()
@@ -153,6 +234,20 @@ std::string library_folder()
     auto slash = file.rfind('/');
 #endif
     return slash == std::string::npos ? "." : file.substr(0, slash);
+}
+
+// DLL_Path names the library's folder, or the library itself in some tools
+std::string folder_of(std::string path)
+{
+    while (path.size() > 1 && (path.back() == '/' || path.back() == '\\')) path.pop_back();
+    std::string lower = path;
+    std::transform(lower.begin(), lower.end(), lower.begin(), [](unsigned char c) { return std::tolower(c); });
+    auto ends = [&](const std::string& tail) {
+        return lower.size() >= tail.size() && lower.compare(lower.size() - tail.size(), tail.size(), tail) == 0;
+    };
+    if (!ends(".so") && !ends(".dll")) return path;
+    auto slash = path.find_last_of("/\\");
+    return slash == std::string::npos ? "." : path.substr(0, slash);
 }
 
 // INSTANCE
@@ -186,10 +281,26 @@ void Instance::initialise(double* impulse_matrix, long row_size, long aggressors
                           double bit_time, const char* parameters_in)
 {
     // CORNER AND FILE
-    std::string corner = corner_from(parameters_in);
-    if (std::find(std::begin(corners), std::end(corners), corner) == std::end(corners))
-        throw std::runtime_error("unknown corner \"" + corner + "\" (tt, ss_hot, ss_cold or ff_cold)");
-    std::string path = library_folder() + "/paceq_rx_" + corner + ".params";
+    // The corner data are the .ami's Supporting_Files, looked for in the folder that the tool gives
+    // as DLL_Path and then beside the library, so a tool that moves the library alone still works.
+    const auto input = read_input(parameters_in);
+    std::string corner = corner_from(input);
+    const std::string name = std::string(root_name) + "_" + corner + ".params";
+    std::vector<std::string> folders;
+    auto given = input.find("DLL_Path");
+    if (given != input.end() && !given->second.empty()) folders.push_back(folder_of(given->second));
+    folders.push_back(library_folder());
+    std::string path;
+    for (const auto& folder : folders)
+        if (std::ifstream(folder + "/" + name).good()) {
+            path = folder + "/" + name;
+            break;
+        }
+    if (path.empty()) {
+        std::string tried;
+        for (const auto& folder : folders) tried += (tried.empty() ? "" : " or ") + folder;
+        throw std::runtime_error("cannot read " + name + " in " + tried);
+    }
     try {
         parameters = read_parameters(path, Reading::responses);
     } catch (const ParameterError& error) {
@@ -255,8 +366,36 @@ void Instance::initialise(double* impulse_matrix, long row_size, long aggressors
         failure = failure_text(*receiver, "at the eye centre");
     trained = failure.empty();
 
-    // IMPULSE THROUGH THE EQUALISER
-    const auto& response = weights[even][receiver->settings().eq_code];
+    // IMPULSE THROUGH THE EQUALISER AND THE DFE
+    // The two halves' front ends are averaged, since one impulse stands for both. Each tap's
+    // feedback is a UI-long step from its cursor's window, so in the impulse it is a delta at the
+    // window's start: convolved with a symbol of symbol_volts it gives the tap's step. A tap that
+    // has not settled within its UI leaves the rest for the cursor two bits on.
+    const Settings settings = receiver->settings();
+    const auto& even_response = weights[even][settings.eq_code];
+    const auto& odd_response = weights[odd][settings.eq_code];
+    std::vector<double> response(std::max(even_response.size(), odd_response.size()), 0.0);
+    for (size_t m = 0; m < response.size(); ++m)
+        response[m] = 0.5 * ((m < even_response.size() ? even_response[m] : 0.0) +
+                             (m < odd_response.size() ? odd_response[m] : 0.0));
+
+    std::vector<double> feedback(row_size, 0.0);
+    auto add_delta = [&](double time_ps, double area) {
+        const double position = time_ps / sample_ps;
+        const long low = static_cast<long>(std::floor(position));
+        const double fraction = position - low;
+        const double height = area / (sample_ps * 1e-12);
+        if (low >= 0 && low < row_size) feedback[low] += (1 - fraction) * height;
+        if (low + 1 >= 0 && low + 1 < row_size) feedback[low + 1] += fraction * height;
+    };
+    for (int j = 1; j <= tap_count; ++j) {
+        const int code = settings.taps[j - 1];
+        const double step = 0.5 * (parameters.tap_step(even, j, code) + parameters.tap_step(odd, j, code));
+        const double settled = parameters.tap_settle[j - 1];
+        add_delta(instant_ps + (j - 0.5) * ui, settled * step / symbol_volts);
+        add_delta(instant_ps + (j + 1.5) * ui, (1 - settled) * step / symbol_volts);
+    }
+
     for (long row = 0; row <= aggressors; ++row) {
         double* values = impulse_matrix + row * row_size;
         std::vector<double> input(values, values + row_size);
@@ -264,7 +403,7 @@ void Instance::initialise(double* impulse_matrix, long row_size, long aggressors
             double sum = 0;
             long span = std::min<long>(n + 1, static_cast<long>(response.size()));
             for (long m = 0; m < span; ++m) sum += response[m] * input[n - m];
-            values[n] = sum;
+            values[n] = sum + (row == 0 ? feedback[n] : 0.0);
         }
     }
 
@@ -350,7 +489,8 @@ long Instance::get_wave(double* wave, long wave_size, double* clock_times)
             Decision decision{above(data_slicer), above(error_slicer)};
             decisions[next_bit & 7] = decision.data ? 1 : -1;
             receiver->push(decision);
-            if (written < capacity) clock_times[written++] = (bit_instant - 0.5 * ui) * 1e-12;
+            const double clock_ps = bit_instant - 0.5 * ui;
+            if (written < capacity && clock_ps >= 0) clock_times[written++] = clock_ps * 1e-12;
             ++next_bit;
         }
         last_output = volts;

@@ -6,6 +6,7 @@ import subprocess
 
 import numpy
 import pytest
+from pyibisami.ami.configurator import AMIParamConfigurator
 from pyibisami.ami.model import AMIModel, AMIModelInitializer
 from pyibisami.ami.parser import parse_ami_file_contents
 from synthetic_params import RECORD_SAMPLES, dac_and_timing_lines
@@ -77,6 +78,39 @@ def output_values(text):
     return {name: float(value) for name, value in re.findall(r"\((\w+) ([-+0-9.eE]+)\)", text)}
 
 
+SYNTHETIC_TAP_VOLTS = -0.0025  # a code's step in dac_and_timing_lines, settled within its UI
+
+
+def feedback(values, count, steps=None, settled=(1.0, 1.0, 1.0)):
+    """The DFE's part of Init's impulse: for each tap a delta at the start of its cursor's window,
+    whose area times the half-volt symbol is the tap's step, and the unsettled rest two cursors on.
+    steps maps a tap to its step at the trained code; the synthetic files' steps by default."""
+    deltas = numpy.zeros(count)
+    for tap in (1, 2, 3):
+        step = steps[tap] if steps else SYNTHETIC_TAP_VOLTS * values[f"dfe_tap{tap}"]
+        for cursor, share in ((tap, settled[tap - 1]), (tap + 2, 1 - settled[tap - 1])):
+            position = (values["instant_ps"] + (cursor - 0.5) * UNIT_INTERVAL) / STEP
+            low = int(numpy.floor(position))
+            height = share * step / 0.5 / (STEP * 1e-12)
+            deltas[low] += (1 - (position - low)) * height
+            deltas[low + 1] += (position - low) * height
+    return deltas
+
+
+def tap_steps(text, values):
+    """Each tap's step at its trained code, the mean of the halves' tables, and its settled fraction."""
+    tables, settled = {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 3 and words[0] == "tap":
+            tables[(words[1], int(words[2]))] = [float(word) for word in words[3:]]
+        elif len(words) == 3 and words[0] == "tap_settle":
+            settled[int(words[1])] = float(words[2])
+    steps = {tap: 0.5 * sum(tables[(summer, tap)][int(values[f"dfe_tap{tap}"]) + 31] for summer in ("even", "odd"))
+             for tap in (1, 2, 3)}
+    return steps, tuple(settled[tap] for tap in (1, 2, 3))
+
+
 # The AMI API returns 1 on success and 0 on failure. pyibis-ami drops the value, so it is read here.
 def raw_init(library, impulse, parameters_in):
     handle = ctypes.CDLL(str(library))
@@ -103,8 +137,25 @@ def test_ami_file_parses():
     assert reserved["Init_Returns_Impulse"].pvalue is True
     assert reserved["GetWave_Exists"].pvalue is True
     assert reserved["Ignore_Bits"].pvalue > 0
-    assert specific["corner"].pvalue == ["tt", "ss_hot", "ss_cold", "ff_cold"]
-    assert specific["corner"].pdefault == "tt"
+    assert reserved["DLL_Path"].pusage == "In"
+    assert sorted(reserved["Supporting_Files"].pvalue) == sorted(path.name for path in ROOT.glob("ibis/paceq_rx_*.params"))
+    assert specific["corner"].pcorners == {"typ": "tt", "min": "ss_hot", "max": "ff_cold"}
+    assert specific["corner_name"].pvalue == ["ibis", "tt", "ss_hot", "ss_cold", "ff_cold"]
+    assert specific["corner_name"].pdefault == "ibis"
+
+
+# Every parameter that Init and GetWave return is declared with Usage Out, and every one declared is returned.
+def test_returned_parameters_are_declared(built, tmp_path):
+    _, _, _, _, _, specific = parse_ami_file_contents(AMI_FILE.read_text())
+    declared = {name for name, parameter in specific.items() if parameter.pusage == "Out"}
+    library = install(built, tmp_path, {"paceq_rx_tt.params": parameter_text()})
+    impulse = channel_impulse()
+    model = initialised(library, impulse)
+    assert set(output_values(model.ami_params_out)) == declared
+    bits = numpy.random.default_rng(2).integers(0, 2, 60)
+    wave = numpy.convolve(numpy.repeat(bits - 0.5, SAMPLES_PER_BIT), impulse * STEP * 1e-12)[:len(bits) * SAMPLES_PER_BIT]
+    _, _, parameters_out = model.getWave(wave, bits_per_call=len(bits))
+    assert set(output_values(parameters_out[-1])) <= declared
 
 
 def test_make_ships_the_ami_file(built):
@@ -119,9 +170,9 @@ def test_init_returns_impulse_times_gain(built, tmp_path, gain):
     model = initialised(library, impulse)
     assert model.msg.startswith(b"corner tt"), model.msg
     returned = numpy.array(model.initOut)
-    assert numpy.max(numpy.abs(returned - gain * impulse)) < 1e-6 * gain * impulse.max()
-
     values = output_values(model.ami_params_out)
+    assert numpy.max(numpy.abs(returned - feedback(values, len(impulse)) - gain * impulse)) < 1e-6 * gain * impulse.max()
+
     assert values["trained"] == 1
     assert {"eq_code", "dfe_tap1", "dfe_tap2", "dfe_tap3", "level"} <= set(values)
     # The symbols are +-0.5, so the level (4 mV steps) follows half the cursor.
@@ -135,8 +186,83 @@ def test_corner_selects_its_file(built, tmp_path):
                                         "paceq_rx_ss_hot.params": parameter_text(corner="ss_hot", gain=0.3)})
     impulse = channel_impulse()
     for corner, gain in (("ss_hot", 0.3), ("tt", 0.4)):
-        returned = numpy.array(initialised(library, impulse, corner).initOut)
+        model = initialised(library, impulse, corner)
+        returned = numpy.array(model.initOut) - feedback(output_values(model.ami_params_out), len(impulse))
         assert numpy.max(numpy.abs(returned - gain * impulse)) < 1e-6 * impulse.max(), corner
+
+
+# A post-cursor of 0.3 of the cursor trains tap 1, and Init's pulse carries the tap's step there.
+def test_init_applies_the_taps_at_their_cursors(built, tmp_path):
+    gain = 0.4
+    library = install(built, tmp_path, {"paceq_rx_tt.params": parameter_text(gain=gain)})
+    impulse = channel_impulse()
+    impulse += 0.3 * numpy.roll(impulse, SAMPLES_PER_BIT)
+    model = initialised(library, impulse)
+    values = output_values(model.ami_params_out)
+    assert values["trained"] == 1, model.msg
+    post_cursor = 0.5 * gain * 0.3
+    assert values["dfe_tap1"] * SYNTHETIC_TAP_VOLTS == pytest.approx(-post_cursor, abs=2 * 0.0025)
+
+    returned = numpy.array(model.initOut)
+    pulse = 0.5 * numpy.convolve(returned, numpy.ones(SAMPLES_PER_BIT))[:len(returned)] * STEP * 1e-12
+    cursor = int(round(values["instant_ps"] / STEP))
+    assert pulse[cursor] == pytest.approx(0.5 * gain, rel=0.02)
+    assert abs(pulse[cursor + SAMPLES_PER_BIT]) < 2 * 0.0025
+    without = 0.5 * numpy.convolve(returned - feedback(values, len(returned)), numpy.ones(SAMPLES_PER_BIT))
+    assert without[cursor + SAMPLES_PER_BIT] * STEP * 1e-12 == pytest.approx(post_cursor, rel=0.02)
+
+
+# The simulator's corner picks the Corner value; corner_name picks ss_cold, which has no IBIS column.
+def test_ibis_corner_and_corner_name_select_the_file(built, tmp_path):
+    files = {f"paceq_rx_{corner}.params": parameter_text(corner=corner, gain=gain)
+             for corner, gain in (("tt", 0.4), ("ss_hot", 0.3), ("ff_cold", 0.45), ("ss_cold", 0.35))}
+    library = install(built, tmp_path, files)
+    configurator = AMIParamConfigurator(AMI_FILE.read_text())
+    impulse = channel_impulse()
+    for simulator, corner in (("typ", "tt"), ("min", "ss_hot"), ("max", "ff_cold")):
+        configurator.sim_corner = simulator
+        model = AMIModel(str(library))
+        initializer = AMIModelInitializer(configurator.input_ami_params)
+        initializer.sample_interval = STEP * 1e-12
+        initializer.bit_time = UNIT_INTERVAL * 1e-12
+        initializer.channel_response = list(impulse)
+        model.initialize(initializer)
+        assert model.msg.startswith(f"corner {corner},".encode()), (simulator, model.msg)
+    _, result, _, message = raw_init(library, impulse, b'(paceq_rx (corner "ss_hot")(corner_name "ss_cold"))')
+    assert result == 1 and message.startswith("corner ss_cold,"), message
+    _, result, _, message = raw_init(library, impulse, b'(paceq_rx (corner "ff_cold")(corner_name "ibis"))')
+    assert result == 1 and message.startswith("corner ff_cold,"), message
+
+
+@pytest.mark.parametrize("parameters, named", [
+    (b'(paceq_rx (corners "tt"))', "corners"),
+    (b'(paceq_rx (corner "tt")(corner_nam "ss_cold"))', "corner_nam"),
+    (b'(paceq_rx (corner_name "ss_colt"))', "ss_colt"),
+    (b'(paceq_rx (corner "typ_slow"))', "typ_slow"),
+    (b'(paceq_rx (corner "tt")', "not closed"),
+    (b'(paceq_rx (corner "tt" "ss_hot"))', "(name value)"),
+    (b'(pacq_rx (corner "tt"))', "paceq_rx"),
+])
+def test_misspelt_or_garbled_parameters_are_reported(built, tmp_path, parameters, named):
+    library = install(built, tmp_path, {"paceq_rx_tt.params": parameter_text()})
+    _, result, _, message = raw_init(library, channel_impulse(), parameters)
+    assert result == 0
+    assert named in message or (named == "not closed" and "closed" in message), message
+
+
+# A simulator that runs the library from another folder names the kit's folder in DLL_Path.
+def test_dll_path_finds_the_corner_data(built, tmp_path):
+    kit, elsewhere = tmp_path / "kit", tmp_path / "run"
+    kit.mkdir()
+    elsewhere.mkdir()
+    (kit / "paceq_rx_tt.params").write_text(parameter_text())
+    library = install(built, elsewhere, {})
+    impulse = channel_impulse()
+    for given in (str(kit), str(kit) + "/", str(kit / "libpaceq_rx.so")):
+        _, result, _, message = raw_init(library, impulse, f'(paceq_rx (corner "tt")(DLL_Path "{given}"))'.encode())
+        assert result == 1, (given, message)
+    _, result, _, message = raw_init(library, impulse, b'(paceq_rx (corner "tt"))')
+    assert result == 0 and str(elsewhere) in message and "paceq_rx_tt.params" in message
 
 
 # FAILURES
@@ -229,6 +355,26 @@ def test_odd_bits_sample_at_their_own_clock_path(built, tmp_path):
     steps = numpy.diff(times)
     assert numpy.allclose(steps[0::2], UNIT_INTERVAL + 60, atol=1e-3)
     assert numpy.allclose(steps[1::2], UNIT_INTERVAL - 60, atol=1e-3)
+
+
+# A front end that peaks 100 ps after the pad puts the first instant within half a UI of the
+# wave's start, whose clock time would be negative, so that bit has no clock time.
+def test_clock_times_are_never_negative(built, tmp_path):
+    peak = " ".join(f"{max(0.0, 0.4 * (1 - abs(STEP * n - 100) / 100)):.6g}" for n in range(600))
+    lines = [" ".join(line.split()[:3] + [peak]) if line.startswith("padfront ") else line
+             for line in parameter_text().splitlines()]
+    library = install(built, tmp_path, {"paceq_rx_tt.params": "\n".join(lines) + "\n"})
+    impulse = numpy.zeros(SAMPLES_PER_BIT * 40)
+    impulse[0] = 1 / (STEP * 1e-12)
+    model = initialised(library, impulse)
+    instant = output_values(model.ami_params_out)["instant_ps"]
+    assert 0 < instant < UNIT_INTERVAL / 2, model.msg
+    bits = numpy.random.default_rng(7).integers(0, 2, 50)
+    wave = numpy.convolve(numpy.repeat(bits - 0.5, SAMPLES_PER_BIT), impulse * STEP * 1e-12)[:len(bits) * SAMPLES_PER_BIT]
+    _, clocks, _ = model.getWave(wave, bits_per_call=len(bits))
+    times = numpy.array([time for time in clocks if time != -1]) * 1e12
+    assert times.min() >= 0
+    assert times[0] == pytest.approx(instant + UNIT_INTERVAL / 2, abs=1e-3)
 
 
 def test_clock_times_stay_in_the_caller_buffer(built, tmp_path):
@@ -324,7 +470,10 @@ def test_init_reproduces_model_pulse(built, tmp_path):
     assert values.get("trained") == 1, model.msg
     code = int(values["eq_code"])
 
+    # The model's pulse records hold no DFE, so the taps' part is taken out of Init's impulse.
+    steps, settled = tap_steps(text, values)
     returned = numpy.array(model.initOut)
+    returned -= feedback(values, len(returned), steps, settled)
     ami_pulse = 0.5 * numpy.convolve(returned, numpy.ones(SAMPLES_PER_BIT))[:len(returned)] * STEP * 1e-12
     # The shipped file keeps no pulse records, so the model's pulse comes from the model's own
     # parameter file of the same corner, whose records are every 20 ps.

@@ -209,3 +209,37 @@ def test_generated_file_is_current(tmp_path):
             assert new == pytest.approx(old, rel=1e-4, abs=1e-30)
         else:
             assert old == new
+
+
+# IMPULSE FROM THE LOSS FORMULA
+sys.path.insert(0, str(ROOT / "channel"))
+from impulse import loss_impulse  # noqa: E402
+
+
+@pytest.mark.parametrize("loss", [10.0, 14.0, 18.0])
+def test_loss_impulse_follows_the_formula(loss):
+    step = 5e-12
+    impulse = loss_impulse(loss, step, 60e-9, delay=1e-9)
+    frequency = np.fft.rfftfreq(1 << 16, step)
+    response = np.abs(np.fft.rfft(impulse * step, 1 << 16))
+    for at in (200e6, 800e6, 1.6e9):
+        measured = 20 * np.log10(np.interp(at, frequency, response))
+        assert measured == pytest.approx(formula_db(at, loss / 14.0), abs=0.05), at
+    assert not np.any(impulse[:int(1e-9 / step)])
+    assert np.argmax(impulse) * step > 1e-9
+
+
+def test_loss_impulse_echo_is_a_late_copy():
+    step = 10e-12
+    plain = loss_impulse(14.0, step, 40e-9)
+    echoed = loss_impulse(14.0, step, 40e-9, echo=0.2, echo_delay=2e-9)
+    shift = int(round(2e-9 / step))
+    assert np.allclose(echoed[:shift], plain[:shift])
+    assert np.allclose(echoed[shift:] - plain[shift:], 0.2 * plain[:-shift])
+
+
+@pytest.mark.parametrize("arguments", [(14.0, 0.0, 40e-9), (14.0, 5e-12, 0.5e-9), (-1.0, 5e-12, 40e-9),
+                                       (14.0, 5e-12, 400e-9)])
+def test_loss_impulse_refuses_bad_arguments(arguments):
+    with pytest.raises(ValueError):
+        loss_impulse(*arguments)
