@@ -1,4 +1,5 @@
 import argparse
+import decimal
 import math
 import os
 import pathlib
@@ -15,14 +16,16 @@ import ibis_check  # noqa: E402
 
 LIMITS = ROOT / "signoff/lane.limits.toml"
 OUTPUT = ROOT / "ibis/paceq_rx.ibs"
+PAD_CELL = ROOT / "cells/pad_esd.spice"
 EXTRACTED_EQUALISER = ROOT / "build/extracted/equaliser_merged.spice"
 INPUT_CELLS = ("pad_esd", "termination", "bias", "summer", "tap_dac")
 
 # IBIS columns and the corner behind each
 COLUMNS = (("typ", "tt"), ("min", "ss_hot"), ("max", "ff_cold"))
 
-# Table voltages, -vdd to 2 vdd at the typical supply in 60 mV steps (91 rows, under the limit of 100)
-TABLE_VOLTAGES = np.round(np.linspace(-1.8, 3.6, 91), 6)
+# Table voltages cover -vdd to 2 vdd of the highest supply
+TABLE_STEP = 0.06
+TABLE_ROWS = 100  # the format's limit
 SWEEP_STEP = 0.01
 SWEEP_MARGIN = 0.15
 
@@ -37,6 +40,41 @@ FLAT_TOLERANCE = 0.12
 VDIFF = 0.025
 
 RES_CAP = {None: ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
+
+# ESD PATH
+# The clamp sweep puts in series with each diode what the kit's diode models leave out: the
+# contacts, the well between the junction and its guard ring, and the wiring from the pad. Sheet
+# (ohm/sq) and cut (ohm) resistances are the kit's Magic extraction values at the corner's resistor
+# setting, with via to via4 summed for one cut a level. The well counts only the gap to the ring,
+# because forward current crowds to the junction's edge; being the lower estimate, it errs towards
+# more current. The diodes keep the cell's rs_int=0. The kit's own rs_int (600 and 981 pohm) is
+# ten orders below the path, and its internal node stalled the sweep for over ten minutes.
+KIT_OHMS = {
+    None: {"nwell": 950, "pwell": 4400, "licon_p": 585, "licon_n": 185, "mcon": 9.3,
+           "vias": 4.5 + 3.41 + 3.41 + 0.38, "met1": 0.125},
+    "high": {"nwell": 1350, "pwell": 4400, "licon_p": 840, "licon_n": 280, "mcon": 23,
+             "vias": 15 + 8 + 8 + 0.891, "met1": 0.145},
+    "low": {"nwell": 550, "pwell": 4400, "licon_p": 345, "licon_n": 95, "mcon": 1.6,
+            "vias": 2 + 0.5 + 0.5 + 0.012, "met1": 0.105},
+}
+CUT = 0.17  # licon and mcon size
+LICON_PITCH = 0.34  # licon at its 0.17 um spacing, filling the diode
+MCON_PITCH = 0.36  # mcon at its 0.19 um spacing, filling the diode
+CUT_ENCLOSURE = 0.06  # diffusion beyond a licon
+RING_SPACING = 0.28  # junction to guard ring, as the kit's diode generator draws it
+RING_WIDTH = 0.29  # one row of cuts with its enclosure
+VIA_CUTS = 16  # each level of the via stack from the pad down to met1
+STRAP_SQUARES = 3  # met1 from the via stack to the diode, as wide as the diode
+
+# Cut on the diode's own diffusion, the well under it and the cut on that well's guard ring
+DIODES = {
+    "sky130_fd_pr__diode_pd2nw_05v5": ("licon_p", "nwell", "licon_n"),
+    "sky130_fd_pr__diode_pw2nd_05v5": ("licon_n", "pwell", "licon_p"),
+}
+
+# A junction fails thermally at about 10 to 50 mA per um of perimeter in a 100 ns pulse. The low
+# end, times the smaller diode's perimeter, bounds every clamp table entry.
+JUNCTION_AMPS_PER_UM = 10e-3
 
 
 class GenerateError(RuntimeError):
@@ -85,21 +123,102 @@ def corners():
     return found
 
 
+def table_voltages(supplies):
+    """Rows on a grid of TABLE_STEP from -vdd to 2 vdd of the highest supply, ends rounded outwards."""
+    vdd = max(supplies)
+    first = math.floor(round(-vdd / TABLE_STEP, 6))
+    last = math.ceil(round(2 * vdd / TABLE_STEP, 6))
+    if last - first + 1 > TABLE_ROWS:
+        raise GenerateError(f"-{vdd:g} to {2 * vdd:g} V takes {last - first + 1} rows, over {TABLE_ROWS}")
+    return np.round(np.arange(first, last + 1) * TABLE_STEP, 6)
+
+
+# ESD PATH
+def pad_diodes(text):
+    """Each ESD diode of the pad cell as (words, parameters, model)."""
+    diodes = []
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or not words[0].lower().startswith("x") or not any("diode" in word for word in words):
+            continue
+        model = next((word for word in words[1:] if "=" not in word and word in DIODES), None)
+        if model is None or words.index(model) != 3:
+            raise GenerateError(f"{PAD_CELL.name}: no path resistance for {line.strip()!r}")
+        parameters = dict(word.lower().split("=", 1) for word in words[4:])
+        for key in ("area", "perim"):
+            if key not in parameters:
+                raise GenerateError(f"{PAD_CELL.name}: {words[0]} has no {key}")
+        if "pad" not in words[1:3]:
+            raise GenerateError(f"{PAD_CELL.name}: {words[0]} does not reach the pad")
+        diodes.append((words, parameters, model))
+    if not diodes:
+        raise GenerateError(f"{PAD_CELL.name}: no ESD diodes")
+    return diodes
+
+
+def path_resistance(model, area, perimeter, ohms):
+    """Series resistance of one diode from the pad to its rail, the diode drawn as a rectangle of the
+    given area (um2) and perimeter (um) inside a guard ring."""
+    own_cut, well, ring_cut = DIODES[model]
+    half = perimeter / 4
+    sides = [half + sign * math.sqrt(max(half ** 2 - area, 0.0)) for sign in (1, -1)]
+    if min(sides) < CUT + 2 * CUT_ENCLOSURE:
+        raise GenerateError(f"{model}: area {area:g} and perimeter {perimeter:g} leave no room for a contact")
+    licons = math.prod(math.floor((side - 2 * CUT_ENCLOSURE - CUT) / LICON_PITCH) + 1 for side in sides)
+    mcons = math.prod(math.floor((side - 2 * CUT_ENCLOSURE - CUT) / MCON_PITCH) + 1 for side in sides)
+    ring_cuts = math.floor((perimeter + 8 * (RING_SPACING + RING_WIDTH / 2)) / LICON_PITCH)
+    gap_perimeter = perimeter + 4 * RING_SPACING
+    return (ohms[own_cut] / licons + ohms["mcon"] / mcons + ohms[well] * RING_SPACING / gap_perimeter
+            + ohms[ring_cut] / ring_cuts + ohms["vias"] / VIA_CUTS + ohms["met1"] * STRAP_SQUARES)
+
+
+def path_resistances(corner, text=None):
+    """Each diode's series resistance at the corner, by instance name."""
+    ohms = KIT_OHMS[corner.get("res")]
+    return {words[0]: path_resistance(model, float(parameters["area"]), float(parameters["perim"]), ohms)
+            for words, parameters, model in pad_diodes(PAD_CELL.read_text() if text is None else text)}
+
+
+def sweep_pad_cell(corner, text=None):
+    """The pad cell for the clamp sweep, with each diode's path resistance between the pad and the diode."""
+    text = PAD_CELL.read_text() if text is None else text
+    resistances = path_resistances(corner, text)
+    lines = []
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] in resistances:
+            node = f"{words[0]}_pad"
+            nodes = [node if word == "pad" else word for word in words[1:3]]
+            lines += [f"r{words[0][1:]}_path pad {node} {resistances[words[0]]:.6g}",
+                      " ".join([words[0], *nodes, *words[3:]])]
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def current_limit(text=None):
+    """The largest current a clamp table may hold: the smaller diode's perimeter at JUNCTION_AMPS_PER_UM."""
+    diodes = pad_diodes(PAD_CELL.read_text() if text is None else text)
+    return JUNCTION_AMPS_PER_UM * min(float(parameters["perim"]) for _, parameters, _ in diodes)
+
+
 # PAD DECK
-def pad_deck(corner, vcm_guess):
-    """Both pads with their ESD, the termination and the bias. The drive follows the centre tap
-    in antiphase, so the leg currents cancel there and the centre tap stays at its bias."""
+def pad_deck(corner, vcm_guess, voltages):
+    """Both pads with their ESD paths, the termination and the bias. The drive follows the centre
+    tap in antiphase, so the leg currents cancel there and the centre tap stays at its bias."""
     vdd = corner["vdd"]
-    low = min(TABLE_VOLTAGES[0], vdd - TABLE_VOLTAGES[-1]) - SWEEP_MARGIN
-    high = max(TABLE_VOLTAGES[-1], vdd - TABLE_VOLTAGES[0]) + SWEEP_MARGIN
+    low = min(voltages[0], vdd - voltages[-1]) - SWEEP_MARGIN
+    high = max(voltages[-1], vdd - voltages[0]) + SWEEP_MARGIN
     start = math.floor((low - vcm_guess) / SWEEP_STEP) * SWEEP_STEP
     stop = math.ceil((high - vcm_guess) / SWEEP_STEP) * SWEEP_STEP
     return "\n".join([
         f"paceq receiver pads for IBIS at {corner['name']}",
         *corner_header(corner),
-        f".include {ROOT}/cells/pad_esd.spice",
         f".include {ROOT}/cells/termination.spice",
         f".include {ROOT}/cells/bias.spice",
+        "",
+        "* PAD CELL WITH ITS ESD PATHS",
+        sweep_pad_cell(corner),
         "",
         "* SUPPLY AND BIAS",
         "vsupply vdd 0 {vdd}",
@@ -208,9 +327,9 @@ def column(data, name):
 
 
 # CHARACTERISATION
-def characterise(corner, folder):
+def characterise(corner, folder, voltages):
     vdd = corner["vdd"]
-    output = run_deck(pad_deck(corner, 2 * vdd / 3), folder, "pads")
+    output = run_deck(pad_deck(corner, 2 * vdd / 3, voltages), folder, "pads")
     match = re.search(r"(?m)^v\(vcm\)\s*=\s*(\S+)", output)
     if not match:
         raise GenerateError(f"ngspice printed no v(vcm) in {folder}")
@@ -238,7 +357,7 @@ def characterise(corner, folder):
     drift = np.max(np.abs(centre - vcm))
     if drift > 0.01:
         raise GenerateError(f"{corner['name']}: centre tap moved {drift * 1e3:.1f} mV in the sweep")
-    if pin[0] > TABLE_VOLTAGES[0] or pin[-1] < TABLE_VOLTAGES[-1]:
+    if pin[0] > voltages[0] or pin[-1] < voltages[-1]:
         raise GenerateError(f"{corner['name']}: sweep covers {pin[0]:.2f} to {pin[-1]:.2f} V only")
 
     # Small-signal leg resistance at the common mode
@@ -247,10 +366,10 @@ def characterise(corner, folder):
     resistance = 1 / slope
 
     # Pin n as a check on pin p, where both sweeps reach and the leg still dominates
-    shared = (TABLE_VOLTAGES >= max(pin[0], other_pin[0])) & (TABLE_VOLTAGES <= min(pin[-1], other_pin[-1]))
-    shared &= (TABLE_VOLTAGES > -0.3) & (TABLE_VOLTAGES < vdd + 0.3)
-    mismatch = float(np.max(np.abs(np.interp(TABLE_VOLTAGES[shared], other_pin, other_total) -
-                                   np.interp(TABLE_VOLTAGES[shared], pin, total))))
+    shared = (voltages >= max(pin[0], other_pin[0])) & (voltages <= min(pin[-1], other_pin[-1]))
+    shared &= (voltages > -0.3) & (voltages < vdd + 0.3)
+    mismatch = float(np.max(np.abs(np.interp(voltages[shared], other_pin, other_total) -
+                                   np.interp(voltages[shared], pin, total))))
     if mismatch > 1e-6:
         raise GenerateError(f"{corner['name']}: the pins' currents differ by {mismatch * 1e6:.2f} uA")
 
@@ -266,7 +385,7 @@ def characterise(corner, folder):
         "pin": pin, "total": total, "diode_up": diode_up, "ground_side": ground_side, "resistance": resistance,
         "ccomp": ccomp, "ccomp_spread": spread, "pad_capacitance": pad_capacitance,
         "input_resistance": 1 / conductance,
-        "pin_mismatch": mismatch,
+        "pin_mismatch": mismatch, "paths": path_resistances(corner),
     }
 
 
@@ -280,7 +399,7 @@ def capacitance_at(ac):
     return at, spread, float(np.interp(CCOMP_FREQUENCY, frequency, column(ac, "real(admittance)")))
 
 
-def clamp_tables(result):
+def clamp_tables(result, voltages):
     """Split one corner's pin current into its GND and POWER clamps.
 
     The POWER clamp takes the diode to vdd and a straight line that crosses zero at vdd with a
@@ -297,39 +416,85 @@ def clamp_tables(result):
     def line(voltage):
         return (voltage - vdd) * vcm / (vdd * resistance)
 
-    gnd = np.interp(TABLE_VOLTAGES, pin, result["ground_side"]) - line(TABLE_VOLTAGES)
-    power_pin = vdd - TABLE_VOLTAGES
+    gnd = np.interp(voltages, pin, result["ground_side"]) - line(voltages)
+    power_pin = vdd - voltages
     power = np.interp(power_pin, pin, result["diode_up"]) + line(power_pin)
     return gnd, power
 
 
+# PRINTED FIGURES
+# Every figure is rounded to nine significant digits and then half up as a decimal, so a printed
+# digit does not turn on the last bits of a binary fraction. C_comp is printed in whole fF, because
+# an extraction detail such as lumping sub-femtofarad coupling to ground moves it by 0.02 fF.
+SIGNIFICANT = 9
+CURRENT_DIGITS = 7
+CURRENT_FLOOR = 1e-10  # far below the 0.3 mA of one table step on the leg; printed as zero
+
+
+def exact(value):
+    if not math.isfinite(value):
+        raise GenerateError(f"figure {value} is not a number")
+    return decimal.Decimal(f"{value:.{SIGNIFICANT}g}")
+
+
+def fixed(value, decimals):
+    """The value with the given decimals, never as -0."""
+    rounded = exact(value).quantize(decimal.Decimal(1).scaleb(-decimals), rounding=decimal.ROUND_HALF_UP)
+    return str(rounded.copy_abs() if rounded == 0 else rounded)
+
+
+def current(value):
+    """A table current to CURRENT_DIGITS significant digits, zero below CURRENT_FLOOR."""
+    figure = exact(value)
+    if abs(figure) < decimal.Decimal(str(CURRENT_FLOOR)):
+        return f"{0.0:.{CURRENT_DIGITS - 1}e}"
+    step = decimal.Decimal(1).scaleb(figure.adjusted() - CURRENT_DIGITS + 1)
+    return f"{float(figure.quantize(step, rounding=decimal.ROUND_HALF_UP)):.{CURRENT_DIGITS - 1}e}"
+
+
+def femtofarads(value):
+    return fixed(value * 1e15, 0)
+
+
 # IBIS FILE
-def number(value):
-    return f"{value:.6e}"
-
-
-def table(title, gnd_or_power, columns):
+def table(title, gnd_or_power, tables, voltages):
     lines = [title, f"| {'voltage':>10}  {'I(typ)':>13}  {'I(min)':>13}  {'I(max)':>13}"]
-    for index, voltage in enumerate(TABLE_VOLTAGES):
-        currents = "  ".join(f"{number(columns[name][gnd_or_power][index]):>13}" for name, _ in COLUMNS)
-        lines.append(f"  {voltage:>10.2f}  {currents}")
+    for index, voltage in enumerate(voltages):
+        currents = "  ".join(f"{current(tables[name][gnd_or_power][index]):>13}" for name, _ in COLUMNS)
+        lines.append(f"  {fixed(voltage, 2):>10}  {currents}")
     return lines
 
 
-def ibis_text(results):
+def check_currents(tables, limit):
+    """The largest current of any table, which must be within the limit."""
+    largest = 0.0
+    for name, (gnd, power) in tables.items():
+        for title, values in (("GND", gnd), ("POWER", power)):
+            worst = float(np.max(np.abs(values)))
+            if worst > limit:
+                raise GenerateError(f"[{title} Clamp] {name} reaches {worst:.3g} A, over the {limit:.3g} A "
+                                    "that the ESD diodes carry")
+            largest = max(largest, worst)
+    return largest
+
+
+def ibis_text(results, voltages):
     by_column = {name: results[corner] for name, corner in COLUMNS}
-    tables = {name: dict(zip((0, 1), clamp_tables(result))) for name, result in by_column.items()}
+    tables = {name: clamp_tables(result, voltages) for name, result in by_column.items()}
+    limit = current_limit()
+    largest = check_currents(tables, limit)
+    perimeter = limit / JUNCTION_AMPS_PER_UM
     typ, low, high = (by_column[name] for name, _ in COLUMNS)
     ccomps = sorted(result["ccomp"] for result in results.values())
     vcm = typ["vcm"]
     lines = [
         "| Generated by ibis/generate.py from ngspice runs of the receiver's input. Do not edit.",
-        "[IBIS Ver]      7.2",
+        "[IBIS Ver]      8.0",
         "[File Name]     paceq_rx.ibs",
-        "[File Rev]      1.0",
+        "[File Rev]      1.1",
         "[Source]        ngspice on the SKY130 models at tt (typ), ss_hot (min) and ff_cold (max):",
-        "                pad_esd, termination and bias for the clamps, with the equaliser and",
-        "                summers for C_comp",
+        "                pad_esd with its diodes' series resistance, termination and bias for",
+        "                the clamps, with the equaliser and summers for C_comp",
         "[Notes]         Receive lane input of the paceq receiver: a 50 ohm leg per pin to a decoupled",
         "                centre tap, with the pad's ESD diodes to vdd and ground.",
         "",
@@ -356,21 +521,22 @@ def ibis_text(results):
         "| The single-ended thresholds are the common mode plus and minus half of vdiff, which is",
         "| where each leg of a pair at the differential threshold sits. A reader of [Diff Pin] uses",
         "| vdiff instead.",
-        f"Vinl = {vcm - VDIFF / 2:.4f}V",
-        f"Vinh = {vcm + VDIFF / 2:.4f}V",
+        f"Vinl = {fixed(vcm - VDIFF / 2, 4)}V",
+        f"Vinh = {fixed(vcm + VDIFF / 2, 4)}V",
         "| Vmeas is the common mode that the pins rest at, where a reader takes the input impedance",
-        f"Vmeas = {vcm:.4f}V",
+        f"Vmeas = {fixed(vcm, 4)}V",
         "| C_comp is the capacitance beside the pin's conductance at 800 MHz, from an ac run of the",
         "| pads, termination, bias, extracted equaliser at its top code and the summers behind it.",
         "| The equaliser's input pair and highpass branch make most of it; the pad and ESD alone are",
-        "| " + ", ".join(f"{result['pad_capacitance'] * 1e15:.1f}" for result in (typ, low, high)) +
+        "| " + ", ".join(femtofarads(result["pad_capacitance"]) for result in (typ, low, high)) +
         " fF. From 400 MHz to 1.6 GHz it spreads by " +
-        ", ".join(f"{result['ccomp_spread'] * 100:.1f}" for result in (typ, low, high)) + "%.",
+        ", ".join(fixed(result["ccomp_spread"] * 100, 1) for result in (typ, low, high)) + "%.",
         "| The min and max columns hold the smallest and largest of the three corners, as the format",
         "| requires, not the min and max corners: " +
-        ", ".join(f"{result['name']} {result['ccomp'] * 1e15:.1f} fF" for result in (typ, low, high)) + ".",
+        ", ".join(f"{result['name']} {femtofarads(result['ccomp'])} fF" for result in (typ, low, high)) + ".",
         "| variable      typ        min        max",
-        f"C_comp          {typ['ccomp'] * 1e15:.1f}fF    {ccomps[0] * 1e15:.1f}fF    {ccomps[-1] * 1e15:.1f}fF",
+        f"C_comp          {femtofarads(typ['ccomp'])}fF      {femtofarads(ccomps[0])}fF      "
+        f"{femtofarads(ccomps[-1])}fF",
         "",
         "| variable      typ        min        max",
         f"[Voltage Range] {typ['vdd']:g}V       {low['vdd']:g}V      {high['vdd']:g}V",
@@ -382,18 +548,42 @@ def ibis_text(results):
         "| vdd and a line of vcm / (vdd R) through vdd, the GND clamp the diode to ground and the rest",
         "| of the 50 ohm leg. Both are straight near the common mode, and in parallel they are R to",
         "| vcm, so a reader that puts the two clamps in parallel at Vmeas sees the termination.",
-        "| " + ", ".join(f"{result['name']}: vcm {result['vcm']:.4f} V, R {result['resistance']:.2f} ohm"
+        "| " + ", ".join(f"{result['name']}: vcm {fixed(result['vcm'], 4)} V, R {fixed(result['resistance'], 2)} ohm"
                            for result in (typ, low, high)),
-        "| The kit's ESD diode models carry no series resistance, so beyond about 1 V of forward",
-        "| bias the tables hold currents far above what the pads could carry.",
+        "| Each diode is swept with the series resistance that the kit's diode models leave out: its",
+        "| contacts, the well between the junction and its guard ring, and the wiring from the pad,",
+        "| from the kit's sheet and contact resistances at the corner.",
+        "| " + " and ".join(instance[1:] for instance in typ["paths"]) + " in ohms: " +
+        ", ".join(result["name"] + " " + " and ".join(fixed(ohms, 1) for ohms in result["paths"].values())
+                  for result in (typ, low, high)),
+        f"| The tables span -vdd to 2 vdd of the max column. Their largest entry is {fixed(largest, 3)} A,",
+        f"| and none may exceed {fixed(limit, 2)} A, which a {fixed(perimeter, 1)} um junction perimeter carries "
+        "for 100 ns.",
         "",
-        *table("[GND Clamp]", 0, tables),
+        *table("[GND Clamp]", 0, tables, voltages),
         "",
-        *table("[POWER Clamp]", 1, tables),
+        *table("[POWER Clamp]", 1, tables, voltages),
         "",
-        "| The platform field is Platform_Compiler_Bits, whose bits the format limits to 32 or 64",
+        "| Test configurations: impulse and time-domain runs at tt, whose golden data the project",
+        "| generates from its own library",
         "[Algorithmic Model]",
-        "Executable Linux_gcc_64 libpaceq_rx.so paceq_rx.ami",
+        "Executable Linux_clang_64 libpaceq_rx.so paceq_rx.ami",
+        "Executable Windows_clang_64 paceq_rx.dll paceq_rx.ami",
+        "[AMI Test Configuration] statistical_tt",
+        "Type Statistical",
+        "Executable_index 1",
+        "AMI_input_parameters_file paceq_rx_tc_statistical_tt.in",
+        "Input_IR_file paceq_rx_tc_statistical_tt_impulse.txt",
+        "Golden_IR_file paceq_rx_tc_statistical_tt_golden_impulse.txt",
+        "AMI_output_parameters_file paceq_rx_tc_statistical_tt.out",
+        "[AMI Test Configuration] time_domain_tt",
+        "Type Time_domain",
+        "Executable_index 1",
+        "AMI_input_parameters_file paceq_rx_tc_time_domain_tt.in",
+        "Input_IR_file paceq_rx_tc_time_domain_tt_impulse.txt",
+        "Input_waveform_file paceq_rx_tc_time_domain_tt_wave.txt",
+        "Golden_waveform_file paceq_rx_tc_time_domain_tt_golden_wave.txt",
+        "AMI_output_parameters_file paceq_rx_tc_time_domain_tt.out",
         "[End Algorithmic Model]",
         "",
         "[End]",
@@ -401,27 +591,32 @@ def ibis_text(results):
     return "\n".join(lines) + "\n"
 
 
-def main():
-    parser = argparse.ArgumentParser(description="IBIS file of the receiver's pads from ngspice runs")
-    parser.add_argument("--build", default=str(ROOT / "build/ibis"), help="folder for the ngspice runs")
-    parser.add_argument("--out", default=str(OUTPUT))
-    args = parser.parse_args()
-
+def generate(build, out):
     found = corners()
+    voltages = table_voltages([found[name]["vdd"] for _, name in COLUMNS])
     results = {}
     for _, name in COLUMNS:
-        try:
-            results[name] = characterise(found[name], pathlib.Path(args.build) / name)
-        except (GenerateError, ibis_check.IbisError) as error:
-            sys.exit(f"ibis: {error}")
+        results[name] = characterise(found[name], pathlib.Path(build) / name, voltages)
         result = results[name]
         print(f"{name}: vcm {result['vcm']:.4f} V, R {result['resistance']:.3f} ohm, "
               f"C_comp {result['ccomp'] * 1e15:.2f} fF (spread {result['ccomp_spread'] * 100:.2f}%, "
               f"pad and ESD {result['pad_capacitance'] * 1e15:.2f} fF, "
               f"{result['input_resistance']:.2f} ohm beside it), "
-              f"pins differ by {result['pin_mismatch'] * 1e6:.2f} uA")
-    pathlib.Path(args.out).write_text(ibis_text(results))
-    print(f"wrote {args.out}")
+              f"pins differ by {result['pin_mismatch'] * 1e6:.2f} uA, ESD paths " +
+              ", ".join(f"{instance[1:]} {ohms:.2f} ohm" for instance, ohms in result["paths"].items()))
+    pathlib.Path(out).write_text(ibis_text(results, voltages))
+    print(f"wrote {out}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="IBIS file of the receiver's pads from ngspice runs")
+    parser.add_argument("--build", default=str(ROOT / "build/ibis"), help="folder for the ngspice runs")
+    parser.add_argument("--out", default=str(OUTPUT))
+    args = parser.parse_args()
+    try:
+        generate(args.build, args.out)
+    except (GenerateError, ibis_check.IbisError) as error:
+        sys.exit(f"ibis: {error}")
 
 
 if __name__ == "__main__":

@@ -102,6 +102,10 @@ def test_shipped_file_names_its_generator():
     assert SHIPPED.read_text().startswith("|")
 
 
+def test_shipped_file_is_ibis_8():
+    assert SHIPPED.read_text().splitlines()[1].split() == ["[IBIS", "Ver]", "8.0"]
+
+
 def test_shipped_file_parses_in_pyibisami(caplog):
     from pyibisami.ibis.parser import parse_ibis_file
 
@@ -112,6 +116,23 @@ def test_shipped_file_parses_in_pyibisami(caplog):
     model = found["models"]["paceq_rx"]
     assert model.mtype == "Input"
     assert model.get_ami_files(is_tx=False) == ("libpaceq_rx.so", "paceq_rx.ami")
+    assert model.executables == [(("linux", "64"), ["libpaceq_rx.so", "paceq_rx.ami"]),
+                                 (("windows", "64"), ["paceq_rx.dll", "paceq_rx.ami"])]
+    assert model.test_configs == {
+        "statistical_tt": {
+            "type": "Statistical", "executable_index": "1",
+            "ami_input_parameters_file": "paceq_rx_tc_statistical_tt.in",
+            "input_ir_file": "paceq_rx_tc_statistical_tt_impulse.txt",
+            "golden_ir_file": "paceq_rx_tc_statistical_tt_golden_impulse.txt",
+            "ami_output_parameters_file": "paceq_rx_tc_statistical_tt.out"},
+        "time_domain_tt": {
+            "type": "Time_domain", "executable_index": "1",
+            "ami_input_parameters_file": "paceq_rx_tc_time_domain_tt.in",
+            "input_ir_file": "paceq_rx_tc_time_domain_tt_impulse.txt",
+            "input_waveform_file": "paceq_rx_tc_time_domain_tt_wave.txt",
+            "golden_waveform_file": "paceq_rx_tc_time_domain_tt_golden_wave.txt",
+            "ami_output_parameters_file": "paceq_rx_tc_time_domain_tt.out"},
+    }
     resistance, _ = check.pin_impedance(check.read_ibis(SHIPPED.read_text())["models"]["paceq_rx"], 0)
     assert model.zin == pytest.approx(resistance, rel=1e-3)
 
