@@ -1,43 +1,89 @@
-# AMI LIBRARY
-# The library links its own position-independent build of the core and the logic, so the
-# model's objects are never rebuilt with -fPIC.
+# AMI LIBRARIES
+# zig from the ziglang package builds both libraries, so the Linux one asks for nothing newer
+# than glibc 2.17 and neither needs a C++ runtime on the board team's host. Both link their own
+# position-independent build of the core and the logic, so the model's objects are never reused.
 # This file is read before model.mk, so it takes none of that file's variables.
 AMI_BUILD ?= build/ami
+AMI_KIT ?= build/ami-kit/paceq_rx
 AMI_VERILATOR ?= verilator
-AMI_CXX ?= g++
+AMI_ZIG_CACHE := $(abspath build/zig-cache)
+AMI_ZIG = ZIG_GLOBAL_CACHE_DIR=$(AMI_ZIG_CACHE)/global ZIG_LOCAL_CACHE_DIR=$(AMI_ZIG_CACHE)/local $(PYTHON) -m ziglang
 AMI_RTL := $(wildcard rtl/*.sv)
-AMI_CXXFLAGS := -O2 -std=c++17 -fPIC -fvisibility=hidden -Wall -Wextra -Wno-unused-parameter
 AMI_VERILATED_DIR := $(AMI_BUILD)/logic
-AMI_VERILATOR_ROOT = $(shell $(AMI_VERILATOR) --getenv VERILATOR_ROOT)
-AMI_VERILATED_INCLUDES = -isystem $(AMI_VERILATED_DIR) -isystem $(AMI_VERILATOR_ROOT)/include \
-  -isystem $(AMI_VERILATOR_ROOT)/include/vltstd
+AMI_VERILATOR_ROOT := $(shell $(AMI_VERILATOR) --getenv VERILATOR_ROOT)
+AMI_RUNTIME := $(AMI_VERILATOR_ROOT)/include
+
+AMI_LINUX := $(AMI_BUILD)/linux
+AMI_WINDOWS := $(AMI_BUILD)/windows
+AMI_LINUX_TARGET := -target x86_64-linux-gnu.2.17
+AMI_WINDOWS_TARGET := -target x86_64-windows-gnu
+
+# Verilator's own defines for a model without trace, coverage or timing. The time comes from
+# the context because a PE library cannot leave sc_time_stamp as a weak undefined symbol.
+AMI_FLAGS := -O2 -g0 -std=c++17 -fvisibility=hidden -DVERILATOR=1 -DVM_COVERAGE=0 -DVM_SC=0 -DVM_TIMING=0 \
+  -DVM_TRACE=0 -DVM_TRACE_FST=0 -DVM_TRACE_VCD=0 -DVM_TRACE_SAIF=0 -DVL_TIME_CONTEXT \
+  -isystem $(AMI_VERILATED_DIR) -isystem $(AMI_RUNTIME) -isystem $(AMI_RUNTIME)/vltstd
+AMI_WARNINGS := -Wall -Wextra -Wno-unused-parameter
+AMI_LINUX_FLAGS := $(AMI_LINUX_TARGET) $(AMI_FLAGS) -fPIC
+AMI_WINDOWS_FLAGS := $(AMI_WINDOWS_TARGET) $(AMI_FLAGS) -D_USE_MATH_DEFINES
 
 AMI_CORE := parameters channel link measure receiver ami
-AMI_OBJECTS := $(AMI_CORE:%=$(AMI_BUILD)/%.o)
+AMI_UNITS := $(AMI_CORE) logic verilated verilated_threads
 AMI_SHIPPED := $(AMI_BUILD)/paceq_rx.ami $(patsubst ibis/%,$(AMI_BUILD)/%,$(wildcard ibis/paceq_rx_*.params))
+AMI_KIT_PARAMS := $(foreach corner,tt ss_hot ss_cold ff_cold,ibis/paceq_rx_$(corner).params)
 
-.PHONY: ami
+.PHONY: ami ami-kit
 
-ami: $(AMI_BUILD)/libpaceq_rx.so $(AMI_SHIPPED)
+ami: $(AMI_BUILD)/libpaceq_rx.so $(AMI_BUILD)/paceq_rx.dll $(AMI_SHIPPED)
 
 # VERILATED LOGIC
-$(AMI_VERILATED_DIR)/Vpaceq_logic__ALL.a: $(AMI_RTL)
+# One file includes every generated class, as Verilator's own serial build does.
+$(AMI_VERILATED_DIR)/logic.cpp: $(AMI_RTL)
 	rm -rf $(AMI_VERILATED_DIR)
 	mkdir -p $(AMI_BUILD)
-	$(AMI_VERILATOR) --cc --build -j 2 --top-module paceq_logic -Mdir $(AMI_VERILATED_DIR) \
-	  -Wno-fatal -CFLAGS "-O2 -std=c++17 -fPIC" $(AMI_RTL) >$(AMI_BUILD)/verilator.log 2>&1 \
-	  || { tail -40 $(AMI_BUILD)/verilator.log; exit 1; }
+	$(AMI_VERILATOR) --cc --top-module paceq_logic -Mdir $(AMI_VERILATED_DIR) -Wno-fatal $(AMI_RTL) \
+	  >$(AMI_BUILD)/verilator.log 2>&1 || { tail -40 $(AMI_BUILD)/verilator.log; exit 1; }
+	cd $(AMI_VERILATED_DIR) && for file in Vpaceq_logic*.cpp; do echo "#include \"$$file\""; done >logic.cpp.new
+	mv $(AMI_VERILATED_DIR)/logic.cpp.new $@
 
 # OBJECTS
-$(AMI_BUILD)/%.o: model/%.cpp model/*.hpp $(AMI_VERILATED_DIR)/Vpaceq_logic__ALL.a
-	@mkdir -p $(AMI_BUILD)
-	$(AMI_CXX) $(AMI_CXXFLAGS) $(AMI_VERILATED_INCLUDES) -Imodel -c $< -o $@
+$(AMI_LINUX)/%.o: model/%.cpp model/*.hpp $(AMI_VERILATED_DIR)/logic.cpp
+	@mkdir -p $(@D)
+	$(AMI_ZIG) c++ $(AMI_LINUX_FLAGS) $(AMI_WARNINGS) -Imodel -c $< -o $@
 
-# LIBRARY AND SHIPPED FILES
-# Only the three AMI functions are exported; the static archives stay hidden.
-$(AMI_BUILD)/libpaceq_rx.so: $(AMI_OBJECTS)
-	$(AMI_CXX) -shared -o $@ $^ $(AMI_VERILATED_DIR)/Vpaceq_logic__ALL.a $(AMI_VERILATED_DIR)/libverilated.a \
-	  -Wl,--exclude-libs,ALL -Wl,-z,defs -pthread -latomic -ldl
+$(AMI_WINDOWS)/%.o: model/%.cpp model/*.hpp $(AMI_VERILATED_DIR)/logic.cpp
+	@mkdir -p $(@D)
+	$(AMI_ZIG) c++ $(AMI_WINDOWS_FLAGS) $(AMI_WARNINGS) -Imodel -c $< -o $@
+
+$(AMI_LINUX)/logic.o: $(AMI_VERILATED_DIR)/logic.cpp
+	@mkdir -p $(@D)
+	$(AMI_ZIG) c++ $(AMI_LINUX_FLAGS) -c $< -o $@
+
+$(AMI_WINDOWS)/logic.o: $(AMI_VERILATED_DIR)/logic.cpp
+	@mkdir -p $(@D)
+	$(AMI_ZIG) c++ $(AMI_WINDOWS_FLAGS) -c $< -o $@
+
+$(AMI_LINUX)/%.o: $(AMI_RUNTIME)/%.cpp $(AMI_VERILATED_DIR)/logic.cpp
+	@mkdir -p $(@D)
+	$(AMI_ZIG) c++ $(AMI_LINUX_FLAGS) -c $< -o $@
+
+$(AMI_WINDOWS)/%.o: $(AMI_RUNTIME)/%.cpp $(AMI_VERILATED_DIR)/logic.cpp
+	@mkdir -p $(@D)
+	$(AMI_ZIG) c++ $(AMI_WINDOWS_FLAGS) -c $< -o $@
+
+# LIBRARIES
+# zig links its own libc++ statically. The Linux library exports the three AMI functions alone
+# through a version script, so the C++ runtime's operators stay inside it.
+$(AMI_BUILD)/libpaceq_rx.so: $(AMI_UNITS:%=$(AMI_LINUX)/%.o)
+	printf '{\n  global: AMI_Init; AMI_GetWave; AMI_Close;\n  local: *;\n};\n' >$(AMI_LINUX)/exports.map
+	$(AMI_ZIG) c++ $(AMI_LINUX_TARGET) -O2 -g0 -s -shared -o $@ $^ -Wl,-z,defs \
+	  -Wl,--version-script=$(AMI_LINUX)/exports.map
+
+# The linker leaves an import library and a PDB beside its output, so it writes in its own folder.
+$(AMI_BUILD)/paceq_rx.dll: $(AMI_UNITS:%=$(AMI_WINDOWS)/%.o)
+	$(AMI_ZIG) c++ $(AMI_WINDOWS_TARGET) -O2 -g0 -shared -o $(AMI_WINDOWS)/paceq_rx.dll $^ \
+	  -Wl,--out-implib,$(AMI_WINDOWS)/paceq_rx.lib
+	cp $(AMI_WINDOWS)/paceq_rx.dll $@
 
 $(AMI_BUILD)/%.ami: ibis/%.ami
 	@mkdir -p $(AMI_BUILD)
@@ -46,3 +92,10 @@ $(AMI_BUILD)/%.ami: ibis/%.ami
 $(AMI_BUILD)/%.params: ibis/%.params
 	@mkdir -p $(AMI_BUILD)
 	cp $< $@
+
+# KIT
+# The folder a board team receives, laid anew each time so no file of an earlier build remains.
+ami-kit: $(AMI_BUILD)/libpaceq_rx.so $(AMI_BUILD)/paceq_rx.dll
+	rm -rf $(AMI_KIT)
+	mkdir -p $(AMI_KIT)
+	cp ibis/paceq_rx.ibs ibis/paceq_rx.ami $(AMI_KIT_PARAMS) $(wildcard ibis/paceq_rx_tc_*) $^ $(AMI_KIT)/
