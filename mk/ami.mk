@@ -1,7 +1,7 @@
 # AMI LIBRARIES
 # zig from the ziglang package builds both libraries, so the Linux one asks for nothing newer
-# than glibc 2.17 and neither needs a C++ runtime on the board team's host. Both link their own
-# position-independent build of the core and the logic, so the model's objects are never reused.
+# than glibc 2.17 and neither needs a C++ runtime on the board team's host. Each target compiles
+# the core, the logic and Verilator's runtime into its own folder, never reusing the model's objects.
 # This file is read before model.mk, so it takes none of that file's variables.
 AMI_BUILD ?= build/ami
 AMI_KIT ?= build/ami-kit/paceq_rx

@@ -96,7 +96,10 @@ def read_pe(path):
     if "The Export Tables" in text and not table:
         raise ReadError(f"{path}: export table without a name table")
     if table:
-        for line in table.group(1).splitlines()[1:]:
+        heading, *entries = table.group(1).splitlines()
+        if heading.split() != ["Ordinal", "Hint", "Name"]:
+            raise ReadError(f"{path}: unparsed export heading {heading!r}")
+        for line in entries:
             entry = re.fullmatch(r"\s+\[\s*\d+\] \+base\[\s*\d+\]\s+[0-9a-f]+ (\S+)", line)
             if not entry:
                 raise ReadError(f"{path}: unparsed export {line!r}")
