@@ -1,13 +1,17 @@
 # AMI LIBRARIES
-# zig from the ziglang package builds both libraries, so the Linux one asks for nothing newer
-# than glibc 2.17 and neither needs a C++ runtime on the board team's host. Each target compiles
-# the core, the logic and Verilator's runtime into its own folder, never reusing the model's objects.
+# zig from the ziglang package builds the Linux library against glibc 2.17 with its own libc++
+# linked in, and Debian's mingw-w64 builds the Windows DLL with libstdc++ and winpthread linked in,
+# so neither needs a C++ runtime on the board team's host. zig could build the DLL too, but it
+# compiles the whole mingw runtime first, four times the CPU of the rest of the build. Each target
+# compiles the core, the logic and Verilator's runtime into its own folder, never reusing the
+# model's objects.
 # This file is read before model.mk, so it takes none of that file's variables.
 AMI_BUILD ?= build/ami
 AMI_KIT ?= build/ami-kit/paceq_rx
 AMI_VERILATOR ?= verilator
 AMI_ZIG_CACHE := $(abspath build/zig-cache)
 AMI_ZIG = ZIG_GLOBAL_CACHE_DIR=$(AMI_ZIG_CACHE)/global ZIG_LOCAL_CACHE_DIR=$(AMI_ZIG_CACHE)/local $(PYTHON) -m ziglang
+AMI_MINGW ?= x86_64-w64-mingw32-g++-posix
 AMI_RTL := $(wildcard rtl/*.sv)
 AMI_VERILATED_DIR := $(AMI_BUILD)/logic
 AMI_VERILATOR_ROOT := $(shell $(AMI_VERILATOR) --getenv VERILATOR_ROOT)
@@ -16,7 +20,6 @@ AMI_RUNTIME := $(AMI_VERILATOR_ROOT)/include
 AMI_LINUX := $(AMI_BUILD)/linux
 AMI_WINDOWS := $(AMI_BUILD)/windows
 AMI_LINUX_TARGET := -target x86_64-linux-gnu.2.17
-AMI_WINDOWS_TARGET := -target x86_64-windows-gnu
 
 # Verilator's own defines for a model without trace, coverage or timing. The time comes from
 # the context because a PE library cannot leave sc_time_stamp as a weak undefined symbol.
@@ -25,7 +28,7 @@ AMI_FLAGS := -O2 -g0 -std=c++17 -fvisibility=hidden -DVERILATOR=1 -DVM_COVERAGE=
   -isystem $(AMI_VERILATED_DIR) -isystem $(AMI_RUNTIME) -isystem $(AMI_RUNTIME)/vltstd
 AMI_WARNINGS := -Wall -Wextra -Wno-unused-parameter
 AMI_LINUX_FLAGS := $(AMI_LINUX_TARGET) $(AMI_FLAGS) -fPIC
-AMI_WINDOWS_FLAGS := $(AMI_WINDOWS_TARGET) $(AMI_FLAGS) -D_USE_MATH_DEFINES
+AMI_WINDOWS_FLAGS := $(AMI_FLAGS) -D_USE_MATH_DEFINES
 
 AMI_CORE := parameters channel link measure receiver ami
 AMI_UNITS := $(AMI_CORE) logic verilated verilated_threads
@@ -53,7 +56,7 @@ $(AMI_LINUX)/%.o: model/%.cpp model/*.hpp $(AMI_VERILATED_DIR)/logic.cpp
 
 $(AMI_WINDOWS)/%.o: model/%.cpp model/*.hpp $(AMI_VERILATED_DIR)/logic.cpp
 	@mkdir -p $(@D)
-	$(AMI_ZIG) c++ $(AMI_WINDOWS_FLAGS) $(AMI_WARNINGS) -Imodel -c $< -o $@
+	$(AMI_MINGW) $(AMI_WINDOWS_FLAGS) $(AMI_WARNINGS) -Imodel -c $< -o $@
 
 $(AMI_LINUX)/logic.o: $(AMI_VERILATED_DIR)/logic.cpp
 	@mkdir -p $(@D)
@@ -61,7 +64,7 @@ $(AMI_LINUX)/logic.o: $(AMI_VERILATED_DIR)/logic.cpp
 
 $(AMI_WINDOWS)/logic.o: $(AMI_VERILATED_DIR)/logic.cpp
 	@mkdir -p $(@D)
-	$(AMI_ZIG) c++ $(AMI_WINDOWS_FLAGS) -c $< -o $@
+	$(AMI_MINGW) $(AMI_WINDOWS_FLAGS) -c $< -o $@
 
 $(AMI_LINUX)/%.o: $(AMI_RUNTIME)/%.cpp $(AMI_VERILATED_DIR)/logic.cpp
 	@mkdir -p $(@D)
@@ -69,7 +72,7 @@ $(AMI_LINUX)/%.o: $(AMI_RUNTIME)/%.cpp $(AMI_VERILATED_DIR)/logic.cpp
 
 $(AMI_WINDOWS)/%.o: $(AMI_RUNTIME)/%.cpp $(AMI_VERILATED_DIR)/logic.cpp
 	@mkdir -p $(@D)
-	$(AMI_ZIG) c++ $(AMI_WINDOWS_FLAGS) -c $< -o $@
+	$(AMI_MINGW) $(AMI_WINDOWS_FLAGS) -c $< -o $@
 
 # LIBRARIES
 # zig links its own libc++ statically. The Linux library exports the three AMI functions alone
@@ -79,11 +82,9 @@ $(AMI_BUILD)/libpaceq_rx.so: $(AMI_UNITS:%=$(AMI_LINUX)/%.o)
 	$(AMI_ZIG) c++ $(AMI_LINUX_TARGET) -O2 -g0 -s -shared -o $@ $^ -Wl,-z,defs \
 	  -Wl,--version-script=$(AMI_LINUX)/exports.map
 
-# The linker leaves an import library and a PDB beside its output, so it writes in its own folder.
+# Only the functions marked dllexport are exported, so the static runtimes stay inside.
 $(AMI_BUILD)/paceq_rx.dll: $(AMI_UNITS:%=$(AMI_WINDOWS)/%.o)
-	$(AMI_ZIG) c++ $(AMI_WINDOWS_TARGET) -O2 -g0 -shared -o $(AMI_WINDOWS)/paceq_rx.dll $^ \
-	  -Wl,--out-implib,$(AMI_WINDOWS)/paceq_rx.lib
-	cp $(AMI_WINDOWS)/paceq_rx.dll $@
+	$(AMI_MINGW) -O2 -s -shared -static -static-libgcc -static-libstdc++ -o $@ $^
 
 $(AMI_BUILD)/%.ami: ibis/%.ami
 	@mkdir -p $(AMI_BUILD)

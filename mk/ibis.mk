@@ -11,3 +11,9 @@ ibis: setup extracted
 ibis-check: setup extracted
 	for corner in tt ss_hot ff_cold; do \
 	  signoff sim $(CONFIG) ibis_check --corner $$corner --out $(IBIS_BUILD)/check_$$corner || exit 1; done
+
+# Golden data of the file's AMI test configurations, from the library that make ami builds;
+# rerun whenever the model, the logic or the tt corner data change.
+.PHONY: ami-test-configurations
+ami-test-configurations: setup ami
+	$(PYTHON) ibis/test_configurations.py

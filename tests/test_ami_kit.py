@@ -12,6 +12,7 @@ from pyibisami.ami.model import AMIModel, AMIModelInitializer
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT = ROOT / "build" / "ami-kit" / "paceq_rx"
 ZIG_CACHE = ROOT / "build" / "zig-cache"
+MINGW_CC = "x86_64-w64-mingw32-gcc-posix"
 AMI_FUNCTIONS = {"AMI_Init", "AMI_GetWave", "AMI_Close"}
 GLIBC_BASELINE = (2, 17)
 LINUX_LIBRARIES = {"libc.so.6", "libm.so.6", "libpthread.so.0", "libdl.so.2", "librt.so.1", "ld-linux-x86-64.so.2"}
@@ -152,10 +153,12 @@ def samples(tmp_path_factory):
     zig("cc", "-target", "x86_64-linux-gnu.2.28", *common, "-fPIC", "-o", "newer.so", "newer.c", folder=folder)
     subprocess.run(["g++", "-O2", "-shared", "-fPIC", "-o", "runtime.so", "runtime.cpp"], cwd=folder, check=True,
                    capture_output=True)
-    windows = ["cc", "-target", "x86_64-windows-gnu", *common]
-    zig(*windows, "-o", "one.dll", "one.c", folder=folder)
-    zig(*windows, "-o", "libwinpthread-1.dll", "helper.c", "-Wl,--out-implib,helper.lib", folder=folder)
-    zig(*windows, "-o", "exported.dll", "exported.c", "helper.lib", "-Wl,--out-implib,exported.lib", folder=folder)
+    def mingw(*arguments):
+        subprocess.run([MINGW_CC, *common, *arguments], cwd=folder, check=True, capture_output=True)
+
+    mingw("-o", "one.dll", "one.c")
+    mingw("-o", "libwinpthread-1.dll", "helper.c", "-Wl,--out-implib,helper.lib")
+    mingw("-o", "exported.dll", "exported.c", "helper.lib", "-Wl,--out-implib,exported.lib")
     return folder
 
 
