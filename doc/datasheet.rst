@@ -152,15 +152,16 @@ KLayout DRC deck, Magic's full rules and netgen's LVS, as
 IBIS and AMI models
 -------------------
 
-``ibis/paceq_rx.ibs`` describes the input with one Input model and a
-differential pin pair. Its C_comp and clamp curves come from ngspice at tt
-(typ), ss_hot (min) and ff_cold (max), written by ``ibis/generate.py``. The
-clamps are swept with both pins driven in antiphase about the common mode,
-so each pin shows its 50 Ω leg to the common mode and its ESD diodes, and a
-reader sees the termination as straight clamp lines. C_comp is the input's
-whole capacitance at 800 MHz, with the equaliser and summers behind the pads.
-No syntax checker of the IBIS committee is available here, so the file has
-been read only by pyibis-ami's parser.
+``ibis/paceq_rx.ibs`` (IBIS 8.0) describes the input with one Input model
+and a differential pin pair. Its C_comp and clamp curves come from ngspice
+at tt (typ), ss_hot (min) and ff_cold (max), written by ``ibis/generate.py``,
+and ``make ibis`` reproduces the committed file byte for byte. The clamps are
+swept with both pins driven in antiphase about the common mode, so each pin
+shows its 50 Ω leg to the common mode and its ESD diodes, and a reader sees
+the termination as straight clamp lines. C_comp is the input's whole
+capacitance at 800 MHz, with the equaliser and summers behind the pads. No
+syntax checker of the IBIS committee is available here, so the file has been
+read only by pyibis-ami's parser and check-ami.
 
 .. list-table::
    :header-rows: 1
@@ -171,18 +172,18 @@ been read only by pyibis-ami's parser.
      - Impedance from the clamps (Ω)
      - return_loss circuit at 1 MHz (Ω)
    * - tt (typ)
-     - 956.7
-     - 203.7
+     - 957
+     - 204
      - 109.89
      - 109.89
    * - ss_hot (min)
-     - 975.5
-     - 222.3
+     - 976
+     - 222
      - 128.24
      - 128.24
    * - ff_cold (max)
-     - 943.3
-     - 184.6
+     - 943
+     - 185
      - 92.92
      - 92.92
 
@@ -192,28 +193,161 @@ termination, extracted equaliser). The impedance columns are the
 (row ibis_impedance). C_comp is not flat: it moves by 7 to 10% from 400 MHz
 to 1.6 GHz, and by 9% between codes 0 and 15 at tt. The min and max columns
 of C_comp hold the smallest and largest of the three corners, as IBIS asks.
-The kit's diodes have no series resistance, so the clamp tables reach very
-large currents at 1.8 V of forward bias, and the file says so.
 
-The AMI library (``libpaceq_rx.so`` with ``paceq_rx.ami``) is built from the
-link model's own core. Its input is the pad voltage, and a model-specific
-parameter ``corner`` selects tt, ss_hot, ss_cold or ff_cold.
+The kit's diode models carry no series resistance, so the sweep adds each
+diode's path: its contacts, the well between the junction and its guard
+ring, and the wiring from the pad, from the kit's sheet and contact values at
+the corner. The pad cell is not drawn, so the contact counts and the wiring
+are estimates, and the well term takes only the gap to the guard ring, which
+errs towards more current.
 
-AMI_Init trains the Verilated logic on PRBS7 through the impulse it is
-given and returns that impulse through the equaliser at the kept code, with
-the code, the taps (dfe_tap1 to dfe_tap3), the level and the sampling instant
-in its output parameters. A training that fails, or ends with a shut eye, is
-reported in its message and returned as ``trained 0``, never as trained. AMI_GetWave runs the equaliser switched by the
-logic's code, the DFE, the slicers and the logic on the unequalised pad
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Diode to vdd (Ω)
+     - Diode to ground (Ω)
+   * - tt
+     - 13.6
+     - 49.7
+   * - ss_hot
+     - 20.3
+     - 54.1
+   * - ff_cold
+     - 7.6
+     - 46.3
+
+The tables run from -1.92 to 3.78 V, -Vdd to 2·Vdd of every column. Their
+largest entry is 0.131 A (ff_cold, POWER clamp at -1.92 V), and the generator
+refuses any entry above 0.28 A, which the smaller junction's 28.3 µm of
+perimeter carries for about 100 ns at 10 mA/µm. The kit documents no current
+rating for these diodes, so that bound is an estimate.
+
+AMI kit
+-------
+
+The AMI model is built from the link model's own core and the Verilated
+logic. ``make ami-kit`` leaves one folder, ``build/ami-kit/paceq_rx``, which
+a board team receives whole:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``paceq_rx.ibs``
+     - IBIS 8.0 file with both executables and two AMI test configurations
+   * - ``paceq_rx.ami``
+     - AMI parameters
+   * - ``libpaceq_rx.so``
+     - Linux x86-64, glibc 2.17 or later, C++ runtime linked in (zig)
+   * - ``paceq_rx.dll``
+     - Windows x86-64, imports KERNEL32 and msvcrt alone (mingw-w64)
+   * - ``paceq_rx_<corner>.params``
+     - corner data for tt, ss_hot, ss_cold and ff_cold
+   * - ``paceq_rx_tc_*``
+     - inputs and golden outputs of the test configurations
+
+The libraries export AMI_Init, AMI_GetWave and AMI_Close alone. Their
+symbol versions and imports are checked by the tests. The Linux library is
+loaded and run by pyibis-ami here, while the DLL has not been run, as no
+Windows system is available.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Name
+     - Usage
+     - Values
+   * - ``corner``
+     - In, Corner
+     - tt (typ), ss_hot (min), ff_cold (max), from the simulator's corner
+   * - ``corner_name``
+     - In
+     - ibis (the default, which follows ``corner``), tt, ss_hot, ss_cold, ff_cold
+   * - ``DLL_Path``
+     - In, reserved
+     - folder in which the corner data are looked for first
+   * - ``eq_code``
+     - Out
+     - trained equaliser code, 0 to 15
+   * - ``dfe_tap1`` to ``dfe_tap3``
+     - Out
+     - trained tap codes, -31 to 31
+   * - ``level``
+     - Out
+     - error slicers' level code
+   * - ``instant_ps``
+     - Out
+     - sampling instant from the start of the bit at the channel input
+   * - ``trained``
+     - Out
+     - 1 when training reached tracking with the eye open
+
+The corner data are the .ami's Supporting_Files. The library reads them from
+the folder that the simulator passes as DLL_Path and otherwise from its own
+folder, so a copied or linked kit works. ss_cold has no IBIS column and is
+chosen by ``corner_name``. A parameter that the .ami does not declare, an
+unknown value or a garbled parameter string fails AMI_Init with a message
+that names it.
+
+AMI_Init trains the Verilated logic on PRBS7 through the impulse it is given
+and returns that impulse through the equaliser at the kept code, with each
+trained tap added at its cursor: a delta at the start of the cursor's window,
+so that a half-volt symbol gives the tap's step there. A training that fails,
+or ends with a shut eye, is reported in its message and returned as
+``trained 0``, never as trained. AMI_GetWave runs the equaliser switched by
+the logic's code, the DFE, the slicers and the logic on the unequalised pad
 waveform, and returns the summer output with clock times at the sampling
-instants less half a UI. The library's front end is the response from the
-pad voltage to each summer output at every code, measured by the block runs
-with the pad driven through 50 Ω and no channel, and shipped as one
-parameter file a corner. pyibis-ami 10.0.0 loads the library, runs AMI_Init
-and one GetWave call over a whole waveform, and reads the clock times back
-(tests of the project). The lane bench compares the library's output on the
-lane's own pad waveform with the transistor summers (rows ami_eye_height
-and ami_eye_width).
+instants less half a UI. No clock time is negative, so a bit whose instant
+lies within half a UI of the wave's start has none. The library's front end
+is the response from the pad voltage to each summer output at every code,
+measured by the block runs with the pad driven through 50 Ω and no channel.
+
+The statistical and time-domain flows agree. On impulses from the loss
+formula (pytest ``tests/test_ami_eyes.py``, shipped tt data):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel at 800 MHz
+     - Init's statistical eye at 1e-12 (mV)
+     - GetWave's eye over the worst patterns (mV)
+     - Init's pulse over PRBS7 against GetWave (%)
+   * - 10 dB
+     - 384.6
+     - 381.7
+     - +2.4
+   * - 14 dB
+     - 238.9
+     - 224.6
+     - +3.4
+   * - 18 dB
+     - 126.9
+     - 116.3
+     - +5.1
+   * - 14 dB with a 15% echo 1.5 ns later
+     - 221.4
+     - 218.9
+     - +3.8
+
+The statistical eye reaches every pattern of the channel's long tail, so
+GetWave's eye is read over patterns that put each cursor against a victim.
+On PRBS7 alone GetWave's eye is 13 to 53% larger, because 127 bits never
+line the tail up. The lane bench compares the library's output on the lane's
+own pad waveform with the transistor summers (rows ami_eye_height and
+ami_eye_width).
+
+A board team checks its installation with the test configurations, which run
+AMI_Init and AMI_GetWave at tt on a 14 dB impulse and a 256-bit PRBS7 wave:
+
+.. code-block:: none
+
+   check-ami paceq_rx.ibs --tol-ir 1000 --tol-wave 1e-6
+
+The impulse is in 1/s with a peak near 1e9, so its tolerance is a millionth
+of that. ``make test`` runs the same command on a copy of the kit, and the
+golden data come from ``make ami-test-configurations``.
 
 Eyes, margins and sensitivity from the model
 --------------------------------------------
@@ -293,10 +427,9 @@ Not met and not run
 - CI on commit e820d4b took 26.0 minutes of wall time on 8 cores and 137.8
   CPU minutes, within its 30 minutes and 150 CPU minutes. The machine's load
   moves both, by up to a factor of two between runs of the same rows.
-- The AMI kit for other platforms, the equaliser's antenna, current density
-  and mirroring, the tap DAC's matching, headroom over the transient, the
+- The equaliser's antenna, current density and mirroring, the tap DAC's matching, headroom over the transient, the
   gain code's spacing and the supply and package are not built yet (design
-  review V9 to V21 and V26, in ``signoff/pending``).
+  review V13 to V21 and V26, in ``signoff/pending``).
 - The lane ran once at an EMF of 1.6 Vppd, at tt only (0 errors in 127 bits,
   eyes 544 / 581 mV), before the changes of this datasheet.
 - The peaking rows were not run at ss_cold on the extracted equaliser; they

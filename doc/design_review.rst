@@ -291,9 +291,9 @@ Review of the signed-off lane
 The signed-off lane was read again as a design review would read it, with
 short decks and small programs at one corner at a time, and channels the
 project had never run. V1 to V8 and V22 to V25 below concern the model, the
-logic and the lane's measurements. The others (the AMI kit, the equaliser's
-layout, the DACs' matching and the supply) are not built yet and stand in
-``signoff/pending``.
+logic and the lane's measurements, and V9 to V12 the AMI kit and the IBIS
+file. The others (the equaliser's layout, the DACs' matching and the supply)
+are not built yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -406,6 +406,72 @@ layout, the DACs' matching and the supply) are not built yet and stand in
      - C++ and pytest tests for each bad input, for a failed training in
        the model and in ``benches/lane.py``, and for the 18 dB run that
        gives no rate when its training fails.
+   * - V9
+     - The AMI library needed GLIBC_2.38 and GLIBCXX_3.4.30, so it could not
+       load on RHEL 8 or 9, SLES 15 or Ubuntu 22.04, and there was no
+       Windows library.
+     - Blocks the AMI model for most board teams.
+     - zig (PyPI) builds the Linux library against glibc 2.17 with libc++
+       linked in, and Debian's mingw-w64 builds a Windows x86-64 DLL from
+       the same source with its runtimes linked in. Both export the three
+       AMI functions alone. The model draws its noise by a written-out
+       polar method, so every C++ library trains on the same noise.
+     - ``tests/test_ami_kit.py`` reads the Linux library's symbol versions
+       (nothing above GLIBC_2.17, no GLIBCXX or CXXABI, no C++ runtime
+       needed) and the DLL's imports (KERNEL32 and msvcrt) and exports,
+       with known answers on small libraries that it builds, and
+       pyibis-ami loads the Linux library from a copied kit. Neither
+       library has run on its target system, since neither is here.
+   * - V10
+     - AMI_Init's impulse carried the equaliser but not the DFE, so a
+       statistical flow saw 35% less eye than GetWave at 14 dB.
+     - Misleads board teams.
+     - Each trained tap is a delta at the start of its cursor's window, the
+       unsettled part two cursors on, so the returned impulse gives the
+       taps' steps for a half-volt symbol.
+     - ``tests/test_ami_eyes.py`` on impulses that the loss formula gives
+       at 10, 14 and 18 dB and at 14 dB with a 15% echo: Init's
+       statistical eye at 1e-12 is within 0.7, 6.4, 9.1 and 1.1% of
+       GetWave's eye over the patterns that put every cursor against a
+       victim, and Init's pulse summed over a PRBS7 stream within 2.4 to
+       5.1% of GetWave's eye on it. A test with a known post-cursor shows
+       the tap in Init's pulse.
+   * - V11
+     - The corner data were found only beside the library, no build left a
+       folder to hand over, the returned parameters were undeclared, the
+       corner was not the IBIS corner, and a misspelt parameter fell back
+       to tt silently.
+     - Blocks ordinary use.
+     - ``make ami-kit`` leaves ``build/ami-kit/paceq_rx`` with the .ibs,
+       the .ami, both libraries, the corner data and the test
+       configurations. The .ami lists the corner data as
+       Supporting_Files, which the library reads from DLL_Path or beside
+       itself. ``corner`` follows the IBIS corner (typ tt, min ss_hot,
+       max ff_cold) and ``corner_name`` names ss_cold. Every returned
+       parameter is declared Usage Out. An unknown name, value or a
+       garbled string fails AMI_Init with a message, and no clock time is
+       negative.
+     - pytest: the kit from a copied folder (pyibis-ami and check-ami),
+       DLL_Path from another folder, each IBIS corner and ss_cold by name,
+       seven misspelt or garbled strings, the declared outputs against
+       those returned, and a front end whose first instant lies within
+       half a UI of the wave's start.
+   * - V12
+     - The clamp tables reached -4.1e7 A at -1.8 V, the max column did not
+       span -Vdd to 2·Vdd, and ``make ibis`` did not reproduce the
+       committed file.
+     - Misleads; a simulator can fail to converge.
+     - The sweep puts each ESD diode's path resistance (its contacts, the
+       well to its guard ring and the wiring, from the kit's sheet and
+       contact values) in series, 13.6 and 49.7 ohm at tt. The tables run
+       from -1.92 to 3.78 V. Figures are rounded as decimals and C_comp is
+       given in whole fF. The file is IBIS 8.0 with a Windows executable
+       and two AMI test configurations at tt.
+     - ``tests/test_ibis_generate.py`` regenerates the file and compares it
+       byte for byte, and bounds every entry by the junctions' 0.28 A (the
+       largest is 0.131 A). check-ami passes both test configurations from
+       a copied kit in ``make test``, and fails on a changed golden sample
+       or missing corner data.
    * - V22
      - The clock path and the odd–even spacing were measured 1.25 ns after
        the bench clock started, while the clock buffer's self-bias was

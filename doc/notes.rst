@@ -564,7 +564,45 @@ Front-end records, IBIS and AMI
   reader sees by 0.1%. They have seven.
 - With the platform ``Linux_gcc_x86_64`` pyibis-ami warned and dropped the
   AMI model from the IBIS model. The format allows only 32 or 64 after the
-  compiler, so the file names ``Linux_gcc_64``.
+  compiler, so the file names ``Linux_clang_64`` and ``Windows_clang_64``.
+- The library built by the host g++ needed GLIBC_2.38 and GLIBCXX_3.4.30,
+  so it would not load on the older Linux releases that SI tools run on.
+  zig now builds it against glibc 2.17 with its own libc++ linked in and
+  only the three AMI functions exported. Without a version script libc++'s
+  ``operator new`` and ``delete`` were exported as well.
+- zig also built the Windows DLL, but it compiles the whole mingw runtime
+  first, which took 200 of the 321 CPU s of a clean build. Debian's
+  mingw-w64 builds the DLL in 29 CPU s with libstdc++ and winpthread linked
+  in statically, and it then imports KERNEL32 and msvcrt alone. The DLL
+  cannot leave Verilator's ``sc_time_stamp`` as a weak undefined symbol, so
+  the logic is built with ``VL_TIME_CONTEXT``.
+- libc++ and libstdc++ draw different sequences from
+  ``std::normal_distribution``, so a library built by zig would have trained
+  on other noise than the model. The model's deviates are now drawn by the
+  polar method written out, which repeats libstdc++'s sequence exactly
+  (10^6 draws compared), and ties in the statistical eye's sort are broken
+  by value. The golden data of the test configurations came out
+  byte-identical from the g++ and the zig builds.
+- AMI_Init's impulse went through the equaliser alone, so a statistical
+  flow saw a third less eye than GetWave. The trained taps are now deltas
+  at the start of their cursors' windows, which a half-volt symbol turns
+  into the taps' steps. On PRBS7 the statistical eye at 1e-12 was still 11
+  to 35% below GetWave's, because 127 bits never put the channel's long
+  tail against one victim. Over the patterns that do, the two agree within
+  9.1%, and Init's pulse summed over GetWave's own PRBS7 bits within 5.1%.
+- check-ami keeps a string's quotes when it reads a test configuration's
+  parameter file and then quotes it again, so ``(corner "tt")`` reached the
+  library as ``""tt""`` and Init failed. The files give their values
+  unquoted.
+- The kit's ESD diodes carry an internal series resistor of under 1 nohm.
+  Left in the clamp sweep, it stalled ngspice for over ten minutes at tt
+  (0.22 s without it), so the sweep keeps ``rs_int=0`` and adds the path's
+  real resistance (contacts, well, wiring) as resistors.
+- ``make ibis`` wrote 975.6 fF for a committed 975.5 fF at ss_hot. The
+  committed file predated the lumping of sub-femtofarad couplings in the
+  extracted equaliser, which moved C_comp from 975.529 to 975.551 fF.
+  C_comp is now printed in whole fF, and every figure is rounded as a
+  decimal from nine significant digits.
 - The pads, ESD and termination alone have 204 fF, a fifth of the input's
   957 fF with the equaliser and summers behind it. C_comp is taken from the
   whole input, as the return_loss bench sees it.

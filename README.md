@@ -2,7 +2,7 @@
 
 paceq is a 1.6 Gb/s NRZ receive lane for the host-side electrical input of an optical module's retimer, on SKY130 at 1.8 V. A partial analog equaliser (a second-order bandpass beside a unity feedforward path, 4-bit gain) holds the first precursor down and removes most of the postcursor, and a 3-tap half-rate DFE removes the rest. StrongARM data and error slicers with trim DACs feed a 2:8 deserialiser that makes its own divided clocks. SystemVerilog logic calibrates the slicers, sweeps the equaliser code and adapts the taps and the error level by sign-sign LMS. A bit-by-bit C++17 link model runs that logic, Verilated, on parameters measured from transistor block runs at each corner, and the transistor lane then runs with the codes that the logic found and the sampling phase that the model found. The half-rate clocks come from the bench until an on-chip CDR replaces them.
 
-Every block of the data path is a hand-written transistor subcircuit in `cells/`, one block a file, on the kit's devices. The lane holds 981 MOS devices. The equaliser is drawn (`layout/equaliser.py`), and every lane row simulates its extracted netlist. The product also carries an IBIS file (`ibis/paceq_rx.ibs`) and an AMI library built from the link model's core (`libpaceq_rx.so` with `ibis/paceq_rx.ami`). The logic goes through the kit's stock OpenROAD flow (`make flow`, and the sign-off bench `flow`) and meets setup and hold at its slow and fast corners; `doc/datasheet.rst` is the datasheet.
+Every block of the data path is a hand-written transistor subcircuit in `cells/`, one block a file, on the kit's devices. The lane holds 981 MOS devices. The equaliser is drawn (`layout/equaliser.py`), and every lane row simulates its extracted netlist. The product also carries an IBIS 8.0 file (`ibis/paceq_rx.ibs`) and an AMI model built from the link model's core, for Linux (glibc 2.17 or later) and Windows x86-64, which `make ami-kit` hands over as one folder. The logic goes through the kit's stock OpenROAD flow (`make flow`, and the sign-off bench `flow`) and meets setup and hold at its slow and fast corners; `doc/datasheet.rst` is the datasheet.
 
 ## Block diagram
 
@@ -86,8 +86,10 @@ The schematic-lane eyes are those of the CI run before the layout (schematic wit
 
 ## Models and logic
 
-- `ibis/paceq_rx.ibs` (made by `make ibis`) has one Input model with C_comp and clamps at tt (typ), ss_hot (min) and ff_cold (max); C_comp is 957 fF at tt, the whole input with the equaliser behind the pads. It parses in pyibis-ami's parser; no syntax checker of the IBIS committee is available here.
-- `make ami` builds `libpaceq_rx.so` with `paceq_rx.ami` and the shipped data of four corners (`make ami-params`). pyibis-ami 10.0.0 loads it, runs AMI_Init and one GetWave over a whole wave, and reads the clock times back.
+- `ibis/paceq_rx.ibs` (IBIS 8.0, made by `make ibis`, which reproduces it byte for byte) has one Input model with C_comp and clamps at tt (typ), ss_hot (min) and ff_cold (max); C_comp is 957 fF at tt, the whole input with the equaliser behind the pads. The clamp sweeps carry each ESD diode's path resistance, so the tables stay within 0.131 A from -1.92 to 3.78 V. It parses in pyibis-ami's parser; no syntax checker of the IBIS committee is available here.
+- `make ami` builds `libpaceq_rx.so` (zig, glibc 2.17, libc++ linked in) and `paceq_rx.dll` (Debian's mingw-w64, importing KERNEL32 and msvcrt alone) from the same source, and `make ami-kit` leaves `build/ami-kit/paceq_rx` with the .ibs, the .ami, both libraries, the corner data of tt, ss_hot, ss_cold and ff_cold (`make ami-params`) and the test configurations. The tests read both libraries' symbol versions, imports and exports; the Linux library is run here by pyibis-ami 10.0.0 from a copy of the folder, and the DLL has not been run, as no Windows system is available.
+- A board team loads `paceq_rx.ibs` from the folder. `corner` follows the simulator's IBIS corner (typ tt, min ss_hot, max ff_cold), `corner_name` picks ss_cold, and the library finds its corner data through DLL_Path or beside itself. `check-ami paceq_rx.ibs --tol-ir 1000 --tol-wave 1e-6` runs the file's two test configurations (an impulse and a 256-bit time-domain run at tt), as `make test` does on a copy of the kit.
+- AMI_Init returns the impulse through the equaliser with the trained taps at their cursors. Its statistical eye at 1e-12 lies within 0.7 to 9.1% of GetWave's eye over the worst patterns on impulses of 10, 14 and 18 dB and 14 dB with an echo, built from the loss formula (`tests/test_ami_eyes.py`, shipped tt data).
 - `make flow` and the bench `flow` take the logic through the stock OpenROAD flow on sky130hd. In CI it gave 7,445 cells in 77,985 µm², 0.39 ns of setup and 0.12 ns of hold slack over the slow and fast corners and no route violation, in 7.2 minutes of wall time and 20.6 CPU minutes. Detailed routing runs on every core and the steps before it on two.
 - `doc/datasheet.rst` is the datasheet.
 
