@@ -1033,6 +1033,13 @@ class Clocked:
             text.append(f"alter @vcode_{pin}[pwl] = [ {pwl_vector(points)} ]")
         self.session.command("\n".join(text))
 
+    def marks(self, times):
+        """Time points forced at times in the runs that follow, on a deck made by marked_deck."""
+        points = [(0.0, 0.0)] + [(time, 0.0) for time in sorted(set(times)) if time > 0]
+        if len(points) == 1:
+            points.append((1.0, 0.0))
+        self.session.command(f"alter @vmark[pwl] = [ {pwl_vector(points)} ]")
+
     def run(self, stop, extra=()):
         self.count += 1
         name = f"{self.name}_{self.count}.dat"
@@ -1421,6 +1428,88 @@ def error_switching(clocked, vdd, tables, zero_levels, gain, start, first_even, 
         if code:
             slope = {slicer: (found[slicer][code].level - found[slicer][0].level) / rise[slicer]
                      for slicer in ERROR_SLICERS}
+    return found
+
+
+# ERROR SLICERS AT THEIR TRAINED CODES
+# A slicer's decision a few mV from its level moved by up to 10 mV with where the 20 ps steps fell in
+# its integration window, and a summer read between steps 18 ps apart missed the bottom of the
+# kickback dip (ss_cold, code 49). The lane and the staircases that measure the levels it is checked
+# against both force time points on this grid about every sampling instant. It spans the clock
+# crossing (25 ps before the even instant at ss_cold) and the dip after the instant. In the lane at
+# ss_cold, grids of 2 to 16 ps put the error slicers' switching within 1 mV of each other.
+DECISION_MARKS_PS = (-24, -12, 0, 12)
+TRAINED_STEPS = tuple(level * 2e-3 for level in range(-6, 7))
+
+
+def forced_points(instants, offsets_ps=DECISION_MARKS_PS):
+    """Times about each instant on the grid offsets_ps, in order, each once, none before time 0."""
+    if not instants or not offsets_ps:
+        raise BlockError("forced time points need instants and offsets")
+    if not all(math.isfinite(value) for value in (*instants, *offsets_ps)):
+        raise BlockError("a forced time point is not a number")
+    points = {round((instant + offset * 1e-12) * 1e16) / 1e16 for instant in instants for offset in offsets_ps}
+    return sorted(point for point in points if point > 0)
+
+
+def marked_deck(source, target):
+    """A copy of a clocked deck with an idle source whose corners Clocked.marks sets."""
+    try:
+        lines = pathlib.Path(source).read_text().splitlines()
+    except OSError as error:
+        raise BlockError(f"no clocked deck {source}: {error}") from None
+    if BLOCK_OPTIONS not in lines or any(line.startswith("vmark ") for line in lines):
+        raise BlockError(f"{source} is not a clocked deck without time marks")
+    at = lines.index(BLOCK_OPTIONS)
+    lines[at:at] = ["* FORCED TIME POINTS", "vmark mark 0 pwl(0 0 1 0)", "rmark mark 0 1k", ""]
+    pathlib.Path(target).write_text("\n".join(lines) + "\n")
+    return pathlib.Path(target)
+
+
+def trained_error_levels(clocked, vdd, codes, predicted, gain, start, instants):
+    """TwoWayLevel of each error slicer at its trained threshold code in codes, read at the sampling
+    instants with time points forced about them. Both slicers share a staircase about the mean of
+    their predicted levels, or take one each when those lie more than half its span apart. It moves
+    as in error_switching towards a slicer that did not switch."""
+    period = 2 * UI_PS * 1e-12
+    pins = code_pins({f"threshold_{slicer}": codes[slicer] for slicer in ERROR_SLICERS})
+    prefixes = tuple(SLICER_SIDES[slicer][1] for slicer in ERROR_SLICERS)
+    clocked.codes({pin: [(0.0, level)] for pin, level in pins.items() if pin.startswith(prefixes)})
+    span = TRAINED_STEPS[-1] - TRAINED_STEPS[0] + (TRAINED_STEPS[1] - TRAINED_STEPS[0])
+    centre = {slicer: predicted[slicer] for slicer in ERROR_SLICERS}
+    move = {slicer: span for slicer in ERROR_SLICERS}
+    last = {slicer: 0.0 for slicer in ERROR_SLICERS}
+    found = {}
+    for _ in range(ERROR_TRIES):
+        missing = [slicer for slicer in ERROR_SLICERS if slicer not in found]
+        if not missing:
+            break
+        if max(centre[slicer] for slicer in missing) - min(centre[slicer] for slicer in missing) > span / 2:
+            missing = missing[:1]
+        middle = sum(centre[slicer] for slicer in missing) / len(missing)
+        stop = start + 2 * len(TRAINED_STEPS) * period
+        clocked.marks(forced_points([instants[half] + n * period for half in ("even", "odd")
+                                     for n in range(math.ceil((stop - instants[half]) / period))]))
+        runs = []
+        staircase_levels(clocked, vdd, [middle + step for step in TRAINED_STEPS], gain, start, instants["even"],
+                         missing, both_ways=missing, runs=runs)
+        levels = staircase_read(runs[0], vdd, instants)
+        for slicer in missing:
+            rising, falling = levels[slicer]
+            if not math.isfinite(rising):
+                direction = math.copysign(1.0, rising)
+                if direction == -last[slicer]:
+                    move[slicer] /= 2
+                last[slicer] = direction
+                centre[slicer] = middle + direction * move[slicer]
+            elif not math.isfinite(falling):
+                centre[slicer] = rising + math.copysign(span / 4, falling)
+            else:
+                found[slicer] = levels[slicer]
+    clocked.codes({})
+    clocked.marks(())
+    if len(found) < len(ERROR_SLICERS):
+        raise BlockError(f"an error slicer never switched both ways at its trained code within {ERROR_TRIES} staircases")
     return found
 
 

@@ -180,9 +180,9 @@ def deck(settings, header, netlist, corner, vdd, folder, marks, step=LANE_STEP, 
         "rclock_p clock_source_p clkp 50",
         "rclock_n clock_source_n clkn 50",
         "",
-        "* TIME POINTS AT THE SAMPLING INSTANTS",
-        "* The corners of this idle source are breakpoints, so the summer outputs are solved exactly",
-        "* at the instants where the eye is read instead of being interpolated through the kickback.",
+        "* TIME POINTS ABOUT THE SAMPLING INSTANTS",
+        "* The corners of this idle source are breakpoints, so the slicers' decisions and the summer",
+        "* outputs at the instants are solved on a fine grid instead of through 20 ps steps.",
         f"vmark mark 0 pwl({blocks.pwl_vector(marker)})",
         "rmark mark 0 1k",
         "",
@@ -245,6 +245,32 @@ def error_levels(parameters, settings):
     return levels
 
 
+def trained_error_levels(folder, source, vdd, parameters, settings):
+    """Switching level of each error slicer at its trained threshold code, from a staircase on the
+    clocked deck of the block runs in source, read at the sampling instants with time points forced
+    about them as in the lane. The levels interpolated between the block runs' codes centre it."""
+    front = measure.read_record(source / "params.txt", "frontend", "even", 0)
+    gain = measure.frontend_gain(front, blocks.STEP_PS, blocks.UI_PS, 4 * prbs.SWING)
+    delay = 1e-12 * measure.rise_delay_ps(front, blocks.STEP_PS)
+    edge = blocks.SEARCH_EDGE_PS * 1e-12
+    instants = {"even": edge + 1e-12 * parameters["clock_path_even_ps"],
+                "odd": edge + UI + 1e-12 * parameters["clock_path_odd_ps"]}
+    codes = {slicer: settings[f"threshold_{slicer}"] for slicer in blocks.ERROR_SLICERS}
+    predicted = {f"error_{half}": level for half, level in error_levels(parameters, settings).items()}
+    path = blocks.marked_deck(source / "clocked.sp", folder / "clocked_trained.sp")
+    session = blocks.Session(path, folder)
+    try:
+        clocked = blocks.Clocked(session, folder, vdd, blocks.code_pins({}), name="clocked_trained")
+        found = blocks.trained_error_levels(clocked, vdd, codes, predicted, gain,
+                                            instants["even"] + 1.5 * UI - delay, instants)
+    finally:
+        session.close()
+        (folder / "cpu.txt").write_text(blocks.CPU.text())
+    (folder / "error_trained.txt").write_text(blocks.two_way_text(
+        {slicer: {codes[slicer]: level} for slicer, level in found.items()}))
+    return {slicer.split("_")[1]: level.level for slicer, level in found.items()}
+
+
 def received_stream(time, wave, edges, names, vdd):
     """Bits of the deserialiser outputs names (bit 0 first) held at each clk200 edge, as one stream."""
     words = []
@@ -253,7 +279,9 @@ def received_stream(time, wave, edges, names, vdd):
     return measure.words_to_bits(words)
 
 
-def analyse(folder, bits, vdd, settings, parameters):
+def analyse(folder, bits, vdd, settings, parameters, levels):
+    """Figures of the lane run in folder. levels holds the error slicers' switching levels by half, or
+    the error that kept them from being measured."""
     names = ["supply_current", "pad_diff", *[f"v(xlane.{name})" for name in PROBES], *[f"v({name})" for name in OUTPUTS]]
     wave = measure.read_wrdata(folder / "lane.dat", names)
     time = wave["time"]
@@ -284,11 +312,13 @@ def analyse(folder, bits, vdd, settings, parameters):
         chosen = [(samples[i], bits[k]) for i, k in enumerate(window) if k % 2 == parity]
         figures[f"eye_{half}_mv"] = 1e3 * measure.eye_height([c[0] for c in chosen], [c[1] for c in chosen])
 
-    # Error words against the summer and each error slicer's switching level, framed as the data words.
-    # A figure that cannot be measured is left out and its reason kept, so the bench fails after printing.
+    # Error words against the summer and each error slicer's switching level at its trained code, framed
+    # as the data words. A figure that cannot be measured is left out and its reason kept, so the bench
+    # fails after printing.
     problems = []
     try:
-        levels = error_levels(parameters, settings)
+        if isinstance(levels, Exception):
+            raise measure.MeasureError(f"no switching levels at the trained codes: {levels}")
         errors_received = received_stream(time, wave, edges, [f"error{n}" for n in range(8)], vdd)
         figures["error_word_mismatches"] = measure.error_word_mismatches(samples, errors_received, offset, PREAMBLE,
                                                                          (levels["even"], levels["odd"]))
@@ -733,13 +763,17 @@ def main():
     delay = measure.bench_clock_delay_ps(settings["instant_ps"], parameters["clock_path_even_ps"], blocks.UI_PS)
     settings["clock_delay"] = delay * 1e-12
     skew = (parameters["clock_path_odd_ps"] - parameters["clock_path_even_ps"]) * 1e-12
-    marks = sampling_instants(settings["instant_ps"] * 1e-12, PREAMBLE + COMPARED + PIPELINE)
-    marks = sorted(marks + [time + skew for k, time in enumerate(marks) if k % 2])
+    instants = sampling_instants(settings["instant_ps"] * 1e-12, PREAMBLE + COMPARED + PIPELINE)
+    marks = blocks.forced_points([time + (skew if k % 2 else 0.0) for k, time in enumerate(instants)])
+    try:
+        levels = trained_error_levels(folder, earlier if args.from_run else folder, vdd, parameters, settings)
+    except (blocks.BlockError, measure.MeasureError) as error:
+        levels = error
     swing = prbs.SWING if args.emf_vppd is None else emf_swing(args.emf_vppd)
     bits, _ = deck(settings, header, netlist, corner, vdd, folder, marks, args.step, swing)
     seconds = simulate(folder)
     try:
-        figures, samples, problems = analyse(folder, bits, vdd, settings, parameters)
+        figures, samples, problems = analyse(folder, bits, vdd, settings, parameters, levels)
     except measure.MeasureError as error:
         raise SystemExit(f"the lane run in {folder}: {error}")
     figures["clock_delay_ps"] = delay

@@ -653,6 +653,24 @@ def read_parameters(path):
     return found
 
 
+def read_record(path, kind, summer, code):
+    """The values of one pulse, frontend or padfront record of a parameter file."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"no parameter file {path}: {error}") from None
+    found = [line.split() for line in lines if line.split()[:3] == [kind, summer, str(code)]]
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} {kind} records of the {summer} summer at code {code}, one expected")
+    try:
+        values = [float(word) for word in found[0][3:]]
+    except ValueError:
+        raise MeasureError(f"{path}: the {kind} record of the {summer} summer at code {code} is not numbers") from None
+    if len(values) < 2 or not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: the {kind} record of the {summer} summer at code {code} is not numbers")
+    return values
+
+
 if __name__ == "__main__":
     import sys
 

@@ -346,14 +346,19 @@ class _StaircaseLane:
     and at that level less the hysteresis while it holds a 1."""
 
     def __init__(self, level, hysteresis=0.0, compression=1.0):
-        self.level, self.hysteresis, self.code, self.changes, self.runs = level, hysteresis, 0, [(0.0, 0.0)], 0
-        self.compression = compression
+        self.level, self.hysteresis, self.changes, self.runs = level, hysteresis, [(0.0, 0.0)], 0
+        self.code = {slicer: 0 for slicer in blocks.ERROR_SLICERS}
+        self.compression, self.marked = compression, []
 
     def emf(self, changes):
         self.changes = changes
 
     def codes(self, changes):
-        self.code = sum(changes.get(f"thee_b{n}", [(0.0, 0)])[0][1] << n for n in range(7))
+        self.code = {slicer: sum(changes.get(f"{prefix}_b{n}", [(0.0, 0)])[0][1] << n for n in range(7))
+                     for slicer, prefix in (("error_even", "thee"), ("error_odd", "theo"))}
+
+    def marks(self, times):
+        self.marked.append(tuple(times))
 
     def run(self, stop):
         self.runs += 1
@@ -366,7 +371,7 @@ class _StaircaseLane:
         for slicer in ("error_even", "error_odd"):
             held, output = False, []
             for n in range(len(times)):
-                held = summer[max(0, n - 100)] > self.level(slicer, self.code) - self.hysteresis * held
+                held = summer[max(0, n - 100)] > self.level(slicer, self.code[slicer]) - self.hysteresis * held
                 output.append(1.8 if held else 0.0)
             wave[slicer] = output
         return wave
@@ -462,3 +467,88 @@ def test_held_state_leaves_the_dacs_and_the_sources_free():
     state = {"xclock.gatep": 0.8, "sum_even_p": 1.27, "xth_error_even.top": 1.5, "thee_p": 1.3, "t1pos_even": 1.2,
              "xtap1_even.on": 0.3, "vdd": 1.8, "thee_b3": 0.0, "clock_source_p": 0.75}
     assert blocks.held_state(state, blocks.code_pins({})) == {"xclock.gatep": 0.8, "sum_even_p": 1.27}
+
+
+# ERROR SLICERS AT THEIR TRAINED CODES
+def test_forced_points_lie_about_each_instant_once_and_in_order():
+    points = blocks.forced_points([2e-9, 1e-9, 1.004e-9], (-4, 0, 4))
+    assert points == pytest.approx([0.996e-9, 1e-9, 1.004e-9, 1.008e-9, 1.996e-9, 2e-9, 2.004e-9], abs=1e-16)
+    assert blocks.forced_points([2e-12], (-4, 0, 4)) == pytest.approx([2e-12, 6e-12], abs=1e-16)
+
+
+def test_the_decision_grid_holds_the_instant_and_the_clock_crossing_before_it():
+    assert 0 in blocks.DECISION_MARKS_PS
+    assert min(blocks.DECISION_MARKS_PS) <= -24 and max(blocks.DECISION_MARKS_PS) >= 12
+    steps = {b - a for a, b in zip(blocks.DECISION_MARKS_PS, blocks.DECISION_MARKS_PS[1:])}
+    assert max(steps) <= 12 and min(steps) > 0
+
+
+@pytest.mark.parametrize("instants, offsets", [([], (0,)), ([1e-9], ()), ([math.nan], (0,)), ([1e-9], (0, math.inf))])
+def test_forced_points_refuse_a_missing_or_garbled_input(instants, offsets):
+    with pytest.raises(blocks.BlockError):
+        blocks.forced_points(instants, offsets)
+
+
+def test_marked_deck_adds_an_idle_mark_source_before_the_options(tmp_path):
+    source = tmp_path / "clocked.sp"
+    source.write_text(f"* deck\nr1 a 0 1k\n{blocks.BLOCK_OPTIONS}\n.end\n")
+    lines = blocks.marked_deck(source, tmp_path / "marked.sp").read_text().splitlines()
+    mark = lines.index("vmark mark 0 pwl(0 0 1 0)")
+    assert lines.index("r1 a 0 1k") < mark < lines.index(blocks.BLOCK_OPTIONS)
+    assert "rmark mark 0 1k" in lines
+    with pytest.raises(blocks.BlockError):
+        blocks.marked_deck(tmp_path / "marked.sp", tmp_path / "twice.sp")
+
+
+@pytest.mark.parametrize("text", [None, "* deck\nr1 a 0 1k\n.end\n"])
+def test_marked_deck_of_a_missing_or_foreign_deck_fails(tmp_path, text):
+    source = tmp_path / "clocked.sp"
+    if text is not None:
+        source.write_text(text)
+    with pytest.raises(blocks.BlockError):
+        blocks.marked_deck(source, tmp_path / "marked.sp")
+
+
+def _trained_levels(level, codes, predicted, instants=None):
+    lane = _StaircaseLane(level)
+    instants = instants or {"even": 1e-9, "odd": 1e-9 + 625e-12}
+    found = blocks.trained_error_levels(lane, 1.8, codes, predicted, 1.0, instants["even"] + 1.5 * 625e-12, instants)
+    return found, lane
+
+
+@pytest.mark.parametrize("codes", [{"error_even": 49, "error_odd": 37}, {"error_even": 37, "error_odd": 49}])
+def test_trained_error_levels_are_each_slicers_own_at_its_code(codes):
+    predicted = {slicer: _fitted(slicer, codes[slicer]) for slicer in blocks.ERROR_SLICERS}
+    found, lane = _trained_levels(_fitted, codes, predicted)
+    for slicer in blocks.ERROR_SLICERS:
+        assert found[slicer].level == pytest.approx(_fitted(slicer, codes[slicer]), abs=1.01e-3)
+    assert lane.code == {slicer: 0 for slicer in blocks.ERROR_SLICERS}
+    assert lane.marked[-1] == ()
+
+
+def test_trained_error_levels_move_to_a_level_off_the_prediction():
+    codes = {"error_even": 49, "error_odd": 49}
+    predicted = {slicer: _fitted(slicer, 49) + 0.020 for slicer in blocks.ERROR_SLICERS}
+    found, lane = _trained_levels(_fitted, codes, predicted)
+    for slicer in blocks.ERROR_SLICERS:
+        assert found[slicer].level == pytest.approx(_fitted(slicer, 49), abs=1.01e-3)
+    assert lane.runs == 2  # one above both levels, then one a span lower
+
+
+def test_trained_error_levels_force_time_points_about_both_halves_instants():
+    instants = {"even": 1e-9, "odd": 1e-9 + 619e-12}
+    codes = {"error_even": 49, "error_odd": 49}
+    predicted = {slicer: _fitted(slicer, 49) for slicer in blocks.ERROR_SLICERS}
+    _, lane = _trained_levels(_fitted, codes, predicted, instants)
+    marked = lane.marked[0]
+    for half in ("even", "odd"):
+        for n in (0, 5, 20):
+            for offset in blocks.DECISION_MARKS_PS:
+                time = instants[half] + n * 1250e-12 + offset * 1e-12
+                assert min(abs(point - time) for point in marked) < 1e-16
+
+
+def test_trained_error_levels_with_a_swapped_threshold_pair_fail():
+    level = lambda slicer, code: -0.0046 * code if slicer == "error_odd" else 0.0046 * code
+    with pytest.raises(blocks.BlockError):
+        _trained_levels(level, {"error_even": 49, "error_odd": 49}, {slicer: 0.0046 * 49 for slicer in blocks.ERROR_SLICERS})

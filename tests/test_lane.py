@@ -77,6 +77,28 @@ def test_lane_deck_saves_the_error_words(tmp_path):
         assert f"data{n}" in saved and f"v(data{n})" in written
 
 
+def test_lane_deck_forces_time_points_about_every_sampling_instant(tmp_path):
+    instants = lane.sampling_instants(2000e-12, 10)
+    marks = lane.blocks.forced_points(instants)
+    lane.deck({"clock_delay": 500e-12}, "header.spice", "cells.spice", "tt", 1.8, tmp_path, marks)
+    line = next(line for line in (tmp_path / "lane.sp").read_text().splitlines() if line.startswith("vmark "))
+    corners = [float(word) for word in line[line.index("(") + 1:line.rindex(")")].split()][0::2]
+    for instant in instants:
+        for offset in lane.blocks.DECISION_MARKS_PS:
+            assert min(abs(corner - instant - offset * 1e-12) for corner in corners) < 0.06e-12
+
+
+def test_trained_error_levels_need_the_front_end_record(tmp_path):
+    source = tmp_path / "blocks"
+    source.mkdir()
+    (source / "params.txt").write_text("step_ps 5\npulse even 0 0 1\n")
+    parameters = {"clock_path_even_ps": 500.0, "clock_path_odd_ps": 505.0}
+    settings = {"threshold_error_even": 40, "threshold_error_odd": 40}
+    with pytest.raises(measure.MeasureError):
+        lane.trained_error_levels(tmp_path, source, 1.8, parameters, settings)
+    assert not (tmp_path / "clocked_trained.sp").exists()
+
+
 # FAILED TRAINING
 TRAINED_LOG = """eye_even_mv = 250
 eye_odd_mv = 240

@@ -665,3 +665,26 @@ def test_lane_pad_to_word_refuses_uneven_or_missing_words():
         measure.lane_pad_to_word(pad_first, ui, edges[:2], offset, 16, 7)
     with pytest.raises(measure.MeasureError):
         measure.lane_pad_to_word(pad_first, ui, edges, offset, 16, 0)
+
+
+# PARAMETER RECORDS
+RECORDS = "step_ps 5\nfrontend even 0 0 0.5 1.5\nfrontend odd 0 0 0.25 0.75\nfrontend even 1 0 1 2\n"
+
+
+def test_read_record_takes_the_named_summer_and_code(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text(RECORDS)
+    assert measure.read_record(path, "frontend", "even", 0) == [0.0, 0.5, 1.5]
+    assert measure.read_record(path, "frontend", "odd", 0) == [0.0, 0.25, 0.75]
+    assert measure.read_record(path, "frontend", "even", 1) == [0.0, 1.0, 2.0]
+
+
+@pytest.mark.parametrize("text", [None, RECORDS.replace("frontend even 0", "frontend even 3"),
+                                  RECORDS + "frontend even 0 0 1 2\n", RECORDS.replace("0.5 1.5", "0.5 x"),
+                                  RECORDS.replace("0 0.5 1.5", "0.5"), RECORDS.replace("0.5 1.5", "nan 1.5")])
+def test_read_record_refuses_a_missing_repeated_or_garbled_record(tmp_path, text):
+    path = tmp_path / "params.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_record(path, "frontend", "even", 0)
