@@ -1436,9 +1436,11 @@ def error_switching(clocked, vdd, tables, zero_levels, gain, start, first_even, 
 # its integration window, and a summer read between steps 18 ps apart missed the bottom of the
 # kickback dip (ss_cold, code 49). The lane and the staircases that measure the levels it is checked
 # against both force time points on this grid about every sampling instant. It spans the clock
-# crossing (25 ps before the even instant at ss_cold) and the dip after the instant. In the lane at
-# ss_cold, grids of 2 to 16 ps put the error slicers' switching within 1 mV of each other.
-DECISION_MARKS_PS = (-24, -12, 0, 12)
+# crossing (25 ps before the even instant and 18 ps before the odd one at ss_cold) and the dip after
+# the instant. In the lane at ss_cold, grids of 2, 4 and 6 ps put the error slicers' switching within
+# 0.5 mV of each other. At 12 ps the odd slicer's moved by 5 mV, since its clock crossing fell
+# between two points.
+DECISION_MARKS_PS = tuple(range(-24, 13, 6))
 TRAINED_STEPS = tuple(level * 2e-3 for level in range(-6, 7))
 
 

@@ -480,7 +480,7 @@ def test_the_decision_grid_holds_the_instant_and_the_clock_crossing_before_it():
     assert 0 in blocks.DECISION_MARKS_PS
     assert min(blocks.DECISION_MARKS_PS) <= -24 and max(blocks.DECISION_MARKS_PS) >= 12
     steps = {b - a for a, b in zip(blocks.DECISION_MARKS_PS, blocks.DECISION_MARKS_PS[1:])}
-    assert max(steps) <= 12 and min(steps) > 0
+    assert max(steps) <= 6 and min(steps) > 0
 
 
 @pytest.mark.parametrize("instants, offsets", [([], (0,)), ([1e-9], ()), ([math.nan], (0,)), ([1e-9], (0, math.inf))])
