@@ -1432,14 +1432,13 @@ def error_switching(clocked, vdd, tables, zero_levels, gain, start, first_even, 
 
 
 # ERROR SLICERS AT THEIR TRAINED CODES
-# A slicer's decision a few mV from its level moved by up to 10 mV with where the 20 ps steps fell in
-# its integration window, and a summer read between steps 18 ps apart missed the bottom of the
-# kickback dip (ss_cold, code 49). The lane and the staircases that measure the levels it is checked
-# against both force time points on this grid about every sampling instant. It spans the clock
-# crossing (25 ps before the even instant and 18 ps before the odd one at ss_cold) and the dip after
-# the instant. In the lane at ss_cold, grids of 2, 4 and 6 ps put the error slicers' switching within
-# 0.5 mV of each other. At 12 ps the odd slicer's moved by 5 mV, since its clock crossing fell
-# between two points.
+# The error slicers' levels interpolated between codes 20 and 60 missed the lane's by up to 10 mV at
+# ss_cold (code 49), so the lane measures them at their trained codes. With 20 ps steps alone a
+# slicer's decision a few mV from its level depends on where the steps fall about its clock crossing,
+# 18 to 25 ps before the instant: two staircases of the even slicer at code 60 read 312 and 327 mV.
+# On this grid of forced time points the two identical error slicers read 322.7 and 323.8 mV there,
+# and the staircases and the lane on grids of 6 and 12 ps agreed within 0.2 mV. The lane and the
+# staircases that measure the levels it is checked against both use it.
 DECISION_MARKS_PS = tuple(range(-24, 13, 6))
 TRAINED_STEPS = tuple(level * 2e-3 for level in range(-6, 7))
 
