@@ -496,11 +496,11 @@ are not built yet and stand in ``signoff/pending``.
        saves ``error0..7``.
      - The project row ``error_word_mismatches``: error bits against the
        sign of the summer less the measured level, where the two differ by
-       more than 5 mV. Zero at tt, ss_hot and ff_cold, and 3 at ss_cold,
-       which stands in ``signoff/pending`` with its four attempts (design
-       notes, Slicers). Tests of the count (a flipped bit, a sample within
-       5 mV, swapped halves and levels, a slip), and of the staircase's two
-       legs.
+       more than 5 mV, with each error slicer's level measured at its
+       trained code on time points forced about the instants (design notes,
+       Slicers). Tests of the count (a flipped bit, a sample within 5 mV,
+       swapped halves and levels, a slip), of the staircase's two legs, of
+       the forced grid and of a swapped threshold pair.
    * - V24
      - ``slicer_offset`` set the previous decision with pull-downs, so its
        previous-decision shift was mostly the summer's tap-2 imbalance, and

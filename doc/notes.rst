@@ -229,6 +229,26 @@ Slicers
   more than 2.5 steps now counts as beyond the staircase. Near 340 mV the
   summer compresses, so two staircases one span apart stepped over the level
   in turn. Each turn back halves the move.
+- Read at the searched instants, the lane still counted 3 error bits at
+  ss_cold, even bits whose summer sat 6 to 10 mV below the level and read 1.
+  The instant was not the cause: one level a half separated the lane's error
+  bits almost exactly (255.1 to 256.9 mV even), and no shift of the instant
+  from -20 to +40 ps, nor any window, brought the staircases there. The
+  levels themselves moved with where the solver's 20 ps steps fell about the
+  clock crossing, 25 ps before the instant. Two staircases of the even slicer
+  at code 60 read 327.0 and 312.1 mV and the identical odd slicer 315.5 mV,
+  and the 327 mV pulled the level interpolated at the trained code 49 up to
+  266.5 mV. With time points forced every 6 ps from 24 ps before to 12 ps
+  after each instant, the two slicers read 322.7 and 323.8 mV at code 60.
+- The lane bench now measures each error slicer at its trained code by a
+  staircase that climbs and falls, on the clocked deck of the block runs with
+  that grid, and its transient forces the same grid about every slicer's
+  instant. The levels at ss_cold are 256.7 and 260.6 mV, the lane's bits
+  switch at 255.8 to 257.5 and 259.3 to 261.1 mV, and the row reads 0 at
+  every corner (``signoff sim`` of the lane bench at each corner). The
+  staircase costs 30 to 35 CPU s and the grid 24 CPU s of the ss_cold
+  transient. The model's staircases at codes 0, 20 and 60 still run without
+  the grid, so its error levels keep that step error.
 
 Clock and deserialiser
 ----------------------
