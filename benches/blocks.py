@@ -1370,6 +1370,27 @@ ERROR_STEPS = tuple(level * 1e-3 for level in range(-6, 7))
 ERROR_TRIES = 6
 
 
+def next_centre(slicer, levels, middle, centre, last, move, span):
+    """True when a staircase about middle found the slicer's level both ways. Otherwise the
+    slicer's next centre is set: a level beyond the staircase moves it by move[slicer], and a
+    level found rising alone puts it a quarter span beyond the rising level.
+
+    The summer's small-signal gain falls at the higher codes' levels, so a staircase there covers
+    less than its span and the next one can step over the level. Each turn back halves the move."""
+    rising, falling = levels
+    if not math.isfinite(rising):
+        direction = math.copysign(1.0, rising)
+        if direction == -last[slicer]:
+            move[slicer] /= 2
+        last[slicer] = direction
+        centre[slicer] = middle + direction * move[slicer]
+        return False
+    if not math.isfinite(falling):
+        centre[slicer] = rising + math.copysign(span / 4, falling)
+        return False
+    return True
+
+
 def error_switching(clocked, vdd, tables, zero_levels, gain, start, first_even, zero_run=None, sources=None):
     """Summer level at which each error slicer switches, by slicer and threshold code, as a
     TwoWayLevel. Code 0 comes from the offsets' staircase where both of its legs switched there. At
@@ -1406,19 +1427,7 @@ def error_switching(clocked, vdd, tables, zero_levels, gain, start, first_even, 
             levels = staircase_levels(clocked, vdd, [middle + step for step in ERROR_STEPS], gain, start, first_even,
                                       missing, both_ways=missing, runs=runs)
             for slicer in missing:
-                rising, falling = levels[slicer]
-                if not math.isfinite(rising):
-                    # The summer's small-signal gain falls at the higher codes' levels, so a staircase
-                    # there covers less than its span and the next one can step over the level. Each
-                    # turn back halves the move.
-                    direction = math.copysign(1.0, rising)
-                    if direction == -last[slicer]:
-                        move[slicer] /= 2
-                    last[slicer] = direction
-                    centre[slicer] = middle + direction * move[slicer]
-                elif not math.isfinite(falling):
-                    centre[slicer] = rising + math.copysign(span / 4, falling)
-                else:
+                if next_centre(slicer, levels[slicer], middle, centre, last, move, span):
                     found[slicer][code] = levels[slicer]
                     sources[slicer][code] = runs[0]
         clocked.codes({})
@@ -1496,16 +1505,7 @@ def trained_error_levels(clocked, vdd, codes, predicted, gain, start, instants):
                          missing, both_ways=missing, runs=runs)
         levels = staircase_read(runs[0], vdd, instants)
         for slicer in missing:
-            rising, falling = levels[slicer]
-            if not math.isfinite(rising):
-                direction = math.copysign(1.0, rising)
-                if direction == -last[slicer]:
-                    move[slicer] /= 2
-                last[slicer] = direction
-                centre[slicer] = middle + direction * move[slicer]
-            elif not math.isfinite(falling):
-                centre[slicer] = rising + math.copysign(span / 4, falling)
-            else:
+            if next_centre(slicer, levels[slicer], middle, centre, last, move, span):
                 found[slicer] = levels[slicer]
     clocked.codes({})
     clocked.marks(())

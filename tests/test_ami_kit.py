@@ -183,14 +183,6 @@ def test_elf_reader_flags_exports_both_ways(samples):
         "lacks AMI_Close", "lacks AMI_GetWave", "lacks AMI_Init", "exports one"]
 
 
-def test_elf_reader_refuses_missing_garbled_and_foreign_files(samples, tmp_path):
-    garbled = tmp_path / "garbled.so"
-    garbled.write_bytes((samples / "one.so").read_bytes()[:200])
-    for path in (tmp_path / "missing.so", garbled, samples / "one.dll"):
-        with pytest.raises(ReadError):
-            read_elf(path)
-
-
 # PE READER KNOWN ANSWERS
 def test_pe_reader_passes_a_clean_library(samples):
     assert windows_findings(samples / "one.dll", {"one"}) == []
@@ -202,12 +194,15 @@ def test_pe_reader_flags_a_runtime_dll_and_exports(samples):
     assert findings[1:] == ["lacks AMI_Close", "lacks AMI_GetWave", "lacks AMI_Init", "exports one"]
 
 
-def test_pe_reader_refuses_missing_garbled_and_foreign_files(samples, tmp_path):
-    garbled = tmp_path / "garbled.dll"
-    garbled.write_bytes((samples / "one.dll").read_bytes()[:300])
-    for path in (tmp_path / "missing.dll", garbled, samples / "one.so"):
+# Each reader refuses a missing file, a cut one and one of the other kind
+@pytest.mark.parametrize("reader, own, other, kept", [(read_elf, "one.so", "one.dll", 200),
+                                                      (read_pe, "one.dll", "one.so", 300)])
+def test_readers_refuse_missing_garbled_and_foreign_files(samples, tmp_path, reader, own, other, kept):
+    garbled = tmp_path / ("garbled" + pathlib.Path(own).suffix)
+    garbled.write_bytes((samples / own).read_bytes()[:kept])
+    for path in (tmp_path / ("missing" + pathlib.Path(own).suffix), garbled, samples / other):
         with pytest.raises(ReadError):
-            read_pe(path)
+            reader(path)
 
 
 # KIT

@@ -552,3 +552,16 @@ def test_trained_error_levels_with_a_swapped_threshold_pair_fail():
     level = lambda slicer, code: -0.0046 * code if slicer == "error_odd" else 0.0046 * code
     with pytest.raises(blocks.BlockError):
         _trained_levels(level, {"error_even": 49, "error_odd": 49}, {slicer: 0.0046 * 49 for slicer in blocks.ERROR_SLICERS})
+
+
+# A staircase that missed the level moves the next one towards it, halving the move on a turn back
+def test_next_centre_moves_halves_and_accepts():
+    centre, last, move = {"error_even": 0.2}, {"error_even": 0.0}, {"error_even": 0.04}
+    assert not blocks.next_centre("error_even", (math.inf, math.inf), 0.2, centre, last, move, 0.08)
+    assert centre["error_even"] == pytest.approx(0.24) and move["error_even"] == pytest.approx(0.04)
+    assert not blocks.next_centre("error_even", (-math.inf, -math.inf), 0.24, centre, last, move, 0.08)
+    assert centre["error_even"] == pytest.approx(0.22) and move["error_even"] == pytest.approx(0.02)
+    assert not blocks.next_centre("error_even", (0.23, -math.inf), 0.22, centre, last, move, 0.08)
+    assert centre["error_even"] == pytest.approx(0.21)
+    assert blocks.next_centre("error_even", (0.23, 0.229), 0.22, centre, last, move, 0.08)
+    assert centre["error_even"] == pytest.approx(0.21)
