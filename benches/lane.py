@@ -380,11 +380,13 @@ def summer_peaks(folder, count):
     return figures
 
 
-def run_model(folder, params="params.txt"):
+def run_model(folder, params="params.txt", sensitivity=True):
+    """The model's training and figures; the sensitivity search only where a row reads it."""
     if not MODEL.exists():
         raise SystemExit(f"{MODEL} is not built (make model)")
     (folder / "trained.toml").unlink(missing_ok=True)
-    done = subprocess.run([str(MODEL), "--params", params, "--settings-out", "trained.toml", *MODEL_OPTIONS],
+    done = subprocess.run([str(MODEL), "--params", params, "--settings-out", "trained.toml",
+                           "--sensitivity", "yes" if sensitivity else "no", *MODEL_OPTIONS],
                           cwd=folder, capture_output=True, text=True)
     (folder / "model.log").write_text(done.stdout)
     (folder / "model.err").write_text(done.stderr)
@@ -407,7 +409,8 @@ def stretch_channel(folder, params="params.txt"):
     with its reason on stderr when the model fails or its training there fails."""
     a, b = loss_coefficients((ROOT / "channel/channel.spice").read_text())
     channel = f"loss:{a:.7g},{b:.7g},{STRETCH_LENGTH:.7f}"
-    done = subprocess.run([str(MODEL), "--params", params, "--channel", channel, *MODEL_OPTIONS], cwd=folder,
+    done = subprocess.run([str(MODEL), "--params", params, "--channel", channel, "--sensitivity", "no", *MODEL_OPTIONS],
+                          cwd=folder,
                           capture_output=True, text=True)
     (folder / "model_18db.log").write_text(done.stdout + done.stderr)
     figures = model_figures(done.stdout)
@@ -721,7 +724,7 @@ def main():
         except measure.MeasureError as error:
             raise SystemExit(str(error))
         if args.emf_vppd is None:
-            model, settings = run_model(folder)
+            model, settings = run_model(folder, sensitivity=args.model)
             if not nominal_lane:
                 stretch = stretch_channel(folder)
                 if stretch is not None:
@@ -735,7 +738,7 @@ def main():
         except measure.MeasureError as error:
             raise SystemExit(f"{source}: {error}")
         (folder / "params_emf.txt").write_text(text)
-        model, settings = run_model(folder, "params_emf.txt")
+        model, settings = run_model(folder, "params_emf.txt", sensitivity=args.model)
         stretch = stretch_channel(folder, "params_emf.txt")
         if stretch is not None:
             model["ber_18db_log10"] = stretch

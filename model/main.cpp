@@ -26,12 +26,13 @@ struct Options {
     std::string samples_out;
     std::string bathtub_out;
     long bits = 20000;
+    bool sensitivity = true;
 };
 
 const char* usage =
     "usage: paceq_model --params FILE [--channel default | --channel loss:A,B,L | --channel step:FILE]\n"
     "                   [--seed N] [--noise-mv X] [--jitter-ps X] [--settings-out FILE] [--trace-out FILE]\n"
-    "                   [--samples-out FILE] [--bathtub-out FILE] [--bits N]\n";
+    "                   [--samples-out FILE] [--bathtub-out FILE] [--bits N] [--sensitivity yes|no]\n";
 
 constexpr double target_log10 = -12;
 constexpr double sensitivity_resolution_mv = 2;
@@ -75,6 +76,10 @@ Options parse(int argc, char** argv)
         else if (flag == "--samples-out") options.samples_out = value;
         else if (flag == "--bathtub-out") options.bathtub_out = value;
         else if (flag == "--bits") options.bits = whole_number(flag, value);
+        else if (flag == "--sensitivity") {
+            if (value != "yes" && value != "no") throw std::invalid_argument("--sensitivity takes yes or no, not " + value);
+            options.sensitivity = value == "yes";
+        }
         else throw std::invalid_argument("unknown option " + flag);
     }
     if (options.parameters.empty()) throw std::invalid_argument("--params is required");
@@ -287,9 +292,10 @@ int main(int argc, char** argv)
                 std::fprintf(stderr, "paceq_model: no received word in TRACK could be placed against the bytes fed to "
                                      "the logic, so the latency is not printed\n");
 
-            if (rate_log10 <= target_log10)
+            // Runs that need no sensitivity (the lane's own training, the 18 dB estimate) skip its search.
+            if (options.sensitivity && rate_log10 <= target_log10)
                 sensitivity = sensitivity_mvppd(parameters, options);
-            else
+            else if (options.sensitivity)
                 std::fprintf(stderr, "paceq_model: the rate at the nominal EMF is above 1e-12, so no sensitivity is printed\n");
         }
         double cpu_seconds = double(std::clock() - cpu_start) / CLOCKS_PER_SEC;

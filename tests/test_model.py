@@ -264,6 +264,14 @@ def test_sensitivity(built, tmp_path):
     noisier = train(built, tmp_path / "nominal.txt", "--noise-mv", "6")
     assert float(noisier["sensitivity_mvppd"]) > sensitivity + 2
 
+    # Without the search the other figures are those of the nominal run
+    skipped = train(built, tmp_path / "nominal.txt", "--sensitivity", "no")
+    assert "sensitivity_mvppd" not in skipped
+    assert {name: value for name, value in skipped.items() if name not in ("cpu_seconds", "bits_per_cpu_second")} == \
+        {name: value for name, value in nominal.items()
+         if name not in ("cpu_seconds", "bits_per_cpu_second", "sensitivity_mvppd")}
+    refused(built, "--params", str(tmp_path / "nominal.txt"), "--sensitivity", "maybe")
+
 
 def _block_run_parameters(frontend_codes):
     """Parameter text as the block runs write it, with a triangle pulse and front end."""
