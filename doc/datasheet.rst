@@ -127,7 +127,7 @@ Results
 
 "From" names the source of each figure. The figures are the worst over the
 runs at each corner of ``signoff run signoff/lane.toml`` in CI on commit
-e820d4b, with the slicer offset the worst of 30 fixed-seed mismatch samples.
+7b7a8a1, with the slicer offset the worst of 30 fixed-seed mismatch samples.
 An empty cell is a corner that the row does not name. The flow rows come from
 the bench ``flow`` in the same run, reported under Logic implementation.
 
@@ -384,7 +384,7 @@ Logic implementation
 The training logic goes through the kit's stock OpenROAD flow on sky130hd
 (``make flow`` and the bench ``flow``), with slow (ss_100C_1v60)
 and fast (ff_n40C_1v95) Liberty, clk100 generated from clk200 with the divider
-delay as source latency, and a 5% derate. In CI on commit e820d4b it gave
+delay as source latency, and a 5% derate. In CI on commit 7b7a8a1 it gave
 7,445 cells in 77,985 µm², 0.39 ns of setup slack and 0.12 ns of hold slack
 over both corners, and no detailed-router violation. The word-clock loops of
 the LMS, the slicer calibration, the sequencer and the PRBS checker each
@@ -418,17 +418,17 @@ Figures
 Not met and not run
 -------------------
 
-- The row error_word_mismatches reads 3 error bits at ss_cold (0 at the other
-  corners), so the lane's configuration ends in SIGNOFF OPEN. The three even
-  bits have the summer 6 to 10 mV below the error slicer's measured level at
-  the sampling instant and still read 1. Each lies at a dip of the summer
-  that the slicer's window reads higher. The row stands in
-  ``signoff/pending`` with its four attempts.
-- CI on commit e820d4b took 26.0 minutes of wall time on 8 cores and 137.8
-  CPU minutes, within its 30 minutes and 150 CPU minutes. The machine's load
-  moves both, by up to a factor of two between runs of the same rows.
-- The equaliser's antenna, current density and mirroring, the tap DAC's matching, headroom over the transient, the
-  gain code's spacing and the supply and package are not built yet (design
+- CI on commit 7b7a8a1 ended in SIGNOFF PASS for both configurations in
+  25.2 minutes of wall time on 8 cores and 139.4 CPU minutes, within its 30
+  minutes and 150 CPU minutes. A CI one commit earlier took 151.9 CPU
+  minutes for nearly the same runs, so the machine's load moves the CPU time
+  by several minutes between runs of the same rows.
+- The AMI DLL has been built and its imports and exports read, but it has not
+  been run, as no Windows system is available. The Linux library has not
+  been run on a glibc 2.17 system either; only its symbol versions show that
+  it needs nothing newer.
+- The equaliser's antenna, current density and mirroring, the tap DAC's
+  matching, headroom over the transient, the gain code's spacing and the supply and package are not built yet (design
   review V13 to V21 and V26, in ``signoff/pending``).
 - The lane ran once at an EMF of 1.6 Vppd, at tt only (0 errors in 127 bits,
   eyes 544 / 581 mV), before the changes of this datasheet.

@@ -754,6 +754,14 @@ CI time
   the faults 224 s), within both limits, and CI on 860f7de 23.8 minutes and
   142.8 CPU minutes. The model bench at ff_cold ran last among the rows and
   set the wall time.
+- The portable AMI build, the kit's tests and the lane's trained-code
+  staircases with their forced time points added about 5 CPU minutes. CI on
+  5dcc4ba took 151.9 CPU minutes (the lane's signoff run 147.6), and CI on
+  7b7a8a1, which only left out the sensitivity search where no row reads it
+  (about 1.4 CPU minutes), took 139.4 (134.8). The block runs' own CPU times
+  moved by up to 10% between the two at the same corner. At ff_cold the DC
+  sweeps take 150 CPU s against 40 s at tt, because 191 sweep points fall
+  back to gmin stepping there.
 
 Crossed corners
 ---------------

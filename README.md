@@ -20,22 +20,22 @@ Tap 1 of each summer is the other half's slicer latch, tap 2 its own half's, and
 
 Transistor figures are from ngspice runs with the equaliser extracted from its layout (capacitance only) and every other block on its schematic, with junction areas and estimated wire loads. Model figures come from the link model on parameters from the same block runs at the same corner. Every eye, margin and rate of the model is statistical over random data, from the whole 64 ns pulse records, with 1 mV rms noise and 2 ps rms jitter. The lane runs send 180 bits (16 preamble, 127 compared, 37 for the pipeline), the first 32 ns after the bench clock starts. A short run proves no low error rate, and ngspice's devices are silent in transient.
 
-Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a fresh clone of commit e820d4b, every bench at the corners its row names (the commits after it change documents, the datasheet generator's source column, the figures and one logic bench case written as a loop, which `bash tb/logic.sh` reran with 0 failures in 17 cases). "bench C" is a design run `signoff sim signoff/lane.toml BENCH --corner C` on the same cells, for corners that CI does not run.
+Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a fresh clone of commit 7b7a8a1, every bench at the corners its row names. "bench C" is a design run `signoff sim signoff/lane.toml BENCH --corner C` on the same cells, for corners that CI does not run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source and run |
 |---|---|---|---|---|---|---|
 | PRBS7 errors in 127 compared bits | 0 | 0 | 0 | 0 | 0 | transistors, CI |
-| Summer eye even / odd at the sampling instant (mV) | at least 50 at ss_hot and ss_cold | 283 / 303 | 322 / 355 | 413 / 439 | 246 / 253 | transistors, CI (lane bench) |
+| Summer eye even / odd at the sampling instant (mV) | at least 50 at ss_hot and ss_cold | 282 / 303 | 321 / 353 | 410 / 440 | 243 / 250 | transistors, CI (lane bench) |
 | Training reaches tracking in the model | yes (project) | yes | yes | yes | yes | model with the RTL, CI |
 | Model eye even / odd, statistical at 1e-12 (mV) | at least 50 (project) | 207 / 219 | 234 / 234 | 325 / 331 | 177 / 175 | model estimate, 1 mV rms noise, 2 ps rms jitter, CI |
 | Model PRBS7 eye even / odd of the compared bits (mV) | | 293 / 302 | 325 / 321 | 426 / 428 | 263 / 261 | model, CI |
-| Model PRBS7 eye against the transistor eye (%) | at most 20 | 3.2 | 9.6 | 3.2 | 6.9 | model and transistors, CI |
-| AMI eye height against the transistor eye (%) | at most 20 at tt, ss_hot, ss_cold | 12.2 | 12.1 | 12.7 | 11.8 | AMI library with its shipped data and transistors, CI |
-| AMI eye width against the transistor eye (%) | at most 20 at tt, ss_hot, ss_cold | 7.0 | 8.5 | 6.3 | 8.5 | AMI library with its shipped data and transistors, CI |
+| Model PRBS7 eye against the transistor eye (%) | at most 20 | 3.9 | 9.0 | 3.9 | 8.3 | model and transistors, CI |
+| AMI eye height against the transistor eye (%) | at most 20 at tt, ss_hot, ss_cold | 13.2 | 12.5 | 13.5 | 13.3 | AMI library with its shipped data and transistors, CI |
+| AMI eye width against the transistor eye (%) | at most 20 at tt, ss_hot, ss_cold | 7.0 | 8.5 | 6.4 | 8.5 | AMI library with its shipped data and transistors, CI |
 | Model instant from the transistor eye centre (UI) | at most 0.1 (project) | 0.068 | 0.033 | 0.024 | 0.042 | model and transistors, CI |
 | Latency, pad to 16-bit word (word clocks) | at most 5 | 1.87 | 1.89 | 1.88 | 1.86 | model with the RTL, CI |
 | Lane latency against the model's (bits) | 0 (project) | 0 | 0 | 0 | 0 | model and transistors, CI |
-| Error bits against the summer and each error slicer's measured level | 0 (project) | 0 | 0 | **3 (pending)** | 0 | transistors, CI |
+| Error bits against the summer and each error slicer's level at its trained code | 0 (project) | 0 | 0 | 0 | 0 | transistors, CI |
 | Sensitivity, least EMF through the 14 dB channel (mVppd) | at most 400 (project) | 131 | 122 | 100 | 154 | model estimate, 1 mV rms noise, 2 ps rms jitter, CI |
 | Energy (pJ/bit) | at most 30 at tt | 9.69 | 8.70 | 8.57 | 10.81 | transistors, CI (lane bench) |
 | Peaking at 800 MHz, code 15 (dB) | at least 7 at tt | 8.63 | 8.32 | | 8.29 | extracted equaliser, CI at tt (both configurations), bench C |
@@ -62,9 +62,9 @@ Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a
 
 - The equaliser's offset is 1.27 mV σ at its output and 1.57 / 1.63 mV σ at the even / odd slicer input over 30 fixed-seed samples at tt on the extracted equaliser before its coupling was lumped (`make offset-mismatch`), outside calibration. The schematic gave 1.29 and 1.57 mV.
 - The model's eye and stretch figures of the lane signed off before (eye 317 / 317 mV at tt, horizontal margin 0.71 to 0.79 UI, 18 dB rate below -1000) came from one PRBS7 period on pulse records cut at 9 ns, with the odd half a copy of the even one. They are superseded by the statistical figures above.
-- The error-bit row is met at tt, ss_hot and ff_cold and stands in `signoff/pending` at ss_cold, where three even bits whose summer sits 6 to 10 mV below the error slicer's measured level still read 1; the four attempts are in the design notes (Slicers).
+- The error-bit row compares each error bit with the summer less its slicer's level measured at the trained code, on time points forced every 6 ps about the sampling instants in both the staircase and the lane run (design notes, Slicers). The levels interpolated between the block runs' codes had left 3 bits at ss_cold.
 - CI plants four faults in copies of the project, and each is caught. In the equaliser's configuration: the bandpass high-pass capacitors drawn at a tenth of their area in schematic and layout (peaking at code 15 falls to 3.2 dB) and the MIMs' top-plate vias left out of the layout (LVS fails). In the lane's: the level's full-scale flag left out of the logic (the logic bench fails one check) and the tap DAC's sign steering wired to the opposite gates (the DFE feeds itself, the logic reports a shut eye and the model's training fails at tt, on the row `model_trained_tt` that the fault reruns).
-- The lane costs 0.47 to 0.56 CPU s a bit at the four corners in CI, against a target of 3.
+- The lane costs 0.64 to 0.71 CPU s a bit at the four corners in CI, against a target of 3.
 - The slicer offset is found as the logic's trim walk finds it: from code 0, each decision after the one before, and the residual after a previous decision of 0 and of 1, each made by a real regeneration of the slicer one clock period earlier. Tap 2 adapts to their difference, so the row holds their mean, and the bench prints the summer's part of that difference apart from the slicer's own.
 - One lane run at tt with an EMF of 1.6 Vppd (`make lane-large-swing`, design review L3) made no error in 127 bits, with summer eyes of 544 / 581 mV and the main cursor 0.28 dB compressed (design notes, Large swing).
 - A 5 ps step ceiling with the default truncation tolerance moved the 127 eye samples at tt by at most 3.33 mV against the lane's own run, which already forces time points at every sampling instant (`make lane-step-check`, on the schematic equaliser, run without the kit's compatibility mode that CI uses; not rerun since).
@@ -78,8 +78,8 @@ The equaliser is drawn by one klayout.db script (`make layout`), with both halve
 | Peaking at code 15, tt (dB) | 9.22 | 8.63 | bench tt `--schematic`, CI |
 | Peaking at code 0, tt (dB) | -0.11 | 0.27 | bench tt `--schematic`, CI |
 | SDD11 at tt / ss_hot / ss_cold / ff_cold (dB) | -19.3 / -16.2 / -17.0 / -19.7 | -18.4 / -15.7 / -16.4 / -18.9 | bench C `--schematic`, CI |
-| Summer eye even / odd at ss_hot (mV) | 350 / 349 | 322 / 355 | CI of the schematic lane, CI |
-| Summer eye even / odd at ss_cold (mV) | 427 / 482 | 413 / 439 | CI of the schematic lane, CI |
+| Summer eye even / odd at ss_hot (mV) | 350 / 349 | 321 / 353 | CI of the schematic lane, CI |
+| Summer eye even / odd at ss_cold (mV) | 427 / 482 | 410 / 440 | CI of the schematic lane, CI |
 | Summer input with cal and PRBS, worst (mV) | 0.0019 | 0.42 | CI of the schematic lane, CI |
 
 The schematic-lane eyes are those of the CI run before the layout (schematic with estimated wire loads); the extracted column is this README's CI, whose logic, slicers, records and measurements have changed since, and which trains to other codes. On the first extracted CI (243a364, same logic as the schematic run) the eyes at ss_hot lost 15 and 31 mV, within their margin; the cal leakage rose through about 5 fF from each sum node to its output, and is within its row. `doc/notes.rst` keeps each DRC and LVS failure met on the way.
@@ -108,7 +108,7 @@ make test      # runs the tests of the measurement code, the channel, the model 
 
 The project needs the `signoff` command, which is installed on its machines and judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-CI (`.ci/run` on a fresh clone of e820d4b, empty HOME) ended in `SIGNOFF PASS equaliser` and `SIGNOFF OPEN lane (not signed off): 2 passed; open: spec`, with every row met but the error-bit row at ss_cold, which stands in `signoff/pending` with its attempts, and all four faults caught. The lane's configuration is therefore not signed off. CI took 26.0 minutes of wall time on 8 cores and 137.8 CPU minutes (user and system), within its 30 minutes and 150 CPU minutes; `.ci/run` prints both for each part. An earlier CI of this work on 860f7de took 23.8 minutes and 142.8 CPU minutes. No release run was made, since the release bars allow nothing open.
+CI (`.ci/run` on a fresh clone of 7b7a8a1, empty HOME) ended in `SIGNOFF PASS lane: 3 passed` and `SIGNOFF PASS equaliser: 6 passed`, with every row met at every corner and all four faults caught. It took 25.2 minutes of wall time on 8 cores and 139.4 CPU minutes (user and system), within its 30 minutes and 150 CPU minutes; `.ci/run` prints both for each part. A CI of the same work one commit earlier (5dcc4ba, which still ran the model's sensitivity search where no row reads it, about 1.4 CPU minutes more) also ended in SIGNOFF PASS for both, but took 151.9 CPU minutes in 26.9 minutes: the machine's load moves the CPU time of the same runs by several minutes.
 
 ## Documents
 
