@@ -1118,14 +1118,20 @@ def differential(wave, half):
     return [p - n for p, n in zip(wave[f"sum_{half}_p"], wave[f"sum_{half}_n"])]
 
 
+def frontend_timing(front_zero):
+    """Delay (ps) and gain of the even summer's front-end record at code 0, which place and scale the
+    clocked runs' steps and staircases."""
+    return (measure.rise_delay_ps(front_zero, STEP_PS),
+            measure.frontend_gain(front_zero, STEP_PS, UI_PS, 4 * prbs.SWING))
+
+
 def clocked_runs(session, folder, vdd, pins, front_zero, thresholds, settling_waves):
     """The searches, offsets and deserialiser in the session, from the even summer's front-end
     record at code 0. thresholds() gives the threshold tables and settling_waves() the tap settling
     runs, which the searches do not need."""
     clocked = Clocked(session, folder, vdd, pins)
     figures = {}
-    frontend_delay = measure.rise_delay_ps(front_zero, STEP_PS)
-    gain = measure.frontend_gain(front_zero, STEP_PS, UI_PS, 4 * prbs.SWING)
+    frontend_delay, gain = frontend_timing(front_zero)
     edge_even = SEARCH_EDGE_PS * 1e-12
     period = 2 * UI_PS * 1e-12
 
@@ -1219,7 +1225,7 @@ class Staircase(typing.NamedTuple):
     both_ways: tuple
 
 
-def staircase_levels(clocked, vdd, steps, gain, start, first_even, slicers, both_ways=(), runs=None):
+def staircase_levels(clocked, vdd, steps, gain, start, first_even, slicers, both_ways=(), runs=None, first_odd=None):
     """Switching level of each slicer at the summer, from a staircase of summer levels.
 
     The pads are AC-coupled, so the staircase is made of changes: from rest to the first level at the
@@ -1230,7 +1236,8 @@ def staircase_levels(clocked, vdd, steps, gain, start, first_even, slicers, both
 
     With slicers in both_ways the staircase climbs back down through the same levels, and those
     slicers get a TwoWayLevel, each leg with its own infinite marker. The other slicers take the
-    climb alone. Each run is appended to runs, to be read again at other instants."""
+    climb alone. Each run is appended to runs, to be read again at other instants. The odd summer
+    is read a UI after the even one unless first_odd says otherwise."""
     period = 2 * UI_PS * 1e-12
     sequence = list(steps) + (list(steps[-2::-1]) if both_ways else [])
     clocked.emf([(0.0, 0.0)] + [(start + i * period, level / gain) for i, level in enumerate(sequence)])
@@ -1240,7 +1247,8 @@ def staircase_levels(clocked, vdd, steps, gain, start, first_even, slicers, both
     run = Staircase(wave, start, stop, tuple(steps), tuple(slicers), tuple(both_ways))
     if runs is not None:
         runs.append(run)
-    return staircase_read(run, vdd, {"even": first_even, "odd": first_even + UI_PS * 1e-12})
+    odd = first_even + UI_PS * 1e-12 if first_odd is None else first_odd
+    return staircase_read(run, vdd, {"even": first_even, "odd": odd})
 
 
 def staircase_read(run, vdd, firsts):
@@ -1500,10 +1508,8 @@ def trained_error_levels(clocked, vdd, codes, predicted, gain, start, instants):
         stop = start + 2 * len(TRAINED_STEPS) * period
         clocked.marks(forced_points([instants[half] + n * period for half in ("even", "odd")
                                      for n in range(math.ceil((stop - instants[half]) / period))]))
-        runs = []
-        staircase_levels(clocked, vdd, [middle + step for step in TRAINED_STEPS], gain, start, instants["even"],
-                         missing, both_ways=missing, runs=runs)
-        levels = staircase_read(runs[0], vdd, instants)
+        levels = staircase_levels(clocked, vdd, [middle + step for step in TRAINED_STEPS], gain, start,
+                                  instants["even"], missing, both_ways=missing, first_odd=instants["odd"])
         for slicer in missing:
             if next_centre(slicer, levels[slicer], middle, centre, last, move, span):
                 found[slicer] = levels[slicer]

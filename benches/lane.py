@@ -249,9 +249,8 @@ def trained_error_levels(folder, source, vdd, parameters, settings):
     """Switching level of each error slicer at its trained threshold code, from a staircase on the
     clocked deck of the block runs in source, read at the sampling instants with time points forced
     about them as in the lane. The levels interpolated between the block runs' codes centre it."""
-    front = measure.read_record(source / "params.txt", "frontend", "even", 0)
-    gain = measure.frontend_gain(front, blocks.STEP_PS, blocks.UI_PS, 4 * prbs.SWING)
-    delay = 1e-12 * measure.rise_delay_ps(front, blocks.STEP_PS)
+    delay_ps, gain = blocks.frontend_timing(measure.read_record(source / "params.txt", "frontend", "even", 0))
+    delay = 1e-12 * delay_ps
     edge = blocks.SEARCH_EDGE_PS * 1e-12
     instants = {"even": edge + 1e-12 * parameters["clock_path_even_ps"],
                 "odd": edge + UI + 1e-12 * parameters["clock_path_odd_ps"]}

@@ -215,6 +215,13 @@ std::string corner_from(const std::map<std::string, std::string>& input)
     throw std::runtime_error("unknown corner \"" + corner->second + "\" (tt, ss_hot or ff_cold, from the IBIS corner)");
 }
 
+// Folder part of a path with either separator
+std::string parent_folder(const std::string& path)
+{
+    auto slash = path.find_last_of("/\\");
+    return slash == std::string::npos ? "." : path.substr(0, slash);
+}
+
 std::string library_folder()
 {
 #ifdef _WIN32
@@ -224,16 +231,13 @@ std::string library_folder()
                             reinterpret_cast<LPCSTR>(&AMI_Init), &module) ||
         GetModuleFileNameA(module, path, MAX_PATH) == 0)
         throw std::runtime_error("cannot find the folder of the library");
-    std::string file = path;
-    auto slash = file.find_last_of("\\/");
+    return parent_folder(path);
 #else
     Dl_info info;
     if (!dladdr(reinterpret_cast<void*>(&AMI_Init), &info) || !info.dli_fname)
         throw std::runtime_error("cannot find the folder of the library");
-    std::string file = info.dli_fname;
-    auto slash = file.rfind('/');
+    return parent_folder(info.dli_fname);
 #endif
-    return slash == std::string::npos ? "." : file.substr(0, slash);
 }
 
 // DLL_Path names the library's folder, or the library itself in some tools
@@ -245,9 +249,7 @@ std::string folder_of(std::string path)
     auto ends = [&](const std::string& tail) {
         return lower.size() >= tail.size() && lower.compare(lower.size() - tail.size(), tail.size(), tail) == 0;
     };
-    if (!ends(".so") && !ends(".dll")) return path;
-    auto slash = path.find_last_of("/\\");
-    return slash == std::string::npos ? "." : path.substr(0, slash);
+    return ends(".so") || ends(".dll") ? parent_folder(path) : path;
 }
 
 // INSTANCE

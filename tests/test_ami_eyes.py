@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "channel"))
 sys.path.insert(0, str(ROOT / "benches"))
 from impulse import loss_impulse  # noqa: E402
+from lanemeasure import eye_height  # noqa: E402
 from prbs import prbs7  # noqa: E402
 
 LIBRARY = ROOT / "build" / "ami" / "libpaceq_rx.so"
@@ -60,20 +61,6 @@ def test_statistical_eye_known_answers():
     assert statistical_eye(0.1, [0.3]) == pytest.approx(-0.4, abs=2 * GRID)
 
 
-def inner_eye(samples, bits):
-    ones, zeros = samples[bits == 1], samples[bits == 0]
-    if not len(ones) or not len(zeros):
-        raise ValueError("an eye needs both ones and zeros")
-    return ones.min() - zeros.max()
-
-
-def test_inner_eye_known_answer_and_order():
-    assert inner_eye(numpy.array([0.3, -0.2, 0.25, -0.1]), numpy.array([1, 0, 1, 0])) == pytest.approx(0.35)
-    assert inner_eye(numpy.array([-0.1, 0.25, -0.2, 0.3]), numpy.array([0, 1, 0, 1])) == pytest.approx(0.35)
-    with pytest.raises(ValueError):
-        inner_eye(numpy.array([0.3]), numpy.array([1]))
-
-
 # RUNS
 def values(text):
     return {name: float(value) for name, value in re.findall(r"\((\w+) ([-+0-9.eE]+)\)", text)}
@@ -119,7 +106,7 @@ def getwave_eye(model, impulse, bits, instant):
     sampled = numpy.interp(times / STEP, numpy.arange(len(output)), output)
     index = numpy.round((times - instant) / UNIT_INTERVAL).astype(int)
     keep = index >= SETTLE_BITS
-    return inner_eye(sampled[keep], numpy.array(bits)[index[keep]])
+    return eye_height(list(sampled[keep]), list(numpy.array(bits)[index[keep]]))
 
 
 # The statistical eye reaches every pattern, so GetWave's eye is taken over the patterns that put
@@ -152,6 +139,6 @@ def test_init_pulse_over_prbs_matches_getwave(folder, channel):
     count = len(bits) - max(-min(cursors), 0)
     superposed = numpy.array([sum(value * symbols[index - offset] for offset, value in cursors.items()
                                   if 0 <= index - offset < len(bits)) for index in range(SETTLE_BITS, count)])
-    expected = inner_eye(superposed, bits[SETTLE_BITS:count])
+    expected = eye_height(list(superposed), list(bits[SETTLE_BITS:count]))
     measured = getwave_eye(model, impulse, list(bits), instant)
     assert expected == pytest.approx(measured, rel=TOLERANCE), (expected, measured)
