@@ -422,7 +422,8 @@ Not met and not run
   25.2 minutes of wall time on 8 cores and 139.4 CPU minutes, within its 30
   minutes and 150 CPU minutes. A CI one commit earlier took 151.9 CPU
   minutes for nearly the same runs, so the machine's load moves the CPU time
-  by several minutes between runs of the same rows.
+  by several minutes between runs of the same rows. CI on 7472ac2 gave the
+  same figures in 24.9 minutes and 137.9 CPU minutes.
 - The AMI DLL has been built and its imports and exports read, but it has not
   been run, as no Windows system is available. The Linux library has not
   been run on a glibc 2.17 system either; only its symbol versions show that

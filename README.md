@@ -108,7 +108,7 @@ make test      # runs the tests of the measurement code, the channel, the model 
 
 The project needs the `signoff` command, which is installed on its machines and judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-CI (`.ci/run` on a fresh clone of 7b7a8a1, empty HOME) ended in `SIGNOFF PASS lane: 3 passed` and `SIGNOFF PASS equaliser: 6 passed`, with every row met at every corner and all four faults caught. It took 25.2 minutes of wall time on 8 cores and 139.4 CPU minutes (user and system), within its 30 minutes and 150 CPU minutes; `.ci/run` prints both for each part. A CI of the same work one commit earlier (5dcc4ba, which still ran the model's sensitivity search where no row reads it, about 1.4 CPU minutes more) also ended in SIGNOFF PASS for both, but took 151.9 CPU minutes in 26.9 minutes: the machine's load moves the CPU time of the same runs by several minutes.
+CI (`.ci/run` on a fresh clone of 7b7a8a1, empty HOME) ended in `SIGNOFF PASS lane: 3 passed` and `SIGNOFF PASS equaliser: 6 passed`, with every row met at every corner and all four faults caught. It took 25.2 minutes of wall time on 8 cores and 139.4 CPU minutes (user and system), within its 30 minutes and 150 CPU minutes; `.ci/run` prints both for each part. A CI of the same work one commit earlier (5dcc4ba, which still ran the model's sensitivity search where no row reads it, about 1.4 CPU minutes more) also ended in SIGNOFF PASS for both, but took 151.9 CPU minutes in 26.9 minutes: the machine's load moves the CPU time of the same runs by several minutes. A CI of 7472ac2, which only reorganises measurement and test code, gave the same values.csv byte for byte and SIGNOFF PASS for both, in 24.9 minutes and 137.9 CPU minutes.
 
 ## Documents
 
