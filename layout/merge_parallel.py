@@ -1,21 +1,10 @@
-"""Merge the parallel fingers of an extracted netlist into multiplied devices.
-
-Magic writes one instance a finger, so the equaliser's 48 feedforward fingers a side cost 48
-device evaluations in every simulation. Fingers of one model and size on the same nets are one
-device with m = mult = N and the mean junction areas of its fingers; the kit's mismatch model
-takes mult as the finger count. Dummies, whose terminals are all one net, carry nothing and are
-dropped. Capacitors and everything else pass through unchanged. Given the schematic, each device
-takes the name of the schematic instance with its model, nets and size, so that a bench probes
-it by the same path on either netlist. Coupling capacitors below a given size can be moved to
-ground at both ends, which keeps every net's capacitance and thins the matrix.
-"""
+"""Merge the parallel MOS fingers of an extracted netlist into multiplied devices."""
 import argparse
 import re
 import sys
 from collections import OrderedDict
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
-RESISTOR = re.compile(r"sky130_fd_pr__res_")
 JUNCTIONS = ("ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
@@ -48,9 +37,35 @@ def number(value, line):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
-def merge(lines):
-    """The netlist with parallel MOS and resistors merged and dummies dropped."""
-    groups = OrderedDict()  # key -> [name, nets, model, sizes, junction sums, count]
+def mos_key(model, nets, parameters, line):
+    """A transistor's identity whichever way round its drain and source are written."""
+    if len(nets) != 4:
+        raise NetlistError(f"a transistor needs four nets: {line}")
+    drain, gate, source, body = nets
+    try:
+        size = tuple(number(parameters[key], line) for key in ("w", "l"))
+    except KeyError:
+        raise NetlistError(f"no w and l in: {line}") from None
+    return model, gate, body, frozenset((drain, source)), size
+
+
+def schematic_devices(lines):
+    """Name, drain and source of each schematic transistor, by its identity."""
+    devices = {}
+    for line in lines:
+        text = line.split("$")[0].strip()
+        if not text or text[0] not in "Xx":
+            continue
+        name, nets, model, parameters = parse_instance(text)
+        if MOS.match(model):
+            devices[mos_key(model, nets, parameters, text)] = (name, nets[0], nets[2])
+    return devices
+
+
+def merge(lines, schematic):
+    """The netlist with parallel MOS fingers merged, devices with every terminal on one net
+    (dummies) dropped, and every other line kept."""
+    groups = OrderedDict()  # identity -> [name, drain, source, rest of nets, model, sizes, junction sums, count]
     output, inside = [], False
     for line in lines:
         text = line.strip()
@@ -66,84 +81,54 @@ def merge(lines):
             continue
 
         name, nets, model, parameters = parse_instance(text)
-        if not MOS.match(model) and not RESISTOR.match(model):
+        if len(set(nets)) == 1:
+            continue
+        if not MOS.match(model):
             output.append(line.rstrip("\n"))
             continue
         fingers = parameters.pop("m", "1")
         if parameters.pop("mult", fingers) != fingers or not fingers.isdigit():
             raise NetlistError(f"m and mult disagree or are not whole in: {text}")
-        if len(set(nets)) == 1:
-            continue
+        key = mos_key(model, nets, parameters, text)
 
+        # Each group takes the schematic's drain and source, or its first finger's where the
+        # schematic has no such device, and every finger written the other way round gives its
+        # drain junction to the source.
+        drain, gate, source, body = nets
         junctions = {}
-        if MOS.match(model):
-            if len(nets) != 4:
-                raise NetlistError(f"a transistor needs four nets: {text}")
-            drain, gate, source, body = nets
-            flipped = source < drain
-            if flipped:
-                drain, source = source, drain
-            for field in JUNCTIONS:
-                if field not in parameters:
-                    raise NetlistError(f"transistor without {field}: {text}")
-                junctions[SWAPPED[field] if flipped else field] = number(parameters.pop(field), text)
-            nets = [drain, gate, source, body]
-        else:
-            if len(nets) != 3:
-                raise NetlistError(f"a resistor needs three nets: {text}")
-            nets = [*sorted(nets[:2]), nets[2]]
-        sizes = tuple(parameters.items())
-        entry = groups.setdefault((model, *nets, sizes), [name, nets, model, sizes, dict.fromkeys(junctions, 0.0), 0])
+        for field in JUNCTIONS:
+            if field not in parameters:
+                raise NetlistError(f"transistor without {field}: {text}")
+            junctions[field] = number(parameters.pop(field), text)
+        if key not in groups:
+            label, first, second = schematic.get(key, (name, drain, source))
+            groups[key] = [label, first, second, (gate, body), model, tuple(parameters.items()),
+                           dict.fromkeys(JUNCTIONS, 0.0), 0]
+        entry = groups[key]
+        turned = drain != entry[1]
         for field, value in junctions.items():
-            entry[4][field] += value * int(fingers)
-        entry[5] += int(fingers)
+            entry[6][SWAPPED[field] if turned else field] += value * int(fingers)
+        entry[7] += int(fingers)
     if inside:
         raise NetlistError("the netlist ends inside a subcircuit")
     return output
 
 
-def schematic_names(lines):
-    """Instance name of each device of the schematic, by model, canonical nets and size."""
-    names = {}
-    for line in lines:
-        text = line.split("$")[0].strip()
-        if not text or text[0] not in "Xx":
-            continue
-        name, nets, model, parameters = parse_instance(text)
-        names[device_key(model, nets, parameters, text)] = name
-    return names
-
-
-def device_key(model, nets, parameters, line):
-    if MOS.match(model) and len(nets) == 4:
-        drain, gate, source, body = nets
-        nets = [min(drain, source), gate, max(drain, source), body]
-    elif RESISTOR.match(model) and len(nets) == 3:
-        nets = [*sorted(nets[:2]), nets[2]]
-    try:
-        size = tuple(number(parameters[key], line) for key in ("w", "l"))
-    except KeyError:
-        raise NetlistError(f"no w and l in: {line}") from None
-    return (model, *nets, size)
-
-
-def rename(lines, names):
-    """Lines whose instances match a schematic device carry its name."""
-    renamed = []
-    for line in lines:
-        if line[:1] in "Xx":
-            name, nets, model, parameters = parse_instance(line)
-            key = device_key(model, nets, parameters, line)
-            if key in names:
-                line = names[key] + line[len(name):]
-        renamed.append(line)
-    return renamed
+def instance(name, drain, source, gate_body, model, sizes, sums, count):
+    gate, body = gate_body
+    fields = [name, drain, gate, source, body, model]
+    fields += [f"{key}={value}" for key, value in sizes]
+    fields += [f"{field}={sums[field] / count:.6g}" for field in JUNCTIONS]
+    if count > 1:
+        fields += [f"m={count}", f"mult={count}"]
+    return " ".join(fields)
 
 
 def lump(lines, below, ground, supplies):
     """Coupling capacitors under `below` farads between two signal nets, moved to ground at both
-    ends: one capacitor a net, so the total stays and the sub-femtofarad coupling goes."""
-    kept, to_ground = [], OrderedDict()
+    ends: one capacitor a net, so the total stays and the sub-femtofarad coupling goes. Returns
+    the lines, the count moved and their total."""
+    kept, to_ground, count, total = [], OrderedDict(), 0, 0.0
     for line in lines:
         fields = line.split()
         if line[:1] in "Cc" and len(fields) == 4 and not {fields[1], fields[2]} & supplies:
@@ -151,45 +136,40 @@ def lump(lines, below, ground, supplies):
             if value < below:
                 for net in fields[1:3]:
                     to_ground[net] = to_ground.get(net, 0.0) + value
+                count += 1
+                total += value
                 continue
         if line.lower().startswith(".ends"):
             kept += [f"Clumped{n} {net} {ground} {value:.6g}" for n, (net, value) in enumerate(to_ground.items())]
             to_ground.clear()
         kept.append(line)
-    return kept
-
-
-def instance(name, nets, model, sizes, sums, count):
-    fields = [name, *nets, model]
-    fields += [f"{key}={value}" for key, value in sizes]
-    fields += [f"{field}={sums[field] / count:.6g}" for field in JUNCTIONS if field in sums]
-    if count > 1:
-        fields += [f"m={count}", f"mult={count}"]
-    return " ".join(fields)
+    return kept, count, total
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist")
     parser.add_argument("merged")
-    parser.add_argument("--schematic", help="name each device after its instance here")
+    parser.add_argument("--schematic", required=True, help="names, drains and sources of the transistors")
     parser.add_argument("--lump-below", type=float, help="move coupling capacitors under this (F) to ground")
     parser.add_argument("--ground", default="vss")
     parser.add_argument("--supplies", default="vdd,vss", help="nets whose capacitors are kept as they are")
     args = parser.parse_args()
     try:
+        with open(args.schematic) as file:
+            schematic = schematic_devices(file.readlines())
         with open(args.netlist) as file:
-            lines = file.readlines()
-        merged = merge(lines)
-        if args.schematic:
-            with open(args.schematic) as file:
-                merged = rename(merged, schematic_names(file.readlines()))
+            merged = merge(file.readlines(), schematic)
         if args.lump_below:
-            merged = lump(merged, args.lump_below, args.ground, set(args.supplies.split(",")))
+            merged, count, total = lump(merged, args.lump_below, args.ground, set(args.supplies.split(",")))
+            print(f"merge_parallel: {count} coupling capacitors under {args.lump_below:g} F moved to ground, "
+                  f"{total * 1e15:.1f} fF in all")
     except (OSError, NetlistError) as error:
         sys.exit(f"merge_parallel: {error}")
     if not any(line.lower().startswith(".ends") for line in merged):
         sys.exit(f"merge_parallel: {args.netlist} holds no subcircuit")
+    if not schematic:
+        sys.exit(f"merge_parallel: {args.schematic} holds no transistor")
     with open(args.merged, "w") as file:
         file.write(f"* generated by layout/merge_parallel.py from {args.netlist}; do not edit\n")
         file.write("\n".join(merged) + "\n")
