@@ -75,4 +75,14 @@ xcascode_n outn enable sumn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 mult=
 xload_p vdd outp vss sky130_fd_pr__res_high_po w=4 l=32.4 m=4 mult=4 $ 710 ohm, 520 um2 for matching, strips interleaved with the other side
 xload_n vdd outn vss sky130_fd_pr__res_high_po w=4 l=32.4 m=4 mult=4 $ 710 ohm, 520 um2 for matching, strips interleaved with the other side
 
+* ANTENNA TIE-DOWNS
+* The codes, cal and vbn reach only gates here and arrive on long routes, so each has an n+
+* diffusion diode to the substrate under its trunk.
+xtie_cal vss cal sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xtie_vbn vss vbn sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xtie_code0 vss code0 sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xtie_code1 vss code1 sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xtie_code2 vss code2 sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xtie_code3 vss code3 sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+
 .ends equaliser
