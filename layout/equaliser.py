@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -8,9 +9,12 @@ LAYERS = {
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20),
     "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "capm": (89, 44),
+    "capm": (89, 44), "diode": (81, 23),
 }
-LABELS = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+LABELS = {"met3": (70, 5), "met4": (71, 5)}
+# the kit's fill blockages (waffle drop) and the layers that each must clear
+FILL_BLOCKS = {(22, 24): ("diff", "tap", "poly"), (33, 24): ("diff", "tap", "poly"), (62, 24): ("met1",),
+               (105, 52): ("met2",), (107, 24): ("met3", "capm"), (112, 4): ("met4",), (117, 4): ()}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -42,33 +46,174 @@ def column(low, high, size, pitch):
     return [snap(start + n * pitch) for n in range(count)]
 
 
+def fitting(span, size, pitch, enclosure):
+    """Cuts of one size that fit in a line of metal span long."""
+    return max(0, int((span - 2 * enclosure - size) / pitch + 1e-9) + 1)
+
+
+def via1_array(x0, y0, x1, y1):
+    """via1 cuts filling a met1 and met2 overlap, 0.085 in from every edge."""
+    xs, ys = column(x0 + 0.085, x1 - 0.085, 0.15, 0.32), column(y0 + 0.085, y1 - 0.085, 0.15, 0.32)
+    for x in xs:
+        for y in ys:
+            square("via1", x, y, 0.15)
+    return len(xs) * len(ys)
+
+
 def via3(x, y):
     square("via3", x, y, 0.2)
     square("met3", x, y, 0.4)
     square("met4", x, y, 0.4)
 
 
-# NETS AND TRUNKS
-# Each net that joins rows has vertical met3 trunks; each row joins a net on one met2 bus.
-TRUNKS = {
-    "forward_tail": [0.0], "vbn": [-1.2, 1.2], "enable": [-2.4, 2.4], "bandgate": [-3.6, 3.6],
-    "bleedgate": [-10.8, 10.8], "cal": [6.0],
-    "inp": [-7.2], "inn": [7.2], "forward_p": [-8.4], "forward_n": [8.4], "sumn": [-9.6], "sump": [9.6],
-    "outn": [-4.8], "outp": [4.8], "band_p": [-12.0], "band_n": [12.0],
-    "bandsource_p": [-13.2], "bandsource_n": [13.2], "array_a": [-14.4], "array_b": [14.4],
-    "highpass_p": [-15.6], "highpass_n": [15.6], "vss": [-18.0, 18.0], "vdd": [-21.0, 21.0],
+# CURRENTS
+# Largest DC current of each device (mA) over tt, ss_hot, ss_cold and ff_cold, cal asserted or
+# not, codes 0 and 15: an operating point of the schematic in the equaliser_ac bench. The lift
+# devices carry the tails only while cal is asserted.
+DEVICE_CURRENT = {
+    "forward_tail": 0.86, "lift_forward": 0.86, "band_tail_p": 0.59, "band_tail_n": 0.59,
+    "lift_band_p": 0.59, "lift_band_n": 0.59, "band_p": 0.56, "band_n": 0.56,
+    "cascode_p": 0.61, "cascode_n": 0.61, "load_p": 0.61, "load_n": 0.61,
+    "forward_p": 0.39, "forward_n": 0.39, "degenerate_p": 0.39, "degenerate_n": 0.39,
+    "bleed_p": 0.36, "bleed_n": 0.36, "string": 0.05, "string_tail": 0.05,
+    "bleed_reference": 0.05, "bleed_diode": 0.05,
 }
-TRUNK_WIDTH = {"vss": 2.0, "vdd": 2.0}
-taps = {net: [] for net in TRUNKS}  # heights where a net meets its trunks
-buses = []  # (net, y, x0, x1, width)
+# mA a cut at 105 C: the kit's average DC limit at 90 C times 0.565 from Black's equation
+# (n = 2, Ea = 0.9 eV). The kit gives none for licon, which takes mcon's, a cut of one size.
+CUT_LIMIT = {"licon": 0.203, "mcon": 0.203, "via1": 0.164, "via2": 0.271, "via3": 0.271}
+USE = 0.75  # every array is sized for at most this fraction of its limit
 
 
-def bus(net, y, xs, width=0.4):
-    reach = TRUNK_WIDTH.get(net, 0.6) / 2
-    xs = list(xs) + [x + side * reach for x in TRUNKS.get(net, []) for side in (-1, 1)]
-    buses.append((net, y, min(xs) - 0.3, max(xs) + 0.3, width))
-    if net in TRUNKS:
-        taps[net].append(y)
+def cuts_for(current, cut):
+    return max(1, math.ceil(current / (CUT_LIMIT[cut] * USE) - 1e-9))
+
+
+# DEVICES
+# nets are (drain, gate, source), or (top, None, bottom) for a resistor; twin is the mirror image
+DEVICES = {
+    "forward_p": (("sumn", "inp", "forward_p"), "forward_n"),
+    "forward_n": (("sump", "inn", "forward_n"), "forward_p"),
+    "band_p": (("sumn", "band_p", "bandsource_p"), "band_n"),
+    "band_n": (("sump", "band_n", "bandsource_n"), "band_p"),
+    "cascode_p": (("outp", "enable", "sump"), "cascode_n"),
+    "cascode_n": (("outn", "enable", "sumn"), "cascode_p"),
+    "band_tail_p": (("bandsource_p", "vbn", "vss"), "band_tail_n"),
+    "band_tail_n": (("bandsource_n", "vbn", "vss"), "band_tail_p"),
+    "forward_tail": (("forward_tail", "vbn", "vss"), "forward_tail"),
+    "string_tail": (("bandgate", "vbn", "vss"), "bleed_reference"),
+    "bleed_reference": (("bleedgate", "vbn", "vss"), "string_tail"),
+    "invert_n": (("enable", "cal", "vss"), "invert_n"),
+    "bleed_p": (("sump", "bleedgate", "vdd"), "bleed_n"),
+    "bleed_n": (("sumn", "bleedgate", "vdd"), "bleed_p"),
+    "bleed_diode": (("bleedgate", "bleedgate", "vdd"), "bleed_diode"),
+    "lift_forward": (("forward_tail", "enable", "vdd"), "lift_forward"),
+    "lift_band_p": (("bandsource_p", "enable", "vdd"), "lift_band_n"),
+    "lift_band_n": (("bandsource_n", "enable", "vdd"), "lift_band_p"),
+    "invert_p": (("enable", "cal", "vdd"), "invert_p"),
+    "load_p": (("vdd", None, "outp"), "load_n"),
+    "load_n": (("vdd", None, "outn"), "load_p"),
+    "degenerate_p": (("forward_p", None, "forward_tail"), "degenerate_n"),
+    "degenerate_n": (("forward_n", None, "forward_tail"), "degenerate_p"),
+    "string": (("vdd", None, "bandgate"), "string"),
+    "highpass_rp": (("highpass_p", None, "bandgate"), "highpass_rn"),
+    "highpass_rn": (("highpass_n", None, "bandgate"), "highpass_rp"),
+    "lowpass_rp": (("highpass_p", None, "band_p"), "lowpass_rn"),
+    "lowpass_rn": (("highpass_n", None, "band_n"), "lowpass_rp"),
+    "dummy": (("vss", None, "vss"), "dummy"),
+}
+for code in range(4):
+    DEVICES[f"array_a{code}"] = (("bandsource_p", f"code{code}", "array_a"), f"array_b{code}")
+    DEVICES[f"array_b{code}"] = (("bandsource_n", f"code{code}", "array_b"), f"array_a{code}")
+NETS = {name: {"nets": nets, "twin": twin} for name, (nets, twin) in DEVICES.items()}
+
+# fingers or strips of each device, as the schematic's m
+FINGERS = {
+    "forward_p": 48, "forward_n": 48, "band_p": 12, "band_n": 12, "cascode_p": 4, "cascode_n": 4,
+    "band_tail_p": 8, "band_tail_n": 8, "forward_tail": 16, "string_tail": 2, "bleed_reference": 2,
+    "invert_n": 1, "bleed_p": 16, "bleed_n": 16, "bleed_diode": 2, "lift_forward": 2, "lift_band_p": 2,
+    "lift_band_n": 2, "invert_p": 1, "load_p": 4, "load_n": 4, "degenerate_p": 4, "degenerate_n": 4,
+    "string": 1, "highpass_rp": 1, "highpass_rn": 1, "lowpass_rp": 1, "lowpass_rn": 1,
+}
+for code in range(4):
+    FINGERS[f"array_a{code}"] = FINGERS[f"array_b{code}"] = 2 ** code
+drawn = {name: 0 for name in FINGERS}
+
+# differential nets and their twins
+TWIN = {}
+for left, right in [("inp", "inn"), ("outn", "outp"), ("sumn", "sump"), ("forward_p", "forward_n"),
+                    ("band_p", "band_n"), ("bandsource_p", "bandsource_n"), ("array_a", "array_b"),
+                    ("highpass_p", "highpass_n")]:
+    TWIN[left], TWIN[right] = right, left
+
+
+def per_finger(device):
+    return DEVICE_CURRENT.get(device, 0.0) / FINGERS[device]
+
+
+# TRUNKS
+# Vertical met3 trunks, mirrored about x = 0: each slot holds a net on the left and its twin on
+# the right, and the static nets pair with each other. The bandsource nets have a second trunk on
+# the far side for the bottom plates of the block caps. Widths carry the via2 arrays that the
+# DC current needs.
+CENTRE = ("forward_tail", 1.2)
+SLOTS = [("vbn", "enable", 0.6), ("bandgate", "bleedgate", 0.6), ("outn", "outp", 0.8), ("cal", "cal", 0.6),
+         ("inp", "inn", 0.6), ("forward_p", "forward_n", 0.8), ("sumn", "sump", 0.8), ("code0", "code1", 0.6),
+         ("band_p", "band_n", 0.6), ("bandsource_p", "bandsource_n", 0.8), ("array_a", "array_b", 0.6),
+         ("highpass_p", "highpass_n", 0.6), ("code2", "code3", 0.6), ("bandsource_n", "bandsource_p", 0.8),
+         ("vss", "vss", 2.0), ("vdd", "vdd", 2.0)]
+TRUNKS = {CENTRE[0]: [0.0]}
+TRUNK_WIDTH = {CENTRE[0]: CENTRE[1]}
+edge = CENTRE[1] / 2
+for left_net, right_net, width in SLOTS:
+    x = edge + 0.5 + width / 2
+    edge = x + width / 2
+    TRUNKS.setdefault(left_net, []).append(-x)
+    TRUNKS.setdefault(right_net, []).append(x)
+    TRUNK_WIDTH[left_net] = TRUNK_WIDTH[right_net] = width
+TRUNK_EDGE = edge
+SUPPLIES = ("vdd", "vss")
+
+# Every trunk crossing of a signal net is sized for the largest device current on the net, since
+# a net with two trunks can carry it through any one bus.
+NET_CURRENT = {}
+for name, (nets, _) in DEVICES.items():
+    for net in nets:
+        if net and net not in SUPPLIES:
+            NET_CURRENT[net] = max(NET_CURRENT.get(net, 0.0), DEVICE_CURRENT.get(name, 0.0))
+
+taps = {}  # (net, trunk x) -> heights where a bus or line meets the trunk
+buses = []  # (net, y, x0, x1, width, current)
+
+
+def trunk_columns(net):
+    return fitting(TRUNK_WIDTH[net], 0.2, 0.4, 0.1)
+
+
+def bus_width(via1_rows, via2_rows):
+    width = max(0.4, 0.32 * via1_rows + 0.02, 0.4 * via2_rows - 0.03)
+    return math.ceil(width * 10 - 1e-9) / 10
+
+
+def via2_rows(net, current):
+    """Rows of via2 that a bus of this net needs where it meets a trunk."""
+    if net not in TRUNKS:
+        return 1
+    needed = cuts_for(current if net in SUPPLIES else NET_CURRENT.get(net, 0.0), "via2")
+    return math.ceil(needed / trunk_columns(net))
+
+
+def bus(net, y, xs, width=0.4, current=0.0, side=0):
+    """A met2 bus reaching every trunk of its net, or only those on one side (-1 or 1)."""
+    trunks = [x for x in TRUNKS.get(net, []) if side * x >= 0]
+    reach = [x + sign * TRUNK_WIDTH[net] / 2 for x in trunks for sign in (-1, 1)]
+    xs = list(xs) + reach
+    x0, x1 = min(xs) - 0.2, max(xs) + 0.2
+    if side:
+        # the two halves of a level stop 0.2 um apart in the middle
+        x0, x1 = (x0, min(x1, -0.1)) if side < 0 else (max(x0, 0.1), x1)
+    buses.append((net, y, x0, x1, width, current))
+    for x in trunks:
+        taps.setdefault((net, x), []).append((y, width))
 
 
 # TRANSISTORS
@@ -123,72 +268,174 @@ def draw_unit(unit, left, y0, ring_x):
         edge = left if ring_x < left else right
         rect("li", ring_x, cuts[0] - 0.185, edge, gate_y + 0.165)
         return ends
+
+    # one finger's current through a source strip, both fingers' through a shared drain
+    finger = per_finger(unit.device)
     for role, x in strips:
-        ends[role].append((x, cuts[0] - 0.145 if role == "S" else cuts[-1] + 0.145))
-    ends["G"].append((drain, gate_y - 0.145))
+        current = finger * (unit.fingers if role == "D" else 1)
+        assert current <= len(cuts) * CUT_LIMIT["licon"] * USE, (unit.device, role)
+        ends[role].append((x, cuts[0] - 0.145 if role == "S" else cuts[-1] + 0.145, current))
+    ends["G"].append((drain, gate_y - 0.145, 0.0))
+    drawn[unit.device] += unit.fingers
     return ends
 
 
-def mos_row(floor, halves, nets, kind, ring, centre=(), swap=False, order=None):
+def levels(order):
+    """Bus heights and nets, from the row outwards: a level is a net, or a (left, right) pair of
+    twins whose buses meet in the middle."""
+    return [entry if isinstance(entry, tuple) else (entry,) for entry in order]
+
+
+def level_of(entries, net, x):
+    for n, entry in enumerate(entries):
+        if len(entry) == 1 and entry[0] == net:
+            return n
+        if len(entry) == 2 and entry[0 if x < 0 else 1] == net:
+            return n
+    raise AssertionError(f"no bus for {net} at {x}")
+
+
+def stack(entries, start, direction, needs):
+    """Centre and width of each level: start is the edge nearest the devices."""
+    out, edge = [], start
+    for n, _ in enumerate(entries):
+        width = bus_width(*needs[n])
+        centre = edge + direction * width / 2
+        out.append((centre, width))
+        edge = centre + direction * (width / 2 + 0.4)
+    return out
+
+
+def draw_buses(entries, heights, straps, x0, x1):
+    """One bus a level, or two that stop short of the middle for a pair of twins."""
+    for n, entry in enumerate(entries):
+        y, width = heights[n]
+        if len(entry) == 1:
+            net = entry[0]
+            xs = [x + sign * half for x, level, _, half in straps if level == n for sign in (-1, 1)] or [x0, x1]
+            if net in TWIN:
+                xs += [x0, x1]
+            current = sum(c for _, level, c, _ in straps if level == n)
+            bus(net, y, xs, width, current)
+        else:
+            for side, net in ((-1, entry[0]), (1, entry[1])):
+                mine = [(x, c, half) for x, level, c, half in straps if level == n and x * side > 0]
+                xs = [x + sign * half for x, _, half in mine for sign in (-1, 1)]
+                bus(net, y, xs, width, sum(c for _, c, _ in mine), side)
+
+
+def mos_row(floor, halves, kind, centre=(), swap=False, above=None, below=None, balance=False, gap=0.27):
     """A row mirrored about x = 0 whose lowest bus clears floor: halves lists the left half from the
     outside in. The right half mirrors it, with each device's twin in its place where swap is set.
-    Dummies (None) stand at the ends. order gives the buses above and below from the row outwards,
-    with vss lines as shields between nets that must not couple."""
+    Dummies (None) stand at the ends. above and below give the buses from the row outwards; with
+    balance, the straps of two twins on one side both reach the farther of their buses, so that
+    each crosses the other's bus and neither is the shorter."""
     left_units = list(halves)
-    right_units = [Unit(nets[u.device]["twin"] if u.device and swap else u.device, u.width, u.length, u.fingers, not u.flip)
+    right_units = [Unit(NETS[u.device]["twin"] if u.device and swap else u.device, u.width, u.length, u.fingers, not u.flip)
                    for u in reversed(left_units)]
     units = left_units + list(centre) + right_units
-    widths = sum(u.span for u in units) + 0.27 * (len(units) - 1)
+    widths = sum(u.span for u in units) + gap * (len(units) - 1)
     x = -widths / 2
     placed = []
     for u in units:
         placed.append((u, x))
-        x += u.span + 0.27
+        x += u.span + gap
     top_w = max(u.width for u in units)
+    x0, x1 = placed[0][1], placed[-1][1] + placed[-1][0].span
 
     # buses: gates and sources above, drains below
-    above, below = [], []
+    auto_above, auto_below = [], []
     for u in units:
         if u.device is None:
             continue
-        d, g, s = nets[u.device]["nets"]
-        for net, side in ((g, above), (s, above), (d, below)):
+        d, g, s = NETS[u.device]["nets"]
+        for net, side in ((g, auto_above), (s, auto_above), (d, auto_below)):
             if net not in side:
                 side.append(net)
-    if order:
-        assert set(above) <= set(order[0]) and set(below) <= set(order[1]), (above, below)
-        above, below = list(order[0]), list(order[1])
-    y0 = floor + 0.9 + 0.8 * max(len(below) - 1, 0)
-    ys = {("above", net): y0 + top_w + 0.95 + 0.8 * n for n, net in enumerate(above)}
-    ys |= {("below", net): y0 - 0.7 - 0.8 * n for n, net in enumerate(below)}
-    reach = {key: [] for key in ys}
-    for u, x in placed:
-        ends = draw_unit(u, x, y0, -ring - 0.25 if x < 0 else ring + 0.25)
+    upper = levels(above or auto_above)
+    lower = levels(below or auto_below)
+
+    # first pass: terminals, with the cuts that each needs at its bus
+    terminals = []  # (side, role, net, x, current)
+    for u, ux in placed:
         if u.device is None:
             continue
-        d, g, s = nets[u.device]["nets"]
-        for role, net, side in (("S", s, "above"), ("G", g, "above"), ("D", d, "below")):
-            bus_y = ys[side, net]
-            for ex, ey in ends[role]:
-                half = 0.145 if role == "G" else 0.13
-                if side == "above":
-                    rect("met1", ex - half, ey, ex + half, bus_y + 0.16)
-                else:
-                    rect("met1", ex - half, bus_y - 0.16, ex + half, ey)
-                square("via1", ex, bus_y, 0.15)
-                reach[side, net].append(ex)
-    x0, x1 = placed[0][1], placed[-1][1] + placed[-1][0].span
-    for (side, net), y in ys.items():
-        bus(net, y, reach[side, net] or [x0, x1])
+        d, g, s = NETS[u.device]["nets"]
+        finger = per_finger(u.device)
+        strips = [0.145, 0.705 + 2 * u.length] if u.fingers == 2 else [0.145 if not u.flip else 0.425 + u.length]
+        drain_x = ux + 0.425 + u.length if (u.fingers == 2 or not u.flip) else ux + 0.145
+        for sx in strips:
+            terminals.append(("above", "S", s, ux + sx, finger))
+        terminals.append(("above", "G", g, drain_x, 0.0))
+        terminals.append(("below", "D", d, drain_x, finger * u.fingers))
+
+    # cuts per strap, and the widest a drain strap may grow between its neighbours
+    drains = sorted(x for side, role, _, x, _ in terminals if side == "below")
+    needs = {"above": [[1, 1] for _ in upper], "below": [[1, 1] for _ in lower]}
+    plan = []
+    for side, role, net, tx, current in terminals:
+        entries = upper if side == "above" else lower
+        n = level_of(entries, net, tx)
+        cuts = cuts_for(current, "via1")
+        if side == "above":
+            columns = 1
+        else:
+            room = min([abs(tx - other) for other in drains if other != tx] + [3.0])
+            columns = max(1, min(fitting(room - 0.14 - 0.13, 0.15, 0.32, 0.085), cuts))
+        rows = math.ceil(cuts / columns)
+        needs[side][n][0] = max(needs[side][n][0], rows)
+        plan.append((side, role, net, tx, current, n, columns))
+    for side, entries in (("above", upper), ("below", lower)):
+        for n, entry in enumerate(entries):
+            for net in entry:
+                current = sum(c for s_, _, nt, _, c, lv, _ in plan if s_ == side and lv == n and nt == net)
+                needs[side][n][1] = max(needs[side][n][1], via2_rows(net, current))
+
+    below_height = sum(bus_width(*need) for need in needs["below"]) + 0.4 * (len(lower) - 1)
+    y0 = floor + below_height + 0.5
+    high = stack(upper, y0 + top_w + 0.75, 1, needs["above"])
+    low = stack(lower, y0 - 0.5, -1, needs["below"])
+
+    # devices and straps
+    ends_of = {}
+    for u, ux in placed:
+        ends = draw_unit(u, ux, y0, -RING - 0.25 if ux < 0 else RING + 0.25)
+        for role, found in ends.items():
+            for ex, ey, _ in found:
+                ends_of[(role, round(ex, 3))] = ey
+    straps = {"above": [], "below": []}
+    for side, role, net, tx, current, n, columns in plan:
+        entries, heights = (upper, high) if side == "above" else (lower, low)
+        far = n
+        twin = TWIN.get(net)
+        if balance and twin and any(twin in entry and len(entry) == 1 for entry in entries):
+            far = max(n, level_of(entries, twin, tx))
+        ey = ends_of[(role, round(tx, 3))]
+        y, width = heights[n]
+        y_far, width_far = heights[far]
+        half = 0.145 if role == "G" else 0.13
+        if side == "above":
+            rect("met1", tx - half, ey, tx + half, y_far + width_far / 2)
+            cuts = via1_array(tx - half, y - width / 2, tx + half, y + width / 2)
+        else:
+            rect("met1", tx - half, y_far - width_far / 2, tx + half, ey)
+            landing = max(2 * half, 0.32 * columns + 0.02)
+            rect("met1", tx - landing / 2, y - width / 2, tx + landing / 2, y0 - 0.2)
+            cuts = via1_array(tx - landing / 2, y - width / 2, tx + landing / 2, y + width / 2)
+            half = landing / 2
+        assert current <= cuts * CUT_LIMIT["via1"] * USE, (net, role, current, cuts)
+        straps[side].append((tx, n, current, half))
+    draw_buses(upper, high, straps["above"], x0, x1)
+    draw_buses(lower, low, straps["below"], x0, x1)
 
     # npc joined across the gaps between units of one width, where it would leave slivers
     for (a, xa), (b, xb) in zip(placed, placed[1:]):
-        if a.width == b.width:
+        if a.width == b.width and gap < 0.5:
             rect("npc", xa + a.span - 0.3, y0 + a.width + 0.16, xb + 0.3, y0 + a.width + 0.64)
 
     # implants over the whole row
     rect("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + top_w + 0.125)
-    return y0, y0 + top_w + 0.95 + 0.8 * (len(above) - 1) + 0.2, x0, x1
+    return y0, high[-1][0] + high[-1][1] / 2, x0, x1
 
 
 def ring(x0, y0, x1, y1, kind):
@@ -214,12 +461,15 @@ def ring(x0, y0, x1, y1, kind):
 
 
 def tap_strip(y, kind):
-    """A tap strip across the ring: p+ among the NMOS, n+ in the nwell. Returns the height above it."""
+    """A tap strip across the ring with met1 over it: p+ among the NMOS, n+ in the nwell.
+    Returns the height above it."""
     rect("tap", -RING, y - 0.25, RING, y + 0.25)
     rect("li", -RING, y - 0.25, RING, y + 0.25)
+    rect("met1", -RING, y - 0.25, RING, y + 0.25)
     rect("psdm" if kind == "n" else "nsdm", -RING, y - 0.375, RING, y + 0.375)
     for x in column(-RING + 0.3, RING - 0.3, 0.17, 0.6):
         square("licon", x, y, 0.17)
+        square("mcon", x, y, 0.17)
     return y + 0.9
 
 
@@ -228,30 +478,56 @@ def strap(net, y, x0, x1, width, ring_y):
     rect("met2", x0, y - width / 2, x1, y + width / 2)
     for x in column(x0 + 0.3, x1 - 0.3, 0.15, 0.6):
         square("via1", x, ring_y, 0.15)
-    buses.append((net, y, x0, x1, width))
-    taps[net].append(y)
+    buses.append((net, y, x0, x1, width, 0.0))
+    for x in TRUNKS[net]:
+        taps.setdefault((net, x), []).append((y, width))
 
 
 # POLY RESISTORS
-def resistor_group(strips, y_top, head=2.2, order=None):
-    """Vertical res_high_po strips with their tops level: (x, width, length, top net, bottom net).
-    Contact heads carry 0.19 by 2.0 um slots, as the kit's resistors do."""
-    above, below = [], []
-    for _, _, _, t, b in strips:
-        above += [t] * (t not in above)
-        below += [b] * (b not in below)
-    if order:
-        above, below = list(order[0]), list(order[1])
-    lowest = min(y_top - length for _, _, length, _, _ in strips)
-    ys = {("above", net): y_top + head + 1.0 + 0.8 * n for n, net in enumerate(above)}
-    ys |= {("below", net): lowest - head - 1.0 - 0.8 * n for n, net in enumerate(below)}
-    reach = {key: [] for key in ys}
-    for x, w, length, t, b in strips:
+def resistor_group(strips, floor, head=2.2, above=None, below=None, balance=False):
+    """Vertical res_high_po strips with their tops level, whose lowest bus clears floor:
+    (x, width, length, device). Contact heads carry 0.19 by 2.0 um slots, as the kit's resistors
+    do. above and below order the buses as in a row of transistors."""
+    auto_above, auto_below = [], []
+    for *_, device in strips:
+        top_net, _, bottom_net = NETS[device]["nets"]
+        auto_above += [top_net] * (top_net not in auto_above)
+        auto_below += [bottom_net] * (bottom_net not in auto_below)
+    upper, lower = levels(above or auto_above), levels(below or auto_below)
+
+    plan, needs = [], {"above": [[1, 1] for _ in upper], "below": [[1, 1] for _ in lower]}
+    for x, w, length, device in strips:
+        top_net, _, bottom_net = NETS[device]["nets"]
+        current = per_finger(device) if device in FINGERS else 0.0
+        if device in drawn:
+            drawn[device] += 1
+        for side, net in (("above", top_net), ("below", bottom_net)):
+            entries = upper if side == "above" else lower
+            n = level_of(entries, net, x + w / 2)
+            cuts = cuts_for(current, "via1")
+            columns = max(1, min(fitting(w, 0.15, 0.32, 0.085), cuts))
+            needs[side][n][0] = max(needs[side][n][0], math.ceil(cuts / columns))
+            plan.append((side, net, x, w, length, current, n, columns))
+    for side, entries in (("above", upper), ("below", lower)):
+        for n, entry in enumerate(entries):
+            for net in entry:
+                current = sum(c for s_, nt, _, _, _, c, lv, _ in plan if s_ == side and lv == n and nt == net)
+                needs[side][n][1] = max(needs[side][n][1], via2_rows(net, current))
+    below_height = sum(bus_width(*need) for need in needs["below"]) + 0.4 * (len(lower) - 1)
+    lowest = floor + below_height + 0.8 + head
+    y_top = lowest + max(length for _, _, length, _ in strips)
+    high = stack(upper, y_top + head + 0.8, 1, needs["above"])
+    low = stack(lower, lowest - head - 0.8, -1, needs["below"])
+    plan = [(side, net, x, w, y_top if side == "above" else y_top - length - head, current, n, columns)
+            for side, net, x, w, length, current, n, columns in plan]
+
+    for x, w, length, device in strips:
         y_bottom = y_top - length
         rect("poly", x, y_bottom - head, x + w, y_top + head)
         rect("polyres", x, y_bottom, x + w, y_top)
-        for y_head, net, side in ((y_top, t, "above"), (y_bottom - head, b, "below")):
+        for y_head in (y_top, y_bottom - head):
             slots = column(x + 0.08, x + w - 0.08, 0.19, 0.54)
+            assert per_finger(device) <= len(slots) * CUT_LIMIT["licon"] * USE if device in FINGERS else True
             for sx in slots:
                 rect("licon", sx - 0.095, y_head + 0.1, sx + 0.095, y_head + 2.1)
             rect("li", x, y_head + 0.02, x + w, y_head + 2.18)
@@ -259,47 +535,92 @@ def resistor_group(strips, y_top, head=2.2, order=None):
                 for my in column(y_head + 0.1, y_head + 2.1, 0.17, 0.36):
                     square("mcon", mx, my, 0.17)
             rect("met1", x, y_head + 0.02, x + w, y_head + 2.18)
-            centre = x + w / 2
-            bus_y = ys[side, net]
-            half = min(0.3, w / 2)
-            if side == "above":
-                rect("met1", centre - half, y_head + 2.0, centre + half, bus_y + 0.16)
-            else:
-                rect("met1", centre - half, bus_y - 0.16, centre + half, y_head + 0.2)
-            square("via1", centre, bus_y, 0.15)
-            reach[side, net].append(centre)
+
+    straps = {"above": [], "below": []}
+    for side, net, x, w, y_head, current, n, columns in plan:
+        entries, heights = (upper, high) if side == "above" else (lower, low)
+        centre = x + w / 2
+        far = n
+        twin = TWIN.get(net)
+        if balance and twin and any(twin in entry and len(entry) == 1 for entry in entries):
+            far = max(n, level_of(entries, twin, centre))
+        y, width = heights[n]
+        y_far, width_far = heights[far]
+        half = min(w / 2, max(0.3, (0.32 * columns + 0.02) / 2))
+        if side == "above":
+            rect("met1", centre - half, y_head + 2.0, centre + half, y_far + width_far / 2)
+        else:
+            rect("met1", centre - half, y_far - width_far / 2, centre + half, y_head + 0.2)
+        cuts = via1_array(centre - half, y - width / 2, centre + half, y + width / 2)
+        assert current <= cuts * CUT_LIMIT["via1"] * USE, (net, current, cuts)
+        straps[side].append((centre, n, current, half))
     x0 = min(x for x, *_ in strips)
     x1 = max(x + w for x, w, *_ in strips)
-    for (side, net), y in ys.items():
-        bus(net, y, reach[side, net] or [x0, x1])
+    draw_buses(upper, high, straps["above"], x0, x1)
+    draw_buses(lower, low, straps["below"], x0, x1)
     y0 = lowest - head
     rect("rpm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y_top + head + 0.2)
     rect("psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y_top + head + 0.11)
     rect("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y_top + head + 0.095)
-    return min(ys.values()) - 0.2, max(ys.values()) + 0.2
+    return low[-1][0] - low[-1][1] / 2, high[-1][0] + high[-1][1] / 2
 
 
-def paired_strips(pattern, width, length, nets, gap=1.0):
-    """Strips mirrored about x = 0; pattern is the left half from the outside in."""
+def common_centroid(pattern, width, length, gap=1.0):
+    """Strips mirrored about x = 0 without swapping twins; pattern is the left half from the
+    outside in, so each device's strips share one centroid."""
     pitch = width + gap
-    count = 2 * len(pattern)
-    x = -(count * pitch - gap) / 2
-    names = list(pattern) + [nets[key]["twin"] for key in reversed(pattern)]
+    names = list(pattern) + list(reversed(pattern))
+    x = -(len(names) * pitch - gap) / 2
     out = []
     for name in names:
-        out.append((x, width, length, *nets[name]["nets"]))
+        out.append((x, width, length, name))
         x += pitch
     return out
 
 
+# TIE-DOWN DIODES
+# An n+ diffusion diode in the substrate under the trunk of each gate net that a long route
+# reaches, stacked up to the trunk, so that no etch step leaves those gates alone on the metal.
+TIE_DOWNS = ["cal", "vbn", "code0", "code1", "code2", "code3"]
+DIODE = 0.5  # side of the diffusion
+
+
+def tie_down(net, y):
+    x = TRUNKS[net][0]
+    square("diff", x, y, DIODE)
+    square("diode", x, y, DIODE)
+    square("nsdm", x, y, DIODE + 0.25)
+    square("licon", x, y, 0.17)
+    square("li", x, y, 0.34)
+    square("mcon", x, y, 0.17)
+    square("met1", x, y, 0.4)
+    square("via1", x, y, 0.15)
+    square("met2", x, y, 0.4)
+    square("via2", x, y, 0.2)
+    taps.setdefault((net, x), []).append((y, 0.4))
+
+
 # MIM CAPACITORS
-mim_lines = []
+lines = []  # horizontal met4 lines (y, x0, x1)
+plates = []  # (x0, y0, x1, y1) of every cap's met3 and met4
 
 
-def mim(x0, y0, size, top_net, bottom_net, top_y, side, tab):
+def line(net, y, x_from, x_to, reach=None):
+    """A met4 line from x_from to a trunk of its net nearest x_to, with a via3 on that trunk, and
+    on as far as reach."""
+    trunk = min(TRUNKS[net], key=lambda t: abs(t - x_to))
+    ends = [x_from, trunk] + ([reach] if reach is not None else [])
+    x0, x1 = min(ends) - 0.3, max(ends) + 0.3
+    rect("met4", x0, y - 0.3, x1, y + 0.3)
+    via3(trunk, y)
+    taps.setdefault((net, trunk), []).append((y, 0.6))
+    lines.append((y, x0, x1))
+
+
+def mim(x0, y0, size, top_net, bottom_net, top_y, side):
     """cap_mim_m3_1: capm over a met3 plate, top plate through via3 to met4. The bottom plate
-    leaves through a met3 tab above or below; both plates reach their trunks on met4 lines that
-    start at the inner edge (side is -1 for the left column)."""
+    leaves through a met3 tab below; both plates reach their trunks on met4 lines that start at
+    the inner edge (side is -1 for the left column)."""
     x1, y1 = x0 + size, y0 + size
     rect("capm", x0, y0, x1, y1)
     rect("met3", x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
@@ -307,61 +628,25 @@ def mim(x0, y0, size, top_net, bottom_net, top_y, side, tab):
         for y in column(y0 + 0.3, y1 - 0.3, 0.2, 0.8):
             square("via3", x, y, 0.2)
     rect("met4", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
-    edge = x1 if side < 0 else x0
-    tab_x = edge + 1.0 * side
-    bottom_y = y0 - 1.5 if tab == "below" else y1 + 1.5
+    inner = x1 if side < 0 else x0
+    tab_x = inner + 1.0 * side
+    bottom_y = y0 - 1.5
     rect("met3", x0 - 0.5, bottom_y - 1.0, x1 + 0.5, bottom_y + 1.0)
     via3(tab_x, bottom_y)
-    for net, y, start in ((top_net, top_y, edge), (bottom_net, bottom_y, tab_x)):
-        trunk = min(TRUNKS[net], key=lambda t: abs(t - start))
-        rect("met4", min(start, trunk) - 0.3, y - 0.3, max(start, trunk) + 0.3, y + 0.3)
-        via3(trunk, y)
-        taps[net].append(y)
-        mim_lines.append((y, min(start, trunk) - 0.3, max(start, trunk) + 0.3))
+    # The plates of a cap between twins reach equally far, so that both lines cross the same trunks.
+    reach = None
+    if TWIN.get(top_net) == bottom_net:
+        reach = min([min(TRUNKS[net], key=lambda t: abs(t - inner)) for net in (top_net, bottom_net)],
+                    key=lambda t: -abs(t - inner))
+    line(top_net, top_y, inner, inner, reach)
+    line(bottom_net, bottom_y, tab_x, tab_x, reach)
+    plates.append((x0 - 0.5, bottom_y - 1.0, x1 + 0.5, y1 + 0.5))
 
-
-# DEVICES
-# nets are (drain, gate, source), or (top, None, bottom) for a resistor; twin is the mirror image
-DEVICES = {
-    "forward_p": (("sumn", "inp", "forward_p"), "forward_n"),
-    "forward_n": (("sump", "inn", "forward_n"), "forward_p"),
-    "band_p": (("sumn", "band_p", "bandsource_p"), "band_n"),
-    "band_n": (("sump", "band_n", "bandsource_n"), "band_p"),
-    "cascode_p": (("outp", "enable", "sump"), "cascode_n"),
-    "cascode_n": (("outn", "enable", "sumn"), "cascode_p"),
-    "band_tail_p": (("bandsource_p", "vbn", "vss"), "band_tail_n"),
-    "band_tail_n": (("bandsource_n", "vbn", "vss"), "band_tail_p"),
-    "forward_tail": (("forward_tail", "vbn", "vss"), "forward_tail"),
-    "string_tail": (("bandgate", "vbn", "vss"), "bleed_reference"),
-    "bleed_reference": (("bleedgate", "vbn", "vss"), "string_tail"),
-    "invert_n": (("enable", "cal", "vss"), "invert_n"),
-    "bleed_p": (("sump", "bleedgate", "vdd"), "bleed_n"),
-    "bleed_n": (("sumn", "bleedgate", "vdd"), "bleed_p"),
-    "bleed_diode": (("bleedgate", "bleedgate", "vdd"), "bleed_diode"),
-    "lift_forward": (("forward_tail", "enable", "vdd"), "lift_forward"),
-    "lift_band_p": (("bandsource_p", "enable", "vdd"), "lift_band_n"),
-    "lift_band_n": (("bandsource_n", "enable", "vdd"), "lift_band_p"),
-    "invert_p": (("enable", "cal", "vdd"), "invert_p"),
-    "load_p": (("vdd", None, "outp"), "load_n"),
-    "load_n": (("vdd", None, "outn"), "load_p"),
-    "degenerate_p": (("forward_p", None, "forward_tail"), "degenerate_n"),
-    "degenerate_n": (("forward_n", None, "forward_tail"), "degenerate_p"),
-    "string": (("vdd", None, "bandgate"), "string"),
-    "highpass_rp": (("highpass_p", None, "bandgate"), "highpass_rn"),
-    "highpass_rn": (("highpass_n", None, "bandgate"), "highpass_rp"),
-    "lowpass_rp": (("highpass_p", None, "band_p"), "lowpass_rn"),
-    "lowpass_rn": (("highpass_n", None, "band_n"), "lowpass_rp"),
-}
-for code in range(4):
-    DEVICES[f"array_a{code}"] = (("bandsource_p", f"code{code}", "array_a"), f"array_b{code}")
-    DEVICES[f"array_b{code}"] = (("bandsource_n", f"code{code}", "array_b"), f"array_a{code}")
-NETS = {name: {"nets": nets, "twin": twin} for name, (nets, twin) in DEVICES.items()}
-RESISTORS = {name: {"nets": (entry["nets"][0], entry["nets"][2]), "twin": entry["twin"]}
-             for name, entry in NETS.items() if entry["nets"][1] is None}
-RESISTORS["dummy"] = {"nets": ("vss", "vss"), "twin": "dummy"}
 
 RING = 29.5
-MIM_INNER = 23.5  # clear of the vdd trunks by the 1.34 um that Magic asks of unrelated met3
+MIM_INNER = TRUNK_EDGE + 1.5  # clear of the vdd trunks by more than the 1.34 um that Magic asks of unrelated met3
+LEFT, RIGHT = -(MIM_INNER + 17.5), MIM_INNER + 17.5
+BOTTOM = -1.3
 
 
 def units(device, count, width, length, fingers=2):
@@ -377,43 +662,54 @@ def dummy(width, length):
     return Unit(None, width, length, 1)
 
 
-def row(floor, halves, kind, centre=(), swap=False, last=False, order=None):
+def row(floor, halves, kind, centre=(), swap=False, last=False, **buses_and_spacing):
     """A row, then a tap strip across the ring above it, so that no diffusion lies far from a tap."""
-    y0, row_top, x0, x1 = mos_row(floor, halves, NETS, kind, RING, centre, swap, order)
+    y0, row_top, x0, x1 = mos_row(floor, halves, kind, centre, swap, **buses_and_spacing)
     if last:
         return y0, row_top + 0.6
     return y0, tap_strip(row_top + 0.9, kind)
 
 
+# TIE-DOWN ROW
+DIODE_Y = 1.2
+for net in TIE_DOWNS:
+    tie_down(net, DIODE_Y)
+
 # NMOS
-y = 1.3
+y = 2.0
 _, y = row(y, [dummy(4, 0.5), Unit("string_tail", 2, 0.5)] + units("forward_tail", 4, 4, 0.5), "n",
-           centre=[Unit("invert_n", 0.5, 0.15, 1)], swap=True)
+           centre=[Unit("invert_n", 0.5, 0.15, 1)], swap=True,
+           above=["vss", "vbn", "cal"], below=["forward_tail", "bandgate", "enable", "bleedgate"])
 _, y = row(y, [dummy(12, 2)] + units("band_tail_p", 2, 12, 2) + units("band_tail_n", 2, 12, 2), "n",
-           order=(["vbn", "vss"], ["bandsource_p", "vss", "bandsource_n"]))
+           above=["vss", "vbn"], below=["bandsource_p", "vss", "bandsource_n"], balance=True)
 lvt_bottom = y - 0.3
 ORDER = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]  # binary array, each code centred on its half
-_, y = row(y, [dummy(0.84, 0.3)] + [Unit(f"array_a{code}", 0.84, 0.3, 1) for code in ORDER], "n", swap=True)
+array_y, y = row(y, [dummy(0.84, 0.3)] + [Unit(f"array_a{code}", 0.84, 0.3, 1) for code in ORDER], "n", swap=True,
+                 above=[("array_a", "array_b"), "code3", "code2", "code1", "code0"],
+                 below=[("bandsource_p", "bandsource_n")])
 # The pairs are common-centroid, ABBA in each row and swapped in the next, so that the sources of
 # the two sides meet at two places only: the capacitance across the sources would bypass the
 # degeneration and peak the response at code zero.
 _, y = row(y, [dummy(5, 0.15)] + units("band_p", 3, 5, 0.15) + units("band_n", 3, 5, 0.15), "n",
-           order=(["band_p", "bandsource_p", "vss", "bandsource_n", "band_n"], ["sumn", "sump"]))
+           above=["bandsource_p", "vss", "bandsource_n", "band_p", "band_n"], below=["sumn", "sump"], balance=True)
 band_y = y
 
 # The bandpass input resistors sit between the pairs, so that the gate nets stay short.
-small = [(-17.0, 1, 14.2, "highpass_p", "bandgate"), (-13.0, 1, 1.2, "highpass_p", "band_p"),
-         (16.0, 1, 14.2, "highpass_n", "bandgate"), (12.0, 1, 1.2, "highpass_n", "band_n")]
-y_top = y + 0.2 + 1.6 + 1.0 + 2.2 + 14.2
-_, high = resistor_group(small, y_top, order=(["highpass_p", "highpass_n"], ["band_p", "bandgate", "band_n"]))
+small = [(-17.0, 1, 14.2, "highpass_rp"), (-13.0, 1, 1.2, "lowpass_rp"),
+         (16.0, 1, 14.2, "highpass_rn"), (12.0, 1, 1.2, "lowpass_rn")]
+small_low, high = resistor_group(small, y, above=[("highpass_p", "highpass_n")],
+                                 below=[("band_p", "band_n"), "bandgate"])
 y = tap_strip(high + 0.7, "n")
 y_after_small = y - 0.3
 
-FORWARD = (["forward_p", "inp", "inn", "forward_n"], ["sumn", "sump"])
-_, y = row(y, [dummy(10, 0.5)] + units("forward_p", 6, 10, 0.5) + units("forward_n", 6, 10, 0.5), "n", order=FORWARD)
-_, y = row(y, [dummy(10, 0.5)] + units("forward_n", 6, 10, 0.5) + units("forward_p", 6, 10, 0.5), "n", order=FORWARD)
-_, y = row(y, [dummy(5, 0.15), Unit("cascode_n", 5, 0.15), Unit("cascode_p", 5, 0.15)], "n", last=True,
-           order=(["sumn", "enable", "sump"], ["outn", "vss", "outp"]))
+# The two rows of each pair carry their buses in mirrored order, so that each net's straps cross
+# as many buses as its twin's.
+_, y = row(y, [dummy(10, 0.5)] + units("forward_p", 6, 10, 0.5) + units("forward_n", 6, 10, 0.5), "n",
+           above=["forward_p", "inp", "inn", "forward_n"], below=["sumn", "sump"])
+_, y = row(y, [dummy(10, 0.5)] + units("forward_n", 6, 10, 0.5) + units("forward_p", 6, 10, 0.5), "n",
+           above=["forward_n", "inn", "inp", "forward_p"], below=["sump", "sumn"])
+_, y = row(y, [dummy(5, 0.15)] + units("cascode_n", 2, 5, 0.15), "n", swap=True, last=True,
+           above=[("sumn", "sump"), "enable"], below=[("outn", "outp")])
 lvt_top = y - 0.3
 rect("lvtn", -RING + 0.8, lvt_bottom, RING - 0.8, band_y - 0.3)
 rect("lvtn", -RING + 0.8, y_after_small, RING - 0.8, lvt_top)
@@ -421,84 +717,132 @@ nmos_top = y + 0.3
 ring(-RING - 0.5, 0.0, RING + 0.5, nmos_top, "p")
 strap("vss", -0.3, -RING - 0.5, RING + 0.5, 1.6, 0.25)
 
+# OUTPUTS
+# Both lines run the whole width, so that each crosses every trunk, and leave at the right edge
+# towards the summers.
+output_y = {"outn": nmos_top + 1.0, "outp": nmos_top + 2.2}
+for net, y_out in output_y.items():
+    via3(TRUNKS[net][0], y_out)
+    taps[(net, TRUNKS[net][0])].append((y_out, 0.6))
+    rect("met4", LEFT, y_out - 0.3, RIGHT, y_out + 0.3)
+    label("met4", net, RIGHT - 0.3, y_out)
+
 # LOADS
-# right above the cascodes, and the outputs leave on met4 at the right edge, towards the summers;
-# the resistor pairs have a dummy strip to vss at each end
-y = nmos_top + 1.0
-strips = paired_strips(["dummy", "load_n", "load_p", "load_n", "load_p"], 4, 32.4, RESISTORS)
-y_top = y + 0.2 + 1.6 + 1.0 + 2.2 + 32.4
-_, high = resistor_group(strips, y_top, order=(["vdd", "vss"], ["outn", "vss", "outp"]))
-cell_right = MIM_INNER + 17.5
-for net, y_out in (("outp", nmos_top + 0.7 + 0.8 * 2), ("outn", nmos_top + 0.7)):
-    trunk = TRUNKS[net][0]
-    via3(trunk, y_out)
-    taps[net].append(y_out)
-    rect("met4", trunk - 0.3, y_out - 0.3, cell_right, y_out + 0.3)
-    label("met4", net, cell_right - 0.3, y_out)
+# right above the cascodes, in common centroid with a dummy strip to vss at each end
+y = nmos_top + 3.2
+strips = common_centroid(["dummy", "load_n", "load_p", "load_p", "load_n"], 4, 32.4)
+_, high = resistor_group(strips, y, above=["vdd", "vss"], below=["outn", "vss", "outp"], balance=True)
+loads_top = high
 
 # DEGENERATION AND BANDPASS GATE BIAS
 y = high + 1.0
-strips = paired_strips(["dummy", "degenerate_p", "degenerate_n", "degenerate_p", "degenerate_n"], 4, 22, RESISTORS)
-strips.append((-27.0, 1, 22, "vdd", "bandgate"))
-y_top = y + 0.2 + 1.6 + 1.0 + 2.2 + 22
-_, high = resistor_group(strips, y_top, order=(["forward_p", "vss", "forward_n", "vdd"], ["forward_tail", "bandgate", "vss"]))
+strips = common_centroid(["dummy", "degenerate_p", "degenerate_n", "degenerate_n", "degenerate_p"], 4, 22)
+strips += [(-27.0, 1, 22, "string"), (26.0, 1, 22, "dummy")]
+degeneration_low, high = resistor_group(strips, y, above=["forward_p", "vss", "forward_n", "vdd"],
+                                        below=["forward_tail", "bandgate", "vss"], balance=True)
 
 # PMOS
 pmos_bottom = high + 1.5
 y = pmos_bottom + 1.3
 _, y = row(y, [dummy(6, 0.15), Unit("lift_band_p", 4, 0.15)], "p",
-           centre=[Unit("invert_p", 1, 0.15, 1), Unit("lift_forward", 6, 0.15)], swap=True)
-_, y = row(y, [dummy(12, 2)] + alternate("bleed_n", "bleed_p", 4, 12, 2), "p", centre=[Unit("bleed_diode", 12, 2)])
-_, y = row(y, [dummy(12, 2)] + alternate("bleed_p", "bleed_n", 4, 12, 2), "p", last=True)
+           centre=[Unit("invert_p", 1, 0.15, 1), Unit("lift_forward", 6, 0.15)], swap=True, gap=0.8,
+           above=["vdd", "enable", "cal"], below=[("bandsource_p", "bandsource_n"), "forward_tail", "enable"])
+_, y = row(y, [dummy(12, 2)] + alternate("bleed_n", "bleed_p", 4, 12, 2), "p", centre=[Unit("bleed_diode", 12, 2)],
+           above=["vdd", "bleedgate"], below=["sumn", "sump", "bleedgate"])
+_, y = row(y, [dummy(12, 2)] + alternate("bleed_p", "bleed_n", 4, 12, 2), "p", last=True,
+           above=["vdd", "bleedgate"], below=["sump", "sumn"])
 pmos_top = y + 0.3
 ring(-RING - 0.5, pmos_bottom, RING + 0.5, pmos_top, "n")
 rect("nwell", -RING - 0.7, pmos_bottom - 0.2, RING + 0.7, pmos_top + 0.2)
 strap("vdd", pmos_top + 0.3, -RING - 0.5, RING + 0.5, 1.6, pmos_top - 0.25)
+TOP = pmos_top + 1.3
 
 # MIM CAPACITORS
-# Two columns just clear of the supply trunks, over the ends of the rows: the block caps beside the
-# array, the high-pass caps and the lowpass cap beside the input resistors, the decoupling caps
-# beside the loads. (name, size, top plate, bottom plate, bottom edge, top plate line as a fraction
-# of the size, bottom plate tab)
-LEFT = [("block_a", 17, "array_a", "bandsource_n", 27.0, 0.75, "below"),
-        ("highpass_cp", 16, "inp", "highpass_p", 56.0, 0.75, "below"),
-        ("decouple_vbn", 15, "vbn", "vss", 130.0, 0.75, "below"),
-        ("decouple_enable", 10, "enable", "vss", 150.0, 0.75, "below")]
-RIGHT = [("block_b", 17, "array_b", "bandsource_p", 27.0, 0.75, "above"),
-         ("lowpass_c", 2, "band_p", "band_n", 50.0, 0.5, "below"),
-         ("highpass_cn", 16, "inn", "highpass_n", 56.0, 0.75, "below"),
-         ("decouple_bandgate", 15, "bandgate", "vss", 130.0, 0.75, "below")]
-for column_caps, side in ((LEFT, -1), (RIGHT, 1)):
-    for name, size, top_net, bottom_net, y, top_line, tab in column_caps:
+# Two columns just clear of the supply trunks: the block caps beside the array, the high-pass
+# caps and the lowpass cap beside the input resistors, the decoupling caps beside the resistors
+# above the NMOS. (name, size, top plate, bottom plate, bottom edge, top plate line above it)
+block_y = array_y - 8.0
+highpass_y = small_low + 2.0
+decouple_y = degeneration_low
+LEFT_CAPS = [("block_a", 17, "array_a", "bandsource_n", block_y, 12.0),
+             ("highpass_cp", 16, "inp", "highpass_p", highpass_y, 12.0),
+             ("decouple_vbn", 15, "vbn", "vss", decouple_y, 5.0),
+             ("decouple_bandgate", 15, "bandgate", "vss", decouple_y + 20.0, 5.0)]
+RIGHT_CAPS = [("block_b", 17, "array_b", "bandsource_p", block_y, 12.0),
+              ("highpass_cn", 16, "inn", "highpass_n", highpass_y, 12.0),
+              ("lowpass_c", 2, "band_p", "band_n", highpass_y + 20.5, 1.0),
+              ("decouple_enable", 10, "enable", "vss", decouple_y, 5.0)]
+for caps, side in ((LEFT_CAPS, -1), (RIGHT_CAPS, 1)):
+    for name, size, top_net, bottom_net, y, top_line in caps:
         x0 = -MIM_INNER - size if side < 0 else MIM_INNER
-        mim(x0, y, size, top_net, bottom_net, y + top_line * size, side, tab)
-for n, (y_a, a0, a1) in enumerate(mim_lines):
-    for y_b, b0, b1 in mim_lines[n + 1:]:
-        assert abs(y_a - y_b) >= 1.0 or a1 < b0 - 0.3 or b1 < a0 - 0.3, (y_a, y_b)
+        mim(x0, y, size, top_net, bottom_net, y + top_line, side)
+
+for n, (a0, b0, a1, b1) in enumerate(plates):
+    for c0, d0, c1, d1 in plates[n + 1:]:
+        assert a1 < c0 - 1.0 or c1 < a0 - 1.0 or b1 < d0 - 1.0 or d1 < b0 - 1.0, (a0, b0, c0, d0)
+
+# PORTS
+# Inputs leave at the bottom edge, towards the pads; the codes, cal and vbn on met4 lines across
+# the whole width at the left edge, towards the register and bias side; vdd and vss on every
+# trunk.
+for net in ("inp", "inn"):
+    x = TRUNKS[net][0]
+    taps[(net, x)].append((BOTTOM + 0.2, 0.0))
+    label("met3", net, x, BOTTOM + 0.3)
+for n, net in enumerate(["vbn", "cal", "code0", "code1", "code2", "code3"]):
+    y_port = DIODE_Y + 1.4 + 1.2 * n
+    for x in TRUNKS[net]:
+        via3(x, y_port)
+        taps[(net, x)].append((y_port, 0.6))
+    rect("met4", LEFT, y_port - 0.3, RIGHT, y_port + 0.3)
+    lines.append((y_port, LEFT, RIGHT))
+    label("met4", net, LEFT + 0.3, y_port)
+for net in SUPPLIES:
+    for x in TRUNKS[net]:
+        heights = [y for y, _ in taps[(net, x)]]
+        label("met3", net, x, (min(heights) + max(heights)) / 2)
+for y_out in output_y.values():
+    lines.append((y_out, LEFT, RIGHT))
+
+# every met4 line clear of the others and of the caps that it does not serve
+for n, (y_a, a0, a1) in enumerate(lines):
+    for y_b, b0, b1 in lines[n + 1:]:
+        assert abs(y_a - y_b) >= 0.9 or a1 < b0 - 0.3 or b1 < a0 - 0.3, (y_a, y_b)
+    if a1 - a0 > RIGHT - LEFT - 1:
+        for x0, y0, x1, y1 in plates:
+            assert y_a + 0.3 < y0 - 0.3 or y_a - 0.3 > y1 + 0.3, (y_a, y0, y1)
 
 # TRUNKS AND BUSES
-for net, y, x0, x1, width in buses:
+for net, y, x0, x1, width, _ in buses:
     rect("met2", x0, y - width / 2, x1, y + width / 2)
-for net, xs in TRUNKS.items():
-    if not taps[net]:
-        continue
-    width = TRUNK_WIDTH.get(net, 0.6)
-    widths = [bus_width / 2 for bus_net, _, _, _, bus_width in buses if bus_net == net] + [0.2]
-    low, high = min(taps[net]) - max(widths) - 0.2, max(taps[net]) + max(widths) + 0.2
-    for x in xs:
-        rect("met3", x - width / 2, low, x + width / 2, high)
-        for bus_net, y, x0, x1, bus_width in buses:
-            if bus_net == net and x0 <= x <= x1:
-                for cx in column(x - width / 2 + 0.1, x + width / 2 - 0.1, 0.2, 0.4):
-                    for cy in column(y - bus_width / 2 + 0.05, y + bus_width / 2 - 0.05, 0.2, 0.4):
-                        square("via2", cx, cy, 0.2)
+for (net, x), found in taps.items():
+    width = TRUNK_WIDTH[net]
+    low = min(y - w / 2 for y, w in found) - 0.2
+    high = max(y + w / 2 for y, w in found) + 0.2
+    rect("met3", x - width / 2, low, x + width / 2, high)
+    for bus_net, y, x0, x1, bus_w, current in buses:
+        if bus_net == net and x0 <= x - width / 2 and x + width / 2 <= x1:
+            count = 0
+            for cx in column(x - width / 2 + 0.1, x + width / 2 - 0.1, 0.2, 0.4):
+                for cy in column(y - bus_w / 2 + 0.085, y + bus_w / 2 - 0.085, 0.2, 0.4):
+                    square("via2", cx, cy, 0.2)
+                    count += 1
+            needed = current if net in SUPPLIES else NET_CURRENT.get(net, 0.0)
+            assert needed <= count * CUT_LIMIT["via2"] * USE, (net, y, needed, count)
 
-# PORT LABELS
-for net, x in (("inp", -7.2), ("inn", 7.2), ("cal", 6.0), ("vbn", -1.2), ("vdd", -21.0), ("vss", -18.0)):
-    label("met3", net, x, (min(taps[net]) + max(taps[net])) / 2)
-for code in range(4):
-    net, y, x0, x1, width = next(entry for entry in buses if entry[0] == f"code{code}")
-    label("met2", f"code{code}", x0 + 0.2, y)
+# FILL BLOCKAGE
+# Each blockage covers the block less its own layers and a halo round them, as Magic writes it:
+# Magic reads a diffusion blockage over poly as no poly, a metal blockage beside a via as a
+# broken enclosure, and a wide met3 or met4 blockage as wide metal with its own spacing.
+outline = db.Region(db.Box(round(LEFT * 1000), round(BOTTOM * 1000), round(RIGHT * 1000), round(TOP * 1000)))
+for blockage, layers in FILL_BLOCKS.items():
+    drawn_shapes = db.Region()
+    for name in layers:
+        drawn_shapes += db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
+    halo = 500 if {"met3", "met4"} & set(layers) else 300
+    top.shapes(layout.layer(*blockage)).insert(outline - drawn_shapes.sized(halo))
+
+assert drawn == FINGERS, {name: (drawn[name], FINGERS[name]) for name in FINGERS if drawn[name] != FINGERS[name]}
 
 target = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/equaliser.gds")
 target.parent.mkdir(parents=True, exist_ok=True)
