@@ -1,0 +1,3 @@
+.subckt cut_path a b vss
+X0 a b vss sky130_fd_pr__res_high_po w=1 l=4
+.ends cut_path
