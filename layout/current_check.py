@@ -301,19 +301,17 @@ def extract(gds, cell, folder, netlist):
     return layout, top, unit, nodes, records, devices, signed
 
 
-def with_ports(folder, cell, ports):
-    """Magic's netlist with the schematic's ports on its .subckt line, for the bench to instantiate."""
-    nets = {node for _, nodes, _, _ in extraction.subcircuit((folder / f"{cell}_extracted.spice").read_text(), cell)[1]
-            for node in nodes}
+def with_ports(folder, cell, ports, devices):
+    """Magic's devices in a .subckt with the schematic's ports, for the bench to instantiate."""
+    nets = {node for _, nodes, _, _ in devices for node in nodes}
     missing = [port for port in ports if port not in nets]
     if missing:
         raise CheckError(f"the extraction has no net for the ports {', '.join(missing)}")
-    text = (folder / f"{cell}_extracted.spice").read_text()
-    wrapped = text.replace(f".subckt {cell}\n", f".subckt {cell} {' '.join(ports)}\n", 1)
-    if wrapped == text:
-        raise CheckError(f"Magic's netlist has no .subckt {cell} without ports")
+    lines = [f".subckt {cell} {' '.join(ports)}"]
+    for name, nodes, model, parameters in devices:
+        lines.append(" ".join([name, *nodes, model, *(f"{key}={value}" for key, value in parameters.items())]))
     path = folder / f"{cell}_currents.spice"
-    path.write_text(wrapped)
+    path.write_text("\n".join(lines + [f".ends {cell}"]) + "\n")
     return path
 
 
@@ -372,7 +370,7 @@ def check(args, header, netlist, corner, vdd, folder):
     body, instance, wiring = context_body(args.context, args.cell)
     if len(wiring) != len(ports):
         raise CheckError(f"{instance} in {args.context} has {len(wiring)} nets for {len(ports)} ports")
-    deck = operating_deck(args.cell, corner, header, with_ports(folder, args.cell, ports), body, args.mode, vdd)
+    deck = operating_deck(args.cell, corner, header, with_ports(folder, args.cell, ports, devices), body, args.mode, vdd)
     points = run_operating_points(deck, folder, args.mode)
 
     # currents through the clusters

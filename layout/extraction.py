@@ -100,7 +100,7 @@ def read_ext(path):
     if not path.is_file():
         raise CheckError(f"Magic wrote no {path.name}")
     nodes, devices, aliases = {}, [], {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for row, line in enumerate(path.read_text().splitlines(), 1):
         words = shlex.split(line)
         if not words:
             continue
@@ -109,9 +109,9 @@ def read_ext(path):
         elif words[0] == "equiv":
             aliases[words[2]] = words[1]
         elif words[0] == "use":
-            raise CheckError(f"{path.name}:{number}: a subcell; the layout must be flat")
+            raise CheckError(f"{path.name}:{row}: a subcell; the layout must be flat")
         elif words[0] == "device":
-            devices.append(parse_device(words, f"{path.name}:{number}"))
+            devices.append(parse_device(words, f"{path.name}:{row}"))
     for device in devices:
         device["substrate"] = aliases.get(device["substrate"], device["substrate"])
         device["terminals"] = [(aliases.get(net, net), length, attributes)
@@ -190,7 +190,7 @@ def device_counts(devices):
     """Devices by model and size, multiplied out."""
     counts = collections.Counter()
     for _, _, model, parameters in devices:
-        size = tuple(round(number(parameters[key]), 4) for key in ("w", "l") if key in parameters)
+        size = tuple(round(number(parameters[key]), 4) for key in ("w", "l", "area", "perim") if key in parameters)
         counts[model, size] += number(parameters.get("m", "1"))
     return counts
 
@@ -201,13 +201,36 @@ def extract_steps(cell):
             "ext2spice subcircuit top on", f"ext2spice -o {cell}_extracted.spice"]
 
 
+def si_factors(ext):
+    """Factors that ext2spice applies to device parameters, by model, from the .ext file's parameters
+    lines (a=area*1e+12 gives area a factor of 1e12)."""
+    factors = collections.defaultdict(dict)
+    for line in pathlib.Path(ext).read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["parameters"]:
+            for word in words[2:]:
+                match = re.fullmatch(r"\w+=(\w+)\*([-+.0-9eE]+)", word)
+                if match:
+                    factors[words[1]][match.group(1)] = float(match.group(2))
+    return factors
+
+
 def extracted_devices(folder, cell, netlist):
     """The devices of Magic's netlist in folder, after checking them against the signed-off netlist,
-    so that a check reads the layout that signoff extracts."""
+    so that a check reads the layout that signoff extracts.
+
+    ext2spice multiplies a diode's area and perimeter, already in microns, by the tech file's SI
+    factors (area=1e+12 for 1 um2), which the kit's scale of 1u then reads as 1e12 um2. Those
+    factors are divided out again, as the signed-off netlist has them."""
     path = pathlib.Path(folder) / f"{cell}_extracted.spice"
     if not path.is_file():
         raise CheckError(f"Magic wrote no {path.name}")
     _, devices = subcircuit(path.read_text(), cell)
+    factors = si_factors(pathlib.Path(folder) / f"{cell}.ext")
+    for _, _, model, parameters in devices:
+        for key, factor in factors.get(model, {}).items():
+            if key in parameters:
+                parameters[key] = f"{number(parameters[key]) / factor:.6g}"
     _, signed = subcircuit(pathlib.Path(netlist).read_text(), cell)
     if device_counts(signed) != device_counts(devices):
         raise CheckError(f"the extraction's devices differ from those of {netlist}")

@@ -108,16 +108,12 @@ def test_net_without_a_port_must_balance(tmp_path):
 
 
 # THE WHOLE CHECK ON A RESISTOR BETWEEN TWO PORTS
-def cut_path_args(gds, mode=("drive", [("va", "1")])):
-    return argparse.Namespace(cell="cut_path", gds=gds, schematic=CASES / "cut_path.spice",
-                              context=CASES / "cut_path_bench.sp", mode=[mode], temperature=105.0,
-                              techlef=TECHLEF)
-
-
-def run_cut_path(tmp_path, cuts, **options):
-    gds = check_layouts.cut_path(tmp_path / "cut_path.gds", cuts)
-    return current_check.check(cut_path_args(gds, **options), CASES / "stub_models.spice",
-                               CASES / "cut_path.spice", "tt", 1.8, tmp_path)
+def run_cut_path(tmp_path, cuts, mode=("drive", [("va", "1")]), diode=False):
+    gds = check_layouts.cut_path(tmp_path / "cut_path.gds", cuts, diode)
+    netlist = CASES / ("cut_path_diode.spice" if diode else "cut_path.spice")
+    args = argparse.Namespace(cell="cut_path", gds=gds, schematic=netlist, context=CASES / "cut_path_bench.sp",
+                              mode=[mode], temperature=105.0, techlef=TECHLEF)
+    return current_check.check(args, CASES / "stub_models.spice", netlist, "tt", 1.8, tmp_path)
 
 
 @pytest.mark.parametrize("cuts, over", [(1, 1), (2, 0)])
@@ -133,6 +129,14 @@ def test_resistor_current_through_its_cuts(tmp_path, cuts, over):
     assert {result["net"] for result in carrying} == {"a", "b"}
     assert all(result["current"] == pytest.approx(expected, rel=1e-6) for result in carrying)
     assert sum(result["utilisation"] > 1 for result in results) == over
+
+
+def test_tie_down_diode_keeps_its_area_and_leaves_the_path_alone(tmp_path):
+    results, _ = run_cut_path(tmp_path, 2, diode=True)
+    factors = extraction.si_factors(tmp_path / "cut_path.ext")
+    assert factors["sky130_fd_pr__diode_pw2nd_05v5"] == {"area": 1e12, "perim": 1e6}
+    via = [result for result in results if result["layer"] == "via" and result["net"] == "a"]
+    assert via[0]["current"] == pytest.approx(1.0 / CUT_PATH_OHM, rel=1e-6)
 
 
 def test_mode_on_a_source_the_bench_lacks_fails(tmp_path):

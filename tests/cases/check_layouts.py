@@ -68,9 +68,10 @@ def via_column(drawing, x, y, count):
         drawing.rect("via", x - 0.075, y - 0.075 + 0.4 * n, x + 0.075, y + 0.075 + 0.4 * n)
 
 
-def cut_path(path, cuts):
+def cut_path(path, cuts, diode=False):
     """Cell cut_path: port a on met2, cuts via1 cuts down to met1, a res_high_po 1 um wide and 4 um
-    long, then two via1 cuts up to port b. A p+ tap names the substrate vss."""
+    long, then two via1 cuts up to port b. A p+ tap names the substrate vss. A tie-down diode on
+    port a's met1 if asked."""
     drawing = Drawing("cut_path")
     x0, bottom, top, head = 0.0, 0.0, 4.0, 2.2
     drawing.rect("poly", x0, bottom - head, x0 + 1, top + head)
@@ -92,6 +93,12 @@ def cut_path(path, cuts):
     via_column(drawing, x0 + 0.5, top + 3.0, cuts)
     drawing.rect("met2", x0, top + 2.8, x0 + 1, top + 5.2)
     drawing.label("met2", "a", x0 + 0.5, top + 4.9)
+    if diode:
+        drawing.rect("diff", 3, top + 3, 4, top + 4)
+        drawing.rect("nsdm", 2.875, top + 2.875, 4.125, top + 4.125)
+        drawing.rect("diode", 3, top + 3, 4, top + 4)
+        stack(drawing, 3.5, top + 3.5)
+        drawing.rect("met1", x0 + 0.5, top + 3.3, 3.7, top + 3.7)
     drawing.rect("met1", x0 + 0.2, bottom - head - 3.0, x0 + 0.8, bottom - head + 0.2)
     via_column(drawing, x0 + 0.5, bottom - head - 2.6, 2)
     drawing.rect("met2", x0, bottom - head - 3.2, x0 + 1, bottom - head - 1.4)
