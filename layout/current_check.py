@@ -57,49 +57,6 @@ def derating(reference, temperature):
     return math.exp(ACTIVATION_EV / (CURRENT_EXPONENT * BOLTZMANN_EV) * inverse)
 
 
-def schematic_names(devices, signed, ports):
-    """Magic's names of the extracted nets mapped to the signed-off netlist's names, wherever the two
-    netlists' structure tells a net apart (colour refinement from the ports outwards)."""
-    canonical = {}
-
-    def colour(value):
-        return canonical.setdefault(value, len(canonical))
-
-    def graph(netlist):
-        links, nets = [], collections.defaultdict(list)
-        for index, (_, nodes, model, parameters) in enumerate(netlist):
-            roles = {4: ("end", "gate", "end", "bulk"), 3: ("end", "end", "bulk")}.get(len(nodes), range(len(nodes)))
-            links.append([(role, node) for role, node in zip(roles, nodes)])
-            for role, node in links[-1]:
-                nets[node].append((role, index))
-        size = [(model, tuple(round(extraction.number(parameters[key]), 4) for key in ("w", "l") if key in parameters))
-                for _, _, model, parameters in netlist]
-        return links, nets, size
-
-    sides = [graph(netlist) for netlist in (devices, signed)]
-    net_colours = [{net: colour(("port", net) if net in ports else "net") for net in nets} for _, nets, _ in sides]
-    device_colours = [[colour(entry) for entry in size] for _, _, size in sides]
-    classes = 0
-    while True:
-        for side, (links, nets, _) in enumerate(sides):
-            device_colours[side] = [colour((device_colours[side][index],
-                                            tuple(sorted((str(role), net_colours[side][node]) for role, node in link))))
-                                    for index, link in enumerate(links)]
-            net_colours[side] = {net: colour((net_colours[side][net],
-                                              tuple(sorted((str(role), device_colours[side][index])
-                                                           for role, index in members))))
-                                 for net, members in nets.items()}
-        count = len(set(net_colours[0].values()) | set(net_colours[1].values()))
-        if count == classes:
-            break
-        classes = count
-    members = collections.defaultdict(lambda: ([], []))
-    for side in (0, 1):
-        for net, value in net_colours[side].items():
-            members[value][side].append(net)
-    return {mine[0]: theirs[0] for mine, theirs in members.values() if len(mine) == 1 and len(theirs) == 1}
-
-
 # EXTRACTED DEVICES AGAINST MAGIC'S RECORDS
 def kind(device):
     if extraction.is_mos(device):
@@ -136,11 +93,13 @@ def match_devices(records, devices, unit):
         name, nodes, model, parameters = device
         if len(nodes) == 4:
             (drain, gate, source, bulk), p = nodes, parameters
-            ends = sorted([(drain, extraction.number(p.get("ad", "0"))), (source, extraction.number(p.get("as", "0")))])
+            ends = sorted([(drain, extraction.number(p.get("ad", "0"))),
+                           (source, extraction.number(p.get("as", "0")))])
             size = [extraction.number(p["w"]), extraction.number(p["l"])] + [a for _, a in ends]
             return (model, gate, bulk, tuple(n for n, _ in ends)), size
         if len(nodes) == 3:
-            return (model, nodes[2], tuple(sorted(nodes[:2]))), [extraction.number(parameters["w"]), extraction.number(parameters["l"])]
+            size = [extraction.number(parameters["w"]), extraction.number(parameters["l"])]
+            return (model, nodes[2], tuple(sorted(nodes[:2]))), size
         return (model, tuple(sorted(nodes))), []
 
     groups = collections.defaultdict(lambda: ([], []))
@@ -197,7 +156,7 @@ def read_mode(text):
     """A mode NAME=SOURCE:VALUE,...; VALUE is in volts or vdd."""
     name, _, settings = text.partition("=")
     pairs = [setting.split(":") for setting in settings.split(",") if setting]
-    if not name or not pairs or any(len(pair) != 2 for pair in pairs):
+    if not re.fullmatch(r"\w+", name) or not pairs or any(len(pair) != 2 for pair in pairs):
         raise argparse.ArgumentTypeError(f"a mode is NAME=SOURCE:VALUE,...: {text!r}")
     return name, pairs
 
@@ -288,13 +247,74 @@ def into_first(values, currents, instance, connections, device, category):
     return abs(current) if drain >= source else -abs(current)
 
 
+# NET NAMES
+def schematic_names(devices, signed, ports):
+    """Magic's names of the extracted nets mapped to the signed-off netlist's names, wherever the two
+    netlists' structure tells a net apart (colour refinement from the ports outwards)."""
+    canonical = {}
+
+    def colour(value):
+        return canonical.setdefault(value, len(canonical))
+
+    def graph(netlist):
+        links, nets = [], collections.defaultdict(list)
+        for index, (_, nodes, model, parameters) in enumerate(netlist):
+            roles = {4: ("end", "gate", "end", "bulk"), 3: ("end", "end", "bulk")}.get(len(nodes),
+                                                                                    range(len(nodes)))
+            links.append([(role, node) for role, node in zip(roles, nodes)])
+            for role, node in links[-1]:
+                nets[node].append((role, index))
+        size = [(model, tuple(round(extraction.number(parameters[key]), 4)
+                              for key in ("w", "l") if key in parameters))
+                for _, _, model, parameters in netlist]
+        return links, nets, size
+
+    sides = [graph(netlist) for netlist in (devices, signed)]
+    net_colours = [{net: colour(("port", net) if net in ports else "net") for net in nets} for _, nets, _ in sides]
+    device_colours = [[colour(entry) for entry in size] for _, _, size in sides]
+    classes = 0
+    while True:
+        for side, (links, nets, _) in enumerate(sides):
+            device_colours[side] = [colour((device_colours[side][index],
+                                            tuple(sorted((str(role), net_colours[side][node])
+                                                         for role, node in link))))
+                                    for index, link in enumerate(links)]
+            net_colours[side] = {net: colour((net_colours[side][net],
+                                              tuple(sorted((str(role), device_colours[side][index])
+                                                           for role, index in members))))
+                                 for net, members in nets.items()}
+        count = len(set(net_colours[0].values()) | set(net_colours[1].values()))
+        if count == classes:
+            break
+        classes = count
+    members = collections.defaultdict(lambda: ([], []))
+    for side in (0, 1):
+        for net, value in net_colours[side].items():
+            members[value][side].append(net)
+    return {mine[0]: theirs[0] for mine, theirs in members.values() if len(mine) == 1 and len(theirs) == 1}
+
+
+def net_names(drawn, naming, nodes, ports, known):
+    """A name for each net: its port, else the signed-off netlist's name, else Magic's."""
+    names = {}
+    for port, islands in ports.items():
+        names.setdefault(drawn.root(next(iter(islands))), port)
+    for node in nodes:
+        try:
+            names.setdefault(naming.net(node), known.get(node, node))
+        except CheckError:
+            continue
+    return names
+
+
 # CHECK
 def extract(gds, cell, folder, netlist):
     """Magic's flat extraction of the block in folder: the flat layout, Magic's unit, its nets and
     device records, and the devices of its netlist beside those of the signed-off netlist."""
     flat = folder / f"{cell}_flat.gds"
     layout, top = extraction.flatten(gds, cell, flat)
-    log = extraction.run_magic(extraction.magic_script(flat.name, cell, extraction.extract_steps(cell)), folder, "extract")
+    script = extraction.magic_script(flat.name, cell, extraction.extract_steps(cell))
+    log = extraction.run_magic(script, folder, "extract")
     unit = extraction.magic_unit(log)
     nodes, records = extraction.read_ext(folder / f"{cell}.ext")
     devices, signed = extraction.extracted_devices(folder, cell, netlist)
@@ -328,13 +348,15 @@ def injections(devices, paired, points, instance, connections, drawn, naming, un
                             for values, currents in zip(points, reported)])
         if category == "diode":
             if np.abs(current).max() > NEGLECTED_A:
-                raise CheckError(f"diode {name} ({model}) carries {np.abs(current).max():.3g} A, and no rule places it")
+                raise CheckError(f"diode {name} ({model}) carries {np.abs(current).max():.3g} A, "
+                                 "and no rule places it")
             continue
         first, second = (nodes[0], nodes[2]) if category == "mos" else (nodes[0], nodes[1])
         placed = cut_graph.place(paired[name], drawn, naming, unit)
         if len(placed) == 1:
             if np.abs(current).max() > NEGLECTED_A:
-                raise CheckError(f"{name} ({model}) carries {np.abs(current).max():.3g} A between two ends on one net")
+                raise CheckError(f"{name} ({model}) carries {np.abs(current).max():.3g} A "
+                                 "between two ends on one net")
             continue
         into[placed[first]] -= current
         into[placed[second]] += current
@@ -370,7 +392,8 @@ def check(args, header, netlist, corner, vdd, folder):
     body, instance, wiring = context_body(args.context, args.cell)
     if len(wiring) != len(ports):
         raise CheckError(f"{instance} in {args.context} has {len(wiring)} nets for {len(ports)} ports")
-    deck = operating_deck(args.cell, corner, header, with_ports(folder, args.cell, ports, devices), body, args.mode, vdd)
+    wrapped = with_ports(folder, args.cell, ports, devices)
+    deck = operating_deck(args.cell, corner, header, wrapped, body, args.mode, vdd)
     points = run_operating_points(deck, folder, args.mode)
 
     # currents through the clusters
@@ -383,21 +406,10 @@ def check(args, header, netlist, corner, vdd, folder):
         returns[port] = drawn.labels[port]
     into = injections(devices, paired, points, instance, dict(zip(ports, wiring)), drawn, naming, unit)
     currents = cut_graph.solve(drawn, into, returns, NEGLECTED_A)
-    names = net_names(drawn, naming, nodes, returns, schematic_names(devices, signed, ports))
-    return utilisation(drawn, currents, limits, names, [name for name, _ in args.mode]), limits
-
-
-def net_names(drawn, naming, nodes, ports, known):
-    """A name for each net: its port, else the signed-off netlist's name, else Magic's."""
-    names = {}
-    for port, islands in ports.items():
-        names.setdefault(drawn.root(next(iter(islands))), port)
-    for node in nodes:
-        try:
-            names.setdefault(naming.net(node), known.get(node, node))
-        except CheckError:
-            continue
-    return names
+    known = schematic_names(devices, signed, ports)
+    names = net_names(drawn, naming, nodes, returns, known)
+    named = f"{len(known)} of {len({node for _, terminals, _, _ in devices for node in terminals})}"
+    return utilisation(drawn, currents, limits, names, [name for name, _ in args.mode]), limits, named
 
 
 def write_table(results, path):
@@ -419,7 +431,8 @@ def main():
     parser.add_argument("--cell", required=True, help="the block's top cell")
     parser.add_argument("--gds", required=True)
     parser.add_argument("--schematic", required=True, help="SPICE file with the block's .subckt, for its ports")
-    parser.add_argument("--context", required=True, help="bench deck with the circuit around one instance of the block")
+    parser.add_argument("--context", required=True,
+                        help="bench deck with the circuit around one instance of the block")
     parser.add_argument("--mode", type=read_mode, action="append", required=True,
                         help="NAME=SOURCE:VALUE,... sources of the context set for one operating point")
     parser.add_argument("--temperature", type=float, default=105.0, help="junction temperature of the limits (C)")
@@ -436,11 +449,12 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
 
     try:
-        results, limits = check(args, header, netlist, corner, vdd, folder)
+        results, limits, named = check(args, header, netlist, corner, vdd, folder)
     except CheckError as error:
         sys.exit(f"current_check: {error}")
 
     write_table(results, folder / "cuts.csv")
+    print(f"nets named as in the signed-off netlist: {named}")
     print(f"limits at {args.temperature:g} C (mA a cut): "
           + ", ".join(f"{layer} {limit * 1e3:.3f}" for layer, limit in limits.items()))
     over = [result for result in results if result["utilisation"] > 1]

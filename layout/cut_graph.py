@@ -1,7 +1,6 @@
 import collections
 import os
 import pathlib
-import re
 
 import klayout.db as db
 import numpy as np

@@ -118,7 +118,7 @@ def run_cut_path(tmp_path, cuts, mode=("drive", [("va", "1")]), diode=False):
 
 @pytest.mark.parametrize("cuts, over", [(1, 1), (2, 0)])
 def test_resistor_current_through_its_cuts(tmp_path, cuts, over):
-    results, _ = run_cut_path(tmp_path, cuts)
+    results, _, _ = run_cut_path(tmp_path, cuts)
     expected = 1.0 / CUT_PATH_OHM
     via = [result for result in results if result["layer"] == "via" and result["net"] == "a"]
     assert len(via) == 1 and via[0]["cuts"] == cuts
@@ -132,7 +132,7 @@ def test_resistor_current_through_its_cuts(tmp_path, cuts, over):
 
 
 def test_tie_down_diode_keeps_its_area_and_leaves_the_path_alone(tmp_path):
-    results, _ = run_cut_path(tmp_path, 2, diode=True)
+    results, _, _ = run_cut_path(tmp_path, 2, diode=True)
     factors = extraction.si_factors(tmp_path / "cut_path.ext")
     assert factors["sky130_fd_pr__diode_pw2nd_05v5"] == {"area": 1e12, "perim": 1e6}
     via = [result for result in results if result["layer"] == "via" and result["net"] == "a"]
