@@ -565,11 +565,12 @@ def resistor_group(strips, floor, head=2.2, above=None, below=None, balance=Fals
     return low[-1][0] - low[-1][1] / 2, high[-1][0] + high[-1][1] / 2
 
 
-def common_centroid(pattern, width, length, gap=1.0):
-    """Strips mirrored about x = 0 without swapping twins; pattern is the left half from the
-    outside in, so each device's strips share one centroid."""
+def mirrored(pattern, width, length, gap=1.0):
+    """Strips mirrored about x = 0 with each device's twin in its place; pattern is the left half
+    from the outside in. A half such as (dummy, n, p, p, n) puts both centroids in the middle and
+    gives each side one strip beside a dummy."""
     pitch = width + gap
-    names = list(pattern) + list(reversed(pattern))
+    names = list(pattern) + [NETS[name]["twin"] for name in reversed(pattern)]
     x = -(len(names) * pitch - gap) / 2
     out = []
     for name in names:
@@ -601,7 +602,8 @@ def tie_down(net, y):
 
 
 # MIM CAPACITORS
-lines = []  # horizontal met4 lines (y, x0, x1)
+lines = []  # horizontal met4 lines of the caps (y, x0, x1)
+port_lines = []  # and of the ports
 plates = []  # (x0, y0, x1, y1) of every cap's met3 and met4
 
 
@@ -680,7 +682,8 @@ y = 2.0
 _, y = row(y, [dummy(4, 0.5), Unit("string_tail", 2, 0.5)] + units("forward_tail", 4, 4, 0.5), "n",
            centre=[Unit("invert_n", 0.5, 0.15, 1)], swap=True,
            above=["vss", "vbn", "cal"], below=["forward_tail", "bandgate", "enable", "bleedgate"])
-_, y = row(y, [dummy(12, 2)] + units("band_tail_p", 2, 12, 2) + units("band_tail_n", 2, 12, 2), "n",
+_, y = row(y, [dummy(12, 2)] + units("band_tail_p", 1, 12, 2) + units("band_tail_n", 2, 12, 2)
+           + units("band_tail_p", 1, 12, 2), "n", swap=True,
            above=["vss", "vbn"], below=["bandsource_p", "vss", "bandsource_n"], balance=True)
 lvt_bottom = y - 0.3
 ORDER = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]  # binary array, each code centred on its half
@@ -703,7 +706,7 @@ y = tap_strip(high + 0.7, "n")
 y_after_small = y - 0.3
 
 # The two rows of each pair carry their buses in mirrored order, so that each net's straps cross
-# as many buses as its twin's.
+# as many buses as its twin's, and the outermost bus of each row has a static neighbour.
 _, y = row(y, [dummy(10, 0.5)] + units("forward_p", 6, 10, 0.5) + units("forward_n", 6, 10, 0.5), "n",
            above=["forward_p", "inp", "inn", "forward_n"], below=["sumn", "sump"])
 _, y = row(y, [dummy(10, 0.5)] + units("forward_n", 6, 10, 0.5) + units("forward_p", 6, 10, 0.5), "n",
@@ -718,25 +721,27 @@ ring(-RING - 0.5, 0.0, RING + 0.5, nmos_top, "p")
 strap("vss", -0.3, -RING - 0.5, RING + 0.5, 1.6, 0.25)
 
 # OUTPUTS
-# Both lines run the whole width, so that each crosses every trunk, and leave at the right edge
-# towards the summers.
+# They leave at the right edge, towards the summers. Both lines start over the left output trunk,
+# so that each crosses the same trunks.
 output_y = {"outn": nmos_top + 1.0, "outp": nmos_top + 2.2}
+output_start = TRUNKS["outn"][0] - 0.3
 for net, y_out in output_y.items():
     via3(TRUNKS[net][0], y_out)
     taps[(net, TRUNKS[net][0])].append((y_out, 0.6))
-    rect("met4", LEFT, y_out - 0.3, RIGHT, y_out + 0.3)
+    rect("met4", output_start, y_out - 0.3, RIGHT, y_out + 0.3)
+    port_lines.append((y_out, output_start, RIGHT))
     label("met4", net, RIGHT - 0.3, y_out)
 
 # LOADS
 # right above the cascodes, in common centroid with a dummy strip to vss at each end
 y = nmos_top + 3.2
-strips = common_centroid(["dummy", "load_n", "load_p", "load_p", "load_n"], 4, 32.4)
+strips = mirrored(["dummy", "load_n", "load_p", "load_p", "load_n"], 4, 32.4)
 _, high = resistor_group(strips, y, above=["vdd", "vss"], below=["outn", "vss", "outp"], balance=True)
 loads_top = high
 
 # DEGENERATION AND BANDPASS GATE BIAS
 y = high + 1.0
-strips = common_centroid(["dummy", "degenerate_p", "degenerate_n", "degenerate_n", "degenerate_p"], 4, 22)
+strips = mirrored(["dummy", "degenerate_p", "degenerate_n", "degenerate_n", "degenerate_p"], 4, 22)
 strips += [(-27.0, 1, 22, "string"), (26.0, 1, 22, "dummy")]
 degeneration_low, high = resistor_group(strips, y, above=["forward_p", "vss", "forward_n", "vdd"],
                                         below=["forward_tail", "bandgate", "vss"], balance=True)
@@ -750,7 +755,7 @@ _, y = row(y, [dummy(6, 0.15), Unit("lift_band_p", 4, 0.15)], "p",
 _, y = row(y, [dummy(12, 2)] + alternate("bleed_n", "bleed_p", 4, 12, 2), "p", centre=[Unit("bleed_diode", 12, 2)],
            above=["vdd", "bleedgate"], below=["sumn", "sump", "bleedgate"])
 _, y = row(y, [dummy(12, 2)] + alternate("bleed_p", "bleed_n", 4, 12, 2), "p", last=True,
-           above=["vdd", "bleedgate"], below=["sump", "sumn"])
+           above=["vdd", "bleedgate"], below=["sump", "sumn", "vdd"])
 pmos_top = y + 0.3
 ring(-RING - 0.5, pmos_bottom, RING + 0.5, pmos_top, "n")
 rect("nwell", -RING - 0.7, pmos_bottom - 0.2, RING + 0.7, pmos_top + 0.2)
@@ -795,22 +800,21 @@ for n, net in enumerate(["vbn", "cal", "code0", "code1", "code2", "code3"]):
         via3(x, y_port)
         taps[(net, x)].append((y_port, 0.6))
     rect("met4", LEFT, y_port - 0.3, RIGHT, y_port + 0.3)
-    lines.append((y_port, LEFT, RIGHT))
+    port_lines.append((y_port, LEFT, RIGHT))
     label("met4", net, LEFT + 0.3, y_port)
 for net in SUPPLIES:
     for x in TRUNKS[net]:
         heights = [y for y, _ in taps[(net, x)]]
         label("met3", net, x, (min(heights) + max(heights)) / 2)
-for y_out in output_y.values():
-    lines.append((y_out, LEFT, RIGHT))
 
-# every met4 line clear of the others and of the caps that it does not serve
+# every met4 line clear of the others, and the port lines clear of the caps
+lines += port_lines
 for n, (y_a, a0, a1) in enumerate(lines):
     for y_b, b0, b1 in lines[n + 1:]:
         assert abs(y_a - y_b) >= 0.9 or a1 < b0 - 0.3 or b1 < a0 - 0.3, (y_a, y_b)
-    if a1 - a0 > RIGHT - LEFT - 1:
-        for x0, y0, x1, y1 in plates:
-            assert y_a + 0.3 < y0 - 0.3 or y_a - 0.3 > y1 + 0.3, (y_a, y0, y1)
+for y_a, a0, a1 in port_lines:
+    for x0, y0, x1, y1 in plates:
+        assert y_a + 0.3 < y0 - 0.3 or y_a - 0.3 > y1 + 0.3 or a1 < x0 - 0.3 or x1 < a0 - 0.3, (y_a, y0, y1)
 
 # TRUNKS AND BUSES
 for net, y, x0, x1, width, _ in buses:
