@@ -225,8 +225,9 @@ class Unit:
         self.span = 0.57 + length if fingers == 1 else 0.85 + 2 * length
 
 
-def draw_unit(unit, left, y0, ring_x):
-    w, l = unit.width, unit.length
+def strips_of(unit, left):
+    """Source and drain strips, gate fingers and the drain's x of a unit whose diffusion starts at left."""
+    l = unit.length
     if unit.fingers == 2:
         strips = [("S", left + 0.145), ("D", left + 0.425 + l), ("S", left + 0.705 + 2 * l)]
         gates = [(left + 0.285, left + 0.285 + l), (left + 0.565 + l, left + 0.565 + 2 * l)]
@@ -236,7 +237,12 @@ def draw_unit(unit, left, y0, ring_x):
     else:
         strips = [("D", left + 0.145), ("S", left + 0.425 + l)]
         gates = [(left + 0.285, left + 0.285 + l)]
-    drain = next(x for role, x in strips if role == "D")
+    return strips, gates, next(x for role, x in strips if role == "D")
+
+
+def draw_unit(unit, left, y0, ring_x):
+    w = unit.width
+    strips, gates, drain = strips_of(unit, left)
     right = left + unit.span
     rect("diff", left, y0, right, y0 + w)
 
@@ -362,10 +368,10 @@ def mos_row(floor, halves, kind, centre=(), swap=False, above=None, below=None, 
             continue
         d, g, s = NETS[u.device]["nets"]
         finger = per_finger(u.device)
-        strips = [0.145, 0.705 + 2 * u.length] if u.fingers == 2 else [0.145 if not u.flip else 0.425 + u.length]
-        drain_x = ux + 0.425 + u.length if (u.fingers == 2 or not u.flip) else ux + 0.145
-        for sx in strips:
-            terminals.append(("above", "S", s, ux + sx, finger))
+        strips, _, drain_x = strips_of(u, ux)
+        for role, sx in strips:
+            if role == "S":
+                terminals.append(("above", "S", s, sx, finger))
         terminals.append(("above", "G", g, drain_x, 0.0))
         terminals.append(("below", "D", d, drain_x, finger * u.fingers))
 
@@ -706,7 +712,7 @@ y = tap_strip(high + 0.7, "n")
 y_after_small = y - 0.3
 
 # The two rows of each pair carry their buses in mirrored order, so that each net's straps cross
-# as many buses as its twin's, and the outermost bus of each row has a static neighbour.
+# as many buses as its twin's.
 _, y = row(y, [dummy(10, 0.5)] + units("forward_p", 6, 10, 0.5) + units("forward_n", 6, 10, 0.5), "n",
            above=["forward_p", "inp", "inn", "forward_n"], below=["sumn", "sump"])
 _, y = row(y, [dummy(10, 0.5)] + units("forward_n", 6, 10, 0.5) + units("forward_p", 6, 10, 0.5), "n",
@@ -754,6 +760,8 @@ _, y = row(y, [dummy(6, 0.15), Unit("lift_band_p", 4, 0.15)], "p",
            above=["vdd", "enable", "cal"], below=[("bandsource_p", "bandsource_n"), "forward_tail", "enable"])
 _, y = row(y, [dummy(12, 2)] + alternate("bleed_n", "bleed_p", 4, 12, 2), "p", centre=[Unit("bleed_diode", 12, 2)],
            above=["vdd", "bleedgate"], below=["sumn", "sump", "bleedgate"])
+# A static bus lies under the last bleed row, as the first row's bleedgate bus does under it, so
+# that the outermost sum bus of each row has a static neighbour.
 _, y = row(y, [dummy(12, 2)] + alternate("bleed_p", "bleed_n", 4, 12, 2), "p", last=True,
            above=["vdd", "bleedgate"], below=["sump", "sumn", "vdd"])
 pmos_top = y + 0.3
