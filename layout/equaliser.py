@@ -154,10 +154,11 @@ def per_finger(device):
 # Vertical met3 trunks, mirrored about x = 0: each slot holds a net on the left and its twin on
 # the right, and the static nets pair with each other. The bandsource nets have a second trunk on
 # the far side for the bottom plates of the block caps. Widths carry the via2 arrays that the
-# DC current needs.
+# DC current needs. vbn has static neighbours, since forward_tail falls by a volt when cal is
+# released and would kick it.
 CENTRE = ("forward_tail", 1.2)
-SLOTS = [("vbn", "enable", 0.6), ("bandgate", "bleedgate", 0.6), ("outn", "outp", 0.8), ("cal", "cal", 0.6),
-         ("inp", "inn", 0.6), ("forward_p", "forward_n", 0.8), ("sumn", "sump", 0.8), ("code0", "code1", 0.6),
+SLOTS = [("bandgate", "bleedgate", 0.6), ("vbn", "enable", 0.6), ("code0", "code1", 0.6), ("outn", "outp", 0.8),
+         ("cal", "cal", 0.6), ("inp", "inn", 0.6), ("forward_p", "forward_n", 0.8), ("sumn", "sump", 0.8),
          ("band_p", "band_n", 0.6), ("bandsource_p", "bandsource_n", 0.8), ("array_a", "array_b", 0.6),
          ("highpass_p", "highpass_n", 0.6), ("code2", "code3", 0.6), ("bandsource_n", "bandsource_p", 0.8),
          ("vss", "vss", 2.0), ("vdd", "vdd", 2.0)]
@@ -596,7 +597,6 @@ def tie_down(net, y):
     x = TRUNKS[net][0]
     square("diff", x, y, DIODE)
     square("diode", x, y, DIODE)
-    square("nsdm", x, y, DIODE + 0.25)
     square("licon", x, y, 0.17)
     square("li", x, y, 0.34)
     square("mcon", x, y, 0.17)
@@ -682,12 +682,15 @@ def row(floor, halves, kind, centre=(), swap=False, last=False, **buses_and_spac
 DIODE_Y = 1.2
 for net in TIE_DOWNS:
     tie_down(net, DIODE_Y)
+diode_xs = [TRUNKS[net][0] for net in TIE_DOWNS]
+rect("nsdm", min(diode_xs) - DIODE / 2 - 0.125, DIODE_Y - DIODE / 2 - 0.125, max(diode_xs) + DIODE / 2 + 0.125,
+     DIODE_Y + DIODE / 2 + 0.125)
 
 # NMOS
 y = 2.0
 _, y = row(y, [dummy(4, 0.5), Unit("string_tail", 2, 0.5)] + units("forward_tail", 4, 4, 0.5), "n",
            centre=[Unit("invert_n", 0.5, 0.15, 1)], swap=True,
-           above=["vss", "vbn", "cal"], below=["forward_tail", "bandgate", "enable", "bleedgate"])
+           above=["vbn", "vss", "cal"], below=["forward_tail", "bandgate", "enable", "bleedgate"])
 _, y = row(y, [dummy(12, 2)] + units("band_tail_p", 1, 12, 2) + units("band_tail_n", 2, 12, 2)
            + units("band_tail_p", 1, 12, 2), "n", swap=True,
            above=["vss", "vbn"], below=["bandsource_p", "vss", "bandsource_n"], balance=True)
@@ -802,7 +805,8 @@ for net in ("inp", "inn"):
     x = TRUNKS[net][0]
     taps[(net, x)].append((BOTTOM + 0.2, 0.0))
     label("met3", net, x, BOTTOM + 0.3)
-for n, net in enumerate(["vbn", "cal", "code0", "code1", "code2", "code3"]):
+# vbn and cal lie apart, because cal's edge at release would kick vbn through their coupling.
+for n, net in enumerate(["vbn", "code0", "code1", "code2", "code3", "cal"]):
     y_port = DIODE_Y + 1.4 + 1.2 * n
     for x in TRUNKS[net]:
         via3(x, y_port)
