@@ -71,13 +71,16 @@ def via3(x, y):
 # not, codes 0 and 15: an operating point of the schematic in the equaliser_ac bench. The lift
 # devices carry the tails only while cal is asserted.
 DEVICE_CURRENT = {
-    "forward_tail": 0.86, "lift_forward": 0.86, "band_tail_p": 0.59, "band_tail_n": 0.59,
-    "lift_band_p": 0.59, "lift_band_n": 0.59, "band_p": 0.56, "band_n": 0.56,
-    "cascode_p": 0.61, "cascode_n": 0.61, "load_p": 0.61, "load_n": 0.61,
-    "forward_p": 0.39, "forward_n": 0.39, "degenerate_p": 0.39, "degenerate_n": 0.39,
-    "bleed_p": 0.36, "bleed_n": 0.36, "string": 0.05, "string_tail": 0.05,
-    "bleed_reference": 0.05, "bleed_diode": 0.05,
+    "forward_tail": 0.86, "lift_forward": 0.86, "cascode_p": 0.61, "cascode_n": 0.61, "load_p": 0.61,
+    "load_n": 0.61, "forward_p": 0.39, "forward_n": 0.39, "degenerate_p": 0.39, "degenerate_n": 0.39,
+    "bleed_p": 0.36, "bleed_n": 0.36, "string": 0.05, "string_tail": 0.05, "bleed_reference": 0.05,
+    "bleed_diode": 0.05,
 }
+SEGMENTS = [1, 2, 4, 8]  # fingers of each bandpass segment a side
+for bit, count in enumerate(SEGMENTS):
+    for side in "pn":
+        DEVICE_CURRENT[f"band_tail_{side}{bit}"] = DEVICE_CURRENT[f"lift_band_{side}{bit}"] = 0.037 * count
+        DEVICE_CURRENT[f"band_{side}{bit}"] = 0.036 * count
 # mA a cut at 105 C: the kit's average DC limit at 90 C times 0.565 from Black's equation
 # (n = 2, Ea = 0.9 eV). The kit gives none for licon, which takes mcon's, a cut of one size.
 CUT_LIMIT = {"licon": 0.203, "mcon": 0.203, "via1": 0.164, "via2": 0.271, "via3": 0.271}
@@ -93,12 +96,8 @@ def cuts_for(current, cut):
 DEVICES = {
     "forward_p": (("sumn", "inp", "forward_p"), "forward_n"),
     "forward_n": (("sump", "inn", "forward_n"), "forward_p"),
-    "band_p": (("sumn", "band_p", "bandsource_p"), "band_n"),
-    "band_n": (("sump", "band_n", "bandsource_n"), "band_p"),
     "cascode_p": (("outp", "enable", "sump"), "cascode_n"),
     "cascode_n": (("outn", "enable", "sumn"), "cascode_p"),
-    "band_tail_p": (("bandsource_p", "vbn", "vss"), "band_tail_n"),
-    "band_tail_n": (("bandsource_n", "vbn", "vss"), "band_tail_p"),
     "forward_tail": (("forward_tail", "vbn", "vss"), "forward_tail"),
     "string_tail": (("bandgate", "vbn", "vss"), "bleed_reference"),
     "bleed_reference": (("bleedgate", "vbn", "vss"), "string_tail"),
@@ -107,8 +106,6 @@ DEVICES = {
     "bleed_n": (("sumn", "bleedgate", "vdd"), "bleed_p"),
     "bleed_diode": (("bleedgate", "bleedgate", "vdd"), "bleed_diode"),
     "lift_forward": (("forward_tail", "enable", "vdd"), "lift_forward"),
-    "lift_band_p": (("bandsource_p", "enable", "vdd"), "lift_band_n"),
-    "lift_band_n": (("bandsource_n", "enable", "vdd"), "lift_band_p"),
     "invert_p": (("enable", "cal", "vdd"), "invert_p"),
     "load_p": (("vdd", None, "outp"), "load_n"),
     "load_n": (("vdd", None, "outn"), "load_p"),
@@ -120,29 +117,42 @@ DEVICES = {
     "lowpass_rp": (("highpass_p", None, "band_p"), "lowpass_rn"),
     "lowpass_rn": (("highpass_n", None, "band_n"), "lowpass_rp"),
     "dummy": (("vss", None, "vss"), "dummy"),
+    "hold_p": (("outn", "enable", "outp"), "hold_n"),
+    "hold_n": (("outp", "enable", "outn"), "hold_p"),
+    "decouple_supply_p": (("vss", "vdd", "vss"), "decouple_supply_n"),
+    "decouple_supply_n": (("vss", "vdd", "vss"), "decouple_supply_p"),
 }
-for code in range(4):
-    DEVICES[f"array_a{code}"] = (("bandsource_p", f"code{code}", "array_a"), f"array_b{code}")
-    DEVICES[f"array_b{code}"] = (("bandsource_n", f"code{code}", "array_b"), f"array_a{code}")
+# Each switch is drawn with its drain and source exchanged, so that its bandsource strip faces
+# the source buses of the bandpass pair beside it.
+for bit in range(4):
+    for side, other, half, twin in (("p", "n", "a", "b"), ("n", "p", "b", "a")):
+        sum_net = "sumn" if side == "p" else "sump"
+        DEVICES[f"band_{side}{bit}"] = ((sum_net, f"band_{side}", f"bandsource_{side}{bit}"), f"band_{other}{bit}")
+        DEVICES[f"band_tail_{side}{bit}"] = ((f"bandsource_{side}{bit}", "vbn", "vss"), f"band_tail_{other}{bit}")
+        DEVICES[f"lift_band_{side}{bit}"] = ((f"bandsource_{side}{bit}", "enable", "vdd"), f"lift_band_{other}{bit}")
+        DEVICES[f"array_{half}{bit}"] = ((f"array_{half}{bit}", f"code{bit}", f"bandsource_{side}{bit}"),
+                                         f"array_{twin}{bit}")
 NETS = {name: {"nets": nets, "twin": twin} for name, (nets, twin) in DEVICES.items()}
 
 # fingers or strips of each device, as the schematic's m
 FINGERS = {
-    "forward_p": 48, "forward_n": 48, "band_p": 12, "band_n": 12, "cascode_p": 4, "cascode_n": 4,
-    "band_tail_p": 8, "band_tail_n": 8, "forward_tail": 16, "string_tail": 2, "bleed_reference": 2,
-    "invert_n": 1, "bleed_p": 16, "bleed_n": 16, "bleed_diode": 2, "lift_forward": 2, "lift_band_p": 2,
-    "lift_band_n": 2, "invert_p": 1, "load_p": 4, "load_n": 4, "degenerate_p": 4, "degenerate_n": 4,
-    "string": 1, "highpass_rp": 1, "highpass_rn": 1, "lowpass_rp": 1, "lowpass_rn": 1,
+    "forward_p": 48, "forward_n": 48, "cascode_p": 4, "cascode_n": 4, "forward_tail": 16, "string_tail": 2,
+    "bleed_reference": 2, "invert_n": 1, "bleed_p": 16, "bleed_n": 16, "bleed_diode": 2, "lift_forward": 2,
+    "invert_p": 1, "load_p": 4, "load_n": 4, "degenerate_p": 4, "degenerate_n": 4, "string": 1,
+    "highpass_rp": 1, "highpass_rn": 1, "lowpass_rp": 1, "lowpass_rn": 1, "hold_p": 2, "hold_n": 2,
+    "decouple_supply_p": 64, "decouple_supply_n": 64,
 }
-for code in range(4):
-    FINGERS[f"array_a{code}"] = FINGERS[f"array_b{code}"] = 2 ** code
+for bit, count in enumerate(SEGMENTS):
+    for name in ("band_p", "band_n", "band_tail_p", "band_tail_n", "lift_band_p", "lift_band_n", "array_a", "array_b"):
+        FINGERS[f"{name}{bit}"] = count
 drawn = {name: 0 for name in FINGERS}
 
 # differential nets and their twins
 TWIN = {}
 for left, right in [("inp", "inn"), ("outn", "outp"), ("sumn", "sump"), ("forward_p", "forward_n"),
-                    ("band_p", "band_n"), ("bandsource_p", "bandsource_n"), ("array_a", "array_b"),
-                    ("highpass_p", "highpass_n")]:
+                    ("band_p", "band_n"), ("highpass_p", "highpass_n")] + \
+        [(f"bandsource_p{bit}", f"bandsource_n{bit}") for bit in range(4)] + \
+        [(f"array_a{bit}", f"array_b{bit}") for bit in range(4)]:
     TWIN[left], TWIN[right] = right, left
 
 
@@ -153,24 +163,31 @@ def per_finger(device):
 # TRUNKS
 # Vertical met3 trunks, mirrored about x = 0: each slot holds a net on the left and its twin on
 # the right, and the static nets pair with each other. The bandsource nets have a second trunk on
-# the far side for the bottom plates of the block caps. Widths carry the via2 arrays that the
-# DC current needs. vbn has static neighbours, since forward_tail falls by a volt when cal is
-# released and would kick it.
+# the far side for the bottom plates of the block caps. A slot of nets above the bandpass
+# segments also serves a pair of them below. Widths carry the via2 arrays that the DC current
+# needs. vbn has static neighbours, since forward_tail falls by a volt when cal is released and
+# would kick it.
 CENTRE = ("forward_tail", 1.2)
-SLOTS = [("bandgate", "bleedgate", 0.6), ("vbn", "enable", 0.6), ("code0", "code1", 0.6), ("outn", "outp", 0.8),
-         ("cal", "cal", 0.6), ("inp", "inn", 0.6), ("forward_p", "forward_n", 0.8), ("sumn", "sump", 0.8),
-         ("band_p", "band_n", 0.6), ("bandsource_p", "bandsource_n", 0.8), ("array_a", "array_b", 0.6),
-         ("highpass_p", "highpass_n", 0.6), ("code2", "code3", 0.6), ("bandsource_n", "bandsource_p", 0.8),
-         ("vss", "vss", 2.0), ("vdd", "vdd", 2.0)]
+SLOTS = [([("bandgate", "bleedgate")], 0.6), ([("vbn", "enable")], 0.6), ([("code0", "code1")], 0.6),
+         ([("outn", "outp"), ("bandsource_p0", "bandsource_n0")], 0.8), ([("cal", "cal")], 0.6),
+         ([("inp", "inn")], 0.6), ([("forward_p", "forward_n"), ("bandsource_p1", "bandsource_n1")], 0.8),
+         ([("sumn", "sump")], 0.8), ([("band_p", "band_n")], 0.6),
+         ([("highpass_p", "highpass_n"), ("bandsource_p2", "bandsource_n2")], 0.6),
+         ([("bandsource_p3", "bandsource_n3")], 0.8)] + \
+        [([(f"array_a{bit}", f"array_b{bit}")], 0.6) for bit in range(4)] + \
+        [([("code2", "code3")], 0.6)] + \
+        [([(f"bandsource_n{bit}", f"bandsource_p{bit}")], 0.8 if bit == 3 else 0.6) for bit in range(4)] + \
+        [([("vss", "vss")], 2.0), ([("vdd", "vdd")], 2.0)]
 TRUNKS = {CENTRE[0]: [0.0]}
 TRUNK_WIDTH = {CENTRE[0]: CENTRE[1]}
 edge = CENTRE[1] / 2
-for left_net, right_net, width in SLOTS:
+for pairs, width in SLOTS:
     x = edge + 0.5 + width / 2
     edge = x + width / 2
-    TRUNKS.setdefault(left_net, []).append(-x)
-    TRUNKS.setdefault(right_net, []).append(x)
-    TRUNK_WIDTH[left_net] = TRUNK_WIDTH[right_net] = width
+    for left_net, right_net in pairs:
+        TRUNKS.setdefault(left_net, []).append(-x)
+        TRUNKS.setdefault(right_net, []).append(x)
+        TRUNK_WIDTH[left_net] = TRUNK_WIDTH[right_net] = width
 TRUNK_EDGE = edge
 SUPPLIES = ("vdd", "vss")
 
@@ -331,7 +348,7 @@ def draw_buses(entries, heights, straps, x0, x1):
                 bus(net, y, xs, width, sum(c for _, c, _ in mine), side)
 
 
-def mos_row(floor, halves, kind, centre=(), swap=False, above=None, below=None, balance=False, gap=0.27):
+def mos_row(floor, halves, kind, centre=(), swap=False, above=None, below=None, balance=False, gap=0.27, ring=None):
     """A row mirrored about x = 0 whose lowest bus clears floor: halves lists the left half from the
     outside in. The right half mirrors it, with each device's twin in its place where swap is set.
     Dummies (None) stand at the ends. above and below give the buses from the row outwards; with
@@ -406,7 +423,8 @@ def mos_row(floor, halves, kind, centre=(), swap=False, above=None, below=None, 
     # devices and straps
     ends_of = {}
     for u, ux in placed:
-        ends = draw_unit(u, ux, y0, -RING - 0.25 if ux < 0 else RING + 0.25)
+        ring_x = RING if ring is None else ring
+        ends = draw_unit(u, ux, y0, -ring_x - 0.25 if ux < 0 else ring_x + 0.25)
         for role, found in ends.items():
             for ex, ey, _ in found:
                 ends_of[(role, round(ex, 3))] = ey
@@ -467,16 +485,32 @@ def ring(x0, y0, x1, y1, kind):
             square("mcon", x, y, 0.17)
 
 
-def tap_strip(y, kind):
+def tap_strip(y, kind, ring=None):
     """A tap strip across the ring with met1 over it: p+ among the NMOS, n+ in the nwell.
     Returns the height above it."""
-    rect("tap", -RING, y - 0.25, RING, y + 0.25)
-    rect("li", -RING, y - 0.25, RING, y + 0.25)
-    rect("met1", -RING, y - 0.25, RING, y + 0.25)
-    rect("psdm" if kind == "n" else "nsdm", -RING, y - 0.375, RING, y + 0.375)
-    for x in column(-RING + 0.3, RING - 0.3, 0.17, 0.6):
+    ring = RING if ring is None else ring
+    rect("tap", -ring, y - 0.25, ring, y + 0.25)
+    rect("li", -ring, y - 0.25, ring, y + 0.25)
+    rect("met1", -ring, y - 0.25, ring, y + 0.25)
+    rect("psdm" if kind == "n" else "nsdm", -ring, y - 0.375, ring, y + 0.375)
+    for x in column(-ring + 0.3, ring - 0.3, 0.17, 0.6):
         square("licon", x, y, 0.17)
         square("mcon", x, y, 0.17)
+    return y + 0.9
+
+
+def well_tap(y, x0, x1):
+    """An n+ tap strip to vdd inside a pocket of nwell among the NMOS, clear of the p+ ring, with a
+    met2 bus over it. Returns the height above it."""
+    rect("tap", x0, y - 0.25, x1, y + 0.25)
+    rect("li", x0, y - 0.25, x1, y + 0.25)
+    rect("met1", x0, y - 0.25, x1, y + 0.25)
+    rect("nsdm", x0 - 0.125, y - 0.375, x1 + 0.125, y + 0.375)
+    for x in column(x0 + 0.3, x1 - 0.3, 0.17, 0.6):
+        square("licon", x, y, 0.17)
+        square("mcon", x, y, 0.17)
+    via1_array(x0, y - 0.25, x1, y + 0.25)
+    bus("vdd", y, [x0, x1], 0.5)
     return y + 0.9
 
 
@@ -641,13 +675,16 @@ def mim(x0, y0, size, top_net, bottom_net, top_y, side):
     bottom_y = y0 - 1.5
     rect("met3", x0 - 0.5, bottom_y - 1.0, x1 + 0.5, bottom_y + 1.0)
     via3(tab_x, bottom_y)
-    # The plates of a cap between twins reach equally far, so that both lines cross the same trunks.
-    reach = None
+    # The lines of a cap between twins reach about equally far, so that both cross the same
+    # trunks. The bottom plate's line stops 4 um short, which makes up the capacitance of the
+    # plate itself to the substrate (about 1 fF for the lowpass cap).
+    reach = bottom_reach = None
     if TWIN.get(top_net) == bottom_net:
         reach = min([min(TRUNKS[net], key=lambda t: abs(t - inner)) for net in (top_net, bottom_net)],
                     key=lambda t: -abs(t - inner))
+        bottom_reach = reach + side * 4.0
     line(top_net, top_y, inner, inner, reach)
-    line(bottom_net, bottom_y, tab_x, tab_x, reach)
+    line(bottom_net, bottom_y, tab_x, tab_x, bottom_reach)
     plates.append((x0 - 0.5, bottom_y - 1.0, x1 + 0.5, y1 + 0.5))
 
 
@@ -675,7 +712,7 @@ def row(floor, halves, kind, centre=(), swap=False, last=False, **buses_and_spac
     y0, row_top, x0, x1 = mos_row(floor, halves, kind, centre, swap, **buses_and_spacing)
     if last:
         return y0, row_top + 0.6
-    return y0, tap_strip(row_top + 0.9, kind)
+    return y0, tap_strip(row_top + 0.9, kind, buses_and_spacing.get("ring"))
 
 
 # TIE-DOWN ROW
@@ -691,22 +728,46 @@ y = 2.0
 _, y = row(y, [dummy(4, 0.5), Unit("string_tail", 2, 0.5)] + units("forward_tail", 4, 4, 0.5), "n",
            centre=[Unit("invert_n", 0.5, 0.15, 1)], swap=True,
            above=["vbn", "vss", "cal"], below=["forward_tail", "bandgate", "enable", "bleedgate"])
-_, y = row(y, [dummy(12, 2)] + units("band_tail_p", 1, 12, 2) + units("band_tail_n", 2, 12, 2)
-           + units("band_tail_p", 1, 12, 2), "n", swap=True,
-           above=["vss", "vbn"], below=["bandsource_p", "vss", "bandsource_n"], balance=True)
-lvt_bottom = y - 0.3
-ORDER = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]  # binary array, each code centred on its half
-array_y, y = row(y, [dummy(0.84, 0.3)] + [Unit(f"array_a{code}", 0.84, 0.3, 1) for code in ORDER], "n", swap=True,
-                 above=[("array_a", "array_b"), "code3", "code2", "code1", "code0"],
-                 below=[("bandsource_p", "bandsource_n")])
-# The pairs are common-centroid, ABBA in each row and swapped in the next, so that the sources of
-# the two sides meet at two places only: the capacitance across the sources would bypass the
-# degeneration and peak the response at code zero.
-_, y = row(y, [dummy(5, 0.15)] + units("band_p", 3, 5, 0.15) + units("band_n", 3, 5, 0.15), "n",
-           above=["bandsource_p", "vss", "bandsource_n", "band_p", "band_n"], below=["sumn", "sump"], balance=True)
-band_y = y
 
-# The bandpass input resistors sit between the pairs, so that the gate nets stay short.
+# BANDPASS SEGMENTS
+# The tails of both sides share a common centroid, since their mismatch reaches the output at DC:
+# bit 3 alone in one row, the rest in the next (0.04 um apart with this order). Their source buses
+# run the whole width, where they join the two trunks of each net, and each lies between vss
+# buses, so that no bandsource net of one side runs beside one of the other and every bus has the
+# neighbours of its twin.
+_, y = row(y, [dummy(6.4, 2)] + [Unit(f"band_tail_{side}3", 6.4, 2) for side in "pnnp"], "n", swap=True,
+           above=["vbn", "vss"], below=["vss", "bandsource_p3", "vss", "bandsource_n3", "vss"], balance=True)
+tails = [Unit("band_tail_n2", 6.4, 2), Unit("band_tail_p2", 6.4, 2), Unit("band_tail_p0", 6.4, 2, 1),
+         Unit("band_tail_p1", 6.4, 2, 1, flip=True), Unit("band_tail_n1", 6.4, 2, 1, flip=True)]
+channel = ["vss"]
+for bit in (2, 1, 0):
+    channel += [f"bandsource_p{bit}", "vss", f"bandsource_n{bit}", "vss"]
+_, y = row(y, [dummy(6.4, 2)] + tails, "n", swap=True, above=["vbn", "vss"], below=channel, balance=True)
+
+# The segments' lift devices sit in a pocket of nwell beside their tails, so that the eight
+# bandsource nets stay short.
+SOURCES = [(f"bandsource_p{bit}", f"bandsource_n{bit}") for bit in (3, 2, 1, 0)]
+pocket_bottom = y
+y = well_tap(pocket_bottom + 0.9, -RING + 1.5, RING - 1.5)
+lifts = units("lift_band_p3", 4, 0.55, 0.15) + units("lift_band_p2", 2, 0.55, 0.15) + \
+    [Unit("lift_band_p1", 0.55, 0.15), Unit("lift_band_p0", 0.55, 0.15, 1)]
+_, y = row(y, lifts, "p", swap=True, last=True, above=["vdd", "enable"], below=SOURCES)
+rect("nwell", -RING + 1.0, pocket_bottom + 0.3, RING - 1.0, y - 0.3)
+y = tap_strip(y + 0.6, "n")
+lvt_bottom = y - 0.3
+
+# The pairs and switches of each side lie on their own half, mirrored, with the largest segment
+# outermost, right under the input resistors so that the gate nets stay short. The switches sit
+# in the middle, binary and each bit centred on its half.
+BITS = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
+pairs = units("band_p3", 4, 4, 0.15) + units("band_p2", 2, 4, 0.15) + [Unit("band_p1", 4, 0.15), Unit("band_p0", 4, 0.15, 1)]
+switches = [Unit(f"array_a{bit}", 0.84, 0.3, 1) for bit in BITS]
+band_y, y = row(y, [dummy(4, 0.15)] + pairs + switches, "n", swap=True,
+                above=SOURCES + [("band_p", "band_n"), "code3", "code2", "code1", "code0"],
+                below=[("sumn", "sump")] + [(f"array_a{bit}", f"array_b{bit}") for bit in (3, 2, 1, 0)])
+rect("lvtn", -RING + 0.8, lvt_bottom, RING - 0.8, y - 0.3)
+
+# The bandpass input resistors sit between the pairs.
 small = [(-17.0, 1, 14.2, "highpass_rp"), (-13.0, 1, 1.2, "lowpass_rp"),
          (16.0, 1, 14.2, "highpass_rn"), (12.0, 1, 1.2, "lowpass_rn")]
 small_low, high = resistor_group(small, y, above=[("highpass_p", "highpass_n")],
@@ -722,9 +783,7 @@ _, y = row(y, [dummy(10, 0.5)] + units("forward_n", 6, 10, 0.5) + units("forward
            above=["forward_n", "inn", "inp", "forward_p"], below=["sump", "sumn"])
 _, y = row(y, [dummy(5, 0.15)] + units("cascode_n", 2, 5, 0.15), "n", swap=True, last=True,
            above=[("sumn", "sump"), "enable"], below=[("outn", "outp")])
-lvt_top = y - 0.3
-rect("lvtn", -RING + 0.8, lvt_bottom, RING - 0.8, band_y - 0.3)
-rect("lvtn", -RING + 0.8, y_after_small, RING - 0.8, lvt_top)
+rect("lvtn", -RING + 0.8, y_after_small, RING - 0.8, y - 0.3)
 nmos_top = y + 0.3
 ring(-RING - 0.5, 0.0, RING + 0.5, nmos_top, "p")
 strap("vss", -0.3, -RING - 0.5, RING + 0.5, 1.6, 0.25)
@@ -741,9 +800,18 @@ for net, y_out in output_y.items():
     port_lines.append((y_out, output_start, RIGHT))
     label("met4", net, RIGHT - 0.3, y_out)
 
+# CAL HOLD
+# The PMOS across the outputs sits in its own pocket of nwell between the cascodes and the loads.
+# Each half's unit has its drain on that half's output.
+hold_bottom = nmos_top + 1.0
+y = well_tap(hold_bottom + 0.9, -6.0, 6.0)
+_, y = row(y, [Unit("hold_p", 4, 0.15)], "p", swap=True, last=True, above=["enable", "outp", "outn"],
+           below=[("outn", "outp")], balance=True)
+rect("nwell", -7.0, hold_bottom + 0.3, 7.0, y - 0.3)
+
 # LOADS
 # right above the cascodes, in common centroid with a dummy strip to vss at each end
-y = nmos_top + 3.2
+y += 1.0
 strips = mirrored(["dummy", "load_n", "load_p", "load_p", "load_n"], 4, 32.4)
 _, high = resistor_group(strips, y, above=["vdd", "vss"], below=["outn", "vss", "outp"], balance=True)
 loads_top = high
@@ -758,9 +826,8 @@ degeneration_low, high = resistor_group(strips, y, above=["forward_p", "vss", "f
 # PMOS
 pmos_bottom = high + 1.5
 y = pmos_bottom + 1.3
-_, y = row(y, [dummy(6, 0.15), Unit("lift_band_p", 4, 0.15)], "p",
-           centre=[Unit("invert_p", 1, 0.15, 1), Unit("lift_forward", 6, 0.15)], swap=True, gap=0.8,
-           above=["vdd", "enable", "cal"], below=[("bandsource_p", "bandsource_n"), "forward_tail", "enable"])
+_, y = row(y, [dummy(6, 0.15)], "p", centre=[Unit("invert_p", 1, 0.15, 1), Unit("lift_forward", 6, 0.15)], swap=True,
+           gap=0.8, above=["vdd", "enable", "cal"], below=["forward_tail", "enable"])
 _, y = row(y, [dummy(12, 2)] + alternate("bleed_n", "bleed_p", 4, 12, 2), "p", centre=[Unit("bleed_diode", 12, 2)],
            above=["vdd", "bleedgate"], below=["sumn", "sump", "bleedgate"])
 # A static bus lies under the last bleed row, as the first row's bleedgate bus does under it, so
@@ -771,23 +838,41 @@ pmos_top = y + 0.3
 ring(-RING - 0.5, pmos_bottom, RING + 0.5, pmos_top, "n")
 rect("nwell", -RING - 0.7, pmos_bottom - 0.2, RING + 0.7, pmos_top + 0.2)
 strap("vdd", pmos_top + 0.3, -RING - 0.5, RING + 0.5, 1.6, pmos_top - 0.25)
-TOP = pmos_top + 1.3
+
+# SUPPLY DECOUPLING
+# A band above the PMOS, in a p+ ring of its own across the whole width, each device on its half.
+DECAP_RING = -LEFT - 1.0
+decap_bottom = pmos_top + 1.6
+y = decap_bottom + 1.3
+remaining = FINGERS["decouple_supply_p"] // 2
+while remaining:
+    count = min(6, remaining)
+    remaining -= count
+    _, y = row(y, units("decouple_supply_p", count, 10, 3), "n", swap=True, last=not remaining,
+               above=["vdd", "vss"], below=["vss"], ring=DECAP_RING)
+decap_top = y + 0.3
+ring(-DECAP_RING - 0.5, decap_bottom, DECAP_RING + 0.5, decap_top, "p")
+strap("vss", decap_top + 0.3, -DECAP_RING - 0.5, DECAP_RING + 0.5, 1.6, decap_top - 0.25)
+TOP = decap_top + 1.3
 
 # MIM CAPACITORS
-# Two columns just clear of the supply trunks: the block caps beside the array, the high-pass
-# caps and the lowpass cap beside the input resistors, the decoupling caps beside the resistors
-# above the NMOS. (name, size, top plate, bottom plate, bottom edge, top plate line above it)
-block_y = array_y - 8.0
+# Two columns just clear of the supply trunks: the segments' block caps beside their devices, the
+# high-pass caps and the lowpass cap beside the input resistors, the decoupling caps beside the
+# resistors above the NMOS. (name, size, top plate, bottom plate, bottom edge, top plate line above it)
+LEFT_CAPS, RIGHT_CAPS = [], []
+y = 12.0
+for bit, size in ((3, 12.4), (2, 8.8), (1, 6.2), (0, 4.4)):
+    LEFT_CAPS.append((f"block_a{bit}", size, f"array_a{bit}", f"bandsource_n{bit}", y, size / 2))
+    RIGHT_CAPS.append((f"block_b{bit}", size, f"array_b{bit}", f"bandsource_p{bit}", y, size / 2))
+    y += size + 4.5
 highpass_y = small_low + 2.0
 decouple_y = degeneration_low
-LEFT_CAPS = [("block_a", 17, "array_a", "bandsource_n", block_y, 12.0),
-             ("highpass_cp", 16, "inp", "highpass_p", highpass_y, 12.0),
-             ("decouple_vbn", 15, "vbn", "vss", decouple_y, 5.0),
-             ("decouple_bandgate", 15, "bandgate", "vss", decouple_y + 20.0, 5.0)]
-RIGHT_CAPS = [("block_b", 17, "array_b", "bandsource_p", block_y, 12.0),
-              ("highpass_cn", 16, "inn", "highpass_n", highpass_y, 12.0),
-              ("lowpass_c", 2, "band_p", "band_n", highpass_y + 20.5, 1.0),
-              ("decouple_enable", 10, "enable", "vss", decouple_y, 5.0)]
+LEFT_CAPS += [("highpass_cp", 16, "inp", "highpass_p", highpass_y, 12.0),
+              ("decouple_vbn", 15, "vbn", "vss", decouple_y, 5.0),
+              ("decouple_bandgate", 15, "bandgate", "vss", decouple_y + 20.0, 5.0)]
+RIGHT_CAPS += [("highpass_cn", 16, "inn", "highpass_n", highpass_y, 12.0),
+               ("lowpass_c", 2, "band_p", "band_n", highpass_y + 20.5, 1.0),
+               ("decouple_enable", 10, "enable", "vss", decouple_y, 5.0)]
 for caps, side in ((LEFT_CAPS, -1), (RIGHT_CAPS, 1)):
     for name, size, top_net, bottom_net, y, top_line in caps:
         x0 = -MIM_INNER - size if side < 0 else MIM_INNER
@@ -831,10 +916,25 @@ for y_a, a0, a1 in port_lines:
 # TRUNKS AND BUSES
 for net, y, x0, x1, width, _ in buses:
     rect("met2", x0, y - width / 2, x1, y + width / 2)
+def extent(found):
+    return min(y - w / 2 for y, w in found) - 0.2, max(y + w / 2 for y, w in found) + 0.2
+
+
+# A trunk of a differential net runs as far as its twin's mirror image, so that both cross the
+# same buses.
+spans = {}
+for (net, x), found in taps.items():
+    low, high = extent(found)
+    twin = taps.get((TWIN.get(net), -x))
+    if twin:
+        low, high = min(low, extent(twin)[0]), max(high, extent(twin)[1])
+    spans[net, x] = (low, high)
+for (net, x), (low, high) in spans.items():
+    for (other, other_x), (other_low, other_high) in spans.items():
+        assert other == net or abs(other_x - x) > 0.01 or other_low > high + 0.5 or low > other_high + 0.5, (net, other)
 for (net, x), found in taps.items():
     width = TRUNK_WIDTH[net]
-    low = min(y - w / 2 for y, w in found) - 0.2
-    high = max(y + w / 2 for y, w in found) + 0.2
+    low, high = spans[net, x]
     rect("met3", x - width / 2, low, x + width / 2, high)
     for bus_net, y, x0, x1, bus_w, current in buses:
         if bus_net == net and x0 <= x - width / 2 and x + width / 2 <= x1:

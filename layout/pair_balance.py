@@ -5,11 +5,14 @@ import re
 import sys
 from collections import defaultdict
 
-# Pairs that must be in the equaliser; any other pair found by its suffixes is measured too.
+# Pairs that must be in the equaliser; any other pair named alike is measured too.
 PAIRS = [("inp", "inn"), ("outp", "outn"), ("sump", "sumn"), ("forward_p", "forward_n"),
-         ("highpass_p", "highpass_n"), ("band_p", "band_n"), ("bandsource_p", "bandsource_n"),
-         ("array_a", "array_b")]
-SUFFIXES = [("_p", "_n"), ("_a", "_b"), ("p", "n")]
+         ("highpass_p", "highpass_n"), ("band_p", "band_n")] + \
+        [(f"bandsource_p{bit}", f"bandsource_n{bit}") for bit in range(4)] + \
+        [(f"array_a{bit}", f"array_b{bit}") for bit in range(4)]
+# a twin's name differs in one letter before any trailing digits
+NAMING = [re.compile(r"(.*_)p(\d*)$"), re.compile(r"(.*_)a(\d*)$"), re.compile(r"(.*)p(\d*)$")]
+OTHER = ["n", "b", "n"]
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
          "f": 1e-15, "a": 1e-18}
 
@@ -70,9 +73,10 @@ def pairs(totals, required=PAIRS):
                 raise BalanceError(f"no capacitance on {net}")
         found.append((first, second))
     for net in sorted(totals):
-        for one, other in SUFFIXES:
-            if net.endswith(one) and len(net) > len(one):
-                twin = net[:-len(one)] + other
+        for pattern, other in zip(NAMING, OTHER):
+            match = pattern.fullmatch(net)
+            if match and match.group(1):
+                twin = match.group(1) + other + match.group(2)
                 if twin in totals and not any(net in pair or twin in pair for pair in found):
                     found.append((net, twin))
     return found

@@ -67,6 +67,15 @@ def test_garbled_netlists_fail(garbled):
         measure(BLOCK.replace(*garbled))
 
 
+def test_pairs_named_with_a_bit_are_found():
+    text = BLOCK.replace("Cw8 tail vss 2f", "Cw8 tail vss 2f\nCw9 source_p1 vss 4f\nCw10 source_n1 vss 5f\n"
+                         "Cw11 array_a1 vss 3f\nCw12 array_b1 vss 3f")
+    _, (lines, worst) = measure(text)
+    assert "mismatch_source_p1_source_n1_pct = 22.222" in lines
+    assert "mismatch_array_a1_array_b1_pct = 0.000" in lines
+    assert worst[0] == ("source_p1", "source_n1")
+
+
 def test_a_missing_pair_fails():
     with pytest.raises(pair_balance.BalanceError):
         measure(BLOCK, REQUIRED + [("sump", "sumn")])
