@@ -50,7 +50,8 @@ def mos_key(model, nets, parameters, line):
 
 
 def schematic_devices(lines):
-    """Name, drain and source of each schematic transistor, by its identity."""
+    """Name, drain, source and finger count of each schematic transistor, listed by identity:
+    parallel devices of one size share an identity."""
     devices = {}
     for line in lines:
         text = line.split("$")[0].strip()
@@ -58,14 +59,18 @@ def schematic_devices(lines):
             continue
         name, nets, model, parameters = parse_instance(text)
         if MOS.match(model):
-            devices[mos_key(model, nets, parameters, text)] = (name, nets[0], nets[2])
+            count = parameters.get("m", "1")
+            if not count.isdigit():
+                raise NetlistError(f"m is not whole in: {text}")
+            devices.setdefault(mos_key(model, nets, parameters, text), []).append((name, nets[0], nets[2], int(count)))
     return devices
 
 
 def merge(lines, schematic):
     """The netlist with parallel MOS fingers merged, devices with every terminal on one net
     (dummies) dropped, and every other line kept."""
-    groups = OrderedDict()  # identity -> [name, drain, source, rest of nets, model, sizes, junction sums, count]
+    groups = OrderedDict()  # (identity, device) -> [name, drain, source, rest of nets, model, sizes, junction sums, count]
+    filled = {}  # fingers met so far of each identity
     output, inside = [], False
     for line in lines:
         text = line.strip()
@@ -75,6 +80,7 @@ def merge(lines, schematic):
         if lower.startswith(".ends"):
             output += [instance(*entry) for entry in groups.values()]
             groups.clear()
+            filled.clear()
             inside = False
         if not inside or not text or text[0] not in "Xx":
             output.append(line.rstrip("\n"))
@@ -90,6 +96,15 @@ def merge(lines, schematic):
         if parameters.pop("mult", fingers) != fingers or not fingers.isdigit():
             raise NetlistError(f"m and mult disagree or are not whole in: {text}")
         key = mos_key(model, nets, parameters, text)
+        # Fingers of parallel schematic devices fill each device's count in turn.
+        matches = schematic.get(key, [])
+        placed = filled.setdefault(key, 0)
+        filled[key] += int(fingers)
+        share = 0
+        for share, (_, _, _, count) in enumerate(matches):
+            if placed < count:
+                break
+            placed -= count
 
         # Each group takes the schematic's drain and source, or its first finger's where the
         # schematic has no such device, and every finger written the other way round gives its
@@ -100,11 +115,12 @@ def merge(lines, schematic):
             if field not in parameters:
                 raise NetlistError(f"transistor without {field}: {text}")
             junctions[field] = number(parameters.pop(field), text)
-        if key not in groups:
-            label, first, second = schematic.get(key, (name, drain, source))
-            groups[key] = [label, first, second, (gate, body), model, tuple(parameters.items()),
-                           dict.fromkeys(JUNCTIONS, 0.0), 0]
-        entry = groups[key]
+        group = (key, share)
+        if group not in groups:
+            label, first, second, _ = matches[share] if matches else (name, drain, source, 0)
+            groups[group] = [label, first, second, (gate, body), model, tuple(parameters.items()),
+                             dict.fromkeys(JUNCTIONS, 0.0), 0]
+        entry = groups[group]
         turned = drain != entry[1]
         for field, value in junctions.items():
             entry[6][SWAPPED[field] if turned else field] += value * int(fingers)

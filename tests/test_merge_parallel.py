@@ -98,6 +98,15 @@ def test_a_device_missing_from_the_schematic_keeps_its_own_name_and_order():
     assert found["X2"].split()[1:4] == ["outp", "inp", "tail"]
 
 
+def test_parallel_schematic_devices_keep_their_counts_and_names():
+    decap = "".join(f"X{9 + n} vss vdd vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=10 l=3\n" for n in range(5))
+    schematic = SCHEMATIC.replace(".ends pair", "xdecap_a vss vdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=3 m=2 mult=2\n"
+                                  "xdecap_b vss vdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=3 m=3 mult=3\n.ends pair")
+    found = instances(merged_netlist(netlist=NETLIST.replace(".ends pair", decap + ".ends pair"), schematic=schematic))
+    assert parameters(found["xdecap_a"])["m"] == "2"
+    assert parameters(found["xdecap_b"])["m"] == "3"
+
+
 def test_multiplied_fingers_add_their_counts():
     text = NETLIST.replace("ps=10.7 w=10 l=0.5", "ps=10.7 w=10 l=0.5 m=3 mult=3")
     values = parameters(instances(merged_netlist(netlist=text))["xinput"])
