@@ -51,10 +51,12 @@ cwire_outn outn 0 20f
 
 * RESPONSE AT EVERY CODE
 * Gain is taken from the equaliser inputs to its outputs. The low-frequency gain is read at
-* 1 MHz, well above the coupling corner and far below the bandpass corner.
+* 1 MHz, well above the coupling corner and far below the bandpass corner. A code whose
+* measurement fails is not counted, and the figures below are printed only when every code was.
 .control
 let peak = vector(16)
 let low = vector(16)
+let measured = 0
 let index = 0
 while index < 16
   alterparam code = $&index
@@ -63,18 +65,35 @@ while index < 16
   let gain_db = db((v(outp) - v(outn)) / (v(corep) - v(coren)))
   meas ac gain_low find gain_db at=1e6
   meas ac gain_800 find gain_db at=8e8
-  let low[index] = gain_low
-  let peak[index] = gain_800 - gain_low
   let peak_code = gain_800 - gain_low
+  let low[index] = gain_low
+  let peak[index] = peak_code
+  let measured = measured + 1 + 0 * peak_code
   echo "peak_db_code$&index = $&peak_code"
   let index = index + 1
 end
 
-let peak_zero_db = peak[0]
-let peak_top_db = peak[15]
-let dc_gain_zero_db = low[0]
-let dc_gain_top_db = low[15]
-print peak_zero_db peak_top_db dc_gain_zero_db dc_gain_top_db
+if measured = 16
+  let peak_zero_db = peak[0]
+  let peak_top_db = peak[15]
+  let dc_gain_zero_db = low[0]
+  let dc_gain_top_db = low[15]
+  print peak_zero_db peak_top_db dc_gain_zero_db dc_gain_top_db
+
+* STEPS BETWEEN NEIGHBOURING CODES
+* Code zero can peak either way, so its row judges the magnitude. A code that peaks less
+* than the one below gives a negative smallest step.
+  let steps = vector(15)
+  let index = 0
+  while index < 15
+    let steps[index] = peak[index + 1] - peak[index]
+    let index = index + 1
+  end
+  let peak_step_largest_db = vecmax(steps)
+  let peak_step_smallest_db = vecmin(steps)
+  let peak_zero_magnitude_db = abs(peak[0])
+  print peak_step_largest_db peak_step_smallest_db peak_zero_magnitude_db
+end
 
 * CAL ASSERTED AT THE TOP CODE
 alterparam calibrate = 1
