@@ -106,7 +106,7 @@ xload_n vdd outn vss sky130_fd_pr__res_high_po w=4 l=32.4 m=4 mult=4 $ 710 ohm, 
 * CAL HOLD
 * While cal is asserted this joins the outputs, which rest at vdd, so what the cut-off pairs
 * couple onto them through the layout reaches the summers as common mode.
-xhold outp enable outn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 mult=4 nf=1 ad=0.56 as=1.14 pd=4.28 ps=8.57 $ 16 um leaves 0.28 of the leak at ss_hot, off in operation with its gate at vdd
+xhold outp enable outn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 mult=4 nf=1 ad=0.56 as=1.14 pd=4.28 ps=8.57 $ 16 um leaves 0.29 of the leak at ss_hot, off in operation with its gate at vdd
 
 * SUPPLY DECOUPLING
 * 30 pF in all, the equaliser's part of the lane's few hundred pF, which put the resonance with
