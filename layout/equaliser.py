@@ -515,10 +515,12 @@ def well_tap(y, x0, x1):
 
 
 def strap(net, y, x0, x1, width, ring_y):
-    """A wide met2 supply strap along a ring side, with vias to the ring's met1."""
-    rect("met2", x0, y - width / 2, x1, y + width / 2)
+    """A wide met2 supply strap along a ring side, with vias to the ring's met1, out to its trunks."""
     for x in column(x0 + 0.3, x1 - 0.3, 0.15, 0.6):
         square("via1", x, ring_y, 0.15)
+    reach = [x + sign * (TRUNK_WIDTH[net] / 2 + 0.2) for x in TRUNKS[net] for sign in (-1, 1)]
+    x0, x1 = min([x0] + reach), max([x1] + reach)
+    rect("met2", x0, y - width / 2, x1, y + width / 2)
     buses.append((net, y, x0, x1, width, 0.0))
     for x in TRUNKS[net]:
         taps.setdefault((net, x), []).append((y, width))
@@ -732,16 +734,16 @@ _, y = row(y, [dummy(4, 0.5), Unit("string_tail", 2, 0.5)] + units("forward_tail
 # BANDPASS SEGMENTS
 # The tails of both sides share a common centroid, since their mismatch reaches the output at DC:
 # bit 3 alone in one row, the rest in the next (0.04 um apart with this order). Their source buses
-# run the whole width, where they join the two trunks of each net, and each lies between vss
-# buses, so that no bandsource net of one side runs beside one of the other and every bus has the
-# neighbours of its twin.
+# run the whole width, where they join the two trunks of each net. They are grouped by side with
+# vss between, so that no bandsource net of one side runs beside one of the other, and with vss at
+# both ends, so that the buses nearest the row and the outermost ones have alike neighbours. No
+# more vss runs among them: every femtofarad from a bandsource net to a static one gives the
+# bandpass pair gain at code 0.
 _, y = row(y, [dummy(6.4, 2)] + [Unit(f"band_tail_{side}3", 6.4, 2) for side in "pnnp"], "n", swap=True,
-           above=["vbn", "vss"], below=["vss", "bandsource_p3", "vss", "bandsource_n3", "vss"], balance=True)
+           above=["vbn", "vss"], below=["bandsource_p3", "vss", "bandsource_n3"], balance=True)
 tails = [Unit("band_tail_n2", 6.4, 2), Unit("band_tail_p2", 6.4, 2), Unit("band_tail_p0", 6.4, 2, 1),
          Unit("band_tail_p1", 6.4, 2, 1, flip=True), Unit("band_tail_n1", 6.4, 2, 1, flip=True)]
-channel = ["vss"]
-for bit in (2, 1, 0):
-    channel += [f"bandsource_p{bit}", "vss", f"bandsource_n{bit}", "vss"]
+channel = ["vss"] + [f"bandsource_p{bit}" for bit in (2, 1, 0)] + ["vss"] + [f"bandsource_n{bit}" for bit in (0, 1, 2)] + ["vss"]
 _, y = row(y, [dummy(6.4, 2)] + tails, "n", swap=True, above=["vbn", "vss"], below=channel, balance=True)
 
 # The segments' lift devices sit in a pocket of nwell beside their tails, so that the eight
