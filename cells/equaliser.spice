@@ -49,8 +49,8 @@ xband_p0 sumn band_p bandsource_p0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=
 xband_n0 sump band_n bandsource_n0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=1 mult=1 nf=1 ad=0.56 as=1.14 pd=4.28 ps=8.57 $ 4 um units, 60 um a side in all, 8 mS at the top code
 xband_tail_p0 bandsource_p0 vbn vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=2 m=1 mult=1 nf=1 ad=0.896 as=1.824 pd=6.68 ps=13.37 $ 33 uA a unit, long for matching, 192 um2 a side in all
 xband_tail_n0 bandsource_n0 vbn vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=2 m=1 mult=1 nf=1 ad=0.896 as=1.824 pd=6.68 ps=13.37 $ 33 uA a unit, long for matching, 192 um2 a side in all
-xlift_band_p0 bandsource_p0 enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 m=1 mult=1 nf=1 ad=0.077 as=0.1568 pd=0.83 ps=1.67 $ the unit's tail current with about 0.35 V drop at ss_cold
-xlift_band_n0 bandsource_n0 enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 m=1 mult=1 nf=1 ad=0.077 as=0.1568 pd=0.83 ps=1.67 $ the unit's tail current with about 0.35 V drop at ss_cold
+xlift_band_p0 bandsource_p0 enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 m=1 mult=1 nf=1 ad=0.077 as=0.1568 pd=0.83 ps=1.67 $ the unit's tail current with about 0.5 V drop at ss_cold
+xlift_band_n0 bandsource_n0 enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 m=1 mult=1 nf=1 ad=0.077 as=0.1568 pd=0.83 ps=1.67 $ the unit's tail current with about 0.5 V drop at ss_cold
 xarray_a0 bandsource_p0 code0 array_a0 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 m=1 mult=1 nf=1 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 $ 3.3 kohm a unit at tt
 xblock_a0 array_a0 bandsource_n0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 $ 39 fF a unit, scaled with the switch so every segment has one corner
 xarray_b0 bandsource_n0 code0 array_b0 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 m=1 mult=1 nf=1 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
