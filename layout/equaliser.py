@@ -305,8 +305,8 @@ def draw_unit(unit, left, y0, ring_x):
 
 
 def levels(order):
-    """Bus heights and nets, from the row outwards: a level is a net, or a (left, right) pair of
-    twins whose buses meet in the middle."""
+    """Bus levels from the row outwards: a level is a net, or a (left, right) pair of twins whose
+    buses stop short of the middle."""
     return [entry if isinstance(entry, tuple) else (entry,) for entry in order]
 
 
@@ -735,10 +735,10 @@ _, y = row(y, [dummy(4, 0.5), Unit("string_tail", 2, 0.5)] + units("forward_tail
 # The tails of both sides share a common centroid, since their mismatch reaches the output at DC:
 # bit 3 alone in one row, the rest in the next (0.04 um apart with this order). Their source buses
 # run the whole width, where they join the two trunks of each net. They are grouped by side with
-# vss between, so that no bandsource net of one side runs beside one of the other, and with vss at
-# both ends, so that the buses nearest the row and the outermost ones have alike neighbours. No
-# more vss runs among them: every femtofarad from a bandsource net to a static one gives the
-# bandpass pair gain at code 0.
+# vss between, so that no bandsource net of one side runs beside one of the other, and the second
+# row's have vss at both ends too, so that its buses nearest the row and its outermost ones have
+# alike neighbours. No more vss runs among them: every femtofarad from a bandsource net to a
+# static one gives the bandpass pair gain at code 0.
 _, y = row(y, [dummy(6.4, 2)] + [Unit(f"band_tail_{side}3", 6.4, 2) for side in "pnnp"], "n", swap=True,
            above=["vbn", "vss"], below=["bandsource_p3", "vss", "bandsource_n3"], balance=True)
 tails = [Unit("band_tail_n2", 6.4, 2), Unit("band_tail_p2", 6.4, 2), Unit("band_tail_p0", 6.4, 2, 1),
@@ -769,7 +769,7 @@ band_y, y = row(y, [dummy(4, 0.15)] + pairs + switches, "n", swap=True,
                 below=[("sumn", "sump")] + [(f"array_a{bit}", f"array_b{bit}") for bit in (3, 2, 1, 0)])
 rect("lvtn", -RING + 0.8, lvt_bottom, RING - 0.8, y - 0.3)
 
-# The bandpass input resistors sit between the pairs.
+# The bandpass input resistors sit between the bandpass and feedforward pairs.
 small = [(-17.0, 1, 14.2, "highpass_rp"), (-13.0, 1, 1.2, "lowpass_rp"),
          (16.0, 1, 14.2, "highpass_rn"), (12.0, 1, 1.2, "lowpass_rn")]
 small_low, high = resistor_group(small, y, above=[("highpass_p", "highpass_n")],
@@ -812,7 +812,7 @@ _, y = row(y, [Unit("hold_p", 4, 0.15)], "p", swap=True, last=True, above=["enab
 rect("nwell", -7.0, hold_bottom + 0.3, 7.0, y - 0.3)
 
 # LOADS
-# right above the cascodes, in common centroid with a dummy strip to vss at each end
+# right above the cal hold, in common centroid with a dummy strip to vss at each end
 y += 1.0
 strips = mirrored(["dummy", "load_n", "load_p", "load_p", "load_n"], 4, 32.4)
 _, high = resistor_group(strips, y, above=["vdd", "vss"], below=["outn", "vss", "outp"], balance=True)
