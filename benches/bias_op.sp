@@ -67,11 +67,22 @@ while point < 3
   let summer_odd_p = @m.xsummers.xsum_odd.xtailp.msky130_fd_pr__nfet_01v8[vds] - @m.xsummers.xsum_odd.xtailp.msky130_fd_pr__nfet_01v8[vdsat]
   let summer_odd_n = @m.xsummers.xsum_odd.xtailn.msky130_fd_pr__nfet_01v8[vds] - @m.xsummers.xsum_odd.xtailn.msky130_fd_pr__nfet_01v8[vdsat]
   let unit = @m.xbias.xunit.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xunit.msky130_fd_pr__nfet_01v8[vdsat]
+  let mirrors = 1
+  foreach half even odd
+    let margin = @m.xsummers.xsum_{$half}.xcascode_sink.msky130_fd_pr__nfet_01v8[vds] - @m.xsummers.xsum_{$half}.xcascode_sink.msky130_fd_pr__nfet_01v8[vdsat]
+    let mirrors = min(mirrors, margin)
+  end
+  foreach dac e1 e2 e3 o1 o2 o3
+    foreach sink sink0 sink1 sink2 sink3 sink4 keeppos keepneg
+      let margin = @m.xsummers.xdac_{$dac}.x{$sink}.msky130_fd_pr__nfet_01v8[vds] - @m.xsummers.xdac_{$dac}.x{$sink}.msky130_fd_pr__nfet_01v8[vdsat]
+      let mirrors = min(mirrors, margin)
+    end
+  end
   if point = 2
     let bleed_p = 1
     let bleed_n = 1
   end
-  let margins = vector(13)
+  let margins = vector(14)
   let margins[0] = forward_tail
   let margins[1] = band_tail_p
   let margins[2] = band_tail_n
@@ -85,6 +96,7 @@ while point < 3
   let margins[10] = summer_odd_p
   let margins[11] = summer_odd_n
   let margins[12] = unit
+  let margins[13] = mirrors
   let headroom[point] = 1000 * vecmin(margins)
   let point_mv = headroom[point]
   echo "headroom_point$&point = $&point_mv"
@@ -92,10 +104,12 @@ while point < 3
   let band_tail_mv = 1000 * band_tail_p
   let bleed_reference_mv = 1000 * bleed_reference
   let summer_tail_mv = 1000 * summer_even_p
+  let summer_mirror_mv = 1000 * mirrors
   echo "forward_tail_point$&point = $&forward_tail_mv"
   echo "band_tail_point$&point = $&band_tail_mv"
   echo "bleed_reference_point$&point = $&bleed_reference_mv"
   echo "summer_tail_point$&point = $&summer_tail_mv"
+  echo "summer_mirror_point$&point = $&summer_mirror_mv"
   let point = point + 1
 end
 

@@ -35,10 +35,10 @@ cwire_vbn vbn 0 40f
 * Taps at zero and slicer clocks held low, so the slicers load the summers as input
 * capacitance alone.
 .subckt half inp inn outp outn thp thn vbn vdd vss
-xsummer inp inn outp outn vdd vss vdd vss vdd vss t1pos t1neg t2pos t2neg t3pos t3neg vbn vdd vss summer
-xtap1 vss vss vss vss vss vss t1pos t1neg vbn vdd vss tap_dac
-xtap2 vss vss vss vss vss vss t2pos t2neg vbn vdd vss tap_dac
-xtap3 vss vss vss vss vss vss t3pos t3neg vbn vdd vss tap_dac
+xsummer inp inn outp outn vdd vss vdd vss vdd vss t1pos t1neg t2pos t2neg t3pos t3neg idle vbn vdd vss summer
+xtap1 vss vss vss vss vss vss t1pos t1neg idle vbn vdd vss tap_dac
+xtap2 vss vss vss vss vss vss t2pos t2neg idle vbn vdd vss tap_dac
+xtap3 vss vss vss vss vss vss t3pos t3neg idle vbn vdd vss tap_dac
 xdata outp outn thp thn vss qdata qbdata vdd vss slicer
 xerror outp outn thp thn vss qerror qberror vdd vss slicer
 .ends half
@@ -46,6 +46,59 @@ xerror outp outn thp thn vss qerror qberror vdd vss slicer
 xthreshold 0 0 0 0 0 0 0 0 thp thn vbn vdd 0 threshold_dac
 xeven eqp eqn outp outn thp thn vbn vdd 0 half
 xodd eqp eqn outpodd outnodd thp thn vbn vdd 0 half
+
+* MARGIN ABOVE SATURATION
+* Every tail and mirror of both summers and their tap DACs. The summer tails follow
+* their gates, so their least margin falls at the peaks of the large swing.
+.save @m.xeven.xsummer.xtailp.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xsummer.xtailp.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xsummer.xtailn.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xsummer.xtailn.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xsummer.xcascode_sink.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xsummer.xcascode_sink.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap1.xsink0.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap1.xsink0.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap1.xsink1.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap1.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap1.xsink2.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap1.xsink2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap1.xsink3.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap1.xsink3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap1.xsink4.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap1.xsink4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap1.xkeeppos.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap1.xkeeppos.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap1.xkeepneg.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap1.xkeepneg.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap2.xsink0.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap2.xsink0.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap2.xsink1.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap2.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap2.xsink2.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap2.xsink2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap2.xsink3.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap2.xsink3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap2.xsink4.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap2.xsink4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap2.xkeeppos.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap2.xkeeppos.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap2.xkeepneg.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap2.xkeepneg.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap3.xsink0.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap3.xsink0.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap3.xsink1.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap3.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap3.xsink2.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap3.xsink2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap3.xsink3.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap3.xsink3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap3.xsink4.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap3.xsink4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap3.xkeeppos.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap3.xkeeppos.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xeven.xtap3.xkeepneg.msky130_fd_pr__nfet_01v8[vds] @m.xeven.xtap3.xkeepneg.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xsummer.xtailp.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xsummer.xtailp.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xsummer.xtailn.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xsummer.xtailn.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xsummer.xcascode_sink.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xsummer.xcascode_sink.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap1.xsink0.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap1.xsink0.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap1.xsink1.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap1.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap1.xsink2.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap1.xsink2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap1.xsink3.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap1.xsink3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap1.xsink4.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap1.xsink4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap1.xkeeppos.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap1.xkeeppos.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap1.xkeepneg.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap1.xkeepneg.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap2.xsink0.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap2.xsink0.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap2.xsink1.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap2.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap2.xsink2.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap2.xsink2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap2.xsink3.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap2.xsink3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap2.xsink4.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap2.xsink4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap2.xkeeppos.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap2.xkeeppos.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap2.xkeepneg.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap2.xkeepneg.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap3.xsink0.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap3.xsink0.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap3.xsink1.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap3.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap3.xsink2.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap3.xsink2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap3.xsink3.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap3.xsink3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap3.xsink4.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap3.xsink4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap3.xkeeppos.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap3.xkeeppos.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xodd.xtap3.xkeepneg.msky130_fd_pr__nfet_01v8[vds] @m.xodd.xtap3.xkeepneg.msky130_fd_pr__nfet_01v8[vdsat]
+.save all
 
 * INTEGRATION
 * With the extracted equaliser, trapezoidal steps rang at tt from the first picoseconds, through
@@ -80,6 +133,59 @@ while run < 2
   if run = 0
     let summer_cm = (v(outp) + v(outn)) / 2
     meas tran summer_cm_v avg summer_cm from=11n to=13n
+  end
+  if run = 0
+    let margins = vector(48)
+    let margins[0] = vecmin(@m.xeven.xsummer.xtailp.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xsummer.xtailp.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[1] = vecmin(@m.xeven.xsummer.xtailn.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xsummer.xtailn.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[2] = vecmin(@m.xeven.xsummer.xcascode_sink.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xsummer.xcascode_sink.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[3] = vecmin(@m.xeven.xtap1.xsink0.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap1.xsink0.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[4] = vecmin(@m.xeven.xtap1.xsink1.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap1.xsink1.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[5] = vecmin(@m.xeven.xtap1.xsink2.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap1.xsink2.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[6] = vecmin(@m.xeven.xtap1.xsink3.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap1.xsink3.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[7] = vecmin(@m.xeven.xtap1.xsink4.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap1.xsink4.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[8] = vecmin(@m.xeven.xtap1.xkeeppos.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap1.xkeeppos.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[9] = vecmin(@m.xeven.xtap1.xkeepneg.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap1.xkeepneg.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[10] = vecmin(@m.xeven.xtap2.xsink0.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap2.xsink0.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[11] = vecmin(@m.xeven.xtap2.xsink1.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap2.xsink1.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[12] = vecmin(@m.xeven.xtap2.xsink2.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap2.xsink2.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[13] = vecmin(@m.xeven.xtap2.xsink3.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap2.xsink3.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[14] = vecmin(@m.xeven.xtap2.xsink4.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap2.xsink4.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[15] = vecmin(@m.xeven.xtap2.xkeeppos.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap2.xkeeppos.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[16] = vecmin(@m.xeven.xtap2.xkeepneg.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap2.xkeepneg.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[17] = vecmin(@m.xeven.xtap3.xsink0.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap3.xsink0.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[18] = vecmin(@m.xeven.xtap3.xsink1.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap3.xsink1.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[19] = vecmin(@m.xeven.xtap3.xsink2.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap3.xsink2.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[20] = vecmin(@m.xeven.xtap3.xsink3.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap3.xsink3.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[21] = vecmin(@m.xeven.xtap3.xsink4.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap3.xsink4.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[22] = vecmin(@m.xeven.xtap3.xkeeppos.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap3.xkeeppos.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[23] = vecmin(@m.xeven.xtap3.xkeepneg.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xtap3.xkeepneg.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[24] = vecmin(@m.xodd.xsummer.xtailp.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xsummer.xtailp.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[25] = vecmin(@m.xodd.xsummer.xtailn.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xsummer.xtailn.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[26] = vecmin(@m.xodd.xsummer.xcascode_sink.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xsummer.xcascode_sink.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[27] = vecmin(@m.xodd.xtap1.xsink0.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap1.xsink0.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[28] = vecmin(@m.xodd.xtap1.xsink1.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap1.xsink1.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[29] = vecmin(@m.xodd.xtap1.xsink2.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap1.xsink2.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[30] = vecmin(@m.xodd.xtap1.xsink3.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap1.xsink3.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[31] = vecmin(@m.xodd.xtap1.xsink4.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap1.xsink4.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[32] = vecmin(@m.xodd.xtap1.xkeeppos.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap1.xkeeppos.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[33] = vecmin(@m.xodd.xtap1.xkeepneg.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap1.xkeepneg.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[34] = vecmin(@m.xodd.xtap2.xsink0.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap2.xsink0.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[35] = vecmin(@m.xodd.xtap2.xsink1.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap2.xsink1.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[36] = vecmin(@m.xodd.xtap2.xsink2.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap2.xsink2.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[37] = vecmin(@m.xodd.xtap2.xsink3.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap2.xsink3.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[38] = vecmin(@m.xodd.xtap2.xsink4.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap2.xsink4.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[39] = vecmin(@m.xodd.xtap2.xkeeppos.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap2.xkeeppos.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[40] = vecmin(@m.xodd.xtap2.xkeepneg.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap2.xkeepneg.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[41] = vecmin(@m.xodd.xtap3.xsink0.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap3.xsink0.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[42] = vecmin(@m.xodd.xtap3.xsink1.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap3.xsink1.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[43] = vecmin(@m.xodd.xtap3.xsink2.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap3.xsink2.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[44] = vecmin(@m.xodd.xtap3.xsink3.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap3.xsink3.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[45] = vecmin(@m.xodd.xtap3.xsink4.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap3.xsink4.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[46] = vecmin(@m.xodd.xtap3.xkeeppos.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap3.xkeeppos.msky130_fd_pr__nfet_01v8[vdsat])
+    let margins[47] = vecmin(@m.xodd.xtap3.xkeepneg.msky130_fd_pr__nfet_01v8[vds] - @m.xodd.xtap3.xkeepneg.msky130_fd_pr__nfet_01v8[vdsat])
+    let tail_margin_mv = 1000 * vecmin(margins)
+    print tail_margin_mv
   end
   let run = run + 1
 end

@@ -32,10 +32,10 @@ vhigh high 0 {vdd}
 * Each copy is one summer with its three tap DACs at one setting, tap 1
 * decided high and both slicers held in reset as its load.
 .subckt copy inp inn outp outn sign b0 b1 b2 b3 b4 vbn vsummer vdd vss
-xsummer inp inn outp outn vdd vss vss vdd vss vdd t1pos t1neg t2pos t2neg t3pos t3neg vbn vsummer vss summer
-xtap1 sign b0 b1 b2 b3 b4 t1pos t1neg vbn vdd vss tap_dac
-xtap2 vss vss vss vss vss vss t2pos t2neg vbn vdd vss tap_dac
-xtap3 vss vss vss vss vss vss t3pos t3neg vbn vdd vss tap_dac
+xsummer inp inn outp outn vdd vss vss vdd vss vdd t1pos t1neg t2pos t2neg t3pos t3neg idle vbn vsummer vss summer
+xtap1 sign b0 b1 b2 b3 b4 t1pos t1neg idle vbn vdd vss tap_dac
+xtap2 vss vss vss vss vss vss t2pos t2neg idle vbn vdd vss tap_dac
+xtap3 vss vss vss vss vss vss t3pos t3neg idle vbn vdd vss tap_dac
 xthreshold vss vss vss vss vss vss vss vss thp thn vbn vdd vss threshold_dac
 xdata outp outn thp thn vss qdata qbdata vdd vss slicer
 xerror outp outn thp thn vss qerror qberror vdd vss slicer
@@ -51,11 +51,18 @@ xgainminus inminus inplus outp5 outn5 0 0 0 0 0 0 vbn vdd vdd 0 copy
 xlargeplus inlarge insmall outp6 outn6 0 0 0 0 0 0 vbn vdd vdd 0 copy
 xlargeminus insmall inlarge outp7 outn7 0 0 0 0 0 0 vbn vdd vdd 0 copy
 xsweep inzp inzn outp8 outn8 0 sweep0 sweep1 sweep2 sweep3 sweep4 vbn vdd vdd 0 copy
-vsweep0 sweep0 0 0
-vsweep1 sweep1 0 0
-vsweep2 sweep2 0 0
-vsweep3 sweep3 0 0
-vsweep4 sweep4 0 0
+vcode code 0 0
+bsweep0 sweep0 0 v = {vdd} * (floor(v(code) + 0.5) - 2*floor((v(code) + 0.5) / 2))
+bsweep1 sweep1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2*floor((v(code) + 0.5) / 4))
+bsweep2 sweep2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2*floor((v(code) + 0.5) / 8))
+bsweep3 sweep3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2*floor((v(code) + 0.5) / 16))
+bsweep4 sweep4 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2*floor((v(code) + 0.5) / 32))
+
+* In the HSPICE compatibility mode of the runs a DC sweep solves every point as a new
+* operating point. This lone XSPICE gate puts it on the event-driven path, which starts
+* each point from the last.
+aeventpath eventin eventout eventinverter
+.model eventinverter d_inverter
 
 .control
 set num_threads=1
@@ -87,41 +94,21 @@ print tap_lsb_mv tap_full_mv tap_full_pos_mv tap_full_neg_mv summer_gain summer_
 echo "equaliser_cm_v = $common"
 
 * STEP ERROR
-* Every positive code in turn on one more copy. The worst step is compared with the
-* mean step of the full range, in steps.
+* One DC sweep through every positive code on the last copy. The worst step is
+* compared with the mean step of the full range, in steps.
 let nominal = tap_full_pos_mv/31000
 set nominaltext = "$&nominal"
 set zerotext = "$&zero"
-set previous = 0
-set largest = 0
-set smallest = 1
-let code = 1
-while code < 32
-  foreach k 0 1 2 3 4
-    let bit = floor(code/2^$k) - 2*floor(code/2^($k + 1))
-    let level = $supply*bit
-    alter vsweep$k dc = $&level
-  end
-  set codetext = "$&code"
-  op
-  let level = $zerotext - (v(outp8) - v(outn8))
-  let stepsize = (level - $previous)/$nominaltext
-  set previous = "$&level"
-  if stepsize > $largest
-    set largest = "$&stepsize"
-  end
-  if stepsize < $smallest
-    set smallest = "$&stepsize"
-  end
-  let code = $codetext + 1
+dc vcode 0 31 1
+let level = $zerotext - (v(outp8) - v(outn8))
+let steps = (level[1,31] - level[0,30]) / $nominaltext
+let tap_largest_step_lsb = vecmax(steps)
+let tap_smallest_step_lsb = vecmin(steps)
+let tap_worst_step_error_lsb = tap_largest_step_lsb - 1
+if 1 - tap_smallest_step_lsb > tap_worst_step_error_lsb
+  let tap_worst_step_error_lsb = 1 - tap_smallest_step_lsb
 end
-let worst = $largest - 1
-if 1 - $smallest > worst
-  let worst = 1 - $smallest
-end
-echo "tap_largest_step_lsb = $largest"
-echo "tap_smallest_step_lsb = $smallest"
-echo "tap_worst_step_error_lsb = $&worst"
+print tap_largest_step_lsb tap_smallest_step_lsb tap_worst_step_error_lsb
 
 * BANDWIDTH
 ac dec 50 10meg 20g

@@ -37,8 +37,9 @@ cload_p outp vss 265f
 cload_n outn vss 265f
 .ends equaliser
 
-* Gain 1.2 into 500 ohm and 120 fF; each tap pair passes its DAC current to the side its decision selects.
-.subckt summer inp inn outp outn d1p d1n d2p d2n d3p d3n t1pos t1neg t2pos t2neg t3pos t3neg vbn vdd vss
+* Gain 1.2 into 500 ohm and 120 fF; each tap pair passes its DAC current to the side its decision selects,
+* and the idle current of clear bits is split evenly between the outputs.
+.subckt summer inp inn outp outn d1p d1n d2p d2n d3p d3n t1pos t1neg t2pos t2neg t3pos t3neg idle vbn vdd vss
 vtail tail vss 1.0
 bmain_p vdd outp i = 0.7m * (1 - tanh(1.714 * (v(inp) - v(inn))))
 bmain_n vdd outn i = 0.7m * (1 + tanh(1.714 * (v(inp) - v(inn))))
@@ -58,13 +59,17 @@ b3 outp tail i = (i(v2p)*v(d2p) + i(v2n)*v(d2n)) / 1.8
 b4 outn tail i = (i(v2p)*v(d2n) + i(v2n)*v(d2p)) / 1.8
 b5 outp tail i = (i(v3p)*v(d3p) + i(v3n)*v(d3n)) / 1.8
 b6 outn tail i = (i(v3p)*v(d3n) + i(v3n)*v(d3p)) / 1.8
+vidle tail idle 0
+bidlep outp tail i = i(vidle) / 2
+bidlen outn tail i = i(vidle) / 2
 .ends summer
 
 * 5 uA a step, so 2.5 mV of tap at the summer output.
-.subckt tap_dac sign b0 b1 b2 b3 b4 outpos outneg vbn vdd vss
+.subckt tap_dac sign b0 b1 b2 b3 b4 outpos outneg idle vbn vdd vss
 bcode code vss v = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4)) / 1.8
 bpos outpos vss i = 5u * v(code) * (1 - v(sign)/1.8)
 bneg outneg vss i = 5u * v(code) * v(sign)/1.8
+bidle idle vss i = 5u * (31 - v(code))
 .ends tap_dac
 
 * 4 mV a step, input-referred.
