@@ -24,9 +24,9 @@ xequaliser padp padn eqp eqn vdd vdd vdd vdd vdd vbn vdd 0 equaliser
 * held low, so the slicers load the summers without kickback.
 .subckt half inp inn outp outn thp thn vbn vdd vss
 xsummer inp inn outp outn vdd vss vdd vss vdd vss t1pos t1neg t2pos t2neg t3pos t3neg idle vbn vdd vss summer
-xtap1 vss vss vss vss vss vss t1pos t1neg idle vbn vdd vss tap_dac
-xtap2 vss vss vss vss vss vss t2pos t2neg idle vbn vdd vss tap_dac
-xtap3 vss vss vss vss vss vss t3pos t3neg idle vbn vdd vss tap_dac
+xtap1 vss vss vss vss vss vss idle t1pos t1neg vbn vdd vss tap_dac
+xtap2 vss vss vss vss vss vss idle t2pos t2neg vbn vdd vss tap_dac
+xtap3 vss vss vss vss vss vss idle t3pos t3neg vbn vdd vss tap_dac
 xdata outp outn thp thn vss qdata qbdata vdd vss slicer
 xerror outp outn thp thn vss qerror qberror vdd vss slicer
 .ends half

@@ -39,9 +39,9 @@ cwire_equaln equaln 0 20f
 * The even summer's taps are at code 0 and its decisions held. The odd summer
 * loads the equaliser, its tap pairs off with their sources at vdd.
 xsummer equalp equaln inp inn vdd 0 vdd 0 vdd 0 t1pos t1neg t2pos t2neg t3pos t3neg idle vbn vdd 0 summer
-xtap1 0 0 0 0 0 0 t1pos t1neg idle vbn vdd 0 tap_dac
-xtap2 0 0 0 0 0 0 t2pos t2neg idle vbn vdd 0 tap_dac
-xtap3 0 0 0 0 0 0 t3pos t3neg idle vbn vdd 0 tap_dac
+xtap1 0 0 0 0 0 0 idle t1pos t1neg vbn vdd 0 tap_dac
+xtap2 0 0 0 0 0 0 idle t2pos t2neg vbn vdd 0 tap_dac
+xtap3 0 0 0 0 0 0 idle t3pos t3neg vbn vdd 0 tap_dac
 xsummerodd equalp equaln oddp oddn 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vbn vdd 0 summer
 
 * SLICERS AND THRESHOLDS

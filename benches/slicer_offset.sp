@@ -32,9 +32,9 @@ cwire_equaln equaln 0 20f
 * Tap DACs at code 0 as during calibration. Tap 2 is the slicer's own decision,
 * tap 1 and tap 3 are held.
 xsummer equalp equaln sump sumn vdd 0 q qb vdd 0 t1pos t1neg t2pos t2neg t3pos t3neg idle vbn vdd 0 summer
-xtap1 0 0 0 0 0 0 t1pos t1neg idle vbn vdd 0 tap_dac
-xtap2 0 0 0 0 0 0 t2pos t2neg idle vbn vdd 0 tap_dac
-xtap3 0 0 0 0 0 0 t3pos t3neg idle vbn vdd 0 tap_dac
+xtap1 0 0 0 0 0 0 idle t1pos t1neg vbn vdd 0 tap_dac
+xtap2 0 0 0 0 0 0 idle t2pos t2neg vbn vdd 0 tap_dac
+xtap3 0 0 0 0 0 0 idle t3pos t3neg vbn vdd 0 tap_dac
 
 * ODD SUMMER
 * Loads the equaliser and takes the decision as its tap 1. Its tap pairs have

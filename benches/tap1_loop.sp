@@ -64,9 +64,9 @@ cwire_equaln equaln 0 20f
 * Taps at code 0, so the odd and even slicers see the data alone.
 .subckt quietsummer inp inn outp outn vbn vdd vss
 xsummer inp inn outp outn vdd vss vdd vss vdd vss t1pos t1neg t2pos t2neg t3pos t3neg idle vbn vdd vss summer
-xtap1 vss vss vss vss vss vss t1pos t1neg idle vbn vdd vss tap_dac
-xtap2 vss vss vss vss vss vss t2pos t2neg idle vbn vdd vss tap_dac
-xtap3 vss vss vss vss vss vss t3pos t3neg idle vbn vdd vss tap_dac
+xtap1 vss vss vss vss vss vss idle t1pos t1neg vbn vdd vss tap_dac
+xtap2 vss vss vss vss vss vss idle t2pos t2neg vbn vdd vss tap_dac
+xtap3 vss vss vss vss vss vss idle t3pos t3neg vbn vdd vss tap_dac
 .ends quietsummer
 
 xsummerodd equalp equaln inodd inoddn vbn vdd 0 quietsummer
@@ -116,9 +116,9 @@ cwire_quietn quietn 0 20f
 
 .subckt evensummer inp inn outp outn d1p d1n d2p d2n d3p d3n s1 c1 s2 c2 s3 c3 clock thp thn vbn vdd vss
 xsummer inp inn outp outn d1p d1n d2p d2n d3p d3n t1pos t1neg t2pos t2neg t3pos t3neg idle vbn vdd vss summer
-xtap1 s1 c1 c1 c1 c1 c1 t1pos t1neg idle vbn vdd vss tap_dac
-xtap2 s2 c2 c2 c2 c2 c2 t2pos t2neg idle vbn vdd vss tap_dac
-xtap3 s3 c3 c3 c3 c3 c3 t3pos t3neg idle vbn vdd vss tap_dac
+xtap1 s1 c1 c1 c1 c1 c1 idle t1pos t1neg vbn vdd vss tap_dac
+xtap2 s2 c2 c2 c2 c2 c2 idle t2pos t2neg vbn vdd vss tap_dac
+xtap3 s3 c3 c3 c3 c3 c3 idle t3pos t3neg vbn vdd vss tap_dac
 xdata outp outn thp thn clock qdata qbdata vdd vss slicer
 xerror outp outn thp thn clock qerror qberror vdd vss slicer
 .ends evensummer

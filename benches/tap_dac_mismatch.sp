@@ -15,9 +15,9 @@ cwire_equaln equaln 0 20f
 
 * SUMMER AND TAP DACS
 xsummer equalp equaln outp outn d1p d1n d2p d2n d3p d3n t1pos t1neg t2pos t2neg t3pos t3neg idle vbn vdd 0 summer
-xtap1 s1 a10 a11 a12 a13 a14 t1pos t1neg idle vbn vdd 0 tap_dac
-xtap2 s2 a20 a21 a22 a23 a24 t2pos t2neg idle vbn vdd 0 tap_dac
-xtap3 s3 a30 a31 a32 a33 a34 t3pos t3neg idle vbn vdd 0 tap_dac
+xtap1 s1 a10 a11 a12 a13 a14 idle t1pos t1neg vbn vdd 0 tap_dac
+xtap2 s2 a20 a21 a22 a23 a24 idle t2pos t2neg vbn vdd 0 tap_dac
+xtap3 s3 a30 a31 a32 a33 a34 idle t3pos t3neg vbn vdd 0 tap_dac
 
 * SETTINGS
 * One DC sweep of point steps every setting in turn, each from the last solution.

@@ -33,9 +33,9 @@ vhigh high 0 {vdd}
 * decided high and both slicers held in reset as its load.
 .subckt copy inp inn outp outn sign b0 b1 b2 b3 b4 vbn vsummer vdd vss
 xsummer inp inn outp outn vdd vss vss vdd vss vdd t1pos t1neg t2pos t2neg t3pos t3neg idle vbn vsummer vss summer
-xtap1 sign b0 b1 b2 b3 b4 t1pos t1neg idle vbn vdd vss tap_dac
-xtap2 vss vss vss vss vss vss t2pos t2neg idle vbn vdd vss tap_dac
-xtap3 vss vss vss vss vss vss t3pos t3neg idle vbn vdd vss tap_dac
+xtap1 sign b0 b1 b2 b3 b4 idle t1pos t1neg vbn vdd vss tap_dac
+xtap2 vss vss vss vss vss vss idle t2pos t2neg vbn vdd vss tap_dac
+xtap3 vss vss vss vss vss vss idle t3pos t3neg vbn vdd vss tap_dac
 xthreshold vss vss vss vss vss vss vss vss thp thn vbn vdd vss threshold_dac
 xdata outp outn thp thn vss qdata qbdata vdd vss slicer
 xerror outp outn thp thn vss qerror qberror vdd vss slicer
@@ -92,6 +92,18 @@ let summer_cm_v = (v(outp0) + v(outn0)) / 2
 let summer_ma = 1000 * i(vsense)
 print tap_lsb_mv tap_full_mv tap_full_pos_mv tap_full_neg_mv summer_gain summer_compression_db summer_cm_v summer_ma
 echo "equaliser_cm_v = $common"
+
+* FULL-SCALE HEADROOM
+* Least Vds less Vdsat of the sinks and cascodes that carry tap 1 at full scale of each sign
+let margin = 1
+foreach copy fullpos fullneg
+  foreach device xtap1.xsink0 xtap1.xsink1 xtap1.xsink2 xtap1.xsink3 xtap1.xsink4 xtap1.xkeeppos xtap1.xkeepneg xsummer.xcascode1pos xsummer.xcascode1neg
+    let device_margin = @m.x{$copy}.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.x{$copy}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+    let margin = min(margin, device_margin)
+  end
+end
+let full_scale_margin_mv = 1000 * margin
+print full_scale_margin_mv
 
 * STEP ERROR
 * One DC sweep through every positive code on the last copy. The worst step is

@@ -24,9 +24,9 @@ xclock clkp clkn clk0 clk180 vdd vss clock_buffer
 xsum_even equal_p equal_n sum_even_p sum_even_n
 + data_odd data_odd_b data_even data_even_b hold_even hold_even_b
 + t1pos_even t1neg_even t2pos_even t2neg_even t3pos_even t3neg_even idle_even vbn vdd vss summer
-xtap1_even tap1_sign tap1_b0 tap1_b1 tap1_b2 tap1_b3 tap1_b4 t1pos_even t1neg_even idle_even vbn vdd vss tap_dac
-xtap2_even tap2_sign tap2_b0 tap2_b1 tap2_b2 tap2_b3 tap2_b4 t2pos_even t2neg_even idle_even vbn vdd vss tap_dac
-xtap3_even tap3_sign tap3_b0 tap3_b1 tap3_b2 tap3_b3 tap3_b4 t3pos_even t3neg_even idle_even vbn vdd vss tap_dac
+xtap1_even tap1_sign tap1_b0 tap1_b1 tap1_b2 tap1_b3 tap1_b4 idle_even t1pos_even t1neg_even vbn vdd vss tap_dac
+xtap2_even tap2_sign tap2_b0 tap2_b1 tap2_b2 tap2_b3 tap2_b4 idle_even t2pos_even t2neg_even vbn vdd vss tap_dac
+xtap3_even tap3_sign tap3_b0 tap3_b1 tap3_b2 tap3_b3 tap3_b4 idle_even t3pos_even t3neg_even vbn vdd vss tap_dac
 xhold_even data_odd clk0 hold_even hold_even_b vdd vss tap_latch
 xslice_data_even sum_even_p sum_even_n thde_p thde_n clk0 data_even data_even_b vdd vss slicer
 xslice_error_even sum_even_p sum_even_n thee_p thee_n clk0 error_even error_even_b vdd vss slicer
@@ -37,9 +37,9 @@ xth_error_even thee_sign thee_b0 thee_b1 thee_b2 thee_b3 thee_b4 thee_b5 thee_b6
 xsum_odd equal_p equal_n sum_odd_p sum_odd_n
 + data_even data_even_b data_odd data_odd_b hold_odd hold_odd_b
 + t1pos_odd t1neg_odd t2pos_odd t2neg_odd t3pos_odd t3neg_odd idle_odd vbn vdd vss summer
-xtap1_odd tap1_sign tap1_b0 tap1_b1 tap1_b2 tap1_b3 tap1_b4 t1pos_odd t1neg_odd idle_odd vbn vdd vss tap_dac
-xtap2_odd tap2_sign tap2_b0 tap2_b1 tap2_b2 tap2_b3 tap2_b4 t2pos_odd t2neg_odd idle_odd vbn vdd vss tap_dac
-xtap3_odd tap3_sign tap3_b0 tap3_b1 tap3_b2 tap3_b3 tap3_b4 t3pos_odd t3neg_odd idle_odd vbn vdd vss tap_dac
+xtap1_odd tap1_sign tap1_b0 tap1_b1 tap1_b2 tap1_b3 tap1_b4 idle_odd t1pos_odd t1neg_odd vbn vdd vss tap_dac
+xtap2_odd tap2_sign tap2_b0 tap2_b1 tap2_b2 tap2_b3 tap2_b4 idle_odd t2pos_odd t2neg_odd vbn vdd vss tap_dac
+xtap3_odd tap3_sign tap3_b0 tap3_b1 tap3_b2 tap3_b3 tap3_b4 idle_odd t3pos_odd t3neg_odd vbn vdd vss tap_dac
 xhold_odd data_even clk180 hold_odd hold_odd_b vdd vss tap_latch
 xslice_data_odd sum_odd_p sum_odd_n thdo_p thdo_n clk180 data_odd data_odd_b vdd vss slicer
 xslice_error_odd sum_odd_p sum_odd_n theo_p theo_n clk180 error_odd error_odd_b vdd vss slicer

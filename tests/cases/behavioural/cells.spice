@@ -65,7 +65,7 @@ bidlen outn tail i = i(vidle) / 2
 .ends summer
 
 * 5 uA a step, so 2.5 mV of tap at the summer output.
-.subckt tap_dac sign b0 b1 b2 b3 b4 outpos outneg idle vbn vdd vss
+.subckt tap_dac sign b0 b1 b2 b3 b4 idle outpos outneg vbn vdd vss
 bcode code vss v = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4)) / 1.8
 bpos outpos vss i = 5u * v(code) * (1 - v(sign)/1.8)
 bneg outneg vss i = 5u * v(code) * v(sign)/1.8
