@@ -20,10 +20,9 @@ xtap2 s2 a20 a21 a22 a23 a24 idle t2pos t2neg vbn vdd 0 tap_dac
 xtap3 s3 a30 a31 a32 a33 a34 idle t3pos t3neg vbn vdd 0 tap_dac
 
 * SETTINGS
-* One DC sweep of point steps every setting in turn, each from the last solution.
-* Points 1 to 3 flip decision 1, 2 or 3 alone with every code at 0. From point 4
-* each tap in turn runs through codes -31 to 31, the others at 0 and every
-* decision high.
+* One DC sweep of vpoint steps through every setting in turn. Points 1 to 3 flip
+* decision 1, 2 or 3 alone with every code at 0. From point 4 each tap in turn runs
+* through codes -31 to 31, the others at 0 and every decision held high.
 vpoint point 0 0
 
 * In the HSPICE compatibility mode that the runs use, a DC sweep solves every point as
@@ -31,6 +30,8 @@ vpoint point 0 0
 * sweep on the event-driven path, which starts each point from the last.
 aeventpath eventin eventout eventinverter
 .model eventinverter d_inverter
+
+* DECISIONS AND CODES
 .func tapcode(k) {(v(point) >= 4 + 63*(k - 1)) * (v(point) <= 66 + 63*(k - 1)) * (v(point) - 35 - 63*(k - 1))}
 .func bit(c, n) {floor((abs(c) + 0.5) / 2**n) - 2*floor((abs(c) + 0.5) / 2**(n + 1))}
 bd1p d1p 0 v = {vdd} * (1 - (abs(v(point) - 1) < 0.5))
