@@ -133,8 +133,6 @@ while run < 2
   if run = 0
     let summer_cm = (v(outp) + v(outn)) / 2
     meas tran summer_cm_v avg summer_cm from=11n to=13n
-  end
-  if run = 0
     let margins = vector(48)
     let margins[0] = vecmin(@m.xeven.xsummer.xtailp.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xsummer.xtailp.msky130_fd_pr__nfet_01v8[vdsat])
     let margins[1] = vecmin(@m.xeven.xsummer.xtailn.msky130_fd_pr__nfet_01v8[vds] - @m.xeven.xsummer.xtailn.msky130_fd_pr__nfet_01v8[vdsat])
