@@ -36,6 +36,18 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_SOURCES)/fastroute.tcl
+# Clock nets may use met2, so that each flop's clock pin is not reached by a
+# via stack from met3 through the pin-access layers.
+export MIN_CLK_ROUTING_LAYER = met2
+
+# Global routing has found every pin's access points already. The detailed
+# router's own search took as long again and gave the same first pass, so it
+# is skipped. The stock antenna repair would reroute with the same arguments
+# and stop at the new diodes, which have no access points yet, so the repair
+# runs from antenna.tcl instead.
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(FLOW_SOURCES)/antenna.tcl
 
 # REPAIR
 # Setup is repaired to 0.3 ns of margin. The rx ports hold with about 0.08 ns

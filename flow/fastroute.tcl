@@ -1,8 +1,8 @@
-# The global router fills met1 and met2 to about 46% and leaves met3 and met4
-# near 11%, and the detailed router then starts from 3700 violations, mostly
-# met1 shorts. Less met1 and met2 capacity for global routes leaves room for
-# pin access and cut that count by about a quarter.
-set_global_routing_layer_adjustment met1 0.5
+# Global routes are kept mostly off met1, which is left to pin access. At an
+# adjustment of 0.5 the global router filled met1 to two thirds and the
+# detailed router still had about 830 violations after its third pass. At 0.8
+# horizontal routes move to met3 and about 250 remain there.
+set_global_routing_layer_adjustment met1 0.8
 set_global_routing_layer_adjustment met2 0.3
 set_global_routing_layer_adjustment met3-$::env(MAX_ROUTING_LAYER) 0.2
 
