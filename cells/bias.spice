@@ -8,6 +8,9 @@ xfilter iref vbn vss sky130_fd_pr__res_high_po w=1 l=10
 xdecouple_vbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 cwire_vbn vbn vss 20f $ 300 um of met2 to the far blocks
 
+* SUPPLY DECOUPLING
+xdecouple vss vdd vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 m=6 mult=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 19 pF, undamped share beside the front end
+
 * INPUT COMMON MODE
 * 2/3 of vdd from three equal 2.4 kohm units, 250 uA
 xupper vdd vcm vss sky130_fd_pr__res_high_po w=2 l=13.5

@@ -42,6 +42,9 @@ xm12p clk0 thirdp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.3
 xm11n clk180 thirdn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xm12n clk180 thirdn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
+* SUPPLY DECOUPLING
+xdecouple vss vdd vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 m=13 mult=13 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 41 pF beside the largest switching current, about 1.2 pC an edge
+
 * WIRES
 cwire_gatep gatep vss 1f $ 10 um of met1
 cwire_gaten gaten vss 1f $ 10 um of met1

@@ -112,6 +112,9 @@ xerror5 error_odd2 error5 clk200_bar clk200 vdd vss flop
 xerror6 error_even1 error6 clk200_bar clk200 vdd vss flop
 xerror7 error_odd1 error7 clk200_bar clk200 vdd vss flop
 
+* SUPPLY DECOUPLING
+xdecouple vss vdd vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 m=10 mult=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 31 pF for the 800 MHz clock inverters and the dividers
+
 * WIRES
 cwire_data_even data_even vss 2f $ 20 um of met1
 cwire_data_odd data_odd vss 2f $ 20 um of met1

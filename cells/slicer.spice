@@ -46,6 +46,9 @@ xkeepqp q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.12
 xkeepqbn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkeepqbp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* SUPPLY DECOUPLING
+xdecouple vss vdd vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 6.3 pF, holds the reset and output edges local
+
 * WIRES
 cwire_latchp latchp vss 0.5f $ 5 um of met1
 cwire_latchn latchn vss 0.5f $ 5 um of met1

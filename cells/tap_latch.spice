@@ -26,6 +26,9 @@ xoutqp q storeqb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=
 xoutqbn qb storeq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xoutqbp qb storeq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
+* SUPPLY DECOUPLING
+xdecouple vss vdd vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 m=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.1 pF for the output inverters
+
 * WIRES
 cwire_d d vss 5f $ 40 um of met2
 cwire_clk clk vss 4f $ 30 um of met2

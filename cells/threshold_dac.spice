@@ -4,8 +4,10 @@
 xrcommon vdd top vss sky130_fd_pr__res_high_po w=1.41 l=2.9 $ drops the common mode to the summer output at tt
 xrloadp top thp vss sky130_fd_pr__res_high_po w=1 l=5.85 $ full scale above 508 mV at the slicer input at every corner
 xrloadn top thn vss sky130_fd_pr__res_high_po w=1 l=5.85
-xdecouplep thp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ holds the slicer kickback
-xdecouplen thn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* The pair is decoupled to vdd, as the summer loads hang from it, so the threshold's common
+* mode follows the summer outputs when the supply moves.
+xdecouplep thp vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ holds the slicer kickback
+xdecouplen thn vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * UNIT BIAS
 * One summer tail unit sets the unit current through a pfet mirror, so the DAC current
@@ -80,6 +82,14 @@ xclear5 rest middle steer5 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=1 ad=1.9
 xsteer6 steer6 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units, about 55 uA
 xset6 pull b6 steer6 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xclear6 rest middle steer6 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=1 ad=3.8976 as=3.8976 pd=27.46 ps=27.46 $ clear devices run at one current density, 2.4 units a um
+
+* SUPPLY DECOUPLING
+* The damped share of the lane's decoupling. The four DACs' resistors in parallel (1.8 ohm)
+* match the characteristic impedance of the package's 1 nH with the lane's 310 pF, which damps
+* their resonance near 320 MHz. The kit's MOS model carries no channel resistance, so the damping
+* is a resistor of its own.
+xdamp vdd damped vss sky130_fd_pr__res_high_po w=80 l=0.5 $ 7.3 ohm with its heads
+xdecouple vss damped vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 m=10 mult=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 31 pF
 
 * WIRES
 cwire_pull pull vss 4f $ 30 um of met1 over the sources
