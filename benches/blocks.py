@@ -109,6 +109,31 @@ class BlockError(RuntimeError):
     pass
 
 
+# SUPPLY
+# The board's supply reaches the lane's vdd through one pin pair of the package, its loop inductance
+# and resistance in the vdd path, with vss as the reference. The lane and every block run see the
+# same supply.
+PACKAGE_RESISTANCE = 0.5
+PACKAGE_INDUCTANCE = 1e-9
+
+
+def supply_lines(vdd, ripple=None, ac=False):
+    """The board's source at vdd and the package into the lane's vdd. ripple, as (volts peak to peak,
+    hertz), rides on the board's source as a sine from time 0; ac gives the board's source a unit AC
+    magnitude."""
+    if not vdd > 0:
+        raise BlockError(f"supply {vdd!r} V is not positive")
+    source = f"vboard board 0 dc {vdd:.6g}"
+    if ripple is not None:
+        volts, hertz = ripple
+        if not (0 < volts < vdd and 0 < hertz < float("inf")):
+            raise BlockError(f"ripple of {volts!r} Vpp at {hertz!r} Hz is not a ripple on {vdd:g} V")
+        source += f" sin({vdd:.6g} {volts / 2:.6g} {hertz:.6g})"
+    if ac:
+        source += " ac 1"
+    return [source, f"rpackage board package {PACKAGE_RESISTANCE:g}", f"lpackage package vdd {PACKAGE_INDUCTANCE:g}"]
+
+
 # LANE NETLIST
 def subckt_ports(path):
     """Port lists of every subcircuit in a netlist file."""
@@ -433,8 +458,8 @@ def static_deck(header, netlist, corner, vdd, folder, swept):
         "* LANE WITHOUT CLOCK BUFFER, TAP LATCHES AND DESERIALISER",
         *lines,
         "",
-        "* SUPPLY AND REFERENCE",
-        f"vsupply vdd 0 {vdd}",
+        "* SUPPLY THROUGH THE PACKAGE AND REFERENCE",
+        *supply_lines(vdd),
         "iref vdd iref 50u",
         "",
         "* SLICER CLOCKS HELD LOW",
@@ -850,8 +875,8 @@ def clocked_deck(header, netlist, corner, vdd, folder, extra_clock_delay_ps=0.0,
         "* LANE",
         *lines,
         "",
-        "* SUPPLY, REFERENCE AND RESET",
-        f"vsupply vdd 0 {vdd}",
+        "* SUPPLY THROUGH THE PACKAGE, REFERENCE AND RESET",
+        *supply_lines(vdd),
         "iref vdd iref 50u",
         "vreset reset_source 0 pwl(0 0 1 0)",
         "rreset reset_source rstn 1k",
@@ -911,7 +936,7 @@ def shared_nodes(voltages, lines):
             if node in nodes or node.split(".")[0] in instances and "." in node}
 
 
-def nodeset_lines(voltages):
+def nodeset_lines(voltages, title="STARTING GUESSES"):
     """Starting guesses for the operating point from another run of the same cells.
 
     With bypass=1 the lane's operating point once settled with vbn near ground. Guesses from the
@@ -920,15 +945,41 @@ def nodeset_lines(voltages):
     if not voltages:
         return []
     pairs = [f"v({node})={value:.6g}" for node, value in sorted(voltages.items())]
-    return ["* STARTING GUESSES"] + [".nodeset " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)] + [""]
+    return [f"* {title}"] + [".nodeset " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)] + [""]
 
 
-def initial_lines(voltages):
-    """The warm state, held while the operating point is solved and then let go."""
+NODESET = re.compile(r"^v\(([^()\s]+)\)=(\S+)$")
+
+
+def deck_nodesets(text):
+    """The starting guesses that nodeset_lines wrote into a deck, by node."""
+    voltages = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].lower() != ".nodeset":
+            continue
+        if len(words) < 2:
+            raise BlockError(f"line {number}: a .nodeset without a node")
+        for word in words[1:]:
+            match = NODESET.match(word.lower())
+            try:
+                value = float(match.group(2)) if match else math.nan
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise BlockError(f"line {number}: {word!r} is not a starting guess")
+            voltages[match.group(1)] = value
+    if not voltages:
+        raise BlockError("the deck holds no starting guesses")
+    return voltages
+
+
+def initial_lines(voltages, title="WARM STATE"):
+    """Node voltages held while the transient's operating point is solved and then let go."""
     if not voltages:
         return []
     pairs = [f"v({node})={value:.9g}" for node, value in sorted(voltages.items())]
-    return ["* WARM STATE"] + [".ic " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)] + [""]
+    return [f"* {title}"] + [".ic " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)] + [""]
 
 
 # The clock buffer's self-bias moves for tens of ns after its clock starts: at ss_cold the odd-even
@@ -951,18 +1002,28 @@ def warm_clock(session, folder):
         raise BlockError(f"{len(clocks)} clock buffers in the lane, not one")
     listing = session.command("display")
     nodes = clock_buffer_nodes(listing, clocks[0][0], clocks[0][3:5])
+    state = final_state(session, folder, stop, "clock_warm", listing)
+    if any(node not in state for node in nodes):
+        raise BlockError("the warm clock run lost a node of the clock buffer")
+    return state
+
+
+def final_state(session, folder, stop, name, listing=None):
+    """Every node voltage at the end of the transient that the session has just run to stop, written
+    through name.dat."""
+    listing = session.command("display") if listing is None else listing
     every = sorted({match.group(1).lower() for match in
                     (re.match(r"^\s*([\w.]+)\s*:\s*voltage", line.split("->")[-1]) for line in listing) if match})
+    if not every:
+        raise BlockError(f"the {name} run holds no node voltages")
     state = {}
     for first in range(0, len(every), WARM_COLUMNS):
         vectors = [f"v({node})" for node in every[first:first + WARM_COLUMNS]]
-        session.command("wrdata clock_warm.dat " + " ".join(vectors))
-        wave = read(folder, "clock_warm.dat", vectors)
+        session.command(f"wrdata {name}.dat " + " ".join(vectors))
+        wave = read(folder, f"{name}.dat", vectors)
         if abs(wave["time"][-1] - stop) > 1e-15:
-            raise BlockError(f"the warm clock run ended at {wave['time'][-1]:.6g} s, not {stop:.6g} s")
+            raise BlockError(f"the {name} run ended at {wave['time'][-1]:.6g} s, not {stop:.6g} s")
         state |= {vector[2:-1]: wave[vector][-1] for vector in vectors}
-    if any(node not in state for node in nodes):
-        raise BlockError("the warm clock run lost a node of the clock buffer")
     return state
 
 
@@ -971,7 +1032,8 @@ WARM_COLUMNS = 200
 
 def held_state(state, pins):
     """The warm state without the nodes that the runs set apart: those of the tap and threshold DACs
-    and their outputs, which follow the codes, and the nodes of sources. Holding the clock buffer
+    and their outputs, which follow the codes, the nodes of sources, and the supply behind the package,
+    which starts at its operating point so that the package's current agrees with it. Holding the clock buffer
     alone left the summer outputs' common mode 9 mV and vbn 0.1 mV from the warm state, and the
     sampling instants 3.6 ps (even) and 5.0 ps (odd) late at tt."""
     _, body = lane_body()
@@ -980,7 +1042,8 @@ def held_state(state, pins):
         for words in instances(body, cell):
             dacs.add(words[0])
             outputs.update(words[-6:-4])
-    driven = set(pins) | {"vdd", "iref", "clock_source_p", "clock_source_n", "reset_source", "directp", "directn"}
+    driven = set(pins) | {"vdd", "board", "package", "iref", "clock_source_p", "clock_source_n", "reset_source",
+                          "directp", "directn"}
     return {node: value for node, value in state.items()
             if node.split(".")[0] not in dacs and node not in outputs and node not in driven}
 

@@ -124,6 +124,67 @@ def test_starting_guesses_only_for_nodes_of_the_deck():
     assert blocks.nodeset_lines({}) == []
 
 
+def test_starting_guesses_read_back_as_written():
+    voltages = {"vbn": 0.84, "xsum_even.sourcep": 0.31, "data_even": -1.5e-05}
+    text = "\n".join(["* deck", "r1 a 0 1k", *blocks.nodeset_lines(voltages), ".ic v(a)=1", ".end"])
+    assert blocks.deck_nodesets(text) == pytest.approx(voltages)
+
+
+@pytest.mark.parametrize("text", ["* deck\n.end\n", ".nodeset\n", ".nodeset v(a)=x\n", ".nodeset v(a)=nan\n",
+                                  ".nodeset a=1\n"])
+def test_starting_guesses_of_a_deck_without_them_or_garbled_fail(text):
+    with pytest.raises(blocks.BlockError):
+        blocks.deck_nodesets(text)
+
+
+def test_initial_conditions_carry_their_title():
+    assert blocks.initial_lines({"q": 1.8}, "HELD DECISIONS") == ["* HELD DECISIONS", ".ic v(q)=1.8", ""]
+    assert blocks.initial_lines({}) == []
+
+
+def test_final_state_holds_every_node_at_the_end_of_the_run(tmp_path):
+    deck = tmp_path / "state.sp"
+    deck.write_text("* state\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nr2 b 0 3k\n.end\n")
+    session = blocks.Session(deck, tmp_path)
+    try:
+        session.command("tran 10p 2n")
+        state = blocks.final_state(session, tmp_path, 2e-9, "state")
+        with pytest.raises(blocks.BlockError):
+            blocks.final_state(session, tmp_path, 3e-9, "state")
+    finally:
+        session.close()
+    assert state == pytest.approx({"a": 1.0, "b": 0.75})
+
+
+# SUPPLY
+def test_supply_reaches_vdd_through_the_package():
+    lines = blocks.supply_lines(1.71)
+    assert lines == ["vboard board 0 dc 1.71", "rpackage board package 0.5", "lpackage package vdd 1e-09"]
+    assert blocks.supply_lines(1.8, ac=True)[0] == "vboard board 0 dc 1.8 ac 1"
+
+
+def test_supply_ripple_is_a_sine_of_half_its_peak_to_peak():
+    source = blocks.supply_lines(1.8, ripple=(0.05, 100e6))[0]
+    assert source == "vboard board 0 dc 1.8 sin(1.8 0.025 1e+08)"
+
+
+@pytest.mark.parametrize("vdd, ripple", [(0.0, None), (-1.8, None), (1.8, (0.0, 100e6)), (1.8, (2.0, 100e6)),
+                                         (1.8, (0.05, 0.0)), (1.8, (float("nan"), 100e6))])
+def test_supply_refuses_a_garbled_supply_or_ripple(vdd, ripple):
+    with pytest.raises(blocks.BlockError):
+        blocks.supply_lines(vdd, ripple)
+
+
+def test_block_decks_feed_the_lane_through_the_package(tmp_path):
+    header, netlist = BEHAVIOURAL / "header.spice", BEHAVIOURAL / "cells.spice"
+    paths = [blocks.static_deck(header, netlist, "behavioural", 1.8, tmp_path, swept) for swept in (True, False)]
+    paths.append(blocks.clocked_deck(header, netlist, "behavioural", 1.8, tmp_path)[0])
+    for path in paths:
+        lines = path.read_text().splitlines()
+        assert all(line in lines for line in blocks.supply_lines(1.8)), path.name
+        assert not any(re.match(r"^v\S* vdd ", line) for line in lines), path.name
+
+
 # PARALLEL RUNS
 @pytest.mark.parametrize("loadavg, idle", [("0.50 0.40 0.30 1/300 12345", 8), ("7.9 7.5 7.0 9/310 4242", 0),
                                            ("2.0 2.0 2.0 3/290 77", 6), ("12.0 11.0 10.0 14/400 9", 0)])
@@ -463,9 +524,10 @@ def test_two_way_text_holds_both_levels_and_their_difference():
     assert text == "error_even code 0: rising 2.500 mV, falling -1.500 mV, level 0.500 mV, hysteresis 4.000 mV\n"
 
 
-def test_held_state_leaves_the_dacs_and_the_sources_free():
+def test_held_state_leaves_the_dacs_the_sources_and_the_supply_free():
     state = {"xclock.gatep": 0.8, "sum_even_p": 1.27, "xth_error_even.top": 1.5, "thee_p": 1.3, "t1pos_even": 1.2,
-             "xtap1_even.on": 0.3, "vdd": 1.8, "thee_b3": 0.0, "clock_source_p": 0.75}
+             "xtap1_even.on": 0.3, "vdd": 1.79, "board": 1.8, "package": 1.794, "thee_b3": 0.0,
+             "clock_source_p": 0.75}
     assert blocks.held_state(state, blocks.code_pins({})) == {"xclock.gatep": 0.8, "sum_even_p": 1.27}
 
 
