@@ -51,6 +51,10 @@ AMI_SAMPLE = 5e-12
 NOMINAL_EMF_VPPD = 4 * prbs.SWING
 LARGEST_EMF_VPPD = 3.6  # a 1.8 V driver's full swing on both legs
 
+# SUPPLY RIPPLE
+RIPPLE_MHZ = 100.0
+LARGEST_RIPPLE_MVPP = 200.0
+
 PROBES = ["clk0", "clk180", "sum_even_p", "sum_even_n", "sum_odd_p", "sum_odd_n"]
 OUTPUTS = [f"data{n}" for n in range(8)] + [f"error{n}" for n in range(8)] + ["clk200"]
 CODE_KEYS = ["eq_code", "tap1", "tap2", "tap3", "threshold_data_even", "threshold_data_odd",
@@ -84,6 +88,17 @@ def emf_vppd(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not a number of Vppd") from None
     if not 0 < value <= LARGEST_EMF_VPPD:
         raise argparse.ArgumentTypeError(f"an EMF of {text} Vppd is outside 0 to {LARGEST_EMF_VPPD:g} Vppd")
+    return value
+
+
+def ripple_mvpp(text):
+    """Ripple on the board's supply in mVpp, from the command line."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number of mVpp") from None
+    if not 0 < value <= LARGEST_RIPPLE_MVPP:
+        raise argparse.ArgumentTypeError(f"a ripple of {text} mVpp is outside 0 to {LARGEST_RIPPLE_MVPP:g} mVpp")
     return value
 
 
@@ -146,7 +161,7 @@ def summer_peak(time, values, start, end):
     return max(inside)
 
 
-def deck(settings, header, netlist, corner, vdd, folder, marks, step=LANE_STEP, swing=prbs.SWING):
+def deck(settings, header, netlist, corner, vdd, folder, marks, step=LANE_STEP, swing=prbs.SWING, ripple=None):
     bits = prbs.lane_bits(PREAMBLE, COMPARED, PIPELINE)
     stop = FIRST_BIT + len(bits) * UI + 2e-9
     pins = blocks.code_pins(settings)
@@ -157,6 +172,8 @@ def deck(settings, header, netlist, corner, vdd, folder, marks, step=LANE_STEP, 
     title = f"* paceq lane, PRBS7 at {corner}"
     if swing != prbs.SWING:
         title += f", EMF {swing / emf_swing(1.0):g} Vppd"
+    if ripple is not None:
+        title += f", {1e3 * ripple[0]:g} mVpp of {1e-6 * ripple[1]:g} MHz on the board's supply"
     lines = [
         title,
         f".include {header}",
@@ -164,8 +181,8 @@ def deck(settings, header, netlist, corner, vdd, folder, marks, step=LANE_STEP, 
         f".include {ROOT}/cells/lane.spice",
         f".include {ROOT}/channel/channel.spice",
         "",
-        "* SUPPLY, REFERENCE AND RESET",
-        f"vsupply vdd 0 {vdd}",
+        "* SUPPLY THROUGH THE PACKAGE, REFERENCE AND RESET",
+        *blocks.supply_lines(vdd, ripple),
         "iref vdd iref 50u",
         f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 60e-12:.4g} {vdd})",
         "rreset reset_source rstn 1k",
@@ -200,11 +217,12 @@ def deck(settings, header, netlist, corner, vdd, folder, marks, step=LANE_STEP, 
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        "save " + " ".join(["vsupply#branch", "padp", "padn", *[f"xlane.{name}" for name in PROBES], *OUTPUTS]),
+        "save " + " ".join(["vboard#branch", "vdd", "padp", "padn", *[f"xlane.{name}" for name in PROBES], *OUTPUTS]),
         "run",
-        "let supply_current = -i(vsupply)",
+        "let supply_current = -i(vboard)",
+        "let chip_supply = v(vdd)",
         "let pad_diff = v(padp) - v(padn)",
-        "wrdata lane.dat supply_current pad_diff " + " ".join(
+        "wrdata lane.dat supply_current chip_supply pad_diff " + " ".join(
             [f"v(xlane.{name})" for name in PROBES] + [f"v({name})" for name in OUTPUTS]),
         ".endc",
         ".end",
@@ -213,15 +231,244 @@ def deck(settings, header, netlist, corner, vdd, folder, marks, step=LANE_STEP, 
     return bits, stop
 
 
-def simulate(folder):
+def ngspice(folder, name):
+    """An ngspice run of name.sp in folder, which must write name.dat: its CPU seconds, and what
+    failed or None."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / "lane.log").write_text(done.stdout + done.stderr)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     failed = [line for line in (done.stdout + done.stderr).splitlines() if FAILED.search(line)]
-    if done.returncode != 0 or failed or not (folder / "lane.dat").exists():
-        raise SystemExit(f"ngspice failed in {folder}: {failed[:3] or done.returncode}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    if done.returncode != 0 or failed or not (folder / f"{name}.dat").exists():
+        return seconds, f"ngspice failed in {folder} on {name}.sp: {failed[:3] or done.returncode}"
+    return seconds, None
+
+
+def simulate(folder):
+    seconds, failed = ngspice(folder, "lane")
+    if failed:
+        raise SystemExit(failed)
+    return seconds
+
+
+# SUPPLY REJECTION
+# An AC run of the lane at the trained codes with a unit source on the board's supply and the slicer
+# clocks held by the bench. Each summer is judged in the phase that comes before its own sample: its
+# own slicers and tap latch are reset and hold their decisions, the other half's have regenerated, and
+# the deserialiser sees a stopped clock. In the other phase, with its own slicers regenerated, a
+# summer's rejection came out 12 to 15 dB lower at tt, but that phase ends before its next sample. The
+# clock buffer stays in the lane with its outputs on nets of their own. Each held state is a run of its
+# own, every decision at 1 or every decision at 0.
+# A held latch has a third, balanced solution, and gmin stepping went there from partial guesses
+# (16 s at tt). The held state is therefore solved once as the operating point of a transient with
+# the decisions held by initial conditions, and each AC run starts from every node of it, with the
+# clocks and decisions written over it, so that its operating point converges directly.
+REJECTION_BAND = (1e6, 2e9)
+REJECTION_POINTS = 20  # a decade
+HELD_STATES = {"ones": 1, "zeros": 0}
+HELD_PHASES = {"even": {"clk0": 0, "clk180": 1}, "odd": {"clk0": 1, "clk180": 0}}
+HELD_MARGIN = 0.1  # of vdd, from the rail that a held decision must reach
+HELD_STOP = 2e-12
+IMPEDANCE_FREQUENCIES = (800e6, 1600e6)
+
+
+def held_nodes(body, cell_ports, level, clocks):
+    """Levels (0 or 1) of the nodes that hold the decisions when every decision is level and the slicer
+    clocks are held at clocks. A slicer whose clock is high holds its decision in its regeneration nodes
+    too, and one whose clock is low has them reset high."""
+    held = {}
+    for words in blocks.instances(body, "slicer"):
+        ports = dict(zip(cell_ports["slicer"], words[1:-1]))
+        if ports["clk"] not in clocks:
+            raise measure.MeasureError(f"slicer {words[0]} is clocked by {ports['clk']}, which the bench does not hold")
+        held[ports["q"]], held[ports["qb"]] = level, 1 - level
+        if clocks[ports["clk"]]:
+            inner = {"latchp": level, "latchn": 1 - level, "sethigh": level, "setlow": 1 - level,
+                     "resethigh": 1 - level, "resetlow": level}
+        else:
+            inner = {"latchp": 1, "latchn": 1, "sethigh": 0, "setlow": 1, "resethigh": 0, "resetlow": 1}
+        held |= {f"{words[0]}.{node}": value for node, value in inner.items()}
+    for words in blocks.instances(body, "tap_latch"):
+        ports = dict(zip(cell_ports["tap_latch"], words[1:-1]))
+        held[ports["q"]], held[ports["qb"]] = level, 1 - level
+        held[f"{words[0]}.storeq"], held[f"{words[0]}.storeqb"] = level, 1 - level
+    return held
+
+
+def rejection_circuit(settings, header, netlist, corner, vdd, phase, state):
+    """The lane's lines for an AC run with the slicer clocks held for phase and a unit AC source on the
+    board's supply, and the levels of the nodes that hold the decisions in state."""
+    cell_ports = blocks.subckt_ports(netlist)
+    _, body = blocks.lane_body()
+    clocks = HELD_PHASES[phase]
+    lines, renamed = blocks.cut_lane(body, cell_ports, rename=tuple(("clock_buffer", port) for port in clocks))
+    if sorted(renamed) != sorted(clocks):
+        raise measure.MeasureError(f"the clock buffer drives {renamed}, not {sorted(clocks)}")
+    deck = [
+        f"* paceq lane, supply rejection at {corner}, clocks held for the {phase} sample, decisions at "
+        f"{HELD_STATES[state]}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/channel/channel.spice",
+        f".include {prbs.TRANSMITTER}",
+        "",
+        "* LANE",
+        *lines,
+        "",
+        "* SUPPLY THROUGH THE PACKAGE WITH A UNIT SOURCE ON THE BOARD, REFERENCE AND RESET",
+        *blocks.supply_lines(vdd, ac=True),
+        "iref vdd iref 50u",
+        f"vreset reset_source 0 {vdd}",
+        "rreset reset_source rstn 1k",
+        "",
+        "* CODES",
+        *[f"vcode_{pin} {pin} 0 {vdd if level else 0}" for pin, level in blocks.code_pins(settings).items()],
+        "",
+        "* SLICER CLOCKS HELD, BENCH CLOCK AT ITS MEAN",
+        *[f"vclock_{net} {net} 0 {vdd * level:g}" for net, level in clocks.items()],
+        f"vclock_p clock_source_p 0 {vdd / 2:.6g}",
+        f"vclock_n clock_source_n 0 {vdd / 2:.6g}",
+        "rclock_p clock_source_p clkp 50",
+        "rclock_n clock_source_n clkn 50",
+        "",
+        "* TRANSMITTER AT REST AND CHANNEL",
+        "vemfp emfp 0 0",
+        "vemfn emfn 0 0",
+        "xtransmitter emfp emfn linep linen transmitter",
+        "xchannel linep linen padp padn channel",
+        "",
+    ]
+    held = held_nodes(body, cell_ports, HELD_STATES[state], clocks)
+    return deck, {node: vdd * level for node, level in held.items()}
+
+
+def held_start(folder, circuit, held, warm, settings):
+    """Every node voltage of a held state, from the operating point of a short transient with the held
+    nodes as initial conditions and the warm state's guesses for the rest. The DACs' nodes follow the
+    codes and are left to the solver, as the clocked runs leave them."""
+    guesses = {node: value for node, value in blocks.shared_nodes(blocks.held_state(warm, blocks.code_pins(settings)),
+                                                                   circuit).items() if node not in held}
+    path = folder / "rejection_start.sp"
+    path.write_text("\n".join([*circuit, *blocks.nodeset_lines(guesses), *blocks.initial_lines(held, "HELD DECISIONS"),
+                               LANE_OPTIONS, ".end"]) + "\n")
+    session = blocks.Session(path, folder)
+    try:
+        session.command(f"tran 1p {HELD_STOP:g}")
+        return blocks.final_state(session, folder, HELD_STOP, "rejection_start"), session.cpu_seconds()
+    finally:
+        session.close()
+
+
+def other_half(node):
+    """The node of the same name in the other half of the lane."""
+    return re.sub(r"even|odd", lambda match: "odd" if match.group(0) == "even" else "even", node)
+
+
+def swapped_latches(state, body):
+    """state with the slicers' and tap latches' inner nodes taken from their twins in the other half,
+    for the other phase of the held clocks."""
+    twins = {words[0] for cell in ("slicer", "tap_latch") for words in blocks.instances(body, cell)}
+    swapped = dict(state)
+    for node, value in state.items():
+        instance = node.split(".")[0]
+        if "." in node and instance in twins and other_half(node) in state:
+            swapped[other_half(node)] = value
+    return swapped
+
+
+def rejection_deck(folder, name, circuit, held, start):
+    """The AC deck name.sp in folder, from every node of start with the held nodes written over it. It
+    prints the held decisions and writes the magnitudes of the on-chip supply and of each summer's
+    differential output. Returns the held decisions' levels by net."""
+    guesses = blocks.shared_nodes(start, circuit) | held
+    low, high = REJECTION_BAND
+    nets = {node: value for node, value in held.items() if "." not in node}
+    deck = [
+        *circuit,
+        *blocks.nodeset_lines(guesses),
+        LANE_OPTIONS,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "op",
+        *[f"print v({net})" for net in sorted(nets)],
+        f"ac dec {REJECTION_POINTS} {low:g} {high:g}",
+        "let supply = mag(v(vdd))",
+        *[f"let {half} = mag(v(sum_{half}_p) - v(sum_{half}_n))" for half in ("even", "odd")],
+        f"wrdata {name}.dat supply even odd",
+        ".endc",
+        ".end",
+    ]
+    (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
+    return nets
+
+
+def held_levels(log, held, vdd):
+    """Fails unless the log of a rejection run printed every held decision (volts by net) within
+    HELD_MARGIN of vdd of it."""
+    printed = {}
+    for line in log.splitlines():
+        match = re.match(r"^v\((\S+)\)\s*=\s*(\S+)$", line.strip())
+        if match:
+            try:
+                printed[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise measure.MeasureError(f"held decision {match.group(1)} is not a number") from None
+    for net, volts in held.items():
+        if net not in printed:
+            raise measure.MeasureError(f"the rejection run printed no held decision {net}")
+        if not abs(printed[net] - volts) <= HELD_MARGIN * vdd:
+            raise measure.MeasureError(f"{net} held at {printed[net]:.3f} V, not at {volts:g} V")
+
+
+def supply_figures(folder, settings, header, netlist, corner, vdd, clocked):
+    """The summers' rejection of the supply, the least over the band, both summers and both held states,
+    and the on-chip supply's impedance, with the CPU seconds of the runs. clocked is the block runs'
+    clocked deck, whose starting guesses hold the warm state."""
+    try:
+        warm = blocks.deck_nodesets(pathlib.Path(clocked).read_text())
+    except (OSError, blocks.BlockError) as error:
+        raise measure.MeasureError(f"no warm state in the clocked deck {clocked}: {error}") from None
+    phases, states = list(HELD_PHASES), list(HELD_STATES)
+    try:
+        circuit, held = rejection_circuit(settings, header, netlist, corner, vdd, phases[0], states[0])
+        start, seconds = held_start(folder, circuit, held, warm, settings)
+    except blocks.BlockError as error:
+        raise measure.MeasureError(f"the held state: {error}") from None
+    figures = {}
+    low, high = REJECTION_BAND
+    for phase in phases:
+        for state in states:
+            name = f"rejection_{phase}_{state}"
+            circuit, held = rejection_circuit(settings, header, netlist, corner, vdd, phase, state)
+            guesses = start if phase == phases[0] else swapped_latches(start, blocks.lane_body()[1])
+            nets = rejection_deck(folder, name, circuit, held, guesses)
+            spent, failed = ngspice(folder, name)
+            seconds += spent
+            blocks.CPU.add("supply rejection", spent)
+            if failed:
+                raise measure.MeasureError(failed)
+            held_levels((folder / f"{name}.log").read_text(), nets, vdd)
+            wave = measure.read_wrdata(folder / f"{name}.dat", ["supply", "even", "odd"], scale="frequency")
+            frequencies = wave["time"]
+            rejection, frequency = measure.supply_rejection_db(frequencies, wave["supply"], {phase: wave[phase]},
+                                                               low, high)
+            figures[f"supply_rejection_{phase}_{state}_db"] = rejection
+            figures[f"supply_rejection_{phase}_{state}_mhz"] = 1e-6 * frequency
+            if (phase, state) == (phases[0], states[0]):
+                impedance = measure.supply_impedance(frequencies, wave["supply"], blocks.PACKAGE_RESISTANCE,
+                                                     blocks.PACKAGE_INDUCTANCE)
+                figures["supply_impedance_peak_ohm"] = max(impedance)
+                figures["supply_resonance_mhz"] = 1e-6 * frequencies[impedance.index(max(impedance))]
+                for at in IMPEDANCE_FREQUENCIES:
+                    figures[f"supply_impedance_{at / 1e6:g}mhz_ohm"] = measure.at_frequency(frequencies, impedance, at)
+    figures["supply_rejection_db"] = min(figures[f"supply_rejection_{phase}_{state}_db"]
+                                         for phase in phases for state in states)
+    figures["supply_rejection_cpu_seconds"] = seconds
+    return figures
 
 
 def switching_levels(parameters, settings):
@@ -281,7 +528,8 @@ def received_stream(time, wave, edges, names, vdd):
 def analyse(folder, bits, vdd, settings, parameters, levels):
     """Figures of the lane run in folder. levels holds the error slicers' switching levels by half, or
     the error that kept them from being measured."""
-    names = ["supply_current", "pad_diff", *[f"v(xlane.{name})" for name in PROBES], *[f"v({name})" for name in OUTPUTS]]
+    names = ["supply_current", "chip_supply", "pad_diff", *[f"v(xlane.{name})" for name in PROBES],
+             *[f"v({name})" for name in OUTPUTS]]
     wave = measure.read_wrdata(folder / "lane.dat", names)
     time = wave["time"]
     figures = {}
@@ -346,6 +594,7 @@ def analyse(folder, bits, vdd, settings, parameters, levels):
 
     start, end = FIRST_BIT, FIRST_BIT + (PREAMBLE + COMPARED) * UI
     figures["energy_pj_per_bit"] = 1e12 * measure.energy_per_bit(time, wave["supply_current"], vdd, start, end, BIT_RATE)
+    figures["supply_pp_mv"] = 1e3 * measure.peak_to_peak(time, wave["chip_supply"], FIRST_BIT + PREAMBLE * UI, end)
     before = [abs(value) for t, value in zip(time, wave["pad_diff"]) if 1e-9 < t < FIRST_BIT - 50e-12]
     figures["pad_diff_before_mv"] = 1e3 * max(before)
 
@@ -667,6 +916,9 @@ def main():
     parser.add_argument("--emf-vppd", type=emf_vppd,
                         help="transmitter EMF of the model and the transistor lane, in Vppd; the block runs keep "
                              f"{NOMINAL_EMF_VPPD:g} Vppd")
+    parser.add_argument("--ripple-mvpp", type=ripple_mvpp,
+                        help="sine ripple on the board's supply in the transistor lane, in mVpp")
+    parser.add_argument("--ripple-mhz", type=float, default=RIPPLE_MHZ, help="frequency of that ripple in MHz")
     parser.add_argument("--ami", nargs=3, metavar=("LANE_RUN", "BLOCK_RUN", "CORNER"),
                         help="only the AMI comparison on the lane.dat of LANE_RUN and the block runs of BLOCK_RUN")
     parser.add_argument("--ship", nargs=3, metavar=("PARAMS", "OUT", "NOTE"),
@@ -773,7 +1025,8 @@ def main():
     except (blocks.BlockError, measure.MeasureError) as error:
         levels = error
     swing = prbs.SWING if args.emf_vppd is None else emf_swing(args.emf_vppd)
-    bits, _ = deck(settings, header, netlist, corner, vdd, folder, marks, args.step, swing)
+    ripple = None if args.ripple_mvpp is None else (1e-3 * args.ripple_mvpp, 1e6 * args.ripple_mhz)
+    bits, _ = deck(settings, header, netlist, corner, vdd, folder, marks, args.step, swing, ripple)
     seconds = simulate(folder)
     try:
         figures, samples, problems = analyse(folder, bits, vdd, settings, parameters, levels)
@@ -790,6 +1043,17 @@ def main():
         pathlib.Path(args.samples_out).write_text("".join(f"{value:.9g}\n" for value in samples))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+    # SUPPLY REJECTION WITH THE TRAINED CODES
+    try:
+        clocked = (pathlib.Path(args.from_run).resolve() if args.from_run else folder) / "clocked.sp"
+        for name, value in supply_figures(folder, settings, header, netlist, corner, vdd, clocked).items():
+            print(f"{name} = {value:.6g}")
+    except measure.MeasureError as error:
+        problems.append(f"supply rejection: {error}")
+    blocks.CPU.add("lane", seconds)
+    (folder / "cpu.txt").write_text(blocks.CPU.text())
     sys.stdout.flush()
 
     # AMI LIBRARY AGAINST THE TRANSISTORS

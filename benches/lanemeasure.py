@@ -206,6 +206,78 @@ def energy_per_bit(times, current, volts, start, stop, bit_rate):
     return power / bit_rate
 
 
+# SUPPLY
+def peak_to_peak(times, values, start, stop):
+    """Largest less smallest value from start to stop, with the waveform interpolated at both ends."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("peak_to_peak needs two or more samples of equal length")
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run")
+    inside = sample(times, values, [start, stop])
+    inside += [value for time, value in zip(times, values) if start < time < stop]
+    if not all(math.isfinite(value) for value in inside):
+        raise MeasureError("the waveform holds a value that is not a number")
+    return max(inside) - min(inside)
+
+
+def _band(frequencies, low, high, name):
+    """Indices of the frequencies from low to high, which must span the band."""
+    if not 0 < low < high or not frequencies:
+        raise MeasureError(f"{name} needs frequencies and a band from low to high")
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise MeasureError(f"{name}: the frequencies must rise")
+    tolerance = 1e-6
+    if frequencies[0] > low * (1 + tolerance) or frequencies[-1] < high * (1 - tolerance):
+        raise MeasureError(f"{name}: the run from {frequencies[0]:g} to {frequencies[-1]:g} Hz does not span "
+                           f"{low:g} to {high:g} Hz")
+    return [index for index, frequency in enumerate(frequencies)
+            if low * (1 - tolerance) <= frequency <= high * (1 + tolerance)]
+
+
+def supply_rejection_db(frequencies, supply, outputs, low, high):
+    """Least ratio of the supply's magnitude to each output's, in dB, over the band and every output,
+    and the frequency where it falls. outputs maps a name to its magnitudes, each beside frequencies."""
+    if not outputs:
+        raise MeasureError("supply_rejection_db needs at least one output")
+    band = _band(frequencies, low, high, "supply_rejection_db")
+    worst = None
+    for name, values in outputs.items():
+        if not len(values) == len(supply) == len(frequencies):
+            raise MeasureError(f"{name}: one magnitude for each frequency is needed")
+        for index in band:
+            if not (supply[index] > 0 and values[index] > 0 and math.isfinite(supply[index] / values[index])):
+                raise MeasureError(f"{name}: no ratio at {frequencies[index]:g} Hz")
+            rejection = 20 * math.log10(supply[index] / values[index])
+            if worst is None or rejection < worst[0]:
+                worst = (rejection, frequencies[index])
+    return worst
+
+
+def supply_impedance(frequencies, supply, resistance, inductance):
+    """Magnitude of the on-chip supply's impedance at each frequency, from the on-chip supply's
+    magnitude for a unit source on the board: the package's impedance times that transfer."""
+    if len(frequencies) != len(supply) or not frequencies:
+        raise MeasureError("supply_impedance needs one magnitude for each frequency")
+    if not (resistance >= 0 and inductance > 0):
+        raise MeasureError("the package needs a resistance and a positive inductance")
+    impedances = []
+    for frequency, value in zip(frequencies, supply):
+        if not (frequency > 0 and value >= 0 and math.isfinite(value)):
+            raise MeasureError(f"no supply magnitude at {frequency:g} Hz")
+        impedances.append(value * abs(complex(resistance, 2 * math.pi * frequency * inductance)))
+    return impedances
+
+
+def at_frequency(frequencies, values, frequency):
+    """values interpolated at frequency, linearly in log frequency."""
+    if len(frequencies) != len(values) or len(frequencies) < 2:
+        raise MeasureError("at_frequency needs two or more values, one for each frequency")
+    if not frequencies[0] <= frequency <= frequencies[-1] or frequencies[0] <= 0:
+        raise MeasureError(f"{frequency:g} Hz is outside the run")
+    logs = [math.log(value) for value in frequencies]
+    return sample(logs, values, [math.log(frequency)])[0]
+
+
 # CURSORS
 def cursors(samples, bits, before=1, after=3):
     """Least-squares cursors of the samples against the symbols (2 bit - 1) around each bit.
@@ -474,6 +546,38 @@ def largest_difference(first, second):
     return max(abs(a - b) for a, b in zip(first, second))
 
 
+def printed_figures(text, names):
+    """The figures names from a bench's "name = value" lines, each printed once as a number."""
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        if equals and name.strip() in names:
+            if name.strip() in found:
+                raise MeasureError(f"{name.strip()} is printed twice")
+            try:
+                found[name.strip()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{name.strip()} is not a number: {value.strip()!r}") from None
+            if not math.isfinite(found[name.strip()]):
+                raise MeasureError(f"{name.strip()} is not a number: {value.strip()!r}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} printed")
+    return found
+
+
+EYES = ("eye_even_mv", "eye_odd_mv")
+
+
+def eye_loss(quiet, disturbed):
+    """Each summer eye of a quiet lane run less that of a disturbed one, from their printed figures,
+    in the same unit, with the worst of the two."""
+    before, after = printed_figures(quiet, EYES), printed_figures(disturbed, EYES)
+    losses = {f"{name[:-3]}_loss_mv": before[name] - after[name] for name in EYES}
+    losses["eye_loss_mv"] = max(losses.values())
+    return losses
+
+
 # BENCH CLOCK
 def bench_clock_delay_ps(instant_ps, clock_path_ps, unit_interval_ps):
     """Time of a clkp rising crossing after the start of bit 0 at the EMF, within 0..2 UI.
@@ -674,7 +778,15 @@ def read_record(path, kind, summer, code):
 if __name__ == "__main__":
     import sys
 
-    if len(sys.argv) != 4 or sys.argv[1] != "compare":
-        raise SystemExit("usage: lanemeasure.py compare SAMPLES SAMPLES")
-    difference = largest_difference(read_samples(sys.argv[2]), read_samples(sys.argv[3]))
-    print(f"largest_difference_mv = {1e3 * difference:.4g}")
+    if len(sys.argv) != 4 or sys.argv[1] not in ("compare", "eye-loss"):
+        raise SystemExit("usage: lanemeasure.py compare SAMPLES SAMPLES | eye-loss QUIET_RUN DISTURBED_RUN")
+    try:
+        if sys.argv[1] == "compare":
+            difference = largest_difference(read_samples(sys.argv[2]), read_samples(sys.argv[3]))
+            print(f"largest_difference_mv = {1e3 * difference:.4g}")
+        else:
+            texts = [pathlib.Path(path).read_text() for path in sys.argv[2:]]
+            for name, value in eye_loss(*texts).items():
+                print(f"{name} = {value:.4g}")
+    except (MeasureError, OSError) as error:
+        raise SystemExit(str(error))

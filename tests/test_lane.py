@@ -1,3 +1,4 @@
+import argparse
 import os
 import pathlib
 import subprocess
@@ -86,6 +87,39 @@ def test_lane_deck_forces_time_points_about_every_sampling_instant(tmp_path):
     for instant in instants:
         for offset in lane.blocks.DECISION_MARKS_PS:
             assert min(abs(corner - instant - offset * 1e-12) for corner in corners) < 0.06e-12
+
+
+def test_lane_deck_feeds_vdd_through_the_package_and_reads_the_board_current(tmp_path):
+    marks = lane.sampling_instants(2000e-12, 10)
+    lane.deck({"clock_delay": 500e-12}, "header.spice", "cells.spice", "ss_cold", 1.71, tmp_path, marks)
+    lines = (tmp_path / "lane.sp").read_text().splitlines()
+    assert all(line in lines for line in lane.blocks.supply_lines(1.71))
+    assert not any(line.startswith("vsupply") for line in lines)
+    saved = next(line for line in lines if line.startswith("save ")).split()
+    written = next(line for line in lines if line.startswith("wrdata ")).split()
+    assert "vboard#branch" in saved and "vdd" in saved
+    assert written[2:4] == ["supply_current", "chip_supply"]
+    assert "let supply_current = -i(vboard)" in lines and "let chip_supply = v(vdd)" in lines
+
+
+def test_lane_deck_puts_the_ripple_on_the_board_supply(tmp_path):
+    marks = lane.sampling_instants(2000e-12, 10)
+    lane.deck({"clock_delay": 500e-12}, "header.spice", "cells.spice", "tt", 1.8, tmp_path, marks,
+              ripple=(0.05, 100e6))
+    lines = (tmp_path / "lane.sp").read_text().splitlines()
+    assert lines[0] == "* paceq lane, PRBS7 at tt, 50 mVpp of 100 MHz on the board's supply"
+    assert lane.blocks.supply_lines(1.8, ripple=(0.05, 100e6))[0] in lines
+
+
+@pytest.mark.parametrize("text, value", [("50", 50.0), ("12.5", 12.5)])
+def test_ripple_is_read_in_mvpp(text, value):
+    assert lane.ripple_mvpp(text) == value
+
+
+@pytest.mark.parametrize("text", ["0", "-50", "fifty", "500", "nan"])
+def test_ripple_refuses_a_garbled_or_outsized_value(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        lane.ripple_mvpp(text)
 
 
 def test_trained_error_levels_need_the_front_end_record(tmp_path):
@@ -339,3 +373,99 @@ def test_shipped_file_refuses_garbled_and_missing_records():
         lane.shipped_parameters(text.replace("step_ps 5", "step_ps 15"), "# x")
     with pytest.raises(measure.MeasureError):
         lane.shipped_parameters(text.replace("step_ps 5\n", ""), "# x")
+
+
+# SUPPLY REJECTION
+BEHAVIOURAL = pathlib.Path(__file__).resolve().parent / "cases" / "behavioural"
+
+
+def _lane_ports():
+    return lane.blocks.subckt_ports(BEHAVIOURAL / "cells.spice"), lane.blocks.lane_body()[1]
+
+
+def test_held_nodes_set_each_slicer_by_its_clock():
+    ports, body = _lane_ports()
+    held = lane.held_nodes(body, ports, 1, lane.HELD_PHASES["even"])
+    assert held["data_even"] == 1 and held["data_even_b"] == 0 and held["error_odd"] == 1
+    assert held["hold_even"] == 1 and held["hold_odd_b"] == 0
+    assert held["xhold_odd.storeq"] == 1 and held["xhold_odd.storeqb"] == 0
+    # The even slicers are reset before their sample and the odd ones have regenerated.
+    assert held["xslice_data_even.latchp"] == held["xslice_data_even.latchn"] == 1
+    assert held["xslice_error_even.sethigh"] == 0
+    assert held["xslice_data_odd.latchp"] == 1 and held["xslice_data_odd.latchn"] == 0
+    zeros = lane.held_nodes(body, ports, 0, lane.HELD_PHASES["odd"])
+    assert zeros["data_odd"] == 0 and zeros["data_odd_b"] == 1
+    assert zeros["xslice_data_odd.latchn"] == 1 and zeros["xslice_data_odd.resethigh"] == 0
+    assert zeros["xslice_data_even.latchp"] == 0 and zeros["xslice_data_even.latchn"] == 1
+    with pytest.raises(measure.MeasureError):
+        lane.held_nodes(body, ports, 1, {"clk0": 0})
+
+
+def test_other_half_swaps_even_and_odd_both_ways():
+    assert lane.other_half("xslice_data_even.latchp") == "xslice_data_odd.latchp"
+    assert lane.other_half("xhold_odd.storeq") == "xhold_even.storeq"
+    assert lane.other_half("vbn") == "vbn"
+
+
+def test_swapped_latches_take_their_twins_inner_nodes_alone():
+    _, body = _lane_ports()
+    state = {"xslice_data_even.latchp": 1.8, "xslice_data_odd.latchp": 0.0, "xhold_even.storeq": 0.1,
+             "xhold_odd.storeq": 1.7, "sum_even_p": 1.27, "sum_odd_p": 1.25, "xsum_even.sourcep": 0.3}
+    swapped = lane.swapped_latches(state, body)
+    assert swapped == {"xslice_data_even.latchp": 0.0, "xslice_data_odd.latchp": 1.8, "xhold_even.storeq": 1.7,
+                       "xhold_odd.storeq": 0.1, "sum_even_p": 1.27, "sum_odd_p": 1.25, "xsum_even.sourcep": 0.3}
+
+
+def test_rejection_circuit_holds_the_clocks_and_drives_the_board_supply():
+    netlist = BEHAVIOURAL / "cells.spice"
+    settings = {"eq_code": 12, "tap1": 7, "tap2": -12, "tap3": -6}
+    for phase, levels in lane.HELD_PHASES.items():
+        deck, held = lane.rejection_circuit(settings, "header.spice", netlist, "tt", 1.8, phase, "zeros")
+        assert "vboard board 0 dc 1.8 ac 1" in deck
+        for net, level in levels.items():
+            assert f"vclock_{net} {net} 0 {1.8 * level:g}" in deck
+        clock = next(line for line in deck if line.startswith("xclock ")).split()
+        assert clock[3:5] == ["spare_xclock_clk0", "spare_xclock_clk180"]
+        assert "vcode_tap2_sign tap2_sign 0 1.8" in deck and "vcode_eq_code3 eq_code3 0 1.8" in deck
+        assert held["data_even"] == 0 and held["data_even_b"] == 1.8
+
+
+def test_rejection_deck_starts_from_the_held_state_and_writes_both_summers(tmp_path):
+    circuit = ["* title", "xsum_even a b c summer", "vclock_clk0 clk0 0 0"]
+    start = {"a": 1.2, "b": 0.3, "clk0": 1.7, "xsum_even.tail": 0.31, "gone": 0.5}
+    nets = lane.rejection_deck(tmp_path, "rejection_even_ones", circuit, {"b": 1.8, "xsum_even.tail": 0.0}, start)
+    assert nets == {"b": 1.8}
+    text = (tmp_path / "rejection_even_ones.sp").read_text()
+    assert lane.blocks.deck_nodesets(text) == {"a": 1.2, "b": 1.8, "clk0": 1.7, "xsum_even.tail": 0.0}
+    lines = text.splitlines()
+    assert lines.index("op") < lines.index("print v(b)") < lines.index("ac dec 20 1e+06 2e+09")
+    assert "wrdata rejection_even_ones.dat supply even odd" in lines
+    assert "let odd = mag(v(sum_odd_p) - v(sum_odd_n))" in lines
+
+
+HELD_LOG = "Doing analysis\nv(data_even) = 1.7963e+00\nv(data_even_b) = 1.0e-06\n"
+
+
+def test_held_levels_pass_a_held_state():
+    lane.held_levels(HELD_LOG, {"data_even": 1.8, "data_even_b": 0.0}, 1.8)
+
+
+@pytest.mark.parametrize("log", [
+    HELD_LOG.replace("1.7963e+00", "8.29e-01"),
+    HELD_LOG.replace("v(data_even_b) = 1.0e-06\n", ""),
+    HELD_LOG.replace("1.0e-06", "nan"),
+    HELD_LOG.replace("1.0e-06", "1.8e+00"),
+    "",
+])
+def test_held_levels_refuse_a_balanced_missing_or_garbled_decision(log):
+    with pytest.raises(measure.MeasureError):
+        lane.held_levels(log, {"data_even": 1.8, "data_even_b": 0.0}, 1.8)
+
+
+def test_supply_figures_need_the_warm_state_of_the_block_runs(tmp_path):
+    settings = {"eq_code": 12}
+    for clocked in (tmp_path / "none.sp", tmp_path / "bare.sp"):
+        if clocked.name == "bare.sp":
+            clocked.write_text("* clocked\n.end\n")
+        with pytest.raises(measure.MeasureError):
+            lane.supply_figures(tmp_path, settings, "header.spice", BEHAVIOURAL / "cells.spice", "tt", 1.8, clocked)

@@ -688,3 +688,157 @@ def test_read_record_refuses_a_missing_repeated_or_garbled_record(tmp_path, text
         path.write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.read_record(path, "frontend", "even", 0)
+
+
+# SUPPLY
+def _sine(amplitude, frequency, stop, step=1e-11, offset=1.8):
+    times = [n * step for n in range(int(stop / step) + 1)]
+    return times, [offset + amplitude * math.sin(2 * math.pi * frequency * time) for time in times]
+
+
+def test_peak_to_peak_of_a_sine_is_twice_its_amplitude():
+    times, values = _sine(0.01, 100e6, 50e-9)
+    assert measure.peak_to_peak(times, values, 5e-9, 45e-9) == pytest.approx(0.02, rel=1e-3)
+
+
+def test_peak_to_peak_reads_only_its_window():
+    times = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
+    values = [1.8, 1.9, 1.8, 1.78, 1.8]
+    assert measure.peak_to_peak(times, values, 1.5e-9, 4e-9) == pytest.approx(1.85 - 1.78)
+    assert measure.peak_to_peak(times, values, 0.0, 2e-9) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("times, values, start, stop", [
+    ([0.0, 1.0, 2.0], [1.8, 1.8], 0.5, 1.5),
+    ([0.0, 1.0, 2.0], [1.8, math.nan, 1.8], 0.5, 1.5),
+    ([0.0, 1.0, 2.0], [1.8, 1.7, 1.8], 0.5, 2.5),
+    ([0.0, 1.0, 2.0], [1.8, 1.7, 1.8], 1.5, 0.5),
+    ([0.0], [1.8], 0.0, 0.0),
+])
+def test_peak_to_peak_refuses_a_missing_or_garbled_waveform(times, values, start, stop):
+    with pytest.raises(measure.MeasureError):
+        measure.peak_to_peak(times, values, start, stop)
+
+
+FREQUENCIES = [1e6, 1e7, 1e8, 1e9, 2e9, 5e9]
+
+
+def test_rejection_is_the_supply_over_the_output_in_db():
+    supply = [1.0] * 6
+    output = [0.01, 0.01, 0.05, 0.01, 0.01, 0.01]
+    rejection, frequency = measure.supply_rejection_db(FREQUENCIES, supply, {"even": output}, 1e6, 2e9)
+    assert rejection == pytest.approx(20 * math.log10(20))
+    assert frequency == 1e8
+    supply = [0.5] * 6
+    rejection, _ = measure.supply_rejection_db(FREQUENCIES, supply, {"even": output}, 1e6, 2e9)
+    assert rejection == pytest.approx(20 * math.log10(10))
+
+
+def test_rejection_takes_the_worse_output_in_either_order():
+    supply = [1.0] * 6
+    low = [0.01] * 6
+    high = [0.01, 0.02, 0.01, 0.01, 0.01, 0.01]
+    for outputs in ({"even": low, "odd": high}, {"even": high, "odd": low}):
+        rejection, frequency = measure.supply_rejection_db(FREQUENCIES, supply, outputs, 1e6, 2e9)
+        assert rejection == pytest.approx(20 * math.log10(50))
+        assert frequency == 1e7
+
+
+def test_rejection_leaves_out_frequencies_beyond_the_band():
+    supply = [1.0] * 6
+    output = [0.01, 0.01, 0.01, 0.01, 0.01, 0.5]
+    rejection, _ = measure.supply_rejection_db(FREQUENCIES, supply, {"odd": output}, 1e6, 2e9)
+    assert rejection == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("frequencies, supply, output", [
+    (FREQUENCIES[:4], [1.0] * 4, [0.01] * 4),
+    (FREQUENCIES[1:], [1.0] * 5, [0.01] * 5),
+    (FREQUENCIES, [1.0] * 6, [0.01] * 5),
+    (FREQUENCIES, [1.0] * 6, [0.01, 0.0, 0.01, 0.01, 0.01, 0.01]),
+    (FREQUENCIES, [1.0] * 6, [0.01, math.nan, 0.01, 0.01, 0.01, 0.01]),
+    (list(reversed(FREQUENCIES)), [1.0] * 6, [0.01] * 6),
+    ([], [], []),
+])
+def test_rejection_refuses_a_missing_or_garbled_run(frequencies, supply, output):
+    with pytest.raises(measure.MeasureError):
+        measure.supply_rejection_db(frequencies, supply, {"even": output}, 1e6, 2e9)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_rejection_db(FREQUENCIES, [1.0] * 6, {}, 1e6, 2e9)
+
+
+def test_impedance_is_the_package_times_the_on_chip_transfer():
+    # A 300 pF load behind 1 nH and 0.5 ohm: the network's impedance at the chip is the package
+    # in parallel with the capacitor.
+    resistance, inductance, capacitance = 0.5, 1e-9, 300e-12
+    frequencies = [1e7, 2.9e8, 8e8]
+    transfer, expected = [], []
+    for frequency in frequencies:
+        omega = 2 * math.pi * frequency
+        package, load = complex(resistance, omega * inductance), 1 / complex(0, omega * capacitance)
+        transfer.append(abs(load / (package + load)))
+        expected.append(abs(package * load / (package + load)))
+    found = measure.supply_impedance(frequencies, transfer, resistance, inductance)
+    assert found == pytest.approx(expected, rel=1e-9)
+    assert max(found) == found[1] and found[1] > 6.0
+
+
+@pytest.mark.parametrize("frequencies, supply, inductance", [
+    ([1e6, 1e7], [1.0], 1e-9),
+    ([1e6, 1e7], [1.0, math.nan], 1e-9),
+    ([0.0, 1e7], [1.0, 1.0], 1e-9),
+    ([1e6, 1e7], [1.0, 1.0], 0.0),
+])
+def test_impedance_refuses_a_garbled_run(frequencies, supply, inductance):
+    with pytest.raises(measure.MeasureError):
+        measure.supply_impedance(frequencies, supply, 0.5, inductance)
+
+
+def test_value_at_a_frequency_is_interpolated_in_log_frequency():
+    assert measure.at_frequency([1e8, 1e9], [1.0, 3.0], math.sqrt(1e17)) == pytest.approx(2.0)
+    assert measure.at_frequency([1e8, 1e9], [1.0, 3.0], 1e9) == pytest.approx(3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.at_frequency([1e8, 1e9], [1.0, 3.0], 2e9)
+
+
+# EYE LOSS
+QUIET = "prbs_errors = 0\neye_even_mv = 282.5\neye_odd_mv = 303\nsupply_pp_mv = 12\n"
+
+
+def test_eye_loss_is_the_quiet_eye_less_the_disturbed_one():
+    disturbed = "eye_even_mv = 270\neye_odd_mv = 301\n"
+    losses = measure.eye_loss(QUIET, disturbed)
+    assert losses["eye_even_loss_mv"] == pytest.approx(12.5)
+    assert losses["eye_odd_loss_mv"] == pytest.approx(2.0)
+    assert losses["eye_loss_mv"] == pytest.approx(12.5)
+    swapped = measure.eye_loss(disturbed, QUIET)
+    assert swapped["eye_even_loss_mv"] == pytest.approx(-12.5)
+    assert swapped["eye_loss_mv"] == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("disturbed", [
+    "eye_even_mv = 270\n",
+    "eye_even_mv = 270\neye_odd_mv = wide\n",
+    "eye_even_mv = 270\neye_odd_mv = nan\n",
+    "eye_even_mv = 270\neye_odd_mv = 280\neye_odd_mv = 281\n",
+    "",
+])
+def test_eye_loss_refuses_a_missing_or_garbled_run(disturbed):
+    with pytest.raises(measure.MeasureError):
+        measure.eye_loss(QUIET, disturbed)
+
+
+def test_eye_loss_command_prints_the_losses_and_fails_on_a_missing_run(tmp_path):
+    import subprocess
+
+    quiet, disturbed = tmp_path / "quiet.txt", tmp_path / "ripple.txt"
+    quiet.write_text(QUIET)
+    disturbed.write_text("eye_even_mv = 280\neye_odd_mv = 290\n")
+    script = pathlib.Path(measure.__file__)
+    done = subprocess.run([sys.executable, str(script), "eye-loss", str(quiet), str(disturbed)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "eye_odd_loss_mv = 13" in done.stdout and "eye_loss_mv = 13" in done.stdout
+    done = subprocess.run([sys.executable, str(script), "eye-loss", str(quiet), str(tmp_path / "none.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
