@@ -80,26 +80,25 @@ def sampling_instants(instant, count):
     return [FIRST_BIT + k * UI + instant for k in range(count)]
 
 
-def emf_vppd(text):
-    """Differential EMF of the transmitter in Vppd, from the command line."""
+def bounded(text, largest, what, unit):
+    """A number from the command line above 0 and at most largest."""
     try:
         value = float(text)
     except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a number of Vppd") from None
-    if not 0 < value <= LARGEST_EMF_VPPD:
-        raise argparse.ArgumentTypeError(f"an EMF of {text} Vppd is outside 0 to {LARGEST_EMF_VPPD:g} Vppd")
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number of {unit}") from None
+    if not 0 < value <= largest:
+        raise argparse.ArgumentTypeError(f"{what} of {text} {unit} is outside 0 to {largest:g} {unit}")
     return value
+
+
+def emf_vppd(text):
+    """Differential EMF of the transmitter in Vppd, from the command line."""
+    return bounded(text, LARGEST_EMF_VPPD, "an EMF", "Vppd")
 
 
 def ripple_mvpp(text):
     """Ripple on the board's supply in mVpp, from the command line."""
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a number of mVpp") from None
-    if not 0 < value <= LARGEST_RIPPLE_MVPP:
-        raise argparse.ArgumentTypeError(f"a ripple of {text} mVpp is outside 0 to {LARGEST_RIPPLE_MVPP:g} mVpp")
-    return value
+    return bounded(text, LARGEST_RIPPLE_MVPP, "a ripple", "mVpp")
 
 
 def emf_swing(vppd):
