@@ -5,6 +5,7 @@ import pathlib
 import sys
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -43,7 +44,11 @@ def main():
     left.loglog(megahertz, impedance, color="tab:blue")
     left.plot([resonance], [peak], "o", color="tab:red", markersize=4)
     left.annotate(f"{peak:.2f} ohm at {resonance:.0f} MHz", (resonance, peak), textcoords="offset points",
-                  xytext=(6, 4), fontsize=7)
+                  xytext=(-110, -4), fontsize=7)
+    left.set_yticks([0.25, 0.5, 1, 2, 4, 8])
+    left.set_ylim(0.8 * min(impedance), 1.5 * peak)
+    left.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    left.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     for frequency in lane.IMPEDANCE_FREQUENCIES:
         left.axvline(1e-6 * frequency, color="tab:gray", linewidth=0.6, linestyle="--")
     left.set_xlabel("frequency (MHz)", fontsize=8)
