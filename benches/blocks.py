@@ -115,6 +115,7 @@ class BlockError(RuntimeError):
 # same supply.
 PACKAGE_RESISTANCE = 0.5
 PACKAGE_INDUCTANCE = 1e-9
+SWEPT_PACKAGE_RESISTANCE = 1e-3
 
 
 def supply_lines(vdd, ripple=None, ac=False):
@@ -533,6 +534,16 @@ def dc_runs(session, folder, vdd):
     figures["summer_common_mode"] = (point["sum_even_p"] + point["sum_even_n"] + point["sum_odd_p"] + point["sum_odd_n"]) / 4
     figures["operating_point"] = node_voltages(point)
     point["even"] = point["sum_even_p"] - point["sum_even_n"]
+
+    # SUPPLY DURING THE SWEEPS
+    # At DC the package is its resistance, and the codes move the lane's current by too little to move
+    # its drop. The sweeps therefore hold vdd at the operating point's value from the board's source
+    # with the package shorted. Through the package, gmin stepping at each sweep point pulled vdd down
+    # with every node's gmin: the sweeps took twice the CPU at ss_cold, and one overflowed in a
+    # resistor's model.
+    if "vdd" not in point:
+        raise BlockError("no on-chip vdd in the operating point")
+    session.command(f"alter rpackage = {SWEPT_PACKAGE_RESISTANCE:g}\nalter vboard dc = {point['vdd']:.9g}")
 
     # TAP AND THRESHOLD DACS
     # bypass stays off. With bypass=1 single points of the full sweeps settled at the code 0 output
