@@ -1314,7 +1314,13 @@ def staircase_levels(clocked, vdd, steps, gain, start, first_even, slicers, both
     is read a UI after the even one unless first_odd says otherwise."""
     period = 2 * UI_PS * 1e-12
     sequence = list(steps) + (list(steps[-2::-1]) if both_ways else [])
-    clocked.emf([(0.0, 0.0)] + [(start + i * period, level / gain) for i, level in enumerate(sequence)])
+    # The first level arrives from rest a period early and is read only from start on. Read right after
+    # the change from rest, the first sample of a staircase near 320 mV at ss_cold came out 8 mV above
+    # the next one and above the top of the climb.
+    if not start > period:
+        raise BlockError(f"a staircase at {start:g} s leaves no clock period for its first level")
+    clocked.emf([(0.0, 0.0), (start - period, sequence[0] / gain)] +
+                [(start + i * period, level / gain) for i, level in enumerate(sequence)])
     stop = start + (len(sequence) + 1) * period
     wave = clocked.run(stop)
     clocked.emf([(0.0, 0.0)])

@@ -506,6 +506,22 @@ def test_a_staircase_both_ways_leaves_the_other_slicers_on_the_climb():
     assert levels["error_odd"] == pytest.approx(2.5e-3, abs=1e-9)
 
 
+def test_a_staircase_holds_its_first_level_a_period_before_it_is_read():
+    lane = _StaircaseLane(lambda slicer, code: 2.3e-3, 4e-3)
+    first = 1e-9
+    start = first + 1.5 * 625e-12
+    runs, sent = [], []
+    emf = lane.emf
+    lane.emf = lambda changes: sent.append(changes) or emf(changes)
+    blocks.staircase_levels(lane, 1.8, [step * 1e-3 for step in range(-6, 7)], 0.5, start, first,
+                            blocks.ERROR_SLICERS, both_ways=blocks.ERROR_SLICERS, runs=runs)
+    assert sent[0][1] == pytest.approx((start - 1250e-12, -12e-3))
+    assert sent[0][2] == pytest.approx((start, -12e-3))
+    assert runs[0].start == start
+    with pytest.raises(blocks.BlockError):
+        blocks.staircase_levels(lane, 1.8, [0.0, 1e-3], 1.0, 1e-9, 0.5e-9, ("data_even",))
+
+
 def test_a_staircase_run_reads_again_at_the_same_instants_alike():
     lane = _StaircaseLane(lambda slicer, code: 2.3e-3, 4e-3)
     first = 1e-9
