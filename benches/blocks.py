@@ -1455,7 +1455,18 @@ def two_way_text(found):
 ERROR_SLICERS = ("error_even", "error_odd")
 ERROR_CODES = (20, 60)
 ERROR_STEPS = tuple(level * 1e-3 for level in range(-6, 7))
-ERROR_TRIES = 6
+# At code 60 at ss_cold through the package the even slicer's level came out about 20 mV above the odd
+# one's, and a staircase there covered about 0.6 of its span at the summer, so six did not find both.
+ERROR_TRIES = 10
+
+
+def sharing(missing, centre, span):
+    """The slicers of missing that share the next staircase: all of them, or the first alone when
+    their centres lie more than half a span apart, since a staircase about the mean of centres on either
+    side of it moves neither search far."""
+    if missing and max(centre[slicer] for slicer in missing) - min(centre[slicer] for slicer in missing) > span / 2:
+        return missing[:1]
+    return missing
 
 
 def next_centre(slicer, levels, middle, centre, last, move, span):
@@ -1482,7 +1493,8 @@ def next_centre(slicer, levels, middle, centre, last, move, span):
 def error_switching(clocked, vdd, tables, zero_levels, gain, start, first_even, zero_run=None, sources=None):
     """Summer level at which each error slicer switches, by slicer and threshold code, as a
     TwoWayLevel. Code 0 comes from the offsets' staircase where both of its legs switched there. At
-    each code both error slicers share a staircase that climbs and falls back. It moves by its own span
+    each code both error slicers share a staircase that climbs and falls back, or take one each while
+    their centres lie more than half its span apart. It moves by its own span
     towards a slicer whose climb did not switch, by half as much after each turn back, and below the
     climb's level when only the way back down did not switch. sources, when given, gets the staircase
     run of each level found, by slicer and code."""
@@ -1507,7 +1519,7 @@ def error_switching(clocked, vdd, tables, zero_levels, gain, start, first_even, 
         move = {slicer: span for slicer in ERROR_SLICERS}
         last = {slicer: 0.0 for slicer in ERROR_SLICERS}
         for _ in range(ERROR_TRIES):
-            missing = [slicer for slicer in ERROR_SLICERS if code not in found[slicer]]
+            missing = sharing([slicer for slicer in ERROR_SLICERS if code not in found[slicer]], centre, span)
             if not missing:
                 break
             middle = sum(centre[slicer] for slicer in missing) / len(missing)
@@ -1579,11 +1591,9 @@ def trained_error_levels(clocked, vdd, codes, predicted, gain, start, instants):
     last = {slicer: 0.0 for slicer in ERROR_SLICERS}
     found = {}
     for _ in range(ERROR_TRIES):
-        missing = [slicer for slicer in ERROR_SLICERS if slicer not in found]
+        missing = sharing([slicer for slicer in ERROR_SLICERS if slicer not in found], centre, span)
         if not missing:
             break
-        if max(centre[slicer] for slicer in missing) - min(centre[slicer] for slicer in missing) > span / 2:
-            missing = missing[:1]
         middle = sum(centre[slicer] for slicer in missing) / len(missing)
         stop = start + 2 * len(TRAINED_STEPS) * period
         clocked.marks(forced_points([instants[half] + n * period for half in ("even", "odd")

@@ -491,6 +491,23 @@ def test_error_switching_halves_its_move_when_the_staircases_step_over_the_level
     assert runs == 4  # code 20 below, above and then halfway back, then code 60 from the slope
 
 
+@pytest.mark.parametrize("apart", [0.025, -0.015])
+def test_error_switching_takes_one_slicer_at_a_time_when_their_levels_lie_apart(apart):
+    level = lambda slicer, code: 0.0046 * code * 1.2 + (apart if slicer == "error_even" and code == 60 else 0.0)
+    found, _ = _error_levels(level, hysteresis=1e-3, compression=0.5)
+    for slicer in blocks.ERROR_SLICERS:
+        assert found[slicer][60].rising == pytest.approx(level(slicer, 60), abs=1e-3)
+
+
+def test_a_staircase_is_shared_only_by_slicers_whose_centres_lie_within_half_its_span():
+    centre = {"error_even": 0.330, "error_odd": 0.336}
+    assert blocks.sharing(["error_even", "error_odd"], centre, 0.013) == ["error_even", "error_odd"]
+    centre["error_odd"] = 0.337
+    assert blocks.sharing(["error_even", "error_odd"], centre, 0.013) == ["error_even"]
+    assert blocks.sharing(["error_odd"], centre, 0.013) == ["error_odd"]
+    assert blocks.sharing([], centre, 0.013) == []
+
+
 def test_error_switching_with_a_swapped_threshold_pair_fails():
     with pytest.raises(blocks.BlockError):
         _error_levels(lambda slicer, code: -0.0046 * code if slicer == "error_odd" else 0.0046 * code)
