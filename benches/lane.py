@@ -342,19 +342,17 @@ def rejection_circuit(settings, header, netlist, corner, vdd, phase, state):
     return deck, {node: vdd * level for node, level in held.items()}
 
 
-def held_start(folder, circuit, held, warm, settings):
+def held_start(folder, name, circuit, held, guesses):
     """Every node voltage of a held state, from the operating point of a short transient with the held
-    nodes as initial conditions and the warm state's guesses for the rest. The DACs' nodes follow the
-    codes and are left to the solver, as the clocked runs leave them."""
-    guesses = {node: value for node, value in blocks.shared_nodes(blocks.held_state(warm, blocks.code_pins(settings)),
-                                                                   circuit).items() if node not in held}
-    path = folder / "rejection_start.sp"
+    nodes as initial conditions and guesses for the rest."""
+    guesses = {node: value for node, value in blocks.shared_nodes(guesses, circuit).items() if node not in held}
+    path = folder / f"{name}.sp"
     path.write_text("\n".join([*circuit, *blocks.nodeset_lines(guesses), *blocks.initial_lines(held, "HELD DECISIONS"),
                                LANE_OPTIONS, ".end"]) + "\n")
     session = blocks.Session(path, folder)
     try:
         session.command(f"tran 1p {HELD_STOP:g}")
-        return blocks.final_state(session, folder, HELD_STOP, "rejection_start"), session.cpu_seconds()
+        return blocks.final_state(session, folder, HELD_STOP, name), session.cpu_seconds()
     finally:
         session.close()
 
@@ -431,20 +429,25 @@ def supply_figures(folder, settings, header, netlist, corner, vdd, clocked):
         warm = blocks.deck_nodesets(pathlib.Path(clocked).read_text())
     except (OSError, blocks.BlockError) as error:
         raise measure.MeasureError(f"no warm state in the clocked deck {clocked}: {error}") from None
-    phases, states = list(HELD_PHASES), list(HELD_STATES)
-    try:
-        circuit, held = rejection_circuit(settings, header, netlist, corner, vdd, phases[0], states[0])
-        start, seconds = held_start(folder, circuit, held, warm, settings)
-    except blocks.BlockError as error:
-        raise measure.MeasureError(f"the held state: {error}") from None
-    figures = {}
+    states = list(HELD_STATES)
+    figures, seconds, start = {}, 0.0, None
     low, high = REJECTION_BAND
-    for phase in phases:
+    for phase in HELD_PHASES:
+        # The first phase starts from the warm state, whose DAC nodes follow other codes and are left to
+        # the solver, and the other from the first phase's state with its latches' twins swapped.
+        guesses = (blocks.held_state(warm, blocks.code_pins(settings)) if start is None else
+                   swapped_latches(start, blocks.lane_body()[1]))
+        try:
+            start, spent = held_start(folder, f"rejection_start_{phase}",
+                                      *rejection_circuit(settings, header, netlist, corner, vdd, phase, states[0]),
+                                      guesses)
+        except blocks.BlockError as error:
+            raise measure.MeasureError(f"the held state for the {phase} sample: {error}") from None
+        seconds += spent
         for state in states:
             name = f"rejection_{phase}_{state}"
             circuit, held = rejection_circuit(settings, header, netlist, corner, vdd, phase, state)
-            guesses = start if phase == phases[0] else swapped_latches(start, blocks.lane_body()[1])
-            nets = rejection_deck(folder, name, circuit, held, guesses)
+            nets = rejection_deck(folder, name, circuit, held, start)
             spent, failed = ngspice(folder, name)
             seconds += spent
             blocks.CPU.add("supply rejection", spent)
@@ -457,7 +460,7 @@ def supply_figures(folder, settings, header, netlist, corner, vdd, clocked):
                                                                low, high)
             figures[f"supply_rejection_{phase}_{state}_db"] = rejection
             figures[f"supply_rejection_{phase}_{state}_mhz"] = 1e-6 * frequency
-            if (phase, state) == (phases[0], states[0]):
+            if "supply_impedance_peak_ohm" not in figures:
                 impedance = measure.supply_impedance(frequencies, wave["supply"], blocks.PACKAGE_RESISTANCE,
                                                      blocks.PACKAGE_INDUCTANCE)
                 figures["supply_impedance_peak_ohm"] = max(impedance)
@@ -465,7 +468,7 @@ def supply_figures(folder, settings, header, netlist, corner, vdd, clocked):
                 for at in IMPEDANCE_FREQUENCIES:
                     figures[f"supply_impedance_{at / 1e6:g}mhz_ohm"] = measure.at_frequency(frequencies, impedance, at)
     figures["supply_rejection_db"] = min(figures[f"supply_rejection_{phase}_{state}_db"]
-                                         for phase in phases for state in states)
+                                         for phase in HELD_PHASES for state in states)
     figures["supply_rejection_cpu_seconds"] = seconds
     return figures
 
