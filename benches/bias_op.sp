@@ -57,6 +57,13 @@ while point < 3
   let forward_tail = @m.xequaliser.xforward_tail.msky130_fd_pr__nfet_01v8[vds] - @m.xequaliser.xforward_tail.msky130_fd_pr__nfet_01v8[vdsat]
   let band_tail_p = @m.xequaliser.xband_tail_p.msky130_fd_pr__nfet_01v8[vds] - @m.xequaliser.xband_tail_p.msky130_fd_pr__nfet_01v8[vdsat]
   let band_tail_n = @m.xequaliser.xband_tail_n.msky130_fd_pr__nfet_01v8[vds] - @m.xequaliser.xband_tail_n.msky130_fd_pr__nfet_01v8[vdsat]
+  * The tails of the bandpass segments of bits 0 to 2 (bit 3's are band_tail_p and _n above)
+  foreach bit 0 1 2
+    let margin = @m.xequaliser.xband_tail_p{$bit}.msky130_fd_pr__nfet_01v8[vds] - @m.xequaliser.xband_tail_p{$bit}.msky130_fd_pr__nfet_01v8[vdsat]
+    let band_tail_p = min(band_tail_p, margin)
+    let margin = @m.xequaliser.xband_tail_n{$bit}.msky130_fd_pr__nfet_01v8[vds] - @m.xequaliser.xband_tail_n{$bit}.msky130_fd_pr__nfet_01v8[vdsat]
+    let band_tail_n = min(band_tail_n, margin)
+  end
   let string_tail = @m.xequaliser.xstring_tail.msky130_fd_pr__nfet_01v8[vds] - @m.xequaliser.xstring_tail.msky130_fd_pr__nfet_01v8[vdsat]
   let bleed_reference = @m.xequaliser.xbleed_reference.msky130_fd_pr__nfet_01v8[vds] - @m.xequaliser.xbleed_reference.msky130_fd_pr__nfet_01v8[vdsat]
   let bleed_diode = abs(@m.xequaliser.xbleed_diode.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xequaliser.xbleed_diode.msky130_fd_pr__pfet_01v8[vdsat])
@@ -101,7 +108,7 @@ while point < 3
   let point_mv = headroom[point]
   echo "headroom_point$&point = $&point_mv"
   let forward_tail_mv = 1000 * forward_tail
-  let band_tail_mv = 1000 * band_tail_p
+  let band_tail_mv = 1000 * min(band_tail_p, band_tail_n)
   let bleed_reference_mv = 1000 * bleed_reference
   let summer_tail_mv = 1000 * summer_even_p
   let summer_mirror_mv = 1000 * mirrors

@@ -445,7 +445,11 @@ def static_deck(header, netlist, corner, vdd, folder, swept):
     complements = set(cell_output_nets(body, "slicer", cell_ports, "qb") +
                       cell_output_nets(body, "tap_latch", cell_ports, "qb"))
     if swept:
-        codes = swept_code_lines(vdd)
+        # In the kit's HSPICE compatibility mode, which the runs use, a DC sweep solves every point
+        # as a new operating point and nearly every point fell into gmin stepping (855 CPU s of
+        # sweeps at tt). A lone XSPICE gate puts the sweep on the event-driven path, which starts
+        # each point from the last, as in the tap DAC benches.
+        codes = swept_code_lines(vdd) + ["aeventpath eventin eventout eventinverter", ".model eventinverter d_inverter"]
     else:
         codes = [f"vcode_{pin} {pin} 0 pwl(0 0 1 0)" for pin in code_pins({})]
 

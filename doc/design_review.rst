@@ -292,8 +292,9 @@ The signed-off lane was read again as a design review would read it, with
 short decks and small programs at one corner at a time, and channels the
 project had never run. V1 to V8 and V22 to V25 below concern the model, the
 logic and the lane's measurements, and V9 to V12 the AMI kit and the IBIS
-file. The others (the equaliser's layout, the DACs' matching and the supply)
-are not built yet and stand in ``signoff/pending``.
+file. V13 to V17 concern the equaliser's layout and the project's own
+antenna and current checks, V18 to V21 the front end's and the DFE's
+circuits, and V26 the supply.
 
 .. list-table::
    :header-rows: 1
@@ -472,6 +473,160 @@ are not built yet and stand in ``signoff/pending``.
        largest is 0.131 A). check-ami passes both test configurations from
        a copied kit in ``make test``, and fails on a changed golden sample
        or missing corner data.
+   * - V13
+     - The equaliser's cal line, a 205 µm met3 trunk onto the two gates of
+       the cal inverter with no diffusion on the net, read a ratio of 1542
+       against 400 in Magic's antenna check. signoff runs no antenna rules.
+     - Blocks tape-out.
+     - An n+ diffusion diode (``diode_pw2nd_05v5``, 0.5 by 0.5 µm) in the
+       substrate under the trunk of each net that reaches only gates and
+       arrives on a long route: cal, vbn and the four codes. bandgate,
+       enable and bleedgate already hold a drain diffusion. The project
+       runs its own antenna check on every drawn block
+       (``layout/antenna_check.py``: Magic's ``antennacheck`` with the kit's
+       rules on the flat layout, every line of its report read).
+     - The project row ``antenna_violations`` (0 violations). It read 1
+       (cal, metal3, 1542 against 400) on the old layout. Tests: a gate on a
+       long met1 and met2 line fails on both layers with the ratio its
+       geometry gives, the same gate with a tie-down diode passes, and a
+       missing Magic, a run without a report and a garbled line each fail.
+   * - V14
+     - Every DC path in the equaliser changed layer through a single via2 or
+       via cut: forward_tail carried 0.758 mA through one via2, the outputs
+       and sum nodes 0.542 mA, the bandpass sources 0.513 mA, and each
+       cascode drain 0.271 mA through one via. With cal asserted the lift
+       devices took 0.840 mA through one via (513% of the limit at 105 °C).
+     - Blocks tape-out (electromigration).
+     - Every contact and via array is sized for the largest DC current of
+       its device over the four corners, both cal states and codes 0 and
+       15, at three quarters of the kit's limit a cut derated to 105 °C by
+       Black's equation (0.565 of the kit's figure at 90 °C; licon takes
+       mcon's, since the kit gives none). The project's own check
+       (``layout/current_check.py``) places every device current of Magic's
+       extraction on the drawn diffusion or resistor head and solves
+       Kirchhoff's laws over each net's shapes and cut clusters.
+     - The project row ``cut_overcurrent`` (0 clusters over the limit at
+       every corner; the worst is at 70%). It read 32 clusters over on the
+       old layout. Tests: a resistor between a driven port and ground
+       carries its known current through every cluster, one via fails and
+       two pass, clusters of 1 and 3 cuts share a current as 1 to 3 in both
+       orders, and a missing techlef line, operating point or device place
+       each fail.
+   * - V15
+     - The routing was not mirrored, and the extracted p and n nets differed
+       by 11% (feedforward sources), 8.6% (array) and 5% (inputs, outputs).
+     - Degrades margin slightly.
+     - Trunks in mirrored slots, each with its twin or a static net on the
+       other side, mirrored bus orders, caps' tabs alike, every trunk of a
+       pair as long as its twin's.
+     - The project row ``pair_balance`` prints each of the 14 pairs'
+       mismatch of extracted capacitance and the worst (2.6%, against at
+       most 3%), with tests of its reading.
+   * - V16
+     - ``merge_parallel`` put m on res_high_po, whose end capacitance then
+       doubles outside ngspice's compatibility mode, and turned the input
+       pair round (its vds read -0.376 V).
+     - Latent; misleads a later bench.
+     - Only transistor fingers are merged, in the drain and source order of
+       the schematic device. Resistors keep their segments.
+     - ``tests/test_merge_parallel.py``: merged and Magic's netlists in the
+       default mode agree within 0.003 dB at 800 MHz (against 0.01 dB), and
+       the input pair's vds reads +0.376 V.
+   * - V17
+     - No fill blockage over the analog core, li-only substrate strips
+       (about 380 Ω at their middle), and load and degeneration centroids
+       5 µm apart.
+     - Degrades matching after chip fill.
+     - The kit's fill-blockage layers over the block, met1 with an mcon at
+       every licon on the substrate strips, common-centroid loads and
+       degeneration, and the ports at the edges facing their neighbours
+       (inputs at the bottom, outputs at the right, codes, cal and vbn at
+       the left).
+     - DRC and LVS in the equaliser's configuration; the layout figure.
+   * - V18
+     - Driven as the row reads, through both pads, their board capacitors
+       and pad cells on Magic's unlumped extraction, the cal leak was 0.71 to
+       0.86 mV at an EMF of 800 mVppd and 1.43 to 1.71 mV at 1.6 Vppd. It is
+       capacitive: the cut-off pairs pass the input to their source and
+       drain nodes, which couple onto the outputs.
+     - A met row that fails as stated.
+     - A PMOS of 16 µm across the equaliser outputs, gated by ``enable``, so
+       it conducts only while cal is asserted. The outputs still rest at the
+       supply under cal, so the slicers are trimmed at the same common mode.
+     - ``cal_leak`` and ``cal_leak_large`` (at most 1 mV each) in the
+       equaliser's configuration at every corner, on Magic's extraction,
+       both pads in antiphase through their board capacitors at both swings.
+       Tests run the deck's measurement on known leaks.
+   * - V19
+     - At code 0 a tap DAC's two idle halves were swapped between outp and
+       outn at every decision, so their unit mismatch became a random tap of
+       3.6 mV σ (tt) and 3.9 mV σ (ss_cold) for tap 2, 5.2 mV σ for all
+       three, with non-monotonic steps in 2 of 12 samples.
+     - Degrades margin unseen.
+     - A clear bit's current goes to the summer's ``idle`` node, and a fixed
+       pair beside the tap pairs splits it between the outputs, so it never
+       passes a decision's pair. The units are w=1.95 l=4 (1.3 mV σ of
+       threshold), 31 of them and a dummy placed common-centroid.
+     - ``tap_dac_mismatch``, 30 fixed-seed samples at every corner:
+       ``tap1_flip_code0`` to ``tap3_flip_code0`` (σ at most 1 mV) and
+       ``tap_dac_step_largest`` and ``tap_dac_step_smallest`` (every step of
+       each sign of the three DACs within 0.5 to 1.5 of the sample's own
+       full scale over 31).
+   * - V20
+     - The headroom row was judged at the operating point only. At the
+       1.6 Vppd peak at ss_hot a summer tail was 8 mV into triode.
+     - A met row that fails at the signal's peak.
+     - Shorter and relatively wider tail units (w=3.2 l=0.3) and an lvt main
+       pair, which lifts the sources by its lower threshold. Widening the
+       tails alone cannot lower Vdsat, because they share vbn with the bias
+       unit.
+     - ``compression`` prints the least Vds less Vdsat of every tail and
+       mirror of both summers and their DACs over the 1.6 Vppd transient, as
+       the project row ``headroom_peak`` (at least 50 mV, every corner).
+   * - V21
+     - Codes 8 to 15 spanned 1 dB, code 1 already peaked 2.8 dB at tt, and
+       code 0 peaked 0.88 dB at ss_cold. The binary array degenerated one
+       bandpass pair, whose own 1/gm and series MIM saturated the gain.
+     - Degrades range.
+     - Four split-tail bandpass segments weighted 1, 2, 4 and 8, each
+       switched by its code bit through its own triode switch and series
+       MIM. Their gains add, so the bandpass gain is linear in the code.
+     - ``equaliser_ac`` prints the peaking at every code. Project rows
+       ``peak_step_largest`` (at most 1.5 dB at tt), ``peak_step_smallest``
+       (at least 0.2 dB at tt) and ``peaking_zero_magnitude`` (at most 1 dB
+       at every corner), with tests of the deck's measurement.
+   * - V26
+     - Every bench drove vdd from an ideal source and no cell decoupled vdd
+       to vss. Fed through a package of 1 nH and 0.5 Ω, the lane's own clock
+       buffer and slicers put 93.5 mVpp on the on-chip supply at tt, mostly
+       at 1.6 GHz, and moved the summer eyes by 8 and 7 mV. The summers
+       rejected the supply by only 14 to 25 dB from 0.8 to 2 GHz, because the
+       tail of the conducting tap device followed the decision's high level,
+       and the threshold DACs' reference pair was decoupled to vss while the
+       summer outputs hang from vdd.
+     - Degrades margin unseen.
+     - The lane bench and every block run feed vdd through the package from
+       the board's source at the corner's vdd, and the energy row reads the
+       board's current. The clock buffer, deserialiser, slicers, tap latches
+       and bias carry 123 pF of MOS capacitors from vdd to vss, each
+       threshold DAC 31 pF through 7.3 Ω, so that the four resistors damp
+       the package resonance, each summer 15 pF and the equaliser 30 pF. The
+       threshold DACs' reference pair is decoupled to vdd. Both tails of a
+       tap are balanced by four keep-alive units that hold the idle pair on,
+       a cascode on a quiet, filtered gate keeps the DAC off the tails, and
+       vbn carries 1 pF in each summer.
+     - The project rows ``supply_rejection`` (at least 26 dB from 1 MHz to
+       2 GHz, AC runs of the lane at the trained codes with the slicer
+       clocks held before each summer's sample and every decision at 1 and
+       at 0) and ``supply_ripple`` (at most 40 mVpp on the on-chip supply
+       over the compared bits), at every corner. ``make lane-ripple`` runs
+       the lane with 50 mVpp of 100 MHz on the board's supply against the
+       same lane without it, ``make supply-impedance`` plots the supply's
+       impedance and the rejection, and ``make summer-supply`` runs one
+       summer with its DACs and latches at every decision state. Tests of
+       the peak to peak, the rejection (worst of both orders, band edges, a
+       factor of 2), the impedance against a known network, the eye loss,
+       the held decisions and the decks.
    * - V22
      - The clock path and the odd–even spacing were measured 1.25 ns after
        the bench clock started, while the clock buffer's self-bias was
