@@ -5,6 +5,8 @@ import re
 import subprocess
 import sys
 
+import deckfile
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 IBIS_FILE = ROOT / "ibis/paceq_rx.ibs"
 RETURN_LOSS = ROOT / "benches/return_loss.sp"
@@ -207,19 +209,7 @@ def differential_impedance(ibis, column):
 # RETURN LOSS CIRCUIT
 def return_loss_body(path=RETURN_LOSS):
     """The bench's circuit without its title, control block and end, includes made absolute."""
-    lines = pathlib.Path(path).read_text().splitlines()[1:]
-    body, inside = [], False
-    for line in lines:
-        word = line.strip().split()[0].lower() if line.strip() else ""
-        if word == ".control":
-            inside = True
-        elif word == ".endc":
-            inside = False
-        elif not inside and word != ".end":
-            match = re.match(r"(?i)^\s*\.include\s+(\S+)", line)
-            if match and not pathlib.Path(match.group(1)).is_absolute():
-                line = f".include {pathlib.Path(path).parent / match.group(1)}"
-            body.append(line)
+    body = deckfile.circuit(path)
     if not any(line.lower().startswith("xpad_p") for line in body):
         raise IbisError(f"{path}: no pad instance xpad_p")
     return body

@@ -80,6 +80,41 @@ Front end
 - In an ngspice control block, ``state`` cannot name a vector (it is a
   command), and vectors made after an analysis vanish at the next ``op``, so
   they are made before the first analysis.
+- The gain code crowded at the top: on the extracted equaliser codes 8 to 15
+  spanned 1 dB, code 1 already peaked 2.8 dB at tt and 4.0 dB at ss_cold, and
+  the smallest step was 0.08 to 0.10 dB. The binary array degenerated one
+  bandpass pair, whose own 1/gm (118 Ω a side at tt) and series MIM limit the
+  gain, so the gain followed G/(G + g0) with g0 near five array units. A MIM
+  of four times the area raised code 15 by 0.7 dB on the schematic and left
+  code 1 at 2.9 dB, and no set of non-binary weights helps, because every odd
+  code still adds one LSB where the pair is already saturated. The bandpass
+  pair is now four split-tail segments weighted 1, 2, 4 and 8, each with its
+  own switch and series MIM, so their gains add and the bandpass gain is
+  linear in the code. The steps run from 1.0 to 0.32 dB at tt on the present
+  extraction with the segments added by hand, and code 15 keeps 8.57 dB.
+- Built as its row reads (both pads through their board capacitors and pad
+  cells, the unlumped extraction), the cal leak was 0.71 to 0.86 mV at an EMF
+  of 800 mVppd and 1.43 to 1.71 mV at 1.6 Vppd. It doubles with the swing, so
+  it is capacitive: the cut-off pairs pass the input to their source and drain
+  nodes through their gate capacitance (at tt the feedforward sources carry
+  52% of the input differential and the sum nodes 17%), and the layout couples
+  those nodes onto the outputs (4 fF from each sum node to its own output, 0.1
+  to 0.6 fF from the feedforward sources). A PMOS of 16 µm across the outputs,
+  on only while ``cal`` is asserted, leaves 0.17 to 0.25 mV and 0.34 to 0.50
+  mV. The outputs still rest at the supply under ``cal``, and the device costs
+  about 0.1 dB at code 15.
+- The new cal leak bench did not finish at ss_hot on the extraction: its first
+  transient had run for 22 CPU minutes when it was stopped. Integrated by
+  gear, as the compression bench is against ringing trapezoidal steps, the
+  same deck finishes at every corner and reads the leak at tt within 0.03%.
+- With gear a 5 ps step ceiling aborted at t = 1e-17 s with the time step too
+  small (at ``vcal#branch``). A 20 ps ceiling runs at every corner, reads 0.4%
+  below a 10 ps ceiling at tt and ss_hot, and halves the CPU.
+- The AC deck, and the first version of the cal leak deck, filled vectors with
+  zeros before their runs, so a run whose measurement failed still printed a
+  figure of zero, which met the cal leak row. The cal leak deck now prints
+  each run's figures from that run alone, and the AC deck prints its figures
+  only when every code was measured.
 
 Summer and taps
 ---------------
@@ -117,6 +152,66 @@ Summer and taps
 - The tap 3 hold read 31 ps while the tap latch shared a clock driver with a
   load slicer, whose kickback moved its edge. The latch has its own driver in
   the bench.
+- Splitting the idle current of the clear bits through a fixed pair at the
+  summer outputs, with the old 1 µm tap devices, left the tap tail at 0.48 V at
+  full scale at ss_cold and the sinks 40 mV from triode. The full-scale
+  current then followed the supply, and the summer rejected it by only 17 dB
+  at 10 MHz. The tap devices are now lvt w=3 with two fingers, and the sign
+  and most significant switches are wider.
+- With the idle pair in place, the tail of the pair that carries the code
+  still followed the decision's high level, and so the supply, while the tail
+  of the other pair carried no current and stayed put. At ss_cold the
+  trained taps gave 18.8 dB at 2 GHz. Two keep-alive units in each tail gave
+  27 dB, four gave 29 dB, and six fell back to 27 dB at 800 MHz, so each tail
+  now carries four.
+- The tail of the active pair also saw the whole DAC behind it (sign switch,
+  on node and the drains of the set sinks, about 60 fF at code 25) through
+  switches in triode. A cascode on a quiet gate under each tap pair now keeps
+  that capacitance off the tail. Larger cascodes were worse (16 dB at ss_hot
+  for w=12 l=0.5, 27.6 dB for w=3 l=0.15), because their own drain capacitance
+  sits on the tail, so they are the smallest that stay saturated at full
+  scale (w=4 l=0.15).
+- The first cascode bias, 0.35 V below the supply through a resistor and
+  filtered at 40 MHz, let the DAC drains follow the supply below that
+  frequency. Their gate overlap then carried 2.5% of the ripple onto vbn, and
+  the set current followed vbn: 31 dB at 10 MHz. The bias is now a 55 kΩ drop
+  from a DAC unit, filtered from 1 MHz by a 2.8 pF MOS capacitor, and each
+  summer decouples vbn with 1 pF.
+- An lvt idle pair went into triode at the outputs' low peaks of the 1.6 Vppd
+  run and compressed the summer by 1.07 dB at ss_hot. A regular pair at
+  w=12 l=0.5 stays saturated.
+- The first idle pair and the 0.42 µm off switches left the sinks of the
+  clear bits 12 mV into triode at code 0 at ss_hot. Wider off switches
+  (0.84 µm, and 1.5 and 3 µm for the two upper bits) and the wider pair leave
+  110 mV.
+- The long-channel units keep 4.8 µA at ss_hot, where the old units fell to
+  3.7 µA, so the summer's load current rose by about 230 µA there, its output
+  common mode fell by 50 mV and compression reached 0.97 dB at ss_hot. Thirteen
+  tail units instead of fourteen bring it to 0.86 dB, with the gain still
+  above the old 1.25.
+- The headroom row was met at the operating point while a summer tail was
+  8 mV into triode at the 1.6 Vppd peak at ss_hot. Widening the tail at the
+  same gate voltage cannot lower its Vdsat, since vbn is shared. Shorter and
+  relatively wider units (w=3.2 l=0.3, the same current as w=4 l=0.5) gave
+  24 mV more and the lvt main pair 63 mV more, so the least margin over the
+  transient is 92 mV at ss_hot.
+- With the idle port after the DAC outputs, the block runs' held state,
+  which finds a tap DAC's outputs by their place in its port list, held the
+  positive output at its warm value. The idle port now comes ahead of the
+  outputs.
+
+- In the HSPICE compatibility mode of the sign-off runs, a DC sweep solves
+  every point as a new operating point (30 times the iterations of the
+  default mode), and under mismatch the equaliser at code 0, whose cut-off
+  array nodes float, sent every point into gmin stepping: 25 CPU s for one
+  mismatch sample. A lone XSPICE inverter puts the sweep on ngspice's
+  event-driven path, which starts each point from the last, and the equaliser
+  runs at code 8. A sample now costs about 2.1 CPU s, with the same figures
+  within 0.1 µV.
+- The supply deck first held the decisions with slicers clocked high. The
+  operating point settled at the StrongARM's metastable point, with the
+  decisions at 0.4 to 1.6 V. The deck now drives them with copies of the
+  SR latch's output stage, held in one state from vdd.
 
 Slicers
 -------
@@ -478,6 +573,88 @@ transistor lane through its EMF source alone.
   comparison at this swing were not run.
 
 
+Supply
+------
+
+- With the lane fed through the package (1 nH and 0.5 Ω) and no decoupling
+  in any cell, the on-chip supply moved by 93.5 mVpp over the compared bits
+  at tt, mostly at 1.6 GHz and its harmonics from the two clock edges of a
+  period, and the summer eyes came out at 273.7 / 310.0 mV against
+  281.6 / 303.0 mV on an ideal supply. Every switching cell now carries MOS
+  capacitors from vdd to vss and the threshold DACs carry a damped share
+  (248 pF in all, 125 pF of it through 7.3 Ω in each DAC). The same run gave
+  4.6 mVpp and eyes of 278.5 / 304.9 mV, and the lane bench at tt gives
+  4.4 mVpp.
+- The first lane bench at ss_cold with the package stopped in the block runs:
+  a tap sweep point went into gmin stepping, which added every node's gmin
+  current to the lane's and pulled vdd down through the package's 0.5 Ω, and
+  one step overflowed in the model of a threshold DAC's ``res_xhigh_po``
+  (``3.1e+251, 2 out of range for ^``). Where the sweeps finished through the
+  package they took 494 CPU s at ss_cold against 260 s on an ideal supply.
+  At DC the package is only its resistance, and the codes move the lane's
+  current too little to move its drop, so the sweeps now hold vdd at the
+  operating point's value from the board's source with the package shorted.
+  Every tap and threshold table stayed within 2.3 µV of the sweeps through
+  the package, and the sweeps took 157 s at ss_cold.
+- The next lane bench at ss_cold stopped at the error slicers' staircase at
+  code 60 (the staircase does not climb and then fall: its highest sample is
+  1 of 26). The first level came straight from rest, a jump of about
+  320 mV at the summer, and its first sample read 8 mV above the next one,
+  above the top of a climb that spans about 10 mV at that level. A replay of
+  that run with the package, on an ideal supply and on the cells of 2cf4185
+  gave the same first sample within 0.1 mV, so the margin was already thin
+  and the package only moved the staircase's centre. Every staircase now
+  takes its first level a clock period before it is read, in the same run
+  length.
+- The third lane bench at ss_cold stopped in the same search: an error
+  slicer never switched both ways at threshold code 60 within six
+  staircases. Through the package (3.8 mV of DC drop and 1.8 mVpp of ripple
+  in those runs) the even error slicer switched above 350 mV at the summer
+  and the odd one near 327 mV, where on an ideal supply they lay within
+  about 6 mV. At that level the summer is compressed and a staircase covers
+  only about 0.6 of its span, and the shared staircase, centred between two
+  slicers that wanted to move apart, moved neither far. The two slicers now
+  take a staircase each while their centres lie more than half a span
+  apart, as the staircases at the trained codes already did, and a code may
+  take ten staircases.
+- The kit's MOS model is quasi-static, so a long MOS capacitor shows no
+  channel resistance in ngspice and cannot damp the package resonance in
+  simulation. The damping is a ``res_high_po`` in series with each threshold
+  DAC's capacitor instead; its heads set most of the 7.3 Ω, so it is wide
+  (w=80) and short.
+- The first AC runs for the supply rejection asked for the held decisions by
+  ``.nodeset`` on the latch outputs. The operating point fell into gmin
+  stepping (16 s at tt), which lost the guesses and ended with every SR latch
+  and tap latch at its balanced point (0.83 V on both outputs), so the tap
+  pairs were half on. Holding the slicer clocks high and setting the
+  threshold DACs to full scale did not decide the state either: a StrongARM
+  that has regenerated keeps its state at DC whatever its input, and the
+  solver still chose. The held state is now the operating point of a 2 ps
+  transient with the decisions and the slicers' regeneration nodes as
+  initial conditions, and each AC run starts from every node of it with the
+  clocks and decisions written over it. Its operating point then converges
+  without gmin stepping, and the run checks that every decision sits within
+  0.18 V of its rail.
+- Dropping the deserialiser from the AC deck, whose C2MOS nodes float with
+  the clock stopped, did not help: the operating point then failed gmin and
+  source stepping. Dropping the clock buffer made it take three minutes.
+  Both stay in the deck, the clock buffer with its outputs on spare nets and
+  the slicer clocks held by the bench.
+- With every slicer clock held in one phase, the summer whose own slicers had
+  regenerated showed 18.9 dB of rejection against 31.0 and 33.5 dB for the
+  summer whose slicers were reset, at tt on the summer and tap DAC of
+  2cf4185. That phase ends before the summer's next sample, so each summer is
+  judged in the phase before its own sample (clk0 low for the even summer,
+  clk180 low for the odd one).
+- The decoupling devices carry the kit's mismatch parameters, so each
+  mismatch sample of ``slicer_offset`` now draws different values for the
+  devices after them. At tt the four samples read 7.75, 0, 1.25 and 4.75 mV
+  against 0.5, 3.25, 6.75 and 1.5 mV before. The summer's differential ahead
+  of the edge, which capacitors on the bench's ideal supply cannot move,
+  spread over -26 to 51 mV against -22 to 24 mV before, so the samples are
+  other draws and not other offsets. The 30-sample row at every corner was
+  not rerun.
+
 Equaliser layout
 ----------------
 
@@ -547,6 +724,156 @@ Equaliser layout
   No boxcar about the instant fits that, so the aperture reads zero there,
   and the searches file keeps the crossings.
 
+- The equaliser fails Magic's antenna check on one net. The cal input
+  arrives on a met3 trunk 205 µm long that reaches only the two gates of
+  the cal inverter (0.225 µm² in all), and its sidewall gives a ratio of
+  1542 against 400 on metal3. No diffusion ties the net down (bench
+  ``antenna``). The layout's tie-down diodes below mend it.
+- The equaliser has 32 cut clusters over the kit's limit at 105 °C at every
+  corner, each a single via or via2 cut. In operation the worst is
+  forward_tail's via2 onto its trunk (0.758 mA at tt, 279% of 0.271 mA).
+  With cal asserted the lift devices carry the tail currents, and
+  forward_tail's single via1 at the PMOS row takes 0.840 mA (513% of
+  0.164 mA) (bench ``cut_current``). The layout's via arrays below mend
+  it.
+- Magic prints each antenna violation on stderr while the lines around it
+  go to stdout, so the two captured apart put the violations outside the
+  report and the check read none. Magic's output is now one stream.
+- signoff voided the antenna bench's figure because the command never read
+  ``$SIGNOFF_NETLIST``. Both checks now compare the devices of their own
+  Magic extraction with that netlist and fail if they differ, so each reads
+  the layout that signoff extracts.
+- The first balance of the equaliser's nets was off by 0.38 mA on
+  forward_p and forward_n. ngspice reports a BSIM4 drain current with the
+  sign of the device's own orientation, and half of Magic's fingers are
+  written with drain and source swapped, so their currents cancelled. The
+  check now takes the magnitude and lets the current enter whichever end
+  stands higher.
+- The net on the lowpass resistors' heads was found on no conductor. A poly
+  resistor's contact region in Magic reaches 0.08 µm into the drawn body,
+  and the net's first tile lay there. A net that starts inside a resistor
+  body is now the head nearest to that point.
+- The enable net was off balance by 41 nA at tt, the junction and bulk
+  terms that the check leaves out. Currents below 1 µA (0.6% of the
+  smallest limit a cut) are now neglected, and what is left of a net's
+  balance leaves through one of its islands.
+- Magic's own ext2spice writes a 1 µm² diode as area=1e+12 perim=4e+06,
+  which the kit reads through its scale of 1u as 1e12 µm², so a tie-down
+  diode leaked 2 mA at 1.8 V in the operating point and the check stopped.
+  The tech file's SI factors are now divided out, as signoff's netlist
+  already has them, and a diode's size is part of the device comparison.
+- The first run took 23 CPU s for 13 s of wall time, as numpy's solver ran
+  on several threads and a regular expression was matched against every
+  vector of every operating point for each device. signoff's runs set one
+  thread, and the currents are now indexed once a mode (5.5 to 7.9 CPU s a
+  corner).
+- Magic's antenna check (the kit's ``antennacheck`` in batch) found the cal
+  line at a ratio of 1542 against 400 on met3: two trunks of about 205 µm
+  reach the inverter gates, 0.23 µm² in all, and nothing else. The codes,
+  cal and vbn reach only gates inside the block and will arrive on long
+  routes, so each has an n+ diffusion diode in the substrate (0.5 by
+  0.5 µm, under the diode marker and out of the LVT implant) stacked under
+  its trunk at the bottom of the block. The check now reads no violation,
+  and so does the project's ``antenna`` bench. bandgate, enable and
+  bleedgate need none, since each holds a drain diffusion.
+- The project's ``cut_current`` bench found 32 cut clusters over the kit's
+  limit at 105 °C on the old layout, among them forward_tail's single via1
+  into the lift device at 513% with cal asserted. Every strap now carries
+  the via1 cuts that its strip's current needs at three quarters of the
+  limit, drain straps widen into landings below the diffusion, and each
+  trunk is as wide as the via2 array at its crossings needs (1.2 µm for
+  forward_tail, 0.8 µm for the outputs, sum nodes, feedforward sources and
+  the largest bandpass segment). The script asserts every array against the
+  largest operating-point current of its device. The bench reads no cluster
+  over at the four corners, and 70% at worst (the feedforward sources'
+  via2 at ff_cold).
+- The fill blockage was first drawn as whole-block rectangles on the kit's
+  seven waffle-drop layers. Magic then extracted no device at all: its GDS
+  reader paints the diffusion blockage over poly, so every gate was lost.
+  The metal blockages gave 610 via.5a markers (a met1 blockage beside a
+  via1 reads as a broken enclosure) and over 1,500 met3.3d and met4.5b
+  markers (the blockage counts as wide metal). Each blockage now covers the
+  block less its own layers and a halo round them (0.3 µm, 0.5 µm for met3
+  and met4), which is how Magic writes it.
+- The two halves of a split bus level (a net on the left, its twin on the
+  right) overlapped in the middle and shorted sump to sumn and
+  bandsource_p to bandsource_n (LVS: 26 nets in the layout against 28).
+  Each half now stops 0.1 µm from the centre line.
+- Wide drain landings left their via1 arrays 0.065 µm inside the end of a
+  bus that reached only 0.2 µm past the strap centre (m2.4_a in KLayout,
+  met2.5 in Magic). Buses now cover each landing's width.
+- The first extraction of the mirrored layout put band_p 3.2 fF above
+  band_n (11%): the lowpass cap's top-plate line crossed to band_p's trunk
+  on the far side while the bottom plate reached band_n's trunk close by.
+  The two lines of a cap between twins now reach about equally far; the
+  bottom plate's line stops 4 µm short, which makes up the plate's own
+  capacitance to the substrate (about 1 fF, 4% of the net).
+- outp and outn still differed by 2.4%. The common-centroid loads had the
+  outn strips at both ends, beside the dummies on vss. The loads and the
+  degeneration now mirror with each twin in place from a half such as
+  (dummy, n, p, p, n), which keeps both centroids in the middle and puts
+  one strip of each side beside a dummy.
+- The lowpass cap moved next to the block caps shortened the bandpass gate
+  nets by 3 fF, but its bottom plate then left band_n 5.3% above band_p.
+  It stays above the high-pass caps.
+- The last bleed row's outer bus sat beside the nwell tap strip while the
+  first row's sat beside a bleedgate bus, which put 1.5 fF more on sumn. A
+  static vdd bus now lies under the last row.
+- cal_release settled in 41.5 ns at tt against 33.9 ns before the redraw:
+  vbn's trunk lay beside forward_tail and its port line beside cal, both of
+  which fall when cal is released, and no longer beside enable, which had
+  partly cancelled them (21 fF). vbn now has static trunks and buses on
+  both sides and its port line lies away from cal's (37.8 ns).
+- The circuit's four bandpass segments first went into one row of tails
+  84 µm wide, which ran into the guard ring (DRC at x = ±29.75 and vbn
+  shorted to vss). Bit 3's tails have a row of their own and bits 0 to 2
+  share the next.
+- With the segments' pairs three rows below the input resistors the gate
+  nets carried 38 fF and code 15 peaked 7.96 dB on the extraction at tt.
+  The pairs and switches now sit right under the resistors (27 fF, 8.16 dB).
+- Split bus levels for the tails of bits 0 to 2, each side on its own half
+  and swapped in a second row, left each bandsource net in two pieces (LVS:
+  46 nets against 40), since the trunks on the far side, which serve the
+  block caps, met no bus of theirs. The tails' source buses run the whole
+  width again and join the two trunks of each net.
+- Those buses, ordered p0, p1, p2, vss, n2, n1, n0, left bandsource_p0 and
+  bandsource_n0 6.9% apart: a twin's trunk reached farther down the stack
+  than its own. Every trunk of a differential net now runs as far as its
+  twin's mirror image.
+- Vss shields between every bandsource bus of the tails (for symmetry) made
+  code 0 peak 1.002 dB at ss_cold on the lane's extraction, against the
+  1 dB row (0.08 dB on the schematic): every femtofarad from a bandsource
+  net to a static net gives the bandpass pair gain at code 0. The buses are
+  now grouped by side with vss only at the ends and between the sides
+  (0.89 dB). Wider gaps round the bandsource trunks gave 0.82 dB but 9.6 µm
+  more width, and were left out.
+- With the trunks widened, the nwell's tap ring no longer reached vdd (LVS:
+  a well with five pfet bodies off vdd): the supply straps ended at the
+  ring while the trunks now lay outside it. Straps now run out to their
+  trunks.
+- An extraction of the layout mirrored about its centre line moved
+  bandsource_p2 and bandsource_n2 from 0.19% to 2.24% apart with no change
+  of geometry but the mirror, so Magic's extraction itself reads about 1%
+  of left-right difference on those nets. The small array nets (9 fF) sit
+  at 2.6%.
+- ``merge_parallel`` oriented every merged transistor by the alphabetical
+  order of its drain and source, so the input pair came out turned round
+  (a probe of its vds read -0.376 V), and it merged the resistor segments
+  with m, which ngspice outside its compatibility mode turns into twice the
+  end capacitance (peaking 0.30 dB low at 800 MHz in a deck of the
+  equaliser alone at code 15). Only transistors are merged now, in the
+  order of the schematic device they match, and the resistors keep their
+  segments. The merged and Magic's netlists agree within 0.003 dB there.
+- The two decoupling devices have one size and one set of nets, so their
+  128 fingers first merged into one device named after the second. Fingers
+  of parallel schematic devices now fill each device's count in turn.
+- The first run of the merge test after a layout change compared a stale
+  merged netlist with a fresh extraction (8.65 against 8.75 dB): ``signoff
+  extract`` alone does not remake the lane's merged copy, ``make extracted``
+  does.
+- The redrawn equaliser moved the IBIS file's C_comp from 957 to 951 fF at
+  tt, so ``make ibis`` no longer reproduced the shipped file; it is
+  regenerated.
 
 Front-end records, IBIS and AMI
 -------------------------------
@@ -687,6 +1014,55 @@ Logic flow
   second pin access and reroute. A 20% margin at global routing did not
   prevent them.
 
+- The detailed router searched every pin's access points again (about
+  150 CPU s on two threads) after global routing had already stored them. Run
+  with ``-no_pin_access`` from the same global route, its first pass gave a
+  byte-identical violation report (2,926 markers) and its later passes the same
+  counts, so the flow now passes it in ``DETAILED_ROUTE_ARGS``.
+- With ``-no_pin_access`` in the stock arguments, the reroute after the
+  post-route antenna repair stopped with DRT-0218 (guide not connected) on
+  the ten nets that had new diodes, because the diodes have no access points.
+  The stock repair is skipped (``SKIP_ANTENNA_REPAIR_POST_DRT``) and
+  ``flow/antenna.tcl`` runs the same loop after the first pass, rerouting with
+  pin access.
+- A core utilisation of 25% with a placement density of 0.45 left the
+  detailed router's first pass at 2,907 violations against 2,926 at 40%. They
+  are pin-access conflicts on met1 spread over every cell type, not
+  congestion, so the larger die (528 by 528 µm against 418 by 418 µm) saved
+  only about a tenth of each pass and is not used.
+- Keeping global routes off met1 (adjustment 0.8) cut the violations left
+  after the router's third pass from 833 to 240, but setup slack fell from
+  0.39 to 0.22 ns while clocks were routed on met3 and above. Clocks allowed
+  on met2 as well brought it back to 0.34 ns.
+- Antenna repair at global routing with diodes only and a 30% margin put in
+  86 diodes and still left 3 violations after detailed routing (met3
+  side-area ratios of 452 to 696 against 400), each at a gate other than
+  those the global router had protected, because the detailed router builds
+  another tree. The stock jumpers and diodes are kept, and the post-route
+  repair still runs in most runs (3 to 10 nets).
+- ``check_antennas -report_violating_nets`` left its report file empty and is
+  deprecated. ``-verbose`` writes the ratios to the log instead.
+
+Block runs
+----------
+
+- Run alone outside ``signoff sim``, the DC sweeps at ff_cold took 40 CPU s
+  with 25 fallbacks, against 323 s and 188 fallbacks with the kit's
+  compatibility mode (``ngbehavior=hsa``) that signoff uses. Any reproduction
+  must set it.
+- At ff_cold in that mode the tap sweeps' points fail from their neighbour
+  and dynamic gmin stepping then fails too before true gmin stepping finds
+  them. A larger ``itl2`` (400) took 946 s and a smaller one (10) 934 s, a
+  ``gshunt`` of 1e-12 took 405 s and moved the tables by 0.1 µV, and holding
+  the slicers' spare outputs, which sit at their metastable 0.837 V, changed
+  nothing (400 s).
+- Plain gmin stepping in ten steps (``gminsteps=10``) took 138 s, but moved
+  several threshold sweep points by up to 0.36 mV; on the tap sweeps alone it
+  took 95.5 s with the tap tables within 21 nV. It was not taken: the lone
+  XSPICE gate of the tap DAC benches, put in the sweep deck, starts each
+  sweep point from the last. At tt the sweeps took 110 CPU s against 916 s
+  without it in the same standalone run (855 s in a model bench), with
+  every tap table within 0.23 µV and every threshold table within 18 µV.
 
 CI time
 -------
@@ -762,6 +1138,18 @@ CI time
   moved by up to 10% between the two at the same corner. At ff_cold the DC
   sweeps take 150 CPU s against 40 s at tt, because 191 sweep points fall
   back to gmin stepping there.
+- The same route (the same violation count at every pass) took 1,668 CPU s
+  on eight threads in the sign-off bench against 1,309 s on two in a trial:
+  the first pass 362 s against 265 s, the second 286 s against 211 s. The
+  flow keeps eight threads for routing, because on two its wall time went
+  from 12 to 18 minutes and it starts late in CI.
+- CI on 43fc5a6, the first with the redrawn equaliser and the new summer and
+  tap DACs, took 82 minutes of wall time and 484.6 CPU minutes, the lane's
+  signoff run 472.1 of them, and failed; its test of the IBIS file failed
+  as well, since the file had not been regenerated for the summer's lvt
+  pair. With two other ngspice runs beside it, the model bench at tt then took 2,023 CPU s,
+  855 s of it in the DC sweeps, against 432 s for all its block runs before
+  the new cells.
 
 Crossed corners
 ---------------

@@ -10,7 +10,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
 import cut_graph
+import deckfile
 import extraction
 from extraction import CheckError
 
@@ -132,21 +135,12 @@ def context_body(path, cell):
     path = pathlib.Path(path)
     if not path.is_file():
         raise CheckError(f"no bench deck {path}")
-    body, inside, instances = [], False, []
-    for line in path.read_text().splitlines()[1:]:
+    body, instances = deckfile.circuit(path), []
+    for line in body:
         word = line.strip().split()[0].lower() if line.strip() else ""
-        if word == ".control":
-            inside = True
-        elif word == ".endc":
-            inside = False
-        elif not inside and word != ".end":
-            match = re.match(r"(?i)^\s*\.include\s+(\S+)", line)
-            if match and not pathlib.Path(match.group(1)).is_absolute():
-                line = f".include {(path.parent / match.group(1)).resolve()}"
-            fields = [w for w in line.split() if "=" not in w]
-            if word.startswith("x") and fields[-1] == cell:
-                instances.append((word, fields[1:-1]))
-            body.append(line)
+        fields = [w for w in line.split() if "=" not in w]
+        if word.startswith("x") and fields[-1] == cell:
+            instances.append((word, fields[1:-1]))
     if len(instances) != 1:
         raise CheckError(f"{path} holds {len(instances)} instances of {cell}, not one")
     return body, instances[0][0], instances[0][1]
