@@ -1,9 +1,12 @@
 import concurrent.futures
 import contextlib
+import fcntl
+import hashlib
 import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import threading
 import time
@@ -1836,6 +1839,72 @@ def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES, par
     (folder / "pulse_checks.txt").write_text(pulse_check_text(static))
     check_pulse_areas(static["channel"], static["frontend_gain"], static["channel_gain"])
     return parameter_text(corner, static, clocked)
+
+
+# BLOCK RUNS SHARED BETWEEN BENCHES
+# The model and lane benches of one sign-off run need the same block runs at each corner. The first
+# to start them keeps a copy of their folder, keyed by the content of all that they read, and the
+# other waits for it and takes the copy, so that each corner's block runs are made once a run.
+SHARED_SOURCES = ("benches/blocks.py", "benches/lanemeasure.py", "benches/prbs.py", "cells/lane.spice",
+                  "channel/channel.spice", "channel/transmitter.spice")
+SHARED_ORIGIN = "origin.txt"
+SHARED_LEFT_OUT = {"header.spice", "cells.spice"}
+
+
+def block_run_key(header, netlist, corner, vdd, frontend_codes, root=ROOT):
+    """Digest of what the block runs read: the models, the cells, the code that makes and reads the
+    runs, the lane's wiring, the channel, ngspice's start-up file, the corner and the codes."""
+    digest = hashlib.sha256()
+    paths = [pathlib.Path(header), pathlib.Path(netlist), *(pathlib.Path(root) / name for name in SHARED_SOURCES)]
+    init = os.environ.get("SPICE_USERINIT_DIR")
+    if init:
+        paths.append(pathlib.Path(init) / ".spiceinit")
+    for path in paths:
+        try:
+            content = path.read_bytes()
+        except OSError as error:
+            raise BlockError(f"cannot read {path} for the block runs' key: {error}") from None
+        digest.update(f"{path.name} {len(content)}\n".encode())
+        digest.update(content)
+    digest.update(f"{corner} {float(vdd)!r} {int(frontend_codes)}".encode())
+    return digest.hexdigest()[:32]
+
+
+def shared_characterise(header, netlist, corner, vdd, folder, store, frontend_codes=CODES, make=None):
+    """characterise's parameter text, made here or copied from another bench's block runs of the same
+    key in store. Returns (text, the folder that made the runs). The copy's decks are rewritten to
+    include this folder's own header and cells, whose content the key holds."""
+    folder, store = pathlib.Path(folder).resolve(), pathlib.Path(store)
+    make = make or characterise
+    key = block_run_key(header, netlist, corner, vdd, frontend_codes)
+    store.mkdir(parents=True, exist_ok=True)
+    kept = store / key
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if kept.is_dir():
+            origin = (kept / SHARED_ORIGIN).read_text().strip()
+            if not (kept / "params.txt").is_file() or not origin:
+                raise BlockError(f"the shared block runs in {kept} are incomplete")
+            for path in sorted(kept.iterdir()):
+                if path.name == SHARED_ORIGIN:
+                    continue
+                content = path.read_bytes()
+                if path.suffix == ".sp":
+                    content = content.replace(origin.encode(), str(folder).encode())
+                (folder / path.name).write_bytes(content)
+            return (folder / "params.txt").read_text(), pathlib.Path(origin)
+        before = {path.name for path in folder.iterdir()}
+        text = make(header, netlist, corner, vdd, folder, frontend_codes)
+        partial = store / f"{key}.partial"
+        shutil.rmtree(partial, ignore_errors=True)
+        partial.mkdir()
+        for path in folder.iterdir():
+            if path.is_file() and path.name not in before and path.name not in SHARED_LEFT_OUT:
+                shutil.copy2(path, partial / path.name)
+        (partial / "params.txt").write_text(text)
+        (partial / SHARED_ORIGIN).write_text(f"{folder}\n")
+        os.replace(partial, kept)
+        return text, folder
 
 
 def pulse_check_text(static, emf=2 * prbs.SWING):

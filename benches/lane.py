@@ -17,6 +17,7 @@ import prbs  # noqa: E402
 FAILED = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix")
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build/model/paceq_model"
+SHARED_BLOCK_RUNS = "shared_block_runs"
 MODEL_OPTIONS = ["--noise-mv", "1", "--jitter-ps", "2"]
 STRETCH_LENGTH = 18.0 / 14.0
 UI = blocks.UI_PS * 1e-12
@@ -964,13 +965,18 @@ def main():
                              "nominal results there are overwritten")
     else:
         # The lane at the nominal EMF needs the front end at code 0 alone, for the searches' delay and
-        # gain. The other codes feed only the model's 18 dB estimate and the AMI's pad front end, which
-        # come from the model bench.
+        # gain; the other codes feed the model's 18 dB estimate and the AMI's pad front end. Both
+        # benches step all sixteen, so that the one that comes second at a corner takes the other's
+        # block runs (SHARED_BLOCK_RUNS, under the sign-off run's own tree, which each run empties).
         nominal_lane = not args.model and args.emf_vppd is None
         try:
-            text = blocks.characterise(header, netlist, corner, vdd, folder, 1 if nominal_lane else blocks.CODES)
-        except (blocks.BlockError, measure.MeasureError) as error:
+            text, origin = blocks.shared_characterise(header, netlist, corner, vdd, folder,
+                                                      folder.parent.parent / SHARED_BLOCK_RUNS)
+        except (blocks.BlockError, measure.MeasureError, OSError) as error:
             raise SystemExit(f"block runs at {corner}: {error}")
+        if origin != folder:
+            print(f"note: the block runs at {corner} are those made in {origin} for the same cells, models "
+                  "and code, taken from the run's shared copy")
         (folder / "params.txt").write_text(text)
         try:
             parameters = measure.read_parameters(folder / "params.txt")

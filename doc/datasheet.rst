@@ -140,9 +140,14 @@ Equaliser layout
 
 The equaliser is drawn by ``layout/equaliser.py`` and passes the kit's
 KLayout DRC deck, Magic's full rules and netgen's LVS, as
-``signoff run signoff/equaliser.toml`` runs them. It is 82.0 by 254.4 µm
-(20,864 µm²), with 1,643 fF of extracted wiring capacitance, of which about
-390 fF lies between vdd and vss.
+``signoff run signoff/equaliser.toml`` runs them, with the project's own
+checks beside them: Magic's antenna check (no violation, with tie-down
+diodes on cal, vbn and the four code lines), every contact and via array
+against its DC current at 105 °C (none over; the worst at 70% of the limit
+derated from the kit's 90 °C figure) and the balance of each differential
+pair's extracted capacitance (the worst 2.6%, against 3%). It is 95.2 by
+395.9 µm (37,685 µm²), with 2,673 fF of extracted wiring capacitance, and it
+carries 30 pF of decoupling.
 
 .. figure:: figures/equaliser_layout.png
    :width: 40%
@@ -172,17 +177,17 @@ read only by pyibis-ami's parser and check-ami.
      - Impedance from the clamps (Ω)
      - return_loss circuit at 1 MHz (Ω)
    * - tt (typ)
-     - 957
+     - 951
      - 204
      - 109.89
      - 109.89
    * - ss_hot (min)
-     - 976
+     - 960
      - 222
      - 128.24
      - 128.24
    * - ff_cold (max)
-     - 943
+     - 946
      - 185
      - 92.92
      - 92.92
@@ -190,8 +195,9 @@ read only by pyibis-ami's parser and check-ami.
 C_comp and the pad-alone values come from ``make ibis`` (schematic pads and
 termination, extracted equaliser). The impedance columns are the
 ``ibis_check`` bench of the sign-off run, which holds their difference to 1%
-(row ibis_impedance). C_comp is not flat: it moves by 7 to 10% from 400 MHz
-to 1.6 GHz, and by 9% between codes 0 and 15 at tt. The min and max columns
+(row ibis_impedance). C_comp is not flat: it moves by 7 to 11% from 400 MHz
+to 1.6 GHz (``make ibis``); its change between gain codes was not
+measured on the segmented equaliser. The min and max columns
 of C_comp hold the smallest and largest of the three corners, as IBIS asks.
 
 The kit's diode models carry no series resistance, so the sweep adds each
@@ -428,9 +434,6 @@ Not met and not run
   been run, as no Windows system is available. The Linux library has not
   been run on a glibc 2.17 system either; only its symbol versions show that
   it needs nothing newer.
-- The equaliser's antenna, current density and mirroring, the tap DAC's
-  matching, headroom over the transient, the gain code's spacing and the supply and package are not built yet (design
-  review V13 to V21 and V26, in ``signoff/pending``).
 - The lane ran once at an EMF of 1.6 Vppd, at tt only (0 errors in 127 bits,
   eyes 544 / 581 mV), before the changes of this datasheet.
 - The peaking rows were not run at ss_cold on the extracted equaliser; they

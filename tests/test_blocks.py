@@ -660,3 +660,74 @@ def test_next_centre_moves_halves_and_accepts():
     assert centre["error_even"] == pytest.approx(0.21)
     assert blocks.next_centre("error_even", (0.23, 0.229), 0.22, centre, last, move, 0.08)
     assert centre["error_even"] == pytest.approx(0.21)
+
+
+# SHARED BLOCK RUNS
+def shared_inputs(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* models at tt\n")
+    netlist.write_text(".subckt lane a b\n.ends\n")
+    return header, netlist
+
+
+def fake_block_runs(calls):
+    def make(header, netlist, corner, vdd, folder, codes):
+        calls.append(pathlib.Path(folder))
+        (pathlib.Path(folder) / "clocked.sp").write_text(f".include {folder}/header.spice\n.include {folder}/cells.spice\n")
+        (pathlib.Path(folder) / "channel.dat").write_text("time pad\n0 0\n")
+        return f"params of {corner} with {codes} codes\n"
+    return make
+
+
+def test_second_bench_takes_the_first_benches_block_runs_with_its_own_paths(tmp_path):
+    header, netlist = shared_inputs(tmp_path)
+    store, calls = tmp_path / "store", []
+    first, second = tmp_path / "model", tmp_path / "lane"
+    for folder in (first, second):
+        folder.mkdir()
+        (folder / "header.spice").write_text("copy")
+    made = blocks.shared_characterise(header, netlist, "tt", 1.8, first, store, make=fake_block_runs(calls))
+    taken = blocks.shared_characterise(header, netlist, "tt", 1.8, second, store, make=fake_block_runs(calls))
+    assert calls == [first.resolve()]
+    assert made == ("params of tt with 16 codes\n", first.resolve()) and taken == (made[0], first.resolve())
+    deck = (second / "clocked.sp").read_text()
+    assert str(second.resolve()) in deck and str(first.resolve()) not in deck
+    assert (second / "channel.dat").read_text() == "time pad\n0 0\n"
+    assert (second / "params.txt").read_text() == made[0]
+    assert (second / "header.spice").read_text() == "copy"
+
+
+def test_other_cells_or_corner_make_their_own_block_runs(tmp_path):
+    header, netlist = shared_inputs(tmp_path)
+    store, calls = tmp_path / "store", []
+    folders = [tmp_path / name for name in ("a", "b", "c")]
+    for folder in folders:
+        folder.mkdir()
+    blocks.shared_characterise(header, netlist, "tt", 1.8, folders[0], store, make=fake_block_runs(calls))
+    blocks.shared_characterise(header, netlist, "ss_cold", 1.8, folders[1], store, make=fake_block_runs(calls))
+    netlist.write_text(".subckt lane a b\nr1 a b 1k\n.ends\n")
+    blocks.shared_characterise(header, netlist, "tt", 1.8, folders[2], store, make=fake_block_runs(calls))
+    assert calls == [folder.resolve() for folder in folders]
+
+
+def test_key_follows_every_input(tmp_path):
+    header, netlist = shared_inputs(tmp_path)
+    key = blocks.block_run_key(header, netlist, "tt", 1.8, 16)
+    assert key == blocks.block_run_key(header, netlist, "tt", 1.8, 16)
+    assert key != blocks.block_run_key(header, netlist, "tt", 1.8, 1)
+    assert key != blocks.block_run_key(header, netlist, "tt", 1.62, 16)
+    header.write_text("* models at tt, changed\n")
+    assert key != blocks.block_run_key(header, netlist, "tt", 1.8, 16)
+
+
+def test_missing_header_or_incomplete_copy_fails(tmp_path):
+    header, netlist = shared_inputs(tmp_path)
+    folder, store = tmp_path / "run", tmp_path / "store"
+    folder.mkdir()
+    with pytest.raises(blocks.BlockError, match="cannot read"):
+        blocks.shared_characterise(tmp_path / "absent.spice", netlist, "tt", 1.8, folder, store, make=fake_block_runs([]))
+    key = blocks.block_run_key(header, netlist, "tt", 1.8, blocks.CODES)
+    (store / key).mkdir(parents=True)
+    (store / key / blocks.SHARED_ORIGIN).write_text(f"{tmp_path / 'elsewhere'}\n")
+    with pytest.raises(blocks.BlockError, match="incomplete"):
+        blocks.shared_characterise(header, netlist, "tt", 1.8, folder, store, make=fake_block_runs([]))

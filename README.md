@@ -71,18 +71,15 @@ Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a
 
 ## Equaliser layout
 
-The equaliser is drawn by one klayout.db script (`make layout`), with both halves mirrored, the pairs common-centroid with dummies, the resistors interleaved, guard rings and the outputs leaving towards the summers. It passes the kit's KLayout deck, Magic's full rules and netgen's LVS (`signoff run signoff/equaliser.toml`: SIGNOFF PASS). It is 82.0 by 254.4 µm (20,864 µm²), with 1,643 fF of extracted wiring capacitance (signoff's wiring_fF), 390 fF of it between the supplies. The lane simulates Magic's extraction with its parallel fingers merged into multiplied devices named as in the schematic, and its coupling capacitors under 1 fF (51 fF in all) moved to ground at both ends (`make extracted`).
+The equaliser is drawn by one klayout.db script (`make layout`), with both halves mirrored and their trunks and bus orders mirrored too, the tails, loads and degeneration common-centroid, the four bandpass segments of the gain code beside their block capacitors, guard rings, metal on every substrate strip, the kit's fill-blockage layers over the block, tie-down diodes on cal, vbn and the four code lines, and the ports at the edges facing their neighbours (inputs at the bottom, outputs at the right towards the summers, codes, cal and vbn at the left). It carries 30 pF of decoupling. It passes the kit's KLayout deck, Magic's full rules and netgen's LVS, Magic's antenna check with no violation, the project's count of contacts and vias against each DC path's current at 105 °C with none over (the worst at 70% of the derated limit), and the project's balance of each differential pair's extracted capacitance (the worst 2.6% against 3%), in `signoff run signoff/equaliser.toml`. It is 95.2 by 395.9 µm (37,685 µm²), with 2,673 fF of extracted wiring capacitance (signoff's wiring_fF); the block before the gain code's segments and the decoupling was 82.0 by 254.4 µm with 1,643 fF. The lane simulates Magic's extraction with its MOS fingers merged into multiplied devices named as in the schematic, in the schematic's drain and source order, resistor segments kept, and its coupling capacitors under 1 fF (347 of them, 96 fF in all) moved to ground at both ends (`make extracted`).
 
 | Figure | Schematic, no wire loads | Extracted | Run |
 |---|---|---|---|
-| Peaking at code 15, tt (dB) | 9.22 | 8.63 | bench tt `--schematic`, CI |
-| Peaking at code 0, tt (dB) | -0.11 | 0.27 | bench tt `--schematic`, CI |
-| SDD11 at tt / ss_hot / ss_cold / ff_cold (dB) | -19.3 / -16.2 / -17.0 / -19.7 | -18.4 / -15.7 / -16.4 / -18.9 | bench C `--schematic`, CI |
-| Summer eye even / odd at ss_hot (mV) | 350 / 349 | 321 / 353 | CI of the schematic lane, CI |
-| Summer eye even / odd at ss_cold (mV) | 427 / 482 | 410 / 440 | CI of the schematic lane, CI |
-| Summer input with cal and PRBS, worst (mV) | 0.0019 | 0.42 | CI of the schematic lane, CI |
+| Peaking at code 15, tt (dB) | 9.18 | 8.16 | bench tt `--schematic`, bench tt |
+| Peaking at code 0, tt / ss_hot / ss_cold / ff_cold (dB) | -0.20 / -0.10 / 0.08 / -0.10 | 0.21 / 0.63 / 0.89 / 0.13 | bench C `--schematic`, bench C |
+| SDD11 at tt / ss_hot / ss_cold / ff_cold (dB) | -19.3 / -16.2 / -17.0 / -19.7 | -18.2 / -15.6 / -16.2 / -18.7 | bench C `--schematic`, bench C |
 
-The schematic-lane eyes are those of the CI run before the layout (schematic with estimated wire loads); the extracted column is this README's CI, whose logic, slicers, records and measurements have changed since, and which trains to other codes. On the first extracted CI (243a364, same logic as the schematic run) the eyes at ss_hot lost 15 and 31 mV, within their margin; the cal leakage rose through about 5 fF from each sum node to its output, and is within its row. `doc/notes.rst` keeps each DRC and LVS failure met on the way.
+The schematic runs are `signoff sim signoff/lane.toml BENCH --corner C --schematic` on the circuit as drawn, and the extracted ones the same benches on the merged extraction. Code 0 at ss_cold is the tightest row: every femtofarad from a bandpass segment's source net to a static net gives the bandpass pair some gain at code 0. `doc/notes.rst` keeps each DRC, LVS, antenna and current failure met on the way.
 
 ## Models and logic
 
