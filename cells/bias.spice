@@ -1,10 +1,12 @@
 .subckt bias iref vbn vcm vdd vss
 
 * TAIL REFERENCE
-* The unit gate is fed through 3.6 kohm, which with the decoupling cap filters what the tails
-* of every block kick back onto vbn.
+* The tap DACs' 12 pF of unit gates on vbn filter what the tails kick back onto it. With
+* 3.6 kohm between the unit's drain and gate, vbn recovered from the clock's start with
+* about 80 ns, and at ss_cold the summer outputs' common mode still moved 60 mV over the
+* lane run's first 150 ns. The unit now meets its gate through about 100 ohm.
 xunit iref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of every tail, 50 uA
-xfilter iref vbn vss sky130_fd_pr__res_high_po w=1 l=10
+xfilter iref vbn vss sky130_fd_pr__res_high_po w=4 l=1 $ about 100 ohm, a quarter square and its heads
 xdecouple_vbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 cwire_vbn vbn vss 20f $ 300 um of met2 to the far blocks
 
