@@ -1776,9 +1776,9 @@ def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES, par
     as after other runs in one process. With PARALLEL_CORES idle cores (parallel None), or parallel
     True, the sweeps, the channel pulses and the front-end steps run at once, and the clocked runs
     start as soon as they have the sweeps' operating point and the front end at code 0, each from a
-    run of its own. Otherwise the runs go one after another, since processes beyond the cores
-    slowed every run on the machine: sixteen slicer samples at once took twice the CPU time of two
-    groups of eight."""
+    run of its own. Otherwise two runs go at a time, the pulses in one thread and the rest in the
+    other, since processes beyond the cores slowed every run on the machine: sixteen slicer samples
+    at once took twice the CPU time of two groups of eight."""
     folder = pathlib.Path(folder)
     CPU.clear()
     if parallel is None:
@@ -1802,7 +1802,13 @@ def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES, par
         return Session(copy, folder)
 
     # Enough threads that no run waits for one; at most nine ngspice processes run at once.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=12) if parallel else InlineExecutor() as pool:
+    # Otherwise the front-end and channel pulses still run one after another in a second thread,
+    # beside the sweeps and the clocked runs, which need only the front end at code 0 from them: two
+    # ngspice processes at a time, and the block runs' wall time less the pulses' own.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=12) if parallel else InlineExecutor() as pool, \
+            contextlib.nullcontext(pool) if parallel else concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
+        front = side.submit(frontend_runs, open_session, folder, vdd, pool, frontend_codes)
+        channel = side.submit(channel_runs, open_session, folder, vdd, pool)
         swept = pool.submit(in_session, dc_deck, lambda session: dc_runs(session, folder, vdd))
         if parallel:
             point_deck = folder / "dc_point.sp"
@@ -1810,8 +1816,6 @@ def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES, par
             first_point = pool.submit(in_session, point_deck, lambda session: node_voltages(operating_point(session)))
         else:
             first_point = pool.submit(lambda: swept.result()["operating_point"])
-        channel = pool.submit(channel_runs, open_session, folder, vdd, pool)
-        front = pool.submit(frontend_runs, open_session, folder, vdd, pool, frontend_codes)
         front_zero = pool.submit(frontend_runs, open_session, folder, vdd, pool, 1, "frontend_zero") \
             if parallel and frontend_codes > 1 else front
 

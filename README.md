@@ -2,7 +2,7 @@
 
 paceq is a 1.6 Gb/s NRZ receive lane for the host-side electrical input of an optical module's retimer, on SKY130 at 1.8 V. A partial analog equaliser (a second-order bandpass beside a unity feedforward path, 4-bit gain) holds the first precursor down and removes most of the postcursor, and a 3-tap half-rate DFE removes the rest. StrongARM data and error slicers with trim DACs feed a 2:8 deserialiser that makes its own divided clocks. SystemVerilog logic calibrates the slicers, sweeps the equaliser code and adapts the taps and the error level by sign-sign LMS. A bit-by-bit C++17 link model runs that logic, Verilated, on parameters measured from transistor block runs at each corner, and the transistor lane then runs with the codes that the logic found and the sampling phase that the model found. The half-rate clocks come from the bench until an on-chip CDR replaces them.
 
-Every block of the data path is a hand-written transistor subcircuit in `cells/`, one block a file, on the kit's devices. The lane holds 981 MOS devices. The equaliser is drawn (`layout/equaliser.py`), and every lane row simulates its extracted netlist. The product also carries an IBIS 8.0 file (`ibis/paceq_rx.ibs`) and an AMI model built from the link model's core, for Linux (glibc 2.17 or later) and Windows x86-64, which `make ami-kit` hands over as one folder. The logic goes through the kit's stock OpenROAD flow (`make flow`, and the sign-off bench `flow`) and meets setup and hold at its slow and fast corners; `doc/datasheet.rst` is the datasheet.
+Every block of the data path is a hand-written transistor subcircuit in `cells/`, one block a file, on the kit's devices. The lane's netlists hold 945 MOS instances, the equaliser's 48 as merged from its extraction. The equaliser is drawn (`layout/equaliser.py`), and every lane row simulates its extracted netlist. The product also carries an IBIS 8.0 file (`ibis/paceq_rx.ibs`) and an AMI model built from the link model's core, for Linux (glibc 2.17 or later) and Windows x86-64, which `make ami-kit` hands over as one folder. The logic goes through the kit's stock OpenROAD flow (`make flow`, and the sign-off bench `flow`) and meets setup and hold at its slow and fast corners; `doc/datasheet.rst` is the datasheet.
 
 ## Block diagram
 
