@@ -572,6 +572,17 @@ transistor lane through its EMF source alone.
   corners, a lane run with taps trained on the transistor pulse and the AMI
   comparison at this swing were not run.
 
+- The first lane bench at ss_cold with the new summer and tap DACs, the
+  package and the decoupling made 5 error bits that disagreed with the
+  summer less the error slicer's level by 7 to 15 mV, all in the first 40
+  compared bits. The summer outputs' common mode rose by 60 mV over the
+  run's first 150 ns, and the equaliser's with it, because vbn, kicked by
+  19 mV when the bench clock started, recovered with about 80 ns: the bias
+  unit met its gate through 3.6 kΩ, chosen when vbn carried about 3 pF, and
+  the tap DACs' long units now put 12 pF of gate on it. With about 100 Ω
+  there, a replay of that run's first 60 ns held vbn within 0.1 mV and the
+  summer's common mode within 10 mV, and ``cal_release`` at tt read 65.8 ns
+  against 66.8 ns before (limit 80).
 
 Supply
 ------
@@ -1063,6 +1074,18 @@ Block runs
   sweep point from the last. At tt the sweeps took 110 CPU s against 916 s
   without it in the same standalone run (855 s in a model bench), with
   every tap table within 0.23 µV and every threshold table within 18 µV.
+- The model and lane benches made the same block runs at each corner, which
+  cost about 25 CPU minutes a corner each on the new cells with four or five
+  runs on the machine. Both now step the front end at all sixteen codes, and
+  whichever starts second at a corner waits for the other's copy, kept in
+  the sign-off run's own folder under a digest of the models, cells, code
+  and corner, and takes it with its decks pointed at its own folder.
+- At ff_cold the channel pulse run at rest took about 400 CPU s against 33 s
+  at tt. In a replay of its first 175 ns (337 CPU s) the solver crept
+  through the first nanosecond in steps of about 0.5 ps while no node moved
+  by more than 50 µV; the same deck without the altered source levels ran
+  1.5 ns in 16 steps. The cause was not found, and it costs about 10 CPU
+  minutes at ff_cold.
 
 CI time
 -------
