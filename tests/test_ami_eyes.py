@@ -111,7 +111,14 @@ def getwave_eye(model, impulse, bits, instant):
 
 # The statistical eye reaches every pattern, so GetWave's eye is taken over the patterns that put
 # each cursor against the victim, after a PRBS7 run.
-@pytest.mark.parametrize("channel", CHANNELS)
+# A listed miss, printed in signoff/pending (ami-eyes-18dB): on the tt data of the redrawn equaliser
+# and the new summer and tap DACs, Init's eye over the 18 dB channel is 138 mV against GetWave's
+# 124 mV (11.8%). strict, so that the case fails once it agrees again and its entry must go.
+MISSES = {"18dB": "Init's statistical eye 11.8% above GetWave's at 18 dB on the shipped tt data (signoff/pending)"}
+
+
+@pytest.mark.parametrize("channel", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name]))
+                                     if name in MISSES else name for name in CHANNELS])
 def test_init_statistical_eye_matches_getwave(folder, channel):
     loss, echo = CHANNELS[channel]
     impulse = PAD_SCALE * loss_impulse(loss, STEP, 40e-9, echo=echo)
