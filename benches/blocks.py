@@ -1802,20 +1802,18 @@ def characterise(header, netlist, corner, vdd, folder, frontend_codes=CODES, par
         return Session(copy, folder)
 
     # Enough threads that no run waits for one; at most nine ngspice processes run at once.
-    # Otherwise the front-end and channel pulses still run one after another in a second thread,
-    # beside the sweeps and the clocked runs, which need only the front end at code 0 from them: two
-    # ngspice processes at a time, and the block runs' wall time less the pulses' own.
+    # Otherwise the front-end pulses, the sweeps and the channel pulses still run one after another
+    # in a second thread, beside the clocked runs, which start from an operating point of their own
+    # and need the front end at code 0 first and the threshold tables later: two ngspice processes
+    # at a time, and the block runs' wall time less the pulses' and the sweeps' own.
     with concurrent.futures.ThreadPoolExecutor(max_workers=12) if parallel else InlineExecutor() as pool, \
             contextlib.nullcontext(pool) if parallel else concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
         front = side.submit(frontend_runs, open_session, folder, vdd, pool, frontend_codes)
+        swept = side.submit(in_session, dc_deck, lambda session: dc_runs(session, folder, vdd))
         channel = side.submit(channel_runs, open_session, folder, vdd, pool)
-        swept = pool.submit(in_session, dc_deck, lambda session: dc_runs(session, folder, vdd))
-        if parallel:
-            point_deck = folder / "dc_point.sp"
-            point_deck.write_text(dc_deck.read_text())
-            first_point = pool.submit(in_session, point_deck, lambda session: node_voltages(operating_point(session)))
-        else:
-            first_point = pool.submit(lambda: swept.result()["operating_point"])
+        point_deck = folder / "dc_point.sp"
+        point_deck.write_text(dc_deck.read_text())
+        first_point = pool.submit(in_session, point_deck, lambda session: node_voltages(operating_point(session)))
         front_zero = pool.submit(frontend_runs, open_session, folder, vdd, pool, 1, "frontend_zero") \
             if parallel and frontend_codes > 1 else front
 
