@@ -310,8 +310,11 @@ lies within half a UI of the wave's start has none. The library's front end
 is the response from the pad voltage to each summer output at every code,
 measured by the block runs with the pad driven through 50 Ω and no channel.
 
-The statistical and time-domain flows agree. On impulses from the loss
-formula (pytest ``tests/test_ami_eyes.py``, shipped tt data):
+The statistical and time-domain flows agree within the test's 10% but over
+18 dB, where Init's statistical eye lies 11.8% above GetWave's; that case is
+a listed miss of the test and stands in ``signoff/pending``. On impulses from
+the loss formula (pytest ``tests/test_ami_eyes.py``, shipped tt data of the
+repaired cells):
 
 .. list-table::
    :header-rows: 1
@@ -321,21 +324,21 @@ formula (pytest ``tests/test_ami_eyes.py``, shipped tt data):
      - GetWave's eye over the worst patterns (mV)
      - Init's pulse over PRBS7 against GetWave (%)
    * - 10 dB
-     - 384.6
-     - 381.7
-     - +2.4
+     - 402.9
+     - 379.4
+     - +2.3
    * - 14 dB
-     - 238.9
-     - 224.6
-     - +3.4
+     - 246.4
+     - 247.0
+     - +3.2
    * - 18 dB
-     - 126.9
-     - 116.3
-     - +5.1
+     - 138.4
+     - 123.8
+     - +2.6
    * - 14 dB with a 15% echo 1.5 ns later
-     - 221.4
-     - 218.9
-     - +3.8
+     - 227.4
+     - 212.3
+     - +3.5
 
 The statistical eye reaches every pattern of the channel's long tail, so
 GetWave's eye is read over patterns that put each cursor against a victim.

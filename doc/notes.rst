@@ -665,6 +665,19 @@ Supply
   spread over -26 to 51 mV against -22 to 24 mV before, so the samples are
   other draws and not other offsets. The 30-sample row at every corner was
   not rerun.
+- Recorded lane runs with 50 mVpp of 100 MHz on the board's supply (``make
+  lane-ripple``, from each corner's quiet lane run on commit 4139e0d's cells
+  and the same block runs and training). At tt: no PRBS error in 127 bits,
+  summer eyes 305.8 / 315.7 mV against 302.7 / 316.3 mV on the quiet supply
+  (a loss of 0.6 mV at most), 58.0 mVpp on the on-chip supply against
+  3.8 mVpp, no error-bit mismatch. At ss_cold: no PRBS error, eyes 445.3 /
+  459.9 mV, 57.5 mVpp on the on-chip supply, and 3 error bits that disagree
+  with the summer less the error slicers' levels measured on the quiet
+  supply, whose switching moves with vdd; the latency could not be read
+  (the words are not held at one delay after their bits). The quiet lane at
+  ss_cold of that recording was stopped by its 45-minute time-out with five
+  other runs on the machine, after its block runs, so its eyes and the eye
+  loss there are not known.
 
 Equaliser layout
 ----------------

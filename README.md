@@ -86,7 +86,7 @@ The schematic runs are `signoff sim signoff/lane.toml BENCH --corner C --schemat
 - `ibis/paceq_rx.ibs` (IBIS 8.0, made by `make ibis`, which reproduces it byte for byte) has one Input model with C_comp and clamps at tt (typ), ss_hot (min) and ff_cold (max); C_comp is 957 fF at tt, the whole input with the equaliser behind the pads. The clamp sweeps carry each ESD diode's path resistance, so the tables stay within 0.131 A from -1.92 to 3.78 V. It parses in pyibis-ami's parser; no syntax checker of the IBIS committee is available here.
 - `make ami` builds `libpaceq_rx.so` (zig, glibc 2.17, libc++ linked in) and `paceq_rx.dll` (Debian's mingw-w64, importing KERNEL32 and msvcrt alone) from the same source, and `make ami-kit` leaves `build/ami-kit/paceq_rx` with the .ibs, the .ami, both libraries, the corner data of tt, ss_hot, ss_cold and ff_cold (`make ami-params`) and the test configurations. The tests read both libraries' symbol versions, imports and exports; the Linux library is run here by pyibis-ami 10.0.0 from a copy of the folder, and the DLL has not been run, as no Windows system is available.
 - A board team loads `paceq_rx.ibs` from the folder. `corner` follows the simulator's IBIS corner (typ tt, min ss_hot, max ff_cold), `corner_name` picks ss_cold, and the library finds its corner data through DLL_Path or beside itself. `check-ami paceq_rx.ibs --tol-ir 1000 --tol-wave 1e-6` runs the file's two test configurations (an impulse and a 256-bit time-domain run at tt), as `make test` does on a copy of the kit.
-- AMI_Init returns the impulse through the equaliser with the trained taps at their cursors. Its statistical eye at 1e-12 lies within 0.7 to 9.1% of GetWave's eye over the worst patterns on impulses of 10, 14 and 18 dB and 14 dB with an echo, built from the loss formula (`tests/test_ami_eyes.py`, shipped tt data).
+- AMI_Init returns the impulse through the equaliser with the trained taps at their cursors. On the shipped tt data its statistical eye at 1e-12 lies 6.2%, -0.2% and 7.1% from GetWave's eye over the worst patterns on impulses of 10 and 14 dB and 14 dB with an echo, built from the loss formula, within the test's 10%; over 18 dB it lies 11.8% above (138 against 124 mV), a listed miss of `tests/test_ami_eyes.py` that stands in `signoff/pending`.
 - `make flow` and the bench `flow` take the logic through the stock OpenROAD flow on sky130hd. In CI it gave 7,445 cells in 77,985 µm², 0.39 ns of setup and 0.12 ns of hold slack over the slow and fast corners and no route violation, in 7.2 minutes of wall time and 20.6 CPU minutes. Detailed routing runs on every core and the steps before it on two.
 - `doc/datasheet.rst` is the datasheet.
 
