@@ -127,7 +127,8 @@ Results
 
 "From" names the source of each figure. The figures are the worst over the
 runs at each corner of ``signoff run signoff/lane.toml`` in CI on commit
-7b7a8a1, with the slicer offset the worst of 30 fixed-seed mismatch samples.
+c389a67, which failed (see Not met and not run); a row whose cells read
+"not run" or stay empty at a corner it names was voided there, with the slicer offset the worst of 30 fixed-seed mismatch samples.
 An empty cell is a corner that the row does not name. The flow rows come from
 the bench ``flow`` in the same run, reported under Logic implementation.
 
@@ -427,12 +428,19 @@ Figures
 Not met and not run
 -------------------
 
-- CI on commit 7b7a8a1 ended in SIGNOFF PASS for both configurations in
-  25.2 minutes of wall time on 8 cores and 139.4 CPU minutes, within its 30
-  minutes and 150 CPU minutes. A CI one commit earlier took 151.9 CPU
-  minutes for nearly the same runs, so the machine's load moves the CPU time
-  by several minutes between runs of the same rows. CI on 7472ac2 gave the
-  same figures in 24.9 minutes and 137.9 CPU minutes.
+- CI on commit c389a67 ended in SIGNOFF PASS for the equaliser's
+  configuration and SIGNOFF FAIL for the lane's, in 78.8 minutes of wall
+  time on 8 cores and 492.3 CPU minutes, against 30 minutes and 150 CPU
+  minutes. The lane bench at ff_cold stopped in its supply-rejection run (a
+  held decision at 0.666 V instead of 0 V), so every lane row at ff_cold is
+  void there, although its transient made no error; the slicer offset after
+  trim reached 13, 15, 17.5 and 12.5 mV at tt, ss_hot, ss_cold and ff_cold
+  (limit 12, 5 of 120 samples over); and one error bit disagreed with the
+  summer at ss_cold by 5.6 mV against the row's 5 mV. Each stands in
+  ``signoff/pending``. The CI of 7b7a8a1, before the review's repairs, ended
+  in SIGNOFF PASS for both in 25.2 minutes and 139.4 CPU minutes.
+- The AMI library's statistical eye lies 11.8% above its GetWave eye over
+  18 dB on the shipped tt data, against the test's 10%.
 - The AMI DLL has been built and its imports and exports read, but it has not
   been run, as no Windows system is available. The Linux library has not
   been run on a glibc 2.17 system either; only its symbol versions show that

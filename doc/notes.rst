@@ -1186,6 +1186,15 @@ CI time
   pair. With two other ngspice runs beside it, the model bench at tt then took 2,023 CPU s,
   855 s of it in the DC sweeps, against 432 s for all its block runs before
   the new cells.
+- CI on c389a67 took 78.8 minutes of wall time and 492.3 CPU minutes, the
+  lane's signoff run 480.7 of them, and ended in SIGNOFF FAIL for the lane.
+  The block runs meant to be shared between the model and lane benches were
+  made by both at every corner: the key hashed the whole netlist, and
+  signoff heads each bench's netlist with a comment naming the bench. The
+  key now leaves comment lines out (tested, not yet run in CI). The lane
+  bench at ss_cold took about 40 minutes of wall time beside the other
+  corners' runs, most of it in the error slicers' staircases (14 runs at
+  ss_cold against about 6 at tt), past its old 45-minute time-out.
 
 Crossed corners
 ---------------

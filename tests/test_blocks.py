@@ -716,7 +716,9 @@ def test_key_follows_every_input(tmp_path):
     assert key == blocks.block_run_key(header, netlist, "tt", 1.8, 16)
     assert key != blocks.block_run_key(header, netlist, "tt", 1.8, 1)
     assert key != blocks.block_run_key(header, netlist, "tt", 1.62, 16)
-    header.write_text("* models at tt, changed\n")
+    netlist.write_text("* The cells of bench model\n.subckt lane a b\n.ends\n")
+    assert key == blocks.block_run_key(header, netlist, "tt", 1.8, 16)
+    header.write_text("* models at tt\n.option seed=2\n")
     assert key != blocks.block_run_key(header, netlist, "tt", 1.8, 16)
 
 

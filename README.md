@@ -18,6 +18,8 @@ Tap 1 of each summer is the other half's slicer latch, tap 2 its own half's, and
 
 ## Results
 
+Status: the repairs of the design review's V13 to V21 and V26 (the equaliser's layout with the project's antenna, cut-current and pair-balance checks, the tap DAC's matching, cal leakage through both pads, headroom over the transient, the gain code's spacing, and the supply with its package and decoupling) are built. CI on commit c389a67 ended in `SIGNOFF PASS equaliser` and `SIGNOFF FAIL lane`: the lane bench at ff_cold stopped in its supply-rejection run (a held decision at 0.666 V), which voided every lane row there; the slicer offset after trim reached 13 to 17.5 mV against 12 in 5 of 120 samples; and one error bit disagreed at ss_cold. Each stands in `signoff/pending` with its figure. The table below still holds the figures of the CI of 7b7a8a1, on the cells before those repairs; the figures of the repaired cells from the CI of c389a67 are in the datasheet's results table (`doc/datasheet_rows.rst`, generated from that run's values).
+
 Transistor figures are from ngspice runs with the equaliser extracted from its layout (capacitance only) and every other block on its schematic, with junction areas and estimated wire loads. Model figures come from the link model on parameters from the same block runs at the same corner. Every eye, margin and rate of the model is statistical over random data, from the whole 64 ns pulse records, with 1 mV rms noise and 2 ps rms jitter. The lane runs send 180 bits (16 preamble, 127 compared, 37 for the pipeline), the first 32 ns after the bench clock starts. A short run proves no low error rate, and ngspice's devices are silent in transient.
 
 Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a fresh clone of commit 7b7a8a1, every bench at the corners its row names. "bench C" is a design run `signoff sim signoff/lane.toml BENCH --corner C` on the same cells, for corners that CI does not run.
@@ -64,7 +66,7 @@ Runs: "CI" is the sign-off run `signoff run signoff/lane.toml` of `.ci/run` on a
 - The model's eye and stretch figures of the lane signed off before (eye 317 / 317 mV at tt, horizontal margin 0.71 to 0.79 UI, 18 dB rate below -1000) came from one PRBS7 period on pulse records cut at 9 ns, with the odd half a copy of the even one. They are superseded by the statistical figures above.
 - The error-bit row compares each error bit with the summer less its slicer's level measured at the trained code, on time points forced every 6 ps about the sampling instants in both the staircase and the lane run (design notes, Slicers). The levels interpolated between the block runs' codes had left 3 bits at ss_cold.
 - CI plants four faults in copies of the project, and each is caught. In the equaliser's configuration: the bandpass high-pass capacitors drawn at a tenth of their area in schematic and layout (peaking at code 15 falls to 3.2 dB) and the MIMs' top-plate vias left out of the layout (LVS fails). In the lane's: the level's full-scale flag left out of the logic (the logic bench fails one check) and the tap DAC's sign steering wired to the opposite gates (the DFE feeds itself, the logic reports a shut eye and the model's training fails at tt, on the row `model_trained_tt` that the fault reruns).
-- The lane costs 0.64 to 0.71 CPU s a bit at the four corners in CI, against a target of 3.
+- The lane cost 2.15 to 2.59 CPU s a bit at the four corners in the CI of c389a67 (0.64 to 0.71 in the CI of 7b7a8a1, on a less loaded machine), against a target of 3.
 - The slicer offset is found as the logic's trim walk finds it: from code 0, each decision after the one before, and the residual after a previous decision of 0 and of 1, each made by a real regeneration of the slicer one clock period earlier. Tap 2 adapts to their difference, so the row holds their mean, and the bench prints the summer's part of that difference apart from the slicer's own.
 - One lane run at tt with an EMF of 1.6 Vppd (`make lane-large-swing`, design review L3) made no error in 127 bits, with summer eyes of 544 / 581 mV and the main cursor 0.28 dB compressed (design notes, Large swing).
 - A 5 ps step ceiling with the default truncation tolerance moved the 127 eye samples at tt by at most 3.33 mV against the lane's own run, which already forces time points at every sampling instant (`make lane-step-check`, on the schematic equaliser, run without the kit's compatibility mode that CI uses; not rerun since).
@@ -105,7 +107,7 @@ make test      # runs the tests of the measurement code, the channel, the model 
 
 The project needs the `signoff` command, which is installed on its machines and judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-CI (`.ci/run` on a fresh clone of 7b7a8a1, empty HOME) ended in `SIGNOFF PASS lane: 3 passed` and `SIGNOFF PASS equaliser: 6 passed`, with every row met at every corner and all four faults caught. It took 25.2 minutes of wall time on 8 cores and 139.4 CPU minutes (user and system), within its 30 minutes and 150 CPU minutes; `.ci/run` prints both for each part. A CI of the same work one commit earlier (5dcc4ba, which still ran the model's sensitivity search where no row reads it, about 1.4 CPU minutes more) also ended in SIGNOFF PASS for both, but took 151.9 CPU minutes in 26.9 minutes: the machine's load moves the CPU time of the same runs by several minutes. A CI of 7472ac2, which only reorganises measurement and test code, gave the same values.csv byte for byte and SIGNOFF PASS for both, in 24.9 minutes and 137.9 CPU minutes.
+CI (`.ci/run` on a fresh clone of c389a67, empty HOME) ended in `SIGNOFF PASS equaliser: 5 passed` and `SIGNOFF FAIL lane` (42 of 53 spec items, both planted faults caught), exit 1. It took 78.8 minutes of wall time on 8 cores and 492.3 CPU minutes (the lane's signoff run 75.7 minutes and 480.7 CPU minutes), against its 30 minutes and 150 CPU minutes. The block runs of the new cells were made eight times, by the model and lane benches at each corner, because the copy meant to share them was keyed on the netlist's first line, which names the bench; every run on the machine was slowed by the others. The CI of 7b7a8a1, on the cells before the review's repairs, ended in SIGNOFF PASS for both in 25.2 minutes and 139.4 CPU minutes.
 
 ## Documents
 
