@@ -1866,8 +1866,10 @@ def block_run_key(header, netlist, corner, vdd, frontend_codes, root=ROOT):
             content = path.read_bytes()
         except OSError as error:
             raise BlockError(f"cannot read {path} for the block runs' key: {error}") from None
-        # Comment lines are left out: signoff heads each bench's netlist with the bench's name.
-        content = b"\n".join(line for line in content.split(b"\n") if not line.lstrip().startswith(b"*"))
+        # A SPICE file's comment lines are left out, since signoff heads each bench's netlist with the
+        # bench's name. Python sources are taken whole: their lines may start with '*' too.
+        if path.suffix != ".py":
+            content = b"\n".join(line for line in content.split(b"\n") if not line.lstrip().startswith(b"*"))
         digest.update(f"{path.name} {len(content)}\n".encode())
         digest.update(content)
     digest.update(f"{corner} {float(vdd)!r} {int(frontend_codes)}".encode())

@@ -722,6 +722,17 @@ def test_key_follows_every_input(tmp_path):
     assert key != blocks.block_run_key(header, netlist, "tt", 1.8, 16)
 
 
+def test_key_reads_a_python_source_whole(tmp_path):
+    header, netlist = shared_inputs(tmp_path)
+    root = tmp_path / "root"
+    for name in blocks.SHARED_SOURCES:
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text("lines = [\n    *first,\n]\n")
+    key = blocks.block_run_key(header, netlist, "tt", 1.8, 16, root=root)
+    (root / "benches/blocks.py").write_text("lines = [\n    *second,\n]\n")
+    assert key != blocks.block_run_key(header, netlist, "tt", 1.8, 16, root=root)
+
+
 def test_missing_header_or_incomplete_copy_fails(tmp_path):
     header, netlist = shared_inputs(tmp_path)
     folder, store = tmp_path / "run", tmp_path / "store"
