@@ -37,8 +37,17 @@ Pins
        vdd and vss.
    * - clkp, clkn
      - in
-     - 800 MHz half-rate clock, differential CMOS levels. The even slicers
-       sample on clkp rising, the odd ones on clkn rising.
+     - 800 MHz half-rate clock. Every clocked run here used 600 mVppd
+       differential from 50 Ω per side, with 75 ps ramps (60 ps from 10 to
+       90%). The pins are AC-coupled (0.5 pF) into self-biased inverters, so a
+       full-swing CMOS clock is also meant, but none was run, and the clock
+       paths below were not measured with one. The even slicers sample
+       ``clock_path_even_ps`` after clkp's rising crossing and the odd ones
+       ``clock_path_odd_ps`` after clkn's. In the shipped corner data
+       (transistor block runs, ``make ami-params``) these are 275 and 273 ps
+       at tt, 359 and 356 ps at ss_hot, 527 and 525 ps at ss_cold and 209 and
+       202 ps at ff_cold. clkp must therefore rise that long before the even
+       sampling instant.
    * - iref
      - in
      - 50 µA reference current into the bias block.
@@ -286,7 +295,8 @@ Windows system is available.
      - error slicers' level code
    * - ``instant_ps``
      - Out
-     - sampling instant from the start of the bit at the channel input
+     - the slicers' sampling instant from the start of the bit at the
+       channel input. clkp (clkn) leads it by the clock path given in Pins.
    * - ``trained``
      - Out
      - 1 when training reached tracking with the eye open

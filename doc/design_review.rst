@@ -294,7 +294,7 @@ project had never run. V1 to V8 and V22 to V25 below concern the model, the
 logic and the lane's measurements, and V9 to V12 the AMI kit and the IBIS
 file. V13 to V17 concern the equaliser's layout and the project's own
 antenna and current checks, V18 to V21 the front end's and the DFE's
-circuits, and V26 the supply.
+circuits, V26 the supply, and V27 the clock pins' description.
 
 .. list-table::
    :header-rows: 1
@@ -679,3 +679,9 @@ circuits, and V26 the supply.
        prediction from its parameters, in whole bits.
      - The project row ``latency_difference`` (zero bits at every corner),
        and a test that a one-bit slip gives 1.
+   * - V27
+     - clkp placed at ``instant_ps``, as the datasheet read, samples 359 ps
+       late at ss_hot, and the model's PRBS checker never locked.
+     - Misleads.
+     - The pins and AMI rows give the bench clock and the clock path.
+     - The shipped corner data's clock paths.
