@@ -875,6 +875,14 @@ Equaliser layout
   a well with five pfet bodies off vdd): the supply straps ended at the
   ring while the trunks now lay outside it. Straps now run out to their
   trunks.
+- The lvt implant over the bandpass pairs and switches stopped 0.8 µm
+  inside the ring, 0.1 µm past their row's end dummies' gates, against the
+  0.18 µm that the kit's KLayout rules ask under lvtn.4b. The kit's
+  manufacturing deck, which signoff runs, checks only lvtn's width and
+  spacing, so signoff's DRC passed it; the kit's other KLayout deck, with
+  its front-end rules switched on, found it. The implant now stops 0.5 µm
+  inside the ring (0.4 µm past those gates), and Magic's extraction is
+  unchanged by it.
 - An extraction of the layout mirrored about its centre line moved
   bandsource_p2 and bandsource_n2 from 0.19% to 2.24% apart with no change
   of geometry but the mirror, so Magic's extraction itself reads about 1%
