@@ -880,9 +880,9 @@ Equaliser layout
   0.18 µm that the kit's KLayout rules ask under lvtn.4b. The kit's
   manufacturing deck, which signoff runs, checks only lvtn's width and
   spacing, so signoff's DRC passed it; the kit's other KLayout deck, with
-  its front-end rules switched on, found it. The implant now stops 0.5 µm
-  inside the ring (0.4 µm past those gates), and Magic's extraction is
-  unchanged by it.
+  its front-end rules switched on, found it. The implant now reaches the
+  ring's inner edge (0.9 µm past those gates), which no row's gates can
+  come within the rule of, and Magic's extraction is unchanged by it.
 - An extraction of the layout mirrored about its centre line moved
   bandsource_p2 and bandsource_n2 from 0.19% to 2.24% apart with no change
   of geometry but the mirror, so Magic's extraction itself reads about 1%

@@ -691,10 +691,6 @@ def mim(x0, y0, size, top_net, bottom_net, top_y, side):
 
 
 RING = 29.5
-# lvtn over the lvt rows reaches 0.5 um short of the ring: the widest row's end dummies have their
-# diffusion out to x = +-28.885 and their gates at +-28.6, which it encloses by 0.4 um (the kit
-# asks 0.18 um), and it stays 0.5 um clear of the ring's tap.
-LVT_EDGE = RING - 0.5
 MIM_INNER = TRUNK_EDGE + 1.5  # clear of the vdd trunks by more than the 1.34 um that Magic asks of unrelated met3
 LEFT, RIGHT = -(MIM_INNER + 17.5), MIM_INNER + 17.5
 BOTTOM = -1.3
@@ -771,7 +767,9 @@ switches = [Unit(f"array_a{bit}", 0.84, 0.3, 1) for bit in BITS]
 band_y, y = row(y, [dummy(4, 0.15)] + pairs + switches, "n", swap=True,
                 above=SOURCES + [("band_p", "band_n"), "code3", "code2", "code1", "code0"],
                 below=[("sumn", "sump")] + [(f"array_a{bit}", f"array_b{bit}") for bit in (3, 2, 1, 0)])
-rect("lvtn", -LVT_EDGE, lvt_bottom, LVT_EDGE, y - 0.3)
+# lvtn reaches the ring's inner edge: a row's diffusion keeps 0.27 um from the ring's tap and its
+# end gates a source strip more, so lvtn encloses every gate the ring holds by well over 0.18 um.
+rect("lvtn", -RING, lvt_bottom, RING, y - 0.3)
 
 # The bandpass input resistors sit between the bandpass and feedforward pairs.
 small = [(-17.0, 1, 14.2, "highpass_rp"), (-13.0, 1, 1.2, "lowpass_rp"),
@@ -789,7 +787,7 @@ _, y = row(y, [dummy(10, 0.5)] + units("forward_n", 6, 10, 0.5) + units("forward
            above=["forward_n", "inn", "inp", "forward_p"], below=["sump", "sumn"])
 _, y = row(y, [dummy(5, 0.15)] + units("cascode_n", 2, 5, 0.15), "n", swap=True, last=True,
            above=[("sumn", "sump"), "enable"], below=[("outn", "outp")])
-rect("lvtn", -LVT_EDGE, y_after_small, LVT_EDGE, y - 0.3)
+rect("lvtn", -RING, y_after_small, RING, y - 0.3)  # to the ring's inner edge, as above
 nmos_top = y + 0.3
 ring(-RING - 0.5, 0.0, RING + 0.5, nmos_top, "p")
 strap("vss", -0.3, -RING - 0.5, RING + 0.5, 1.6, 0.25)
